@@ -1,0 +1,79 @@
+* headtail combinational sweep: {{cell}} {{related}} to {{output}} at {{corner}}
+* Each point ramps the related input up and then down and prints one tagged line.
+
+.lib cornerMOSlv.lib {{mos_section}}
+.include {{netlist}}
+.temp {{temp}}
+* tighter truncation and relative tolerance, so the 20% and 80% crossings of fast edges
+* move by less than 0.5 ps between the maximum step and the 1 ps check step
+.options trtol=1 reltol=1e-4
+
+.param vdd={{vdd}} slew={{first_slew}} cload={{first_load}}
+.param t1={{t1}} settle={{settle}}
+.param tramp={slew/0.6} t2={t1+tramp+settle}
+
+* supplies and stimulus
+vvdd vdd 0 {vdd}
+vvss vss 0 0
+vin in 0 pwl(0 0 {t1} 0 {t1+tramp} {vdd} {t2} {vdd} {t2+tramp} 0)
+{{side_sources}}
+
+* cell and load
+{{instance}}
+cload out 0 {cload}
+
+.control
+set num_threads=1
+* a trailing 0 keeps a one-point list a vector, which ngspice can index
+compose pt_slew values {{slews}} 0
+compose pt_load values {{loads}} 0
+let npt = {{points}}
+let k = 0
+while k < npt
+  let s = pt_slew[k]
+  let c = pt_load[k]
+  alterparam slew = $&s
+  alterparam cload = $&c
+  reset
+
+  * maximum step: a tenth of the ramp, at most the step limit
+  let tr = s / 0.6
+  let tmax = tr / 10
+  if tmax > {{step_limit}}
+    let tmax = {{step_limit}}
+  end
+  let t1 = {{t1}}
+  let t2 = t1 + tr + {{settle}}
+  let tstop = t2 + tr + {{settle}}
+  tran {{print_step}} $&tstop 0 $&tmax
+
+  * first edge, input rising
+  meas tran in1 when v(in)={{vin_delay_rise}} cross=1
+  meas tran out1 when v(out)={{vout_delay_1}} cross=1
+  meas tran lo1 when v(out)={{vout_lower_1}} cross=1
+  meas tran hi1 when v(out)={{vout_upper_1}} cross=1
+  meas tran vbegin find v(out) at=$&t1
+  meas tran vend1 find v(out) at=$&t2
+  meas tran qdd1 integ i(vvdd) from=$&t1 to=$&t2
+  meas tran qin1 integ i(vin) from=$&t1 to=$&t2
+  meas tran idd0 find i(vvdd) at=$&t1
+  meas tran idd1 find i(vvdd) at=$&t2
+
+  * second edge, input falling
+  meas tran in2 when v(in)={{vin_delay_fall}} cross=1 td=$&t2
+  meas tran out2 when v(out)={{vout_delay_2}} cross=1 td=$&t2
+  meas tran lo2 when v(out)={{vout_lower_2}} cross=1 td=$&t2
+  meas tran hi2 when v(out)={{vout_upper_2}} cross=1 td=$&t2
+  let tlast = tstop - {{print_step}}
+  meas tran vend2 find v(out) at=$&tlast
+  meas tran qdd2 integ i(vvdd) from=$&t2 to=$&tlast
+  meas tran qin2 integ i(vin) from=$&t2 to=$&tlast
+  meas tran idd2 find i(vvdd) at=$&tlast
+
+  echo "HT $&k slew=$&s load=$&c t1=$&t1 t2=$&t2 tstop=$&tlast in1=$&in1 out1=$&out1 lo1=$&lo1 hi1=$&hi1 vbegin=$&vbegin vend1=$&vend1 qdd1=$&qdd1 qin1=$&qin1 idd0=$&idd0 idd1=$&idd1 in2=$&in2 out2=$&out2 lo2=$&lo2 hi2=$&hi2 vend2=$&vend2 qdd2=$&qdd2 qin2=$&qin2 idd2=$&idd2"
+  destroy all
+  let k = k + 1
+end
+.endc
+
+.end

@@ -1,0 +1,179 @@
+// The headtail command.
+#include "characterize/cell.hpp"
+#include "characterize/combinational.hpp"
+#include "characterize/grid.hpp"
+#include "kit/error.hpp"
+#include "kit/kit.hpp"
+#include "kit/liberty_header.hpp"
+#include "liberty/writer.hpp"
+#include "path/plan.hpp"
+#include "report/bounds.hpp"
+#include "report/pending.hpp"
+#include "spice/runner.hpp"
+#include "wire/family.hpp"
+
+#include <boost/program_options.hpp>
+#include <chrono>
+#include <cmath>
+#include <cstdio>
+#include <ctime>
+#include <filesystem>
+#include <iostream>
+#include <sstream>
+
+namespace po = boost::program_options;
+namespace fs = std::filesystem;
+using namespace headtail;
+
+namespace {
+
+std::string command_output(const std::string& command)
+{
+    std::string out;
+    FILE* pipe = ::popen(command.c_str(), "r");
+    if (pipe == nullptr)
+        return out;
+    char buffer[256];
+    while (std::fgets(buffer, sizeof buffer, pipe))
+        out += buffer;
+    ::pclose(pipe);
+    while (!out.empty() && (out.back() == '\n' || out.back() == '\r'))
+        out.pop_back();
+    return out;
+}
+
+std::string run_name(const std::string& plan)
+{
+    std::string commit = command_output("git rev-parse --short=10 HEAD 2>/dev/null");
+    if (commit.empty())
+        commit = "uncommitted";
+    else if (!command_output("git status --porcelain --untracked-files=no 2>/dev/null").empty())
+        commit += "+changes";
+    std::time_t now = std::time(nullptr);
+    char date[16];
+    std::strftime(date, sizeof date, "%Y%m%d", std::gmtime(&now));
+    return plan + "-" + commit + "-" + date;
+}
+
+int run_plan(const std::string& plan_path, int jobs, const std::string& build)
+{
+    auto started = std::chrono::steady_clock::now();
+    Plan plan = read_plan(plan_path);
+    Kit kit = open_kit(plan.kit);
+    Bounds bounds = read_bounds(plan.bounds);
+    auto families = read_families(plan.families, kit.tech_lef());
+    std::string run = run_name(plan.name);
+    std::cout << "run " << run << " with " << jobs << " workers\n";
+
+    // load index reaches past the longest wire of the most capacitive family and its capture pin
+    double largest_load = 0;
+    for (const WireFamily& family : families) {
+        double load = family.c_per_um * plan.grid.longest_wire_um + plan.grid.capture_pin_max;
+        std::printf("family %s: r %.4f ohm/um, c %.5f fF/um, %g um plus capture pin %.1f fF -> %.2f fF\n",
+                    family.name.c_str(), family.r_per_um, family.c_per_um * 1e15, plan.grid.longest_wire_um,
+                    plan.grid.capture_pin_max * 1e15, load * 1e15);
+        largest_load = std::max(largest_load, load);
+    }
+    auto slews = geometric_index(plan.grid.slew_first, plan.grid.ratio, plan.grid.driver_input_slew_max);
+    auto loads = geometric_index(plan.grid.load_first, plan.grid.ratio, largest_load);
+    std::printf("first grid: %zu slews %.1f to %.1f ps, %zu loads %.2f to %.1f fF\n", slews.size(), slews.front() * 1e12,
+                slews.back() * 1e12, loads.size(), loads.front() * 1e15, loads.back() * 1e15);
+
+    std::vector<CellDescription> cells;
+    for (const std::string& name : plan.cells)
+        cells.push_back(read_cell("cells/" + name + ".toml"));
+
+    SpiceRunner runner(kit, build, jobs);
+    std::cout << "ngspice: " << runner.ngspice_version() << "\n";
+    bool failed = false;
+    std::ostringstream misses;
+    for (const Corner& corner : plan.corners) {
+        CharacterizeSetup setup;
+        setup.kit = kit;
+        setup.header = read_liberty_header(kit.stdcell_liberty(corner.name));
+        setup.corner = corner;
+        setup.vdd = setup.header.conditions.voltage;
+        setup.temperature = setup.header.conditions.temperature;
+        setup.grid = plan.grid;
+        setup.bounds = bounds;
+        setup.slew_index = slews;
+        setup.load_index = loads;
+        setup.decks = "decks";
+
+        auto models = characterize_combinational(setup, cells, runner, std::cout);
+        for (const CellModel& model : models) {
+            if (!model.error.empty()) {
+                failed = true;
+                std::cout << "cell " << model.description.name << " at " << corner.name << " failed: " << model.error << "\n";
+            }
+            for (const std::string& miss : model.misses) {
+                failed = true;
+                misses << "headtail:liberty:" << model.description.name << "/" << corner.name << "/present  " << miss << "\n";
+                std::cout << "cell " << model.description.name << " left out of the library: " << miss << "\n";
+            }
+        }
+        bool any_error = false;
+        for (const CellModel& model : models)
+            any_error = any_error || !model.error.empty();
+        if (any_error) {
+            std::cout << "library for " << corner.name << " not written, because a simulation failed\n";
+            continue;
+        }
+        LibraryInfo info{"headtail_" + corner.name, "headtail run " + plan_path, run};
+        std::string path = build + "/lib/" + corner.name + "/headtail_" + corner.name + ".lib";
+        write_atomically(path, liberty_text(info, setup.header, models));
+        std::cout << "wrote " << path << "\n";
+    }
+    write_atomically(build + "/report/" + plan.name + "/misses.txt", misses.str());
+
+    const RunCounts& counts = runner.counts();
+    double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
+    std::printf("transients: %ld started, %ld from the cache (decks: %ld started, %ld cached, %ld failed)\n",
+                counts.transients_started, counts.transients_cached, counts.decks_started, counts.decks_cached,
+                counts.decks_failed);
+    std::printf("wall time %.1f s\n", seconds);
+    return failed ? 1 : 0;
+}
+
+int check_pending_file(const std::string& path)
+{
+    auto rows = read_pending(path);
+    std::cout << "pending (" << rows.size() << " rows, " << path << "):\n";
+    for (const PendingRow& row : rows)
+        std::cout << "  " << row.key << "  " << row.reason << "\n";
+    check_pending(rows, path);
+    std::cout << "no accuracy row is pending\n";
+    return 0;
+}
+
+}  // namespace
+
+int main(int argc, char** argv)
+{
+    try {
+        if (argc < 2)
+            fail("usage: headtail run PLAN [--jobs N] [--build FOLDER] | headtail check-pending FILE");
+        std::string command = argv[1];
+        po::options_description options("options");
+        options.add_options()
+            ("jobs,j", po::value<int>()->default_value(default_workers()), "ngspice workers")
+            ("build", po::value<std::string>()->default_value("build"), "build folder")
+            ("input", po::value<std::string>(), "plan or file");
+        po::positional_options_description positional;
+        positional.add("input", 1);
+        po::variables_map values;
+        po::store(po::command_line_parser(argc - 1, argv + 1).options(options).positional(positional).run(), values);
+        po::notify(values);
+        if (!values.count("input"))
+            fail("headtail " + command + " needs a file");
+        std::string input = values["input"].as<std::string>();
+        if (command == "run")
+            return run_plan(input, values["jobs"].as<int>(), values["build"].as<std::string>());
+        if (command == "check-pending")
+            return check_pending_file(input);
+        fail("unknown command " + command);
+    } catch (const std::exception& error) {
+        std::cerr << "headtail: " << error.what() << "\n";
+        return 2;
+    }
+}

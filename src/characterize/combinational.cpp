@@ -1,0 +1,487 @@
+#include "characterize/combinational.hpp"
+
+#include "characterize/grid.hpp"
+#include "kit/error.hpp"
+#include "kit/lef.hpp"
+#include "kit/spice_ports.hpp"
+#include "spice/deck.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <set>
+#include <sstream>
+
+namespace headtail {
+
+namespace {
+
+using Point = std::pair<double, double>;
+
+std::string join_numbers(const std::vector<double>& values)
+{
+    std::string out;
+    for (double value : values)
+        out += (out.empty() ? "" : " ") + spice_number(value);
+    return out;
+}
+
+std::string instance_line(const CellDescription& cell, const std::vector<std::string>& ports,
+                          const std::map<std::string, std::string>& nodes)
+{
+    std::string line = "xdut";
+    for (const std::string& port : ports) {
+        auto node = nodes.find(port);
+        if (node == nodes.end())
+            fail("port " + port + " of " + cell.name + " in the kit's SPICE is not in " + cell.path);
+        line += " " + node->second;
+    }
+    return line + " " + cell.name;
+}
+
+std::string ps(double seconds)
+{
+    char buffer[32];
+    std::snprintf(buffer, sizeof buffer, "%.2f ps", seconds * 1e12);
+    return buffer;
+}
+
+std::string where_of(const std::string& cell, double slew, double load)
+{
+    char buffer[160];
+    std::snprintf(buffer, sizeof buffer, "%s slew %.2f ps load %.3f fF", cell.c_str(), slew * 1e12, load * 1e15);
+    return buffer;
+}
+
+}  // namespace
+
+std::vector<std::string> comb_sweep_keys()
+{
+    return {"slew", "load", "t1",  "t2",    "tstop", "in1",  "out1", "lo1", "hi1", "vbegin", "vend1", "qdd1",
+            "qin1", "idd0", "idd1", "in2", "out2",  "lo2",  "hi2",  "vend2", "qdd2", "qin2", "idd2"};
+}
+
+std::string comb_sweep_deck(const CharacterizeSetup& setup, const CellDescription& cell, const CellArc& arc,
+                            const std::vector<Point>& points, double step_limit)
+{
+    const LibertyHeader& header = setup.header;
+    double vdd = setup.vdd;
+    bool positive = arc.sense == "positive_unate";
+
+    std::map<std::string, std::string> nodes{{cell.power, "vdd"}, {cell.ground, "vss"}};
+    std::string side;
+    for (const CellPin& pin : cell.pins) {
+        if (pin.name == arc.related)
+            nodes[pin.name] = "in";
+        else if (pin.name == arc.output)
+            nodes[pin.name] = "out";
+        else if (pin.direction == "output")
+            nodes[pin.name] = "open_" + pin.name;
+        else {
+            auto level = arc.side.find(pin.name);
+            if (level == arc.side.end())
+                fail_at(cell.path, 0, "arc " + arc.related + " to " + arc.output + " gives no level for " + pin.name);
+            nodes[pin.name] = "side_" + pin.name;
+            side += "vside_" + pin.name + " side_" + pin.name + " 0 " + spice_number(level->second * vdd) + "\n";
+        }
+    }
+    auto ports = read_subckt_ports(setup.kit.stdcell_spice(), cell.name);
+
+    // the first output edge rises for a positive arc
+    double out_delay_1 = (positive ? header.output_threshold_rise() : header.output_threshold_fall()) * vdd;
+    double out_delay_2 = (positive ? header.output_threshold_fall() : header.output_threshold_rise()) * vdd;
+    double lower_1 = (positive ? header.slew_lower_rise() : header.slew_lower_fall()) * vdd;
+    double upper_1 = (positive ? header.slew_upper_rise() : header.slew_upper_fall()) * vdd;
+    double lower_2 = (positive ? header.slew_lower_fall() : header.slew_lower_rise()) * vdd;
+    double upper_2 = (positive ? header.slew_upper_fall() : header.slew_upper_rise()) * vdd;
+
+    std::vector<double> slews, loads;
+    for (const auto& [slew, load] : points) {
+        slews.push_back(slew);
+        loads.push_back(load);
+    }
+    std::map<std::string, std::string> values{
+        {"cell", cell.name},
+        {"related", arc.related},
+        {"output", arc.output},
+        {"corner", setup.corner.name},
+        {"mos_section", setup.corner.mos_section},
+        {"netlist", setup.kit.stdcell_spice()},
+        {"temp", spice_number(setup.temperature)},
+        {"vdd", spice_number(vdd)},
+        {"first_slew", spice_number(slews.front())},
+        {"first_load", spice_number(loads.front())},
+        {"t1", spice_number(setup.grid.edge_start)},
+        {"settle", spice_number(setup.grid.settle)},
+        {"side_sources", side},
+        {"instance", instance_line(cell, ports, nodes)},
+        {"slews", join_numbers(slews)},
+        {"points", std::to_string(points.size())},
+        {"loads", join_numbers(loads)},
+        {"step_limit", spice_number(step_limit)},
+        {"print_step", spice_number(std::min(step_limit, 1e-12))},
+        {"vin_delay_rise", spice_number(header.delay_threshold_rise() * vdd)},
+        {"vin_delay_fall", spice_number(header.delay_threshold_fall() * vdd)},
+        {"vout_delay_1", spice_number(out_delay_1)},
+        {"vout_delay_2", spice_number(out_delay_2)},
+        {"vout_lower_1", spice_number(lower_1)},
+        {"vout_upper_1", spice_number(upper_1)},
+        {"vout_lower_2", spice_number(lower_2)},
+        {"vout_upper_2", spice_number(upper_2)},
+    };
+    return render_template_file(setup.decks + "/comb_sweep.sp", values);
+}
+
+PointResult point_from_measures(const TaggedPoint& point, const LibertyHeader& header, double vdd,
+                                const std::string& sense, const std::string& where)
+{
+    PointResult result;
+    result.slew = point.at("slew");
+    result.load = point.at("load");
+    bool positive = sense == "positive_unate";
+
+    // edge directions by value, from the output's level before and after each edge
+    double begin = point.at("vbegin"), end_1 = point.at("vend1"), end_2 = point.at("vend2");
+    bool first_rises = end_1 > begin;
+    bool second_rises = end_2 > end_1;
+    if (std::fabs(end_1 - begin) < 0.8 * vdd || std::fabs(end_2 - end_1) < 0.8 * vdd)
+        fail(where + ": the output does not swing rail to rail on both edges");
+    if (first_rises != positive || second_rises == positive)
+        fail(where + ": the output moves against the arc's sense " + sense);
+
+    double derate = header.slew_derate();
+    double delay_1 = point.at("out1") - point.at("in1");
+    double delay_2 = point.at("out2") - point.at("in2");
+    double slew_1 = std::fabs(point.at("hi1") - point.at("lo1")) * derate;
+    double slew_2 = std::fabs(point.at("hi2") - point.at("lo2")) * derate;
+
+    // supply energy less leakage, and less the load's C V^2 on the edge where the supply charges it
+    double window_1 = point.at("t2") - point.at("t1");
+    double window_2 = point.at("tstop") - point.at("t2");
+    double leak_1 = -0.5 * (point.at("idd0") + point.at("idd1")) * window_1;
+    double leak_2 = -0.5 * (point.at("idd1") + point.at("idd2")) * window_2;
+    double supply_1 = -point.at("qdd1");
+    double supply_2 = -point.at("qdd2");
+    double charge_load = result.load * vdd;
+    double energy_1 = vdd * (supply_1 - leak_1 - (first_rises ? charge_load : 0));
+    double energy_2 = vdd * (supply_2 - leak_2 - (second_rises ? charge_load : 0));
+
+    if (positive) {
+        result.delay_rise = delay_1, result.transition_rise = slew_1, result.energy_rise = energy_1;
+        result.delay_fall = delay_2, result.transition_fall = slew_2, result.energy_fall = energy_2;
+    } else {
+        result.delay_fall = delay_1, result.transition_fall = slew_1, result.energy_fall = energy_1;
+        result.delay_rise = delay_2, result.transition_rise = slew_2, result.energy_rise = energy_2;
+    }
+    result.capacitance_rise = -point.at("qin1") / vdd;
+    result.capacitance_fall = point.at("qin2") / vdd;
+    if (!(result.delay_rise > 0) || !(result.delay_fall > 0) || !(slew_1 > 0) || !(slew_2 > 0))
+        fail(where + ": a delay or slew is not positive");
+    return result;
+}
+
+std::string leakage_deck(const CharacterizeSetup& setup, const CellDescription& cell)
+{
+    std::map<std::string, std::string> nodes{{cell.power, "vdd"}, {cell.ground, "vss"}};
+    std::string params, sources, vectors, alter, echo;
+    for (const CellPin& pin : cell.pins) {
+        if (pin.direction == "output") {
+            nodes[pin.name] = "open_" + pin.name;
+            continue;
+        }
+        nodes[pin.name] = "st_" + pin.name;
+        params += ".param lv_" + pin.name + "=0\n";
+        sources += "vst_" + pin.name + " st_" + pin.name + " 0 {lv_" + pin.name + "}\n";
+        vectors += "compose lvl_" + pin.name + " values";
+        for (const LeakageState& state : cell.leakage)
+            vectors += " " + spice_number(state.levels.at(pin.name) * setup.vdd);
+        vectors += " 0\n";
+        alter += "  let v_" + pin.name + " = lvl_" + pin.name + "[k]\n";
+        alter += "  alterparam lv_" + pin.name + " = $&v_" + pin.name + "\n";
+    }
+    auto ports = read_subckt_ports(setup.kit.stdcell_spice(), cell.name);
+    std::map<std::string, std::string> values{
+        {"cell", cell.name},
+        {"corner", setup.corner.name},
+        {"mos_section", setup.corner.mos_section},
+        {"netlist", setup.kit.stdcell_spice()},
+        {"temp", spice_number(setup.temperature)},
+        {"vdd", spice_number(setup.vdd)},
+        {"state_params", params},
+        {"state_sources", sources},
+        {"instance", instance_line(cell, ports, nodes)},
+        {"state_vectors", vectors},
+        {"state_alter", alter},
+        {"state_echo", echo},
+        {"points", std::to_string(cell.leakage.size())},
+    };
+    return render_template_file(setup.decks + "/leakage.sp", values);
+}
+
+namespace {
+
+// One arc of one cell through the passes of the grid.
+struct ArcWork {
+    size_t cell = 0;
+    CellArc arc;
+    std::vector<double> slews, loads;
+    std::map<Point, PointResult> measured;
+    std::map<Point, PointResult> fine;   // the step check point at the fine step
+    int refinements = 0;
+    bool settled = false;
+};
+
+struct Request {
+    ArcWork* work;
+    std::vector<Point> points;
+    bool fine;
+};
+
+std::vector<Point> cross(const std::vector<double>& slews, const std::vector<double>& loads)
+{
+    std::vector<Point> points;
+    for (double slew : slews)
+        for (double load : loads)
+            points.emplace_back(slew, load);
+    return points;
+}
+
+Table2D table_of(const ArcWork& work, double PointResult::*field)
+{
+    Table2D table(work.slews, work.loads);
+    for (size_t i = 0; i < work.slews.size(); ++i)
+        for (size_t j = 0; j < work.loads.size(); ++j)
+            table.values(i, j) = work.measured.at({work.slews[i], work.loads[j]}).*field;
+    return table;
+}
+
+const std::vector<std::pair<std::string, double PointResult::*>> timing_tables = {
+    {"cell_rise", &PointResult::delay_rise},
+    {"cell_fall", &PointResult::delay_fall},
+    {"rise_transition", &PointResult::transition_rise},
+    {"fall_transition", &PointResult::transition_fall},
+};
+
+}  // namespace
+
+std::vector<CellModel> characterize_combinational(const CharacterizeSetup& setup,
+                                                  const std::vector<CellDescription>& cells, SpiceRunner& runner,
+                                                  std::ostream& log)
+{
+    std::vector<CellModel> models(cells.size());
+    std::vector<ArcWork> works;
+    for (size_t c = 0; c < cells.size(); ++c) {
+        models[c].description = cells[c];
+        models[c].area_um2 = read_cell_size(setup.kit.stdcell_lef(), cells[c].name).area_um2();
+        for (const CellArc& arc : cells[c].arcs) {
+            ArcWork work;
+            work.cell = c;
+            work.arc = arc;
+            work.slews = setup.slew_index;
+            work.loads = setup.load_index;
+            works.push_back(work);
+        }
+    }
+
+    // simulate every requested point that is not measured yet, in decks of a fixed size
+    auto simulate = [&](std::vector<Request> requests, const std::string& stage) {
+        std::vector<SpiceJob> jobs;
+        std::vector<std::pair<Request*, std::vector<Point>>> owners;
+        for (Request& request : requests) {
+            auto& store = request.fine ? request.work->fine : request.work->measured;
+            std::vector<Point> missing;
+            for (const Point& point : request.points)
+                if (!store.count(point) && std::find(missing.begin(), missing.end(), point) == missing.end())
+                    missing.push_back(point);
+            if (!models[request.work->cell].error.empty())
+                continue;
+            size_t size = static_cast<size_t>(setup.grid.points_per_deck);
+            for (size_t first = 0; first < missing.size(); first += size) {
+                std::vector<Point> chunk(missing.begin() + first, missing.begin() + std::min(missing.size(), first + size));
+                const CellDescription& cell = cells[request.work->cell];
+                SpiceJob job;
+                job.name = cell.name + "/" + request.work->arc.related + "-" + request.work->arc.output + "/" + stage +
+                           "/" + std::to_string(first / size);
+                job.deck = comb_sweep_deck(setup, cell, request.work->arc, chunk,
+                                           request.fine ? setup.grid.fine_step : setup.grid.step_limit);
+                job.points = static_cast<int>(chunk.size());
+                job.transients = job.points;
+                job.keys = comb_sweep_keys();
+                jobs.push_back(job);
+                owners.emplace_back(&request, chunk);
+            }
+        }
+        auto results = runner.run(jobs);
+        for (size_t n = 0; n < results.size(); ++n) {
+            Request& request = *owners[n].first;
+            CellModel& model = models[request.work->cell];
+            if (!results[n].ok) {
+                model.error = results[n].error;
+                log << "FAILED " << jobs[n].name << ": " << results[n].error << "\n";
+                continue;
+            }
+            auto& store = request.fine ? request.work->fine : request.work->measured;
+            for (const TaggedPoint& tagged : results[n].points) {
+                const Point& point = owners[n].second[tagged.index];
+                try {
+                    store[point] = point_from_measures(tagged, setup.header, setup.vdd, request.work->arc.sense,
+                                                       jobs[n].name + " " + where_of(model.description.name, point.first, point.second));
+                } catch (const std::exception& error) {
+                    model.error = error.what();
+                    log << "FAILED " << error.what() << "\n";
+                }
+            }
+        }
+    };
+
+    // first grid, the step check point and leakage
+    std::vector<Request> first;
+    for (ArcWork& work : works) {
+        first.push_back({&work, cross(work.slews, work.loads), false});
+        Point middle{work.slews[work.slews.size() / 2], work.loads[work.loads.size() / 2]};
+        first.push_back({&work, {middle}, true});
+    }
+    {
+        std::vector<SpiceJob> jobs;
+        for (const CellDescription& cell : cells) {
+            SpiceJob job;
+            job.name = cell.name + "/leakage";
+            job.deck = leakage_deck(setup, cell);
+            job.points = static_cast<int>(cell.leakage.size());
+            job.transients = 0;
+            job.keys = {"idd"};
+            jobs.push_back(job);
+        }
+        auto results = runner.run(jobs);
+        for (size_t c = 0; c < cells.size(); ++c) {
+            if (!results[c].ok) {
+                models[c].error = results[c].error;
+                log << "FAILED " << jobs[c].name << ": " << results[c].error << "\n";
+                continue;
+            }
+            for (const TaggedPoint& point : results[c].points) {
+                double current = point.at("idd");
+                if (!(current > 0))
+                    models[c].error = cells[c].name + ": leakage current of state " + cells[c].leakage[point.index].when +
+                                      " is not positive";
+                models[c].leakage.emplace_back(cells[c].leakage[point.index].when, current * setup.vdd);
+            }
+        }
+    }
+    simulate(first, "grid");
+
+    // refinement at the 0.37 points
+    for (int pass = 1; pass <= setup.grid.refine_passes; ++pass) {
+        std::vector<Request> probes;
+        for (ArcWork& work : works)
+            if (!work.settled && models[work.cell].error.empty())
+                probes.push_back({&work, cross(fraction_points(work.slews, 0.37), fraction_points(work.loads, 0.37)), false});
+        if (probes.empty())
+            break;
+        simulate(probes, "refine" + std::to_string(pass));
+
+        std::vector<Request> grow;
+        for (Request& probe : probes) {
+            ArcWork& work = *probe.work;
+            if (!models[work.cell].error.empty())
+                continue;
+            std::set<size_t> slew_intervals, load_intervals;
+            for (const auto& [name, field] : timing_tables) {
+                Table2D table = table_of(work, field);
+                for (const Point& point : probe.points) {
+                    double model_value = table.interpolate(point.first, point.second);
+                    double reference = work.measured.at(point).*field;
+                    if (!setup.bounds.unseen.holds(model_value, reference)) {
+                        slew_intervals.insert(interval_of(work.slews, point.first, "slew"));
+                        load_intervals.insert(interval_of(work.loads, point.second, "load"));
+                    }
+                }
+            }
+            if (slew_intervals.empty()) {
+                work.settled = true;
+                continue;
+            }
+            work.slews = with_midpoints(work.slews, slew_intervals);
+            work.loads = with_midpoints(work.loads, load_intervals);
+            work.refinements += 1;
+            log << cells[work.cell].name << " " << work.arc.related << " to " << work.arc.output << ": pass " << pass
+                << " adds " << slew_intervals.size() << " slew and " << load_intervals.size() << " load points\n";
+            grow.push_back({&work, cross(work.slews, work.loads), false});
+        }
+        simulate(grow, "grid" + std::to_string(pass));
+    }
+
+    // final check at the 0.71 points, which no grid saw
+    std::vector<Request> finals;
+    for (ArcWork& work : works)
+        if (models[work.cell].error.empty())
+            finals.push_back({&work, cross(fraction_points(work.slews, 0.71), fraction_points(work.loads, 0.71)), false});
+    simulate(finals, "unseen");
+
+    for (Request& request : finals) {
+        ArcWork& work = *request.work;
+        CellModel& model = models[work.cell];
+        if (!model.error.empty())
+            continue;
+        ArcModel arc;
+        arc.arc = work.arc;
+        arc.refinements = work.refinements;
+        arc.cell_rise = table_of(work, &PointResult::delay_rise);
+        arc.cell_fall = table_of(work, &PointResult::delay_fall);
+        arc.rise_transition = table_of(work, &PointResult::transition_rise);
+        arc.fall_transition = table_of(work, &PointResult::transition_fall);
+        arc.rise_power = table_of(work, &PointResult::energy_rise);
+        arc.fall_power = table_of(work, &PointResult::energy_fall);
+
+        for (const auto& [name, field] : timing_tables) {
+            Table2D table = table_of(work, field);
+            std::vector<Comparison> comparisons;
+            for (const Point& point : request.points)
+                comparisons.push_back({table.interpolate(point.first, point.second), work.measured.at(point).*field,
+                                       where_of(model.description.name, point.first, point.second)});
+            TableCheck check{name, worst_of(comparisons, setup.bounds.unseen)};
+            arc.unseen.push_back(check);
+            const Worst& worst = check.worst;
+            char line[320];
+            std::snprintf(line, sizeof line, "unseen %s %s-%s %s: worst %.3f ps (%.2f%%) of allowed %.3f ps at %s -> %s\n",
+                          model.description.name.c_str(), work.arc.related.c_str(), work.arc.output.c_str(), name.c_str(),
+                          worst.error * 1e12, 100 * worst.error / std::fabs(worst.at.reference), worst.allowed * 1e12,
+                          worst.at.where.c_str(), worst.holds() ? "ok" : "MISS");
+            log << line;
+            if (!worst.holds())
+                model.misses.push_back(name + " " + work.arc.related + " to " + work.arc.output + " misses at " +
+                                       worst.at.where + " by " + ps(worst.error) + " against " + ps(worst.allowed));
+        }
+
+        // step check: the same point at the fine step
+        const auto& [fine_point, fine] = *work.fine.begin();
+        const PointResult& coarse = work.measured.at(fine_point);
+        std::string changes;
+        for (const auto& [name, field] : timing_tables) {
+            double change = std::fabs(fine.*field - coarse.*field);
+            arc.step_difference = std::max(arc.step_difference, change);
+            changes += " " + name + " " + ps(change);
+        }
+        log << "step " << model.description.name << " " << work.arc.related << "-" << work.arc.output << " at "
+            << where_of("", fine_point.first, fine_point.second) << ", change at the " << ps(setup.grid.fine_step)
+            << " step:" << changes << (arc.step_difference <= setup.grid.step_agreement ? " ok\n" : " MISS\n");
+        if (arc.step_difference > setup.grid.step_agreement)
+            model.misses.push_back("the " + ps(setup.grid.fine_step) + " step moves a delay or slew by " +
+                                   ps(arc.step_difference));
+
+        // pin capacitance at the smallest load and the slew nearest the capacitance slew
+        double best = work.slews.front();
+        for (double slew : work.slews)
+            if (std::fabs(std::log(slew / setup.grid.capacitance_slew)) < std::fabs(std::log(best / setup.grid.capacitance_slew)))
+                best = slew;
+        const PointResult& reference = work.measured.at({best, work.loads.front()});
+        arc.capacitance_rise = reference.capacitance_rise;
+        arc.capacitance_fall = reference.capacitance_fall;
+        if (!(arc.capacitance_rise > 0) || !(arc.capacitance_fall > 0))
+            model.error = model.description.name + ": pin capacitance of " + work.arc.related + " is not positive";
+        model.arcs.push_back(arc);
+    }
+    return models;
+}
+
+}  // namespace headtail

@@ -1,0 +1,85 @@
+// Characterisation of combinational arcs: delay, transition and internal energy tables over
+// input slew and load, pin capacitance from the charge drawn over the swing, and leakage per state.
+// Every arc's tables start on a geometric grid, are refined where an interpolated point 0.37 of
+// the way across an interval misses the unseen bound, and end with a final check at the 0.71 points.
+#pragma once
+
+#include "characterize/cell.hpp"
+#include "kit/kit.hpp"
+#include "kit/liberty_header.hpp"
+#include "liberty/table.hpp"
+#include "path/plan.hpp"
+#include "report/bounds.hpp"
+#include "spice/runner.hpp"
+
+#include <map>
+#include <ostream>
+#include <string>
+#include <utility>
+#include <vector>
+
+namespace headtail {
+
+struct CharacterizeSetup {
+    Kit kit;
+    LibertyHeader header;
+    Corner corner;
+    double vdd = 0;
+    double temperature = 0;
+    GridSettings grid;
+    Bounds bounds;
+    std::vector<double> slew_index;   // first grid of every arc
+    std::vector<double> load_index;
+    std::string decks;                // folder of the deck templates
+};
+
+// Measured figures of one slew and load point, both edges of the related input.
+struct PointResult {
+    double slew = 0, load = 0;
+    double delay_rise = 0, delay_fall = 0;            // by the output's edge
+    double transition_rise = 0, transition_fall = 0;
+    double energy_rise = 0, energy_fall = 0;          // internal, joules
+    double capacitance_rise = 0, capacitance_fall = 0;   // of the related pin, by its edge
+};
+
+// Turns one tagged line of decks/comb_sweep.sp into figures; a wrong edge direction fails.
+PointResult point_from_measures(const TaggedPoint& point, const LibertyHeader& header, double vdd,
+                                const std::string& sense, const std::string& where);
+
+struct TableCheck {
+    std::string table;   // cell_rise, cell_fall, rise_transition, fall_transition
+    Worst worst;
+};
+
+struct ArcModel {
+    CellArc arc;
+    Table2D cell_rise, cell_fall, rise_transition, fall_transition, rise_power, fall_power;
+    double capacitance_rise = 0, capacitance_fall = 0;
+    std::vector<TableCheck> unseen;     // final check at the 0.71 points
+    double step_difference = 0;         // largest change of a delay or slew at the fine step
+    int refinements = 0;
+};
+
+struct CellModel {
+    CellDescription description;
+    double area_um2 = 0;
+    std::vector<ArcModel> arcs;
+    std::vector<std::pair<std::string, double>> leakage;   // when, watts
+    std::vector<std::string> misses;                        // a cell with misses is left out
+    std::string error;                                      // a simulation that failed
+    bool written() const { return misses.empty() && error.empty(); }
+};
+
+std::vector<CellModel> characterize_combinational(const CharacterizeSetup& setup,
+                                                  const std::vector<CellDescription>& cells, SpiceRunner& runner,
+                                                  std::ostream& log);
+
+// Deck of decks/comb_sweep.sp for the given points of one arc.
+std::string comb_sweep_deck(const CharacterizeSetup& setup, const CellDescription& cell, const CellArc& arc,
+                            const std::vector<std::pair<double, double>>& points, double step_limit);
+std::vector<std::string> comb_sweep_keys();
+
+// Deck of decks/leakage.sp for every leakage state of a cell.
+std::string leakage_deck(const CharacterizeSetup& setup, const CellDescription& cell);
+
+}  // namespace headtail

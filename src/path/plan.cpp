@@ -1,0 +1,93 @@
+#include "path/plan.hpp"
+
+#include "kit/error.hpp"
+
+#include <algorithm>
+#include <toml++/toml.hpp>
+
+namespace headtail {
+
+namespace {
+
+template <typename T>
+T required(const toml::table& table, const std::string& key, const std::string& path)
+{
+    auto value = table.at_path(key).value<T>();
+    if (!value)
+        fail_at(path, 0, "plan key " + key + " is missing or of the wrong type");
+    return *value;
+}
+
+double positive(const toml::table& table, const std::string& key, const std::string& path, double scale)
+{
+    double value = required<double>(table, key, path);
+    if (!(value > 0))
+        fail_at(path, 0, "plan key " + key + " must be positive");
+    return value * scale;
+}
+
+}  // namespace
+
+Plan read_plan(const std::string& path)
+{
+    toml::table table;
+    try {
+        table = toml::parse(read_text(path), path);
+    } catch (const toml::parse_error& error) {
+        fail_at(path, static_cast<int>(error.source().begin.line), std::string(error.description()));
+    }
+    Plan plan;
+    plan.path = path;
+    plan.name = required<std::string>(table, "name", path);
+    plan.kit = required<std::string>(table, "kit", path);
+    plan.families = required<std::string>(table, "families", path);
+    plan.bounds = required<std::string>(table, "bounds", path);
+
+    const toml::array* cells = table["cells"].as_array();
+    if (cells == nullptr || cells->empty())
+        fail_at(path, 0, "plan lists no cells");
+    for (const toml::node& node : *cells) {
+        auto name = node.value<std::string>();
+        if (!name)
+            fail_at(path, static_cast<int>(node.source().begin.line), "cells must be names");
+        plan.cells.push_back(*name);
+    }
+
+    const toml::array* corners = table["corner"].as_array();
+    if (corners == nullptr || corners->empty())
+        fail_at(path, 0, "plan has no [[corner]]");
+    for (const toml::node& node : *corners) {
+        const toml::table* entry = node.as_table();
+        Corner corner;
+        corner.name = required<std::string>(*entry, "name", path);
+        corner.mos_section = required<std::string>(*entry, "mos", path);
+        plan.corners.push_back(corner);
+    }
+
+    const toml::array* lengths = table["lengths_um"].as_array();
+    if (lengths == nullptr || lengths->empty())
+        fail_at(path, 0, "plan has no lengths_um");
+    for (const toml::node& node : *lengths) {
+        auto length = node.value<double>();
+        if (!length || *length <= 0)
+            fail_at(path, static_cast<int>(node.source().begin.line), "wire lengths must be positive numbers");
+        plan.lengths_um.push_back(*length);
+    }
+
+    GridSettings& grid = plan.grid;
+    grid.slew_first = positive(table, "grid.slew_first_ps", path, 1e-12);
+    grid.load_first = positive(table, "grid.load_first_ff", path, 1e-15);
+    grid.ratio = positive(table, "grid.ratio", path, 1);
+    grid.driver_input_slew_max = positive(table, "grid.driver_input_slew_max_ps", path, 1e-12);
+    grid.capture_pin_max = positive(table, "grid.capture_pin_max_ff", path, 1e-15);
+    grid.refine_passes = static_cast<int>(required<int64_t>(table, "grid.refine_passes", path));
+    grid.points_per_deck = static_cast<int>(required<int64_t>(table, "grid.points_per_deck", path));
+    grid.settle = positive(table, "grid.settle_ns", path, 1e-9);
+    grid.capacitance_slew = positive(table, "grid.capacitance_slew_ps", path, 1e-12);
+    grid.longest_wire_um = *std::max_element(plan.lengths_um.begin(), plan.lengths_um.end());
+    if (grid.refine_passes < 0 || grid.points_per_deck < 1)
+        fail_at(path, 0, "refine_passes must be 0 or more and points_per_deck 1 or more");
+    return plan;
+}
+
+}  // namespace headtail

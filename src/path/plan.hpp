@@ -1,0 +1,45 @@
+// Plans under plans/: the cells, corners, grids and counts of one run.
+#pragma once
+
+#include <string>
+#include <vector>
+
+namespace headtail {
+
+struct Corner {
+    std::string name;          // typ_1p20V_25C, as the kit's Liberty names it
+    std::string mos_section;   // section of cornerMOSlv.lib
+};
+
+struct GridSettings {
+    double slew_first = 5e-12;
+    double load_first = 0.5e-15;
+    double ratio = 2;
+    double driver_input_slew_max = 0;   // largest slew at a driver input
+    double capture_pin_max = 0;         // allowance for the capture pin on the longest wire
+    double longest_wire_um = 0;
+    int refine_passes = 3;
+    int points_per_deck = 16;
+    double settle = 1.5e-9;
+    double edge_start = 50e-12;
+    double capacitance_slew = 40e-12;
+    double fine_step = 1e-12;
+    double step_limit = 10e-12;
+    double step_agreement = 0.5e-12;
+};
+
+struct Plan {
+    std::string path;
+    std::string name;
+    std::string kit;
+    std::vector<std::string> cells;
+    std::vector<Corner> corners;
+    std::vector<double> lengths_um;
+    std::string families;
+    std::string bounds;
+    GridSettings grid;
+};
+
+Plan read_plan(const std::string& path);
+
+}  // namespace headtail

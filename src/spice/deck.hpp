@@ -1,0 +1,17 @@
+// SPICE deck templates: {{name}} fields filled from a table of values.
+#pragma once
+
+#include <map>
+#include <string>
+
+namespace headtail {
+
+// Every field of the template must have a value; a field left unfilled is an error.
+std::string render_template(const std::string& text, const std::map<std::string, std::string>& values,
+                            const std::string& source);
+std::string render_template_file(const std::string& path, const std::map<std::string, std::string>& values);
+
+// SPICE number with an explicit exponent, for example 5e-12
+std::string spice_number(double value);
+
+}  // namespace headtail

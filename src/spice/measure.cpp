@@ -1,0 +1,89 @@
+#include "spice/measure.hpp"
+
+#include "kit/error.hpp"
+
+#include <cerrno>
+#include <cmath>
+#include <cstdlib>
+#include <set>
+#include <sstream>
+
+namespace headtail {
+
+double TaggedPoint::at(const std::string& key) const
+{
+    auto found = values.find(key);
+    if (found == values.end())
+        fail("point " + std::to_string(index) + " has no value " + key);
+    return found->second;
+}
+
+void check_log(const std::string& log, const std::string& source)
+{
+    std::istringstream in(log);
+    std::string line;
+    int number = 0;
+    while (std::getline(in, line)) {
+        ++number;
+        if (line.find("Error") != std::string::npos || line.find("ERROR") != std::string::npos ||
+            line.find("failed") != std::string::npos)
+            fail_at(source, number, "ngspice reported: " + line);
+    }
+}
+
+std::vector<TaggedPoint> parse_tagged(const std::string& log, const std::string& tag, int points,
+                                      const std::vector<std::string>& keys, const std::string& source)
+{
+    std::vector<TaggedPoint> result(points);
+    std::vector<bool> seen(points, false);
+    std::set<std::string> wanted(keys.begin(), keys.end());
+    std::istringstream in(log);
+    std::string line;
+    int number = 0;
+    while (std::getline(in, line)) {
+        ++number;
+        if (!line.empty() && line.back() == '\r')
+            line.pop_back();
+        if (line.compare(0, tag.size() + 1, tag + " ") != 0)
+            continue;
+        std::istringstream words(line.substr(tag.size() + 1));
+        std::string index_text;
+        words >> index_text;
+        char* end = nullptr;
+        long index = std::strtol(index_text.c_str(), &end, 10);
+        if (index_text.empty() || *end != '\0' || index < 0 || index >= points)
+            fail_at(source, number, "tagged line has no valid point index: " + line);
+        if (seen[index])
+            fail_at(source, number, "point " + std::to_string(index) + " is printed twice");
+        TaggedPoint point;
+        point.index = static_cast<int>(index);
+        std::string word;
+        while (words >> word) {
+            size_t equal = word.find('=');
+            if (equal == std::string::npos || equal == 0)
+                fail_at(source, number, "garbled field '" + word + "'");
+            std::string key = word.substr(0, equal);
+            std::string text = word.substr(equal + 1);
+            if (!wanted.count(key))
+                fail_at(source, number, "unexpected field " + key);
+            if (point.values.count(key))
+                fail_at(source, number, "field " + key + " is printed twice");
+            errno = 0;
+            double value = std::strtod(text.c_str(), &end);
+            if (text.empty() || *end != '\0' || errno == ERANGE || !std::isfinite(value))
+                fail_at(source, number, "garbled value " + key + "=" + text);
+            point.values[key] = value;
+        }
+        for (const std::string& key : keys)
+            if (!point.values.count(key))
+                fail_at(source, number, "point " + std::to_string(index) + " lacks field " + key);
+        seen[index] = true;
+        result[index] = point;
+    }
+    for (int index = 0; index < points; ++index)
+        if (!seen[index])
+            fail_at(source, 0, "point " + std::to_string(index) + " of " + std::to_string(points) + " is missing");
+    return result;
+}
+
+}  // namespace headtail

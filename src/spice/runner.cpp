@@ -1,0 +1,211 @@
+#include "spice/runner.hpp"
+
+#include "kit/error.hpp"
+
+#include <algorithm>
+#include <cstdlib>
+#include <cstring>
+#include <fcntl.h>
+#include <filesystem>
+#include <fstream>
+#include <mutex>
+#include <sstream>
+#include <sys/wait.h>
+#include <thread>
+#include <unistd.h>
+
+namespace headtail {
+
+namespace fs = std::filesystem;
+
+int default_workers()
+{
+    unsigned cores = std::max(1u, std::thread::hardware_concurrency());
+    long long memory_kb = 0;
+    std::ifstream meminfo("/proc/meminfo");
+    std::string key;
+    while (meminfo >> key) {
+        if (key == "MemTotal:") {
+            meminfo >> memory_kb;
+            break;
+        }
+        meminfo.ignore(1 << 16, '\n');
+    }
+    int by_memory = static_cast<int>(memory_kb / (2LL * 1024 * 1024));
+    if (by_memory < 1)
+        by_memory = 1;
+    return std::max(1, std::min(static_cast<int>(cores), by_memory));
+}
+
+std::string find_program(const std::string& name)
+{
+    const char* path = std::getenv("PATH");
+    if (path == nullptr)
+        fail("PATH is not set, so " + name + " cannot be found");
+    std::istringstream folders(path);
+    std::string folder;
+    while (std::getline(folders, folder, ':')) {
+        fs::path candidate = fs::path(folder.empty() ? "." : folder) / name;
+        if (fs::is_regular_file(candidate) && ::access(candidate.c_str(), X_OK) == 0)
+            return fs::canonical(candidate).string();
+    }
+    fail("program " + name + " is not on PATH");
+}
+
+int run_program(const std::vector<std::string>& arguments, const std::string& folder, const std::string& log_path,
+                const std::vector<std::pair<std::string, std::string>>& environment)
+{
+    std::vector<char*> argv;
+    for (const std::string& argument : arguments)
+        argv.push_back(const_cast<char*>(argument.c_str()));
+    argv.push_back(nullptr);
+
+    pid_t child = ::fork();
+    if (child < 0)
+        fail("fork failed: " + std::string(std::strerror(errno)));
+    if (child == 0) {
+        if (::chdir(folder.c_str()) != 0)
+            ::_exit(126);
+        int log = ::open(log_path.c_str(), O_WRONLY | O_CREAT | O_TRUNC, 0644);
+        int input = ::open("/dev/null", O_RDONLY);
+        if (log < 0 || input < 0)
+            ::_exit(126);
+        ::dup2(input, 0);
+        ::dup2(log, 1);
+        ::dup2(log, 2);
+        for (const auto& [name, value] : environment)
+            ::setenv(name.c_str(), value.c_str(), 1);
+        ::execv(argv[0], argv.data());
+        ::_exit(127);
+    }
+    int status = 0;
+    while (::waitpid(child, &status, 0) < 0)
+        if (errno != EINTR)
+            fail("waitpid failed");
+    if (WIFEXITED(status))
+        return WEXITSTATUS(status);
+    return 128 + (WIFSIGNALED(status) ? WTERMSIG(status) : 0);
+}
+
+namespace {
+
+// The version string of the ngspice binary, asked once for each binary and then kept by its hash.
+std::string ngspice_version_of(const std::string& binary, const std::string& cache_folder)
+{
+    std::string binary_hash = sha256_hex(read_text(binary));
+    fs::path stored = fs::path(cache_folder) / ("ngspice-" + binary_hash + ".version");
+    if (fs::is_regular_file(stored))
+        return read_text(stored.string());
+    fs::create_directories(cache_folder);
+    std::string log = (fs::path(cache_folder) / "ngspice-version.log").string();
+    int status = run_program({binary, "-v"}, cache_folder, log, {});
+    std::string text = read_text(log);
+    std::istringstream lines(text);
+    std::string line, version;
+    while (std::getline(lines, line))
+        if (line.find("ngspice-") != std::string::npos) {
+            version = line;
+            break;
+        }
+    if (status != 0 || version.empty())
+        fail_at(log, 0, "ngspice -v gave no version line");
+    write_atomically(stored.string(), version);
+    return version;
+}
+
+std::string tagged_lines(const std::string& log, const std::string& tag)
+{
+    std::istringstream in(log);
+    std::string line, out;
+    while (std::getline(in, line))
+        if (line.compare(0, tag.size() + 1, tag + " ") == 0)
+            out += line + "\n";
+    return out;
+}
+
+}  // namespace
+
+SpiceRunner::SpiceRunner(const Kit& kit, std::string build_folder, int workers)
+    : kit_(kit), build_(fs::absolute(build_folder).lexically_normal().string()), workers_(workers),
+      cache_(build_ + "/cache")
+{
+    if (workers_ < 1)
+        fail("the worker count must be at least 1");
+    ngspice_ = find_program("ngspice");
+    version_ = ngspice_version_of(ngspice_, build_ + "/cache");
+    search_ = {kit_.model_dir(), kit_.root + "/libs.ref/sg13g2_stdcell/spice"};
+}
+
+SpiceResult SpiceRunner::run_one(const SpiceJob& job, int worker)
+{
+    SpiceResult result;
+    std::string key;
+    try {
+        auto dependencies = deck_dependencies(job.deck, kit_.spiceinit(), search_, kit_.pdk_root, kit_.name);
+        key = cache_key(job.deck, dependencies, version_);
+        if (auto stored = cache_.load(key)) {
+            result.points = parse_tagged(*stored, job.tag, job.points, job.keys, "cache " + key);
+            result.ok = true;
+            result.from_cache = true;
+            return result;
+        }
+
+        fs::path folder = fs::path(build_) / "run" / ("worker" + std::to_string(worker));
+        fs::create_directories(folder);
+        fs::copy_file(kit_.spiceinit(), folder / ".spiceinit", fs::copy_options::overwrite_existing);
+        std::string deck_path = (folder / "deck.sp").string();
+        std::string log_path = (folder / "deck.log").string();
+        write_atomically(deck_path, job.deck);
+        std::ofstream(folder / "job.txt") << job.name << "\n";
+
+        int status = run_program({ngspice_, "-b", "deck.sp"}, folder.string(), log_path,
+                                 {{"PDK_ROOT", kit_.pdk_root}, {"PDK", kit_.name}, {"OMP_NUM_THREADS", "1"}});
+        std::string log = read_text(log_path);
+        std::string source = job.name + " (" + log_path + ")";
+        if (status != 0)
+            fail(source + ": ngspice exited with status " + std::to_string(status));
+        check_log(log, source);
+        result.points = parse_tagged(log, job.tag, job.points, job.keys, source);
+        cache_.store(key, tagged_lines(log, job.tag));
+        result.ok = true;
+    } catch (const std::exception& error) {
+        result.ok = false;
+        result.error = error.what();
+    }
+    return result;
+}
+
+std::vector<SpiceResult> SpiceRunner::run(const std::vector<SpiceJob>& jobs)
+{
+    std::vector<SpiceResult> results(jobs.size());
+    std::atomic<size_t> next{0};
+    std::mutex guard;
+    auto work = [&](int worker) {
+        while (true) {
+            size_t index = next.fetch_add(1);
+            if (index >= jobs.size())
+                return;
+            SpiceResult result = run_one(jobs[index], worker);
+            std::lock_guard<std::mutex> lock(guard);
+            if (result.from_cache) {
+                counts_.decks_cached += 1;
+                counts_.transients_cached += jobs[index].transients;
+            } else {
+                counts_.decks_started += 1;
+                counts_.transients_started += jobs[index].transients;
+            }
+            if (!result.ok)
+                counts_.decks_failed += 1;
+            results[index] = std::move(result);
+        }
+    };
+    int count = std::min<int>(workers_, static_cast<int>(jobs.size()));
+    std::vector<std::thread> threads;
+    for (int worker = 0; worker < count; ++worker)
+        threads.emplace_back(work, worker);
+    for (auto& thread : threads)
+        thread.join();
+    return results;
+}
+
+}  // namespace headtail

@@ -1,0 +1,73 @@
+// ngspice runs in a pool of workers, one run folder and one ngspice process per worker.
+// A deck's tagged lines are cached once its log is clean and every point is complete, so an
+// unchanged deck is never simulated twice. A failed run is reported and never stored.
+#pragma once
+
+#include "kit/kit.hpp"
+#include "spice/cache.hpp"
+#include "spice/measure.hpp"
+
+#include <atomic>
+#include <string>
+#include <vector>
+
+namespace headtail {
+
+struct SpiceJob {
+    std::string name;                  // for messages, for example buf_4/delay/0
+    std::string deck;
+    std::string tag = "HT";
+    int points = 0;
+    int transients = 0;                // transients the deck starts
+    std::vector<std::string> keys;     // fields of every tagged line
+};
+
+struct SpiceResult {
+    bool ok = false;
+    bool from_cache = false;
+    std::string error;
+    std::vector<TaggedPoint> points;
+};
+
+struct RunCounts {
+    long transients_started = 0;
+    long transients_cached = 0;
+    long decks_started = 0;
+    long decks_cached = 0;
+    long decks_failed = 0;
+};
+
+class SpiceRunner {
+public:
+    SpiceRunner(const Kit& kit, std::string build_folder, int workers);
+
+    // Runs every job; results come back in the order of the jobs.
+    std::vector<SpiceResult> run(const std::vector<SpiceJob>& jobs);
+
+    const RunCounts& counts() const { return counts_; }
+    const std::string& ngspice_version() const { return version_; }
+    int workers() const { return workers_; }
+
+private:
+    SpiceResult run_one(const SpiceJob& job, int worker);
+
+    Kit kit_;
+    std::string build_;
+    int workers_;
+    std::string ngspice_;
+    std::string version_;
+    std::vector<std::string> search_;
+    ResultCache cache_;
+    RunCounts counts_;
+};
+
+// Cores, capped at one worker for each 2 GB of memory.
+int default_workers();
+
+std::string find_program(const std::string& name);
+
+// Runs a program with arguments in a folder, output to a log file; returns the exit status.
+int run_program(const std::vector<std::string>& arguments, const std::string& folder, const std::string& log_path,
+                const std::vector<std::pair<std::string, std::string>>& environment);
+
+}  // namespace headtail
