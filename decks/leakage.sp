@@ -24,7 +24,7 @@ while k < npt
   reset
   op
   let idd = -i(vvdd)
-  echo "HT $&k idd=$&idd {{state_echo}}"
+{{state_measure}}  echo "HT $&k idd=$&idd {{state_echo}}"
   destroy all
   let k = k + 1
 end

@@ -180,10 +180,29 @@ PointResult point_from_measures(const TaggedPoint& point, const LibertyHeader& h
     return result;
 }
 
+std::vector<std::string> leakage_keys(const CellDescription& cell)
+{
+    std::vector<std::string> keys{"idd"};
+    for (const CellPin& pin : cell.pins)
+        if (pin.direction == "input")
+            keys.push_back("ipin_" + pin.name);
+    return keys;
+}
+
+double leakage_power(const TaggedPoint& point, const CellDescription& cell, const LeakageState& state, double vdd)
+{
+    // every source counts, the input drivers' gate leakage too
+    double power = vdd * point.at("idd");
+    for (const CellPin& pin : cell.pins)
+        if (pin.direction == "input")
+            power += state.levels.at(pin.name) * vdd * point.at("ipin_" + pin.name);
+    return power;
+}
+
 std::string leakage_deck(const CharacterizeSetup& setup, const CellDescription& cell)
 {
     std::map<std::string, std::string> nodes{{cell.power, "vdd"}, {cell.ground, "vss"}};
-    std::string params, sources, vectors, alter, echo;
+    std::string params, sources, vectors, alter, measure, echo;
     for (const CellPin& pin : cell.pins) {
         if (pin.direction == "output") {
             nodes[pin.name] = "open_" + pin.name;
@@ -198,6 +217,8 @@ std::string leakage_deck(const CharacterizeSetup& setup, const CellDescription& 
         vectors += " 0\n";
         alter += "  let v_" + pin.name + " = lvl_" + pin.name + "[k]\n";
         alter += "  alterparam lv_" + pin.name + " = $&v_" + pin.name + "\n";
+        measure += "  let ipin_" + pin.name + " = -i(vst_" + pin.name + ")\n";
+        echo += " ipin_" + pin.name + "=$&ipin_" + pin.name;
     }
     auto ports = read_subckt_ports(setup.kit.stdcell_spice(), cell.name);
     std::map<std::string, std::string> values{
@@ -212,6 +233,7 @@ std::string leakage_deck(const CharacterizeSetup& setup, const CellDescription& 
         {"instance", instance_line(cell, ports, nodes)},
         {"state_vectors", vectors},
         {"state_alter", alter},
+        {"state_measure", measure},
         {"state_echo", echo},
         {"points", std::to_string(cell.leakage.size())},
     };
@@ -349,7 +371,7 @@ std::vector<CellModel> characterize_combinational(const CharacterizeSetup& setup
             job.deck = leakage_deck(setup, cell);
             job.points = static_cast<int>(cell.leakage.size());
             job.transients = 0;
-            job.keys = {"idd"};
+            job.keys = leakage_keys(cell);
             jobs.push_back(job);
         }
         auto results = runner.run(jobs);
@@ -360,11 +382,11 @@ std::vector<CellModel> characterize_combinational(const CharacterizeSetup& setup
                 continue;
             }
             for (const TaggedPoint& point : results[c].points) {
-                double current = point.at("idd");
-                if (!(current > 0))
-                    models[c].error = cells[c].name + ": leakage current of state " + cells[c].leakage[point.index].when +
-                                      " is not positive";
-                models[c].leakage.emplace_back(cells[c].leakage[point.index].when, current * setup.vdd);
+                const LeakageState& state = cells[c].leakage[point.index];
+                double power = leakage_power(point, cells[c], state, setup.vdd);
+                if (!(power > 0))
+                    models[c].error = cells[c].name + ": leakage power of state " + state.when + " is not positive";
+                models[c].leakage.emplace_back(state.when, power);
             }
         }
     }

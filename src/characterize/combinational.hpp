@@ -81,5 +81,9 @@ std::vector<std::string> comb_sweep_keys();
 
 // Deck of decks/leakage.sp for every leakage state of a cell.
 std::string leakage_deck(const CharacterizeSetup& setup, const CellDescription& cell);
+std::vector<std::string> leakage_keys(const CellDescription& cell);
+
+// Static power of one state from all sources: the supply and the input drivers.
+double leakage_power(const TaggedPoint& point, const CellDescription& cell, const LeakageState& state, double vdd);
 
 }  // namespace headtail

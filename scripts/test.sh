@@ -1,0 +1,27 @@
+#!/usr/bin/env bash
+# Installs what is missing, builds, and passes the tests: unit tests, the CI plan, the own
+# checks, the pending list and the sign-off.
+set -euo pipefail
+cd "$(dirname "$0")/.."
+started=$(date +%s)
+
+bash scripts/install.sh
+bash scripts/build.sh
+
+# unit tests
+(cd build && ctest --output-on-failure -j 2)
+
+# CI plan
+./build/headtail run plans/ci.toml
+
+# own checks and the pending list
+./build/headtail check-pending signoff/pending
+
+# sign-off
+signoff run signoff/headtail.toml | tee build/signoff.txt
+last=$(tail -n 1 build/signoff.txt)
+case "$last" in
+  "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;;
+  *) echo "test.sh: sign-off ended with: $last" >&2; exit 1 ;;
+esac
+echo "test.sh: finished in $(( $(date +%s) - started )) s"

@@ -1,0 +1,55 @@
+# headtail-paths
+
+headtail-paths tells how far OpenSTA's timing of register-to-register paths through long wires
+agrees with transistor-level ngspice on IHP SG13G2. A path is a launch flop, a driver, an RC wire
+of up to 1 mm and a capture cell. The kit characterises the path cells from the kit's plain SPICE
+netlists into its own Liberty, and will write Verilog, SDC, SPEF and ngspice decks for each path,
+time both ways, and report errors, reduced wire models and wire energy. The design is in the
+project's architecture document. What is built so far is the characterisation of the two drivers,
+`sg13g2_buf_4` and `sg13g2_buf_8`, at `typ_1p20V_25C`. Every part not built yet stands in
+`signoff/pending`.
+
+## Commands
+
+Set up, build and run the main job (`plans/full.toml`):
+
+    bash scripts/main.sh
+
+Set up, build and pass the tests (this is what `.ci/run` calls):
+
+    bash scripts/test.sh
+
+Both install the Debian packages that are missing (CMake, a C++17 compiler, Eigen, Boost,
+toml++, nlohmann-json, GoogleTest, OpenSSL), so they run as root or with sudo. They also need
+these tools of the machine on `PATH`, which they do not install:
+
+| tool | use |
+|---|---|
+| ngspice 45 | every simulation |
+| `signoff` | the project's sign-off; only a last line of `SIGNOFF PASS` is signed off |
+
+and `$PDK_ROOT` pointing at the process kits, with `ihp-sg13g2` below it.
+
+## Running
+
+`build/headtail run PLAN [--jobs N]` characterises the plan's cells at its corners and writes
+`build/lib/CORNER/headtail_CORNER.lib`. The worker count defaults to the number of cores, capped
+at one worker for each 2 GB of memory. Each worker has its own run folder under `build/run/`
+with a copy of the kit's `.spiceinit`. Results are cached under `build/cache/` by the SHA-256 of
+the deck, every file it reads and the ngspice version, so a second run of an unchanged plan starts
+no ngspice. Every run prints how many transients it started and how many came from the cache,
+and the worst unseen-point error of every table.
+
+`build/headtail check-pending signoff/pending` prints the pending list and fails if an accuracy
+row (kit median, unseen points, timed paths, wire models, energy) stands on it.
+
+## Sign-off
+
+`signoff run signoff/headtail.toml` judges the written Liberty against fresh ngspice runs and the
+kit's tables. The locked files `signoff/headtail.limits.toml` and `spec/bounds.toml` are copies
+of the specification's, made with
+
+    rsync -rl --exclude pending ../shared/lock/ .
+
+and are never edited. The committed `liberty/headtail_typ_1p20V_25C.lib` is a copy of the built
+library, and `signoff` checks that the two agree.
