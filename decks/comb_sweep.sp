@@ -56,8 +56,11 @@ while k < npt
   meas tran vend1 find v(out) at=$&t2
   meas tran qdd1 integ i(vvdd) from=$&t1 to=$&t2
   meas tran qin1 integ i(vin) from=$&t1 to=$&t2
-  meas tran idd0 find i(vvdd) at=$&t1
-  meas tran idd1 find i(vvdd) at=$&t2
+  * static currents as averages over a settled stretch, because the trapezoidal rule leaves
+  * the supply current ringing from step to step after an edge
+  let tsettled1 = t2 - {{settle}} / 3
+  meas tran idd0 avg i(vvdd) from=0 to=$&t1
+  meas tran idd1 avg i(vvdd) from=$&tsettled1 to=$&t2
 
   * second edge, input falling
   meas tran in2 when v(in)={{vin_delay_fall}} cross=1 td=$&t2
@@ -68,7 +71,8 @@ while k < npt
   meas tran vend2 find v(out) at=$&tlast
   meas tran qdd2 integ i(vvdd) from=$&t2 to=$&tlast
   meas tran qin2 integ i(vin) from=$&t2 to=$&tlast
-  meas tran idd2 find i(vvdd) at=$&tlast
+  let tsettled2 = tlast - {{settle}} / 3
+  meas tran idd2 avg i(vvdd) from=$&tsettled2 to=$&tlast
 
   echo "HT $&k slew=$&s load=$&c t1=$&t1 t2=$&t2 tstop=$&tlast in1=$&in1 out1=$&out1 lo1=$&lo1 hi1=$&hi1 vbegin=$&vbegin vend1=$&vend1 qdd1=$&qdd1 qin1=$&qin1 idd0=$&idd0 idd1=$&idd1 in2=$&in2 out2=$&out2 lo2=$&lo2 hi2=$&hi2 vend2=$&vend2 qdd2=$&qdd2 qin2=$&qin2 idd2=$&idd2"
   destroy all

@@ -1,0 +1,149 @@
+#include "characterize/cell.hpp"
+#include "kit/error.hpp"
+#include "path/plan.hpp"
+
+#include <gtest/gtest.h>
+
+#include <cstdlib>
+#include <filesystem>
+#include <string>
+
+using namespace headtail;
+namespace fs = std::filesystem;
+
+namespace {
+
+// Removes the folder when the test ends.
+class TemporaryFolder {
+public:
+    TemporaryFolder()
+    {
+        std::string pattern = (fs::temp_directory_path() / "headtail_cell_plan_XXXXXX").string();
+        if (mkdtemp(pattern.data()) == nullptr)
+            fail("cannot create a temporary folder");
+        path = pattern;
+    }
+    ~TemporaryFolder() { fs::remove_all(path); }
+    fs::path path;
+
+    std::string write(const std::string& name, const std::string& text) const
+    {
+        std::string file = (path / name).string();
+        write_atomically(file, text);
+        return file;
+    }
+};
+
+const std::string nand_pins =
+    "name = \"sg13g2_nand2_1\"\n"
+    "\n"
+    "[[pin]]\n"
+    "name = \"A\"\n"
+    "direction = \"input\"\n"
+    "\n"
+    "[[pin]]\n"
+    "name = \"B\"\n"
+    "direction = \"input\"\n"
+    "\n";
+
+const std::string nand_output =
+    "[[pin]]\n"
+    "name = \"Y\"\n"
+    "direction = \"output\"\n"
+    "function = \"!(A&B)\"\n"
+    "\n";
+
+std::string nand_arc(const std::string& sense)
+{
+    return "[[arc]]\n"
+           "related = \"A\"\n"
+           "output = \"Y\"\n"
+           "sense = \"" + sense + "\"\n"
+           "side = { B = 1 }\n"
+           "\n";
+}
+
+const std::string nand_leakage =
+    "[[leakage]]\n"
+    "when = \"!A&!B\"\n"
+    "levels = { A = 0, B = 0 }\n";
+
+}  // namespace
+
+TEST(ReadCell, Buffer)
+{
+    CellDescription cell = read_cell("cells/sg13g2_buf_4.toml");
+    EXPECT_EQ(cell.name, "sg13g2_buf_4");
+    ASSERT_EQ(cell.pins.size(), 2u);
+    EXPECT_EQ(cell.pin("A").direction, "input");
+    EXPECT_EQ(cell.pin("X").direction, "output");
+    EXPECT_EQ(cell.pin("X").function, "A");
+    ASSERT_EQ(cell.arcs.size(), 1u);
+    EXPECT_EQ(cell.arcs[0].related, "A");
+    EXPECT_EQ(cell.arcs[0].output, "X");
+    EXPECT_EQ(cell.arcs[0].sense, "positive_unate");
+    ASSERT_EQ(cell.leakage.size(), 2u);
+    EXPECT_EQ(cell.leakage[0].levels.at("A"), 0);
+    EXPECT_EQ(cell.leakage[1].levels.at("A"), 1);
+}
+
+TEST(ReadCell, WrittenNandReads)
+{
+    TemporaryFolder folder;
+    std::string path = folder.write("nand.toml", nand_pins + nand_output + nand_arc("negative_unate") + nand_leakage);
+    CellDescription cell = read_cell(path);
+    ASSERT_EQ(cell.arcs.size(), 1u);
+    EXPECT_EQ(cell.arcs[0].side.at("B"), 1);
+}
+
+TEST(ReadCell, UnknownSenseThrows)
+{
+    TemporaryFolder folder;
+    std::string path = folder.write("nand.toml", nand_pins + nand_output + nand_arc("non_unate") + nand_leakage);
+    EXPECT_THROW(read_cell(path), Error);
+}
+
+TEST(ReadCell, OutputWithoutFunctionThrows)
+{
+    TemporaryFolder folder;
+    std::string output = "[[pin]]\nname = \"Y\"\ndirection = \"output\"\n\n";
+    std::string path = folder.write("nand.toml", nand_pins + output + nand_arc("negative_unate") + nand_leakage);
+    EXPECT_THROW(read_cell(path), Error);
+}
+
+TEST(ReadCell, LeakageStateLackingInputThrows)
+{
+    TemporaryFolder folder;
+    std::string leakage = "[[leakage]]\nwhen = \"!A\"\nlevels = { A = 0 }\n";
+    std::string path = folder.write("nand.toml", nand_pins + nand_output + nand_arc("negative_unate") + leakage);
+    EXPECT_THROW(read_cell(path), Error);
+}
+
+TEST(ReadPlan, FullAndCi)
+{
+    for (const char* path : {"plans/full.toml", "plans/ci.toml"}) {
+        Plan plan = read_plan(path);
+        EXPECT_EQ(plan.kit, "ihp-sg13g2") << path;
+        EXPECT_FALSE(plan.cells.empty()) << path;
+        ASSERT_FALSE(plan.corners.empty()) << path;
+        EXPECT_EQ(plan.corners[0].name, "typ_1p20V_25C") << path;
+        EXPECT_DOUBLE_EQ(plan.grid.slew_first, 5e-12) << path;
+        EXPECT_DOUBLE_EQ(plan.grid.load_first, 0.5e-15) << path;
+        EXPECT_DOUBLE_EQ(plan.grid.longest_wire_um, 1000) << path;
+    }
+    EXPECT_EQ(read_plan("plans/full.toml").name, "full");
+    EXPECT_EQ(read_plan("plans/ci.toml").name, "ci");
+}
+
+TEST(ReadPlan, MissingSlewFirstThrows)
+{
+    std::string text = read_text("plans/full.toml");
+    std::string line = "slew_first_ps = 5.0\n";
+    size_t found = text.find(line);
+    ASSERT_NE(found, std::string::npos);
+    text.erase(found, line.size());
+
+    TemporaryFolder folder;
+    std::string path = folder.write("plan.toml", text);
+    EXPECT_THROW(read_plan(path), Error);
+}

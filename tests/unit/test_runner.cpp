@@ -1,0 +1,152 @@
+#include "kit/error.hpp"
+#include "kit/kit.hpp"
+#include "spice/runner.hpp"
+
+#include <gtest/gtest.h>
+
+#include <cstdlib>
+#include <filesystem>
+#include <string>
+#include <vector>
+
+using namespace headtail;
+namespace fs = std::filesystem;
+
+namespace {
+
+// Removes the folder when the test ends.
+class TemporaryFolder {
+public:
+    TemporaryFolder()
+    {
+        std::string pattern = (fs::temp_directory_path() / "headtail_runner_XXXXXX").string();
+        if (mkdtemp(pattern.data()) == nullptr)
+            fail("cannot create a temporary folder");
+        path = pattern;
+    }
+    ~TemporaryFolder() { fs::remove_all(path); }
+    fs::path path;
+};
+
+// A divider that needs none of the kit's models; the control lines go between op and .endc.
+std::string divider_deck(const std::string& control)
+{
+    return "* headtail runner divider\n"
+           "v1 a 0 1.2\n"
+           "r1 a b 1k\n"
+           "r2 b 0 1k\n"
+           ".control\n"
+           "set num_threads=1\n"
+           "op\n"
+           "let vb = v(b)\n" +
+           control +
+           ".endc\n"
+           ".end\n";
+}
+
+SpiceJob job_of(const std::string& name, const std::string& deck, int points = 1)
+{
+    SpiceJob job;
+    job.name = name;
+    job.deck = deck;
+    job.points = points;
+    job.transients = 1;
+    job.keys = {"v"};
+    return job;
+}
+
+// Result entries of the cache; the version files beside them are not results.
+int cache_entries(const fs::path& build)
+{
+    int count = 0;
+    if (fs::is_directory(build / "cache"))
+        for (const auto& entry : fs::directory_iterator(build / "cache"))
+            if (entry.path().extension() == ".txt")
+                ++count;
+    return count;
+}
+
+}  // namespace
+
+TEST(SpiceRunner, RunsThenCaches)
+{
+    TemporaryFolder build;
+    SpiceRunner runner(open_kit("ihp-sg13g2"), build.path.string(), 1);
+    SpiceJob job = job_of("divider", divider_deck("echo \"HT 0 v=$&vb\"\n"));
+
+    auto first = runner.run({job});
+    ASSERT_EQ(first.size(), 1u);
+    ASSERT_TRUE(first[0].ok) << first[0].error;
+    EXPECT_FALSE(first[0].from_cache);
+    ASSERT_EQ(first[0].points.size(), 1u);
+    EXPECT_NEAR(first[0].points[0].at("v"), 0.6, 1e-9);
+    EXPECT_EQ(runner.counts().decks_started, 1);
+    EXPECT_EQ(runner.counts().decks_cached, 0);
+    EXPECT_EQ(runner.counts().transients_started, 1);
+    EXPECT_EQ(runner.counts().transients_cached, 0);
+    EXPECT_EQ(cache_entries(build.path), 1);
+
+    auto second = runner.run({job});
+    ASSERT_TRUE(second[0].ok) << second[0].error;
+    EXPECT_TRUE(second[0].from_cache);
+    ASSERT_EQ(second[0].points.size(), 1u);
+    EXPECT_EQ(second[0].points[0].at("v"), first[0].points[0].at("v"));
+    EXPECT_EQ(runner.counts().decks_started, 1);
+    EXPECT_EQ(runner.counts().decks_cached, 1);
+    EXPECT_EQ(runner.counts().transients_started, 1);
+    EXPECT_EQ(runner.counts().transients_cached, 1);
+    EXPECT_EQ(runner.counts().decks_failed, 0);
+}
+
+TEST(SpiceRunner, ErrorLineIsNeverCached)
+{
+    TemporaryFolder build;
+    SpiceRunner runner(open_kit("ihp-sg13g2"), build.path.string(), 1);
+    SpiceJob job = job_of("planted", divider_deck("echo \"HT 0 v=$&vb\"\necho \"Error: planted\"\n"));
+
+    auto first = runner.run({job});
+    EXPECT_FALSE(first[0].ok);
+    EXPECT_NE(first[0].error.find("Error: planted"), std::string::npos) << first[0].error;
+    EXPECT_EQ(runner.counts().decks_started, 1);
+    EXPECT_EQ(runner.counts().decks_failed, 1);
+
+    auto second = runner.run({job});
+    EXPECT_FALSE(second[0].ok);
+    EXPECT_FALSE(second[0].from_cache);
+    EXPECT_EQ(runner.counts().decks_started, 2);
+    EXPECT_EQ(runner.counts().decks_cached, 0);
+    EXPECT_EQ(runner.counts().decks_failed, 2);
+    EXPECT_EQ(runner.counts().transients_started, 2);
+    EXPECT_EQ(cache_entries(build.path), 0);
+}
+
+TEST(SpiceRunner, FailedMeasureIsNeverCached)
+{
+    TemporaryFolder build;
+    SpiceRunner runner(open_kit("ihp-sg13g2"), build.path.string(), 1);
+    // v(b) stays at 0.6 V, so the crossing at 5 V is never found
+    SpiceJob job = job_of("meas", divider_deck("tran 1n 10n\n"
+                                               "meas tran tx when v(b)=5 cross=1\n"
+                                               "echo \"HT 0 v=$&vb\"\n"));
+
+    auto first = runner.run({job});
+    EXPECT_FALSE(first[0].ok);
+    EXPECT_NE(first[0].error.find("tx"), std::string::npos) << first[0].error;
+
+    runner.run({job});
+    EXPECT_EQ(runner.counts().decks_started, 2);
+    EXPECT_EQ(cache_entries(build.path), 0);
+}
+
+TEST(SpiceRunner, MissingPointFails)
+{
+    TemporaryFolder build;
+    SpiceRunner runner(open_kit("ihp-sg13g2"), build.path.string(), 1);
+    SpiceJob job = job_of("one of two", divider_deck("echo \"HT 0 v=$&vb\"\n"), 2);
+
+    auto result = runner.run({job});
+    EXPECT_FALSE(result[0].ok);
+    EXPECT_NE(result[0].error.find("point 1 of 2"), std::string::npos) << result[0].error;
+    EXPECT_EQ(runner.counts().decks_failed, 1);
+    EXPECT_EQ(cache_entries(build.path), 0);
+}

@@ -1,0 +1,253 @@
+// The product's pin capacitance, internal energy and leakage of sg13g2_buf_4 against a second method.
+#include "characterize/cell.hpp"
+#include "characterize/combinational.hpp"
+#include "kit/error.hpp"
+#include "kit/kit.hpp"
+#include "kit/liberty_header.hpp"
+#include "path/plan.hpp"
+#include "spice/deck.hpp"
+#include "spice/runner.hpp"
+
+#include <gtest/gtest.h>
+
+#include <algorithm>
+#include <cmath>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <map>
+#include <sstream>
+#include <string>
+#include <vector>
+
+using namespace headtail;
+namespace fs = std::filesystem;
+
+namespace {
+
+struct Waveform {
+    std::vector<double> time, supply, output;   // i(vvdd), v(out)
+};
+
+// wrdata with wr_singlescale: time, then one column for each vector
+Waveform read_waveform(const std::string& path)
+{
+    std::ifstream in(path);
+    if (!in)
+        fail("no waveform file " + path);
+    Waveform wave;
+    std::string line;
+    while (std::getline(in, line)) {
+        std::istringstream words(line);
+        double t, i, v;
+        if (words >> t >> i >> v) {
+            wave.time.push_back(t);
+            wave.supply.push_back(i);
+            wave.output.push_back(v);
+        }
+    }
+    if (wave.time.size() < 100)
+        fail("waveform file " + path + " holds " + std::to_string(wave.time.size()) + " samples");
+    return wave;
+}
+
+double value_at(const std::vector<double>& time, const std::vector<double>& values, double t)
+{
+    size_t i = 1;
+    while (i + 1 < time.size() && time[i] < t)
+        ++i;
+    double share = (t - time[i - 1]) / (time[i] - time[i - 1]);
+    return values[i - 1] + share * (values[i] - values[i - 1]);
+}
+
+// trapezoid rule, with the window's ends interpolated
+double integral(const std::vector<double>& time, const std::vector<double>& values, double from, double to)
+{
+    double sum = 0;
+    double t = from, y = value_at(time, values, from);
+    for (size_t i = 0; i < time.size(); ++i) {
+        if (time[i] <= from)
+            continue;
+        double next = std::min(time[i], to);
+        double y_next = value_at(time, values, next);
+        sum += 0.5 * (y + y_next) * (next - t);
+        t = next, y = y_next;
+        if (time[i] >= to)
+            break;
+    }
+    return sum;
+}
+
+double relative(double value, double reference) { return (value - reference) / reference; }
+
+SpiceJob job_of(const std::string& name, const std::string& deck, int points, const std::vector<std::string>& keys)
+{
+    SpiceJob job;
+    job.name = name;
+    job.deck = deck;
+    job.points = points;
+    job.keys = keys;
+    return job;
+}
+
+void require_ok(const std::vector<SpiceResult>& results)
+{
+    for (const SpiceResult& result : results)
+        if (!result.ok)
+            fail(result.error);
+}
+
+}  // namespace
+
+class SecondMethod : public ::testing::Test {
+protected:
+    void SetUp() override
+    {
+        setup.kit = open_kit("ihp-sg13g2");
+        setup.header = read_liberty_header(setup.kit.stdcell_liberty("typ_1p20V_25C"));
+        setup.corner = {"typ_1p20V_25C", "mos_tt"};
+        setup.vdd = setup.header.conditions.voltage;
+        setup.temperature = setup.header.conditions.temperature;
+        setup.grid = read_plan("plans/full.toml").grid;
+        setup.decks = "decks";
+        cell = read_cell("cells/sg13g2_buf_4.toml");
+
+        std::string pattern = (fs::temp_directory_path() / "second_method_XXXXXX").string();
+        if (::mkdtemp(pattern.data()) == nullptr)
+            fail("cannot make a temporary folder from " + pattern);
+        folder = pattern;
+    }
+
+    void TearDown() override { fs::remove_all(folder); }
+
+    std::string render(const std::string& name, std::map<std::string, std::string> values) const
+    {
+        values["netlist"] = setup.kit.stdcell_spice();
+        values["vdd"] = spice_number(setup.vdd);
+        return render_template_file("tests/cases/second_method/" + name, values);
+    }
+
+    CharacterizeSetup setup;
+    CellDescription cell;
+    std::string folder;
+};
+
+TEST_F(SecondMethod, InputCapacitanceAgainstSmallSignal)
+{
+    // a slow ramp at the smallest load is quasi-static
+    double slew = 2e-9, load = setup.grid.load_first;
+    const int biases = 25;
+    double frequency = 1e6;
+    SpiceRunner runner(setup.kit, folder, 2);
+    auto results = runner.run({
+        job_of("buf_4/capacitance",
+               comb_sweep_deck(setup, cell, cell.arcs.at(0), {{slew, load}}, setup.grid.step_limit), 1,
+               comb_sweep_keys()),
+        job_of("buf_4/ac_capacitance",
+               render("ac_capacitance.sp", {{"load", spice_number(load)}, {"biases", std::to_string(biases)},
+                                            {"frequency", spice_number(frequency)}}),
+               biases, {"bias", "cin"}),
+    });
+    require_ok(results);
+    PointResult product = point_from_measures(results[0].points.at(0), setup.header, setup.vdd, cell.arcs.at(0).sense,
+                                              "sg13g2_buf_4 slew 2 ns");
+
+    // charge over the swing is the integral of C over the bias
+    const auto& points = results[1].points;
+    double charge = 0;
+    for (size_t k = 1; k < points.size(); ++k) {
+        double step = points[k].at("bias") - points[k - 1].at("bias");
+        charge += 0.5 * (points[k].at("cin") + points[k - 1].at("cin")) * step;
+    }
+    double average = charge / setup.vdd;
+
+    std::cout << "pin A capacitance: product rise " << product.capacitance_rise * 1e15 << " fF, fall "
+              << product.capacitance_fall * 1e15 << " fF; small-signal average over " << biases << " biases "
+              << average * 1e15 << " fF (rise " << 100 * relative(product.capacitance_rise, average) << "%, fall "
+              << 100 * relative(product.capacitance_fall, average) << "%)\n";
+    EXPECT_NEAR(product.capacitance_rise, average, 0.10 * average);
+    EXPECT_NEAR(product.capacitance_fall, average, 0.10 * average);
+}
+
+TEST_F(SecondMethod, InternalEnergyAgainstSupplyWaveform)
+{
+    // the smallest load, where the supply current rings hardest after an edge
+    double slew = 40e-12, load = setup.grid.load_first;
+    std::string wave_path = (fs::path(folder) / "supply.txt").string();
+    std::string deck = comb_sweep_deck(setup, cell, cell.arcs.at(0), {{slew, load}}, setup.grid.step_limit);
+    size_t destroy = deck.find("  destroy all");
+    ASSERT_NE(destroy, std::string::npos);
+    deck.insert(destroy, "  set wr_singlescale\n  wrdata " + wave_path + " i(vvdd) v(out)\n");
+
+    SpiceRunner runner(setup.kit, folder, 1);
+    auto results = runner.run({job_of("buf_4/energy", deck, 1, comb_sweep_keys())});
+    require_ok(results);
+    const TaggedPoint& point = results[0].points.at(0);
+    PointResult product =
+        point_from_measures(point, setup.header, setup.vdd, cell.arcs.at(0).sense, "sg13g2_buf_4 energy");
+    Waveform wave = read_waveform(wave_path);
+
+    // The trapezoidal rule leaves i(vvdd) ringing from step to step after each edge, so the static
+    // current is the mean over the last 0.5 ns before a time rather than the sample at it.
+    auto settled = [&](double t) {
+        double from = std::max(0.0, t - 0.5e-9);
+        return integral(wave.time, wave.supply, from, t) / (t - from);
+    };
+
+    // supply charge of each edge less leakage, and the load's charge where the output rises
+    double t1 = point.at("t1"), t2 = point.at("t2"), tstop = point.at("tstop");
+    double bounds[3] = {t1, t2, tstop};
+    double energy[2];
+    bool rises[2];
+    for (int e = 0; e < 2; ++e) {
+        double from = bounds[e], to = bounds[e + 1];
+        double supply = -integral(wave.time, wave.supply, from, to);
+        double leak = -0.5 * (settled(from) + settled(to)) * (to - from);
+        rises[e] = value_at(wave.time, wave.output, to) > value_at(wave.time, wave.output, from);
+        energy[e] = setup.vdd * (supply - leak - (rises[e] ? load * setup.vdd : 0));
+    }
+    ASSERT_NE(rises[0], rises[1]);
+    double by_hand_rise = rises[0] ? energy[0] : energy[1];
+    double by_hand_fall = rises[0] ? energy[1] : energy[0];
+
+    std::cout << "static supply current of the deck before t1, t2, tstop: " << point.at("idd0") * 1e9 << ", "
+              << point.at("idd1") * 1e9 << ", " << point.at("idd2") * 1e9 << " nA; settled " << settled(t1) * 1e9
+              << ", " << settled(t2) * 1e9 << ", " << settled(tstop) * 1e9 << " nA\n";
+    std::cout << "internal energy at slew " << slew * 1e12 << " ps, load " << load * 1e15 << " fF: product rise "
+              << product.energy_rise * 1e15 << " fJ, fall " << product.energy_fall * 1e15 << " fJ; from "
+              << wave.time.size() << " supply samples rise " << by_hand_rise * 1e15 << " fJ, fall "
+              << by_hand_fall * 1e15 << " fJ (rise " << 100 * relative(product.energy_rise, by_hand_rise)
+              << "%, fall " << 100 * relative(product.energy_fall, by_hand_fall) << "%)\n";
+    EXPECT_NEAR(product.energy_rise, by_hand_rise, 0.02 * std::fabs(by_hand_rise));
+    EXPECT_NEAR(product.energy_fall, by_hand_fall, 0.02 * std::fabs(by_hand_fall));
+}
+
+TEST_F(SecondMethod, LeakageAgainstSettledTransient)
+{
+    double hold = 5e-9;
+    SpiceRunner runner(setup.kit, folder, 2);
+    auto results = runner.run({
+        job_of("buf_4/leakage", leakage_deck(setup, cell), static_cast<int>(cell.leakage.size()), leakage_keys(cell)),
+        job_of("buf_4/leakage_transient", render("leakage_transient.sp", {{"hold", spice_number(hold)}}), 1,
+               {"low", "high", "pin_high"}),
+    });
+    require_ok(results);
+
+    // the input source at VDD delivers the gate leakage too
+    const TaggedPoint& settled = results[1].points.at(0);
+    for (const TaggedPoint& point : results[0].points) {
+        const LeakageState& state = cell.leakage.at(point.index);
+        bool high = state.levels.at("A") == 1;
+        double current = settled.at(high ? "high" : "low");
+        double power = setup.vdd * (current + (high ? settled.at("pin_high") : 0));
+        double product_current = point.at("idd");
+        double product_power = leakage_power(point, cell, state, setup.vdd);
+        std::cout << "leakage when " << state.when << ": product idd " << product_current * 1e12 << " pA, "
+                  << product_power * 1e12 << " pW; settled transient " << current * 1e12 << " pA, " << power * 1e12
+                  << " pW (" << 100 * relative(product_current, current) << "%, "
+                  << 100 * relative(product_power, power) << "%)\n";
+        EXPECT_NEAR(product_current, current, 0.05 * std::fabs(current)) << state.when;
+        EXPECT_NEAR(product_power, power, 0.05 * std::fabs(power)) << state.when;
+    }
+}
