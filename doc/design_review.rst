@@ -99,10 +99,10 @@ says so and names its row in ``signoff/pending``.
        middle grid point of each arc is run again at a 1 ps step, and the run prints the largest
        change and fails a cell above 0.5 ps. Each run prints its transient count. Constraint
        tables on a 4 by 4 subset and bisection in 10 iterations wait on the flop rows.
-     - In the run of plan ``full`` at commit a8cb6833a9 both drivers changed by at most 0.20 ps.
-       Without ``.options trtol=1 reltol=1e-4`` the slews moved by up to 0.88 ps and the check
-       failed, which is why the deck sets them. Plan ``full`` starts 320 transients for the two
-       drivers. ``SpiceRunner.RunsThenCaches`` tests the counts.
+     - In run full-fa94b97a66-20261222 both drivers changed by at most 0.20 ps. In an earlier
+       run without ``.options trtol=1 reltol=1e-4`` the slews moved by up to 0.88 ps and the
+       check failed, which is why the deck sets them. The same run started 320 transients for
+       the two drivers. ``SpiceRunner.RunsThenCaches`` tests the counts.
    * - R10
      - major
      - On ``sg13g2_buf_8`` with 1000 um of ``metal5`` the supply energy per transition less the

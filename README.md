@@ -53,3 +53,15 @@ of the specification's, made with
 
 and are never edited. The committed `liberty/headtail_typ_1p20V_25C.lib` is a copy of the built
 library, and `signoff` checks that the two agree.
+
+## Characterisation
+
+Each arc starts on geometric indexes from 5 ps and 0.5 fF with a ratio of 2. The load index
+reaches past the largest load that a driver sees in the full plan, which is the longest wire of
+the most capacitive family (1000 um of `metal5`, 88.8 fF from the technology LEF) plus an
+allowance of 10 fF for the capture pin, so it ends at 128 fF. The slew index reaches past
+200 ps at the driver input and ends at 320 ps. Both allowances stand in `signoff/pending` until
+the capture cells and launch flops are characterised and the allowances can be checked against
+their own figures. Each table is refined where a point 0.37 of the way across an interval misses
+5% or 2 ps, and the final check uses the points 0.71 of the way across. The run prints the
+worst error of that check for every table and leaves out of the library a cell that misses.
