@@ -1,6 +1,8 @@
 #include "kit/error.hpp"
 #include "report/bounds.hpp"
 
+#include "temporary_folder.hpp"
+
 #include <gtest/gtest.h>
 
 #include <cmath>
@@ -14,19 +16,6 @@ namespace fs = std::filesystem;
 
 namespace {
 
-// Removes the folder when the test ends.
-class TemporaryFolder {
-public:
-    TemporaryFolder()
-    {
-        std::string pattern = (fs::temp_directory_path() / "headtail_bounds_XXXXXX").string();
-        if (mkdtemp(pattern.data()) == nullptr)
-            fail("cannot create a temporary folder");
-        path = pattern;
-    }
-    ~TemporaryFolder() { fs::remove_all(path); }
-    fs::path path;
-};
 
 const Bound unseen{5, 2e-12};
 

@@ -2,6 +2,8 @@
 #include "kit/error.hpp"
 #include "path/plan.hpp"
 
+#include "temporary_folder.hpp"
+
 #include <gtest/gtest.h>
 
 #include <cstdlib>
@@ -13,26 +15,6 @@ namespace fs = std::filesystem;
 
 namespace {
 
-// Removes the folder when the test ends.
-class TemporaryFolder {
-public:
-    TemporaryFolder()
-    {
-        std::string pattern = (fs::temp_directory_path() / "headtail_cell_plan_XXXXXX").string();
-        if (mkdtemp(pattern.data()) == nullptr)
-            fail("cannot create a temporary folder");
-        path = pattern;
-    }
-    ~TemporaryFolder() { fs::remove_all(path); }
-    fs::path path;
-
-    std::string write(const std::string& name, const std::string& text) const
-    {
-        std::string file = (path / name).string();
-        write_atomically(file, text);
-        return file;
-    }
-};
 
 const std::string nand_pins =
     "name = \"sg13g2_nand2_1\"\n"

@@ -2,6 +2,8 @@
 #include "kit/kit.hpp"
 #include "spice/runner.hpp"
 
+#include "temporary_folder.hpp"
+
 #include <gtest/gtest.h>
 
 #include <cstdlib>
@@ -14,19 +16,6 @@ namespace fs = std::filesystem;
 
 namespace {
 
-// Removes the folder when the test ends.
-class TemporaryFolder {
-public:
-    TemporaryFolder()
-    {
-        std::string pattern = (fs::temp_directory_path() / "headtail_runner_XXXXXX").string();
-        if (mkdtemp(pattern.data()) == nullptr)
-            fail("cannot create a temporary folder");
-        path = pattern;
-    }
-    ~TemporaryFolder() { fs::remove_all(path); }
-    fs::path path;
-};
 
 // A divider that needs none of the kit's models; the control lines go between op and .endc.
 std::string divider_deck(const std::string& control)
