@@ -100,7 +100,7 @@ int run_plan(const std::string& plan_path, int jobs, const std::string& build)
         setup.load_index = loads;
         setup.decks = "decks";
 
-        auto models = characterize_combinational(setup, cells, runner, std::cout);
+        auto models = characterize_cells(setup, cells, runner, std::cout);
         for (const CellModel& model : models) {
             if (!model.error.empty()) {
                 failed = true;

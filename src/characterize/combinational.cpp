@@ -1,6 +1,7 @@
 #include "characterize/combinational.hpp"
 
 #include "characterize/grid.hpp"
+#include "characterize/sequential.hpp"
 #include "kit/error.hpp"
 #include "kit/lef.hpp"
 #include "kit/spice_ports.hpp"
@@ -26,19 +27,6 @@ std::string join_numbers(const std::vector<double>& values)
     return out;
 }
 
-std::string instance_line(const CellDescription& cell, const std::vector<std::string>& ports,
-                          const std::map<std::string, std::string>& nodes)
-{
-    std::string line = "xdut";
-    for (const std::string& port : ports) {
-        auto node = nodes.find(port);
-        if (node == nodes.end())
-            fail("port " + port + " of " + cell.name + " in the kit's SPICE is not in " + cell.path);
-        line += " " + node->second;
-    }
-    return line + " " + cell.name;
-}
-
 std::string ps(double seconds)
 {
     char buffer[32];
@@ -54,6 +42,19 @@ std::string where_of(const std::string& cell, double slew, double load)
 }
 
 }  // namespace
+
+std::string dut_instance(const CellDescription& cell, const std::vector<std::string>& ports,
+                         const std::map<std::string, std::string>& nodes)
+{
+    std::string line = "xdut";
+    for (const std::string& port : ports) {
+        auto node = nodes.find(port);
+        if (node == nodes.end())
+            fail("port " + port + " of " + cell.name + " in the kit's SPICE is not in " + cell.path);
+        line += " " + node->second;
+    }
+    return line + " " + cell.name;
+}
 
 std::vector<std::string> comb_sweep_keys()
 {
@@ -114,7 +115,7 @@ std::string comb_sweep_deck(const CharacterizeSetup& setup, const CellDescriptio
         {"t1", spice_number(setup.grid.edge_start)},
         {"settle", spice_number(setup.grid.settle)},
         {"side_sources", side},
-        {"instance", instance_line(cell, ports, nodes)},
+        {"instance", dut_instance(cell, ports, nodes)},
         {"slews", join_numbers(slews)},
         {"points", std::to_string(points.size())},
         {"loads", join_numbers(loads)},
@@ -230,7 +231,7 @@ std::string leakage_deck(const CharacterizeSetup& setup, const CellDescription& 
         {"vdd", spice_number(setup.vdd)},
         {"state_params", params},
         {"state_sources", sources},
-        {"instance", instance_line(cell, ports, nodes)},
+        {"instance", dut_instance(cell, ports, nodes)},
         {"state_vectors", vectors},
         {"state_alter", alter},
         {"state_measure", measure},
@@ -243,9 +244,13 @@ std::string leakage_deck(const CharacterizeSetup& setup, const CellDescription& 
 namespace {
 
 // One arc of one cell through the passes of the grid.
+using TableField = std::pair<std::string, double PointResult::*>;
+
 struct ArcWork {
     size_t cell = 0;
     CellArc arc;
+    SideState side;                    // clock and data levels of a clear or preset arc
+    std::vector<TableField> tables;
     std::vector<double> slews, loads;
     std::map<Point, PointResult> measured;
     std::map<Point, PointResult> fine;   // the step check point at the fine step
@@ -277,18 +282,50 @@ Table2D table_of(const ArcWork& work, double PointResult::*field)
     return table;
 }
 
-const std::vector<std::pair<std::string, double PointResult::*>> timing_tables = {
-    {"cell_rise", &PointResult::delay_rise},
-    {"cell_fall", &PointResult::delay_fall},
-    {"rise_transition", &PointResult::transition_rise},
-    {"fall_transition", &PointResult::transition_fall},
-};
+// A clear arc moves its output down only, a preset arc up only.
+std::vector<TableField> timing_tables(const CellArc& arc)
+{
+    std::vector<TableField> rise{{"cell_rise", &PointResult::delay_rise}, {"rise_transition", &PointResult::transition_rise}};
+    std::vector<TableField> fall{{"cell_fall", &PointResult::delay_fall}, {"fall_transition", &PointResult::transition_fall}};
+    if (arc.type == "clear")
+        return fall;
+    if (arc.type == "preset")
+        return rise;
+    return {rise[0], fall[0], rise[1], fall[1]};
+}
+
+std::string arc_deck(const CharacterizeSetup& setup, const CellDescription& cell, const ArcWork& work,
+                     const std::vector<Point>& points, double step_limit)
+{
+    if (work.arc.type == "rising_edge")
+        return clock_arc_deck(setup, cell, work.arc, points, step_limit);
+    if (work.arc.type == "clear" || work.arc.type == "preset")
+        return clear_arc_deck(setup, cell, work.arc, points, std::vector<SideState>(points.size(), work.side), step_limit);
+    return comb_sweep_deck(setup, cell, work.arc, points, step_limit);
+}
+
+std::vector<std::string> arc_keys(const CellArc& arc)
+{
+    if (arc.type == "rising_edge")
+        return clock_arc_keys();
+    if (arc.type == "clear" || arc.type == "preset")
+        return clear_arc_keys();
+    return comb_sweep_keys();
+}
+
+PointResult arc_point(const CharacterizeSetup& setup, const CellArc& arc, const TaggedPoint& point, const std::string& where)
+{
+    if (arc.type == "rising_edge")
+        return clock_arc_point(point, setup.header, setup.vdd, where);
+    if (arc.type == "clear" || arc.type == "preset")
+        return clear_arc_point(point, setup.header, setup.vdd, arc, where);
+    return point_from_measures(point, setup.header, setup.vdd, arc.sense, where);
+}
 
 }  // namespace
 
-std::vector<CellModel> characterize_combinational(const CharacterizeSetup& setup,
-                                                  const std::vector<CellDescription>& cells, SpiceRunner& runner,
-                                                  std::ostream& log)
+std::vector<CellModel> characterize_cells(const CharacterizeSetup& setup, const std::vector<CellDescription>& cells,
+                                         SpiceRunner& runner, std::ostream& log)
 {
     std::vector<CellModel> models(cells.size());
     std::vector<ArcWork> works;
@@ -299,6 +336,7 @@ std::vector<CellModel> characterize_combinational(const CharacterizeSetup& setup
             ArcWork work;
             work.cell = c;
             work.arc = arc;
+            work.tables = timing_tables(arc);
             work.slews = setup.slew_index;
             work.loads = setup.load_index;
             works.push_back(work);
@@ -324,11 +362,11 @@ std::vector<CellModel> characterize_combinational(const CharacterizeSetup& setup
                 SpiceJob job;
                 job.name = cell.name + "/" + request.work->arc.related + "-" + request.work->arc.output + "/" + stage +
                            "/" + std::to_string(first / size);
-                job.deck = comb_sweep_deck(setup, cell, request.work->arc, chunk,
-                                           request.fine ? setup.grid.fine_step : setup.grid.step_limit);
+                job.deck = arc_deck(setup, cell, *request.work, chunk,
+                                    request.fine ? setup.grid.fine_step : setup.grid.step_limit);
                 job.points = static_cast<int>(chunk.size());
                 job.transients = job.points;
-                job.keys = comb_sweep_keys();
+                job.keys = arc_keys(request.work->arc);
                 jobs.push_back(job);
                 owners.emplace_back(&request, chunk);
             }
@@ -346,8 +384,8 @@ std::vector<CellModel> characterize_combinational(const CharacterizeSetup& setup
             for (const TaggedPoint& tagged : results[n].points) {
                 const Point& point = owners[n].second[tagged.index];
                 try {
-                    store[point] = point_from_measures(tagged, setup.header, setup.vdd, request.work->arc.sense,
-                                                       jobs[n].name + " " + where_of(model.description.name, point.first, point.second));
+                    store[point] = arc_point(setup, request.work->arc, tagged,
+                                             jobs[n].name + " " + where_of(model.description.name, point.first, point.second));
                 } catch (const std::exception& error) {
                     model.error = error.what();
                     log << "FAILED " << error.what() << "\n";
@@ -356,7 +394,60 @@ std::vector<CellModel> characterize_combinational(const CharacterizeSetup& setup
         }
     };
 
-    // first grid, the step check point and leakage
+    // side state of every clear and preset arc: the slowest at the middle grid point
+    {
+        std::vector<SpiceJob> jobs;
+        std::vector<ArcWork*> owners;
+        auto sides = clear_arc_sides();
+        for (ArcWork& work : works) {
+            if (work.arc.type != "clear" && work.arc.type != "preset")
+                continue;
+            Point middle{work.slews[work.slews.size() / 2], work.loads[work.loads.size() / 2]};
+            const CellDescription& cell = cells[work.cell];
+            SpiceJob job;
+            job.name = cell.name + "/" + work.arc.related + "-" + work.arc.output + "/sides";
+            job.deck = clear_arc_deck(setup, cell, work.arc, std::vector<Point>(sides.size(), middle), sides,
+                                      setup.grid.step_limit);
+            job.points = static_cast<int>(sides.size());
+            job.transients = job.points;
+            job.keys = clear_arc_keys();
+            jobs.push_back(job);
+            owners.push_back(&work);
+        }
+        auto results = runner.run(jobs);
+        for (size_t n = 0; n < results.size(); ++n) {
+            ArcWork& work = *owners[n];
+            CellModel& model = models[work.cell];
+            if (!results[n].ok) {
+                model.error = results[n].error;
+                log << "FAILED " << jobs[n].name << ": " << results[n].error << "\n";
+                continue;
+            }
+            double slowest = -1;
+            std::string report;
+            for (const TaggedPoint& tagged : results[n].points) {
+                try {
+                    PointResult point = clear_arc_point(tagged, setup.header, setup.vdd, work.arc, jobs[n].name);
+                    double delay = std::max(point.delay_rise, point.delay_fall);
+                    const SideState& side = sides[tagged.index];
+                    report += " " + cells[work.cell].roles->clock + "=" + std::to_string(side.clock) + "," +
+                              cells[work.cell].roles->data + "=" + std::to_string(side.data) + " " + ps(delay);
+                    if (delay > slowest) {
+                        slowest = delay;
+                        work.side = side;
+                    }
+                } catch (const std::exception& error) {
+                    model.error = error.what();
+                    log << "FAILED " << error.what() << "\n";
+                }
+            }
+            log << "sides " << cells[work.cell].name << " " << work.arc.related << "-" << work.arc.output << ":" << report
+                << ", slowest " << cells[work.cell].roles->clock << "=" << work.side.clock << ","
+                << cells[work.cell].roles->data << "=" << work.side.data << "\n";
+        }
+    }
+
+    // first grid, the step check point, leakage and the input pins of sequential cells
     std::vector<Request> first;
     for (ArcWork& work : works) {
         first.push_back({&work, cross(work.slews, work.loads), false});
@@ -367,11 +458,11 @@ std::vector<CellModel> characterize_combinational(const CharacterizeSetup& setup
         std::vector<SpiceJob> jobs;
         for (const CellDescription& cell : cells) {
             SpiceJob job;
-            job.name = cell.name + "/leakage";
-            job.deck = leakage_deck(setup, cell);
-            job.points = static_cast<int>(cell.leakage.size());
-            job.transients = 0;
-            job.keys = leakage_keys(cell);
+            job.name = cell.name + (cell.sequential() ? "/states" : "/leakage");
+            job.deck = cell.sequential() ? state_deck(setup, cell) : leakage_deck(setup, cell);
+            job.points = cell.sequential() ? state_points(cell) : static_cast<int>(cell.leakage.size());
+            job.transients = cell.sequential() ? job.points : 0;
+            job.keys = cell.sequential() ? state_keys(cell) : leakage_keys(cell);
             jobs.push_back(job);
         }
         auto results = runner.run(jobs);
@@ -379,6 +470,15 @@ std::vector<CellModel> characterize_combinational(const CharacterizeSetup& setup
             if (!results[c].ok) {
                 models[c].error = results[c].error;
                 log << "FAILED " << jobs[c].name << ": " << results[c].error << "\n";
+                continue;
+            }
+            if (cells[c].sequential()) {
+                try {
+                    read_states(results[c].points, cells[c], setup.vdd, models[c].leakage, models[c].inputs, jobs[c].name);
+                } catch (const std::exception& error) {
+                    models[c].error = error.what();
+                    log << "FAILED " << error.what() << "\n";
+                }
                 continue;
             }
             for (const TaggedPoint& point : results[c].points) {
@@ -408,7 +508,7 @@ std::vector<CellModel> characterize_combinational(const CharacterizeSetup& setup
             if (!models[work.cell].error.empty())
                 continue;
             std::set<size_t> slew_intervals, load_intervals;
-            for (const auto& [name, field] : timing_tables) {
+            for (const auto& [name, field] : work.tables) {
                 Table2D table = table_of(work, field);
                 for (const Point& point : probe.points) {
                     double model_value = table.interpolate(point.first, point.second);
@@ -454,8 +554,10 @@ std::vector<CellModel> characterize_combinational(const CharacterizeSetup& setup
         arc.fall_transition = table_of(work, &PointResult::transition_fall);
         arc.rise_power = table_of(work, &PointResult::energy_rise);
         arc.fall_power = table_of(work, &PointResult::energy_fall);
+        for (const auto& [name, field] : work.tables)
+            arc.tables.push_back(name);
 
-        for (const auto& [name, field] : timing_tables) {
+        for (const auto& [name, field] : work.tables) {
             Table2D table = table_of(work, field);
             std::vector<Comparison> comparisons;
             for (const Point& point : request.points)
@@ -479,7 +581,7 @@ std::vector<CellModel> characterize_combinational(const CharacterizeSetup& setup
         const auto& [fine_point, fine] = *work.fine.begin();
         const PointResult& coarse = work.measured.at(fine_point);
         std::string changes;
-        for (const auto& [name, field] : timing_tables) {
+        for (const auto& [name, field] : work.tables) {
             double change = std::fabs(fine.*field - coarse.*field);
             arc.step_difference = std::max(arc.step_difference, change);
             changes += " " + name + " " + ps(change);
@@ -491,7 +593,11 @@ std::vector<CellModel> characterize_combinational(const CharacterizeSetup& setup
             model.misses.push_back("the " + ps(setup.grid.fine_step) + " step moves a delay or slew by " +
                                    ps(arc.step_difference));
 
-        // pin capacitance at the smallest load and the slew nearest the capacitance slew
+        // pin capacitance of a combinational cell at the smallest load and the slew nearest the capacitance slew
+        if (model.description.sequential()) {
+            model.arcs.push_back(arc);
+            continue;
+        }
         double best = work.slews.front();
         for (double slew : work.slews)
             if (std::fabs(std::log(slew / setup.grid.capacitance_slew)) < std::fabs(std::log(best / setup.grid.capacitance_slew)))
@@ -501,6 +607,9 @@ std::vector<CellModel> characterize_combinational(const CharacterizeSetup& setup
         arc.capacitance_fall = reference.capacitance_fall;
         if (!(arc.capacitance_rise > 0) || !(arc.capacitance_fall > 0))
             model.error = model.description.name + ": pin capacitance of " + work.arc.related + " is not positive";
+        InputPinModel& input = model.inputs[work.arc.related];
+        input.capacitance_rise = arc.capacitance_rise;
+        input.capacitance_fall = arc.capacitance_fall;
         model.arcs.push_back(arc);
     }
     return models;

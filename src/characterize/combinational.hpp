@@ -1,7 +1,8 @@
-// Characterisation of combinational arcs: delay, transition and internal energy tables over
-// input slew and load, pin capacitance from the charge drawn over the swing, and leakage per state.
-// Every arc's tables start on a geometric grid, are refined where an interpolated point 0.37 of
-// the way across an interval misses the unseen bound, and end with a final check at the 0.71 points.
+// Characterisation of output arcs: delay, transition and internal energy tables over input slew
+// and load, pin capacitance from the charge drawn over the swing, and leakage per state. Every
+// arc's tables start on a geometric grid, are refined where an interpolated point 0.37 of the way
+// across an interval misses the unseen bound, and end with a final check at the 0.71 points.
+// Combinational arcs use decks/comb_sweep.sp; sequential cells take their decks from sequential.hpp.
 #pragma once
 
 #include "characterize/cell.hpp"
@@ -46,6 +47,13 @@ struct PointResult {
 PointResult point_from_measures(const TaggedPoint& point, const LibertyHeader& header, double vdd,
                                 const std::string& sense, const std::string& where);
 
+// Input pin figures: capacitance by edge, and the internal energy of an edge that moves no output.
+struct InputPinModel {
+    double capacitance_rise = 0, capacitance_fall = 0;
+    double energy_rise = 0, energy_fall = 0;
+    bool has_energy = false;
+};
+
 struct TableCheck {
     std::string table;   // cell_rise, cell_fall, rise_transition, fall_transition
     Worst worst;
@@ -55,6 +63,7 @@ struct ArcModel {
     CellArc arc;
     Table2D cell_rise, cell_fall, rise_transition, fall_transition, rise_power, fall_power;
     double capacitance_rise = 0, capacitance_fall = 0;
+    std::vector<std::string> tables;    // the timing tables the arc has, for example cell_fall
     std::vector<TableCheck> unseen;     // final check at the 0.71 points
     double step_difference = 0;         // largest change of a delay or slew at the fine step
     int refinements = 0;
@@ -64,15 +73,19 @@ struct CellModel {
     CellDescription description;
     double area_um2 = 0;
     std::vector<ArcModel> arcs;
+    std::map<std::string, InputPinModel> inputs;
     std::vector<std::pair<std::string, double>> leakage;   // when, watts
     std::vector<std::string> misses;                        // a cell with misses is left out
     std::string error;                                      // a simulation that failed
     bool written() const { return misses.empty() && error.empty(); }
 };
 
-std::vector<CellModel> characterize_combinational(const CharacterizeSetup& setup,
-                                                  const std::vector<CellDescription>& cells, SpiceRunner& runner,
-                                                  std::ostream& log);
+std::vector<CellModel> characterize_cells(const CharacterizeSetup& setup, const std::vector<CellDescription>& cells,
+                                         SpiceRunner& runner, std::ostream& log);
+
+// Instance line of the cell under test, its ports in the kit's order mapped to deck nodes.
+std::string dut_instance(const CellDescription& cell, const std::vector<std::string>& ports,
+                         const std::map<std::string, std::string>& nodes);
 
 // Deck of decks/comb_sweep.sp for the given points of one arc.
 std::string comb_sweep_deck(const CharacterizeSetup& setup, const CellDescription& cell, const CellArc& arc,

@@ -127,21 +127,42 @@ std::string liberty_text(const LibraryInfo& info, const LibertyHeader& header, c
             out << "    leakage_power () {\n      value : " << number(watts / power) << ";\n      when : \"" << when
                 << "\";\n    }\n";
 
+        double max_transition = 0;
+        for (const ArcModel& arc : cell.arcs)
+            max_transition = std::max(max_transition, arc.cell_rise.index_1.back());
+        if (description.ff) {
+            const FlopGroup& ff = *description.ff;
+            out << "    ff (" << ff.state << "," << ff.state_inverted << ") {\n";
+            if (!ff.clear.empty())
+                out << "      clear : \"" << ff.clear << "\";\n";
+            if (!ff.preset.empty())
+                out << "      preset : \"" << ff.preset << "\";\n";
+            out << "      clocked_on : \"" << ff.clocked_on << "\";\n"
+                << "      next_state : \"" << ff.next_state << "\";\n"
+                << "    }\n";
+        }
+
         for (const CellPin& pin : description.pins) {
             out << "    pin (" << pin.name << ") {\n";
             out << "      direction : " << pin.direction << ";\n";
             if (pin.direction == "input") {
-                const ArcModel* from = nullptr;
-                for (const ArcModel& arc : cell.arcs)
-                    if (arc.arc.related == pin.name)
-                        from = &arc;
-                if (from == nullptr)
-                    fail(description.name + ": input " + pin.name + " has no arc to measure its capacitance on");
-                double rise = from->capacitance_rise, fall = from->capacitance_fall;
+                auto input = cell.inputs.find(pin.name);
+                if (input == cell.inputs.end())
+                    fail(description.name + ": input " + pin.name + " has no measured capacitance");
+                double rise = input->second.capacitance_rise, fall = input->second.capacitance_fall;
+                if (pin.clock)
+                    out << "      clock : true;\n";
                 out << "      capacitance : " << number(0.5 * (rise + fall) / capacitance) << ";\n";
                 out << "      rise_capacitance : " << number(rise / capacitance) << ";\n";
                 out << "      fall_capacitance : " << number(fall / capacitance) << ";\n";
-                out << "      max_transition : " << number(from->cell_rise.index_1.back() / time) << ";\n";
+                out << "      max_transition : " << number(max_transition / time) << ";\n";
+                if (input->second.has_energy)
+                    out << "      internal_power () {\n"
+                        << "        rise_power (scalar) {\n          values (\"" << number(input->second.energy_rise / energy)
+                        << "\");\n        }\n"
+                        << "        fall_power (scalar) {\n          values (\"" << number(input->second.energy_fall / energy)
+                        << "\");\n        }\n"
+                        << "      }\n";
             } else {
                 out << "      function : \"" << pin.function << "\";\n";
                 double largest = 0;
@@ -153,19 +174,28 @@ std::string liberty_text(const LibraryInfo& info, const LibertyHeader& header, c
                     if (arc.arc.output != pin.name)
                         continue;
                     const std::string& name = grids.at({arc.cell_rise.index_1, arc.cell_rise.index_2});
+                    auto has = [&](const char* table) {
+                        return std::find(arc.tables.begin(), arc.tables.end(), table) != arc.tables.end();
+                    };
                     out << "      timing () {\n"
                         << "        related_pin : \"" << arc.arc.related << "\";\n"
                         << "        timing_sense : " << arc.arc.sense << ";\n"
-                        << "        timing_type : combinational;\n";
-                    write_table(out, "cell_rise", "delay_" + name, arc.cell_rise, time, capacitance, time, "        ");
-                    write_table(out, "rise_transition", "delay_" + name, arc.rise_transition, time, capacitance, time, "        ");
-                    write_table(out, "cell_fall", "delay_" + name, arc.cell_fall, time, capacitance, time, "        ");
-                    write_table(out, "fall_transition", "delay_" + name, arc.fall_transition, time, capacitance, time, "        ");
+                        << "        timing_type : " << arc.arc.type << ";\n";
+                    if (has("cell_rise"))
+                        write_table(out, "cell_rise", "delay_" + name, arc.cell_rise, time, capacitance, time, "        ");
+                    if (has("rise_transition"))
+                        write_table(out, "rise_transition", "delay_" + name, arc.rise_transition, time, capacitance, time, "        ");
+                    if (has("cell_fall"))
+                        write_table(out, "cell_fall", "delay_" + name, arc.cell_fall, time, capacitance, time, "        ");
+                    if (has("fall_transition"))
+                        write_table(out, "fall_transition", "delay_" + name, arc.fall_transition, time, capacitance, time, "        ");
                     out << "      }\n";
                     out << "      internal_power () {\n"
                         << "        related_pin : \"" << arc.arc.related << "\";\n";
-                    write_table(out, "rise_power", "power_" + name, arc.rise_power, time, capacitance, energy, "        ");
-                    write_table(out, "fall_power", "power_" + name, arc.fall_power, time, capacitance, energy, "        ");
+                    if (has("cell_rise"))
+                        write_table(out, "rise_power", "power_" + name, arc.rise_power, time, capacitance, energy, "        ");
+                    if (has("cell_fall"))
+                        write_table(out, "fall_power", "power_" + name, arc.fall_power, time, capacitance, energy, "        ");
                     out << "      }\n";
                 }
             }

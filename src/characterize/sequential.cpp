@@ -1,0 +1,482 @@
+#include "characterize/sequential.hpp"
+
+#include "kit/error.hpp"
+#include "kit/spice_ports.hpp"
+#include "spice/deck.hpp"
+
+#include <cmath>
+#include <cstdio>
+
+namespace headtail {
+
+namespace {
+
+using Point = std::pair<double, double>;
+
+// clock high time of every pulse
+constexpr double high_time = 1.2e-9;
+
+// State deck: a leakage point settles for 20 us and averages over its last 5 us, where the static
+// current is within 0.5% of the operating point's; a toggling point waits 6 ns at the fine step.
+constexpr double leakage_quiet = 20e-6;
+constexpr double leakage_window = 5e-6;
+constexpr double leakage_step = 10e-9;
+constexpr double toggle_quiet = 6e-9;
+constexpr double toggle_window = 2e-9;
+constexpr double toggle_time = 2e-9;
+
+std::string join_numbers(const std::vector<double>& values)
+{
+    std::string out;
+    for (double value : values)
+        out += (out.empty() ? "" : " ") + spice_number(value);
+    return out;
+}
+
+std::string text_of(double value, const char* format)
+{
+    char buffer[64];
+    std::snprintf(buffer, sizeof buffer, format, value);
+    return buffer;
+}
+
+const SequentialRoles& roles_of(const CellDescription& cell)
+{
+    if (!cell.roles)
+        fail_at(cell.path, 0, cell.name + " has no sequential pin roles");
+    return *cell.roles;
+}
+
+// The stored bit drives an output directly or inverted.
+bool inverted_output(const CellDescription& cell, const std::string& output)
+{
+    const std::string& function = cell.pin(output).function;
+    if (function == cell.ff->state)
+        return false;
+    if (function == cell.ff->state_inverted)
+        return true;
+    fail_at(cell.path, 0, "output " + output + " of " + cell.name + " is neither " + cell.ff->state + " nor " +
+                              cell.ff->state_inverted);
+}
+
+// Values shared by the sequential decks.
+std::map<std::string, std::string> common_values(const CharacterizeSetup& setup, const CellDescription& cell)
+{
+    return {
+        {"cell", cell.name},
+        {"corner", setup.corner.name},
+        {"mos_section", setup.corner.mos_section},
+        {"netlist", setup.kit.stdcell_spice()},
+        {"temp", spice_number(setup.temperature)},
+        {"vdd", spice_number(setup.vdd)},
+        {"t1", spice_number(setup.grid.edge_start)},
+        {"high", spice_number(high_time)},
+        {"settle", spice_number(setup.grid.settle)},
+        {"data_ramp", spice_number(setup.grid.capacitance_slew / 0.6)},
+    };
+}
+
+// Sources for the tied inputs, and the clear pin held inactive where the deck does not drive it.
+std::string tie_sources(const CharacterizeSetup& setup, const SequentialRoles& roles, bool clear_inactive,
+                        std::map<std::string, std::string>& nodes)
+{
+    std::string out;
+    auto tie = [&](const std::string& pin, int level) {
+        nodes[pin] = "tie_" + pin;
+        out += "vtie_" + pin + " tie_" + pin + " 0 " + spice_number(level * setup.vdd) + "\n";
+    };
+    for (const auto& [pin, level] : roles.ties)
+        tie(pin, level);
+    if (clear_inactive && !roles.clear.empty())
+        tie(roles.clear, 1);
+    return out;
+}
+
+void output_nodes(const CellDescription& cell, const std::string& measured, std::map<std::string, std::string>& nodes)
+{
+    for (const CellPin& pin : cell.pins)
+        if (pin.direction == "output")
+            nodes[pin.name] = pin.name == measured ? "out" : "open_" + pin.name;
+}
+
+void check_ramp(const CellDescription& cell, double slew, const std::string& what)
+{
+    // the priming pulse must end before the first launch 3 ns later
+    double ramp = slew / 0.6;
+    if (2 * ramp + high_time > 2.8e-9)
+        fail_at(cell.path, 0, what + " slew " + text_of(slew * 1e12, "%.1f") + " ps is too slow for the sequential decks");
+}
+
+void check_level(double value, double expected, double vdd, const std::string& where, const std::string& what)
+{
+    if (std::fabs(value - expected) > 0.1 * vdd)
+        fail(where + ": " + what + " is " + text_of(value, "%.3f") + " V, not " + text_of(expected, "%.2f") + " V");
+}
+
+}  // namespace
+
+std::vector<std::string> clock_arc_keys()
+{
+    return {"slew", "load", "ta1",  "tb1",  "ta2",  "tb2", "vbegin", "in1", "out1", "lo1",  "hi1", "vend1",
+            "qdd1", "idd0", "idd1", "vmid", "in2", "out2", "lo2",    "hi2", "vend2", "qdd2", "idd2", "idd3"};
+}
+
+std::string clock_arc_deck(const CharacterizeSetup& setup, const CellDescription& cell, const CellArc& arc,
+                           const std::vector<Point>& points, double step_limit)
+{
+    const LibertyHeader& header = setup.header;
+    const SequentialRoles& roles = roles_of(cell);
+    double vdd = setup.vdd;
+
+    std::map<std::string, std::string> nodes{{cell.power, "vdd"}, {cell.ground, "vss"}, {roles.clock, "clk"}, {roles.data, "d"}};
+    std::string ties = tie_sources(setup, roles, true, nodes);
+    output_nodes(cell, arc.output, nodes);
+
+    std::vector<double> slews, loads;
+    for (const auto& [slew, load] : points) {
+        check_ramp(cell, slew, "clock");
+        slews.push_back(slew);
+        loads.push_back(load);
+    }
+    auto values = common_values(setup, cell);
+    values.insert({
+        {"related", arc.related},
+        {"output", arc.output},
+        {"first_slew", spice_number(slews.front())},
+        {"first_load", spice_number(loads.front())},
+        {"data_old", spice_number(inverted_output(cell, arc.output) ? vdd : 0)},
+        {"tie_sources", ties},
+        {"instance", dut_instance(cell, read_subckt_ports(setup.kit.stdcell_spice(), cell.name), nodes)},
+        {"slews", join_numbers(slews)},
+        {"loads", join_numbers(loads)},
+        {"points", std::to_string(points.size())},
+        {"step_limit", spice_number(step_limit)},
+        {"print_step", spice_number(std::min(step_limit, 1e-12))},
+        {"vin_delay_rise", spice_number(header.delay_threshold_rise() * vdd)},
+        {"vout_delay_1", spice_number(header.output_threshold_rise() * vdd)},
+        {"vout_delay_2", spice_number(header.output_threshold_fall() * vdd)},
+        {"vout_lower_1", spice_number(header.slew_lower_rise() * vdd)},
+        {"vout_upper_1", spice_number(header.slew_upper_rise() * vdd)},
+        {"vout_lower_2", spice_number(header.slew_lower_fall() * vdd)},
+        {"vout_upper_2", spice_number(header.slew_upper_fall() * vdd)},
+    });
+    return render_template_file(setup.decks + "/seq_clock_arcs.sp", values);
+}
+
+PointResult clock_arc_point(const TaggedPoint& point, const LibertyHeader& header, double vdd, const std::string& where)
+{
+    PointResult result;
+    result.slew = point.at("slew");
+    result.load = point.at("load");
+
+    // known state before each launch, and the new value after it
+    check_level(point.at("vbegin"), 0, vdd, where, "the output before the first launch");
+    check_level(point.at("vend1"), vdd, vdd, where, "the output after the first launch");
+    check_level(point.at("vmid"), vdd, vdd, where, "the output before the second launch");
+    check_level(point.at("vend2"), 0, vdd, where, "the output after the second launch");
+
+    double derate = header.slew_derate();
+    result.delay_rise = point.at("out1") - point.at("in1");
+    result.delay_fall = point.at("out2") - point.at("in2");
+    result.transition_rise = std::fabs(point.at("hi1") - point.at("lo1")) * derate;
+    result.transition_fall = std::fabs(point.at("hi2") - point.at("lo2")) * derate;
+
+    // supply energy less leakage, and less the load's C V^2 on the rising output
+    double window_1 = point.at("tb1") - point.at("ta1");
+    double window_2 = point.at("tb2") - point.at("ta2");
+    double leak_1 = -0.5 * (point.at("idd0") + point.at("idd1")) * window_1;
+    double leak_2 = -0.5 * (point.at("idd2") + point.at("idd3")) * window_2;
+    result.energy_rise = vdd * (-point.at("qdd1") - leak_1 - result.load * vdd);
+    result.energy_fall = vdd * (-point.at("qdd2") - leak_2);
+
+    if (!(result.delay_rise > 0) || !(result.delay_fall > 0) || !(result.transition_rise > 0) ||
+        !(result.transition_fall > 0))
+        fail(where + ": a delay or slew is not positive");
+    return result;
+}
+
+std::vector<SideState> clear_arc_sides()
+{
+    return {{0, 0}, {0, 1}, {1, 0}, {1, 1}};
+}
+
+std::vector<std::string> clear_arc_keys()
+{
+    return {"slew", "load", "clock", "data", "ta1", "tb1", "vbegin", "in1", "out1",
+            "lo1",  "hi1",  "vend1", "qdd1", "idd0", "idd1"};
+}
+
+std::string clear_arc_deck(const CharacterizeSetup& setup, const CellDescription& cell, const CellArc& arc,
+                           const std::vector<Point>& points, const std::vector<SideState>& sides, double step_limit)
+{
+    const LibertyHeader& header = setup.header;
+    const SequentialRoles& roles = roles_of(cell);
+    double vdd = setup.vdd;
+    if (sides.size() != points.size())
+        fail("clear arc deck of " + cell.name + ": one side state is needed for each point");
+
+    std::map<std::string, std::string> nodes{{cell.power, "vdd"},  {cell.ground, "vss"}, {roles.clock, "clk"},
+                                             {roles.data, "d"}, {roles.clear, "clr"}};
+    std::string ties = tie_sources(setup, roles, false, nodes);
+    output_nodes(cell, arc.output, nodes);
+
+    // a stored 1 is cleared, so the output falls where it shows the stored bit and rises where it is inverted
+    bool rises = inverted_output(cell, arc.output);
+    std::vector<double> slews, loads, clocks, datas;
+    for (size_t i = 0; i < points.size(); ++i) {
+        slews.push_back(points[i].first);
+        loads.push_back(points[i].second);
+        clocks.push_back(sides[i].clock * vdd);
+        datas.push_back(sides[i].data * vdd);
+    }
+    auto values = common_values(setup, cell);
+    values.insert({
+        {"related", arc.related},
+        {"output", arc.output},
+        {"first_slew", spice_number(slews.front())},
+        {"first_load", spice_number(loads.front())},
+        {"first_clock", spice_number(clocks.front())},
+        {"first_data", spice_number(datas.front())},
+        {"tie_sources", ties},
+        {"instance", dut_instance(cell, read_subckt_ports(setup.kit.stdcell_spice(), cell.name), nodes)},
+        {"slews", join_numbers(slews)},
+        {"loads", join_numbers(loads)},
+        {"clock_levels", join_numbers(clocks)},
+        {"data_levels", join_numbers(datas)},
+        {"points", std::to_string(points.size())},
+        {"step_limit", spice_number(step_limit)},
+        {"print_step", spice_number(std::min(step_limit, 1e-12))},
+        {"vin_delay_fall", spice_number(header.delay_threshold_fall() * vdd)},
+        {"vout_delay_1", spice_number((rises ? header.output_threshold_rise() : header.output_threshold_fall()) * vdd)},
+        {"vout_lower_1", spice_number((rises ? header.slew_lower_rise() : header.slew_lower_fall()) * vdd)},
+        {"vout_upper_1", spice_number((rises ? header.slew_upper_rise() : header.slew_upper_fall()) * vdd)},
+    });
+    return render_template_file(setup.decks + "/seq_clear_arcs.sp", values);
+}
+
+PointResult clear_arc_point(const TaggedPoint& point, const LibertyHeader& header, double vdd, const CellArc& arc,
+                            const std::string& where)
+{
+    PointResult result;
+    result.slew = point.at("slew");
+    result.load = point.at("load");
+    bool rises = arc.type == "preset";
+    if ((arc.type == "clear") != (arc.sense == "positive_unate"))
+        fail(where + ": a clear arc is positive_unate and a preset arc negative_unate");
+
+    check_level(point.at("vbegin"), rises ? 0 : vdd, vdd, where, "the output before the clear pin moves");
+    check_level(point.at("vend1"), rises ? vdd : 0, vdd, where, "the output after the clear pin moves");
+
+    double delay = point.at("out1") - point.at("in1");
+    double slew = std::fabs(point.at("hi1") - point.at("lo1")) * header.slew_derate();
+    double window = point.at("tb1") - point.at("ta1");
+    double leak = -0.5 * (point.at("idd0") + point.at("idd1")) * window;
+    double energy = vdd * (-point.at("qdd1") - leak - (rises ? result.load * vdd : 0));
+    if (!(delay > 0) || !(slew > 0))
+        fail(where + ": a delay or slew is not positive");
+    if (rises)
+        result.delay_rise = delay, result.transition_rise = slew, result.energy_rise = energy;
+    else
+        result.delay_fall = delay, result.transition_fall = slew, result.energy_fall = energy;
+    return result;
+}
+
+namespace {
+
+std::vector<std::string> inputs_of(const CellDescription& cell)
+{
+    std::vector<std::string> inputs;
+    for (const CellPin& pin : cell.pins)
+        if (pin.direction == "input")
+            inputs.push_back(pin.name);
+    return inputs;
+}
+
+// Level at which a toggling input rests: the clock low, the data pin at the stored bit, the clear pin inactive.
+int resting_level(const CellDescription& cell, const CapacitanceState& state)
+{
+    const SequentialRoles& roles = *cell.roles;
+    if (state.pin == roles.clock)
+        return 0;
+    if (state.pin == roles.data)
+        return *state.stored;
+    if (state.pin == roles.clear)
+        return 1;
+    return roles.ties.at(state.pin);
+}
+
+}  // namespace
+
+int state_points(const CellDescription& cell)
+{
+    return static_cast<int>(cell.leakage.size() + cell.capacitance.size());
+}
+
+std::vector<std::string> state_keys(const CellDescription& cell)
+{
+    std::vector<std::string> keys{"stored", "ta", "tb", "tend", "idd", "iddend", "qdd1", "qdd2"};
+    for (const std::string& pin : inputs_of(cell))
+        for (const char* prefix : {"ipin_", "q1_", "q2_"})
+            keys.push_back(prefix + pin);
+    for (const CellPin& pin : cell.pins)
+        if (pin.direction == "output") {
+            keys.push_back("vo_" + pin.name);
+            keys.push_back("voend_" + pin.name);
+        }
+    return keys;
+}
+
+std::string state_deck(const CharacterizeSetup& setup, const CellDescription& cell)
+{
+    const SequentialRoles& roles = roles_of(cell);
+    double vdd = setup.vdd;
+    auto inputs = inputs_of(cell);
+
+    // per point: the stored bit, each input's level and whether it toggles
+    std::vector<double> stored, quiet, windows, steps;
+    std::map<std::string, std::vector<double>> levels, toggles;
+    for (const LeakageState& state : cell.leakage) {
+        stored.push_back(*state.stored);
+        quiet.push_back(leakage_quiet);
+        windows.push_back(leakage_window);
+        steps.push_back(leakage_step);
+        for (const std::string& pin : inputs) {
+            levels[pin].push_back(state.levels.at(pin) * vdd);
+            toggles[pin].push_back(0);
+        }
+    }
+    for (const CapacitanceState& state : cell.capacitance) {
+        stored.push_back(*state.stored);
+        quiet.push_back(toggle_quiet);
+        windows.push_back(toggle_window);
+        steps.push_back(setup.grid.step_limit);
+        for (const std::string& pin : inputs) {
+            bool toggling = pin == state.pin;
+            levels[pin].push_back((toggling ? resting_level(cell, state) : state.levels.at(pin)) * vdd);
+            toggles[pin].push_back(toggling ? 1 : 0);
+        }
+    }
+
+    std::map<std::string, std::string> nodes{{cell.power, "vdd"}, {cell.ground, "vss"}};
+    std::string params, sources, vectors, alter, measures, outputs, echo;
+    for (const std::string& pin : inputs) {
+        nodes[pin] = "in_" + pin;
+        params += ".param lv_" + pin + "=" + spice_number(levels[pin].front()) + " tg_" + pin + "=" +
+                  spice_number(toggles[pin].front()) + "\n";
+        std::string level = "{lv_" + pin + "}";
+        std::string away = "{lv_" + pin + "+tg_" + pin + "*(vdd-2*lv_" + pin + ")}";
+        std::string toggle = " {ta} " + level + " {ta+cr} " + away + " {tb} " + away + " {tb+cr} " + level;
+        std::string wave;
+        if (pin == roles.clock)
+            wave = "0 0 {tp-cr/2} 0 {tp+cr/2} {vdd} {tp+cr/2+high} {vdd} {tp+1.5*cr+high} " + level;
+        else if (pin == roles.data)
+            wave = "0 {stored*vdd} {td1-cr/2} {stored*vdd} {td1+cr/2} " + level;
+        else if (pin == roles.clear)
+            wave = "0 {vdd} {td1-cr/2} {vdd} {td1+cr/2} " + level;
+        else
+            wave = "0 " + level;
+        sources += "v_" + pin + " in_" + pin + " 0 pwl(" + wave + toggle + ")\n";
+        vectors += "compose pt_lv_" + pin + " values " + join_numbers(levels[pin]) + " 0\n";
+        vectors += "compose pt_tg_" + pin + " values " + join_numbers(toggles[pin]) + " 0\n";
+        alter += "  let v_lv_" + pin + " = pt_lv_" + pin + "[k]\n";
+        alter += "  alterparam lv_" + pin + " = $&v_lv_" + pin + "\n";
+        alter += "  let v_tg_" + pin + " = pt_tg_" + pin + "[k]\n";
+        alter += "  alterparam tg_" + pin + " = $&v_tg_" + pin + "\n";
+        measures += "  meas tran ipin_" + pin + " avg i(v_" + pin + ") from=$&tl to=$&ta\n";
+        measures += "  meas tran q1_" + pin + " integ i(v_" + pin + ") from=$&ta to=$&tb\n";
+        measures += "  meas tran q2_" + pin + " integ i(v_" + pin + ") from=$&tb to=$&tend\n";
+        echo += " ipin_" + pin + "=$&ipin_" + pin + " q1_" + pin + "=$&q1_" + pin + " q2_" + pin + "=$&q2_" + pin;
+    }
+    for (const CellPin& pin : cell.pins)
+        if (pin.direction == "output") {
+            nodes[pin.name] = "open_" + pin.name;
+            outputs += "  meas tran vo_" + pin.name + " find v(open_" + pin.name + ") at=$&ta\n";
+            outputs += "  meas tran voend_" + pin.name + " find v(open_" + pin.name + ") at=$&tend\n";
+            echo += " vo_" + pin.name + "=$&vo_" + pin.name + " voend_" + pin.name + "=$&voend_" + pin.name;
+        }
+
+    auto values = common_values(setup, cell);
+    values.insert({
+        {"ramp", spice_number(setup.grid.capacitance_slew / 0.6)},
+        {"first_quiet", spice_number(quiet.front())},
+        {"quiet", join_numbers(quiet)},
+        {"windows", join_numbers(windows)},
+        {"steps", join_numbers(steps)},
+        {"toggle", spice_number(toggle_time)},
+        {"level_params", params},
+        {"sources", sources},
+        {"instance", dut_instance(cell, read_subckt_ports(setup.kit.stdcell_spice(), cell.name), nodes)},
+        {"stored", join_numbers(stored)},
+        {"level_vectors", vectors},
+        {"level_alter", alter},
+        {"points", std::to_string(stored.size())},
+        {"print_step", spice_number(std::min(setup.grid.step_limit, 1e-12))},
+        {"pin_measures", measures},
+        {"output_measures", outputs},
+        {"echo", echo},
+    });
+    return render_template_file(setup.decks + "/seq_states.sp", values);
+}
+
+void read_states(const std::vector<TaggedPoint>& points, const CellDescription& cell, double vdd,
+                 std::vector<std::pair<std::string, double>>& leakage, std::map<std::string, InputPinModel>& inputs,
+                 const std::string& source)
+{
+    if (points.size() != static_cast<size_t>(state_points(cell)))
+        fail(source + ": the state deck of " + cell.name + " gave " + std::to_string(points.size()) + " points");
+    auto pins = inputs_of(cell);
+
+    // every output shows the stored bit, before the toggle and after it
+    auto check_outputs = [&](const TaggedPoint& point, int stored, const std::string& where) {
+        for (const CellPin& pin : cell.pins) {
+            if (pin.direction != "output")
+                continue;
+            double expected = (inverted_output(cell, pin.name) ? 1 - stored : stored) * vdd;
+            check_level(point.at("vo_" + pin.name), expected, vdd, where, "output " + pin.name + " before the toggle");
+            check_level(point.at("voend_" + pin.name), expected, vdd, where, "output " + pin.name + " after the toggle");
+        }
+    };
+
+    size_t n = 0;
+    for (const LeakageState& state : cell.leakage) {
+        const TaggedPoint& point = points[n++];
+        std::string where = source + " " + cell.name + " state " + state.when;
+        check_outputs(point, *state.stored, where);
+
+        // every source counts, the input drivers' gate leakage too
+        double power = -vdd * point.at("idd");
+        for (const std::string& pin : pins)
+            power -= state.levels.at(pin) * vdd * point.at("ipin_" + pin);
+        if (!(power > 0))
+            fail(where + ": leakage power is not positive");
+        leakage.emplace_back(state.when, power);
+    }
+
+    for (const CapacitanceState& state : cell.capacitance) {
+        const TaggedPoint& point = points[n++];
+        std::string where = source + " " + cell.name + " toggling " + state.pin;
+        check_outputs(point, *state.stored, where);
+
+        // the pin rises first where it rests low
+        bool rises_first = resting_level(cell, state) == 0;
+        double q1 = point.at("q1_" + state.pin), q2 = point.at("q2_" + state.pin);
+        double static_1 = -point.at("idd") * (point.at("tb") - point.at("ta"));
+        double static_2 = -point.at("iddend") * (point.at("tend") - point.at("tb"));
+        double energy_1 = vdd * (-point.at("qdd1") - static_1);
+        double energy_2 = vdd * (-point.at("qdd2") - static_2);
+        InputPinModel model;
+        model.has_energy = true;
+        if (rises_first) {
+            model.capacitance_rise = -q1 / vdd, model.capacitance_fall = q2 / vdd;
+            model.energy_rise = energy_1, model.energy_fall = energy_2;
+        } else {
+            model.capacitance_fall = q1 / vdd, model.capacitance_rise = -q2 / vdd;
+            model.energy_fall = energy_1, model.energy_rise = energy_2;
+        }
+        if (!(model.capacitance_rise > 0) || !(model.capacitance_fall > 0))
+            fail(where + ": pin capacitance is not positive");
+        inputs[state.pin] = model;
+    }
+}
+
+}  // namespace headtail

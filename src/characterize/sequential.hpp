@@ -1,0 +1,52 @@
+// Decks and measure readers of sequential cells. Every deck starts its flop from a known state
+// with a priming clock edge, because the operating point settles the flop at Q = !D, and a point
+// whose output is not at the expected level before the edge under test fails by value.
+#pragma once
+
+#include "characterize/combinational.hpp"
+
+#include <map>
+#include <string>
+#include <utility>
+#include <vector>
+
+namespace headtail {
+
+// Clock and data levels of a clear or preset arc, as 0 or 1.
+struct SideState {
+    int clock = 0;
+    int data = 0;
+    bool operator<(const SideState& other) const
+    {
+        return clock != other.clock ? clock < other.clock : data < other.data;
+    }
+};
+
+// Clock-to-output arcs: the first launch moves the output up, the second down.
+std::string clock_arc_deck(const CharacterizeSetup& setup, const CellDescription& cell, const CellArc& arc,
+                           const std::vector<std::pair<double, double>>& points, double step_limit);
+std::vector<std::string> clock_arc_keys();
+PointResult clock_arc_point(const TaggedPoint& point, const LibertyHeader& header, double vdd, const std::string& where);
+
+// Clear and preset arcs from the active-low clear pin, one output edge per point.
+std::string clear_arc_deck(const CharacterizeSetup& setup, const CellDescription& cell, const CellArc& arc,
+                           const std::vector<std::pair<double, double>>& points, const std::vector<SideState>& sides,
+                           double step_limit);
+std::vector<std::string> clear_arc_keys();
+PointResult clear_arc_point(const TaggedPoint& point, const LibertyHeader& header, double vdd, const CellArc& arc,
+                            const std::string& where);
+
+// Every side state that a clear or preset arc allows: the clock and the data pin at 0 and 1.
+std::vector<SideState> clear_arc_sides();
+
+// Static and toggling states of a sequential cell: its leakage states, then its capacitance states.
+std::string state_deck(const CharacterizeSetup& setup, const CellDescription& cell);
+std::vector<std::string> state_keys(const CellDescription& cell);
+int state_points(const CellDescription& cell);
+
+// Reads the tagged lines of state_deck into leakage power per state and the input pins' figures.
+void read_states(const std::vector<TaggedPoint>& points, const CellDescription& cell, double vdd,
+                 std::vector<std::pair<std::string, double>>& leakage, std::map<std::string, InputPinModel>& inputs,
+                 const std::string& source);
+
+}  // namespace headtail
