@@ -19,7 +19,7 @@ if [ "${#missing[@]}" -gt 0 ]; then
 fi
 
 # tools of the machine that the project runs but does not install
-for tool in ngspice signoff; do
+for tool in ngspice yosys signoff; do
   command -v "$tool" >/dev/null || { echo "install.sh: $tool is not on PATH" >&2; exit 1; }
 done
 [ -n "${PDK_ROOT:-}" ] || { echo "install.sh: PDK_ROOT is not set" >&2; exit 1; }

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
-# Installs what is missing, builds, and passes the tests: unit tests, the CI plan, the own
-# checks, the pending list and the sign-off.
+# Installs what is missing, builds, and passes the tests: unit tests, the CI plan, the Yosys
+# mapping, the own checks, the pending list and the sign-off.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 started=$(date +%s)
@@ -13,6 +13,15 @@ bash scripts/build.sh
 
 # CI plan
 ./build/headtail run plans/ci.toml
+
+# Yosys maps the shift register to every written Liberty
+shopt -s nullglob
+libraries=(build/lib/*/headtail_*.lib)
+shopt -u nullglob
+[ "${#libraries[@]}" -gt 0 ] || { echo "test.sh: no Liberty under build/lib to map to" >&2; exit 1; }
+for library in "${libraries[@]}"; do
+  ./build/headtail map-check "$library" tests/cases/yosys/shift_register.v --top shift_register
+done
 
 # own checks and the pending list
 ./build/headtail check-pending signoff/pending

@@ -5,6 +5,7 @@
 #include "kit/error.hpp"
 #include "kit/kit.hpp"
 #include "kit/liberty_header.hpp"
+#include "liberty/mapping.hpp"
 #include "liberty/writer.hpp"
 #include "path/plan.hpp"
 #include "report/bounds.hpp"
@@ -146,14 +147,40 @@ int check_pending_file(const std::string& path)
     return 0;
 }
 
+int map_check(int argc, char** argv)
+{
+    po::options_description options("map-check options");
+    options.add_options()
+        ("top", po::value<std::string>()->required(), "top module of the design")
+        ("build", po::value<std::string>()->default_value("build"), "build folder")
+        ("liberty", po::value<std::string>()->required(), "Liberty to map to")
+        ("design", po::value<std::string>()->required(), "Verilog design");
+    po::positional_options_description positional;
+    positional.add("liberty", 1).add("design", 1);
+    po::variables_map values;
+    po::store(po::command_line_parser(argc, argv).options(options).positional(positional).run(), values);
+    po::notify(values);
+
+    MappingRun run;
+    run.liberty = values["liberty"].as<std::string>();
+    run.design = values["design"].as<std::string>();
+    run.top = values["top"].as<std::string>();
+    run.work = values["build"].as<std::string>() + "/map/" + fs::path(run.liberty).stem().string() + "-" + run.top;
+    std::cout << run_mapping(run).summary << "\n";
+    return 0;
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
 {
     try {
         if (argc < 2)
-            fail("usage: headtail run PLAN [--jobs N] [--build FOLDER] | headtail check-pending FILE");
+            fail("usage: headtail run PLAN [--jobs N] [--build FOLDER] | headtail check-pending FILE | "
+                 "headtail map-check LIBERTY DESIGN --top NAME [--build FOLDER]");
         std::string command = argv[1];
+        if (command == "map-check")
+            return map_check(argc - 1, argv + 1);
         po::options_description options("options");
         options.add_options()
             ("jobs,j", po::value<int>()->default_value(default_workers()), "ngspice workers")

@@ -7,8 +7,8 @@
 
 namespace headtail {
 
-std::string render_template(const std::string& text, const std::map<std::string, std::string>& values,
-                            const std::string& source)
+std::string fill_template(const std::string& text, const std::map<std::string, std::string>& values,
+                          const std::string& source)
 {
     std::string out;
     out.reserve(text.size());
@@ -31,6 +31,13 @@ std::string render_template(const std::string& text, const std::map<std::string,
         out += found->second;
         position = close + 2;
     }
+    return out;
+}
+
+std::string render_template(const std::string& text, const std::map<std::string, std::string>& values,
+                            const std::string& source)
+{
+    std::string out = fill_template(text, values, source);
     if (out.empty() || out[0] != '*')
         fail_at(source, 1, "a deck must begin with a title line starting with '*'");
     return out;

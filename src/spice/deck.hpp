@@ -1,4 +1,4 @@
-// SPICE deck templates: {{name}} fields filled from a table of values.
+// Templates of SPICE decks and Yosys scripts: {{name}} fields filled from a table of values.
 #pragma once
 
 #include <map>
@@ -7,6 +7,10 @@
 namespace headtail {
 
 // Every field of the template must have a value; a field left unfilled is an error.
+std::string fill_template(const std::string& text, const std::map<std::string, std::string>& values,
+                          const std::string& source);
+
+// fill_template for a SPICE deck, which must begin with its title line
 std::string render_template(const std::string& text, const std::map<std::string, std::string>& values,
                             const std::string& source);
 std::string render_template_file(const std::string& path, const std::map<std::string, std::string>& values);

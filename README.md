@@ -26,6 +26,7 @@ these tools of the machine on `PATH`, which they do not install:
 | tool | use |
 |---|---|
 | ngspice 45 | every simulation |
+| Yosys 0.69 | mapping a small design to the written Liberty |
 | `signoff` | the project's sign-off; only a last line of `SIGNOFF PASS` is signed off |
 
 and `$PDK_ROOT` pointing at the process kits, with `ihp-sg13g2` below it.
@@ -39,6 +40,18 @@ with a copy of the kit's `.spiceinit`. Results are cached under `build/cache/` b
 the deck, every file it reads and the ngspice version, so a second run of an unchanged plan starts
 no ngspice. Every run prints how many transients it started and how many came from the cache,
 and the worst unseen-point error of every table.
+
+`build/headtail map-check LIBERTY DESIGN.v --top NAME` has Yosys map a design to a Liberty with
+`dfflibmap` and `abc` (the script is `yosys/map.ys`) and passes only when Yosys reports no error and
+the mapped netlist holds at least one cell, every cell comes from that Liberty and no pin is tied to
+a constant. The log and the netlist after each step are kept in `build/map/`. A failure names the
+Liberty and the cells that Yosys left unmapped, for example `$_DFF_PN0_ 4 (flop on the rising edge
+of C, cleared to 0 at once while R is low)` for the shift register against a Liberty without the
+reset flop. The CI maps `tests/cases/yosys/shift_register.v`, four stages cleared by `rst_n`, to
+every written Liberty. It maps onto `sg13g2_dfrbp_1` and needs no logic cell, so `abc` has nothing
+to do. Note that while the Liberty's only combinational cells are buffers, ABC cannot read it as a
+cell library and Yosys warns that its SCL conversion failed. The check counts these warnings in
+its pass line, and a design with logic fails there with an ABC error.
 
 `build/headtail check-pending signoff/pending` prints the pending list and fails if an accuracy
 row (kit median, unseen points, timed paths, wire models, energy) stands on it.
