@@ -1,0 +1,359 @@
+// The product's leakage, pin capacitance, internal energy and clear delay of sg13g2_dfrbp_1 against a second method.
+#include "characterize/cell.hpp"
+#include "characterize/combinational.hpp"
+#include "characterize/sequential.hpp"
+#include "kit/error.hpp"
+#include "kit/kit.hpp"
+#include "kit/liberty_header.hpp"
+#include "path/plan.hpp"
+#include "spice/deck.hpp"
+#include "spice/runner.hpp"
+
+#include "temporary_folder.hpp"
+
+#include <gtest/gtest.h>
+
+#include <algorithm>
+#include <cmath>
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <map>
+#include <sstream>
+#include <string>
+#include <vector>
+
+using namespace headtail;
+namespace fs = std::filesystem;
+
+namespace {
+
+// wrdata with wr_singlescale: time, then one column for each vector
+struct Waveform {
+    std::vector<double> time;
+    std::vector<std::vector<double>> columns;
+};
+
+Waveform read_waveform(const std::string& path, size_t count)
+{
+    std::ifstream in(path);
+    if (!in)
+        fail("no waveform file " + path);
+    Waveform wave;
+    wave.columns.resize(count);
+    std::string line;
+    while (std::getline(in, line)) {
+        std::istringstream words(line);
+        double t;
+        std::vector<double> row(count);
+        if (!(words >> t))
+            continue;
+        for (double& value : row)
+            if (!(words >> value))
+                fail("waveform file " + path + " has a short line: " + line);
+        wave.time.push_back(t);
+        for (size_t c = 0; c < count; ++c)
+            wave.columns[c].push_back(row[c]);
+    }
+    if (wave.time.size() < 100)
+        fail("waveform file " + path + " holds " + std::to_string(wave.time.size()) + " samples");
+    return wave;
+}
+
+double value_at(const std::vector<double>& time, const std::vector<double>& values, double t)
+{
+    size_t i = 1;
+    while (i + 1 < time.size() && time[i] < t)
+        ++i;
+    double share = (t - time[i - 1]) / (time[i] - time[i - 1]);
+    return values[i - 1] + share * (values[i] - values[i - 1]);
+}
+
+// trapezoid rule, with the window's ends interpolated
+double integral(const std::vector<double>& time, const std::vector<double>& values, double from, double to)
+{
+    double sum = 0;
+    double t = from, y = value_at(time, values, from);
+    for (size_t i = 0; i < time.size(); ++i) {
+        if (time[i] <= from)
+            continue;
+        double next = std::min(time[i], to);
+        double y_next = value_at(time, values, next);
+        sum += 0.5 * (y + y_next) * (next - t);
+        t = next, y = y_next;
+        if (time[i] >= to)
+            break;
+    }
+    return sum;
+}
+
+double relative(double value, double reference) { return (value - reference) / reference; }
+
+SpiceJob job_of(const std::string& name, const std::string& deck, int points, const std::vector<std::string>& keys)
+{
+    SpiceJob job;
+    job.name = name;
+    job.deck = deck;
+    job.points = points;
+    job.keys = keys;
+    return job;
+}
+
+void require_ok(const std::vector<SpiceResult>& results)
+{
+    for (const SpiceResult& result : results)
+        if (!result.ok)
+            fail(result.error);
+}
+
+const CellArc& arc_of(const CellDescription& cell, const std::string& related, const std::string& output)
+{
+    for (const CellArc& arc : cell.arcs)
+        if (arc.related == related && arc.output == output)
+            return arc;
+    fail(cell.name + " has no arc from " + related + " to " + output);
+}
+
+}  // namespace
+
+class SecondMethodSequential : public ::testing::Test {
+protected:
+    void SetUp() override
+    {
+        setup.kit = open_kit("ihp-sg13g2");
+        setup.header = read_liberty_header(setup.kit.stdcell_liberty("typ_1p20V_25C"));
+        setup.corner = {"typ_1p20V_25C", "mos_tt"};
+        setup.vdd = setup.header.conditions.voltage;
+        setup.temperature = setup.header.conditions.temperature;
+        setup.grid = read_plan("plans/full.toml").grid;
+        setup.decks = "decks";
+        cell = read_cell("cells/sg13g2_dfrbp_1.toml");
+    }
+
+    std::string render(const std::string& name, std::map<std::string, std::string> values) const
+    {
+        values["netlist"] = setup.kit.stdcell_spice();
+        values["vdd"] = spice_number(setup.vdd);
+        return render_template_file("tests/cases/second_method/" + name, values);
+    }
+
+    // The cell with only the named leakage state, or only the capacitance state of one pin, so
+    // the state deck runs that one point.
+    CellDescription with_leakage_state(const std::string& when) const
+    {
+        CellDescription one = cell;
+        one.capacitance.clear();
+        one.leakage.clear();
+        for (const LeakageState& state : cell.leakage)
+            if (state.when == when)
+                one.leakage.push_back(state);
+        if (one.leakage.size() != 1)
+            fail(cell.name + " has no single leakage state " + when);
+        return one;
+    }
+
+    CellDescription with_capacitance_state(const std::string& pin) const
+    {
+        CellDescription one = cell;
+        one.leakage.clear();
+        one.capacitance.clear();
+        for (const CapacitanceState& state : cell.capacitance)
+            if (state.pin == pin)
+                one.capacitance.push_back(state);
+        if (one.capacitance.size() != 1)
+            fail(cell.name + " has no single capacitance state of " + pin);
+        return one;
+    }
+
+    CharacterizeSetup setup;
+    CellDescription cell;
+    TemporaryFolder folder;
+};
+
+TEST_F(SecondMethodSequential, LeakageAgainstOperatingPoint)
+{
+    const std::string when = "!CLK&!D&RESET_B&Q&!Q_N";
+    CellDescription one = with_leakage_state(when);
+    const LeakageState& state = one.leakage.front();
+    ASSERT_EQ(*state.stored, 1);
+
+    SpiceRunner runner(setup.kit, folder.path.string(), 2);
+    auto results = runner.run({
+        job_of("dfrbp_1/states", state_deck(setup, one), state_points(one), state_keys(one)),
+        job_of("dfrbp_1/leakage_op", render("flop_leakage_op.sp", {}), 1,
+               {"q", "qn", "idd", "iclk", "id", "ireset"}),
+    });
+    require_ok(results);
+    std::vector<std::pair<std::string, double>> leakage;
+    std::map<std::string, InputPinModel> inputs;
+    read_states(results[0].points, one, setup.vdd, leakage, inputs, "dfrbp_1/states");
+    ASSERT_EQ(leakage.size(), 1u);
+    double product = leakage.front().second;
+
+    // the operating point must hold the same stored bit
+    const TaggedPoint& op = results[1].points.at(0);
+    ASSERT_GT(op.at("q"), 0.9 * setup.vdd) << "the operating point does not settle at Q = 1";
+    ASSERT_LT(op.at("qn"), 0.1 * setup.vdd) << "the operating point does not settle at Q_N = 0";
+
+    // every source at VDD delivers power, the input sources at their level
+    std::map<std::string, std::string> currents{{"CLK", "iclk"}, {"D", "id"}, {"RESET_B", "ireset"}};
+    double power = setup.vdd * op.at("idd");
+    for (const auto& [pin, key] : currents)
+        power += state.levels.at(pin) * setup.vdd * op.at(key);
+
+    // Measured: product 615.7 pW after its 20 us settle, operating point 610.6 pW (+0.84%). The
+    // state deck settled for 200 us gives 610.6 pW, so the difference is the slow decay. The same
+    // inputs with a stored 0 leak 474.9 pW (-22%), so 2% catches that and a factor of 2.
+    std::cout << "leakage when " << when << ": product " << product * 1e12 << " pW; operating point " << power * 1e12
+              << " pW (supply " << op.at("idd") * 1e12 << " pA, RESET_B " << op.at("ireset") * 1e12 << " pA) ("
+              << 100 * relative(product, power) << "%)\n";
+    EXPECT_NEAR(product, power, 0.02 * power);
+}
+
+TEST_F(SecondMethodSequential, InputCapacitanceAgainstSmallSignal)
+{
+    CellDescription one = with_capacitance_state("D");
+    const int biases = 49;
+    double frequency = 1e6;
+    SpiceRunner runner(setup.kit, folder.path.string(), 2);
+    auto results = runner.run({
+        job_of("dfrbp_1/states", state_deck(setup, one), state_points(one), state_keys(one)),
+        job_of("dfrbp_1/ac_capacitance",
+               render("flop_ac_capacitance.sp",
+                      {{"biases", std::to_string(biases)}, {"frequency", spice_number(frequency)}}),
+               biases, {"bias", "q", "cin"}),
+    });
+    require_ok(results);
+    std::vector<std::pair<std::string, double>> leakage;
+    std::map<std::string, InputPinModel> inputs;
+    read_states(results[0].points, one, setup.vdd, leakage, inputs, "dfrbp_1/states");
+    const InputPinModel& product = inputs.at("D");
+
+    // Charge over the swing is the integral of C over the bias. The Miller peak of about 9 fF near
+    // 0.6 V needs 25 mV steps, which agree with 5 mV steps within 0.1%. Steps of 50 mV miss by 0.8%.
+    // With CLK low the slave holds Q and is cut off from the master, so the stored bit of each
+    // operating point does not load D.
+    const auto& points = results[1].points;
+    double charge = 0;
+    for (size_t k = 1; k < points.size(); ++k) {
+        double step = points[k].at("bias") - points[k - 1].at("bias");
+        charge += 0.5 * (points[k].at("cin") + points[k - 1].at("cin")) * step;
+    }
+    double average = charge / setup.vdd;
+    double low = points.front().at("cin"), high = points.back().at("cin");
+
+    std::cout << "pin D capacitance: product rise " << product.capacitance_rise * 1e15 << " fF, fall "
+              << product.capacitance_fall * 1e15 << " fF; small-signal at D = 0 " << low * 1e15 << " fF (Q "
+              << points.front().at("q") << " V), at D = VDD " << high * 1e15 << " fF (Q " << points.back().at("q")
+              << " V), average over " << biases << " biases " << average * 1e15 << " fF (rise "
+              << 100 * relative(product.capacitance_rise, average) << "%, fall "
+              << 100 * relative(product.capacitance_fall, average) << "%)\n";
+    // Measured: product rise 1.717 fF and fall 1.723 fF, small-signal average 1.720 fF (-0.2%,
+    // +0.2%), 1.203 fF at D = 0 with the operating point at Q = 1 and 1.259 fF at D = VDD with Q = 0.
+    // 10% catches a factor of 2, an edge swap (which makes both figures negative) and a figure as
+    // small as the mean of the two end biases (-28%).
+    EXPECT_NEAR(product.capacitance_rise, average, 0.10 * average);
+    EXPECT_NEAR(product.capacitance_fall, average, 0.10 * average);
+}
+
+TEST_F(SecondMethodSequential, ClockArcEnergyAgainstSupplyWaveform)
+{
+    double slew = 40e-12, load = 2e-15;
+    const CellArc& arc = arc_of(cell, "CLK", "Q");
+    std::string wave_path = (folder.path / "supply.txt").string();
+    std::string deck = clock_arc_deck(setup, cell, arc, {{slew, load}}, setup.grid.step_limit);
+    size_t destroy = deck.find("  destroy all");
+    ASSERT_NE(destroy, std::string::npos);
+    deck.insert(destroy, "  set wr_singlescale\n  wrdata " + wave_path + " i(vvdd) v(out)\n");
+
+    SpiceRunner runner(setup.kit, folder.path.string(), 1);
+    auto results = runner.run({job_of("dfrbp_1/clock_energy", deck, 1, clock_arc_keys())});
+    require_ok(results);
+    const TaggedPoint& point = results[0].points.at(0);
+    PointResult product = clock_arc_point(point, setup.header, setup.vdd, "sg13g2_dfrbp_1 clock energy");
+    Waveform wave = read_waveform(wave_path, 2);
+    const auto& supply = wave.columns[0];
+    const auto& output = wave.columns[1];
+
+    // static current as the mean over the 0.5 ns before a time, which the trapezoidal rule's ringing needs
+    auto settled = [&](double t) {
+        double from = std::max(0.0, t - 0.5e-9);
+        return integral(wave.time, supply, from, t) / (t - from);
+    };
+
+    // supply charge of each launch less leakage, and the load's charge where the output rises
+    double windows[2][2] = {{point.at("ta1"), point.at("tb1")}, {point.at("ta2"), point.at("tb2")}};
+    double energy[2];
+    bool rises[2];
+    for (int e = 0; e < 2; ++e) {
+        double from = windows[e][0], to = windows[e][1];
+        double charge = -integral(wave.time, supply, from, to);
+        double leak = -0.5 * (settled(from) + settled(to)) * (to - from);
+        rises[e] = value_at(wave.time, output, to) > value_at(wave.time, output, from);
+        energy[e] = setup.vdd * (charge - leak - (rises[e] ? load * setup.vdd : 0));
+    }
+    ASSERT_NE(rises[0], rises[1]);
+    double by_hand_rise = rises[0] ? energy[0] : energy[1];
+    double by_hand_fall = rises[0] ? energy[1] : energy[0];
+
+    std::cout << "CLK to Q internal energy at slew " << slew * 1e12 << " ps, load " << load * 1e15
+              << " fF: product rise " << product.energy_rise * 1e15 << " fJ, fall " << product.energy_fall * 1e15
+              << " fJ; from " << wave.time.size() << " supply samples rise " << by_hand_rise * 1e15 << " fJ, fall "
+              << by_hand_fall * 1e15 << " fJ (rise " << 100 * relative(product.energy_rise, by_hand_rise)
+              << "%, fall " << 100 * relative(product.energy_fall, by_hand_fall) << "%); load C V^2 "
+              << load * setup.vdd * setup.vdd * 1e15 << " fJ\n";
+    // Measured: product rise 25.08 fJ and fall 25.66 fJ, by hand 25.07 fJ and 25.65 fJ (+0.03%).
+    // The load's 2.88 fJ on the falling edge would move both by 11%, and rise and fall swapped
+    // differ by 2.3%, so 1% catches both and a factor of 2.
+    EXPECT_NEAR(product.energy_rise, by_hand_rise, 0.01 * std::fabs(by_hand_rise));
+    EXPECT_NEAR(product.energy_fall, by_hand_fall, 0.01 * std::fabs(by_hand_fall));
+}
+
+TEST_F(SecondMethodSequential, ClearDelayAgainstOwnDeck)
+{
+    double slew = 40e-12, load = 2e-15;
+    const CellArc& arc = arc_of(cell, "RESET_B", "Q");
+    auto sides = clear_arc_sides();
+    SpiceRunner runner(setup.kit, folder.path.string(), 2);
+    auto results = runner.run({
+        job_of("dfrbp_1/clear_sides",
+               clear_arc_deck(setup, cell, arc, std::vector<std::pair<double, double>>(sides.size(), {slew, load}),
+                              sides, setup.grid.step_limit),
+               static_cast<int>(sides.size()), clear_arc_keys()),
+        job_of("dfrbp_1/clear_delay",
+               render("flop_clear_delay.sp", {{"ramp", spice_number(slew / 0.6)},
+                                              {"load", spice_number(load)},
+                                              {"half", spice_number(0.5 * setup.vdd)}}),
+               1, {"qbefore", "qafter", "tin", "tout", "delay"}),
+    });
+    require_ok(results);
+
+    // The product picks the slowest side state. Here CLK low is about 10 ps slower than CLK high,
+    // and D moves the delay by less than 0.1 ps because the master does not reach Q while CLK is low.
+    double slowest = -1, product = 0;
+    SideState slowest_side;
+    for (const TaggedPoint& tagged : results[0].points) {
+        PointResult point = clear_arc_point(tagged, setup.header, setup.vdd, arc, "sg13g2_dfrbp_1 clear");
+        const SideState& side = sides.at(tagged.index);
+        std::cout << "product clear delay with CLK=" << side.clock << ", D=" << side.data << ": "
+                  << point.delay_fall * 1e12 << " ps\n";
+        if (point.delay_fall > slowest) {
+            slowest = point.delay_fall;
+            slowest_side = side;
+        }
+        if (side.clock == 0 && side.data == 1)
+            product = point.delay_fall;
+    }
+    EXPECT_EQ(slowest_side.clock, 0);
+
+    const TaggedPoint& own = results[1].points.at(0);
+    ASSERT_GT(own.at("qbefore"), 0.9 * setup.vdd) << "the clock pulse did not store a 1";
+    ASSERT_LT(own.at("qafter"), 0.1 * setup.vdd) << "RESET_B did not clear the flop";
+    double delay = own.at("delay");
+
+    std::cout << "RESET_B to Q clear delay at slew " << slew * 1e12 << " ps, load " << load * 1e15
+              << " fF with CLK low and D high: product " << product * 1e12 << " ps; own deck " << delay * 1e12
+              << " ps (" << (product - delay) * 1e12 << " ps)\n";
+    // Measured: product 252.00 ps, own deck 252.12 ps
+    EXPECT_NEAR(product, delay, 2e-12);
+}
