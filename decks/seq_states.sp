@@ -11,7 +11,7 @@
 .param vdd={{vdd}} cr={{ramp}} high={{high}} stored=0
 {{level_params}}
 * priming edge by its 50% point, the inputs to their levels 1 ns later, the toggle after the quiet time
-.param t1={{t1}} quiet={{first_quiet}} toggle={{toggle}}
+.param t1={{t1}} quiet={{first_quiet}} toggle={{first_toggle}}
 .param tp={t1+cr/2} td1={tp+1n} ta={tp+quiet} tb={ta+toggle}
 
 * supplies and stimulus
@@ -27,6 +27,7 @@ set num_threads=1
 compose pt_stored values {{stored}} 0
 compose pt_quiet values {{quiet}} 0
 compose pt_window values {{windows}} 0
+compose pt_toggle values {{toggles}} 0
 compose pt_step values {{steps}} 0
 {{level_vectors}}
 let npt = {{points}}
@@ -35,18 +36,20 @@ while k < npt
   let vst = pt_stored[k]
   let quiet = pt_quiet[k]
   let window = pt_window[k]
+  let toggle = pt_toggle[k]
   let tmax = pt_step[k]
   alterparam stored = $&vst
   alterparam quiet = $&quiet
+  alterparam toggle = $&toggle
 {{level_alter}}
   reset
 
   let tp = {{t1}} + {{ramp}} / 2
   let ta = tp + quiet
-  let tb = ta + {{toggle}}
-  let tend = tb + {{toggle}}
+  let tb = ta + toggle
+  let tend = tb + toggle
   let tl = ta - window
-  let tz = tend - {{toggle}} / 2
+  let tz = tend - toggle / 2
   tran {{print_step}} $&tend 0 $&tmax
 
   * static currents over a settled stretch before the toggle and at the end

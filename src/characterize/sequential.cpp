@@ -16,11 +16,13 @@ using Point = std::pair<double, double>;
 // clock high time of every pulse
 constexpr double high_time = 1.2e-9;
 
-// State deck: a leakage point settles for 20 us and averages over its last 5 us, where the static
-// current is within 0.5% of the operating point's; a toggling point waits 6 ns at the fine step.
-constexpr double leakage_quiet = 20e-6;
-constexpr double leakage_window = 5e-6;
-constexpr double leakage_step = 10e-9;
+// State deck: a leakage point settles for 400 us and averages over its last 20 us, because the
+// static current of a flop falls for hundreds of microseconds after its last edge (by 1.8% between
+// 20 us and 200 us in one state). A toggling point waits 6 ns at the fine step.
+constexpr double leakage_quiet = 400e-6;
+constexpr double leakage_window = 20e-6;
+constexpr double leakage_toggle = 1e-6;
+constexpr double leakage_step = 100e-9;
 constexpr double toggle_quiet = 6e-9;
 constexpr double toggle_window = 2e-9;
 constexpr double toggle_time = 2e-9;
@@ -333,12 +335,13 @@ std::string state_deck(const CharacterizeSetup& setup, const CellDescription& ce
     auto inputs = inputs_of(cell);
 
     // per point: the stored bit, each input's level and whether it toggles
-    std::vector<double> stored, quiet, windows, steps;
+    std::vector<double> stored, quiet, windows, toggle_times, steps;
     std::map<std::string, std::vector<double>> levels, toggles;
     for (const LeakageState& state : cell.leakage) {
         stored.push_back(*state.stored);
         quiet.push_back(leakage_quiet);
         windows.push_back(leakage_window);
+        toggle_times.push_back(leakage_toggle);
         steps.push_back(leakage_step);
         for (const std::string& pin : inputs) {
             levels[pin].push_back(state.levels.at(pin) * vdd);
@@ -349,6 +352,7 @@ std::string state_deck(const CharacterizeSetup& setup, const CellDescription& ce
         stored.push_back(*state.stored);
         quiet.push_back(toggle_quiet);
         windows.push_back(toggle_window);
+        toggle_times.push_back(toggle_time);
         steps.push_back(setup.grid.step_limit);
         for (const std::string& pin : inputs) {
             bool toggling = pin == state.pin;
@@ -402,7 +406,8 @@ std::string state_deck(const CharacterizeSetup& setup, const CellDescription& ce
         {"quiet", join_numbers(quiet)},
         {"windows", join_numbers(windows)},
         {"steps", join_numbers(steps)},
-        {"toggle", spice_number(toggle_time)},
+        {"first_toggle", spice_number(toggle_times.front())},
+        {"toggles", join_numbers(toggle_times)},
         {"level_params", params},
         {"sources", sources},
         {"instance", dut_instance(cell, read_subckt_ports(setup.kit.stdcell_spice(), cell.name), nodes)},

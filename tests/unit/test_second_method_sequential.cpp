@@ -201,9 +201,9 @@ TEST_F(SecondMethodSequential, LeakageAgainstOperatingPoint)
     for (const auto& [pin, key] : currents)
         power += state.levels.at(pin) * setup.vdd * op.at(key);
 
-    // Measured: product 615.7 pW after its 20 us settle, operating point 610.6 pW (+0.84%). The
-    // state deck settled for 200 us gives 610.6 pW, so the difference is the slow decay. The same
-    // inputs with a stored 0 leak 474.9 pW (-22%), so 2% catches that and a factor of 2.
+    // Measured: product 612.0 pW after its 400 us settle, operating point 610.6 pW (+0.23%). A
+    // 20 us settle gave 615.7 pW (+0.84%), so the difference is the slow decay. The same inputs
+    // with a stored 0 leak 474.9 pW (-22%), so 2% catches that and a factor of 2.
     std::cout << "leakage when " << when << ": product " << product * 1e12 << " pW; operating point " << power * 1e12
               << " pW (supply " << op.at("idd") * 1e12 << " pA, RESET_B " << op.at("ireset") * 1e12 << " pA) ("
               << 100 * relative(product, power) << "%)\n";
