@@ -8,6 +8,8 @@
 #include "spice/deck.hpp"
 #include "spice/runner.hpp"
 
+#include "waveform.hpp"
+
 #include <gtest/gtest.h>
 
 #include <algorithm>
@@ -23,82 +25,6 @@
 
 using namespace headtail;
 namespace fs = std::filesystem;
-
-namespace {
-
-struct Waveform {
-    std::vector<double> time, supply, output;   // i(vvdd), v(out)
-};
-
-// wrdata with wr_singlescale: time, then one column for each vector
-Waveform read_waveform(const std::string& path)
-{
-    std::ifstream in(path);
-    if (!in)
-        fail("no waveform file " + path);
-    Waveform wave;
-    std::string line;
-    while (std::getline(in, line)) {
-        std::istringstream words(line);
-        double t, i, v;
-        if (words >> t >> i >> v) {
-            wave.time.push_back(t);
-            wave.supply.push_back(i);
-            wave.output.push_back(v);
-        }
-    }
-    if (wave.time.size() < 100)
-        fail("waveform file " + path + " holds " + std::to_string(wave.time.size()) + " samples");
-    return wave;
-}
-
-double value_at(const std::vector<double>& time, const std::vector<double>& values, double t)
-{
-    size_t i = 1;
-    while (i + 1 < time.size() && time[i] < t)
-        ++i;
-    double share = (t - time[i - 1]) / (time[i] - time[i - 1]);
-    return values[i - 1] + share * (values[i] - values[i - 1]);
-}
-
-// trapezoid rule, with the window's ends interpolated
-double integral(const std::vector<double>& time, const std::vector<double>& values, double from, double to)
-{
-    double sum = 0;
-    double t = from, y = value_at(time, values, from);
-    for (size_t i = 0; i < time.size(); ++i) {
-        if (time[i] <= from)
-            continue;
-        double next = std::min(time[i], to);
-        double y_next = value_at(time, values, next);
-        sum += 0.5 * (y + y_next) * (next - t);
-        t = next, y = y_next;
-        if (time[i] >= to)
-            break;
-    }
-    return sum;
-}
-
-double relative(double value, double reference) { return (value - reference) / reference; }
-
-SpiceJob job_of(const std::string& name, const std::string& deck, int points, const std::vector<std::string>& keys)
-{
-    SpiceJob job;
-    job.name = name;
-    job.deck = deck;
-    job.points = points;
-    job.keys = keys;
-    return job;
-}
-
-void require_ok(const std::vector<SpiceResult>& results)
-{
-    for (const SpiceResult& result : results)
-        if (!result.ok)
-            fail(result.error);
-}
-
-}  // namespace
 
 class SecondMethod : public ::testing::Test {
 protected:
@@ -186,13 +112,15 @@ TEST_F(SecondMethod, InternalEnergyAgainstSupplyWaveform)
     const TaggedPoint& point = results[0].points.at(0);
     PointResult product =
         point_from_measures(point, setup.header, setup.vdd, cell.arcs.at(0).sense, "sg13g2_buf_4 energy");
-    Waveform wave = read_waveform(wave_path);
+    Waveform wave = read_waveform(wave_path, 2);
+    const std::vector<double>& supply_current = wave.columns[0];
+    const std::vector<double>& output = wave.columns[1];
 
     // The trapezoidal rule leaves i(vvdd) ringing from step to step after each edge, so the static
     // current is the mean over the last 0.5 ns before a time rather than the sample at it.
     auto settled = [&](double t) {
         double from = std::max(0.0, t - 0.5e-9);
-        return integral(wave.time, wave.supply, from, t) / (t - from);
+        return integral(wave.time, supply_current, from, t) / (t - from);
     };
 
     // supply charge of each edge less leakage, and the load's charge where the output rises
@@ -202,9 +130,9 @@ TEST_F(SecondMethod, InternalEnergyAgainstSupplyWaveform)
     bool rises[2];
     for (int e = 0; e < 2; ++e) {
         double from = bounds[e], to = bounds[e + 1];
-        double supply = -integral(wave.time, wave.supply, from, to);
+        double supply = -integral(wave.time, supply_current, from, to);
         double leak = -0.5 * (settled(from) + settled(to)) * (to - from);
-        rises[e] = value_at(wave.time, wave.output, to) > value_at(wave.time, wave.output, from);
+        rises[e] = value_at(wave.time, output, to) > value_at(wave.time, output, from);
         energy[e] = setup.vdd * (supply - leak - (rises[e] ? load * setup.vdd : 0));
     }
     ASSERT_NE(rises[0], rises[1]);

@@ -10,6 +10,7 @@
 #include "spice/runner.hpp"
 
 #include "temporary_folder.hpp"
+#include "waveform.hpp"
 
 #include <gtest/gtest.h>
 
@@ -27,84 +28,6 @@ using namespace headtail;
 namespace fs = std::filesystem;
 
 namespace {
-
-// wrdata with wr_singlescale: time, then one column for each vector
-struct Waveform {
-    std::vector<double> time;
-    std::vector<std::vector<double>> columns;
-};
-
-Waveform read_waveform(const std::string& path, size_t count)
-{
-    std::ifstream in(path);
-    if (!in)
-        fail("no waveform file " + path);
-    Waveform wave;
-    wave.columns.resize(count);
-    std::string line;
-    while (std::getline(in, line)) {
-        std::istringstream words(line);
-        double t;
-        std::vector<double> row(count);
-        if (!(words >> t))
-            continue;
-        for (double& value : row)
-            if (!(words >> value))
-                fail("waveform file " + path + " has a short line: " + line);
-        wave.time.push_back(t);
-        for (size_t c = 0; c < count; ++c)
-            wave.columns[c].push_back(row[c]);
-    }
-    if (wave.time.size() < 100)
-        fail("waveform file " + path + " holds " + std::to_string(wave.time.size()) + " samples");
-    return wave;
-}
-
-double value_at(const std::vector<double>& time, const std::vector<double>& values, double t)
-{
-    size_t i = 1;
-    while (i + 1 < time.size() && time[i] < t)
-        ++i;
-    double share = (t - time[i - 1]) / (time[i] - time[i - 1]);
-    return values[i - 1] + share * (values[i] - values[i - 1]);
-}
-
-// trapezoid rule, with the window's ends interpolated
-double integral(const std::vector<double>& time, const std::vector<double>& values, double from, double to)
-{
-    double sum = 0;
-    double t = from, y = value_at(time, values, from);
-    for (size_t i = 0; i < time.size(); ++i) {
-        if (time[i] <= from)
-            continue;
-        double next = std::min(time[i], to);
-        double y_next = value_at(time, values, next);
-        sum += 0.5 * (y + y_next) * (next - t);
-        t = next, y = y_next;
-        if (time[i] >= to)
-            break;
-    }
-    return sum;
-}
-
-double relative(double value, double reference) { return (value - reference) / reference; }
-
-SpiceJob job_of(const std::string& name, const std::string& deck, int points, const std::vector<std::string>& keys)
-{
-    SpiceJob job;
-    job.name = name;
-    job.deck = deck;
-    job.points = points;
-    job.keys = keys;
-    return job;
-}
-
-void require_ok(const std::vector<SpiceResult>& results)
-{
-    for (const SpiceResult& result : results)
-        if (!result.ok)
-            fail(result.error);
-}
 
 const CellArc& arc_of(const CellDescription& cell, const std::string& related, const std::string& output)
 {
