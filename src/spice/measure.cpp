@@ -86,4 +86,78 @@ std::vector<TaggedPoint> parse_tagged(const std::string& log, const std::string&
     return result;
 }
 
+double TaggedRecord::at(const std::string& key) const
+{
+    auto found = values.find(key);
+    if (found == values.end())
+        fail("line " + std::to_string(line) + " has no value " + key);
+    return found->second;
+}
+
+std::vector<TaggedRecord> parse_records(const std::string& log, const std::string& tag,
+                                        const std::vector<RecordForm>& forms, const std::string& source)
+{
+    std::vector<TaggedRecord> records;
+    std::istringstream in(log);
+    std::string line;
+    int number = 0;
+    while (std::getline(in, line)) {
+        ++number;
+        if (!line.empty() && line.back() == '\r')
+            line.pop_back();
+        if (line.compare(0, tag.size() + 1, tag + " ") != 0)
+            continue;
+        std::istringstream words(line.substr(tag.size() + 1));
+        TaggedRecord record;
+        record.line = number;
+        words >> record.kind;
+        const RecordForm* form = nullptr;
+        for (const RecordForm& candidate : forms)
+            if (candidate.kind == record.kind)
+                form = &candidate;
+        if (form == nullptr)
+            fail_at(source, number, "tagged line of unknown kind: " + line);
+        for (int i = 0; i < form->indexes; ++i) {
+            std::string text;
+            words >> text;
+            char* end = nullptr;
+            errno = 0;
+            long index = std::strtol(text.c_str(), &end, 10);
+            if (text.empty() || *end != '\0' || errno == ERANGE || index < 0 || index > 1000000)
+                fail_at(source, number, "tagged line has no valid index " + std::to_string(i + 1) + ": " + line);
+            record.indexes.push_back(static_cast<int>(index));
+        }
+        std::string word;
+        while (words >> word) {
+            size_t equal = word.find('=');
+            if (equal == std::string::npos || equal == 0)
+                fail_at(source, number, "garbled field '" + word + "'");
+            std::string key = word.substr(0, equal);
+            std::string text = word.substr(equal + 1);
+            if (record.values.count(key))
+                fail_at(source, number, "field " + key + " is printed twice");
+            char* end = nullptr;
+            errno = 0;
+            double value = std::strtod(text.c_str(), &end);
+            if (text.empty() || *end != '\0' || errno == ERANGE || !std::isfinite(value))
+                fail_at(source, number, "garbled value " + key + "=" + text);
+            record.values[key] = value;
+        }
+        bool matched = false;
+        for (const auto& keys : form->key_sets) {
+            std::set<std::string> wanted(keys.begin(), keys.end());
+            if (wanted.size() != record.values.size())
+                continue;
+            bool all = true;
+            for (const std::string& key : keys)
+                all = all && record.values.count(key) != 0;
+            matched = matched || all;
+        }
+        if (!matched)
+            fail_at(source, number, "the fields of this " + record.kind + " line match no form: " + line);
+        records.push_back(record);
+    }
+    return records;
+}
+
 }  // namespace headtail

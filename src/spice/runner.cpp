@@ -123,6 +123,21 @@ std::string tagged_lines(const std::string& log, const std::string& tag)
     return out;
 }
 
+void refuse_words(const std::string& log, const std::vector<std::string>& words, const std::string& source)
+{
+    if (words.empty())
+        return;
+    std::istringstream in(log);
+    std::string line;
+    int number = 0;
+    while (std::getline(in, line)) {
+        ++number;
+        for (const std::string& word : words)
+            if (line.find(word) != std::string::npos)
+                fail_at(source, number, "ngspice reported: " + line);
+    }
+}
+
 }  // namespace
 
 SpiceRunner::SpiceRunner(const Kit& kit, std::string build_folder, int workers)
@@ -144,7 +159,12 @@ SpiceResult SpiceRunner::run_one(const SpiceJob& job, int worker)
         auto dependencies = deck_dependencies(job.deck, kit_.spiceinit(), search_, kit_.pdk_root, kit_.name);
         key = cache_key(job.deck, dependencies, version_);
         if (auto stored = cache_.load(key)) {
-            result.points = parse_tagged(*stored, job.tag, job.points, job.keys, "cache " + key);
+            if (job.check) {
+                job.check(*stored, job.name + " (cache " + key + ")");
+                result.lines = *stored;
+            } else {
+                result.points = parse_tagged(*stored, job.tag, job.points, job.keys, "cache " + key);
+            }
             result.ok = true;
             result.from_cache = true;
             return result;
@@ -165,8 +185,15 @@ SpiceResult SpiceRunner::run_one(const SpiceJob& job, int worker)
         if (status != 0)
             fail(source + ": ngspice exited with status " + std::to_string(status));
         check_log(log, source);
-        result.points = parse_tagged(log, job.tag, job.points, job.keys, source);
-        cache_.store(key, tagged_lines(log, job.tag));
+        refuse_words(log, job.refuse, source);
+        std::string lines = tagged_lines(log, job.tag);
+        if (job.check) {
+            job.check(lines, source);
+            result.lines = lines;
+        } else {
+            result.points = parse_tagged(log, job.tag, job.points, job.keys, source);
+        }
+        cache_.store(key, lines);
         result.ok = true;
     } catch (const std::exception& error) {
         result.ok = false;

@@ -8,6 +8,7 @@
 #include "spice/measure.hpp"
 
 #include <atomic>
+#include <functional>
 #include <string>
 #include <vector>
 
@@ -20,6 +21,10 @@ struct SpiceJob {
     int points = 0;
     int transients = 0;                // transients the deck starts
     std::vector<std::string> keys;     // fields of every tagged line
+    // A deck whose lines have no single key set keeps its tagged lines as text in
+    // SpiceResult::lines, and check judges them, throwing to fail the run, before anything is cached.
+    std::function<void(const std::string& lines, const std::string& source)> check;
+    std::vector<std::string> refuse;   // further words that fail a log, beside Error and failed
 };
 
 struct SpiceResult {
@@ -27,6 +32,7 @@ struct SpiceResult {
     bool from_cache = false;
     std::string error;
     std::vector<TaggedPoint> points;
+    std::string lines;                 // the tagged lines, for a job with a check
 };
 
 struct RunCounts {

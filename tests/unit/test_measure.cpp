@@ -92,3 +92,45 @@ TEST(CheckLog, PassesCleanLog)
         "HT 0 d=1.25e-10 s=3.5e-11\n";
     EXPECT_NO_THROW(check_log(log, "run.log"));
 }
+
+TEST(ParseRecords, TwoKindsAndTwoKeySets)
+{
+    std::vector<RecordForm> forms{{"try", 2, {{"x", "pass"}, {"x", "delay", "pass"}}}, {"answer", 1, {{"x"}}}};
+    std::string log =
+        "Circuit: * bisection\n"
+        "HC try 0 1 x=1e-10 pass=0\n"
+        "HC try 0 2 x=2e-10 delay=1.5e-10 pass=1\n"
+        "HC answer 0 x=2e-10\n";
+    auto records = parse_records(log, "HC", forms, "run.log");
+    ASSERT_EQ(records.size(), 3u);
+    EXPECT_EQ(records[0].kind, "try");
+    EXPECT_EQ(records[0].line, 2);
+    EXPECT_EQ(records[0].indexes, (std::vector<int>{0, 1}));
+    EXPECT_FALSE(records[0].has("delay"));
+    EXPECT_DOUBLE_EQ(records[1].at("delay"), 1.5e-10);
+    EXPECT_EQ(records[2].kind, "answer");
+    EXPECT_EQ(records[2].indexes, (std::vector<int>{0}));
+}
+
+TEST(ParseRecords, RefusesBrokenLines)
+{
+    std::vector<RecordForm> forms{{"try", 2, {{"x", "pass"}, {"x", "delay", "pass"}}}};
+    auto failure = [&](const std::string& log) {
+        try {
+            parse_records(log, "HC", forms, "run.log");
+        } catch (const Error& error) {
+            return std::string(error.what());
+        }
+        ADD_FAILURE() << "the log was accepted:\n" << log;
+        return std::string();
+    };
+    EXPECT_NE(failure("HC try 0 1 x=1e-10\n").find("run.log:1: the fields of this try line match no form"),
+              std::string::npos);
+    EXPECT_NE(failure("HC try 0 1 x=1e-10 delay=1 pass=0 extra=2\n").find("match no form"), std::string::npos);
+    EXPECT_NE(failure("HC try 0 x=1e-10 pass=0\n").find("no valid index 2"), std::string::npos);
+    EXPECT_NE(failure("HC try 0 -1 x=1e-10 pass=0\n").find("no valid index 2"), std::string::npos);
+    EXPECT_NE(failure("HC try 0 1 x=1e-1O pass=0\n").find("garbled value x=1e-1O"), std::string::npos);
+    EXPECT_NE(failure("HC try 0 1 x=nan pass=0\n").find("garbled value x=nan"), std::string::npos);
+    EXPECT_NE(failure("HC try 0 1 x=1 x=2 pass=0\n").find("field x is printed twice"), std::string::npos);
+    EXPECT_NE(failure("HC end 0\n").find("unknown kind"), std::string::npos);
+}

@@ -139,3 +139,53 @@ TEST(SpiceRunner, MissingPointFails)
     EXPECT_EQ(runner.counts().decks_failed, 1);
     EXPECT_EQ(cache_entries(build.path), 0);
 }
+
+TEST(SpiceRunner, CheckedJobKeepsItsLinesAndCaches)
+{
+    TemporaryFolder build;
+    SpiceRunner runner(open_kit("ihp-sg13g2"), build.path.string(), 1);
+    SpiceJob job = job_of("checked", divider_deck("echo \"HT try 0 v=$&vb\"\necho \"HT try 1 v=$&vb\"\n"));
+    int checks = 0;
+    job.check = [&checks](const std::string& lines, const std::string&) {
+        ++checks;
+        if (lines != "HT try 0 v=0.6\nHT try 1 v=0.6\n")
+            fail("unexpected lines:\n" + lines);
+    };
+    auto first = runner.run({job});
+    ASSERT_TRUE(first[0].ok) << first[0].error;
+    EXPECT_TRUE(first[0].points.empty());
+    EXPECT_EQ(first[0].lines, "HT try 0 v=0.6\nHT try 1 v=0.6\n");
+    auto second = runner.run({job});
+    ASSERT_TRUE(second[0].ok) << second[0].error;
+    EXPECT_TRUE(second[0].from_cache);
+    EXPECT_EQ(second[0].lines, first[0].lines);
+    EXPECT_EQ(checks, 2);
+}
+
+TEST(SpiceRunner, RefusedCheckIsNeverCached)
+{
+    TemporaryFolder build;
+    SpiceRunner runner(open_kit("ihp-sg13g2"), build.path.string(), 1);
+    SpiceJob job = job_of("refused", divider_deck("echo \"HT try 0 v=$&vb\"\n"));
+    job.check = [](const std::string&, const std::string& source) { fail(source + ": planted refusal"); };
+    auto result = runner.run({job});
+    EXPECT_FALSE(result[0].ok);
+    EXPECT_NE(result[0].error.find("planted refusal"), std::string::npos) << result[0].error;
+    EXPECT_EQ(cache_entries(build.path), 0);
+}
+
+TEST(SpiceRunner, RefusedWordFailsTheRun)
+{
+    TemporaryFolder build;
+    SpiceRunner runner(open_kit("ihp-sg13g2"), build.path.string(), 1);
+    SpiceJob job = job_of("warned", divider_deck("echo \"HT 0 v=$&vb\"\necho \"Warning : planted\"\n"));
+    auto plain = runner.run({job});
+    EXPECT_TRUE(plain[0].ok) << plain[0].error;
+    TemporaryFolder other;
+    SpiceRunner strict(open_kit("ihp-sg13g2"), other.path.string(), 1);
+    job.refuse = {"Warning"};
+    auto refused = strict.run({job});
+    EXPECT_FALSE(refused[0].ok);
+    EXPECT_NE(refused[0].error.find("Warning : planted"), std::string::npos) << refused[0].error;
+    EXPECT_EQ(cache_entries(other.path), 0);
+}

@@ -1,0 +1,685 @@
+#include "characterize/cell.hpp"
+#include "characterize/combinational.hpp"
+#include "characterize/constraints.hpp"
+#include "characterize/grid.hpp"
+#include "kit/error.hpp"
+#include "kit/kit.hpp"
+#include "kit/liberty_header.hpp"
+#include "path/plan.hpp"
+#include "spice/deck.hpp"
+#include "spice/runner.hpp"
+
+#include "temporary_folder.hpp"
+
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <cstdio>
+#include <fstream>
+#include <iostream>
+#include <sstream>
+#include <string>
+#include <vector>
+
+using namespace headtail;
+
+namespace {
+
+std::string failure_of(const std::function<void()>& action)
+{
+    try {
+        action();
+    } catch (const Error& error) {
+        return error.what();
+    }
+    ADD_FAILURE() << "no failure";
+    return "";
+}
+
+// A plan of small brackets for the parser: 3 halvings of 8 ps from the given lows.
+BisectionPlan small_plan(std::vector<double> lows, bool timed = true)
+{
+    BisectionPlan plan;
+    plan.lows = std::move(lows);
+    plan.width = 8e-12;
+    plan.iterations = 3;
+    plan.reference_x = 2e-9;
+    plan.criterion.vold = 0;
+    plan.criterion.vnew = 1.2;
+    plan.criterion.vband = 0.12;
+    plan.criterion.timed = timed;
+    return plan;
+}
+
+std::string number(double value)
+{
+    char text[32];
+    std::snprintf(text, sizeof text, "%g", value);
+    return text;
+}
+
+// The lines a correct deck prints for trials that pass where x reaches xstar of their point.
+std::vector<std::string> bisection_lines(const BisectionPlan& plan, const std::vector<double>& stars)
+{
+    std::vector<std::string> lines;
+    const Criterion& c = plan.criterion;
+    for (size_t k = 0; k < plan.lows.size(); ++k) {
+        double lo = plan.lows[k], hi = lo + plan.width, xpass = hi, xfail = lo;
+        for (int n = 0; n < plan.iterations + 3; ++n) {
+            double x = n == 0 ? plan.reference_x : n == 1 ? hi : n == 2 ? lo : 0.5 * (xpass + xfail);
+            bool pass = x >= stars[k];
+            double qend = pass ? c.vnew : c.vold;
+            std::string line = "HC try " + std::to_string(k) + " " + std::to_string(n) + " x=" + number(x) +
+                               " qpre=" + number(c.vold) + " qend=" + number(qend) + " qext=" + number(qend);
+            if (pass && c.timed)
+                line += " delay=1e-10 settle=1.2e-10";
+            line += std::string(" pass=") + (pass ? "1" : "0");
+            lines.push_back(line);
+            if (n >= 3)
+                (pass ? xpass : xfail) = x;
+        }
+        lines.push_back("HC answer " + std::to_string(k) + " x=" + number(xpass));
+    }
+    return lines;
+}
+
+std::string joined(const std::vector<std::string>& lines)
+{
+    std::string out;
+    for (const std::string& line : lines)
+        out += line + "\n";
+    return out;
+}
+
+std::string replaced(std::string text, const std::string& from, const std::string& to)
+{
+    size_t at = text.find(from);
+    if (at == std::string::npos)
+        fail("no '" + from + "' in the text");
+    return text.replace(at, from.size(), to);
+}
+
+std::string read_failure(const std::string& lines, const BisectionPlan& plan)
+{
+    return failure_of([&] { read_bisection(lines, plan, "deck.log"); });
+}
+
+CharacterizeSetup typical_setup()
+{
+    CharacterizeSetup setup;
+    setup.kit = open_kit("ihp-sg13g2");
+    setup.header = read_liberty_header(setup.kit.stdcell_liberty("typ_1p20V_25C"));
+    setup.corner = {"typ_1p20V_25C", "mos_tt"};
+    setup.vdd = setup.header.conditions.voltage;
+    setup.temperature = setup.header.conditions.temperature;
+    setup.grid = read_plan("plans/full.toml").grid;
+    setup.bounds = read_bounds("spec/bounds.toml");
+    setup.slew_index = geometric_index(setup.grid.slew_first, setup.grid.ratio, setup.grid.driver_input_slew_max);
+    setup.load_index.assign(1, setup.grid.load_first);
+    setup.decks = "decks";
+    return setup;
+}
+
+// The synthetic deck: the product's control text around trials decided by x alone.
+std::string synthetic_deck(const BisectionPlan& plan, const std::vector<double>& stars, bool by_delay)
+{
+    std::vector<std::pair<double, double>> slews(plan.lows.size(), {1e-12, 1e-12});
+    std::string star_values;
+    for (double star : stars)
+        star_values += "(" + spice_number(star) + ") ";
+    BisectionParts parts;
+    parts.declarations = "compose pt_star values " + star_values + "0\nlet xstar = 0\nlet tc = 0\nlet tpre = 0\n"
+                         "let by_delay = " + std::string(by_delay ? "1" : "0");
+    parts.point = "  let xstar = pt_star[k]";
+    parts.transient =
+        "    alterparam x = $&x\n"
+        "    reset\n"
+        "    op\n"
+        "    let qpre = vold\n"
+        "    let qend = vold + (vnew - vold) * ((x ge xstar) or by_delay)";
+    parts.extreme = "      let qext = qend";
+    parts.crossings = "      let delay = 1e-10 + 5e-11 * (x lt xstar) * by_delay\n      let settle = 1.2e-10";
+    return render_template_file("tests/cases/constraints/synthetic.sp",
+                                {{"bisection", bisection_control("decks", plan, slews, parts)}});
+}
+
+SpiceJob bisection_job(const std::string& name, const std::string& deck, const BisectionPlan& plan)
+{
+    SpiceJob job;
+    job.name = name;
+    job.tag = "HC";
+    job.deck = deck;
+    job.points = static_cast<int>(plan.lows.size());
+    job.transients = job.points * (plan.iterations + 3);
+    job.check = [plan](const std::string& lines, const std::string& source) { read_bisection(lines, plan, source); };
+    job.refuse = {"Warning", "warning"};
+    return job;
+}
+
+// 1 ns brackets from -0.5 ns, as the constraint decks use
+BisectionPlan synthetic_plan(size_t points)
+{
+    BisectionPlan plan;
+    plan.lows.assign(points, -0.5e-9);
+    plan.width = bracket_width();
+    plan.iterations = bisection_iterations();
+    plan.reference_x = 2e-9;
+    plan.criterion.vold = 0;
+    plan.criterion.vnew = 1.2;
+    plan.criterion.vband = 0.12;
+    return plan;
+}
+
+// smallest point of the bracket's grid at or above star
+double grid_answer(const BisectionPlan& plan, size_t k, double star)
+{
+    double step = plan.width / std::pow(2.0, plan.iterations);
+    double lo = plan.lows[k];
+    return lo + std::ceil((star - lo) / step - 1e-9) * step;
+}
+
+struct Wave {
+    std::vector<double> time, value;
+};
+
+Wave read_wave(const std::string& path)
+{
+    std::ifstream in(path);
+    if (!in)
+        fail("no waveform file " + path);
+    Wave wave;
+    double t, v;
+    while (in >> t >> v) {
+        wave.time.push_back(t);
+        wave.value.push_back(v);
+    }
+    if (wave.time.size() < 100)
+        fail("waveform file " + path + " holds " + std::to_string(wave.time.size()) + " samples");
+    return wave;
+}
+
+double value_at(const Wave& wave, double t)
+{
+    size_t i = 1;
+    while (i + 1 < wave.time.size() && wave.time[i] < t)
+        ++i;
+    double share = (t - wave.time[i - 1]) / (wave.time[i] - wave.time[i - 1]);
+    return wave.value[i - 1] + share * (wave.value[i] - wave.value[i - 1]);
+}
+
+// last crossing of level after from, interpolated between samples; fails where there is none
+double last_crossing(const Wave& wave, double level, double from)
+{
+    double found = -1;
+    for (size_t i = 1; i < wave.time.size(); ++i) {
+        if (wave.time[i] <= from)
+            continue;
+        double a = wave.value[i - 1] - level, b = wave.value[i] - level;
+        if ((a < 0) != (b < 0))
+            found = wave.time[i - 1] + a / (a - b) * (wave.time[i] - wave.time[i - 1]);
+    }
+    if (found < 0)
+        fail("no crossing of " + std::to_string(level) + " V");
+    return found;
+}
+
+}  // namespace
+
+// slews and sweeps
+
+TEST(ConstraintSlews, EverySecondValueOfTheFirstIndex)
+{
+    auto slews = constraint_slews(geometric_index(5e-12, 2, 200e-12));
+    ASSERT_EQ(slews.size(), 4u);
+    EXPECT_DOUBLE_EQ(slews[0], 5e-12);
+    EXPECT_DOUBLE_EQ(slews[1], 20e-12);
+    EXPECT_DOUBLE_EQ(slews[2], 80e-12);
+    EXPECT_DOUBLE_EQ(slews[3], 320e-12);
+}
+
+TEST(ConstraintSlews, EvenCountThrows)
+{
+    EXPECT_NE(failure_of([] { constraint_slews({5e-12, 10e-12, 20e-12, 40e-12}); }).find("odd count"), std::string::npos);
+    EXPECT_NE(failure_of([] { constraint_slews({5e-12}); }).find("odd count"), std::string::npos);
+}
+
+TEST(ConstraintSweeps, FlopHasElevenSweeps)
+{
+    CellDescription cell = read_cell("cells/sg13g2_dfrbp_1.toml");
+    auto sweeps = constraint_sweeps(cell);
+    ASSERT_EQ(sweeps.size(), 11u);
+    EXPECT_EQ(sweeps[0].name(), "setup_rising D rise");
+    EXPECT_EQ(sweeps[1].name(), "setup_rising D fall");
+    EXPECT_EQ(sweeps[2].name(), "hold_rising D rise");
+    EXPECT_EQ(sweeps[4].name(), "recovery_rising RESET_B rise");
+    EXPECT_EQ(sweeps[5].name(), "removal_rising RESET_B rise");
+    EXPECT_EQ(sweeps[6].name(), "min_pulse_width CLK high, Q rise");
+    EXPECT_EQ(sweeps[9].name(), "min_pulse_width CLK low, Q fall");
+    EXPECT_EQ(sweeps[10].name(), "min_pulse_width RESET_B low");
+}
+
+TEST(ConstraintSweeps, UnknownConstraintPinThrows)
+{
+    CellDescription cell = read_cell("cells/sg13g2_dfrbp_1.toml");
+    cell.constraints.push_back({"setup_rising", "RESET_B", "CLK"});
+    EXPECT_NE(failure_of([&] { constraint_sweeps(cell); }).find("no stimulus for setup_rising of pin RESET_B"),
+              std::string::npos);
+    cell = read_cell("cells/sg13g2_dfrbp_1.toml");
+    cell.pulses.push_back({"D", "high"});
+    EXPECT_NE(failure_of([&] { constraint_sweeps(cell); }).find("no stimulus for a high pulse of pin D"), std::string::npos);
+    cell = read_cell("cells/sg13g2_dfrbp_1.toml");
+    cell.roles.reset();
+    EXPECT_NE(failure_of([&] { constraint_sweeps(cell); }).find("no pin roles"), std::string::npos);
+}
+
+TEST(Criterion, LevelsOfEverySweep)
+{
+    CellDescription cell = read_cell("cells/sg13g2_dfrbp_1.toml");
+    auto sweeps = constraint_sweeps(cell);
+    // old and new level of Q, timed, extreme, settled window, in the order of FlopHasElevenSweeps
+    struct Expected {
+        double vold, vnew;
+        bool timed, extreme, settled;
+    };
+    std::vector<Expected> expected{
+        {0, 1.2, true, false, false},   {1.2, 0, true, false, false},  {1.2, 0, true, true, true},
+        {0, 1.2, true, true, true},     {0, 1.2, true, false, false},  {0, 0, false, true, false},
+        {0, 1.2, true, true, true},     {1.2, 0, true, true, true},    {0, 1.2, true, true, true},
+        {1.2, 0, true, true, true},     {1.2, 0, true, true, true},
+    };
+    ASSERT_EQ(sweeps.size(), expected.size());
+    for (size_t i = 0; i < sweeps.size(); ++i) {
+        Criterion c = criterion_of(sweeps[i], 1.2);
+        EXPECT_EQ(c.vold, expected[i].vold) << sweeps[i].name();
+        EXPECT_EQ(c.vnew, expected[i].vnew) << sweeps[i].name();
+        EXPECT_EQ(c.timed, expected[i].timed) << sweeps[i].name();
+        EXPECT_EQ(c.use_extreme, expected[i].extreme) << sweeps[i].name();
+        EXPECT_EQ(c.settled_window, expected[i].settled) << sweeps[i].name();
+        EXPECT_NEAR(c.vband, 0.12, 1e-15);
+        EXPECT_NEAR(c.limit, 1.1, 1e-15);
+    }
+}
+
+TEST(ConstraintDeck, EverySweepRenders)
+{
+    CharacterizeSetup setup = typical_setup();
+    CellDescription cell = read_cell("cells/sg13g2_dfrbp_1.toml");
+    for (const ConstraintSweep& sweep : constraint_sweeps(cell)) {
+        std::string deck = constraint_deck(setup, cell, sweep, {{20e-12, 20e-12}, {80e-12, 80e-12}});
+        EXPECT_EQ(deck.rfind("* headtail constraint bisection: sg13g2_dfrbp_1 " + sweep.name(), 0), 0u) << deck;
+        EXPECT_NE(deck.find("set num_threads=1"), std::string::npos);
+        EXPECT_NE(deck.find("destroy all"), std::string::npos);
+        EXPECT_NE(deck.find("compose pt_lo values"), std::string::npos);
+        EXPECT_EQ(deck.find("{{"), std::string::npos);
+    }
+}
+
+TEST(ConstraintDeck, PulseAtTwoSlewsThrows)
+{
+    CharacterizeSetup setup = typical_setup();
+    CellDescription cell = read_cell("cells/sg13g2_dfrbp_1.toml");
+    ConstraintSweep pulse = constraint_sweeps(cell).back();
+    EXPECT_NE(failure_of([&] { constraint_deck(setup, cell, pulse, {{20e-12, 80e-12}}); }).find("pulsed pin's slew"),
+              std::string::npos);
+}
+
+TEST(ConstraintDeck, BracketWiderThanOneNanosecondThrows)
+{
+    BisectionPlan plan = synthetic_plan(1);
+    plan.width = 1.01e-9;
+    EXPECT_NE(failure_of([&] { synthetic_deck(plan, {0}, false); }).find("at most 1 ns"), std::string::npos);
+}
+
+// verdict lines
+
+TEST(ReadBisection, CompleteLogGivesLastPassingX)
+{
+    BisectionPlan plan = small_plan({0, 10e-12});
+    // grid of 1 ps; the first point passes from 3.4 ps, the second from 10.5 ps
+    auto points = read_bisection(joined(bisection_lines(plan, {3.4e-12, 10.5e-12})), plan, "deck.log");
+    ASSERT_EQ(points.size(), 2u);
+    EXPECT_NEAR(points[0].answer, 4e-12, 1e-24);
+    EXPECT_NEAR(points[1].answer, 11e-12, 1e-24);
+    ASSERT_EQ(points[0].trials.size(), 6u);
+    EXPECT_TRUE(points[0].trials[0].timed);
+    EXPECT_FALSE(points[0].trials[2].timed);
+}
+
+TEST(ReadBisection, MissingLineThrows)
+{
+    BisectionPlan plan = small_plan({0});
+    auto lines = bisection_lines(plan, {3.4e-12});
+    lines.erase(lines.begin() + 4);
+    EXPECT_NE(read_failure(joined(lines), plan).find("has 5 of its 6 trials"), std::string::npos);
+
+    lines = bisection_lines(plan, {3.4e-12});
+    lines.pop_back();
+    EXPECT_NE(read_failure(joined(lines), plan).find("point 0 has no answer"), std::string::npos);
+
+    EXPECT_NE(read_failure("", plan).find("has 0 of its 6 trials"), std::string::npos);
+}
+
+TEST(ReadBisection, GarbledNumberThrows)
+{
+    BisectionPlan plan = small_plan({0});
+    std::string log = joined(bisection_lines(plan, {3.4e-12}));
+    EXPECT_NE(read_failure(replaced(log, "qpre=0", "qpre=0.0.1"), plan).find("deck.log:1: garbled value qpre"),
+              std::string::npos);
+    EXPECT_NE(read_failure(replaced(log, "pass=1", "pass=yes"), plan).find("garbled value pass"), std::string::npos);
+    EXPECT_NE(read_failure(replaced(log, "pass=1", "pass=0.5"), plan).find("verdict must be 0 or 1"), std::string::npos);
+    EXPECT_NE(read_failure(replaced(log, " qext=", " qext "), plan).find("garbled field"), std::string::npos);
+    EXPECT_NE(read_failure(replaced(log, " delay=1e-10 settle=1.2e-10", " delay=1e-10"), plan).find("match no form"),
+              std::string::npos);
+    EXPECT_NE(read_failure(replaced(log, "HC try 0 0", "HC try x 0"), plan).find("no valid index"), std::string::npos);
+    EXPECT_NE(read_failure(replaced(log, "HC try 0 0", "HC tried 0 0"), plan).find("unknown kind"), std::string::npos);
+}
+
+TEST(ReadBisection, WrongCountThrows)
+{
+    BisectionPlan plan = small_plan({0});
+    auto lines = bisection_lines(plan, {3.4e-12});
+    std::string extra = replaced(lines[3], "HC try 0 3", "HC try 0 6");
+    auto more = lines;
+    more.insert(more.begin() + 6, extra);
+    EXPECT_NE(read_failure(joined(more), plan).find("trial 6 past its 6 trials"), std::string::npos);
+
+    more = lines;
+    more.insert(more.begin() + 4, lines[3]);
+    EXPECT_NE(read_failure(joined(more), plan).find("trial 3 of point 0 is printed twice"), std::string::npos);
+
+    more = lines;
+    more.push_back("HC answer 1 x=0");
+    EXPECT_NE(read_failure(joined(more), plan).find("point 1 is not one of the deck's 1 points"), std::string::npos);
+
+    more = lines;
+    more.push_back(lines.back());
+    EXPECT_NE(read_failure(joined(more), plan).find("second answer"), std::string::npos);
+
+    // a deck with one halving more than the plan
+    BisectionPlan longer = plan;
+    longer.iterations = 4;
+    EXPECT_NE(read_failure(joined(bisection_lines(longer, {3.4e-12})), plan).find("past its 6 trials"),
+              std::string::npos);
+}
+
+TEST(ReadBisection, WrongBracketVerdictsThrow)
+{
+    BisectionPlan plan = small_plan({0});
+    // answer above the bracket: the pass end fails
+    EXPECT_NE(read_failure(joined(bisection_lines(plan, {9e-12})), plan).find("its pass end fails"), std::string::npos);
+    // answer below the bracket: the fail end passes
+    EXPECT_NE(read_failure(joined(bisection_lines(plan, {-1e-12})), plan).find("its fail end passes"), std::string::npos);
+    // a reference that fails
+    EXPECT_NE(read_failure(joined(bisection_lines(plan, {3e-9})), plan).find("the reference at x = 2000.00 ps fails"),
+              std::string::npos);
+}
+
+TEST(ReadBisection, AnswerThatIsNotTheLastPassingXThrows)
+{
+    BisectionPlan plan = small_plan({0});
+    std::string log = joined(bisection_lines(plan, {3.4e-12}));
+    EXPECT_NE(read_failure(replaced(log, "HC answer 0 x=4e-12", "HC answer 0 x=3e-12"), plan)
+                  .find("answers 3.00 ps, which is not its last passing x, 4.00 ps"),
+              std::string::npos);
+}
+
+TEST(ReadBisection, WrongStateThrows)
+{
+    BisectionPlan plan = small_plan({0});
+    std::string log = joined(bisection_lines(plan, {3.4e-12}));
+    // trial 4 (x = 2 ps) fails and starts from the wrong level
+    EXPECT_NE(read_failure(replaced(log, "HC try 0 4 x=2e-12 qpre=0", "HC try 0 4 x=2e-12 qpre=1.15"), plan)
+                  .find("point 0 trial 4 starts from Q = 1.15 V before the edge, not 0 V"),
+              std::string::npos);
+    // just inside the band is no wrong state
+    read_bisection(replaced(log, "HC try 0 4 x=2e-12 qpre=0", "HC try 0 4 x=2e-12 qpre=0.1199"), plan, "deck.log");
+}
+
+TEST(ReadBisection, VerdictAgainstItsFiguresThrows)
+{
+    BisectionPlan plan = small_plan({0});
+    std::string log = joined(bisection_lines(plan, {3.4e-12}));
+    // trial 4 ends at the old level but claims a pass
+    EXPECT_NE(read_failure(replaced(log, "HC try 0 4 x=2e-12 qpre=0 qend=0 qext=0 pass=0",
+                                    "HC try 0 4 x=2e-12 qpre=0 qend=0 qext=0 pass=1"),
+                           plan)
+                  .find("contradict"),
+              std::string::npos);
+    // trial 3 is 10% slower than the reference plus a little, yet passes
+    EXPECT_NE(read_failure(replaced(log, "HC try 0 3 x=4e-12 qpre=0 qend=1.2 qext=1.2 delay=1e-10",
+                                    "HC try 0 3 x=4e-12 qpre=0 qend=1.2 qext=1.2 delay=1.1002e-10"),
+                           plan)
+                  .find("trial 3 has the verdict pass=1, which its own figures contradict"),
+              std::string::npos);
+    // just inside 10% it passes
+    read_bisection(replaced(log, "HC try 0 3 x=4e-12 qpre=0 qend=1.2 qext=1.2 delay=1e-10",
+                            "HC try 0 3 x=4e-12 qpre=0 qend=1.2 qext=1.2 delay=1.0998e-10"),
+                   plan, "deck.log");
+    // crossings printed on a trial whose levels fail
+    EXPECT_NE(read_failure(replaced(log, "HC try 0 4 x=2e-12 qpre=0 qend=0 qext=0 pass=0",
+                                    "HC try 0 4 x=2e-12 qpre=0 qend=0 qext=0 delay=1e-10 settle=1e-10 pass=0"),
+                           plan)
+                  .find("crossings that its levels rule out"),
+              std::string::npos);
+    // a trial that ran at the wrong x
+    EXPECT_NE(read_failure(replaced(log, "HC try 0 4 x=2e-12", "HC try 0 4 x=2.5e-12"), plan)
+                  .find("trial 4 ran at x = 2.50 ps, but the bisection puts it at 2.00 ps"),
+              std::string::npos);
+}
+
+TEST(ReadBisection, ExtremeDecidesWhereUsed)
+{
+    BisectionPlan plan = small_plan({0});
+    plan.criterion.use_extreme = true;
+    std::string log = joined(bisection_lines(plan, {3.4e-12}));
+    // an output that ends at the new level but left its band after settling fails
+    std::string glitch = replaced(log, "HC try 0 3 x=4e-12 qpre=0 qend=1.2 qext=1.2 delay=1e-10 settle=1.2e-10 pass=1",
+                                  "HC try 0 3 x=4e-12 qpre=0 qend=1.2 qext=1.05 pass=1");
+    EXPECT_NE(read_failure(glitch, plan).find("trial 3 has the verdict pass=1"), std::string::npos);
+    plan.criterion.use_extreme = false;
+    EXPECT_NE(read_failure(glitch, plan).find("trial 3 has levels that pass but no crossings"), std::string::npos);
+}
+
+// worst picking
+
+TEST(UnseenWorst, LargerErrorInEitherOrder)
+{
+    Table2D table({0, 10e-12}, {0, 10e-12});
+    table.values << 100e-12, 100e-12, 100e-12, 100e-12;
+    Bound bound{5, 2e-12};
+    UnseenPoint small{5e-12, 5e-12, 101e-12};
+    UnseenPoint large{2e-12, 8e-12, 97e-12};
+    Worst first = unseen_worst(table, {small, large}, bound, "setup");
+    Worst second = unseen_worst(table, {large, small}, bound, "setup");
+    EXPECT_NEAR(first.error, 3e-12, 1e-18);
+    EXPECT_NEAR(second.error, 3e-12, 1e-18);
+    EXPECT_NE(first.at.where.find("2.00 ps and 8.00 ps"), std::string::npos) << first.at.where;
+    EXPECT_NE(second.at.where.find("2.00 ps and 8.00 ps"), std::string::npos) << second.at.where;
+}
+
+TEST(UnseenWorst, JustPastAndJustInsideTheBound)
+{
+    Table2D table({0, 10e-12}, {0, 10e-12});
+    table.values << 0, 0, 0, 0;
+    Bound bound{5, 2e-12};
+    // near zero the 2 ps floor decides
+    EXPECT_TRUE(unseen_worst(table, {{5e-12, 5e-12, 1.999e-12}}, bound, "hold").holds());
+    EXPECT_FALSE(unseen_worst(table, {{5e-12, 5e-12, 2.001e-12}}, bound, "hold").holds());
+    // far from zero 5% decides
+    table.values << 100e-12, 100e-12, 100e-12, 100e-12;
+    EXPECT_TRUE(unseen_worst(table, {{5e-12, 5e-12, 95.3e-12}}, bound, "setup").holds());
+    EXPECT_FALSE(unseen_worst(table, {{5e-12, 5e-12, 95.2e-12}}, bound, "setup").holds());
+}
+
+TEST(UnseenWorst, PulseTableInterpolatesBetweenSlews)
+{
+    Bound bound{5, 2e-12};
+    std::vector<double> slews{10e-12, 20e-12}, widths{100e-12, 200e-12};
+    Worst worst = unseen_worst_1d(slews, widths, {{17.1e-12, 17.1e-12, 171e-12}}, bound, "min_pulse_width");
+    EXPECT_NEAR(worst.at.model, 171e-12, 1e-18);
+    EXPECT_TRUE(worst.holds());
+    Worst first = unseen_worst_1d(slews, widths, {{15e-12, 15e-12, 152e-12}, {12e-12, 12e-12, 130e-12}}, bound, "p");
+    Worst second = unseen_worst_1d(slews, widths, {{12e-12, 12e-12, 130e-12}, {15e-12, 15e-12, 152e-12}}, bound, "p");
+    EXPECT_NEAR(first.error, 10e-12, 1e-18);
+    EXPECT_NEAR(second.error, 10e-12, 1e-18);
+    EXPECT_FALSE(first.holds());
+    EXPECT_NE(failure_of([&] { unseen_worst_1d(slews, widths, {{25e-12, 25e-12, 0}}, bound, "p"); }).find("not extrapolated"),
+              std::string::npos);
+    EXPECT_NE(failure_of([&] { unseen_worst_1d(slews, widths, {}, bound, "p"); }).find("no unseen points"),
+              std::string::npos);
+}
+
+TEST(Widest, LargerOfUnequalCasesInEitherOrder)
+{
+    std::vector<double> a{100e-12, 210e-12}, b{120e-12, 200e-12};
+    auto first = widest({a, b});
+    auto second = widest({b, a});
+    EXPECT_EQ(first, second);
+    EXPECT_DOUBLE_EQ(first[0], 120e-12);
+    EXPECT_DOUBLE_EQ(first[1], 210e-12);
+    EXPECT_NE(failure_of([] { widest({}); }).find("at least one"), std::string::npos);
+    EXPECT_NE(failure_of([&] { widest({a, {1e-12}}); }).find("different slew counts"), std::string::npos);
+}
+
+// the control text in ngspice
+
+TEST(SyntheticBisection, AnswerAtEitherEndOfTheBracket)
+{
+    TemporaryFolder build;
+    SpiceRunner runner(open_kit("ihp-sg13g2"), build.path.string(), 1);
+    BisectionPlan plan = synthetic_plan(4);
+    // just above the low end, in the middle, and twice just below the high end
+    std::vector<double> stars{-0.4997e-9, 0.1234e-9, 0.4996e-9, 0.49999e-9};
+    auto results = runner.run({bisection_job("synthetic", synthetic_deck(plan, stars, false), plan)});
+    ASSERT_TRUE(results[0].ok) << results[0].error;
+    auto points = read_bisection(results[0].lines, plan, "synthetic");
+    ASSERT_EQ(points.size(), 4u);
+    for (size_t k = 0; k < stars.size(); ++k) {
+        EXPECT_NEAR(points[k].answer, grid_answer(plan, k, stars[k]), 1e-20) << k;
+        EXPECT_GE(points[k].answer, stars[k]);
+        EXPECT_LT(points[k].answer - stars[k], plan.width / 1024 + 1e-20);
+    }
+    EXPECT_NEAR(points[0].answer, -0.5e-9 + plan.width / 1024, 1e-20);
+    EXPECT_NEAR(points[3].answer, 0.5e-9, 1e-20);
+    EXPECT_EQ(runner.counts().transients_started, 4 * 13);
+}
+
+TEST(SyntheticBisection, DelayCriterionDecides)
+{
+    TemporaryFolder build;
+    SpiceRunner runner(open_kit("ihp-sg13g2"), build.path.string(), 1);
+    BisectionPlan plan = synthetic_plan(1);
+    auto results = runner.run({bisection_job("synthetic delay", synthetic_deck(plan, {0.0377e-9}, true), plan)});
+    ASSERT_TRUE(results[0].ok) << results[0].error;
+    auto points = read_bisection(results[0].lines, plan, "synthetic delay");
+    EXPECT_NEAR(points[0].answer, grid_answer(plan, 0, 0.0377e-9), 1e-20);
+    // every trial reached the new level, so each one was timed
+    for (const Trial& trial : points[0].trials)
+        EXPECT_TRUE(trial.timed) << trial.n;
+}
+
+TEST(SyntheticBisection, BracketWithoutTheAnswerFails)
+{
+    TemporaryFolder build;
+    SpiceRunner runner(open_kit("ihp-sg13g2"), build.path.string(), 1);
+    BisectionPlan plan = synthetic_plan(1);
+    // passes at both ends
+    auto below = runner.run({bisection_job("below", synthetic_deck(plan, {-0.6e-9}, false), plan)});
+    EXPECT_FALSE(below[0].ok);
+    EXPECT_NE(below[0].error.find("Error: point 0 passes at the fail end of its bracket"), std::string::npos)
+        << below[0].error;
+    // fails at both ends
+    auto above = runner.run({bisection_job("above", synthetic_deck(plan, {0.6e-9}, false), plan)});
+    EXPECT_FALSE(above[0].ok);
+    EXPECT_NE(above[0].error.find("Error: point 0 fails at the pass end of its bracket"), std::string::npos)
+        << above[0].error;
+    // nothing of a failed run is cached
+    auto again = runner.run({bisection_job("above", synthetic_deck(plan, {0.6e-9}, false), plan)});
+    EXPECT_FALSE(again[0].ok);
+    EXPECT_FALSE(again[0].from_cache);
+}
+
+TEST(SyntheticBisection, FailedBracketStillFailsOnTheVerdictLines)
+{
+    // the lines of a deck whose bracket misses, without its Error line, are refused too
+    TemporaryFolder build;
+    SpiceRunner runner(open_kit("ihp-sg13g2"), build.path.string(), 1);
+    BisectionPlan plan = synthetic_plan(2);
+    std::string deck = synthetic_deck(plan, {0.1e-9, 0.6e-9}, false);
+    deck = replaced(deck, "echo \"Error: point $&k fails at the pass end of its bracket, x = $&x\"",
+                    "echo \"pass end of point $&k\"");
+    auto results = runner.run({bisection_job("quiet", deck, plan)});
+    EXPECT_FALSE(results[0].ok);
+    EXPECT_NE(results[0].error.find("point 1 has 2 of its 13 trials"), std::string::npos) << results[0].error;
+}
+
+// the product's setup at one point against a sweep of the capture edge
+
+TEST(SecondMethodSetup, SweepOfTheCaptureEdgeAgreesWithTheBisection)
+{
+    CharacterizeSetup setup = typical_setup();
+    CellDescription cell = read_cell("cells/sg13g2_dfrbp_1.toml");
+    ConstraintSweep sweep = constraint_sweeps(cell).at(0);
+    ASSERT_EQ(sweep.name(), "setup_rising D rise");
+    double slew = 20e-12;
+    TemporaryFolder build;
+    SpiceRunner runner(setup.kit, build.path.string(), 1);
+    BisectionPlan plan = constraint_plan(setup, sweep, {{slew, slew}});
+    auto product = runner.run({bisection_job("setup", constraint_deck(setup, cell, sweep, {{slew, slew}}), plan)});
+    ASSERT_TRUE(product[0].ok) << product[0].error;
+    double answer = read_bisection(product[0].lines, plan, "setup").at(0).answer;
+
+    // the reference at 2 ns, then 1 ps steps from 4 ps below the answer to 4 ps above it
+    std::vector<double> setups{2e-9};
+    for (int j = -4; j <= 4; ++j)
+        setups.push_back(answer + j * 1e-12);
+    std::string values;
+    for (double s : setups)
+        values += "(" + spice_number(s) + ") ";
+    std::string deck = render_template_file("tests/cases/constraints/setup_sweep.sp",
+                                            {{"netlist", setup.kit.stdcell_spice()},
+                                             {"vdd", spice_number(setup.vdd)},
+                                             {"slew", spice_number(slew)},
+                                             {"setups", values},
+                                             {"count", std::to_string(setups.size())},
+                                             {"folder", build.path.string()}});
+    SpiceJob job;
+    job.name = "setup sweep";
+    job.deck = deck;
+    job.points = static_cast<int>(setups.size());
+    job.transients = job.points;
+    job.keys = {"s"};
+    auto sweep_result = runner.run({job});
+    ASSERT_TRUE(sweep_result[0].ok) << sweep_result[0].error;
+
+    // each run judged from its own waveform: Q low before the edge, high at the end, and its last
+    // 50% crossing at most 10% later after the edge than in the reference
+    double ramp = slew / 0.6;
+    std::vector<double> delays;
+    std::vector<bool> passes;
+    for (size_t j = 0; j < setups.size(); ++j) {
+        Wave wave = read_wave((build.path / ("q" + std::to_string(j))).string());
+        double capture = 0.4e-9 + 1e-9 + setups[j];
+        ASSERT_LT(value_at(wave, capture - ramp / 2), 0.1 * setup.vdd) << "state before the edge of run " << j;
+        bool high = wave.value.back() > 0.9 * setup.vdd;
+        double delay = high ? last_crossing(wave, 0.5 * setup.vdd, capture - ramp / 2) - capture : 0;
+        delays.push_back(delay);
+        passes.push_back(high && (j == 0 || delay <= 1.1 * delays[0]));
+    }
+    ASSERT_TRUE(passes[0]);
+    int boundary = -99;
+    for (int j = -4; j <= 4; ++j) {
+        size_t index = static_cast<size_t>(j + 5);
+        std::printf("setup %.3f ps: %s, clock-to-Q %.2f ps against the reference's %.2f ps\n", setups[index] * 1e12,
+                    passes[index] ? "pass" : "fail", delays[index] * 1e12, delays[0] * 1e12);
+        if (passes[index] && boundary == -99)
+            boundary = j;
+    }
+    std::printf("bisection: setup %.3f ps; sweep: first pass at %+d ps from it\n", answer * 1e12, boundary);
+
+    // monotonic in the sweep, and the boundary within 2 steps of 1 ps of the bisection's answer
+    for (int j = -4; j <= 4; ++j)
+        EXPECT_EQ(passes[j + 5], j >= boundary) << j;
+    EXPECT_GE(boundary, -2);
+    EXPECT_LE(boundary, 2);
+}
