@@ -28,7 +28,11 @@ says so and names its row in ``signoff/pending``.
        the launch edge can give no transition and no measure is found.
      - Each sequential deck will begin with a priming clock edge while D holds the old value, and a
        point whose state before the launch is wrong fails.
-     - Not built yet, because no sequential deck exists. It waits on
+     - The constraint decks of ``sg13g2_dfrbp_1`` (``decks/constraint.sp``) begin with the priming
+       edge, or set the state with the clear pin, and print Q just before the edge under test on
+       every verdict line. ``read_bisection`` in ``src/characterize/constraints.cpp`` fails a point
+       whose state is wrong, which ``ReadBisection.WrongStateThrows`` in
+       ``tests/unit/test_constraints.cpp`` tests. The delay arcs of the flops still wait on
        ``headtail:liberty:sg13g2_dfrbp_1/typ_1p20V_25C/present``,
        ``headtail:liberty:sg13g2_dfrbpq_2/typ_1p20V_25C/present`` and
        ``headtail:liberty:sg13g2_sdfbbp_1/typ_1p20V_25C/present``.
@@ -53,8 +57,10 @@ says so and names its row in ``signoff/pending``.
        will decide pass or fail from the output's final value and measure only on a pass.
      - The ``CheckLog`` and ``ParseTagged`` suites in ``tests/unit/test_measure.cpp``, and
        ``SpiceRunner.ErrorLineIsNeverCached``, ``SpiceRunner.FailedMeasureIsNeverCached`` and
-       ``SpiceRunner.MissingPointFails`` in ``tests/unit/test_runner.cpp``. Bisection decks are
-       not built and wait on the flop rows.
+       ``SpiceRunner.MissingPointFails`` in ``tests/unit/test_runner.cpp``. The constraint decks
+       judge each trial from Q's levels and extreme in ``decks/bisection.inc`` and measure
+       crossings only after that; ``SyntheticBisection`` runs that control text in ngspice and
+       ``ReadBisection`` refuses a verdict that its own figures contradict.
    * - R5
      - major
      - With GATE falling on ``sg13g2_slgcp_1`` a met setup keeps GCLK low, so the rule that GCLK
@@ -125,8 +131,8 @@ says so and names its row in ``signoff/pending``.
      - minor
      - A sweep deck that loops ``alterparam`` and ``reset`` keeps every transient, so 480
        transients reach about 11 GB and eight workers would need about 90 GB.
-     - Each point of ``decks/comb_sweep.sp`` and ``decks/leakage.sp`` ends with
-       ``destroy all``, and ``default_workers`` in ``src/spice/runner.cpp`` caps the worker
+     - Each point of ``decks/comb_sweep.sp`` and ``decks/leakage.sp`` and each transient of
+       ``decks/constraint.sp`` ends with ``destroy all``, and ``default_workers`` in ``src/spice/runner.cpp`` caps the worker
        count at one per 2 GB of memory.
      - No unit test yet. A run with the default ``--jobs`` uses the cap.
 
@@ -165,5 +171,7 @@ reason of its pending row until the part is built and the case is run.
      - ``unbuilt:review-clock-gate-glitch``
    * - 4
      - Removal and clock-gate hold searched with setup criteria ask for the wrong outcome.
-     - Not built. They will have criteria in which the late edge has no effect.
+     - Removal of ``sg13g2_dfrbp_1`` passes when Q stays within 10% of VDD of its reset level
+       from the clock edge to the end of the transient (``decks/constraint.sp``). The clock gate
+       is not built, and its hold will have a criterion in which the late edge has no effect.
      - ``unbuilt:review-removal-hold-criteria``
