@@ -103,12 +103,18 @@ says so and names its row in ``signoff/pending``.
        about 90 minutes on 2 cores, far past the 60 minutes of CI.
      - ``decks/comb_sweep.sp`` sets the maximum step to a tenth of the ramp, at most 10 ps. The
        middle grid point of each arc is run again at a 1 ps step, and the run prints the largest
-       change and fails a cell above 0.5 ps. Each run prints its transient count. Constraint
-       tables on a 4 by 4 subset and bisection in 10 iterations wait on the flop rows.
+       change and fails a cell above 0.5 ps. Each run prints its transient count. The constraint
+       decks use the same step rule, a 4 by 4 subset of the slew index and 10 halvings of a 1 ns
+       bracket.
      - In run full-fa94b97a66-20261222 both drivers changed by at most 0.20 ps. In an earlier
        run without ``.options trtol=1 reltol=1e-4`` the slews moved by up to 0.88 ps and the
        check failed, which is why the deck sets them. The same run started 320 transients for
-       the two drivers. ``SpiceRunner.RunsThenCaches`` tests the counts.
+       the two drivers. ``SpiceRunner.RunsThenCaches`` tests the counts. Run
+       constraints-full-5ef2526004-20261222 started 2405 transients for the constraint tables of
+       ``sg13g2_dfrbp_1`` and took 796 s on 3 workers, about 1 s of CPU for each transient,
+       because the 5 ps slews hold the step at 0.83 ps over a 5 ns transient. That is about
+       20 minutes on 2 cores for this one cell, so the CI budget of 18 minutes for seven cells
+       does not hold yet. The constraint decks have no 1 ps step check.
    * - R10
      - major
      - On ``sg13g2_buf_8`` with 1000 um of ``metal5`` the supply energy per transition less the

@@ -40,6 +40,11 @@ the deck, every file it reads and the ngspice version, so a second run of an unc
 no ngspice. Every run prints how many transients it started and how many came from the cache,
 and the worst unseen-point error of every table.
 
+`build/headtail_constraints PLAN CELL [--jobs N] [--build FOLDER]` finds the constraint and
+pulse-width tables of one flop at the plan's corners and prints them with their unseen-point
+errors. The `headtail run` command does not call it yet, so no constraint table reaches the
+written Liberty.
+
 `build/headtail check-pending signoff/pending` prints the pending list and fails if an accuracy
 row (kit median, unseen points, timed paths, wire models, energy) stands on it.
 
@@ -65,3 +70,64 @@ the capture cells and launch flops are characterised and the allowances can be c
 their own figures. Each table is refined where a point 0.37 of the way across an interval misses
 5% or 2 ps, and the final check uses the points 0.71 of the way across. The run prints the
 worst error of that check for every table and leaves out of the library a cell that misses.
+
+## Constraints
+
+Setup, hold, recovery, removal and minimum pulse width of `sg13g2_dfrbp_1` are found by bisection
+inside ngspice, with one deck for each sweep (`decks/constraint.sp` around the shared control text
+of `decks/bisection.inc`). Each point runs a reference transient, both ends of its bracket and then
+10 halvings, so it always costs 13 transients. The deck judges every trial from Q just before the
+edge under test, Q at the end and, where the criterion needs it, Q's extreme over a window. Only a
+trial that passes those checks has its crossings measured, so no measure can fail. Every transient
+prints one `HC try` line, and `read_bisection` in `src/characterize/constraints.cpp` judges each
+trial again from its printed figures and refuses anything short of a complete, consistent
+bisection.
+
+Every transient starts from a known state. A priming clock edge at 0.4 ns stores the old value
+while D holds it, D changes 1 ns later, and the edge under test comes 3 ns after the priming edge,
+so a reference with 2 ns of setup changes D exactly 1 ns after the priming edge. For recovery and
+removal, RESET_B holds Q at 0 from the start. Inputs are straight ramps whose full swing lasts
+slew / 0.6. Q and Q_N each carry 0.5 fF, the first value of the load index, because the 10%
+allowance on clock-to-Q is smallest at the smallest load and the tables then lean to the safe
+side.
+
+| sweep | x, the bisected time | a trial passes when |
+|---|---|---|
+| `setup_rising`, D rise and fall | D's 50% crossing before CLK's | Q takes the new value and its clock-to-Q is at most 10% longer than at x = 2 ns |
+| `hold_rising`, D rise and fall | CLK's 50% crossing before D's late edge | Q takes the value D held at the edge, clock-to-Q is at most 10% longer than at x = 2 ns, and Q stays in its settled window |
+| `recovery_rising`, D = 1 | the release of RESET_B before CLK | Q rises and its clock-to-Q is at most 10% longer than at x = 2 ns |
+| `removal_rising`, D = 1 | CLK before the release of RESET_B | Q stays within 10% of VDD of 0 from the start of the clock edge to the end |
+| `min_pulse_width` of CLK high, Q rise and fall | 50% width of the high pulse | Q takes D with clock-to-Q at most 10% longer than after a 2 ns pulse and stays in its settled window |
+| `min_pulse_width` of CLK low, Q rise and fall | 50% width of the low pulse before the edge under test | the same, from the rising edge that ends the pulse |
+| `min_pulse_width` of RESET_B low, D = 1, CLK low | 50% width of the low pulse | Q clears with RESET_B-to-Q at most 10% longer than after a 2 ns pulse and stays in its settled window |
+
+The settled window begins at the edge under test plus 1.1 times the time the point's reference
+took to come within 10% of VDD of its final level, and it ends 1 ns after the last edge, so a Q
+that settles and then moves toward the late value fails. Clock-to-Q is taken at Q's last 50%
+crossing after the edge. A pulse narrower than its ramp becomes a triangle with the same edge
+rate and the same 50% width, so pulse brackets start at zero width. A CLK pulse table is the wider
+of its two data cases at each slew.
+
+Brackets are 1 ns wide and start at -0.5 ns for setup, hold, recovery and removal and at 0 for
+pulse widths, so 10 halvings resolve 0.98 ps. The answer is the last passing x. Before halving, a
+deck checks that its pass end passes and its fail end fails, and otherwise echoes an `Error` line
+that fails the run. The tables use every second value of the first slew index (5, 20, 80 and
+320 ps) on both axes, with the constrained pin's slew as index_1 and the clock's as index_2. Each
+table is checked against a fresh bisection at the points 0.71 of the way across every interval.
+
+Run constraints-full-5ef2526004-20261222 started 2405 transients and took 796 s on 3 workers.
+Every bracket held its answer. Three tables miss the bound of 5% or 2 ps at an unseen point, all
+on the clock slew interval from 80 to 320 ps, so the 4 by 4 subset is too coarse there and the
+cell stays out of the library.
+
+| table | worst unseen error | allowed | at constrained slew, clock slew |
+|---|---|---|---|
+| `setup_rising` D `rise_constraint` | 3.61 ps | 3.42 ps | 15.65 ps, 250.40 ps |
+| `setup_rising` D `fall_constraint` | 4.10 ps | 2.00 ps | 15.65 ps, 250.40 ps |
+| `hold_rising` D `rise_constraint` | 4.78 ps | 5.27 ps | 250.40 ps, 62.60 ps |
+| `hold_rising` D `fall_constraint` | 3.46 ps | 2.00 ps | 62.60 ps, 250.40 ps |
+| `recovery_rising` RESET_B `rise_constraint` | 3.05 ps | 3.91 ps | 15.65 ps, 250.40 ps |
+| `removal_rising` RESET_B `rise_constraint` | 2.61 ps | 3.03 ps | 15.65 ps, 250.40 ps |
+| `min_pulse_width` CLK `rise_constraint` | 3.56 ps | 6.06 ps | 62.60 ps |
+| `min_pulse_width` CLK `fall_constraint` | 1.84 ps | 9.96 ps | 250.40 ps |
+| `min_pulse_width` RESET_B `fall_constraint` | 3.92 ps | 5.76 ps | 62.60 ps |
