@@ -1,6 +1,7 @@
 // The headtail command.
 #include "characterize/cell.hpp"
 #include "characterize/combinational.hpp"
+#include "characterize/constraints.hpp"
 #include "characterize/grid.hpp"
 #include "kit/error.hpp"
 #include "kit/kit.hpp"
@@ -102,6 +103,17 @@ int run_plan(const std::string& plan_path, int jobs, const std::string& build)
         setup.decks = "decks";
 
         auto models = characterize_cells(setup, cells, runner, std::cout);
+        for (CellModel& model : models) {
+            if (!model.description.sequential() || !model.error.empty())
+                continue;
+            auto constraints = std::make_shared<ConstraintModels>(
+                characterize_constraints(setup, model.description, runner, std::cout));
+            for (const std::string& error : constraints->errors)
+                model.error += (model.error.empty() ? "" : "; ") + error;
+            for (const std::string& miss : constraints->misses)
+                model.misses.push_back(miss);
+            model.constraints = constraints;
+        }
         for (const CellModel& model : models) {
             if (!model.error.empty()) {
                 failed = true;

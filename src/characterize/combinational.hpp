@@ -14,6 +14,7 @@
 #include "spice/runner.hpp"
 
 #include <map>
+#include <memory>
 #include <ostream>
 #include <string>
 #include <utility>
@@ -69,12 +70,15 @@ struct ArcModel {
     int refinements = 0;
 };
 
+struct ConstraintModels;
+
 struct CellModel {
     CellDescription description;
     double area_um2 = 0;
     std::vector<ArcModel> arcs;
     std::map<std::string, InputPinModel> inputs;
     std::vector<std::pair<std::string, double>> leakage;   // when, watts
+    std::shared_ptr<const ConstraintModels> constraints;   // sequential cells
     std::vector<std::string> misses;                        // a cell with misses is left out
     std::string error;                                      // a simulation that failed
     bool written() const { return misses.empty() && error.empty(); }

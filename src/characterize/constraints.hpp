@@ -69,7 +69,7 @@ struct ConstraintSweep {
 // The sweeps that the cell's constraints and pulses need, from its pin roles.
 std::vector<ConstraintSweep> constraint_sweeps(const CellDescription& cell);
 
-// Constraint tables use every second value of the first slew index, ending on its last value.
+// Constraint tables use the first and the three last values of the first slew index.
 std::vector<double> constraint_slews(const std::vector<double>& slew_index);
 
 Criterion criterion_of(const ConstraintSweep& sweep, double vdd);

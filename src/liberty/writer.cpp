@@ -1,5 +1,6 @@
 #include "liberty/writer.hpp"
 
+#include "characterize/constraints.hpp"
 #include "kit/error.hpp"
 
 #include <cstdio>
@@ -50,6 +51,52 @@ void write_table(std::ostringstream& out, const std::string& group, const std::s
         out << "\"" << (r + 1 < table.values.rows() ? ", \\\n" : " \\\n");
     }
     out << indent << "  );\n" << indent << "}\n";
+}
+
+// Setup, hold, recovery and removal of one pin, by timing type with both edges in one group, and
+// its minimum pulse widths.
+void write_constraints(std::ostringstream& out, const ConstraintModels& models, const std::string& pin,
+                       const std::map<Grid, std::string>& constraint_grids,
+                       const std::map<std::vector<double>, std::string>& pulse_grids, double time)
+{
+    std::vector<std::pair<std::string, std::string>> groups;   // timing type, related pin
+    for (const ConstraintTable& table : models.tables) {
+        std::pair<std::string, std::string> group{table.constraint.type, table.constraint.related};
+        if (table.constraint.pin == pin && std::find(groups.begin(), groups.end(), group) == groups.end())
+            groups.push_back(group);
+    }
+    for (const auto& [type, related] : groups) {
+        out << "      timing () {\n"
+            << "        related_pin : \"" << related << "\";\n"
+            << "        timing_type : " << type << ";\n";
+        for (const char* edge : {"rise_constraint", "fall_constraint"})
+            for (const ConstraintTable& table : models.tables)
+                if (table.constraint.pin == pin && table.constraint.type == type && table.edge == edge)
+                    write_table(out, edge, constraint_grids.at({table.table.index_1, table.table.index_2}), table.table,
+                                time, time, time, "        ");
+        out << "      }\n";
+    }
+
+    bool any_pulse = false;
+    for (const PulseTable& pulse : models.pulses)
+        any_pulse = any_pulse || pulse.pulse.pin == pin;
+    if (!any_pulse)
+        return;
+    out << "      timing () {\n"
+        << "        related_pin : \"" << pin << "\";\n"
+        << "        timing_type : min_pulse_width;\n";
+    for (const char* edge : {"rise_constraint", "fall_constraint"})
+        for (const PulseTable& pulse : models.pulses) {
+            if (pulse.pulse.pin != pin || pulse.edge != edge)
+                continue;
+            out << "        " << edge << " (" << pulse_grids.at(pulse.slews) << ") {\n"
+                << "          index_1 (" << index_text(pulse.slews, time) << ");\n"
+                << "          values (\"";
+            for (size_t i = 0; i < pulse.widths.size(); ++i)
+                out << (i ? ", " : "") << number(pulse.widths[i] / time);
+            out << "\");\n        }\n";
+        }
+    out << "      }\n";
 }
 
 }  // namespace
@@ -113,6 +160,36 @@ std::string liberty_text(const LibraryInfo& info, const LibertyHeader& header, c
             << "  }\n";
     }
 
+    // one template per constraint index, and one per pulse-width index
+    std::map<Grid, std::string> constraint_grids;
+    std::map<std::vector<double>, std::string> pulse_grids;
+    for (const CellModel& cell : cells) {
+        if (!cell.written() || !cell.constraints)
+            continue;
+        for (const ConstraintTable& table : cell.constraints->tables) {
+            Grid grid{table.table.index_1, table.table.index_2};
+            if (!constraint_grids.count(grid))
+                constraint_grids[grid] = "constraint_" + std::to_string(constraint_grids.size() + 1) + "_" +
+                                         std::to_string(grid.slews.size()) + "x" + std::to_string(grid.loads.size());
+        }
+        for (const PulseTable& pulse : cell.constraints->pulses)
+            if (!pulse_grids.count(pulse.slews))
+                pulse_grids[pulse.slews] = "pulse_" + std::to_string(pulse_grids.size() + 1) + "_" +
+                                           std::to_string(pulse.slews.size());
+    }
+    for (const auto& [grid, name] : constraint_grids)
+        out << "  lu_table_template (" << name << ") {\n"
+            << "    variable_1 : constrained_pin_transition;\n"
+            << "    variable_2 : related_pin_transition;\n"
+            << "    index_1 (" << index_text(grid.slews, time) << ");\n"
+            << "    index_2 (" << index_text(grid.loads, time) << ");\n"
+            << "  }\n";
+    for (const auto& [slews, name] : pulse_grids)
+        out << "  lu_table_template (" << name << ") {\n"
+            << "    variable_1 : constrained_pin_transition;\n"
+            << "    index_1 (" << index_text(slews, time) << ");\n"
+            << "  }\n";
+
     for (const CellModel& cell : cells) {
         if (!cell.written())
             continue;
@@ -156,6 +233,8 @@ std::string liberty_text(const LibraryInfo& info, const LibertyHeader& header, c
                 out << "      rise_capacitance : " << number(rise / capacitance) << ";\n";
                 out << "      fall_capacitance : " << number(fall / capacitance) << ";\n";
                 out << "      max_transition : " << number(max_transition / time) << ";\n";
+                if (cell.constraints)
+                    write_constraints(out, *cell.constraints, pin.name, constraint_grids, pulse_grids, time);
                 if (input->second.has_energy)
                     out << "      internal_power () {\n"
                         << "        rise_power (scalar) {\n          values (\"" << number(input->second.energy_rise / energy)

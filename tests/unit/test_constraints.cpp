@@ -156,11 +156,11 @@ SpiceJob bisection_job(const std::string& name, const std::string& deck, const B
     return job;
 }
 
-// 1 ns brackets from -0.5 ns, as the constraint decks use
+// brackets of the constraint decks' width, centred on zero
 BisectionPlan synthetic_plan(size_t points)
 {
     BisectionPlan plan;
-    plan.lows.assign(points, -0.5e-9);
+    plan.lows.assign(points, -bracket_width() / 2);
     plan.width = bracket_width();
     plan.iterations = bisection_iterations();
     plan.reference_x = 2e-9;
@@ -227,20 +227,21 @@ double last_crossing(const Wave& wave, double level, double from)
 
 // slews and sweeps
 
-TEST(ConstraintSlews, EverySecondValueOfTheFirstIndex)
+TEST(ConstraintSlews, FirstAndThreeLastOfTheFirstIndex)
 {
     auto slews = constraint_slews(geometric_index(5e-12, 2, 200e-12));
     ASSERT_EQ(slews.size(), 4u);
     EXPECT_DOUBLE_EQ(slews[0], 5e-12);
-    EXPECT_DOUBLE_EQ(slews[1], 20e-12);
-    EXPECT_DOUBLE_EQ(slews[2], 80e-12);
+    EXPECT_DOUBLE_EQ(slews[1], 80e-12);
+    EXPECT_DOUBLE_EQ(slews[2], 160e-12);
     EXPECT_DOUBLE_EQ(slews[3], 320e-12);
+    EXPECT_EQ(constraint_slews({5e-12, 10e-12, 20e-12, 40e-12}).size(), 4u);
 }
 
-TEST(ConstraintSlews, EvenCountThrows)
+TEST(ConstraintSlews, ShortIndexThrows)
 {
-    EXPECT_NE(failure_of([] { constraint_slews({5e-12, 10e-12, 20e-12, 40e-12}); }).find("odd count"), std::string::npos);
-    EXPECT_NE(failure_of([] { constraint_slews({5e-12}); }).find("odd count"), std::string::npos);
+    EXPECT_NE(failure_of([] { constraint_slews({5e-12, 10e-12, 20e-12}); }).find("holds only 3"), std::string::npos);
+    EXPECT_NE(failure_of([] { constraint_slews({5e-12}); }).find("holds only 1"), std::string::npos);
 }
 
 TEST(ConstraintSweeps, FlopHasElevenSweeps)
@@ -549,7 +550,8 @@ TEST(SyntheticBisection, AnswerAtEitherEndOfTheBracket)
     SpiceRunner runner(open_kit("ihp-sg13g2"), build.path.string(), 1);
     BisectionPlan plan = synthetic_plan(4);
     // just above the low end, in the middle, and twice just below the high end
-    std::vector<double> stars{-0.4997e-9, 0.1234e-9, 0.4996e-9, 0.49999e-9};
+    double low = plan.lows[0], high = low + plan.width;
+    std::vector<double> stars{low + 0.0003e-9, 0.1234e-9, high - 0.0004e-9, high - 0.00001e-9};
     auto results = runner.run({bisection_job("synthetic", synthetic_deck(plan, stars, false), plan)});
     ASSERT_TRUE(results[0].ok) << results[0].error;
     auto points = read_bisection(results[0].lines, plan, "synthetic");
@@ -559,8 +561,8 @@ TEST(SyntheticBisection, AnswerAtEitherEndOfTheBracket)
         EXPECT_GE(points[k].answer, stars[k]);
         EXPECT_LT(points[k].answer - stars[k], plan.width / 1024 + 1e-20);
     }
-    EXPECT_NEAR(points[0].answer, -0.5e-9 + plan.width / 1024, 1e-20);
-    EXPECT_NEAR(points[3].answer, 0.5e-9, 1e-20);
+    EXPECT_NEAR(points[0].answer, low + plan.width / 1024, 1e-20);
+    EXPECT_NEAR(points[3].answer, high, 1e-20);
     EXPECT_EQ(runner.counts().transients_started, 4 * 13);
 }
 
