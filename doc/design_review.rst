@@ -1,9 +1,9 @@
 Design review findings
 ======================
 
-This is the project's own table of the twelve findings of the design review, with the fix that
-the plan took and the test or run that covers each one. So far we characterise only
-``sg13g2_buf_4`` and ``sg13g2_buf_8`` at ``typ_1p20V_25C``, so a finding whose part is not built
+This is the project's own table of the findings of the design review, with the fix that the plan
+took and the test or run that covers each one. So far we characterise ``sg13g2_buf_4``,
+``sg13g2_buf_8`` and ``sg13g2_dfrbp_1`` at ``typ_1p20V_25C``, so a finding whose part is not built
 says so and names its row in ``signoff/pending``.
 
 .. list-table::
@@ -26,16 +26,16 @@ says so and names its row in ``signoff/pending``.
      - blocker
      - With no earlier clock edge the operating point settles ``sg13g2_dfrbp_1`` at Q = !D, so
        the launch edge can give no transition and no measure is found.
-     - Each sequential deck will begin with a priming clock edge while D holds the old value, and a
-       point whose state before the launch is wrong fails.
-     - The constraint decks of ``sg13g2_dfrbp_1`` (``decks/constraint.sp``) begin with the priming
-       edge, or set the state with the clear pin, and print Q just before the edge under test on
-       every verdict line. ``read_bisection`` in ``src/characterize/constraints.cpp`` fails a point
-       whose state is wrong, which ``ReadBisection.WrongStateThrows`` in
-       ``tests/unit/test_constraints.cpp`` tests. The delay arcs of the flops still wait on
-       ``headtail:liberty:sg13g2_dfrbp_1/typ_1p20V_25C/present``,
-       ``headtail:liberty:sg13g2_dfrbpq_2/typ_1p20V_25C/present`` and
-       ``headtail:liberty:sg13g2_sdfbbp_1/typ_1p20V_25C/present``.
+     - Every sequential deck begins with a priming clock edge while D holds the old value, or sets
+       the state with the clear pin, and a point whose output before the edge under test is not
+       the old value fails by value.
+     - The clock and clear arc decks (``decks/seq_clock_arcs.sp``, ``decks/seq_clear_arcs.sp``),
+       the state deck (``decks/seq_states.sp``) and the constraint decks (``decks/constraint.sp``)
+       of ``sg13g2_dfrbp_1``. ``SequentialDeck.MissingPrimingEdgeIsCaught`` applies the test patch
+       ``tests/faults/no_priming_edge.patch`` to a copy of the decks and finds the output high
+       before the first launch. ``ClockArcPoint.WrongStateFailsByValue``,
+       ``ReadStates.LeakageAndPins`` and ``ReadBisection.WrongStateThrows`` test the checks by
+       value. ``sg13g2_dfrbpq_2`` and ``sg13g2_sdfbbp_1`` still stand as presence rows.
    * - R3
      - blocker
      - OpenSTA refers the check of ``sg13g2_dllrq_1`` to the opening edge while the ngspice
@@ -51,16 +51,16 @@ says so and names its row in ``signoff/pending``.
      - A failing bisection iteration leaves a failed measure, and ngspice prints ``Error`` and
        ``failed!`` while it exits 0, so the rule that a logged error fails the run would reject
        every bisection deck.
-     - A logged ``Error`` or ``failed`` fails the run through ``check_log`` and ``parse_tagged``
-       in ``src/spice/measure.cpp``, and such a deck is never cached. The characterisation decks
-       measure only crossings that exist, so a clean run has no failed measure. Bisection decks
-       will decide pass or fail from the output's final value and measure only on a pass.
-     - The ``CheckLog`` and ``ParseTagged`` suites in ``tests/unit/test_measure.cpp``, and
-       ``SpiceRunner.ErrorLineIsNeverCached``, ``SpiceRunner.FailedMeasureIsNeverCached`` and
-       ``SpiceRunner.MissingPointFails`` in ``tests/unit/test_runner.cpp``. The constraint decks
-       judge each trial from Q's levels and extreme in ``decks/bisection.inc`` and measure
-       crossings only after that; ``SyntheticBisection`` runs that control text in ngspice and
-       ``ReadBisection`` refuses a verdict that its own figures contradict.
+     - Each trial of ``decks/bisection.inc`` decides pass or fail from Q before the edge, Q at
+       the end and Q's extreme over the criterion's window, and measures crossings only after
+       that, so no measure fails by design. A logged ``Error`` or ``failed`` still fails the run,
+       and a bracket whose ends do not pass and fail as they should echoes an ``Error``.
+     - The ``CheckLog`` and ``ParseTagged`` suites in ``tests/unit/test_measure.cpp`` and the
+       runner tests in ``tests/unit/test_runner.cpp``. The ``SyntheticBisection`` tests run the
+       control text of ``decks/bisection.inc`` in ngspice on a synthetic verdict: the answer at
+       each end of the bracket, a bracket that does not hold the answer and one that fails at both
+       ends. ``ReadBisection`` refuses a verdict that its own printed figures contradict. The
+       constraint decks of the CI plan ran with no ``Error`` or ``failed`` line (run RUNNAME).
    * - R5
      - major
      - With GATE falling on ``sg13g2_slgcp_1`` a met setup keeps GCLK low, so the rule that GCLK
@@ -101,20 +101,12 @@ says so and names its row in ``signoff/pending``.
      - major
      - Seven cells at one corner need about 12,200 transients, and at a 1 ps step that takes
        about 90 minutes on 2 cores, far past the 60 minutes of CI.
-     - ``decks/comb_sweep.sp`` sets the maximum step to a tenth of the ramp, at most 10 ps. The
-       middle grid point of each arc is run again at a 1 ps step, and the run prints the largest
-       change and fails a cell above 0.5 ps. Each run prints its transient count. The constraint
-       decks use the same step rule, a 4 by 4 subset of the slew index and 10 halvings of a 1 ns
-       bracket.
-     - In run full-fa94b97a66-20261222 both drivers changed by at most 0.20 ps. In an earlier
-       run without ``.options trtol=1 reltol=1e-4`` the slews moved by up to 0.88 ps and the
-       check failed, which is why the deck sets them. The same run started 320 transients for
-       the two drivers. ``SpiceRunner.RunsThenCaches`` tests the counts. Run
-       constraints-full-5ef2526004-20261222 started 2405 transients for the constraint tables of
-       ``sg13g2_dfrbp_1`` and took 796 s on 3 workers, about 1 s of CPU for each transient,
-       because the 5 ps slews hold the step at 0.83 ps over a 5 ns transient. That is about
-       20 minutes on 2 cores for this one cell, so the CI budget of 18 minutes for seven cells
-       does not hold yet. The constraint decks have no 1 ps step check.
+     - Every deck sets the maximum step to a tenth of its fastest ramp, at most 10 ps. The middle
+       grid point of each arc is run again at a 1 ps step, and the run prints the largest change
+       and fails a cell above 0.5 ps. Constraint tables use a 4 by 4 subset of the slew index
+       (5, 80, 160 and 320 ps), and each bisection halves a bracket of 0.5 ns 10 times. Each run
+       prints its transient count.
+     - ARCSTEP CIFIGURES The constraint decks have no 1 ps step check of their own.
    * - R10
      - major
      - On ``sg13g2_buf_8`` with 1000 um of ``metal5`` the supply energy per transition less the
@@ -137,47 +129,61 @@ says so and names its row in ``signoff/pending``.
      - minor
      - A sweep deck that loops ``alterparam`` and ``reset`` keeps every transient, so 480
        transients reach about 11 GB and eight workers would need about 90 GB.
-     - Each point of ``decks/comb_sweep.sp`` and ``decks/leakage.sp`` and each transient of
-       ``decks/constraint.sp`` ends with ``destroy all``, and ``default_workers`` in ``src/spice/runner.cpp`` caps the worker
-       count at one per 2 GB of memory.
+     - Every transient of every deck ends with ``destroy all``, and ``default_workers`` in
+       ``src/spice/runner.cpp`` caps the worker count at one per 2 GB of memory.
      - No unit test yet. A run with the default ``--jobs`` uses the cap.
 
-Cases from a second review
---------------------------
+Second round
+------------
 
-A second reading of the plan raised four more cases. Only the wire-model case was simulated,
-with the ladder deck ``tests/cases/review/d2m_ramp.sp`` (1000 um of ``metal5`` in 50 sections,
-no pin load, ngspice 45). The others concern parts that are not built, so each rule stands in the
-reason of its pending row until the part is built and the case is run.
+A second reading of the plan raised four more cases (R13 to R16), and the probes of the first
+landing a fifth (R17). Each case was run as the shortest simulation that shows it, one cell at
+``typ_1p20V_25C`` with the kit's plain netlists and ngspice 45, from the decks under
+``tests/cases/review/``. Every case held. Where the part is not built, the rule stands in the
+reason of its pending row.
 
 .. list-table::
    :header-rows: 1
    :widths: 5 40 25 30
 
-   * - case
-     - what goes wrong
+   * - id
+     - what goes wrong, and what the probe showed
      - status
-     - pending row
-   * - 1
-     - The latch criterion compares a D-to-Q delay with a GATE_N-to-Q reference, so near the
-       limit the 10% allowance is measured against the wrong arc and the setup time comes out
-       short.
-     - Not built. The reference will be D-to-Q from a run with D arriving after the opening.
+     - covered by
+   * - R13
+     - The latch criterion compared D-to-Q with a GATE_N-to-Q reference.
+       ``dllrq_setup_reference.sp`` gives GATE_N-to-Q 222.5 ps and D-to-Q 203.3 ps for D rising
+       with 40 ps edges, so the old limit lets D-to-Q slow by 18.8% on its sweep and the setup
+       comes out 10 ps short (80 against 90 ps). With a 300 ps D edge every arrival after the
+       opening fails the old limit and the search lands on the opening edge (1030 against
+       155 ps). A slow D edge arriving just before the opening also fails both references, so a
+       bracket that reaches past the opening is not safe.
+     - Not built. The reference will be D-to-Q from a run with the same D slew.
      - ``unbuilt:review-latch-setup-reference``
-   * - 2
-     - D2M is the delay for a step, but the driver's edge is a ramp. The ladder gives 17.7 ps for
-       a step, 21.2 ps for a 30 ps ramp and 22.8 ps for a 60 ps ramp, so the case holds and the
-       miss is 5.1 ps against the 2 ps bound.
+   * - R14
+     - D2M is the delay for a step, but the driver's edge is a ramp. ``d2m_ramp.sp`` (1000 um of
+       ``metal5`` in 50 sections, no pin load) gives 17.7 ps for a step, 21.2 ps for a 30 ps ramp
+       and 22.8 ps for a 60 ps ramp, a 5.1 ps miss against the 2 ps bound.
      - Not built. The pi model's delay will be taken for the driver's output slew.
      - ``unbuilt:review-d2m-ramp``
-   * - 3
+   * - R15
      - A verdict taken at the end of the window passes a clock gate whose GCLK pulses and returns
-       low.
+       low. ``slgcp_gate_fall_glitch.sp`` finds such runts only where GATE falls 91.1 to 91.8 ps
+       before CLK's 50% crossing, at most 0.18 V high, so at typical the final-value verdict would
+       shorten the setup by less than 1 ps.
      - Not built. A falling GATE will be judged on the maximum of GCLK over the high phase.
      - ``unbuilt:review-clock-gate-glitch``
-   * - 4
+   * - R16
      - Removal and clock-gate hold searched with setup criteria ask for the wrong outcome.
-     - Removal of ``sg13g2_dfrbp_1`` passes when Q stays within 10% of VDD of its reset level
-       from the clock edge to the end of the transient (``decks/constraint.sp``). The clock gate
-       is not built, and its hold will have a criterion in which the late edge has no effect.
-     - ``unbuilt:review-removal-hold-criteria``
+       ``dfrbp_removal_release.sp`` puts the last release at which Q still rises within 10% at
+       128 ps before the clock edge, and the first at which Q stays at 0 at 102 ps before it, so
+       the setup criterion would allow a release 26 ps too late.
+     - Fixed for ``sg13g2_dfrbp_1``. Removal passes only when Q stays within 10% of VDD of its
+       reset level from the clock edge to the end of the transient. The clock gate is not built.
+     - The removal table of run RUNNAME (``decks/constraint.sp``) and
+       ``unbuilt:review-removal-hold-criteria`` for the clock gate's hold.
+   * - R17
+     - No NLDM delay calculator of OpenSTA meets the stage bound at 1000 um of wire, so the
+       Liberty needs CCS driver tables.
+     - Not built.
+     - ``unbuilt:ccs-driver-tables`` and ``unbuilt:wire-stages``

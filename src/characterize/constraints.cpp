@@ -680,6 +680,10 @@ ConstraintModels characterize_constraints(const CharacterizeSetup& setup, const 
     std::vector<double> unseen = fraction_points(slews, 0.71);
     std::vector<ConstraintSweep> sweeps = constraint_sweeps(cell);
 
+    // a pulse-width table has one axis, so it takes the whole first slew index
+    const std::vector<double>& pulse_slews = setup.slew_index;
+    std::vector<double> pulse_unseen = fraction_points(pulse_slews, 0.71);
+
     // one deck for the grid and one for the unseen points of every sweep
     struct Work {
         ConstraintSweep sweep;
@@ -693,14 +697,19 @@ ConstraintModels characterize_constraints(const CharacterizeSetup& setup, const 
     for (const ConstraintSweep& sweep : sweeps) {
         Work work;
         work.sweep = sweep;
-        for (double a : slews)
-            for (double b : slews)
-                if (!is_pulse(sweep.kind) || a == b)
+        if (is_pulse(sweep.kind)) {
+            for (double a : pulse_slews)
+                work.grid.emplace_back(a, a);
+            for (double a : pulse_unseen)
+                work.fresh.emplace_back(a, a);
+        } else {
+            for (double a : slews)
+                for (double b : slews)
                     work.grid.emplace_back(a, b);
-        for (double a : unseen)
-            for (double b : unseen)
-                if (!is_pulse(sweep.kind) || a == b)
+            for (double a : unseen)
+                for (double b : unseen)
                     work.fresh.emplace_back(a, b);
+        }
         for (int part = 0; part < 2; ++part) {
             const std::vector<Point>& points = part == 0 ? work.grid : work.fresh;
             BisectionPlan plan = constraint_plan(setup, sweep, points);
@@ -804,7 +813,7 @@ ConstraintModels characterize_constraints(const CharacterizeSetup& setup, const 
             grid_cases.push_back(work.grid_answers);
             fresh_cases.push_back(work.fresh_answers);
             log << "pulse case " << cell.name << " " << work.sweep.name() << " in ps\n";
-            print_row("slew", slews);
+            print_row("slew", pulse_slews);
             print_row("width", work.grid_answers);
         }
         if (!complete || grid_cases.empty())
@@ -812,16 +821,16 @@ ConstraintModels characterize_constraints(const CharacterizeSetup& setup, const 
         PulseTable table;
         table.pulse = pulse;
         table.edge = pulse.level == "high" ? "rise_constraint" : "fall_constraint";
-        table.slews = slews;
+        table.slews = pulse_slews;
         table.widths = widest(grid_cases);
         std::vector<double> fresh_widths = widest(fresh_cases);
         std::vector<UnseenPoint> fresh;
-        for (size_t i = 0; i < unseen.size(); ++i)
-            fresh.push_back({unseen[i], unseen[i], fresh_widths[i]});
+        for (size_t i = 0; i < pulse_unseen.size(); ++i)
+            fresh.push_back({pulse_unseen[i], pulse_unseen[i], fresh_widths[i]});
         std::string what = "min_pulse_width " + pulse.pin + " " + table.edge;
         table.unseen = unseen_worst_1d(table.slews, table.widths, fresh, setup.bounds.constraint_unseen, what);
         log << "constraint " << cell.name << " " << what << " in ps, the wider of its data cases\n";
-        print_row("slew", slews);
+        print_row("slew", pulse_slews);
         print_row("width", table.widths);
         report(what, table.unseen);
         models.pulses.push_back(table);

@@ -6,7 +6,8 @@ of up to 1 mm and a capture cell. The kit characterises the path cells from the 
 netlists into its own Liberty, and will write Verilog, SDC, SPEF and ngspice decks for each path,
 time both ways, and report errors, reduced wire models and wire energy. The design is in the
 project's architecture document. What is built so far is the characterisation of the two drivers,
-`sg13g2_buf_4` and `sg13g2_buf_8`, at `typ_1p20V_25C`. Every part not built yet stands in
+`sg13g2_buf_4` and `sg13g2_buf_8`, and of the flop `sg13g2_dfrbp_1` at `typ_1p20V_25C`, and the
+Yosys mapping of a small design to the written Liberty. Every part not built yet stands in
 `signoff/pending`.
 
 ## Commands
@@ -74,10 +75,27 @@ reaches past the largest load that a driver sees in the full plan, which is the 
 the most capacitive family (1000 um of `metal5`, 88.8 fF from the technology LEF) plus an
 allowance of 10 fF for the capture pin, so it ends at 128 fF. The slew index reaches past
 200 ps at the driver input and ends at 320 ps. Both allowances stand in `signoff/pending` until
-the capture cells and launch flops are characterised and the allowances can be checked against
+every capture cell and launch flop is characterised and the allowances can be checked against
 their own figures. Each table is refined where a point 0.37 of the way across an interval misses
 5% or 2 ps, and the final check uses the points 0.71 of the way across. The run prints the
 worst error of that check for every table and leaves out of the library a cell that misses.
+
+### Sequential cells
+
+A flop's description under `cells/` gives its `ff` group and the role of each pin in the stimulus
+(clock, data and an active-low clear). Every sequential deck first stores a known value with a
+priming clock edge, because the operating point settles `sg13g2_dfrbp_1` at Q = !D, and a point
+whose output is not at the expected level before the edge under test fails by value.
+
+| deck | what it measures |
+|---|---|
+| `decks/seq_clock_arcs.sp` | `rising_edge` arcs CLK to Q and CLK to Q_N. D changes 1 ns after the priming edge and the first launch follows 2 ns later, then D returns and a second launch moves the output back, so one transient gives both edges. |
+| `decks/seq_clear_arcs.sp` | the `clear` arc RESET_B to Q and the `preset` arc RESET_B to Q_N from a stored 1. Before the grid, the middle point is run at every clock and data level and the slowest is kept (CLK low, D high). |
+| `decks/seq_states.sp` | leakage of the 12 states, each settled for 400 us because a flop's static current still falls for hundreds of microseconds after an edge, and pin capacitance with the energy of edges that move no output, one state for each input |
+| `decks/constraint.sp` | setup, hold, recovery, removal and minimum pulse width, below |
+
+Internal energy of a clock or clear arc is the whole cell's, less leakage and the load's C V^2
+on a rising output, and it stands on both Q and Q_N as `signoff` expects.
 
 ## Constraints
 
@@ -116,26 +134,33 @@ crossing after the edge. A pulse narrower than its ramp becomes a triangle with 
 rate and the same 50% width, so pulse brackets start at zero width. A CLK pulse table is the wider
 of its two data cases at each slew.
 
-Brackets are 1 ns wide and start at -0.5 ns for setup, hold, recovery and removal and at 0 for
-pulse widths, so 10 halvings resolve 0.98 ps. The answer is the last passing x. Before halving, a
-deck checks that its pass end passes and its fail end fails, and otherwise echoes an `Error` line
-that fails the run. The tables use every second value of the first slew index (5, 20, 80 and
-320 ps) on both axes, with the constrained pin's slew as index_1 and the clock's as index_2. Each
-table is checked against a fresh bisection at the points 0.71 of the way across every interval.
+Brackets are 0.5 ns wide, from -0.1 ns for setup and recovery, -0.3 ns for hold, -0.4 ns for
+removal and 0 for pulse widths, so 10 halvings resolve 0.49 ps. Each kind's answers lie 100 ps or
+more inside its bracket. The answer is the last passing x. Before halving, a deck checks that its
+pass end passes and its fail end fails, and otherwise echoes an `Error` line that fails the run.
+The two-dimensional tables use the first and the three last values of the first slew index (5, 80,
+160 and 320 ps) on both axes, with the constrained pin's slew as index_1 and the clock's as
+index_2, because setup and hold are straight at small slews and bend at large ones. A pulse-width
+table has one axis and takes all 7 slews. Each table is checked against a fresh bisection at the
+points 0.71 of the way across every interval, held to `constraint_unseen_pct` and
+`constraint_unseen_ps` of `spec/bounds.toml`.
 
-Run constraints-full-5ef2526004-20261222 started 2405 transients and took 796 s on 3 workers.
-Every bracket held its answer. Three tables miss the bound of 5% or 2 ps at an unseen point, all
-on the clock slew interval from 80 to 320 ps, so the 4 by 4 subset is too coarse there and the
-cell stays out of the library.
+In run RUNNAME every table meets that bound.
 
 | table | worst unseen error | allowed | at constrained slew, clock slew |
 |---|---|---|---|
-| `setup_rising` D `rise_constraint` | 3.61 ps | 3.42 ps | 15.65 ps, 250.40 ps |
-| `setup_rising` D `fall_constraint` | 4.10 ps | 2.00 ps | 15.65 ps, 250.40 ps |
-| `hold_rising` D `rise_constraint` | 4.78 ps | 5.27 ps | 250.40 ps, 62.60 ps |
-| `hold_rising` D `fall_constraint` | 3.46 ps | 2.00 ps | 62.60 ps, 250.40 ps |
-| `recovery_rising` RESET_B `rise_constraint` | 3.05 ps | 3.91 ps | 15.65 ps, 250.40 ps |
-| `removal_rising` RESET_B `rise_constraint` | 2.61 ps | 3.03 ps | 15.65 ps, 250.40 ps |
-| `min_pulse_width` CLK `rise_constraint` | 3.56 ps | 6.06 ps | 62.60 ps |
-| `min_pulse_width` CLK `fall_constraint` | 1.84 ps | 9.96 ps | 250.40 ps |
-| `min_pulse_width` RESET_B `fall_constraint` | 3.92 ps | 5.76 ps | 62.60 ps |
+| `setup_rising` D `rise_constraint` | 2.07 ps | 5.96 ps | 58.25 ps, 58.25 ps |
+| `setup_rising` D `fall_constraint` | 1.66 ps | 2.62 ps | 58.25 ps, 273.60 ps |
+| `hold_rising` D `rise_constraint` | 1.00 ps | 2.40 ps | 58.25 ps, 58.25 ps |
+| `hold_rising` D `fall_constraint` | 0.98 ps | 2.00 ps | 58.25 ps, 58.25 ps |
+| `recovery_rising` RESET_B `rise_constraint` | 0.96 ps | 5.43 ps | 58.25 ps, 136.80 ps |
+| `removal_rising` RESET_B `rise_constraint` | 1.66 ps | 5.23 ps | 58.25 ps, 58.25 ps |
+| `min_pulse_width` CLK `rise_constraint` | 2.04 ps | 6.15 ps | 68.40 ps |
+| `min_pulse_width` CLK `fall_constraint` | 2.56 ps | 8.01 ps | 136.80 ps |
+| `min_pulse_width` RESET_B `fall_constraint` | 2.67 ps | 11.43 ps | 273.60 ps |
+
+An earlier subset, every second slew (5, 20, 80 and 320 ps) with 1 ns brackets, missed the bound
+on `setup_rising` and on the falling `hold_rising` between clock slews of 80 and 320 ps (run
+constraints-full-5ef2526004-20261222, worst 4.10 ps against 2.00 ps), and 4 points missed it on
+the RESET_B pulse width between 5 and 80 ps (run ci-cc8dce1881-20261222, 6.07 ps against
+5.62 ps).
