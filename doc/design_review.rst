@@ -60,7 +60,7 @@ says so and names its row in ``signoff/pending``.
        control text of ``decks/bisection.inc`` in ngspice on a synthetic verdict: the answer at
        each end of the bracket, a bracket that does not hold the answer and one that fails at both
        ends. ``ReadBisection`` refuses a verdict that its own printed figures contradict. The
-       constraint decks of the CI plan ran with no ``Error`` or ``failed`` line (run RUNNAME).
+       constraint decks of the CI plan ran with no ``Error`` or ``failed`` line (run full-5b19e02f87-20261222).
    * - R5
      - major
      - With GATE falling on ``sg13g2_slgcp_1`` a met setup keeps GCLK low, so the rule that GCLK
@@ -106,7 +106,7 @@ says so and names its row in ``signoff/pending``.
        and fails a cell above 0.5 ps. Constraint tables use a 4 by 4 subset of the slew index
        (5, 80, 160 and 320 ps), and each bisection halves a bracket of 0.5 ns 10 times. Each run
        prints its transient count.
-     - ARCSTEP CIFIGURES The constraint decks have no 1 ps step check of their own.
+     - In run full-5b19e02f87-20261222 the 1 ps step moved a delay or slew of the drivers by at most 0.20 ps and one of ``sg13g2_dfrbp_1`` by at most 0.39 ps (RESET_B to Q, ``fall_transition``). In an earlier run without ``.options trtol=1 reltol=1e-4`` the slews of the drivers moved by up to 0.88 ps and the check failed, which is why the decks set them. CIFIGURES The constraint decks have no 1 ps step check of their own.
    * - R10
      - major
      - On ``sg13g2_buf_8`` with 1000 um of ``metal5`` the supply energy per transition less the
@@ -180,7 +180,7 @@ reason of its pending row.
        the setup criterion would allow a release 26 ps too late.
      - Fixed for ``sg13g2_dfrbp_1``. Removal passes only when Q stays within 10% of VDD of its
        reset level from the clock edge to the end of the transient. The clock gate is not built.
-     - The removal table of run RUNNAME (``decks/constraint.sp``) and
+     - The removal table of run full-5b19e02f87-20261222 (``decks/constraint.sp``) and
        ``unbuilt:review-removal-hold-criteria`` for the clock gate's hold.
    * - R17
      - No NLDM delay calculator of OpenSTA meets the stage bound at 1000 um of wire, so the

@@ -145,7 +145,7 @@ table has one axis and takes all 7 slews. Each table is checked against a fresh 
 points 0.71 of the way across every interval, held to `constraint_unseen_pct` and
 `constraint_unseen_ps` of `spec/bounds.toml`.
 
-In run RUNNAME every table meets that bound.
+In run full-5b19e02f87-20261222 every table meets that bound.
 
 | table | worst unseen error | allowed | at constrained slew, clock slew |
 |---|---|---|---|
