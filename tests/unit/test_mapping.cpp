@@ -19,6 +19,7 @@ namespace {
 const std::set<std::string> library = {"sg13g2_buf_4", "sg13g2_dfrbp_1"};
 const char* committed = "liberty/headtail_typ_1p20V_25C.lib";
 const char* test_liberty = "tests/cases/yosys/mapping_test.lib";
+const char* buffer_liberty = "tests/cases/yosys/buffer_only_test.lib";
 const char* shift_register = "tests/cases/yosys/shift_register.v";
 const char* xor_register = "tests/cases/yosys/xor_register.v";
 
@@ -64,10 +65,16 @@ MappingRun run_of(const std::string& liberty, const std::string& design, const s
 
 // Liberty cell names
 
-TEST(LibertyCells, CommittedLibraryHasBothBuffers)
+TEST(LibertyCells, CommittedLibraryHasTheBuffersAndTheFlop)
 {
     auto names = read_liberty_cell_names(committed);
-    EXPECT_EQ(names, (std::vector<std::string>{"sg13g2_buf_4", "sg13g2_buf_8"}));
+    EXPECT_EQ(names, (std::vector<std::string>{"sg13g2_buf_4", "sg13g2_buf_8", "sg13g2_dfrbp_1"}));
+}
+
+TEST(LibertyCells, BufferLibraryHasNoFlop)
+{
+    auto names = read_liberty_cell_names(buffer_liberty);
+    EXPECT_EQ(names, (std::vector<std::string>{"sg13g2_buf_4"}));
 }
 
 TEST(LibertyCells, TestLibraryHasBufferAndFlop)
@@ -271,18 +278,18 @@ TEST(MappingRun, ShiftRegisterMapsToTestLibrary)
     EXPECT_TRUE(fs::is_regular_file(result.log));
 }
 
-TEST(MappingRun, ShiftRegisterFailsOnCommittedLibraryNamingTheFlop)
+TEST(MappingRun, ShiftRegisterFailsOnBufferLibraryNamingTheFlop)
 {
     ASSERT_NO_THROW(find_program("yosys"));
     TemporaryFolder work;
-    MappingRun run = run_of(committed, shift_register, "shift_register", work);
+    MappingRun run = run_of(buffer_liberty, shift_register, "shift_register", work);
 
     // a passing netlist left by an earlier run must not be read
     fs::create_directories(run.work);
     write_atomically(run.work + "/mapped.json", netlist(cell("u1", "sg13g2_buf_4")));
 
     std::string message = message_of([&] { run_mapping(run); });
-    EXPECT_TRUE(contains(message, committed)) << message;
+    EXPECT_TRUE(contains(message, buffer_liberty)) << message;
     EXPECT_TRUE(contains(message, "$_DFF_PN0_ 4 (flop on the rising edge of C, cleared to 0 at once while R is low)"))
         << message;
     EXPECT_TRUE(contains(message, "ERROR")) << message;
