@@ -19,21 +19,6 @@ namespace {
 
 using Point = std::pair<double, double>;
 
-std::string join_numbers(const std::vector<double>& values)
-{
-    std::string out;
-    for (double value : values)
-        out += (out.empty() ? "" : " ") + spice_number(value);
-    return out;
-}
-
-std::string ps(double seconds)
-{
-    char buffer[32];
-    std::snprintf(buffer, sizeof buffer, "%.2f ps", seconds * 1e12);
-    return buffer;
-}
-
 std::string where_of(const std::string& cell, double slew, double load)
 {
     char buffer[160];
@@ -54,6 +39,18 @@ std::string dut_instance(const CellDescription& cell, const std::vector<std::str
         line += " " + node->second;
     }
     return line + " " + cell.name;
+}
+
+std::map<std::string, std::string> deck_values(const CharacterizeSetup& setup, const CellDescription& cell)
+{
+    return {
+        {"cell", cell.name},
+        {"corner", setup.corner.name},
+        {"mos_section", setup.corner.mos_section},
+        {"netlist", setup.kit.stdcell_spice()},
+        {"temp", spice_number(setup.temperature)},
+        {"vdd", spice_number(setup.vdd)},
+    };
 }
 
 std::vector<std::string> comb_sweep_keys()
@@ -101,24 +98,19 @@ std::string comb_sweep_deck(const CharacterizeSetup& setup, const CellDescriptio
         slews.push_back(slew);
         loads.push_back(load);
     }
-    std::map<std::string, std::string> values{
-        {"cell", cell.name},
+    auto values = deck_values(setup, cell);
+    values.insert({
         {"related", arc.related},
         {"output", arc.output},
-        {"corner", setup.corner.name},
-        {"mos_section", setup.corner.mos_section},
-        {"netlist", setup.kit.stdcell_spice()},
-        {"temp", spice_number(setup.temperature)},
-        {"vdd", spice_number(vdd)},
         {"first_slew", spice_number(slews.front())},
         {"first_load", spice_number(loads.front())},
         {"t1", spice_number(setup.grid.edge_start)},
         {"settle", spice_number(setup.grid.settle)},
         {"side_sources", side},
         {"instance", dut_instance(cell, ports, nodes)},
-        {"slews", join_numbers(slews)},
+        {"slews", spice_list(slews)},
         {"points", std::to_string(points.size())},
-        {"loads", join_numbers(loads)},
+        {"loads", spice_list(loads)},
         {"step_limit", spice_number(step_limit)},
         {"print_step", spice_number(std::min(step_limit, 1e-12))},
         {"vin_delay_rise", spice_number(header.delay_threshold_rise() * vdd)},
@@ -129,7 +121,7 @@ std::string comb_sweep_deck(const CharacterizeSetup& setup, const CellDescriptio
         {"vout_upper_1", spice_number(upper_1)},
         {"vout_lower_2", spice_number(lower_2)},
         {"vout_upper_2", spice_number(upper_2)},
-    };
+    });
     return render_template_file(setup.decks + "/comb_sweep.sp", values);
 }
 
@@ -222,13 +214,8 @@ std::string leakage_deck(const CharacterizeSetup& setup, const CellDescription& 
         echo += " ipin_" + pin.name + "=$&ipin_" + pin.name;
     }
     auto ports = read_subckt_ports(setup.kit.stdcell_spice(), cell.name);
-    std::map<std::string, std::string> values{
-        {"cell", cell.name},
-        {"corner", setup.corner.name},
-        {"mos_section", setup.corner.mos_section},
-        {"netlist", setup.kit.stdcell_spice()},
-        {"temp", spice_number(setup.temperature)},
-        {"vdd", spice_number(setup.vdd)},
+    auto values = deck_values(setup, cell);
+    values.insert({
         {"state_params", params},
         {"state_sources", sources},
         {"instance", dut_instance(cell, ports, nodes)},
@@ -237,7 +224,7 @@ std::string leakage_deck(const CharacterizeSetup& setup, const CellDescription& 
         {"state_measure", measure},
         {"state_echo", echo},
         {"points", std::to_string(cell.leakage.size())},
-    };
+    });
     return render_template_file(setup.decks + "/leakage.sp", values);
 }
 
@@ -431,7 +418,7 @@ std::vector<CellModel> characterize_cells(const CharacterizeSetup& setup, const 
                     double delay = std::max(point.delay_rise, point.delay_fall);
                     const SideState& side = sides[tagged.index];
                     report += " " + cells[work.cell].roles->clock + "=" + std::to_string(side.clock) + "," +
-                              cells[work.cell].roles->data + "=" + std::to_string(side.data) + " " + ps(delay);
+                              cells[work.cell].roles->data + "=" + std::to_string(side.data) + " " + picoseconds(delay);
                     if (delay > slowest) {
                         slowest = delay;
                         work.side = side;
@@ -574,7 +561,7 @@ std::vector<CellModel> characterize_cells(const CharacterizeSetup& setup, const 
             log << line;
             if (!worst.holds())
                 model.misses.push_back(name + " " + work.arc.related + " to " + work.arc.output + " misses at " +
-                                       worst.at.where + " by " + ps(worst.error) + " against " + ps(worst.allowed));
+                                       worst.at.where + " by " + picoseconds(worst.error) + " against " + picoseconds(worst.allowed));
         }
 
         // step check: the same point at the fine step
@@ -584,14 +571,14 @@ std::vector<CellModel> characterize_cells(const CharacterizeSetup& setup, const 
         for (const auto& [name, field] : work.tables) {
             double change = std::fabs(fine.*field - coarse.*field);
             arc.step_difference = std::max(arc.step_difference, change);
-            changes += " " + name + " " + ps(change);
+            changes += " " + name + " " + picoseconds(change);
         }
         log << "step " << model.description.name << " " << work.arc.related << "-" << work.arc.output << " at "
-            << where_of("", fine_point.first, fine_point.second) << ", change at the " << ps(setup.grid.fine_step)
+            << where_of("", fine_point.first, fine_point.second) << ", change at the " << picoseconds(setup.grid.fine_step)
             << " step:" << changes << (arc.step_difference <= setup.grid.step_agreement ? " ok\n" : " MISS\n");
         if (arc.step_difference > setup.grid.step_agreement)
-            model.misses.push_back("the " + ps(setup.grid.fine_step) + " step moves a delay or slew by " +
-                                   ps(arc.step_difference));
+            model.misses.push_back("the " + picoseconds(setup.grid.fine_step) + " step moves a delay or slew by " +
+                                   picoseconds(arc.step_difference));
 
         // pin capacitance of a combinational cell at the smallest load and the slew nearest the capacitance slew
         if (model.description.sequential()) {

@@ -87,6 +87,10 @@ struct CellModel {
 std::vector<CellModel> characterize_cells(const CharacterizeSetup& setup, const std::vector<CellDescription>& cells,
                                          SpiceRunner& runner, std::ostream& log);
 
+// Template values that every characterisation deck shares: cell, corner, mos_section, netlist,
+// temp and vdd.
+std::map<std::string, std::string> deck_values(const CharacterizeSetup& setup, const CellDescription& cell);
+
 // Instance line of the cell under test, its ports in the kit's order mapped to deck nodes.
 std::string dut_instance(const CellDescription& cell, const std::vector<std::string>& ports,
                          const std::map<std::string, std::string>& nodes);

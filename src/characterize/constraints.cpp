@@ -33,22 +33,6 @@ const int iterations = 10;
 const double delay_limit = 1.1;
 const double band_share = 0.1;
 
-// Values of a compose line, each in parentheses because compose reads "-1 -2" as one difference.
-std::string join_numbers(const std::vector<double>& values)
-{
-    std::string out;
-    for (double value : values)
-        out += (out.empty() ? "(" : " (") + spice_number(value) + ")";
-    return out;
-}
-
-std::string ps(double seconds)
-{
-    char buffer[32];
-    std::snprintf(buffer, sizeof buffer, "%.2f ps", seconds * 1e12);
-    return buffer;
-}
-
 // A piecewise-linear source from (time, value) pairs, the first at time 0.
 std::string pwl(const std::vector<std::pair<std::string, std::string>>& points)
 {
@@ -319,7 +303,7 @@ std::string bisection_control(const std::string& decks, const BisectionPlan& pla
     if (slews.empty() || slews.size() != plan.lows.size())
         fail("a bisection deck needs one bracket for each of its points");
     if (!(plan.width > 0) || plan.width > 1e-9 * (1 + 1e-12))
-        fail("a bracket must be wider than 0 and at most 1 ns, not " + ps(plan.width));
+        fail("a bracket must be wider than 0 and at most 1 ns, not " + picoseconds(plan.width));
     if (plan.iterations < 1)
         fail("a bisection needs at least one iteration");
     std::vector<double> constrained, clock;
@@ -329,9 +313,9 @@ std::string bisection_control(const std::string& decks, const BisectionPlan& pla
     }
     const Criterion& c = plan.criterion;
     std::map<std::string, std::string> values{
-        {"constrained_slews", join_numbers(constrained)},
-        {"clock_slews", join_numbers(clock)},
-        {"bracket_lows", join_numbers(plan.lows)},
+        {"constrained_slews", spice_list(constrained)},
+        {"clock_slews", spice_list(clock)},
+        {"bracket_lows", spice_list(plan.lows)},
         {"points", std::to_string(slews.size())},
         {"iterations", std::to_string(plan.iterations)},
         {"bracket_width", spice_number(plan.width)},
@@ -477,15 +461,10 @@ std::string constraint_deck(const CharacterizeSetup& setup, const CellDescriptio
     default: what = "the 50% width of the pulse"; break;
     }
 
-    std::map<std::string, std::string> values{
-        {"cell", cell.name},
+    auto values = deck_values(setup, cell);
+    values.insert({
         {"sweep", sweep.name() + " against " + sweep.related},
-        {"corner", setup.corner.name},
         {"what", what},
-        {"mos_section", setup.corner.mos_section},
-        {"netlist", setup.kit.stdcell_spice()},
-        {"temp", spice_number(setup.temperature)},
-        {"vdd", spice_number(setup.vdd)},
         {"first_constrained_slew", spice_number(points.front().first)},
         {"first_clock_slew", spice_number(points.front().second)},
         {"reference_x", spice_number(plan.reference_x)},
@@ -503,7 +482,7 @@ std::string constraint_deck(const CharacterizeSetup& setup, const CellDescriptio
         // to the safe side
         {"load", spice_number(setup.load_index.front())},
         {"bisection", bisection_control(setup.decks, plan, points, parts)},
-    };
+    });
     return render_template_file(setup.decks + "/constraint.sp", values);
 }
 
@@ -576,7 +555,7 @@ std::vector<BisectionPoint> read_bisection(const std::string& lines, const Bisec
             std::string where = point + " trial " + std::to_string(n);
             double expected = n == 0 ? plan.reference_x : n == 1 ? hi : n == 2 ? lo : 0.5 * (xpass + xfail);
             if (!same_x(trial.x, expected))
-                fail_at(source, 0, where + " ran at x = " + ps(trial.x) + ", but the bisection puts it at " + ps(expected));
+                fail_at(source, 0, where + " ran at x = " + picoseconds(trial.x) + ", but the bisection puts it at " + picoseconds(expected));
 
             // the state that the priming edge or the clear pin set
             if (within(trial.qpre, c.vold, c.vband) < 0) {
@@ -605,14 +584,14 @@ std::vector<BisectionPoint> read_bisection(const std::string& lines, const Bisec
 
             if (n == 0) {
                 if (!trial.pass)
-                    fail_at(source, 0, point + ": the reference at x = " + ps(trial.x) + " fails its own criterion");
+                    fail_at(source, 0, point + ": the reference at x = " + picoseconds(trial.x) + " fails its own criterion");
                 if (c.timed)
                     dref = trial.delay;
             } else if (n == 1 && !trial.pass) {
-                fail_at(source, 0, point + ": the bracket " + ps(lo) + " to " + ps(hi) +
+                fail_at(source, 0, point + ": the bracket " + picoseconds(lo) + " to " + picoseconds(hi) +
                                        " does not hold the answer, its pass end fails");
             } else if (n == 2 && trial.pass) {
-                fail_at(source, 0, point + ": the bracket " + ps(lo) + " to " + ps(hi) +
+                fail_at(source, 0, point + ": the bracket " + picoseconds(lo) + " to " + picoseconds(hi) +
                                        " does not hold the answer, its fail end passes");
             } else if (n >= 3) {
                 (trial.pass ? xpass : xfail) = expected;
@@ -620,8 +599,8 @@ std::vector<BisectionPoint> read_bisection(const std::string& lines, const Bisec
             result[k].trials.push_back(trial);
         }
         if (!same_x(answers[k]->first, xpass))
-            fail_at(source, answers[k]->second, point + " answers " + ps(answers[k]->first) +
-                                                    ", which is not its last passing x, " + ps(xpass));
+            fail_at(source, answers[k]->second, point + " answers " + picoseconds(answers[k]->first) +
+                                                    ", which is not its last passing x, " + picoseconds(xpass));
         result[k].answer = xpass;
     }
     return result;
@@ -761,8 +740,8 @@ ConstraintModels characterize_constraints(const CharacterizeSetup& setup, const 
                       worst.at.model * 1e12, worst.at.reference * 1e12, worst.holds() ? "ok" : "MISS");
         log << line;
         if (!worst.holds())
-            models.misses.push_back(what + " misses at " + worst.at.where + " by " + ps(worst.error) + " against " +
-                                    ps(worst.allowed));
+            models.misses.push_back(what + " misses at " + worst.at.where + " by " + picoseconds(worst.error) + " against " +
+                                    picoseconds(worst.allowed));
     };
 
     for (const CellConstraint& constraint : cell.constraints)

@@ -27,14 +27,6 @@ constexpr double toggle_quiet = 6e-9;
 constexpr double toggle_window = 2e-9;
 constexpr double toggle_time = 2e-9;
 
-std::string join_numbers(const std::vector<double>& values)
-{
-    std::string out;
-    for (double value : values)
-        out += (out.empty() ? "" : " ") + spice_number(value);
-    return out;
-}
-
 std::string text_of(double value, const char* format)
 {
     char buffer[64];
@@ -64,18 +56,14 @@ bool inverted_output(const CellDescription& cell, const std::string& output)
 // Values shared by the sequential decks.
 std::map<std::string, std::string> common_values(const CharacterizeSetup& setup, const CellDescription& cell)
 {
-    return {
-        {"cell", cell.name},
-        {"corner", setup.corner.name},
-        {"mos_section", setup.corner.mos_section},
-        {"netlist", setup.kit.stdcell_spice()},
-        {"temp", spice_number(setup.temperature)},
-        {"vdd", spice_number(setup.vdd)},
+    auto values = deck_values(setup, cell);
+    values.insert({
         {"t1", spice_number(setup.grid.edge_start)},
         {"high", spice_number(high_time)},
         {"settle", spice_number(setup.grid.settle)},
         {"data_ramp", spice_number(setup.grid.capacitance_slew / 0.6)},
-    };
+    });
+    return values;
 }
 
 // Sources for the tied inputs, and the clear pin held inactive where the deck does not drive it.
@@ -149,8 +137,8 @@ std::string clock_arc_deck(const CharacterizeSetup& setup, const CellDescription
         {"data_old", spice_number(inverted_output(cell, arc.output) ? vdd : 0)},
         {"tie_sources", ties},
         {"instance", dut_instance(cell, read_subckt_ports(setup.kit.stdcell_spice(), cell.name), nodes)},
-        {"slews", join_numbers(slews)},
-        {"loads", join_numbers(loads)},
+        {"slews", spice_list(slews)},
+        {"loads", spice_list(loads)},
         {"points", std::to_string(points.size())},
         {"step_limit", spice_number(step_limit)},
         {"print_step", spice_number(std::min(step_limit, 1e-12))},
@@ -241,10 +229,10 @@ std::string clear_arc_deck(const CharacterizeSetup& setup, const CellDescription
         {"first_data", spice_number(datas.front())},
         {"tie_sources", ties},
         {"instance", dut_instance(cell, read_subckt_ports(setup.kit.stdcell_spice(), cell.name), nodes)},
-        {"slews", join_numbers(slews)},
-        {"loads", join_numbers(loads)},
-        {"clock_levels", join_numbers(clocks)},
-        {"data_levels", join_numbers(datas)},
+        {"slews", spice_list(slews)},
+        {"loads", spice_list(loads)},
+        {"clock_levels", spice_list(clocks)},
+        {"data_levels", spice_list(datas)},
         {"points", std::to_string(points.size())},
         {"step_limit", spice_number(step_limit)},
         {"print_step", spice_number(std::min(step_limit, 1e-12))},
@@ -380,8 +368,8 @@ std::string state_deck(const CharacterizeSetup& setup, const CellDescription& ce
         else
             wave = "0 " + level;
         sources += "v_" + pin + " in_" + pin + " 0 pwl(" + wave + toggle + ")\n";
-        vectors += "compose pt_lv_" + pin + " values " + join_numbers(levels[pin]) + " 0\n";
-        vectors += "compose pt_tg_" + pin + " values " + join_numbers(toggles[pin]) + " 0\n";
+        vectors += "compose pt_lv_" + pin + " values " + spice_list(levels[pin]) + " 0\n";
+        vectors += "compose pt_tg_" + pin + " values " + spice_list(toggles[pin]) + " 0\n";
         alter += "  let v_lv_" + pin + " = pt_lv_" + pin + "[k]\n";
         alter += "  alterparam lv_" + pin + " = $&v_lv_" + pin + "\n";
         alter += "  let v_tg_" + pin + " = pt_tg_" + pin + "[k]\n";
@@ -403,15 +391,15 @@ std::string state_deck(const CharacterizeSetup& setup, const CellDescription& ce
     values.insert({
         {"ramp", spice_number(setup.grid.capacitance_slew / 0.6)},
         {"first_quiet", spice_number(quiet.front())},
-        {"quiet", join_numbers(quiet)},
-        {"windows", join_numbers(windows)},
-        {"steps", join_numbers(steps)},
+        {"quiet", spice_list(quiet)},
+        {"windows", spice_list(windows)},
+        {"steps", spice_list(steps)},
         {"first_toggle", spice_number(toggle_times.front())},
-        {"toggles", join_numbers(toggle_times)},
+        {"toggles", spice_list(toggle_times)},
         {"level_params", params},
         {"sources", sources},
         {"instance", dut_instance(cell, read_subckt_ports(setup.kit.stdcell_spice(), cell.name), nodes)},
-        {"stored", join_numbers(stored)},
+        {"stored", spice_list(stored)},
         {"level_vectors", vectors},
         {"level_alter", alter},
         {"points", std::to_string(stored.size())},

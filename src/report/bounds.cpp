@@ -4,9 +4,17 @@
 
 #include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <toml++/toml.hpp>
 
 namespace headtail {
+
+std::string picoseconds(double seconds)
+{
+    char buffer[32];
+    std::snprintf(buffer, sizeof buffer, "%.2f ps", seconds * 1e12);
+    return buffer;
+}
 
 double Bound::allowed(double reference) const
 {

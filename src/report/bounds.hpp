@@ -38,6 +38,9 @@ struct Worst {
     bool holds() const { return !empty && ratio <= 1.0; }
 };
 
+// A time in picoseconds for messages, for example "2.05 ps"
+std::string picoseconds(double seconds);
+
 // The comparison with the greatest ratio of error to allowance; the first one on a tie.
 Worst worst_of(const std::vector<Comparison>& comparisons, const Bound& bound);
 

@@ -55,4 +55,12 @@ std::string spice_number(double value)
     return buffer;
 }
 
+std::string spice_list(const std::vector<double>& values)
+{
+    std::string out;
+    for (double value : values)
+        out += (out.empty() ? "(" : " (") + spice_number(value) + ")";
+    return out;
+}
+
 }  // namespace headtail

@@ -3,6 +3,7 @@
 
 #include <map>
 #include <string>
+#include <vector>
 
 namespace headtail {
 
@@ -17,5 +18,8 @@ std::string render_template_file(const std::string& path, const std::map<std::st
 
 // SPICE number with an explicit exponent, for example 5e-12
 std::string spice_number(double value);
+
+// Values of a compose line, each in parentheses because compose reads "-1 -2" as one difference.
+std::string spice_list(const std::vector<double>& values);
 
 }  // namespace headtail

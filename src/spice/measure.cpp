@@ -10,6 +10,54 @@
 
 namespace headtail {
 
+namespace {
+
+// Reads the key=value fields left in words, refusing a garbled field, a repeated key, a key outside
+// wanted (when given) and a value that is not a finite number.
+std::map<std::string, double> read_fields(std::istringstream& words, const std::set<std::string>* wanted,
+                                          const std::string& source, int number)
+{
+    std::map<std::string, double> values;
+    std::string word;
+    while (words >> word) {
+        size_t equal = word.find('=');
+        if (equal == std::string::npos || equal == 0)
+            fail_at(source, number, "garbled field '" + word + "'");
+        std::string key = word.substr(0, equal);
+        std::string text = word.substr(equal + 1);
+        if (wanted != nullptr && !wanted->count(key))
+            fail_at(source, number, "unexpected field " + key);
+        if (values.count(key))
+            fail_at(source, number, "field " + key + " is printed twice");
+        char* end = nullptr;
+        errno = 0;
+        double value = std::strtod(text.c_str(), &end);
+        if (text.empty() || *end != '\0' || errno == ERANGE || !std::isfinite(value))
+            fail_at(source, number, "garbled value " + key + "=" + text);
+        values[key] = value;
+    }
+    return values;
+}
+
+// Lines that start with the tag and a space, each with its line number and the text after the tag.
+std::vector<std::pair<int, std::string>> lines_with_tag(const std::string& log, const std::string& tag)
+{
+    std::vector<std::pair<int, std::string>> lines;
+    std::istringstream in(log);
+    std::string line;
+    int number = 0;
+    while (std::getline(in, line)) {
+        ++number;
+        if (!line.empty() && line.back() == '\r')
+            line.pop_back();
+        if (line.compare(0, tag.size() + 1, tag + " ") == 0)
+            lines.emplace_back(number, line);
+    }
+    return lines;
+}
+
+}  // namespace
+
 double TaggedPoint::at(const std::string& key) const
 {
     auto found = values.find(key);
@@ -37,15 +85,7 @@ std::vector<TaggedPoint> parse_tagged(const std::string& log, const std::string&
     std::vector<TaggedPoint> result(points);
     std::vector<bool> seen(points, false);
     std::set<std::string> wanted(keys.begin(), keys.end());
-    std::istringstream in(log);
-    std::string line;
-    int number = 0;
-    while (std::getline(in, line)) {
-        ++number;
-        if (!line.empty() && line.back() == '\r')
-            line.pop_back();
-        if (line.compare(0, tag.size() + 1, tag + " ") != 0)
-            continue;
+    for (const auto& [number, line] : lines_with_tag(log, tag)) {
         std::istringstream words(line.substr(tag.size() + 1));
         std::string index_text;
         words >> index_text;
@@ -57,23 +97,7 @@ std::vector<TaggedPoint> parse_tagged(const std::string& log, const std::string&
             fail_at(source, number, "point " + std::to_string(index) + " is printed twice");
         TaggedPoint point;
         point.index = static_cast<int>(index);
-        std::string word;
-        while (words >> word) {
-            size_t equal = word.find('=');
-            if (equal == std::string::npos || equal == 0)
-                fail_at(source, number, "garbled field '" + word + "'");
-            std::string key = word.substr(0, equal);
-            std::string text = word.substr(equal + 1);
-            if (!wanted.count(key))
-                fail_at(source, number, "unexpected field " + key);
-            if (point.values.count(key))
-                fail_at(source, number, "field " + key + " is printed twice");
-            errno = 0;
-            double value = std::strtod(text.c_str(), &end);
-            if (text.empty() || *end != '\0' || errno == ERANGE || !std::isfinite(value))
-                fail_at(source, number, "garbled value " + key + "=" + text);
-            point.values[key] = value;
-        }
+        point.values = read_fields(words, &wanted, source, number);
         for (const std::string& key : keys)
             if (!point.values.count(key))
                 fail_at(source, number, "point " + std::to_string(index) + " lacks field " + key);
@@ -98,15 +122,7 @@ std::vector<TaggedRecord> parse_records(const std::string& log, const std::strin
                                         const std::vector<RecordForm>& forms, const std::string& source)
 {
     std::vector<TaggedRecord> records;
-    std::istringstream in(log);
-    std::string line;
-    int number = 0;
-    while (std::getline(in, line)) {
-        ++number;
-        if (!line.empty() && line.back() == '\r')
-            line.pop_back();
-        if (line.compare(0, tag.size() + 1, tag + " ") != 0)
-            continue;
+    for (const auto& [number, line] : lines_with_tag(log, tag)) {
         std::istringstream words(line.substr(tag.size() + 1));
         TaggedRecord record;
         record.line = number;
@@ -127,22 +143,7 @@ std::vector<TaggedRecord> parse_records(const std::string& log, const std::strin
                 fail_at(source, number, "tagged line has no valid index " + std::to_string(i + 1) + ": " + line);
             record.indexes.push_back(static_cast<int>(index));
         }
-        std::string word;
-        while (words >> word) {
-            size_t equal = word.find('=');
-            if (equal == std::string::npos || equal == 0)
-                fail_at(source, number, "garbled field '" + word + "'");
-            std::string key = word.substr(0, equal);
-            std::string text = word.substr(equal + 1);
-            if (record.values.count(key))
-                fail_at(source, number, "field " + key + " is printed twice");
-            char* end = nullptr;
-            errno = 0;
-            double value = std::strtod(text.c_str(), &end);
-            if (text.empty() || *end != '\0' || errno == ERANGE || !std::isfinite(value))
-                fail_at(source, number, "garbled value " + key + "=" + text);
-            record.values[key] = value;
-        }
+        record.values = read_fields(words, nullptr, source, number);
         bool matched = false;
         for (const auto& keys : form->key_sets) {
             std::set<std::string> wanted(keys.begin(), keys.end());

@@ -11,6 +11,8 @@
 
 #include "temporary_folder.hpp"
 
+#include "typical_setup.hpp"
+
 #include <gtest/gtest.h>
 
 #include <cmath>
@@ -104,21 +106,6 @@ std::string read_failure(const std::string& lines, const BisectionPlan& plan)
     return failure_of([&] { read_bisection(lines, plan, "deck.log"); });
 }
 
-CharacterizeSetup typical_setup()
-{
-    CharacterizeSetup setup;
-    setup.kit = open_kit("ihp-sg13g2");
-    setup.header = read_liberty_header(setup.kit.stdcell_liberty("typ_1p20V_25C"));
-    setup.corner = {"typ_1p20V_25C", "mos_tt"};
-    setup.vdd = setup.header.conditions.voltage;
-    setup.temperature = setup.header.conditions.temperature;
-    setup.grid = read_plan("plans/full.toml").grid;
-    setup.bounds = read_bounds("spec/bounds.toml");
-    setup.slew_index = geometric_index(setup.grid.slew_first, setup.grid.ratio, setup.grid.driver_input_slew_max);
-    setup.load_index.assign(1, setup.grid.load_first);
-    setup.decks = "decks";
-    return setup;
-}
 
 // The synthetic deck: the product's control text around trials decided by x alone.
 std::string synthetic_deck(const BisectionPlan& plan, const std::vector<double>& stars, bool by_delay)

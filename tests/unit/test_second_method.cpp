@@ -8,6 +8,7 @@
 #include "spice/deck.hpp"
 #include "spice/runner.hpp"
 
+#include "typical_setup.hpp"
 #include "waveform.hpp"
 
 #include <gtest/gtest.h>
@@ -30,13 +31,7 @@ class SecondMethod : public ::testing::Test {
 protected:
     void SetUp() override
     {
-        setup.kit = open_kit("ihp-sg13g2");
-        setup.header = read_liberty_header(setup.kit.stdcell_liberty("typ_1p20V_25C"));
-        setup.corner = {"typ_1p20V_25C", "mos_tt"};
-        setup.vdd = setup.header.conditions.voltage;
-        setup.temperature = setup.header.conditions.temperature;
-        setup.grid = read_plan("plans/full.toml").grid;
-        setup.decks = "decks";
+        setup = typical_setup();
         cell = read_cell("cells/sg13g2_buf_4.toml");
 
         std::string pattern = (fs::temp_directory_path() / "second_method_XXXXXX").string();

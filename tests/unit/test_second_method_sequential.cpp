@@ -10,6 +10,7 @@
 #include "spice/runner.hpp"
 
 #include "temporary_folder.hpp"
+#include "typical_setup.hpp"
 #include "waveform.hpp"
 
 #include <gtest/gtest.h>
@@ -43,13 +44,7 @@ class SecondMethodSequential : public ::testing::Test {
 protected:
     void SetUp() override
     {
-        setup.kit = open_kit("ihp-sg13g2");
-        setup.header = read_liberty_header(setup.kit.stdcell_liberty("typ_1p20V_25C"));
-        setup.corner = {"typ_1p20V_25C", "mos_tt"};
-        setup.vdd = setup.header.conditions.voltage;
-        setup.temperature = setup.header.conditions.temperature;
-        setup.grid = read_plan("plans/full.toml").grid;
-        setup.decks = "decks";
+        setup = typical_setup();
         cell = read_cell("cells/sg13g2_dfrbp_1.toml");
     }
 

@@ -7,6 +7,7 @@
 #include "spice/runner.hpp"
 
 #include "temporary_folder.hpp"
+#include "typical_setup.hpp"
 
 #include <gtest/gtest.h>
 
@@ -231,13 +232,7 @@ TEST(SequentialDeck, MissingPrimingEdgeIsCaught)
     std::string command = "cd " + folder.path.string() + " && patch -s -p1 < tests/faults/no_priming_edge.patch";
     ASSERT_EQ(std::system(command.c_str()), 0) << "the test patch does not apply";
 
-    CharacterizeSetup setup;
-    setup.kit = open_kit("ihp-sg13g2");
-    setup.header = typical_header();
-    setup.corner = {"typ_1p20V_25C", "mos_tt"};
-    setup.vdd = setup.header.conditions.voltage;
-    setup.temperature = setup.header.conditions.temperature;
-    setup.grid = read_plan("plans/ci.toml").grid;
+    CharacterizeSetup setup = typical_setup();
     CellDescription cell = read_cell("cells/sg13g2_dfrbp_1.toml");
 
     SpiceRunner runner(setup.kit, (folder.path / "build").string(), 2);
