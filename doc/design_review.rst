@@ -106,7 +106,7 @@ says so and names its row in ``signoff/pending``.
        and fails a cell above 0.5 ps. Constraint tables use a 4 by 4 subset of the slew index
        (5, 80, 160 and 320 ps), and each bisection halves a bracket of 0.5 ns 10 times. Each run
        prints its transient count.
-     - In run full-5b19e02f87-20261222 the 1 ps step moved a delay or slew of the drivers by at most 0.20 ps and one of ``sg13g2_dfrbp_1`` by at most 0.39 ps (RESET_B to Q, ``fall_transition``). In an earlier run without ``.options trtol=1 reltol=1e-4`` the slews of the drivers moved by up to 0.88 ps and the check failed, which is why the decks set them. CIFIGURES The constraint decks have no 1 ps step check of their own.
+     - In run full-5b19e02f87-20261222 the 1 ps step moved a delay or slew of the drivers by at most 0.20 ps and one of ``sg13g2_dfrbp_1`` by at most 0.39 ps (RESET_B to Q, ``fall_transition``). In an earlier run without ``.options trtol=1 reltol=1e-4`` the slews of the drivers moved by up to 0.88 ps and the check failed, which is why the decks set them. The CI plan of run ci-0ad267a903-20261222 started 3778 transients, 983 for the arcs, states and leakage of the three cells and 2795 for the constraint tables of ``sg13g2_dfrbp_1``. It took 377 s on 8 workers, and the same plan took 1253 s pinned to 2 cores with 2 workers, so the 18 minutes that the plan gives the characterisation of seven cells is already spent on three. The cost is about 0.7 s of CPU for each transient of the flop, because a 5 ps slew holds the step at 0.83 ps over the whole transient. The constraint decks have no 1 ps step check of their own.
    * - R10
      - major
      - On ``sg13g2_buf_8`` with 1000 um of ``metal5`` the supply energy per transition less the
