@@ -139,7 +139,9 @@ Second round
 A second reading of the plan raised four more cases (R13 to R16), and the probes of the first
 landing a fifth (R17). Each case was run as the shortest simulation that shows it, one cell at
 ``typ_1p20V_25C`` with the kit's plain netlists and ngspice 45, from the decks under
-``tests/cases/review/``. Every case held. Where the part is not built, the rule stands in the
+``tests/cases/review/``. The figures below are from one run of each deck as committed in 4e9fe9d
+(``d2m_ramp.sp`` as committed in fa94b97), with ngspice 45 in a folder holding the kit's
+``.spiceinit``. Every case held. Where the part is not built, the rule stands in the
 reason of its pending row.
 
 .. list-table::

@@ -108,35 +108,12 @@ TEST_F(SecondMethod, InternalEnergyAgainstSupplyWaveform)
     PointResult product =
         point_from_measures(point, setup.header, setup.vdd, cell.arcs.at(0).sense, "sg13g2_buf_4 energy");
     Waveform wave = read_waveform(wave_path, 2);
-    const std::vector<double>& supply_current = wave.columns[0];
-    const std::vector<double>& output = wave.columns[1];
-
-    // The trapezoidal rule leaves i(vvdd) ringing from step to step after each edge, so the static
-    // current is the mean over the last 0.5 ns before a time rather than the sample at it.
-    auto settled = [&](double t) {
-        double from = std::max(0.0, t - 0.5e-9);
-        return integral(wave.time, supply_current, from, t) / (t - from);
-    };
-
-    // supply charge of each edge less leakage, and the load's charge where the output rises
-    double t1 = point.at("t1"), t2 = point.at("t2"), tstop = point.at("tstop");
-    double bounds[3] = {t1, t2, tstop};
-    double energy[2];
-    bool rises[2];
-    for (int e = 0; e < 2; ++e) {
-        double from = bounds[e], to = bounds[e + 1];
-        double supply = -integral(wave.time, supply_current, from, to);
-        double leak = -0.5 * (settled(from) + settled(to)) * (to - from);
-        rises[e] = value_at(wave.time, output, to) > value_at(wave.time, output, from);
-        energy[e] = setup.vdd * (supply - leak - (rises[e] ? load * setup.vdd : 0));
-    }
-    ASSERT_NE(rises[0], rises[1]);
-    double by_hand_rise = rises[0] ? energy[0] : energy[1];
-    double by_hand_fall = rises[0] ? energy[1] : energy[0];
+    HandEnergy by_hand = energy_by_hand(
+        wave, {{point.at("t1"), point.at("t2")}, {point.at("t2"), point.at("tstop")}}, setup.vdd, load);
+    double by_hand_rise = by_hand.rise, by_hand_fall = by_hand.fall;
 
     std::cout << "static supply current of the deck before t1, t2, tstop: " << point.at("idd0") * 1e9 << ", "
-              << point.at("idd1") * 1e9 << ", " << point.at("idd2") * 1e9 << " nA; settled " << settled(t1) * 1e9
-              << ", " << settled(t2) * 1e9 << ", " << settled(tstop) * 1e9 << " nA\n";
+              << point.at("idd1") * 1e9 << ", " << point.at("idd2") * 1e9 << " nA\n";
     std::cout << "internal energy at slew " << slew * 1e12 << " ps, load " << load * 1e15 << " fF: product rise "
               << product.energy_rise * 1e15 << " fJ, fall " << product.energy_fall * 1e15 << " fJ; from "
               << wave.time.size() << " supply samples rise " << by_hand_rise * 1e15 << " fJ, fall "

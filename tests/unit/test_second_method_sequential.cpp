@@ -190,29 +190,9 @@ TEST_F(SecondMethodSequential, ClockArcEnergyAgainstSupplyWaveform)
     const TaggedPoint& point = results[0].points.at(0);
     PointResult product = clock_arc_point(point, setup.header, setup.vdd, "sg13g2_dfrbp_1 clock energy");
     Waveform wave = read_waveform(wave_path, 2);
-    const auto& supply = wave.columns[0];
-    const auto& output = wave.columns[1];
-
-    // static current as the mean over the 0.5 ns before a time, which the trapezoidal rule's ringing needs
-    auto settled = [&](double t) {
-        double from = std::max(0.0, t - 0.5e-9);
-        return integral(wave.time, supply, from, t) / (t - from);
-    };
-
-    // supply charge of each launch less leakage, and the load's charge where the output rises
-    double windows[2][2] = {{point.at("ta1"), point.at("tb1")}, {point.at("ta2"), point.at("tb2")}};
-    double energy[2];
-    bool rises[2];
-    for (int e = 0; e < 2; ++e) {
-        double from = windows[e][0], to = windows[e][1];
-        double charge = -integral(wave.time, supply, from, to);
-        double leak = -0.5 * (settled(from) + settled(to)) * (to - from);
-        rises[e] = value_at(wave.time, output, to) > value_at(wave.time, output, from);
-        energy[e] = setup.vdd * (charge - leak - (rises[e] ? load * setup.vdd : 0));
-    }
-    ASSERT_NE(rises[0], rises[1]);
-    double by_hand_rise = rises[0] ? energy[0] : energy[1];
-    double by_hand_fall = rises[0] ? energy[1] : energy[0];
+    HandEnergy by_hand = energy_by_hand(
+        wave, {{point.at("ta1"), point.at("tb1")}, {point.at("ta2"), point.at("tb2")}}, setup.vdd, load);
+    double by_hand_rise = by_hand.rise, by_hand_fall = by_hand.fall;
 
     std::cout << "CLK to Q internal energy at slew " << slew * 1e12 << " ps, load " << load * 1e15
               << " fF: product rise " << product.energy_rise * 1e15 << " fJ, fall " << product.energy_fall * 1e15

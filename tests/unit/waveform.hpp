@@ -8,6 +8,7 @@
 #include <fstream>
 #include <sstream>
 #include <string>
+#include <utility>
 #include <vector>
 
 namespace headtail {
@@ -88,6 +89,40 @@ inline void require_ok(const std::vector<SpiceResult>& results)
     for (const SpiceResult& result : results)
         if (!result.ok)
             fail(result.error);
+}
+
+// Internal energy of each window by hand from a wrdata file of i(vvdd) and v(out): the supply
+// charge less the static current, and less the load's C V^2 where the output rises. The static
+// current is the mean over the 0.5 ns before a time, because the trapezoidal rule leaves i(vvdd)
+// ringing from step to step after each edge.
+struct HandEnergy {
+    double rise = 0, fall = 0;
+    size_t samples = 0;
+};
+
+inline HandEnergy energy_by_hand(const Waveform& wave, const std::vector<std::pair<double, double>>& windows,
+                                 double vdd, double load)
+{
+    const std::vector<double>& supply = wave.columns.at(0);
+    const std::vector<double>& output = wave.columns.at(1);
+    auto settled = [&](double t) {
+        double from = std::max(0.0, t - 0.5e-9);
+        return integral(wave.time, supply, from, t) / (t - from);
+    };
+    HandEnergy result;
+    result.samples = wave.time.size();
+    int rising = 0;
+    for (const auto& [from, to] : windows) {
+        double charge = -integral(wave.time, supply, from, to);
+        double leak = -0.5 * (settled(from) + settled(to)) * (to - from);
+        bool rises = value_at(wave.time, output, to) > value_at(wave.time, output, from);
+        double energy = vdd * (charge - leak - (rises ? load * vdd : 0));
+        (rises ? result.rise : result.fall) = energy;
+        rising += rises;
+    }
+    if (windows.size() != 2 || rising != 1)
+        fail("the hand energy needs one rising and one falling window");
+    return result;
 }
 
 }  // namespace headtail
