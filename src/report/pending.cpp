@@ -67,9 +67,11 @@ RowKind classify(const PendingRow& row, const std::string& path)
         return RowKind::presence;
     if (starts_with(key, "unbuilt:"))
         return RowKind::unbuilt;
+    if (starts_with(key, "budget:"))
+        return RowKind::budget;
     if (starts_with(key, "headtail:"))
         return RowKind::signoff;
-    fail_at(path, row.line, "row " + key + " is of no known kind (unbuilt:, headtail: or an accuracy key)");
+    fail_at(path, row.line, "row " + key + " is of no known kind (unbuilt:, budget:, headtail: or an accuracy key)");
 }
 
 void check_pending(const std::vector<PendingRow>& rows, const std::string& path)

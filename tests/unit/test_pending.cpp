@@ -12,15 +12,17 @@ TEST(Pending, UnbuiltAndPresenceRowsPass)
     auto rows = parse_pending("# unmet figures\n"
                               "unbuilt:paths  path views are not built\n"
                               "\n"
-                              "headtail:liberty:sg13g2_dfrbp_1/typ_1p20V_25C/present  not characterised yet\n",
+                              "headtail:liberty:sg13g2_dfrbp_1/typ_1p20V_25C/present  not characterised yet\n"
+                              "budget:ci-characterisation  21 min on 2 cores against 18\n",
                               "pending");
-    ASSERT_EQ(rows.size(), 2u);
+    ASSERT_EQ(rows.size(), 3u);
     EXPECT_EQ(rows[0].key, "unbuilt:paths");
     EXPECT_EQ(rows[0].reason, "path views are not built");
     EXPECT_EQ(rows[0].line, 2);
     EXPECT_EQ(classify(rows[0], "pending"), RowKind::unbuilt);
     EXPECT_EQ(rows[1].line, 4);
     EXPECT_EQ(classify(rows[1], "pending"), RowKind::presence);
+    EXPECT_EQ(classify(rows[2], "pending"), RowKind::budget);
     EXPECT_NO_THROW(check_pending(rows, "pending"));
 }
 
