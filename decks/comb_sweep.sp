@@ -1,5 +1,6 @@
 * headtail combinational sweep: {{cell}} {{related}} to {{output}} at {{corner}}
-* Each point ramps the related input up and then down and prints one tagged line.
+* Each point ramps the related input up and then down and prints one tagged line, and, where
+* the sweep asks for them, the output voltage sampled over each transition.
 
 .lib cornerMOSlv.lib {{mos_section}}
 .include {{netlist}}
@@ -61,6 +62,10 @@ while k < npt
   let tsettled1 = t2 - {{settle}} / 3
   meas tran idd0 avg i(vvdd) from=0 to=$&t1
   meas tran idd1 avg i(vvdd) from=$&tsettled1 to=$&t2
+  * pin charge below and above the delay threshold, for the receiver model
+  let tramp1 = t1 + tr
+  meas tran qlo1 integ i(vin) from=$&t1 to=$&in1
+  meas tran qhi1 integ i(vin) from=$&in1 to=$&tramp1
 
   * second edge, input falling
   meas tran in2 when v(in)={{vin_delay_fall}} cross=1 td=$&t2
@@ -73,8 +78,53 @@ while k < npt
   meas tran qin2 integ i(vin) from=$&t2 to=$&tlast
   let tsettled2 = tlast - {{settle}} / 3
   meas tran idd2 avg i(vvdd) from=$&tsettled2 to=$&tlast
+  let tramp2 = t2 + tr
+  meas tran qlo2 integ i(vin) from=$&t2 to=$&in2
+  meas tran qhi2 integ i(vin) from=$&in2 to=$&tramp2
 
-  echo "HT $&k slew=$&s load=$&c t1=$&t1 t2=$&t2 tstop=$&tlast in1=$&in1 out1=$&out1 lo1=$&lo1 hi1=$&hi1 vbegin=$&vbegin vend1=$&vend1 qdd1=$&qdd1 qin1=$&qin1 idd0=$&idd0 idd1=$&idd1 in2=$&in2 out2=$&out2 lo2=$&lo2 hi2=$&hi2 vend2=$&vend2 qdd2=$&qdd2 qin2=$&qin2 idd2=$&idd2"
+  * output voltage over each transition, on a uniform window from before the output can leave
+  * its rail to where it has settled; the load current is C dv/dt of these samples, because the
+  * capacitor's branch current rings from step to step under the trapezoidal rule
+  let nwave = {{wave_samples}}
+  let e = 1
+  while e <= 2
+    if nwave < 2
+      break
+    end
+    if e eq 1
+      let tw0 = t1
+      let tout = out1
+      let tfirst = lo1
+      let tspan = abs(hi1 - lo1)
+      let vsettled = {{vout_settled_1}}
+    else
+      let tw0 = t2
+      let tout = out2
+      let tfirst = lo2
+      let tspan = abs(hi2 - lo2)
+      let vsettled = {{vout_settled_2}}
+    end
+    if tfirst > tout
+      let tfirst = tfirst - tspan
+    end
+    meas tran tsettled when v(out)=$&vsettled cross=1 td=$&tout
+    let wbegin = tfirst - 3 * tspan
+    if wbegin < tw0
+      let wbegin = tw0
+    end
+    let wstep = (tsettled - wbegin) / (nwave - 1)
+    let j = 0
+    while j < nwave
+      let tw = wbegin + j * wstep
+      meas tran wv find v(out) at=$&tw
+      let trel = tw - tw0
+      echo "HW sample $&k $&e $&j t=$&trel v=$&wv"
+      let j = j + 1
+    end
+    let e = e + 1
+  end
+
+  echo "HT $&k slew=$&s load=$&c t1=$&t1 t2=$&t2 tstop=$&tlast in1=$&in1 out1=$&out1 lo1=$&lo1 hi1=$&hi1 vbegin=$&vbegin vend1=$&vend1 qdd1=$&qdd1 qin1=$&qin1 idd0=$&idd0 idd1=$&idd1 in2=$&in2 out2=$&out2 lo2=$&lo2 hi2=$&hi2 vend2=$&vend2 qdd2=$&qdd2 qin2=$&qin2 idd2=$&idd2 qlo1=$&qlo1 qhi1=$&qhi1 qlo2=$&qlo2 qhi2=$&qhi2"
   destroy all
   let k = k + 1
 end

@@ -56,11 +56,12 @@ std::map<std::string, std::string> deck_values(const CharacterizeSetup& setup, c
 std::vector<std::string> comb_sweep_keys()
 {
     return {"slew", "load", "t1",  "t2",    "tstop", "in1",  "out1", "lo1", "hi1", "vbegin", "vend1", "qdd1",
-            "qin1", "idd0", "idd1", "in2", "out2",  "lo2",  "hi2",  "vend2", "qdd2", "qin2", "idd2"};
+            "qin1", "idd0", "idd1", "in2", "out2",  "lo2",  "hi2",  "vend2", "qdd2", "qin2", "idd2",
+            "qlo1", "qhi1", "qlo2", "qhi2"};
 }
 
 std::string comb_sweep_deck(const CharacterizeSetup& setup, const CellDescription& cell, const CellArc& arc,
-                            const std::vector<Point>& points, double step_limit)
+                            const std::vector<Point>& points, double step_limit, int wave_samples)
 {
     const LibertyHeader& header = setup.header;
     double vdd = setup.vdd;
@@ -121,6 +122,9 @@ std::string comb_sweep_deck(const CharacterizeSetup& setup, const CellDescriptio
         {"vout_upper_1", spice_number(upper_1)},
         {"vout_lower_2", spice_number(lower_2)},
         {"vout_upper_2", spice_number(upper_2)},
+        {"wave_samples", std::to_string(wave_samples)},
+        {"vout_settled_1", spice_number((positive ? 1 - settled_fraction : settled_fraction) * vdd)},
+        {"vout_settled_2", spice_number((positive ? settled_fraction : 1 - settled_fraction) * vdd)},
     });
     return render_template_file(setup.decks + "/comb_sweep.sp", values);
 }
@@ -168,6 +172,18 @@ PointResult point_from_measures(const TaggedPoint& point, const LibertyHeader& h
     }
     result.capacitance_rise = -point.at("qin1") / vdd;
     result.capacitance_fall = point.at("qin2") / vdd;
+
+    // the input source's current is negative while it charges the pin
+    double rise_threshold = header.delay_threshold_rise() * vdd;
+    double fall_threshold = (1 - header.delay_threshold_fall()) * vdd;
+    result.receiver_1_rise = -point.at("qlo1") / rise_threshold;
+    result.receiver_2_rise = -point.at("qhi1") / (vdd - rise_threshold);
+    result.receiver_1_fall = point.at("qlo2") / fall_threshold;
+    result.receiver_2_fall = point.at("qhi2") / (vdd - fall_threshold);
+    double reference_1 = point.at("in1") - point.at("t1");
+    double reference_2 = point.at("in2") - point.at("t2");
+    result.reference_rise = positive ? reference_1 : reference_2;
+    result.reference_fall = positive ? reference_2 : reference_1;
     if (!(result.delay_rise > 0) || !(result.delay_fall > 0) || !(slew_1 > 0) || !(slew_2 > 0))
         fail(where + ": a delay or slew is not positive");
     return result;
@@ -282,13 +298,13 @@ std::vector<TableField> timing_tables(const CellArc& arc)
 }
 
 std::string arc_deck(const CharacterizeSetup& setup, const CellDescription& cell, const ArcWork& work,
-                     const std::vector<Point>& points, double step_limit)
+                     const std::vector<Point>& points, double step_limit, int wave_samples)
 {
     if (work.arc.type == "rising_edge")
         return clock_arc_deck(setup, cell, work.arc, points, step_limit);
     if (work.arc.type == "clear" || work.arc.type == "preset")
         return clear_arc_deck(setup, cell, work.arc, points, std::vector<SideState>(points.size(), work.side), step_limit);
-    return comb_sweep_deck(setup, cell, work.arc, points, step_limit);
+    return comb_sweep_deck(setup, cell, work.arc, points, step_limit, wave_samples);
 }
 
 std::vector<std::string> arc_keys(const CellArc& arc)
@@ -307,6 +323,74 @@ PointResult arc_point(const CharacterizeSetup& setup, const CellArc& arc, const 
     if (arc.type == "clear" || arc.type == "preset")
         return clear_arc_point(point, setup.header, setup.vdd, arc, where);
     return point_from_measures(point, setup.header, setup.vdd, arc.sense, where);
+}
+
+// CCS vectors at every grid point of a combinational arc, each checked against its load's charge and
+// against the NLDM delay and slew at its point, and the receiver model of the related pin.
+void add_current_vectors(const CharacterizeSetup& setup, const ArcWork& work, ArcModel& arc, CellModel& model,
+                         std::ostream& log)
+{
+    const LibertyHeader& header = setup.header;
+    Thresholds rise{header.output_threshold_rise(), header.slew_lower_rise(), header.slew_upper_rise(), header.slew_derate()};
+    Thresholds fall{header.output_threshold_fall(), header.slew_lower_fall(), header.slew_upper_fall(), header.slew_derate()};
+    const std::string& cell = model.description.name;
+    std::string name = work.arc.related + "-" + work.arc.output;
+    CurrentCheck& check = arc.current_check;
+    for (double slew : work.slews)
+        for (double load : work.loads) {
+            const PointResult& point = work.measured.at({slew, load});
+            for (bool rising : {true, false}) {
+                std::string where = cell + " " + name + (rising ? " rise" : " fall") + " at" + where_of("", slew, load);
+                const DenseWave& wave = rising ? point.wave_rise : point.wave_fall;
+                if (wave.time.empty())
+                    fail(where + ": the grid point has no sampled waveform");
+                CurrentVector vector = current_vector(wave, slew, load, rising ? point.reference_rise : point.reference_fall,
+                                                      rising, setup.vdd, rising ? rise : fall, setup.grid.ccs_samples, where);
+                double charge = charge_error(vector);
+                RebuiltEdge edge = rebuild_edge(vector, rising, setup.vdd, rising ? rise : fall, where);
+                double delay = std::fabs(edge.delay - (rising ? point.delay_rise : point.delay_fall));
+                double transition = std::fabs(edge.slew - (rising ? point.transition_rise : point.transition_fall));
+                if (charge > check.charge_error || check.charge_at.empty())
+                    check.charge_error = charge, check.charge_at = where;
+                if (delay > check.delay_error || check.delay_at.empty())
+                    check.delay_error = delay, check.delay_at = where;
+                if (transition > check.slew_error || check.slew_at.empty())
+                    check.slew_error = transition, check.slew_at = where;
+                (rising ? arc.current_rise : arc.current_fall).push_back(vector);
+            }
+        }
+
+    char line[400];
+    std::snprintf(line, sizeof line,
+                  "ccs %s %s: %zu vectors of %d samples, worst charge error %.3f%% at%s, rebuilt delay %.3f ps at%s, "
+                  "rebuilt slew %.3f ps at%s -> %s\n",
+                  cell.c_str(), name.c_str(), arc.current_rise.size() + arc.current_fall.size(), setup.grid.ccs_samples,
+                  100 * check.charge_error, check.charge_at.substr(cell.size()).c_str(), check.delay_error * 1e12,
+                  check.delay_at.substr(cell.size()).c_str(), check.slew_error * 1e12, check.slew_at.substr(cell.size()).c_str(),
+                  check.charge_error <= charge_limit && check.delay_error <= rebuilt_limit && check.slew_error <= rebuilt_limit
+                      ? "ok"
+                      : "MISS");
+    log << line;
+    if (check.charge_error > charge_limit)
+        model.misses.push_back("CCS charge of " + check.charge_at + " is off by " + std::to_string(100 * check.charge_error) +
+                               "% against 1%");
+    if (check.delay_error > rebuilt_limit || check.slew_error > rebuilt_limit)
+        model.misses.push_back("CCS rebuilt output of " + name + " misses the NLDM table by " +
+                               picoseconds(std::max(check.delay_error, check.slew_error)) + " against 1 ps");
+
+    // receiver model at the smallest load
+    InputPinModel& input = model.inputs[work.arc.related];
+    input.receiver_slews = work.slews;
+    for (double slew : work.slews) {
+        const PointResult& point = work.measured.at({slew, work.loads.front()});
+        input.receiver_1_rise.push_back(point.receiver_1_rise);
+        input.receiver_2_rise.push_back(point.receiver_2_rise);
+        input.receiver_1_fall.push_back(point.receiver_1_fall);
+        input.receiver_2_fall.push_back(point.receiver_2_fall);
+        for (double value : {point.receiver_1_rise, point.receiver_2_rise, point.receiver_1_fall, point.receiver_2_fall})
+            if (!(value > 0))
+                fail(cell + ": receiver capacitance of " + work.arc.related + " is not positive at" + where_of("", slew, 0));
+    }
 }
 
 }  // namespace
@@ -334,6 +418,7 @@ std::vector<CellModel> characterize_cells(const CharacterizeSetup& setup, const 
     auto simulate = [&](std::vector<Request> requests, const std::string& stage) {
         std::vector<SpiceJob> jobs;
         std::vector<std::pair<Request*, std::vector<Point>>> owners;
+        std::vector<int> waves;
         for (Request& request : requests) {
             auto& store = request.fine ? request.work->fine : request.work->measured;
             std::vector<Point> missing;
@@ -349,11 +434,22 @@ std::vector<CellModel> characterize_cells(const CharacterizeSetup& setup, const 
                 SpiceJob job;
                 job.name = cell.name + "/" + request.work->arc.related + "-" + request.work->arc.output + "/" + stage +
                            "/" + std::to_string(first / size);
+                // the grid's own points carry the output waveforms of the CCS tables
+                int wave_samples = 0;
+                if (!request.work->arc.sequential() && !request.fine && stage.compare(0, 4, "grid") == 0) {
+                    wave_samples = setup.grid.ccs_window_samples;
+                    int points = static_cast<int>(chunk.size());
+                    job.record_tag = "HW";
+                    job.check = [points, wave_samples](const std::string& lines, const std::string& source) {
+                        read_dense_waves(lines, points, wave_samples, source);
+                    };
+                }
                 job.deck = arc_deck(setup, cell, *request.work, chunk,
-                                    request.fine ? setup.grid.fine_step : setup.grid.step_limit);
+                                    request.fine ? setup.grid.fine_step : setup.grid.step_limit, wave_samples);
                 job.points = static_cast<int>(chunk.size());
                 job.transients = job.points;
                 job.keys = arc_keys(request.work->arc);
+                waves.push_back(wave_samples);
                 jobs.push_back(job);
                 owners.emplace_back(&request, chunk);
             }
@@ -368,11 +464,21 @@ std::vector<CellModel> characterize_cells(const CharacterizeSetup& setup, const 
                 continue;
             }
             auto& store = request.fine ? request.work->fine : request.work->measured;
+            std::vector<std::array<DenseWave, 2>> dense;
+            if (waves[n] > 0)
+                dense = read_dense_waves(results[n].lines, jobs[n].points, waves[n], jobs[n].name);
             for (const TaggedPoint& tagged : results[n].points) {
                 const Point& point = owners[n].second[tagged.index];
                 try {
-                    store[point] = arc_point(setup, request.work->arc, tagged,
-                                             jobs[n].name + " " + where_of(model.description.name, point.first, point.second));
+                    PointResult result = arc_point(setup, request.work->arc, tagged,
+                                                   jobs[n].name + " " + where_of(model.description.name, point.first, point.second));
+                    if (!dense.empty()) {
+                        // deck edge 1 moves the output up for a positive arc
+                        bool positive = request.work->arc.sense == "positive_unate";
+                        result.wave_rise = dense[tagged.index][positive ? 0 : 1];
+                        result.wave_fall = dense[tagged.index][positive ? 1 : 0];
+                    }
+                    store[point] = result;
                 } catch (const std::exception& error) {
                     model.error = error.what();
                     log << "FAILED " << error.what() << "\n";
@@ -597,6 +703,12 @@ std::vector<CellModel> characterize_cells(const CharacterizeSetup& setup, const 
         InputPinModel& input = model.inputs[work.arc.related];
         input.capacitance_rise = arc.capacitance_rise;
         input.capacitance_fall = arc.capacitance_fall;
+        try {
+            add_current_vectors(setup, work, arc, model, log);
+        } catch (const std::exception& error) {
+            model.error = error.what();
+            log << "FAILED " << error.what() << "\n";
+        }
         model.arcs.push_back(arc);
     }
     return models;

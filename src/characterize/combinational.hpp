@@ -5,6 +5,7 @@
 // Combinational arcs use decks/comb_sweep.sp; sequential cells take their decks from sequential.hpp.
 #pragma once
 
+#include "characterize/ccs.hpp"
 #include "characterize/cell.hpp"
 #include "kit/kit.hpp"
 #include "kit/liberty_header.hpp"
@@ -42,6 +43,12 @@ struct PointResult {
     double transition_rise = 0, transition_fall = 0;
     double energy_rise = 0, energy_fall = 0;          // internal, joules
     double capacitance_rise = 0, capacitance_fall = 0;   // of the related pin, by its edge
+    // receiver capacitance of the related pin by its edge, below and above the delay threshold
+    double receiver_1_rise = 0, receiver_2_rise = 0, receiver_1_fall = 0, receiver_2_fall = 0;
+    // dense output waveforms by the output's edge, when the sweep sampled them, and the input's
+    // delay-threshold crossing in the same frame
+    DenseWave wave_rise, wave_fall;
+    double reference_rise = 0, reference_fall = 0;
 };
 
 // Turns one tagged line of decks/comb_sweep.sp into figures; a wrong edge direction fails.
@@ -53,6 +60,17 @@ struct InputPinModel {
     double capacitance_rise = 0, capacitance_fall = 0;
     double energy_rise = 0, energy_fall = 0;
     bool has_energy = false;
+    // receiver model against input slew, empty where none is measured
+    std::vector<double> receiver_slews;
+    std::vector<double> receiver_1_rise, receiver_2_rise, receiver_1_fall, receiver_2_fall;
+};
+
+// Worst figures of the CCS vectors of an arc against their own checks.
+struct CurrentCheck {
+    double charge_error = 0;    // fraction of the load's charge
+    double delay_error = 0;     // rebuilt output against the NLDM table at the same point
+    double slew_error = 0;
+    std::string charge_at, delay_at, slew_at;
 };
 
 struct TableCheck {
@@ -68,6 +86,9 @@ struct ArcModel {
     std::vector<TableCheck> unseen;     // final check at the 0.71 points
     double step_difference = 0;         // largest change of a delay or slew at the fine step
     int refinements = 0;
+    // CCS driver vectors on the finished grid, slew-major, empty where the arc has none
+    std::vector<CurrentVector> current_rise, current_fall;
+    CurrentCheck current_check;
 };
 
 struct ConstraintModels;
@@ -95,9 +116,11 @@ std::map<std::string, std::string> deck_values(const CharacterizeSetup& setup, c
 std::string dut_instance(const CellDescription& cell, const std::vector<std::string>& ports,
                          const std::map<std::string, std::string>& nodes);
 
-// Deck of decks/comb_sweep.sp for the given points of one arc.
+// Deck of decks/comb_sweep.sp for the given points of one arc, sampling each output transition on
+// wave_samples points (none below 2).
 std::string comb_sweep_deck(const CharacterizeSetup& setup, const CellDescription& cell, const CellArc& arc,
-                            const std::vector<std::pair<double, double>>& points, double step_limit);
+                            const std::vector<std::pair<double, double>>& points, double step_limit,
+                            int wave_samples = 0);
 std::vector<std::string> comb_sweep_keys();
 
 // Deck of decks/leakage.sp for every leakage state of a cell.

@@ -2,9 +2,11 @@
 
 #include "characterize/constraints.hpp"
 #include "kit/error.hpp"
+#include "liberty/current.hpp"
 
-#include <cstdio>
 #include <algorithm>
+#include <cstdio>
+#include <cstdlib>
 #include <map>
 #include <tuple>
 #include <sstream>
@@ -99,6 +101,48 @@ void write_constraints(std::ostringstream& out, const ConstraintModels& models, 
     out << "      }\n";
 }
 
+// CCS vectors of one output edge, one per grid point in the order of the NLDM table.
+void write_current(std::ostringstream& out, const std::string& group, const std::string& tmpl,
+                   const std::vector<CurrentVector>& vectors, const Table2D& grid, bool rising, const std::string& where,
+                   double time, double capacitance, double current)
+{
+    size_t rows = grid.index_1.size(), columns = grid.index_2.size();
+    if (vectors.size() != rows * columns)
+        fail(where + " " + group + ": " + std::to_string(vectors.size()) + " current vectors for a " + std::to_string(rows) +
+             " by " + std::to_string(columns) + " grid");
+    out << "        " << group << " () {\n";
+    for (size_t i = 0; i < rows; ++i)
+        for (size_t j = 0; j < columns; ++j) {
+            const CurrentVector& vector = vectors[i * columns + j];
+            std::string point = where + " " + group + " at slew " + number(grid.index_1[i] / time) + ", load " +
+                                number(grid.index_2[j] / capacitance);
+            if (vector.slew != grid.index_1[i] || vector.load != grid.index_2[j])
+                fail(point + ": the current vector belongs to another grid point");
+            check_current_vector(vector, rising, point);
+
+            // the times as written must still increase
+            std::string times;
+            double previous = 0;
+            for (size_t k = 0; k < vector.times.size(); ++k) {
+                char text[40];
+                std::snprintf(text, sizeof text, "%.9g", vector.times[k] / time);
+                double written = std::strtod(text, nullptr);
+                if (k > 0 && !(written > previous))
+                    fail(point + ": the time of sample " + std::to_string(k) + " does not increase as written");
+                previous = written;
+                times += (k ? ", " : "") + std::string(text);
+            }
+            out << "          vector (" << tmpl << ") {\n"
+                << "            reference_time : " << number(vector.reference_time / time) << ";\n"
+                << "            index_1 (\"" << number(vector.slew / time) << "\");\n"
+                << "            index_2 (\"" << number(vector.load / capacitance) << "\");\n"
+                << "            index_3 (\"" << times << "\");\n"
+                << "            values (" << index_text(vector.currents, current) << ");\n"
+                << "          }\n";
+        }
+    out << "        }\n";
+}
+
 }  // namespace
 
 std::string liberty_text(const LibraryInfo& info, const LibertyHeader& header, const std::vector<CellModel>& cells)
@@ -130,6 +174,8 @@ std::string liberty_text(const LibraryInfo& info, const LibertyHeader& header, c
         << "    voltage : " << number(header.conditions.voltage) << ";\n"
         << "  }\n";
     out << "  default_operating_conditions : " << header.conditions.name << ";\n";
+    out << "  voltage_map (VDD, " << number(header.conditions.voltage) << ");\n"
+        << "  voltage_map (VSS, 0);\n";
 
     // one template per grid
     std::map<Grid, std::string> grids;
@@ -145,6 +191,31 @@ std::string liberty_text(const LibraryInfo& info, const LibertyHeader& header, c
             }
         }
     }
+    // CCS templates of the grids whose arcs carry current vectors, and of the receiver indexes
+    std::map<Grid, bool> current_grids;
+    std::map<std::vector<double>, std::string> receiver_grids;
+    for (const CellModel& cell : cells) {
+        if (!cell.written())
+            continue;
+        for (const ArcModel& arc : cell.arcs)
+            if (!arc.current_rise.empty() || !arc.current_fall.empty())
+                current_grids[{arc.cell_rise.index_1, arc.cell_rise.index_2}] = true;
+        for (const auto& [pin, input] : cell.inputs)
+            if (!input.receiver_slews.empty() && !receiver_grids.count(input.receiver_slews))
+                receiver_grids[input.receiver_slews] = "receiver_" + std::to_string(receiver_grids.size() + 1) + "_" +
+                                                       std::to_string(input.receiver_slews.size());
+    }
+    for (const auto& [grid, used] : current_grids)
+        out << "  output_current_template (current_" << grids.at(grid) << ") {\n"
+            << "    variable_1 : input_net_transition;\n"
+            << "    variable_2 : total_output_net_capacitance;\n"
+            << "    variable_3 : time;\n"
+            << "  }\n";
+    for (const auto& [slews, name] : receiver_grids)
+        out << "  lu_table_template (" << name << ") {\n"
+            << "    variable_1 : input_net_transition;\n"
+            << "    index_1 (" << index_text(slews, time) << ");\n"
+            << "  }\n";
     for (const auto& [grid, name] : grids) {
         out << "  lu_table_template (delay_" << name << ") {\n"
             << "    variable_1 : input_net_transition;\n"
@@ -196,6 +267,8 @@ std::string liberty_text(const LibraryInfo& info, const LibertyHeader& header, c
         const CellDescription& description = cell.description;
         out << "  cell (" << description.name << ") {\n";
         out << "    area : " << number(cell.area_um2) << ";\n";
+        out << "    pg_pin (" << description.power << ") {\n      voltage_name : VDD;\n      pg_type : primary_power;\n    }\n"
+            << "    pg_pin (" << description.ground << ") {\n      voltage_name : VSS;\n      pg_type : primary_ground;\n    }\n";
         double total = 0;
         for (const auto& [when, watts] : cell.leakage)
             total += watts;
@@ -222,6 +295,8 @@ std::string liberty_text(const LibraryInfo& info, const LibertyHeader& header, c
         for (const CellPin& pin : description.pins) {
             out << "    pin (" << pin.name << ") {\n";
             out << "      direction : " << pin.direction << ";\n";
+            out << "      related_power_pin : " << description.power << ";\n"
+                << "      related_ground_pin : " << description.ground << ";\n";
             if (pin.direction == "input") {
                 auto input = cell.inputs.find(pin.name);
                 if (input == cell.inputs.end())
@@ -233,6 +308,26 @@ std::string liberty_text(const LibraryInfo& info, const LibertyHeader& header, c
                 out << "      rise_capacitance : " << number(rise / capacitance) << ";\n";
                 out << "      fall_capacitance : " << number(fall / capacitance) << ";\n";
                 out << "      max_transition : " << number(max_transition / time) << ";\n";
+                const InputPinModel& model = input->second;
+                if (!model.receiver_slews.empty()) {
+                    out << "      receiver_capacitance () {\n";
+                    const std::string& tmpl = receiver_grids.at(model.receiver_slews);
+                    for (const auto& [group, values] :
+                         {std::pair<const char*, const std::vector<double>*>{"receiver_capacitance1_rise", &model.receiver_1_rise},
+                          {"receiver_capacitance1_fall", &model.receiver_1_fall},
+                          {"receiver_capacitance2_rise", &model.receiver_2_rise},
+                          {"receiver_capacitance2_fall", &model.receiver_2_fall}}) {
+                        if (values->size() != model.receiver_slews.size())
+                            fail(description.name + " pin " + pin.name + ": " + group + " has " +
+                                 std::to_string(values->size()) + " values for " +
+                                 std::to_string(model.receiver_slews.size()) + " slews");
+                        out << "        " << group << " (" << tmpl << ") {\n"
+                            << "          index_1 (" << index_text(model.receiver_slews, time) << ");\n"
+                            << "          values (" << index_text(*values, capacitance) << ");\n"
+                            << "        }\n";
+                    }
+                    out << "      }\n";
+                }
                 if (cell.constraints)
                     write_constraints(out, *cell.constraints, pin.name, constraint_grids, pulse_grids, time);
                 if (input->second.has_energy)
@@ -268,6 +363,13 @@ std::string liberty_text(const LibraryInfo& info, const LibertyHeader& header, c
                         write_table(out, "cell_fall", "delay_" + name, arc.cell_fall, time, capacitance, time, "        ");
                     if (has("fall_transition"))
                         write_table(out, "fall_transition", "delay_" + name, arc.fall_transition, time, capacitance, time, "        ");
+                    std::string where = description.name + " " + arc.arc.related + " to " + arc.arc.output;
+                    if (!arc.current_rise.empty())
+                        write_current(out, "output_current_rise", "current_" + name, arc.current_rise, arc.cell_rise, true,
+                                      where, time, capacitance, header.current_scale());
+                    if (!arc.current_fall.empty())
+                        write_current(out, "output_current_fall", "current_" + name, arc.current_fall, arc.cell_fall, false,
+                                      where, time, capacitance, header.current_scale());
                     out << "      }\n";
                     out << "      internal_power () {\n"
                         << "        related_pin : \"" << arc.arc.related << "\";\n";

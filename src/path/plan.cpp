@@ -85,8 +85,12 @@ Plan read_plan(const std::string& path)
     grid.settle = positive(table, "grid.settle_ns", path, 1e-9);
     grid.capacitance_slew = positive(table, "grid.capacitance_slew_ps", path, 1e-12);
     grid.longest_wire_um = *std::max_element(plan.lengths_um.begin(), plan.lengths_um.end());
+    grid.ccs_samples = static_cast<int>(required<int64_t>(table, "grid.ccs_samples", path));
+    grid.ccs_window_samples = static_cast<int>(required<int64_t>(table, "grid.ccs_window_samples", path));
     if (grid.refine_passes < 0 || grid.points_per_deck < 1)
         fail_at(path, 0, "refine_passes must be 0 or more and points_per_deck 1 or more");
+    if (grid.ccs_samples < 2 || grid.ccs_window_samples < 2 * grid.ccs_samples)
+        fail_at(path, 0, "ccs_samples must be 2 or more, and ccs_window_samples at least twice ccs_samples");
     return plan;
 }
 

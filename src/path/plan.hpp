@@ -26,6 +26,8 @@ struct GridSettings {
     double fine_step = 1e-12;
     double step_limit = 10e-12;
     double step_agreement = 0.5e-12;
+    int ccs_samples = 24;               // samples of each CCS current vector
+    int ccs_window_samples = 200;       // dense samples of each transition they are picked from
 };
 
 struct Plan {

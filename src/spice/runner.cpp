@@ -113,14 +113,28 @@ std::string ngspice_version_of(const std::string& binary, const std::string& cac
     return version;
 }
 
-std::string tagged_lines(const std::string& log, const std::string& tag)
+// Lines of the log that begin with either tag, in the log's order.
+std::string tagged_lines(const std::string& log, const std::string& tag, const std::string& record_tag)
 {
     std::istringstream in(log);
     std::string line, out;
+    auto starts = [&](const std::string& word) {
+        return !word.empty() && line.compare(0, word.size() + 1, word + " ") == 0;
+    };
     while (std::getline(in, line))
-        if (line.compare(0, tag.size() + 1, tag + " ") == 0)
+        if (starts(tag) || starts(record_tag))
             out += line + "\n";
     return out;
+}
+
+// Judges the kept lines and reads the points of a job with one line a point.
+void read_lines(const SpiceJob& job, const std::string& lines, const std::string& source, SpiceResult& result)
+{
+    if (job.check)
+        job.check(lines, source);
+    if (!job.keys.empty())
+        result.points = parse_tagged(lines, job.tag, job.points, job.keys, source);
+    result.lines = lines;
 }
 
 void refuse_words(const std::string& log, const std::vector<std::string>& words, const std::string& source)
@@ -159,12 +173,7 @@ SpiceResult SpiceRunner::run_one(const SpiceJob& job, int worker)
         auto dependencies = deck_dependencies(job.deck, kit_.spiceinit(), search_, kit_.pdk_root, kit_.name);
         key = cache_key(job.deck, dependencies, version_);
         if (auto stored = cache_.load(key)) {
-            if (job.check) {
-                job.check(*stored, job.name + " (cache " + key + ")");
-                result.lines = *stored;
-            } else {
-                result.points = parse_tagged(*stored, job.tag, job.points, job.keys, "cache " + key);
-            }
+            read_lines(job, *stored, job.name + " (cache " + key + ")", result);
             result.ok = true;
             result.from_cache = true;
             return result;
@@ -186,13 +195,8 @@ SpiceResult SpiceRunner::run_one(const SpiceJob& job, int worker)
             fail(source + ": ngspice exited with status " + std::to_string(status));
         check_log(log, source);
         refuse_words(log, job.refuse, source);
-        std::string lines = tagged_lines(log, job.tag);
-        if (job.check) {
-            job.check(lines, source);
-            result.lines = lines;
-        } else {
-            result.points = parse_tagged(log, job.tag, job.points, job.keys, source);
-        }
+        std::string lines = tagged_lines(log, job.tag, job.record_tag);
+        read_lines(job, lines, source, result);
         cache_.store(key, lines);
         result.ok = true;
     } catch (const std::exception& error) {

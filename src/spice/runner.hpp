@@ -20,9 +20,10 @@ struct SpiceJob {
     std::string tag = "HT";
     int points = 0;
     int transients = 0;                // transients the deck starts
-    std::vector<std::string> keys;     // fields of every tagged line
-    // A deck whose lines have no single key set keeps its tagged lines as text in
-    // SpiceResult::lines, and check judges them, throwing to fail the run, before anything is cached.
+    std::vector<std::string> keys;     // fields of every tagged line, when it has one line a point
+    std::string record_tag;            // further lines kept and cached with the tagged ones
+    // The kept lines come back as text in SpiceResult::lines, and check judges them, throwing to
+    // fail the run, before anything is cached.
     std::function<void(const std::string& lines, const std::string& source)> check;
     std::vector<std::string> refuse;   // further words that fail a log, beside Error and failed
 };
@@ -32,7 +33,7 @@ struct SpiceResult {
     bool from_cache = false;
     std::string error;
     std::vector<TaggedPoint> points;
-    std::string lines;                 // the tagged lines, for a job with a check
+    std::string lines;                 // the tagged and record lines
 };
 
 struct RunCounts {
