@@ -25,10 +25,11 @@ TaggedPoint measures(double vbegin, double vend1, double vend2, double qdd1, dou
 {
     std::map<std::string, double> values{
         {"slew", 50e-12},  {"load", load},       {"t1", 50e-12},    {"t2", 2050e-12},  {"tstop", 4050e-12},
-        {"in1", 100e-12},  {"out1", 135e-12},    {"lo1", 120e-12},  {"hi1", 150e-12},  {"vbegin", vbegin},
+        {"in1", 90e-12},   {"out1", 125e-12},    {"lo1", 120e-12},  {"hi1", 150e-12},  {"vbegin", vbegin},
         {"vend1", vend1},  {"qdd1", qdd1},       {"qin1", -2.4e-15}, {"idd0", -1e-9},  {"idd1", -3e-9},
         {"in2", 2100e-12}, {"out2", 2128e-12},   {"lo2", 2140e-12}, {"hi2", 2115e-12}, {"vend2", vend2},
         {"qdd2", qdd2},    {"qin2", 2.16e-15},   {"idd2", -1e-9},
+        {"qlo1", -1.32e-15}, {"qhi1", -1.08e-15}, {"qlo2", 1.26e-15}, {"qhi2", 0.9e-15},
     };
     TaggedPoint point;
     for (const std::string& key : comb_sweep_keys()) {
@@ -63,6 +64,16 @@ TEST(PointFromMeasures, PositiveUnate)
 
     EXPECT_NEAR(result.capacitance_rise, 2e-15, 1e-21);
     EXPECT_NEAR(result.capacitance_fall, 1.8e-15, 1e-21);
+
+    // receiver halves around the 50% threshold, 0.6 V each
+    EXPECT_NEAR(result.receiver_1_rise, 2.2e-15, 1e-21);
+    EXPECT_NEAR(result.receiver_2_rise, 1.8e-15, 1e-21);
+    EXPECT_NEAR(result.receiver_1_fall, 2.1e-15, 1e-21);
+    EXPECT_NEAR(result.receiver_2_fall, 1.5e-15, 1e-21);
+
+    // the input's delay threshold from the start of its ramp
+    EXPECT_NEAR(result.reference_rise, 40e-12, 1e-18);
+    EXPECT_NEAR(result.reference_fall, 50e-12, 1e-18);
 }
 
 TEST(PointFromMeasures, NegativeUnate)
@@ -81,6 +92,9 @@ TEST(PointFromMeasures, NegativeUnate)
 
     EXPECT_NEAR(result.capacitance_rise, 2e-15, 1e-21);
     EXPECT_NEAR(result.capacitance_fall, 1.8e-15, 1e-21);
+    EXPECT_NEAR(result.receiver_1_rise, 2.2e-15, 1e-21);
+    EXPECT_NEAR(result.reference_fall, 40e-12, 1e-18);
+    EXPECT_NEAR(result.reference_rise, 50e-12, 1e-18);
 }
 
 TEST(PointFromMeasures, AgainstSenseThrows)

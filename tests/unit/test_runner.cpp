@@ -145,6 +145,7 @@ TEST(SpiceRunner, CheckedJobKeepsItsLinesAndCaches)
     TemporaryFolder build;
     SpiceRunner runner(open_kit("ihp-sg13g2"), build.path.string(), 1);
     SpiceJob job = job_of("checked", divider_deck("echo \"HT try 0 v=$&vb\"\necho \"HT try 1 v=$&vb\"\n"));
+    job.keys.clear();
     int checks = 0;
     job.check = [&checks](const std::string& lines, const std::string&) {
         ++checks;
