@@ -50,6 +50,17 @@ const std::string nand_leakage =
     "when = \"!A&!B\"\n"
     "levels = { A = 0, B = 0 }\n";
 
+// plans/full.toml with its two CCS lines replaced
+std::string plan_with(const std::string& ccs_lines)
+{
+    std::string text = read_text("plans/full.toml");
+    std::string lines = "ccs_samples = 48\nccs_window_samples = 400\n";
+    size_t found = text.find(lines);
+    if (found == std::string::npos)
+        fail("plans/full.toml has no CCS lines");
+    return text.replace(found, lines.size(), ccs_lines);
+}
+
 }  // namespace
 
 TEST(ReadCell, Buffer)
@@ -128,4 +139,16 @@ TEST(ReadPlan, MissingSlewFirstThrows)
     TemporaryFolder folder;
     std::string path = folder.write("plan.toml", text);
     EXPECT_THROW(read_plan(path), Error);
+}
+
+TEST(ReadPlan, CcsSamples)
+{
+    TemporaryFolder folder;
+    Plan plan = read_plan(folder.write("least.toml", plan_with("ccs_samples = 2\nccs_window_samples = 4\n")));
+    EXPECT_EQ(plan.grid.ccs_samples, 2);
+    EXPECT_EQ(plan.grid.ccs_window_samples, 4);
+
+    EXPECT_THROW(read_plan(folder.write("one.toml", plan_with("ccs_samples = 1\nccs_window_samples = 4\n"))), Error);
+    EXPECT_THROW(read_plan(folder.write("narrow.toml", plan_with("ccs_samples = 2\nccs_window_samples = 3\n"))), Error);
+    EXPECT_THROW(read_plan(folder.write("none.toml", plan_with("ccs_window_samples = 400\n"))), Error);
 }

@@ -163,6 +163,35 @@ TEST(SpiceRunner, CheckedJobKeepsItsLinesAndCaches)
     EXPECT_EQ(checks, 2);
 }
 
+TEST(SpiceRunner, RecordLinesAreKeptCheckedAndCached)
+{
+    TemporaryFolder build;
+    SpiceRunner runner(open_kit("ihp-sg13g2"), build.path.string(), 1);
+    SpiceJob job = job_of("recorded", divider_deck("echo \"HW sample 0 1 0 t=0 v=$&vb\"\n"
+                                                   "echo \"HT 0 v=$&vb\"\n"
+                                                   "echo \"HX 0 v=$&vb\"\n"));
+    job.record_tag = "HW";
+    const std::string kept = "HW sample 0 1 0 t=0 v=0.6\nHT 0 v=0.6\n";
+    int checks = 0;
+    job.check = [&](const std::string& lines, const std::string&) {
+        ++checks;
+        if (lines != kept)
+            fail("unexpected lines:\n" + lines);
+    };
+    auto first = runner.run({job});
+    ASSERT_TRUE(first[0].ok) << first[0].error;
+    EXPECT_EQ(first[0].lines, kept);
+    ASSERT_EQ(first[0].points.size(), 1u);
+    EXPECT_NEAR(first[0].points[0].at("v"), 0.6, 1e-9);
+
+    auto second = runner.run({job});
+    ASSERT_TRUE(second[0].ok) << second[0].error;
+    EXPECT_TRUE(second[0].from_cache);
+    EXPECT_EQ(second[0].lines, kept);
+    ASSERT_EQ(second[0].points.size(), 1u);
+    EXPECT_EQ(checks, 2);
+}
+
 TEST(SpiceRunner, RefusedCheckIsNeverCached)
 {
     TemporaryFolder build;
