@@ -187,5 +187,6 @@ reason of its pending row.
    * - R17
      - No NLDM delay calculator of OpenSTA meets the stage bound at 1000 um of wire, so the
        Liberty needs CCS driver tables.
-     - Not built.
-     - ``unbuilt:ccs-driver-tables`` and ``unbuilt:wire-stages``
+     - CCS driver tables are built for both drivers. Wire stages are not built.
+     - ``SecondMethodCcs.VectorsPlayedBackAgainstTheNldmPoint``, ``CcsUse.PrimaSimulatesTheTablesOnBothEdges``
+       and the ``ccs`` lines of every run, then ``unbuilt:wire-stages``
