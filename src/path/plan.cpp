@@ -26,6 +26,21 @@ double positive(const toml::table& table, const std::string& key, const std::str
     return value * scale;
 }
 
+std::vector<double> positive_list(const toml::table& table, const std::string& key, const std::string& path, double scale)
+{
+    const toml::array* list = table.at_path(key).as_array();
+    if (list == nullptr || list->empty())
+        fail_at(path, 0, "plan key " + key + " must be a list of positive numbers");
+    std::vector<double> values;
+    for (const toml::node& node : *list) {
+        auto value = node.value<double>();
+        if (!value || !(*value > 0))
+            fail_at(path, static_cast<int>(node.source().begin.line), "plan key " + key + " must hold positive numbers");
+        values.push_back(*value * scale);
+    }
+    return values;
+}
+
 }  // namespace
 
 Plan read_plan(const std::string& path)
@@ -85,6 +100,24 @@ Plan read_plan(const std::string& path)
     grid.settle = positive(table, "grid.settle_ns", path, 1e-9);
     grid.capacitance_slew = positive(table, "grid.capacitance_slew_ps", path, 1e-12);
     grid.longest_wire_um = *std::max_element(plan.lengths_um.begin(), plan.lengths_um.end());
+    if (table.contains("stages")) {
+        StagePlan& stages = plan.stages;
+        const toml::array* drivers = table.at_path("stages.drivers").as_array();
+        if (drivers == nullptr || drivers->empty())
+            fail_at(path, 0, "[stages] lists no drivers");
+        for (const toml::node& node : *drivers) {
+            auto name = node.value<std::string>();
+            if (!name || std::find(plan.cells.begin(), plan.cells.end(), *name) == plan.cells.end())
+                fail_at(path, static_cast<int>(node.source().begin.line), "a stage driver must be a cell of the plan");
+            stages.drivers.push_back(*name);
+        }
+        stages.lengths_um = positive_list(table, "stages.lengths_um", path, 1);
+        stages.input_slews = positive_list(table, "stages.input_slews_ps", path, 1e-12);
+        stages.segments = static_cast<int>(required<int64_t>(table, "stages.segments", path));
+        if (stages.segments < 1)
+            fail_at(path, 0, "[stages] segments must be 1 or more");
+    }
+
     grid.ccs_samples = static_cast<int>(required<int64_t>(table, "grid.ccs_samples", path));
     grid.ccs_window_samples = static_cast<int>(required<int64_t>(table, "grid.ccs_window_samples", path));
     if (grid.refine_passes < 0 || grid.points_per_deck < 1)

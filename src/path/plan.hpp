@@ -30,6 +30,15 @@ struct GridSettings {
     int ccs_window_samples = 200;       // dense samples of each transition they are picked from
 };
 
+// Wire stages of a run: every driver into every family at every length and input slew.
+struct StagePlan {
+    std::vector<std::string> drivers;
+    std::vector<double> lengths_um;
+    std::vector<double> input_slews;   // seconds
+    int segments = 50;
+    bool empty() const { return drivers.empty(); }
+};
+
 struct Plan {
     std::string path;
     std::string name;
@@ -40,6 +49,7 @@ struct Plan {
     std::string families;
     std::string bounds;
     GridSettings grid;
+    StagePlan stages;                  // none where the plan has no [stages]
 };
 
 Plan read_plan(const std::string& path);

@@ -2,6 +2,7 @@
 // The same stage list gives the Verilog, SDC and SPEF that OpenSTA reads and the ngspice decks.
 #pragma once
 
+#include "path/plan.hpp"
 #include "wire/ladder.hpp"
 
 #include <string>
@@ -38,5 +39,8 @@ struct StageTiming {
     std::string stage;
     StageFigures rise, fall;
 };
+
+// Every driver of the plan into every family at every length and input slew, driver by driver.
+std::vector<Stage> plan_stages(const StagePlan& plan, const std::vector<WireFamily>& families);
 
 }  // namespace headtail
