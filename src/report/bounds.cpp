@@ -53,6 +53,12 @@ Bounds read_bounds(const std::string& path)
     bounds.constraint_unseen = {positive(table, path, "liberty", "constraint_unseen_pct"),
                                 positive(table, path, "liberty", "constraint_unseen_ps") * 1e-12};
     bounds.kit_median_plain_pct = positive(table, path, "liberty", "kit_median_plain_pct");
+    bounds.stage_delay = {positive(table, path, "stage", "delay_pct"), positive(table, path, "stage", "delay_ps") * 1e-12};
+    bounds.stage_slew = {positive(table, path, "stage", "slew_pct"), positive(table, path, "stage", "slew_ps") * 1e-12};
+    auto calculator = table["sta"]["delay_calculator"].value<std::string>();
+    if (!calculator || calculator->empty())
+        fail_at(path, 0, "sta.delay_calculator is missing or not a name");
+    bounds.delay_calculator = *calculator;
     return bounds;
 }
 

@@ -18,6 +18,9 @@ struct Bounds {
     Bound unseen;              // [liberty] unseen_pct, unseen_ps
     Bound constraint_unseen;   // [liberty] constraint_unseen_pct, constraint_unseen_ps
     double kit_median_plain_pct = 0;
+    Bound stage_delay;         // [stage] delay_pct, delay_ps
+    Bound stage_slew;          // [stage] slew_pct, slew_ps
+    std::string delay_calculator;   // [sta] delay_calculator, the sign-off one
 };
 
 Bounds read_bounds(const std::string& path);
