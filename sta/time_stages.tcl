@@ -1,0 +1,223 @@
+# Times every wire stage of one netlist under each delay calculator and writes the figures as JSON.
+# Stage NAME is driver d_NAME, fed from port in_NAME, on net w_NAME into receiver r_NAME; for each
+# edge of the driver output the script takes the driver arc delay and slew, the wire delay and the
+# receiver pin slew, and under prima whether its ccs_dcalc debug lines show a CCS simulation.
+# Settings come from stage_* Tcl variables set before sourcing, else from STAGE_* environment
+# variables, because sta passes no arguments.
+
+proc stop {message} {
+  puts "time_stages: FAIL $message"
+  exit 1
+}
+
+proc stage_setting {name} {
+  global env
+  upvar #0 stage_[string tolower $name] value
+  if {[info exists value]} {
+    return $value
+  }
+  if {[info exists env(STAGE_$name)]} {
+    return $env(STAGE_$name)
+  }
+  stop "stage_[string tolower $name] or STAGE_$name is not set"
+}
+
+set lib_file [stage_setting LIB]
+set verilog_file [stage_setting VERILOG]
+set top [stage_setting TOP]
+set sdc_file [stage_setting SDC]
+set spef_file [stage_setting SPEF]
+set stage_names [stage_setting NAMES]
+set json_file [stage_setting JSON]
+
+# dmp_ceff_two_pole in sta 3.1.0 reads pole and residue data from a pi model, so its wire
+# delay is 0 and its receiver slew equals the driver slew; it is written as reported.
+set calculators {dmp_ceff_elmore dmp_ceff_two_pole arnoldi prima ccs_ceff}
+
+# Captured run
+# Returns the report text of a command; a Tcl error, a warning or an error line ends the script.
+proc captured {label command} {
+  sta::redirect_string_begin
+  set status [catch {uplevel #0 $command} result]
+  set text [sta::redirect_string_end]
+  if {$status} {
+    stop "$label: $result"
+  }
+  foreach line [split $text "\n"] {
+    if {[string match "Warning*" $line] || [string match "Error*" $line]} {
+      stop "$label printed: $line"
+    }
+  }
+  return $text
+}
+
+# Design
+captured read_liberty [list read_liberty $lib_file]
+captured read_verilog [list read_verilog $verilog_file]
+captured link_design [list link_design $top]
+captured read_sdc [list read_sdc $sdc_file]
+captured read_spef [list read_spef $spef_file]
+
+# unit_scale is a float, so six digits give back the decade.
+set time_unit_s [format %.6g [sta::unit_scale time]]
+
+# Stage pins
+# The pins are found from the nets, so any driver and receiver pin names serve.
+proc instance_pin {net instance} {
+  set found {}
+  foreach pin [get_pins -quiet -of_objects $net] {
+    if {[string match "$instance/*" [get_full_name $pin]]} {
+      lappend found $pin
+    }
+  }
+  return $found
+}
+
+if {[llength $stage_names] == 0} {
+  stop "no stage names"
+}
+foreach name $stage_names {
+  set input_net [get_nets -quiet in_$name]
+  set wire_net [get_nets -quiet w_$name]
+  if {$input_net eq "" || $wire_net eq ""} {
+    stop "$name: no net in_$name or w_$name in $top"
+  }
+  set driver_input [instance_pin $input_net d_$name]
+  set driver_output [instance_pin $wire_net d_$name]
+  set receiver_pin [instance_pin $wire_net r_$name]
+  if {[llength $driver_input] != 1 || [llength $driver_output] != 1 || [llength $receiver_pin] != 1} {
+    stop "$name: no single pin of d_$name on in_$name and w_$name, or of r_$name on w_$name"
+  }
+  set driver_arc [get_timing_edges -from $driver_input -to $driver_output]
+  set wire_edge [get_timing_edges -from $driver_output -to $receiver_pin]
+  if {[llength $driver_arc] != 1 || [llength $wire_edge] != 1} {
+    stop "$name: no single timing edge through d_$name and w_$name"
+  }
+  set stage_pins($name) [list $driver_arc $driver_output $wire_edge $receiver_pin]
+  set driver_pin_name($name) [get_full_name $driver_output]
+}
+
+# Prima simulations
+# ccs_dcalc level 1 prints "<cell> ^|v" when a driver passes the CCS checks and one
+# "pin <name> node <index>" line per pin of the simulated net; ccs_measure level 1
+# prints "node <index> cross <volts> <time>" for each threshold crossing.
+proc prima_simulations {debug_text} {
+  set simulations {}
+  set simulation {}
+  foreach line [split $debug_text "\n"] {
+    if {[regexp {^ccs_dcalc: (\S+) ([\^v])$} $line -> cell symbol]} {
+      lappend simulations $simulation
+      set simulation [dict create cell $cell edge [expr {$symbol eq "^" ? "rise" : "fall"}] \
+                        pins {} crossings {}]
+    } elseif {$simulation eq ""} {
+      continue
+    } elseif {[regexp {^ccs_dcalc: pin (\S+) node (\d+)$} $line -> pin node]} {
+      dict set simulation pins $node $pin
+    } elseif {[regexp {^ccs_measure: node (\d+) cross (\S+) } $line -> node volts]} {
+      dict set simulation crossings $node $volts 1
+    }
+  }
+  lappend simulations $simulation
+  return $simulations
+}
+
+# Simulation end
+# Prima 3.1.0 stops at a time limit and then reports the crossings left over from the
+# previous simulation, so a driver edge counts only when every pin of the net crosses
+# all three thresholds (slew lower, delay, slew upper) in each of its simulations.
+proc ccs_edges {simulations driver_pin} {
+  set simulated {}
+  set stale {}
+  foreach simulation $simulations {
+    if {$simulation eq "" || $driver_pin ni [dict values [dict get $simulation pins]]} {
+      continue
+    }
+    set edge [dict get $simulation edge]
+    lappend simulated $edge
+    dict for {node pin} [dict get $simulation pins] {
+      set crossed 0
+      if {[dict exists $simulation crossings $node]} {
+        set crossed [dict size [dict get $simulation crossings $node]]
+      }
+      if {$crossed < 3} {
+        lappend stale $edge
+      }
+    }
+  }
+  set edges {}
+  foreach edge {rise fall} {
+    if {$edge in $simulated && $edge ni $stale} {
+      lappend edges $edge
+    }
+  }
+  return $edges
+}
+
+proc json_string {text} {
+  return "\"[string map {\\ \\\\ \" \\\"} $text]\""
+}
+
+# An unset figure reads as sta's infinity, 1e30 seconds, so anything past 1e20 units is refused.
+proc json_number {label value} {
+  if {![string is double -strict $value] || [catch {expr {abs($value) < 1e20}} finite] || !$finite} {
+    stop "$label is not a finite number: $value"
+  }
+  return [format %.9g $value]
+}
+
+# Figures
+# One thread keeps the debug lines of each prima simulation together.
+sta::set_thread_count 1
+set calculator_entries {}
+foreach calculator $calculators {
+  captured set_delay_calculator [list set_delay_calculator $calculator]
+  if {$calculator eq "prima"} {
+    sta::set_debug ccs_dcalc 1
+    sta::set_debug ccs_measure 1
+    set debug_text [captured "prima delay calculation" {sta::find_delays}]
+    sta::set_debug ccs_dcalc 0
+    sta::set_debug ccs_measure 0
+    set simulations [prima_simulations $debug_text]
+  } else {
+    captured "$calculator delay calculation" {sta::find_delays}
+  }
+
+  set stage_entries {}
+  foreach name $stage_names {
+    lassign $stage_pins($name) driver_arc driver_output wire_edge receiver_pin
+    set simulated_edges {}
+    if {$calculator eq "prima"} {
+      set simulated_edges [ccs_edges $simulations $driver_pin_name($name)]
+    }
+    set edge_entries {}
+    foreach edge {rise fall} {
+      set where "$calculator $name $edge"
+      set figures [list \
+        driver_delay [get_property $driver_arc delay_max_$edge] \
+        driver_slew [get_property $driver_output slew_max_$edge] \
+        net_delay [get_property $wire_edge delay_max_$edge] \
+        receiver_slew [get_property $receiver_pin slew_max_$edge]]
+      set fields {}
+      foreach {figure value} $figures {
+        lappend fields "[json_string $figure]: [json_number "$where $figure" $value]"
+      }
+      lappend fields "\"ccs\": [expr {$edge in $simulated_edges ? "true" : "false"}]"
+      lappend edge_entries "        [json_string $edge]: {[join $fields {, }]}"
+      puts [format "time_stages: %s %s %s driver_delay %.5f driver_slew %.5f net_delay %.5f receiver_slew %.5f%s" \
+              $calculator $name $edge {*}[dict values $figures] \
+              [expr {$calculator eq "prima" ? ($edge in $simulated_edges ? " ccs" : " table") : ""}]]
+    }
+    lappend stage_entries "      [json_string $name]: {\n[join $edge_entries ",\n"]\n      }"
+  }
+  lappend calculator_entries "    [json_string $calculator]: {\n[join $stage_entries ",\n"]\n    }"
+}
+
+# Output
+# Written beside the target and renamed, so a reader never sees half a file.
+set json "{\n  \"time_unit_s\": $time_unit_s,\n  \"calculators\": {\n[join $calculator_entries ",\n"]\n  }\n}\n"
+set partial $json_file.partial
+set out [open $partial w]
+puts -nonewline $out $json
+close $out
+file rename -force $partial $json_file
+puts "time_stages: wrote [llength $stage_names] stages under [llength $calculators] calculators to $json_file"
