@@ -12,6 +12,7 @@
 #include "report/bounds.hpp"
 #include "report/pending.hpp"
 #include "spice/runner.hpp"
+#include "stage/flow.hpp"
 #include "wire/family.hpp"
 
 #include <boost/program_options.hpp>
@@ -57,7 +58,24 @@ std::string run_name(const std::string& plan)
     return plan + "-" + commit + "-" + date;
 }
 
-int run_plan(const std::string& plan_path, int jobs, const std::string& build)
+// Characterises the plan's cells unless only the wire stages are asked for, then runs the stages.
+// Wire stages of one corner; true when they miss or cannot be timed.
+bool run_plan_stages(const CharacterizeSetup& setup, const Plan& plan, const std::vector<WireFamily>& families,
+                     const std::string& liberty, const std::string& build, const std::string& run, SpiceRunner& runner)
+{
+    if (plan.stages.empty())
+        return false;
+    std::string folder = build + "/stages/" + plan.name + "/" + setup.corner.name;
+    StageRun stages = run_stages(setup, plan, families, liberty, folder, run, runner, std::cout);
+    std::string report = build + "/report/" + plan.name + "/wire_stages.md";
+    write_atomically(report, stages.report);
+    std::cout << "wrote " << report << "\n";
+    if (!stages.holds)
+        std::cout << "wire stages miss the stage bound under " << setup.bounds.delay_calculator << "\n";
+    return !stages.holds;
+}
+
+int run_plan(const std::string& plan_path, int jobs, const std::string& build, bool characterise)
 {
     auto started = std::chrono::steady_clock::now();
     Plan plan = read_plan(plan_path);
@@ -102,6 +120,14 @@ int run_plan(const std::string& plan_path, int jobs, const std::string& build)
         setup.load_index = loads;
         setup.decks = "decks";
 
+        std::string path = build + "/lib/" + corner.name + "/headtail_" + corner.name + ".lib";
+        if (!characterise) {
+            if (!fs::is_regular_file(path))
+                fail("no library " + path + " to time the wire stages with; run headtail run " + plan_path + " first");
+            failed = run_plan_stages(setup, plan, families, path, build, run, runner) || failed;
+            continue;
+        }
+
         auto models = characterize_cells(setup, cells, runner, std::cout);
         for (CellModel& model : models) {
             if (!model.description.sequential() || !model.error.empty())
@@ -133,11 +159,12 @@ int run_plan(const std::string& plan_path, int jobs, const std::string& build)
             continue;
         }
         LibraryInfo info{"headtail_" + corner.name, "headtail run " + plan_path, run};
-        std::string path = build + "/lib/" + corner.name + "/headtail_" + corner.name + ".lib";
         write_atomically(path, liberty_text(info, setup.header, models));
         std::cout << "wrote " << path << "\n";
+        failed = run_plan_stages(setup, plan, families, path, build, run, runner) || failed;
     }
-    write_atomically(build + "/report/" + plan.name + "/misses.txt", misses.str());
+    if (characterise)
+        write_atomically(build + "/report/" + plan.name + "/misses.txt", misses.str());
 
     const RunCounts& counts = runner.counts();
     double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
@@ -188,7 +215,8 @@ int main(int argc, char** argv)
 {
     try {
         if (argc < 2)
-            fail("usage: headtail run PLAN [--jobs N] [--build FOLDER] | headtail check-pending FILE | "
+            fail("usage: headtail run PLAN [--jobs N] [--build FOLDER] | headtail stages PLAN [--jobs N] [--build FOLDER] | "
+                 "headtail check-pending FILE | "
                  "headtail map-check LIBERTY DESIGN --top NAME [--build FOLDER]");
         std::string command = argv[1];
         if (command == "map-check")
@@ -207,7 +235,9 @@ int main(int argc, char** argv)
             fail("headtail " + command + " needs a file");
         std::string input = values["input"].as<std::string>();
         if (command == "run")
-            return run_plan(input, values["jobs"].as<int>(), values["build"].as<std::string>());
+            return run_plan(input, values["jobs"].as<int>(), values["build"].as<std::string>(), true);
+        if (command == "stages")
+            return run_plan(input, values["jobs"].as<int>(), values["build"].as<std::string>(), false);
         if (command == "check-pending")
             return check_pending_file(input);
         fail("unknown command " + command);
