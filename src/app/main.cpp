@@ -61,12 +61,13 @@ std::string run_name(const std::string& plan)
 // Characterises the plan's cells unless only the wire stages are asked for, then runs the stages.
 // Wire stages of one corner; true when they miss or cannot be timed.
 bool run_plan_stages(const CharacterizeSetup& setup, const Plan& plan, const std::vector<WireFamily>& families,
-                     const std::string& liberty, const std::string& build, const std::string& run, SpiceRunner& runner)
+                     const std::string& liberty, const std::string& build, const std::string& run,
+                     const std::string& command, SpiceRunner& runner)
 {
     if (plan.stages.empty())
         return false;
     std::string folder = build + "/stages/" + plan.name + "/" + setup.corner.name;
-    StageRun stages = run_stages(setup, plan, families, liberty, folder, run, runner, std::cout);
+    StageRun stages = run_stages(setup, plan, families, liberty, folder, run, command, runner, std::cout);
     std::string report = build + "/report/" + plan.name + "/wire_stages.md";
     write_atomically(report, stages.report);
     std::cout << "wrote " << report << "\n";
@@ -124,7 +125,8 @@ int run_plan(const std::string& plan_path, int jobs, const std::string& build, b
         if (!characterise) {
             if (!fs::is_regular_file(path))
                 fail("no library " + path + " to time the wire stages with; run headtail run " + plan_path + " first");
-            failed = run_plan_stages(setup, plan, families, path, build, run, runner) || failed;
+            failed = run_plan_stages(setup, plan, families, path, build, run, "headtail stages " + plan_path, runner) ||
+                     failed;
             continue;
         }
 
@@ -161,7 +163,7 @@ int run_plan(const std::string& plan_path, int jobs, const std::string& build, b
         LibraryInfo info{"headtail_" + corner.name, "headtail run " + plan_path, run};
         write_atomically(path, liberty_text(info, setup.header, models));
         std::cout << "wrote " << path << "\n";
-        failed = run_plan_stages(setup, plan, families, path, build, run, runner) || failed;
+        failed = run_plan_stages(setup, plan, families, path, build, run, "headtail run " + plan_path, runner) || failed;
     }
     if (characterise)
         write_atomically(build + "/report/" + plan.name + "/misses.txt", misses.str());

@@ -18,9 +18,10 @@ struct StageRun {
     std::string misses;      // one line for each figure that misses
 };
 
-// folder receives the views, the sta log and its JSON; liberty is the run's written library.
+// folder receives the views, the sta log and its JSON; liberty is the run's written library, and
+// command the one that started the run, for the report.
 StageRun run_stages(const CharacterizeSetup& setup, const Plan& plan, const std::vector<WireFamily>& families,
                     const std::string& liberty, const std::string& folder, const std::string& run,
-                    SpiceRunner& runner, std::ostream& log);
+                    const std::string& command, SpiceRunner& runner, std::ostream& log);
 
 }  // namespace headtail

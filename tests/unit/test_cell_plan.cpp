@@ -1,6 +1,7 @@
 #include "characterize/cell.hpp"
 #include "kit/error.hpp"
 #include "path/plan.hpp"
+#include "stage/stage.hpp"
 
 #include "temporary_folder.hpp"
 
@@ -151,4 +152,34 @@ TEST(ReadPlan, CcsSamples)
     EXPECT_THROW(read_plan(folder.write("one.toml", plan_with("ccs_samples = 1\nccs_window_samples = 4\n"))), Error);
     EXPECT_THROW(read_plan(folder.write("narrow.toml", plan_with("ccs_samples = 2\nccs_window_samples = 3\n"))), Error);
     EXPECT_THROW(read_plan(folder.write("none.toml", plan_with("ccs_window_samples = 400\n"))), Error);
+}
+
+TEST(ReadPlan, Stages)
+{
+    Plan full = read_plan("plans/full.toml");
+    ASSERT_FALSE(full.stages.empty());
+    EXPECT_EQ(full.stages.segments, 50);
+    ASSERT_EQ(full.stages.input_slews.size(), 2u);
+    EXPECT_DOUBLE_EQ(full.stages.input_slews[1], 120e-12);
+    EXPECT_TRUE(read_plan("plans/ci.toml").stages.empty());
+
+    std::vector<WireFamily> families{{"metal5", "Metal5", 0.2, 1, 0.515, 0.08883e-15},
+                                     {"lowcap", "Metal5", 0.2, 2.8, 1.442, 0.03172e-15}};
+    std::vector<Stage> stages = plan_stages(full.stages, families);
+    ASSERT_EQ(stages.size(), 2u * 2u * 2u * 7u);
+    EXPECT_EQ(stages.front().name, "buf_4_metal5_50um_30ps");
+    EXPECT_EQ(stages.back().name, "buf_8_lowcap_1000um_120ps");
+    EXPECT_NEAR(stages.back().wire.resistance, 1442, 1e-9);
+    EXPECT_NEAR(stages.back().wire.capacitance, 31.72e-15, 1e-24);
+
+    // a stage driver outside the plan's cells, and no segments, are refused
+    std::string text = read_text("plans/full.toml");
+    TemporaryFolder folder;
+    std::string foreign = text;
+    std::string drivers = "drivers = [\"sg13g2_buf_4\"";
+    foreign.replace(foreign.find(drivers), drivers.size(), "drivers = [\"sg13g2_inv_1\"");
+    EXPECT_THROW(read_plan(folder.write("foreign.toml", foreign)), Error);
+    std::string none = text;
+    none.replace(none.find("segments = 50"), 13, "segments = 0");
+    EXPECT_THROW(read_plan(folder.write("none.toml", none)), Error);
 }
