@@ -187,6 +187,9 @@ reason of its pending row.
    * - R17
      - No NLDM delay calculator of OpenSTA meets the stage bound at 1000 um of wire, so the
        Liberty needs CCS driver tables.
-     - CCS driver tables are built for both drivers. Wire stages are not built.
-     - ``SecondMethodCcs.VectorsPlayedBackAgainstTheNldmPoint``, ``CcsUse.PrimaSimulatesTheTablesOnBothEdges``
-       and the ``ccs`` lines of every run, then ``unbuilt:wire-stages``
+     - CCS driver tables are built for both drivers, and the wire stages are timed under every
+       calculator. ``prima`` with those tables still misses the stage bound on 153 of 448 figures,
+       so the finding stays open.
+     - ``SecondMethodCcs.VectorsPlayedBackAgainstTheNldmPoint``, ``CcsUse.PrimaSimulatesTheTablesOnBothEdges``,
+       the ``ccs`` lines of every run, and the full-plan table of ``reports/wire_stages.md`` (run
+       full-1ef7eca93c-20261222); ``unbuilt:wire-stages``

@@ -6,9 +6,9 @@ of up to 1 mm and a capture cell. The kit characterises the path cells from the 
 netlists into its own Liberty, and will write Verilog, SDC, SPEF and ngspice decks for each path,
 time both ways, and report errors, reduced wire models and wire energy. The design is in the
 project's architecture document. What is built so far is the characterisation of the two drivers,
-`sg13g2_buf_4` and `sg13g2_buf_8`, and of the flop `sg13g2_dfrbp_1` at `typ_1p20V_25C`, and the
-Yosys mapping of a small design to the written Liberty. Every part not built yet stands in
-`signoff/pending`.
+`sg13g2_buf_4` and `sg13g2_buf_8` with CCS driver tables, and of the flop `sg13g2_dfrbp_1` at
+`typ_1p20V_25C`, the Yosys mapping of a small design to the written Liberty, and the wire stages of
+the main job. Every part not built yet stands in `signoff/pending`.
 
 ## Commands
 
@@ -28,6 +28,7 @@ these tools of the machine on `PATH`, which they do not install:
 |---|---|
 | ngspice 45 | every simulation |
 | Yosys 0.69 | mapping a small design to the written Liberty |
+| OpenSTA 3.1.0 (`sta`) | timing the wire stages, and the CCS use test |
 | `signoff` | the project's sign-off; only a last line of `SIGNOFF PASS` is signed off |
 
 and `$PDK_ROOT` pointing at the process kits, with `ihp-sg13g2` below it.
@@ -56,6 +57,42 @@ its pass line, and a design with logic fails there with an ABC error.
 
 `build/headtail check-pending signoff/pending` prints the pending list and fails if an accuracy
 row (kit median, unseen points, timed paths, wire models, energy) stands on it.
+
+## Wire stages
+
+A wire stage is a driver, a wire and the A pin of `sg13g2_buf_4` as receiver, with a straight ramp
+at the driver's input. The `[stages]` table of a plan names the drivers, lengths, input slews and
+segment count, and every driver runs into every wire family at every length and slew. Each wire
+is a ladder of 50 equal pi segments with the R and C per micrometre of its family, and the same
+ladder is written to the SPEF (`src/wire/spef.cpp`) and to the ngspice deck
+(`decks/wire_stage.sp`, one deck for each driver, family and slew, holding every length).
+
+`build/headtail run` times the stages after it writes the library, and
+`build/headtail stages PLAN` times them again from the library already built. One Verilog netlist,
+one SDC (the input transitions only) and one SPEF hold every stage, and `sta/time_stages.tcl`
+times them with `dmp_ceff_elmore`, `dmp_ceff_two_pole`, `arnoldi`, `prima` and `ccs_ceff`. Each
+stage gives four figures for each edge of the driver output.
+
+| figure | from | to |
+|---|---|---|
+| driver delay | driver input, 50% | driver output, 50% |
+| driver slew | driver output, 20% | driver output, 80% |
+| net delay | driver output, 50% | receiver pin, 50% |
+| receiver slew | receiver pin, 20% | receiver pin, 80% |
+
+Every figure of the sign-off calculator of `spec/bounds.toml` (`prima`) is held to the stage
+bound, and an edge that `prima` did not simulate from the CCS tables is a miss of its own. The
+other calculators' worst errors are printed beside it. `build/report/PLAN/wire_stages.md` gives
+the worst error of each figure for each calculator, family and length, and `reports/wire_stages.md`
+is the main job's copy. Note that `dmp_ceff_two_pole` in OpenSTA 3.1.0 reports a net delay of zero
+on these ladders, which the report shows as a 100% miss.
+
+With CCS tables that pass their own checks, `prima` misses the stage bound on 153 of the 448
+figures of the main job (run full-1ef7eca93c-20261222), worst on `lowcap` and at lengths between
+100 and 700 um of `metal5`. The CI plan therefore has no `[stages]` table, and the part stands
+blocked in `signoff/pending`. `tests/faults/spef_kilohms.patch` prints one net's resistances in
+kilohms under the ohm header, and its `[[fault]]` entry waits for a stage check that passes on a
+clean copy.
 
 ## Sign-off
 
