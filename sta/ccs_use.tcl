@@ -17,6 +17,7 @@ proc ccs_setting {name default} {
 }
 
 set here [file dirname [file normalize [info script]]]
+source [file join $here prima_ccs.tcl]
 set lib_file [ccs_setting LIB $here/headtail_ccs_sample.lib]
 set verilog_file [ccs_setting VERILOG $here/ccs_pair.v]
 set top [ccs_setting TOP ccs_pair]
@@ -84,48 +85,7 @@ set debug_text [captured "prima delay calculation" {sta::find_delays} 0]
 sta::set_debug ccs_dcalc 0
 sta::set_debug ccs_measure 0
 
-set simulations {}
-set simulation {}
-foreach line [split $debug_text "\n"] {
-  if {[regexp {^ccs_dcalc: (\S+) ([\^v])$} $line -> line_cell symbol]} {
-    lappend simulations $simulation
-    set simulation [dict create cell $line_cell \
-                      edge [expr {$symbol eq "^" ? "rise" : "fall"}] \
-                      pins {} crossings {}]
-  } elseif {$simulation eq ""} {
-    continue
-  } elseif {[regexp {^ccs_dcalc: pin (\S+) node (\d+)$} $line -> pin node]} {
-    dict set simulation pins $node $pin
-  } elseif {[regexp {^ccs_measure: node (\d+) cross (\S+) } $line -> node volts]} {
-    dict set simulation crossings $node $volts 1
-  }
-}
-lappend simulations $simulation
-
-# Simulation end
-# Prima 3.1.0 stops at a time limit and then reports the crossings left over from
-# the previous simulation, so every pin of the net must cross all three
-# thresholds (slew lower, delay, slew upper) within its own simulation.
-set ccs_edges {}
-set stale_edges {}
-foreach simulation $simulations {
-  if {$simulation eq ""
-      || [dict get $simulation cell] ne $cell
-      || $driver ni [dict values [dict get $simulation pins]]} {
-    continue
-  }
-  set edge [dict get $simulation edge]
-  lappend ccs_edges $edge
-  dict for {node pin} [dict get $simulation pins] {
-    set crossed 0
-    if {[dict exists $simulation crossings $node]} {
-      set crossed [dict size [dict get $simulation crossings $node]]
-    }
-    if {$crossed < 3} {
-      lappend stale_edges $edge
-    }
-  }
-}
+set ccs_edges [ccs_edges [prima_simulations $debug_text] $driver]
 
 set time_unit [sta::unit_scale_abbrev_suffix time]
 foreach edge {rise fall} {
@@ -150,11 +110,9 @@ foreach edge {rise fall} {
           $prima_delay($edge) $time_unit $prima_slew($edge) $time_unit \
           $table_delay($edge) $time_unit $table_slew($edge) $time_unit]
   if {!$used} {
-    fail "$edge: prima did not simulate $driver (no parasitic network, slew or load outside the output_current grid, or no output_current_$edge)"
+    fail "$edge: prima did not simulate $driver to the end (no parasitic network, slew or load outside the output_current grid, no output_current_$edge, or a simulation stopped before every pin of the net crossed its thresholds)"
   } elseif {$same} {
     fail "$edge: prima delay equals the table fallback"
-  } elseif {$edge in $stale_edges} {
-    fail "$edge: prima stopped before every pin of the net crossed its thresholds"
   } elseif {$prima_slew($edge) < 0.2 * $table_slew($edge)
             || $prima_slew($edge) > 5.0 * $table_slew($edge)} {
     # Currents in the wrong unit still simulate but give slews far from the NLDM ones.

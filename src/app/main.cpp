@@ -70,7 +70,8 @@ bool run_plan_stages(const CharacterizeSetup& setup, const Plan& plan, const std
     StageRun stages = run_stages(setup, plan, families, liberty, folder, run, command, runner, std::cout);
     std::string report = build + "/report/" + plan.name + "/wire_stages.md";
     write_atomically(report, stages.report);
-    std::cout << "wrote " << report << "\n";
+    write_atomically(build + "/report/" + plan.name + "/wire_stages.csv", stages.figures);
+    std::cout << "wrote " << report << " and wire_stages.csv beside it\n";
     if (!stages.holds)
         std::cout << "wire stages miss the stage bound under " << setup.bounds.delay_calculator << "\n";
     return !stages.holds;

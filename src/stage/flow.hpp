@@ -16,6 +16,7 @@ struct StageRun {
     bool holds = false;      // every figure of the sign-off calculator within its bound
     std::string report;      // Markdown, worst error per calculator, family and length
     std::string misses;      // one line for each figure that misses
+    std::string figures;     // CSV of every figure under every calculator
 };
 
 // folder receives the views, the sta log and its JSON; liberty is the run's written library, and

@@ -1,8 +1,7 @@
 #!/usr/bin/env python3
 """Writes the SPEF cases of the CCS use test: a 10-segment ladder from X of the driver to A of the
 receiver, 250 um of metal5 in ccs_stage.spef and 150 fF, past the load index, in
-ccs_stage_outside_grid.spef; 1000 um of metal5 in 50 segments for the ngspice review deck; and the
-nets of wire_stages.v, 250 um and 500 um of metal5 in ladders of equal pi segments."""
+ccs_stage_outside_grid.spef; and the nets of wire_stages.v, 250 um and 500 um of metal5 in ladders of equal pi segments."""
 import os
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -51,10 +50,6 @@ with open(os.path.join(HERE, 'ccs_stage.spef'), 'w') as out:
     out.write(spef(0.08883 * 25, 0.515 * 25))
 with open(os.path.join(HERE, 'ccs_stage_outside_grid.spef'), 'w') as out:
     out.write(spef(15.0, 0.515 * 25))
-
-# metal5 1000 um, the ladder of tests/cases/review/ccs_stage.sp
-with open(os.path.join(HERE, '..', 'review', 'ccs_stage_1000um.spef'), 'w') as out:
-    out.write(spef(0.08883 * 20, 0.515 * 20, segments=50))
 
 with open(os.path.join(HERE, 'wire_stages.spef'), 'w') as out:
     out.write(stage_spef('wire_stages', [('buf_8_metal5_%dum_30ps' % length, 0.515 * length, 0.08883e-15 * length)
