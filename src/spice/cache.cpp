@@ -150,4 +150,9 @@ void ResultCache::store(const std::string& key, const std::string& result) const
     write_atomically((fs::path(folder_) / (key + ".txt")).string(), result);
 }
 
+void ResultCache::discard(const std::string& key) const
+{
+    fs::remove(fs::path(folder_) / (key + ".txt"));
+}
+
 }  // namespace headtail

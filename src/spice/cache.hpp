@@ -24,6 +24,7 @@ public:
     explicit ResultCache(std::string folder);
     std::optional<std::string> load(const std::string& key) const;
     void store(const std::string& key, const std::string& result) const;   // only for runs that passed
+    void discard(const std::string& key) const;
 
 private:
     std::string folder_;

@@ -8,6 +8,7 @@
 #include <fcntl.h>
 #include <filesystem>
 #include <fstream>
+#include <iostream>
 #include <mutex>
 #include <sstream>
 #include <sys/wait.h>
@@ -137,6 +138,15 @@ void read_lines(const SpiceJob& job, const std::string& lines, const std::string
     result.lines = lines;
 }
 
+// Newlines folded, so a message fits on one line.
+std::string one_line(std::string text)
+{
+    std::replace(text.begin(), text.end(), '\n', ' ');
+    while (!text.empty() && text.back() == ' ')
+        text.pop_back();
+    return text;
+}
+
 void refuse_words(const std::string& log, const std::vector<std::string>& words, const std::string& source)
 {
     if (words.empty())
@@ -173,10 +183,18 @@ SpiceResult SpiceRunner::run_one(const SpiceJob& job, int worker)
         auto dependencies = deck_dependencies(job.deck, kit_.spiceinit(), search_, kit_.pdk_root, kit_.name);
         key = cache_key(job.deck, dependencies, version_);
         if (auto stored = cache_.load(key)) {
-            read_lines(job, *stored, job.name + " (cache " + key + ")", result);
-            result.ok = true;
-            result.from_cache = true;
-            return result;
+            try {
+                read_lines(job, *stored, job.name + " (cache " + key + ")", result);
+                result.ok = true;
+                result.from_cache = true;
+                return result;
+            } catch (const std::exception& error) {
+                result.warning = "warning: cache entry " + key + " does not parse (" + one_line(error.what()) +
+                                 "); discarded and simulated again";
+                result.points.clear();
+                result.lines.clear();
+                cache_.discard(key);
+            }
         }
 
         fs::path folder = fs::path(build_) / "run" / ("worker" + std::to_string(worker));
@@ -218,6 +236,8 @@ std::vector<SpiceResult> SpiceRunner::run(const std::vector<SpiceJob>& jobs)
                 return;
             SpiceResult result = run_one(jobs[index], worker);
             std::lock_guard<std::mutex> lock(guard);
+            if (!result.warning.empty())
+                std::cerr << result.warning + "\n" << std::flush;
             if (result.from_cache) {
                 counts_.decks_cached += 1;
                 counts_.transients_cached += jobs[index].transients;

@@ -1,6 +1,7 @@
 // ngspice runs in a pool of workers, one run folder and one ngspice process per worker.
 // A deck's tagged lines are cached once its log is clean and every point is complete, so an
-// unchanged deck is never simulated twice. A failed run is reported and never stored.
+// unchanged deck is never simulated twice. A failed run is reported and never stored, and a
+// stored entry that no longer parses is discarded and simulated again.
 #pragma once
 
 #include "kit/kit.hpp"
@@ -34,6 +35,7 @@ struct SpiceResult {
     std::string error;
     std::vector<TaggedPoint> points;
     std::string lines;                 // the tagged and record lines
+    std::string warning;               // a cache entry that was discarded
 };
 
 struct RunCounts {

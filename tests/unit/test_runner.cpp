@@ -8,6 +8,7 @@
 
 #include <cstdlib>
 #include <filesystem>
+#include <sstream>
 #include <string>
 #include <vector>
 
@@ -218,4 +219,83 @@ TEST(SpiceRunner, RefusedWordFailsTheRun)
     EXPECT_FALSE(refused[0].ok);
     EXPECT_NE(refused[0].error.find("Warning : planted"), std::string::npos) << refused[0].error;
     EXPECT_EQ(cache_entries(other.path), 0);
+}
+
+namespace {
+
+// Sixty points of three fields, so the stored entry runs well past 300 bytes.
+std::string long_divider_deck()
+{
+    std::string control;
+    for (int i = 0; i < 60; ++i)
+        control += "echo \"HT " + std::to_string(i) + " v=$&vb w=$&vb u=$&vb\"\n";
+    return divider_deck(control);
+}
+
+std::vector<fs::path> cache_files(const fs::path& build)
+{
+    std::vector<fs::path> files;
+    for (const auto& entry : fs::directory_iterator(build / "cache"))
+        if (entry.path().extension() == ".txt")
+            files.push_back(entry.path());
+    return files;
+}
+
+int lines_with(const std::string& text, const std::string& word)
+{
+    std::istringstream in(text);
+    std::string line;
+    int count = 0;
+    while (std::getline(in, line))
+        if (line.find(word) != std::string::npos)
+            ++count;
+    return count;
+}
+
+}  // namespace
+
+TEST(SpiceRunner, CorruptEntriesAreSimulatedAgain)
+{
+    TemporaryFolder build;
+    SpiceRunner runner(open_kit("ihp-sg13g2"), build.path.string(), 1);
+    SpiceJob truncated = job_of("truncated", long_divider_deck(), 60);
+    truncated.keys = {"v", "w", "u"};
+    SpiceJob garbled = job_of("garbled", divider_deck("echo \"HT 0 v=$&vb\"\n"));
+    std::vector<SpiceJob> jobs{truncated, garbled};
+
+    auto first = runner.run(jobs);
+    ASSERT_TRUE(first[0].ok) << first[0].error;
+    ASSERT_TRUE(first[1].ok) << first[1].error;
+    auto files = cache_files(build.path);
+    ASSERT_EQ(files.size(), 2u);
+    for (const fs::path& file : files) {
+        if (fs::file_size(file) > 300)
+            fs::resize_file(file, 300);
+        else
+            write_atomically(file.string(), "HT 0 v=abc\n");
+    }
+
+    testing::internal::CaptureStderr();
+    auto second = runner.run(jobs);
+    std::string warnings = testing::internal::GetCapturedStderr();
+    for (const SpiceResult& result : second) {
+        EXPECT_TRUE(result.ok) << result.error;
+        EXPECT_FALSE(result.from_cache);
+    }
+    ASSERT_EQ(second[0].points.size(), 60u);
+    EXPECT_NEAR(second[0].points[59].at("u"), 0.6, 1e-9);
+    EXPECT_NEAR(second[1].points[0].at("v"), 0.6, 1e-9);
+    EXPECT_EQ(lines_with(warnings, "warning: cache entry"), 2) << warnings;
+    for (const fs::path& file : files)
+        EXPECT_EQ(lines_with(warnings, file.stem().string() + " does not parse"), 1) << warnings;
+    EXPECT_EQ(runner.counts().decks_started, 4);
+    EXPECT_EQ(runner.counts().decks_failed, 0);
+
+    testing::internal::CaptureStderr();
+    auto third = runner.run(jobs);
+    EXPECT_EQ(testing::internal::GetCapturedStderr(), "");
+    for (const SpiceResult& result : third)
+        EXPECT_TRUE(result.from_cache);
+    EXPECT_EQ(runner.counts().decks_started, 4);
+    EXPECT_EQ(runner.counts().decks_cached, 2);
 }
