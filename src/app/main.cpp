@@ -171,9 +171,10 @@ int run_plan(const std::string& plan_path, int jobs, const std::string& build, b
 
     const RunCounts& counts = runner.counts();
     double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
-    std::printf("transients: %ld started, %ld from the cache (decks: %ld started, %ld cached, %ld failed)\n",
-                counts.transients_started, counts.transients_cached, counts.decks_started, counts.decks_cached,
-                counts.decks_failed);
+    std::printf("transients: %ld started, %ld from the cache, %ld not started (decks: %ld started, %ld cached, "
+                "%ld not started, %ld failed)\n",
+                counts.transients_started, counts.transients_cached, counts.transients_not_started,
+                counts.decks_started, counts.decks_cached, counts.decks_not_started, counts.decks_failed);
     std::printf("wall time %.1f s\n", seconds);
     return failed ? 1 : 0;
 }

@@ -205,6 +205,7 @@ SpiceResult SpiceRunner::run_one(const SpiceJob& job, int worker)
         write_atomically(deck_path, job.deck);
         std::ofstream(folder / "job.txt") << job.name << "\n";
 
+        result.started = true;
         int status = run_program({ngspice_, "-b", "deck.sp"}, folder.string(), log_path,
                                  {{"PDK_ROOT", kit_.pdk_root}, {"PDK", kit_.name}, {"OMP_NUM_THREADS", "1"}});
         std::string log = read_text(log_path);
@@ -241,9 +242,12 @@ std::vector<SpiceResult> SpiceRunner::run(const std::vector<SpiceJob>& jobs)
             if (result.from_cache) {
                 counts_.decks_cached += 1;
                 counts_.transients_cached += jobs[index].transients;
-            } else {
+            } else if (result.started) {
                 counts_.decks_started += 1;
                 counts_.transients_started += jobs[index].transients;
+            } else {
+                counts_.decks_not_started += 1;
+                counts_.transients_not_started += jobs[index].transients;
             }
             if (!result.ok)
                 counts_.decks_failed += 1;

@@ -32,17 +32,21 @@ struct SpiceJob {
 struct SpiceResult {
     bool ok = false;
     bool from_cache = false;
+    bool started = false;              // ngspice was started for it
     std::string error;
     std::vector<TaggedPoint> points;
     std::string lines;                 // the tagged and record lines
     std::string warning;               // a cache entry that was discarded
 };
 
+// Every deck is started, cached or not started, the last when it fails before ngspice starts.
 struct RunCounts {
     long transients_started = 0;
     long transients_cached = 0;
+    long transients_not_started = 0;
     long decks_started = 0;
     long decks_cached = 0;
+    long decks_not_started = 0;
     long decks_failed = 0;
 };
 

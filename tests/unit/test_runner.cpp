@@ -299,3 +299,39 @@ TEST(SpiceRunner, CorruptEntriesAreSimulatedAgain)
     EXPECT_EQ(runner.counts().decks_started, 4);
     EXPECT_EQ(runner.counts().decks_cached, 2);
 }
+
+TEST(SpiceRunner, CountsAddUpToTheJobs)
+{
+    TemporaryFolder build;
+    SpiceRunner runner(open_kit("ihp-sg13g2"), build.path.string(), 2);
+    SpiceJob good = job_of("good", divider_deck("echo \"HT 0 v=$&vb\"\n"));
+    SpiceJob corrupt = job_of("corrupt", divider_deck("echo \"HT 0 v=$&vb\"\necho \"HX corrupt\"\n"));
+    runner.run({corrupt});
+    auto files = cache_files(build.path);
+    ASSERT_EQ(files.size(), 1u);
+    write_atomically(files[0].string(), "the entry of another tool\n");
+    runner.run({good});
+
+    // the dependencies of this deck cannot be read, so ngspice is never started for it
+    SpiceJob unreadable = job_of("unreadable", ".include /nonexistent/headtail/models.lib\n" +
+                                                  divider_deck("echo \"HT 0 v=$&vb\"\n"));
+    SpiceJob other = job_of("other", divider_deck("echo \"HT 0 v=$&vb\"\necho \"HX other\"\n"));
+    std::vector<SpiceJob> jobs{good, unreadable, corrupt, other};
+
+    SpiceRunner fresh(open_kit("ihp-sg13g2"), build.path.string(), 2);
+    testing::internal::CaptureStderr();
+    auto results = fresh.run(jobs);
+    std::string warnings = testing::internal::GetCapturedStderr();
+    EXPECT_FALSE(results[1].ok);
+    EXPECT_NE(results[1].error.find("does not exist"), std::string::npos) << results[1].error;
+    EXPECT_EQ(lines_with(warnings, "warning: cache entry"), 1) << warnings;
+
+    const RunCounts& counts = fresh.counts();
+    EXPECT_EQ(counts.decks_started, 2);
+    EXPECT_EQ(counts.decks_cached, 1);
+    EXPECT_EQ(counts.decks_not_started, 1);
+    EXPECT_EQ(counts.decks_failed, 1);
+    EXPECT_EQ(counts.decks_started + counts.decks_cached + counts.decks_not_started, static_cast<long>(jobs.size()));
+    EXPECT_EQ(counts.transients_started + counts.transients_cached + counts.transients_not_started,
+              static_cast<long>(jobs.size()));
+}
