@@ -213,15 +213,53 @@ int map_check(int argc, char** argv)
     return 0;
 }
 
+std::string usage()
+{
+    std::ostringstream out;
+    out << "usage: headtail COMMAND ARGUMENTS [OPTIONS]\n"
+           "\n"
+           "commands:\n"
+           "  run PLAN                          characterise the plan's cells, write a Liberty for each corner\n"
+           "                                    and time the plan's wire stages with it\n"
+           "  stages PLAN                       time the wire stages with the Liberty a run already wrote\n"
+           "  check-pending FILE                list the pending rows of FILE, fail if an accuracy row is pending\n"
+           "  map-check LIBERTY DESIGN --top NAME\n"
+           "                                    map the Verilog DESIGN, top module NAME, to LIBERTY with Yosys\n"
+           "  help                              print this text\n"
+           "\n"
+           "options:\n"
+           "  --build FOLDER                    build folder (default build); run, stages and map-check\n"
+           "  -j, --jobs N                      ngspice workers (default "
+        << default_workers()
+        << " on this machine: the cores, at most one\n"
+           "                                    for each 2 GB of memory); run and stages\n"
+           "  -h, --help                        print this text\n";
+    return out.str();
+}
+
+bool asks_for_help(int argc, char** argv)
+{
+    for (int i = 1; i < argc; ++i) {
+        std::string argument = argv[i];
+        if (argument == "--help" || argument == "-h" || (i == 1 && argument == "help"))
+            return true;
+    }
+    return false;
+}
+
 }  // namespace
 
 int main(int argc, char** argv)
 {
     try {
-        if (argc < 2)
-            fail("usage: headtail run PLAN [--jobs N] [--build FOLDER] | headtail stages PLAN [--jobs N] [--build FOLDER] | "
-                 "headtail check-pending FILE | "
-                 "headtail map-check LIBERTY DESIGN --top NAME [--build FOLDER]");
+        if (asks_for_help(argc, argv)) {
+            std::cout << usage();
+            return 0;
+        }
+        if (argc < 2) {
+            std::cerr << usage();
+            return 2;
+        }
         std::string command = argv[1];
         if (command == "map-check")
             return map_check(argc - 1, argv + 1);
