@@ -106,6 +106,7 @@ int run_plan(const std::string& plan_path, int jobs, const std::string& build, b
         cells.push_back(read_cell("cells/" + name + ".toml"));
 
     SpiceRunner runner(kit, build, jobs);
+    runner.report_progress(std::cout);
     std::cout << "ngspice: " << runner.ngspice_version() << "\n";
     bool failed = false;
     std::ostringstream misses;

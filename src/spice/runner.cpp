@@ -162,6 +162,22 @@ void refuse_words(const std::string& log, const std::vector<std::string>& words,
     }
 }
 
+void add_result(RunCounts& counts, const SpiceResult& result, long transients)
+{
+    if (result.from_cache) {
+        counts.decks_cached += 1;
+        counts.transients_cached += transients;
+    } else if (result.started) {
+        counts.decks_started += 1;
+        counts.transients_started += transients;
+    } else {
+        counts.decks_not_started += 1;
+        counts.transients_not_started += transients;
+    }
+    if (!result.ok)
+        counts.decks_failed += 1;
+}
+
 }  // namespace
 
 SpiceRunner::SpiceRunner(const Kit& kit, std::string build_folder, int workers)
@@ -230,6 +246,7 @@ std::vector<SpiceResult> SpiceRunner::run(const std::vector<SpiceJob>& jobs)
     std::vector<SpiceResult> results(jobs.size());
     std::atomic<size_t> next{0};
     std::mutex guard;
+    RunCounts batch;
     auto work = [&](int worker) {
         while (true) {
             size_t index = next.fetch_add(1);
@@ -239,18 +256,15 @@ std::vector<SpiceResult> SpiceRunner::run(const std::vector<SpiceJob>& jobs)
             std::lock_guard<std::mutex> lock(guard);
             if (!result.warning.empty())
                 std::cerr << result.warning + "\n" << std::flush;
-            if (result.from_cache) {
-                counts_.decks_cached += 1;
-                counts_.transients_cached += jobs[index].transients;
-            } else if (result.started) {
-                counts_.decks_started += 1;
-                counts_.transients_started += jobs[index].transients;
-            } else {
-                counts_.decks_not_started += 1;
-                counts_.transients_not_started += jobs[index].transients;
-            }
-            if (!result.ok)
-                counts_.decks_failed += 1;
+            for (RunCounts* counts : {&counts_, &batch})
+                add_result(*counts, result, jobs[index].transients);
+            if (progress_ != nullptr)
+                *progress_ << "deck " << batch.decks_started + batch.decks_cached + batch.decks_not_started << "/"
+                           << jobs.size() << " " << jobs[index].name << (result.ok ? "" : " (failed)") << ": "
+                           << counts_.transients_started << " transients started, " << counts_.transients_cached
+                           << " cached so far (" << batch.decks_started << " started, " << batch.decks_cached
+                           << " cached, " << batch.decks_not_started << " not started)\n"
+                           << std::flush;
             results[index] = std::move(result);
         }
     };

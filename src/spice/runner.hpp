@@ -10,6 +10,7 @@
 
 #include <atomic>
 #include <functional>
+#include <ostream>
 #include <string>
 #include <vector>
 
@@ -57,6 +58,9 @@ public:
     // Runs every job; results come back in the order of the jobs.
     std::vector<SpiceResult> run(const std::vector<SpiceJob>& jobs);
 
+    // One line for each finished deck from now on; none by default.
+    void report_progress(std::ostream& out) { progress_ = &out; }
+
     const RunCounts& counts() const { return counts_; }
     const std::string& ngspice_version() const { return version_; }
     int workers() const { return workers_; }
@@ -72,6 +76,7 @@ private:
     std::vector<std::string> search_;
     ResultCache cache_;
     RunCounts counts_;
+    std::ostream* progress_ = nullptr;
 };
 
 // Cores, capped at one worker for each 2 GB of memory.

@@ -335,3 +335,26 @@ TEST(SpiceRunner, CountsAddUpToTheJobs)
     EXPECT_EQ(counts.transients_started + counts.transients_cached + counts.transients_not_started,
               static_cast<long>(jobs.size()));
 }
+
+TEST(SpiceRunner, OneProgressLineForEachDeck)
+{
+    TemporaryFolder build;
+    SpiceRunner runner(open_kit("ihp-sg13g2"), build.path.string(), 2);
+    std::ostringstream progress;
+    runner.report_progress(progress);
+    std::vector<SpiceJob> jobs;
+    for (int i = 0; i < 3; ++i)
+        jobs.push_back(job_of("divider/" + std::to_string(i),
+                              divider_deck("echo \"HT 0 v=$&vb\"\necho \"HX " + std::to_string(i) + "\"\n")));
+    runner.run(jobs);
+    runner.run(jobs);
+
+    EXPECT_EQ(lines_with(progress.str(), "deck "), 6) << progress.str();
+    EXPECT_EQ(lines_with(progress.str(), "/3 divider/"), 6) << progress.str();
+    EXPECT_EQ(lines_with(progress.str(), "deck 3/3 divider/"), 2) << progress.str();
+    EXPECT_EQ(lines_with(progress.str(), "3 transients started, 3 cached so far (0 started, 3 cached, 0 not started)"),
+              1)
+        << progress.str();
+    EXPECT_EQ(progress.str().find('\033'), std::string::npos);
+    EXPECT_EQ(progress.str().find('\r'), std::string::npos);
+}

@@ -40,8 +40,10 @@ and `$PDK_ROOT` pointing at the process kits, with `ihp-sg13g2` below it.
 at one worker for each 2 GB of memory. Each worker has its own run folder under `build/run/`
 with a copy of the kit's `.spiceinit`. Results are cached under `build/cache/` by the SHA-256 of
 the deck, every file it reads and the ngspice version, so a second run of an unchanged plan starts
-no ngspice. Every run prints how many transients it started and how many came from the cache,
-and the worst unseen-point error of every table.
+no ngspice; an entry that no longer parses is discarded with a warning and simulated again.
+Every run prints a line for each finished deck, how many transients it started, how many came from
+the cache and how many were never started because their deck failed first, and the worst
+unseen-point error of every table. `build/headtail --help` lists the commands.
 
 `build/headtail map-check LIBERTY DESIGN.v --top NAME` has Yosys map a design to a Liberty with
 `dfflibmap` and `abc` (the script is `yosys/map.ys`) and passes only when Yosys reports no error and
