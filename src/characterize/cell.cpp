@@ -8,14 +8,6 @@
 
 namespace headtail {
 
-const CellPin& CellDescription::pin(const std::string& pin_name) const
-{
-    for (const CellPin& candidate : pins)
-        if (candidate.name == pin_name)
-            return candidate;
-    fail_at(path, 0, "cell " + name + " has no pin " + pin_name);
-}
-
 namespace {
 
 std::string text_of(const toml::node_view<const toml::node>& node, const std::string& path, const std::string& what)

@@ -9,6 +9,7 @@
 #include "characterize/cell.hpp"
 #include "kit/kit.hpp"
 #include "kit/liberty_header.hpp"
+#include "liberty/model.hpp"
 #include "liberty/table.hpp"
 #include "path/plan.hpp"
 #include "report/bounds.hpp"
@@ -54,56 +55,6 @@ struct PointResult {
 // Turns one tagged line of decks/comb_sweep.sp into figures; a wrong edge direction fails.
 PointResult point_from_measures(const TaggedPoint& point, const LibertyHeader& header, double vdd,
                                 const std::string& sense, const std::string& where);
-
-// Input pin figures: capacitance by edge, and the internal energy of an edge that moves no output.
-struct InputPinModel {
-    double capacitance_rise = 0, capacitance_fall = 0;
-    double energy_rise = 0, energy_fall = 0;
-    bool has_energy = false;
-    // receiver model against input slew, empty where none is measured
-    std::vector<double> receiver_slews;
-    std::vector<double> receiver_1_rise, receiver_2_rise, receiver_1_fall, receiver_2_fall;
-};
-
-// Worst figures of the CCS vectors of an arc against their own checks.
-struct CurrentCheck {
-    double charge_error = 0;    // fraction of the load's charge
-    double delay_error = 0;     // rebuilt output against the NLDM table at the same point
-    double slew_error = 0;
-    std::string charge_at, delay_at, slew_at;
-};
-
-struct TableCheck {
-    std::string table;   // cell_rise, cell_fall, rise_transition, fall_transition
-    Worst worst;
-};
-
-struct ArcModel {
-    CellArc arc;
-    Table2D cell_rise, cell_fall, rise_transition, fall_transition, rise_power, fall_power;
-    double capacitance_rise = 0, capacitance_fall = 0;
-    std::vector<std::string> tables;    // the timing tables the arc has, for example cell_fall
-    std::vector<TableCheck> unseen;     // final check at the 0.71 points
-    double step_difference = 0;         // largest change of a delay or slew at the fine step
-    int refinements = 0;
-    // CCS driver vectors on the finished grid, slew-major, empty where the arc has none
-    std::vector<CurrentVector> current_rise, current_fall;
-    CurrentCheck current_check;
-};
-
-struct ConstraintModels;
-
-struct CellModel {
-    CellDescription description;
-    double area_um2 = 0;
-    std::vector<ArcModel> arcs;
-    std::map<std::string, InputPinModel> inputs;
-    std::vector<std::pair<std::string, double>> leakage;   // when, watts
-    std::shared_ptr<const ConstraintModels> constraints;   // sequential cells
-    std::vector<std::string> misses;                        // a cell with misses is left out
-    std::string error;                                      // a simulation that failed
-    bool written() const { return misses.empty() && error.empty(); }
-};
 
 std::vector<CellModel> characterize_cells(const CharacterizeSetup& setup, const std::vector<CellDescription>& cells,
                                          SpiceRunner& runner, std::ostream& log);

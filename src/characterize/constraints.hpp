@@ -104,30 +104,6 @@ Worst unseen_worst(const Table2D& table, const std::vector<UnseenPoint>& points,
 Worst unseen_worst_1d(const std::vector<double>& slews, const std::vector<double>& widths,
                       const std::vector<UnseenPoint>& points, const Bound& bound, const std::string& what);
 
-struct ConstraintTable {
-    CellConstraint constraint;
-    std::string edge;              // rise_constraint or fall_constraint, by the constrained pin's edge
-    Table2D table;                 // index_1 constrained-pin slew, index_2 clock slew, seconds
-    Worst unseen;
-};
-
-struct PulseTable {
-    CellPulse pulse;
-    std::string edge;              // rise_constraint for a high pulse, fall_constraint for a low one
-    std::vector<double> slews, widths;
-    Worst unseen;
-};
-
-struct ConstraintModels {
-    std::vector<ConstraintTable> tables;
-    std::vector<PulseTable> pulses;
-    long transients_started = 0;
-    long transients_cached = 0;
-    std::vector<std::string> misses;   // unseen points that miss the bound
-    std::vector<std::string> errors;   // decks or points that failed
-    bool written() const { return misses.empty() && errors.empty(); }
-};
-
 ConstraintModels characterize_constraints(const CharacterizeSetup& setup, const CellDescription& cell,
                                           SpiceRunner& runner, std::ostream& log);
 

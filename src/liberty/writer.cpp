@@ -1,6 +1,5 @@
 #include "liberty/writer.hpp"
 
-#include "characterize/constraints.hpp"
 #include "kit/error.hpp"
 #include "liberty/current.hpp"
 

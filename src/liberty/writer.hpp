@@ -1,8 +1,8 @@
 // Liberty writer: one library per corner, with the kit header's units, thresholds and conditions.
 #pragma once
 
-#include "characterize/combinational.hpp"
 #include "kit/liberty_header.hpp"
+#include "liberty/model.hpp"
 
 #include <string>
 #include <vector>

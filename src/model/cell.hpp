@@ -1,0 +1,87 @@
+// A cell as its description under cells/ gives it: pins, functions, arcs, constraints and leakage states.
+#pragma once
+
+#include <map>
+#include <optional>
+#include <string>
+#include <vector>
+
+namespace headtail {
+
+struct CellPin {
+    std::string name;
+    std::string direction;   // input or output
+    std::string function;    // outputs only, Liberty syntax
+    bool clock = false;
+};
+
+struct CellArc {
+    std::string related;                 // the switching input
+    std::string output;
+    std::string sense;                   // positive_unate, negative_unate, or non_unate for an edge arc
+    std::string type = "combinational";  // combinational, rising_edge, clear or preset
+    std::map<std::string, int> side;     // other inputs held at 0 or 1 (combinational arcs)
+    bool sequential() const { return type != "combinational"; }
+};
+
+// Liberty ff group
+struct FlopGroup {
+    std::string state, state_inverted;   // IQ, IQN
+    std::string clocked_on;
+    std::string next_state;
+    std::string clear;                   // empty when the flop has none
+    std::string preset;
+};
+
+// Roles of the pins in the stimulus of a sequential deck. Asynchronous pins are active low,
+// and every other input is tied to the level in ties.
+struct SequentialRoles {
+    std::string clock, data, clear;
+    std::map<std::string, int> ties;
+};
+
+// setup_rising, hold_rising, recovery_rising or removal_rising of pin against related
+struct CellConstraint {
+    std::string type;
+    std::string pin;
+    std::string related;
+};
+
+// min_pulse_width of pin at level high or low
+struct CellPulse {
+    std::string pin;
+    std::string level;
+};
+
+struct LeakageState {
+    std::string when;                    // Liberty when
+    std::map<std::string, int> levels;   // input levels of the state
+    std::optional<int> stored;           // stored bit of a sequential cell
+};
+
+// A state in which the charge drawn through an input over its swing is measured.
+struct CapacitanceState {
+    std::string pin;
+    std::map<std::string, int> levels;   // the other inputs
+    std::optional<int> stored;
+};
+
+struct CellDescription {
+    std::string path;
+    std::string name;
+    std::string power = "VDD";
+    std::string ground = "VSS";
+    std::vector<CellPin> pins;
+    std::vector<CellArc> arcs;
+    std::vector<LeakageState> leakage;
+    std::optional<FlopGroup> ff;
+    std::optional<SequentialRoles> roles;
+    std::vector<CellConstraint> constraints;
+    std::vector<CellPulse> pulses;
+    std::vector<CapacitanceState> capacitance;
+
+    const CellPin& pin(const std::string& name) const;
+    bool sequential() const { return ff.has_value(); }
+};
+
+}  // namespace headtail
