@@ -192,4 +192,4 @@ reason of its pending row.
        so the finding stays open.
      - ``SecondMethodCcs.VectorsPlayedBackAgainstTheNldmPoint``, ``CcsUse.PrimaSimulatesTheTablesOnBothEdges``,
        the ``ccs`` lines of every run, and the full-plan table of ``reports/wire_stages.md`` (run
-       full-1ef7eca93c-20261222); ``unbuilt:wire-stages``
+       full-0b22e3f0d1-20261222); ``unbuilt:wire-stages``

@@ -90,7 +90,7 @@ is the main job's copy. Note that `dmp_ceff_two_pole` in OpenSTA 3.1.0 reports a
 on these ladders, which the report shows as a 100% miss.
 
 With CCS tables that pass their own checks, `prima` misses the stage bound on 153 of the 448
-figures of the main job (run full-1ef7eca93c-20261222), worst on `lowcap` and at lengths between
+figures of the main job (run full-0b22e3f0d1-20261222), worst on `lowcap` and at lengths between
 100 and 700 um of `metal5`. The CI plan therefore has no `[stages]` table, and the part stands
 blocked in `signoff/pending`. `tests/faults/spef_kilohms.patch` prints one net's resistances in
 kilohms under the ohm header, and its `[[fault]]` entry waits for a stage check that passes on a
