@@ -202,13 +202,11 @@ CurrentVector current_vector(const DenseWave& wave, double slew, double load, do
     vector.voltage_change = wave.voltage.back() - begin_voltage;
 
     // the integrated voltage must move one way only, because OpenSTA looks times up by voltage
-    double swung = 0;
     for (size_t k = 1; k < vector.times.size(); ++k) {
         double step = 0.5 * (vector.currents[k] + vector.currents[k - 1]) * (vector.times[k] - vector.times[k - 1]);
         if (rising ? step < 0 : step > 0)
             fail(where + ": the load current reverses between samples " + std::to_string(k - 1) + " and " +
                  std::to_string(k) + ", so the rebuilt output is not monotonic");
-        swung += step;
     }
     return vector;
 }
