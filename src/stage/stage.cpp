@@ -4,6 +4,12 @@
 
 namespace headtail {
 
+WireNet stage_net(const Stage& stage)
+{
+    return {stage.net(), {stage.driver_instance(), stage.driver_output}, {stage.receiver_instance(), stage.receiver_pin},
+            stage.wire};
+}
+
 std::vector<Stage> plan_stages(const StagePlan& plan, const std::vector<WireFamily>& families)
 {
     std::vector<Stage> stages;

@@ -4,6 +4,7 @@
 
 #include "path/plan.hpp"
 #include "wire/ladder.hpp"
+#include "wire/spef.hpp"
 
 #include <string>
 #include <vector>
@@ -27,18 +28,24 @@ struct Stage {
     std::string output_port() const { return "out_" + name; }
 };
 
-// The four figures of one edge of a stage, in seconds; the edge is that of the driver's output.
+// The figures of one edge of a stage, in seconds; the edge is that of the driver's output. The stage
+// delay and the receiver slew are what the next stage sees; the other three split the stage at the
+// driver output.
 struct StageFigures {
     double driver_delay = 0;     // driver input to driver output, delay thresholds
     double driver_slew = 0;      // at the driver output
     double net_delay = 0;        // driver output to receiver pin
     double receiver_slew = 0;    // at the receiver pin
+    double stage_delay = 0;      // driver input to receiver pin
 };
 
 struct StageTiming {
     std::string stage;
     StageFigures rise, fall;
 };
+
+// The stage's wire as a SPEF net, from the driver output to the receiver pin
+WireNet stage_net(const Stage& stage);
 
 // Every driver of the plan into every family at every length and input slew, driver by driver.
 std::vector<Stage> plan_stages(const StagePlan& plan, const std::vector<WireFamily>& families);

@@ -1,9 +1,9 @@
 #include "wire/spef.hpp"
 
 #include "kit/error.hpp"
-#include "stage/views.hpp"
 
 #include <cstdio>
+#include <set>
 
 namespace headtail {
 
@@ -18,27 +18,37 @@ std::string number(double value)
     return buffer;
 }
 
-void check_wire(const Stage& stage)
+std::string pin_text(const InstancePin& pin)
 {
-    const Ladder& wire = stage.wire;
-    if (!(wire.resistance > 0) || !(wire.capacitance > 0) || wire.segments < 1)
-        fail("stage " + stage.name + ": the wire needs a positive resistance, capacitance and segment count");
+    return pin.instance + ":" + pin.pin;
 }
 
-std::string net_text(const Stage& stage)
+void check_net(const WireNet& net)
 {
-    const Ladder& wire = stage.wire;
+    if (net.name.empty())
+        fail("a SPEF net needs a name");
+    for (const InstancePin* pin : {&net.driver, &net.receiver})
+        if (pin->instance.empty() || pin->pin.empty())
+            fail("net " + net.name + ": the driver and receiver need an instance and a pin name");
+    const Ladder& wire = net.ladder;
+    if (!(wire.resistance > 0) || !(wire.capacitance > 0) || wire.segments < 1)
+        fail("net " + net.name + ": the wire needs a positive resistance, capacitance and segment count");
+}
+
+std::string net_text(const WireNet& net)
+{
+    const Ladder& wire = net.ladder;
     int segments = wire.segments;
-    std::string driver_pin = stage.driver_instance() + ":" + stage.driver_output;
-    std::string receiver_pin = stage.receiver_instance() + ":" + stage.receiver_pin;
+    std::string driver_pin = pin_text(net.driver);
+    std::string receiver_pin = pin_text(net.receiver);
 
     // Ladder nodes from the driver pin to the receiver pin
     std::vector<std::string> nodes{driver_pin};
     for (int k = 1; k < segments; ++k)
-        nodes.push_back(stage.net() + ":" + std::to_string(k));
+        nodes.push_back(net.name + ":" + std::to_string(k));
     nodes.push_back(receiver_pin);
 
-    std::string out = "*D_NET " + stage.net() + " " + number(wire.capacitance * femtofarads) + "\n";
+    std::string out = "*D_NET " + net.name + " " + number(wire.capacitance * femtofarads) + "\n";
     out += "*CONN\n";
     out += "*I " + driver_pin + " O\n";
     out += "*I " + receiver_pin + " I\n";
@@ -63,11 +73,16 @@ std::string net_text(const Stage& stage)
 
 }  // namespace
 
-std::string spef_text(const std::string& design, const std::vector<Stage>& stages)
+std::string spef_text(const std::string& design, const std::vector<WireNet>& nets)
 {
-    check_stage_names(stages);
-    for (const Stage& stage : stages)
-        check_wire(stage);
+    if (nets.empty())
+        fail("no nets to write to the SPEF of " + design);
+    std::set<std::string> names;
+    for (const WireNet& net : nets) {
+        check_net(net);
+        if (!names.insert(net.name).second)
+            fail("net " + net.name + " appears twice in the SPEF of " + design);
+    }
 
     // OpenSTA 3.1.0 stops with a syntax error when any header line is missing, the unused *L_UNIT included.
     std::string out = "*SPEF \"IEEE 1481-1998\"\n"
@@ -84,8 +99,8 @@ std::string spef_text(const std::string& design, const std::vector<Stage>& stage
                       "*C_UNIT 1 FF\n"
                       "*R_UNIT 1 OHM\n"
                       "*L_UNIT 1 HENRY\n";
-    for (const Stage& stage : stages)
-        out += "\n" + net_text(stage);
+    for (const WireNet& net : nets)
+        out += "\n" + net_text(net);
     return out;
 }
 

@@ -1,5 +1,4 @@
 #include "kit/error.hpp"
-#include "stage/stage.hpp"
 #include "wire/family.hpp"
 #include "wire/ladder.hpp"
 #include "wire/spef.hpp"
@@ -59,19 +58,14 @@ std::vector<SpefNet> read_nets(const std::string& text)
     return nets;
 }
 
-Stage metal5_stage(const std::string& name, double length_um)
+WireNet metal5_net(const std::string& name, double length_um)
 {
     WireFamily metal5;
     metal5.name = "metal5";
     metal5.layer = "Metal5";
     metal5.r_per_um = 0.515;
     metal5.c_per_um = 0.08883e-15;
-    Stage stage;
-    stage.name = name;
-    stage.driver = "sg13g2_buf_8";
-    stage.wire = ladder_of(metal5, length_um);
-    stage.input_slew = 30e-12;
-    return stage;
+    return {"w_" + name, {"d_" + name, "X"}, {"r_" + name, "A"}, ladder_of(metal5, length_um)};
 }
 
 double sum(const std::vector<double>& values)
@@ -83,7 +77,7 @@ double sum(const std::vector<double>& values)
 
 TEST(Spef, LadderKeepsTheWireTotals)
 {
-    std::string text = spef_text("stage_views", {metal5_stage("buf_8_metal5_1000um", 1000)});
+    std::string text = spef_text("stage_views", {metal5_net("buf_8_metal5_1000um", 1000)});
     for (const char* line : {"*SPEF \"IEEE 1481-1998\"\n", "*DIVIDER /\n", "*DELIMITER :\n", "*T_UNIT 1 NS\n",
                              "*C_UNIT 1 FF\n", "*R_UNIT 1 OHM\n", "*L_UNIT 1 HENRY\n"})
         EXPECT_NE(text.find(line), std::string::npos) << line;
@@ -118,15 +112,31 @@ TEST(Spef, LadderKeepsTheWireTotals)
 
 TEST(Spef, RefusesEmptyWiresAndRepeatedNames)
 {
-    Stage empty = metal5_stage("empty", 250);
-    empty.wire.length_um = 0;
-    empty.wire.resistance = 0;
-    empty.wire.capacitance = 0;
+    WireNet empty = metal5_net("empty", 250);
+    empty.ladder.length_um = 0;
+    empty.ladder.resistance = 0;
+    empty.ladder.capacitance = 0;
     EXPECT_THROW(spef_text("stage_views", {empty}), Error);
 
-    Stage no_segments = metal5_stage("no_segments", 250);
-    no_segments.wire.segments = 0;
+    WireNet no_segments = metal5_net("no_segments", 250);
+    no_segments.ladder.segments = 0;
     EXPECT_THROW(spef_text("stage_views", {no_segments}), Error);
 
-    EXPECT_THROW(spef_text("stage_views", {metal5_stage("twice", 250), metal5_stage("twice", 1000)}), Error);
+    EXPECT_THROW(spef_text("stage_views", {metal5_net("twice", 250), metal5_net("twice", 1000)}), Error);
+    EXPECT_THROW(spef_text("stage_views", {}), Error);
+}
+
+TEST(Spef, RefusesNetWithoutNameOrPin)
+{
+    WireNet unnamed = metal5_net("unnamed", 250);
+    unnamed.name.clear();
+    EXPECT_THROW(spef_text("stage_views", {unnamed}), Error);
+
+    WireNet no_receiver_pin = metal5_net("no_receiver_pin", 250);
+    no_receiver_pin.receiver.pin.clear();
+    EXPECT_THROW(spef_text("stage_views", {no_receiver_pin}), Error);
+
+    WireNet no_driver = metal5_net("no_driver", 250);
+    no_driver.driver.instance.clear();
+    EXPECT_THROW(spef_text("stage_views", {no_driver}), Error);
 }

@@ -114,7 +114,10 @@ TEST(StageViews, OpenStaReadsTheViews)
     TemporaryFolder folder;
     folder.write("stages.v", stage_verilog("stage_views", stages));
     folder.write("stages.sdc", stage_sdc(stages, 1e-9));
-    folder.write("stages.spef", spef_text("stage_views", stages));
+    std::vector<WireNet> nets;
+    for (const Stage& stage : stages)
+        nets.push_back(stage_net(stage));
+    folder.write("stages.spef", spef_text("stage_views", nets));
     std::string script = folder.write("views.tcl", "read_liberty " + liberty + "\n"
                                                    "read_verilog stages.v\n"
                                                    "link_design stage_views\n"
