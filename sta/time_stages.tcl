@@ -1,7 +1,8 @@
 # Times every wire stage of one netlist under each delay calculator and writes the figures as JSON.
-# Stage NAME is driver d_NAME, fed from port in_NAME, on net w_NAME into receiver r_NAME; for each
-# edge of the driver output the script takes the driver arc delay and slew, the wire delay and the
-# receiver pin slew, and under prima whether its ccs_dcalc debug lines show a CCS simulation.
+# Stage NAME is driver d_NAME, fed from port in_NAME, on net w_NAME into receiver r_NAME. For each
+# edge of the driver output the script takes the driver arc delay and slew, the wire delay, the
+# receiver pin slew, the stage delay from the arrivals at the driver input and the receiver, and
+# under prima whether its ccs_dcalc debug lines show a CCS simulation.
 # Settings come from stage_* Tcl variables set before sourcing, else from STAGE_* environment
 # variables, because sta passes no arguments.
 
@@ -10,7 +11,7 @@ proc stop {message} {
   exit 1
 }
 
-proc stage_setting {name} {
+proc stage_setting {name args} {
   global env
   upvar #0 stage_[string tolower $name] value
   if {[info exists value]} {
@@ -18,6 +19,9 @@ proc stage_setting {name} {
   }
   if {[info exists env(STAGE_$name)]} {
     return $env(STAGE_$name)
+  }
+  if {[llength $args] == 1} {
+    return [lindex $args 0]
   }
   stop "stage_[string tolower $name] or STAGE_$name is not set"
 }
@@ -29,10 +33,7 @@ set sdc_file [stage_setting SDC]
 set spef_file [stage_setting SPEF]
 set stage_names [stage_setting NAMES]
 set json_file [stage_setting JSON]
-
-# dmp_ceff_two_pole in sta 3.1.0 reads pole and residue data from a pi model, so its wire
-# delay is 0 and its receiver slew equals the driver slew; it is written as reported.
-set calculators {dmp_ceff_elmore dmp_ceff_two_pole arnoldi prima ccs_ceff}
+set calculators [stage_setting CALCULATORS {dmp_ceff_elmore dmp_ceff_two_pole arnoldi prima ccs_ceff}]
 
 # Captured run
 # Returns the report text of a command; a Tcl error, a warning or an error line ends the script.
@@ -56,7 +57,6 @@ captured read_liberty [list read_liberty $lib_file]
 captured read_verilog [list read_verilog $verilog_file]
 captured link_design [list link_design $top]
 captured read_sdc [list read_sdc $sdc_file]
-captured read_spef [list read_spef $spef_file]
 
 # unit_scale is a float, so six digits give back the decade.
 set time_unit_s [format %.6g [sta::unit_scale time]]
@@ -93,7 +93,12 @@ foreach name $stage_names {
   if {[llength $driver_arc] != 1 || [llength $wire_edge] != 1} {
     stop "$name: no single timing edge through d_$name and w_$name"
   }
-  set stage_pins($name) [list $driver_arc $driver_output $wire_edge $receiver_pin]
+  switch [get_property $driver_arc sense] {
+    positive_unate {set input_edges {rise rise fall fall}}
+    negative_unate {set input_edges {rise fall fall rise}}
+    default {stop "$name: the arc of d_$name is not unate"}
+  }
+  set stage_pins($name) [list $driver_input $driver_arc $driver_output $wire_edge $receiver_pin $input_edges]
   set driver_pin_name($name) [get_full_name $driver_output]
 }
 
@@ -117,6 +122,13 @@ sta::set_thread_count 1
 set calculator_entries {}
 foreach calculator $calculators {
   captured set_delay_calculator [list set_delay_calculator $calculator]
+
+  # Each calculator reads the detailed SPEF afresh after it is selected, because sta 3.1.0 keeps
+  # the reduced models of a net for the next calculator. dmp_ceff_two_pole then makes its own
+  # two-pole reduction. read_spef -reduce does not serve it, because that reduces to the pi Elmore
+  # model on which dmp_ceff_two_pole reports a zero net delay.
+  captured read_spef [list read_spef $spef_file]
+
   if {$calculator eq "prima"} {
     sta::set_debug ccs_dcalc 1
     sta::set_debug ccs_measure 1
@@ -130,7 +142,7 @@ foreach calculator $calculators {
 
   set stage_entries {}
   foreach name $stage_names {
-    lassign $stage_pins($name) driver_arc driver_output wire_edge receiver_pin
+    lassign $stage_pins($name) driver_input driver_arc driver_output wire_edge receiver_pin input_edges
     set simulated_edges {}
     if {$calculator eq "prima"} {
       set simulated_edges [ccs_edges $simulations $driver_pin_name($name)]
@@ -143,14 +155,20 @@ foreach calculator $calculators {
         driver_slew [get_property $driver_output slew_max_$edge] \
         net_delay [get_property $wire_edge delay_max_$edge] \
         receiver_slew [get_property $receiver_pin slew_max_$edge]]
+      set input_edge [dict get $input_edges $edge]
+      set input_arrival [json_number "$where driver input arrival" \
+                           [get_property $driver_input arrival_max_$input_edge]]
+      set receiver_arrival [json_number "$where receiver arrival" \
+                              [get_property $receiver_pin arrival_max_$edge]]
+      lappend figures stage_delay [expr {$receiver_arrival - $input_arrival}]
       set fields {}
       foreach {figure value} $figures {
         lappend fields "[json_string $figure]: [json_number "$where $figure" $value]"
       }
       lappend fields "\"ccs\": [expr {$edge in $simulated_edges ? "true" : "false"}]"
       lappend edge_entries "        [json_string $edge]: {[join $fields {, }]}"
-      puts [format "time_stages: %s %s %s driver_delay %.5f driver_slew %.5f net_delay %.5f receiver_slew %.5f%s" \
-              $calculator $name $edge {*}[dict values $figures] \
+      puts [format "time_stages: %s %s %s driver_delay %.5f driver_slew %.5f net_delay %.5f receiver_slew %.5f\
+                    stage_delay %.5f%s" $calculator $name $edge {*}[dict values $figures] \
               [expr {$calculator eq "prima" ? ($edge in $simulated_edges ? " ccs" : " table") : ""}]]
     }
     lappend stage_entries "      [json_string $name]: {\n[join $edge_entries ",\n"]\n      }"

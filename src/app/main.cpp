@@ -10,6 +10,7 @@
 #include "liberty/writer.hpp"
 #include "path/plan.hpp"
 #include "report/bounds.hpp"
+#include "report/listing.hpp"
 #include "report/pending.hpp"
 #include "spice/runner.hpp"
 #include "stage/flow.hpp"
@@ -58,8 +59,7 @@ std::string run_name(const std::string& plan)
     return plan + "-" + commit + "-" + date;
 }
 
-// Characterises the plan's cells unless only the wire stages are asked for, then runs the stages.
-// Wire stages of one corner; true when they miss or cannot be timed.
+// Wire stages of one corner; true when the stage check fails.
 bool run_plan_stages(const CharacterizeSetup& setup, const Plan& plan, const std::vector<WireFamily>& families,
                      const std::string& liberty, const std::string& build, const std::string& run,
                      const std::string& command, SpiceRunner& runner)
@@ -68,13 +68,23 @@ bool run_plan_stages(const CharacterizeSetup& setup, const Plan& plan, const std
         return false;
     std::string folder = build + "/stages/" + plan.name + "/" + setup.corner.name;
     StageRun stages = run_stages(setup, plan, families, liberty, folder, run, command, runner, std::cout);
-    std::string report = build + "/report/" + plan.name + "/wire_stages.md";
-    write_atomically(report, stages.report);
-    write_atomically(build + "/report/" + plan.name + "/wire_stages.csv", stages.figures);
-    std::cout << "wrote " << report << " and wire_stages.csv beside it\n";
-    if (!stages.holds)
-        std::cout << "wire stages miss the stage bound under " << setup.bounds.delay_calculator << "\n";
+    std::string reports = build + "/report/" + plan.name;
+    write_atomically(reports + "/wire_stages.md", stages.report);
+    write_atomically(reports + "/wire_stages.csv", stages.figures);
+    write_atomically(reports + "/stage_rows.txt", "# stage rows of run " + run + ", for " + plan.pending + "\n" +
+                                                      stages.rows);
+    std::cout << "wrote " << reports << "/wire_stages.md, wire_stages.csv and stage_rows.txt\n";
     return !stages.holds;
+}
+
+int copy_rows(const std::string& kind, const std::string& rows, const std::string& pending)
+{
+    if (kind != "stage")
+        fail("copy-rows copies stage rows only, not " + kind);
+    std::string text = replace_rows(read_text(pending), pending, read_text(rows), rows, kind);
+    write_atomically(pending, text);
+    std::cout << "copied the " << kind << ": rows of " << rows << " into " << pending << "\n";
+    return 0;
 }
 
 int run_plan(const std::string& plan_path, int jobs, const std::string& build, bool characterise)
@@ -224,6 +234,8 @@ std::string usage()
            "                                    and time the plan's wire stages with it\n"
            "  stages PLAN                       time the wire stages with the Liberty a run already wrote\n"
            "  check-pending FILE                list the pending rows of FILE, fail if an accuracy row is pending\n"
+           "  copy-rows KIND ROWS PENDING       replace the KIND: rows of the pending list PENDING by those of the\n"
+           "                                    file ROWS that a run wrote (KIND is stage)\n"
            "  map-check LIBERTY DESIGN --top NAME\n"
            "                                    map the Verilog DESIGN, top module NAME, to LIBERTY with Yosys\n"
            "  help                              print this text\n"
@@ -264,6 +276,11 @@ int main(int argc, char** argv)
         std::string command = argv[1];
         if (command == "map-check")
             return map_check(argc - 1, argv + 1);
+        if (command == "copy-rows") {
+            if (argc != 5)
+                fail("usage: headtail copy-rows KIND ROWS PENDING");
+            return copy_rows(argv[2], argv[3], argv[4]);
+        }
         po::options_description options("options");
         options.add_options()
             ("jobs,j", po::value<int>()->default_value(default_workers()), "ngspice workers")

@@ -114,6 +114,7 @@ Plan read_plan(const std::string& path)
         stages.lengths_um = positive_list(table, "stages.lengths_um", path, 1);
         stages.input_slews = positive_list(table, "stages.input_slews_ps", path, 1e-12);
         stages.segments = static_cast<int>(required<int64_t>(table, "stages.segments", path));
+        plan.pending = required<std::string>(table, "pending", path);
         if (stages.segments < 1)
             fail_at(path, 0, "[stages] segments must be 1 or more");
     }

@@ -48,6 +48,7 @@ struct Plan {
     std::vector<double> lengths_um;
     std::string families;
     std::string bounds;
+    std::string pending;               // the pending list that stage rows are checked against
     GridSettings grid;
     StagePlan stages;                  // none where the plan has no [stages]
 };

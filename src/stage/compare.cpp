@@ -2,8 +2,11 @@
 
 #include "kit/error.hpp"
 
+#include <algorithm>
 #include <cmath>
+#include <cstdio>
 #include <nlohmann/json.hpp>
+#include <tuple>
 #include <utility>
 
 namespace headtail {
@@ -16,14 +19,16 @@ struct FigureField {
     const char* name;
     double StageFigures::*value;
     bool delay;   // held to the delay bound, else to the slew bound
+    bool gated;
     Worst GroupWorst::*worst;
 };
 
 const FigureField figure_fields[] = {
-    {"driver_delay", &StageFigures::driver_delay, true, &GroupWorst::driver_delay},
-    {"driver_slew", &StageFigures::driver_slew, false, &GroupWorst::driver_slew},
-    {"net_delay", &StageFigures::net_delay, true, &GroupWorst::net_delay},
-    {"receiver_slew", &StageFigures::receiver_slew, false, &GroupWorst::receiver_slew},
+    {"stage_delay", &StageFigures::stage_delay, true, true, &GroupWorst::stage_delay},
+    {"receiver_slew", &StageFigures::receiver_slew, false, true, &GroupWorst::receiver_slew},
+    {"driver_delay", &StageFigures::driver_delay, true, false, &GroupWorst::driver_delay},
+    {"driver_slew", &StageFigures::driver_slew, false, false, &GroupWorst::driver_slew},
+    {"net_delay", &StageFigures::net_delay, true, false, &GroupWorst::net_delay},
 };
 
 const char* const edges[] = {"rise", "fall"};
@@ -96,6 +101,11 @@ StaStageResults read_stage_json(const std::string& path, const std::vector<std::
     return results;
 }
 
+bool FigureComparison::holds() const
+{
+    return std::fabs(error) <= allowed;
+}
+
 StageComparison compare_stages(const std::vector<StageTiming>& ngspice, const StaStageResults& results,
                                const std::string& calculator, const Bound& delay, const Bound& slew)
 {
@@ -129,14 +139,15 @@ StageComparison compare_stages(const std::vector<StageTiming>& ngspice, const St
                 row.stage = timing.stage;
                 row.edge = edge;
                 row.figure = field.name;
+                row.gated = field.gated;
                 row.sta = model.*field.value;
                 row.ngspice = reference.*field.value;
-                row.error = std::fabs(row.sta - row.ngspice);
+                row.error = row.sta - row.ngspice;
                 row.allowed = bound.allowed(row.ngspice);
-                row.holds = bound.holds(row.sta, row.ngspice);
                 comparison.figures.push_back(row);
-                (field.delay ? delays : slews)
-                    .push_back({row.sta, row.ngspice, row.stage + " " + row.edge + " " + row.figure});
+                if (field.gated)
+                    (field.delay ? delays : slews)
+                        .push_back({row.sta, row.ngspice, row.stage + " " + row.edge + " " + row.figure});
             }
         }
     }
@@ -173,6 +184,115 @@ std::vector<GroupWorst> worst_per_group(const StageComparison& comparison, const
         worsts.push_back(worst);
     }
     return worsts;
+}
+
+namespace {
+
+std::string length_text(double length_um)
+{
+    char text[32];
+    std::snprintf(text, sizeof text, "%gum", length_um);
+    return text;
+}
+
+std::string figure_words(const std::string& figure)
+{
+    std::string words = figure;
+    std::replace(words.begin(), words.end(), '_', ' ');
+    return words;
+}
+
+double share(const FigureComparison& row)
+{
+    return std::fabs(row.error) / row.allowed;
+}
+
+}  // namespace
+
+std::string StageVerdict::key() const
+{
+    return "stage:" + driver + "/" + family + "/" + length_text(length_um);
+}
+
+std::string StageVerdict::reason(const std::string& run) const
+{
+    char text[400];
+    std::snprintf(text, sizeof text,
+                  "misses the stage bound: %s, %s, %g ps ramp, OpenSTA %.2f ps against ngspice %.2f ps, "
+                  "%+.2f ps (%+.1f%%) with %.2f ps allowed",
+                  figure_words(worst.figure).c_str(), worst.edge.c_str(), input_slew * 1e12, worst.sta * 1e12,
+                  worst.ngspice * 1e12, worst.error * 1e12, 100 * worst.error / std::fabs(worst.ngspice),
+                  worst.allowed * 1e12);
+    return std::string(text) + " (run " + run + ")";
+}
+
+std::vector<StageVerdict> stage_verdicts(const StageComparison& comparison, const std::map<std::string, Stage>& stages)
+{
+    using Group = std::tuple<std::string, std::string, double>;
+    std::map<Group, StageVerdict> verdicts;
+    std::map<Group, bool> seen;
+    auto group_of = [&](const std::string& name) {
+        auto stage = stages.find(name);
+        if (stage == stages.end())
+            fail("stage " + name + " is not in the stage list");
+        const Stage& found = stage->second;
+        Group group{found.driver, found.wire.family, found.wire.length_um};
+        StageVerdict& verdict = verdicts[group];
+        verdict.driver = found.driver;
+        verdict.family = found.wire.family;
+        verdict.length_um = found.wire.length_um;
+        return std::pair<Group, const Stage*>{group, &found};
+    };
+
+    for (const FigureComparison& row : comparison.figures) {
+        auto [group, stage] = group_of(row.stage);
+        if (!row.gated)
+            continue;
+        StageVerdict& verdict = verdicts[group];
+        if (!seen[group] || share(row) > share(verdict.worst)) {
+            verdict.worst = row;
+            verdict.input_slew = stage->input_slew;
+            seen[group] = true;
+        }
+        if (!row.holds())
+            verdict.holds = false;
+    }
+    for (const std::string& fallback : comparison.fallbacks)
+        verdicts[group_of(fallback.substr(0, fallback.find(' '))).first].holds = false;
+
+    std::vector<StageVerdict> ordered;
+    for (const auto& [group, verdict] : verdicts) {
+        if (!seen[group])
+            fail("stage " + verdict.key() + " has no gated figure");
+        ordered.push_back(verdict);
+    }
+    return ordered;
+}
+
+std::vector<TrustLength> trust_lengths(const std::vector<StageVerdict>& verdicts)
+{
+    std::map<std::pair<std::string, std::string>, std::vector<const StageVerdict*>> groups;
+    for (const StageVerdict& verdict : verdicts)
+        groups[{verdict.driver, verdict.family}].push_back(&verdict);
+
+    std::vector<TrustLength> lengths;
+    for (auto& [group, members] : groups) {
+        std::sort(members.begin(), members.end(),
+                  [](const StageVerdict* a, const StageVerdict* b) { return a->length_um < b->length_um; });
+        TrustLength trust;
+        trust.driver = group.first;
+        trust.family = group.second;
+        for (const StageVerdict* verdict : members) {
+            if (trust.first_miss_um == 0 && !verdict->holds)
+                trust.first_miss_um = verdict->length_um;
+            else if (trust.first_miss_um == 0)
+                trust.length_um = verdict->length_um;
+            else if (verdict->holds)
+                trust.holding_beyond.push_back(verdict->length_um);
+        }
+        lengths.push_back(trust);
+    }
+    return lengths;
 }
 
 }  // namespace headtail

@@ -178,8 +178,10 @@ StageTiming stage_timing(const TaggedPoint& point, const LibertyHeader& header, 
         figures.driver_slew = std::fabs(point.at("drvhi" + e) - point.at("drvlo" + e)) * derate;
         figures.net_delay = point.at("pin" + e) - point.at("drv" + e);
         figures.receiver_slew = std::fabs(point.at("pinhi" + e) - point.at("pinlo" + e)) * derate;
-        if (!(figures.driver_delay > 0) || !(figures.driver_slew > 0) || !(figures.receiver_slew > 0))
-            fail(edge_name + "driver delay or a slew is not positive");
+        figures.stage_delay = point.at("pin" + e) - point.at("in" + e);
+        if (!(figures.driver_delay > 0) || !(figures.stage_delay > 0) || !(figures.driver_slew > 0) ||
+            !(figures.receiver_slew > 0))
+            fail(edge_name + "driver delay, stage delay or a slew is not positive");
         return figures;
     };
 

@@ -1,5 +1,6 @@
 // Wire stages of a run: ngspice decks, the views OpenSTA reads, timing under every delay
-// calculator and the comparison, with the sign-off calculator held to the stage bound.
+// calculator, the comparison, and the check of the stages that miss under the sign-off calculator
+// against their rows in the pending list.
 #pragma once
 
 #include "characterize/combinational.hpp"
@@ -13,10 +14,10 @@
 namespace headtail {
 
 struct StageRun {
-    bool holds = false;      // every figure of the sign-off calculator within its bound
-    std::string report;      // Markdown, worst error per calculator, family and length
-    std::string misses;      // one line for each figure that misses
+    bool holds = false;      // the stage check passed: every miss listed, no stale or unmeasured row
+    std::string report;      // Markdown: trust lengths, listed stages, worst errors per calculator
     std::string figures;     // CSV of every figure under every calculator
+    std::string rows;        // pending rows of the stages that miss under the sign-off calculator
 };
 
 // folder receives the views, the sta log and its JSON; liberty is the run's written library, and

@@ -161,7 +161,15 @@ TEST(ReadPlan, Stages)
     EXPECT_EQ(full.stages.segments, 50);
     ASSERT_EQ(full.stages.input_slews.size(), 2u);
     EXPECT_DOUBLE_EQ(full.stages.input_slews[1], 120e-12);
-    EXPECT_TRUE(read_plan("plans/ci.toml").stages.empty());
+    EXPECT_EQ(full.pending, "signoff/pending");
+
+    // CI times the whole stage grid of the main job
+    Plan ci = read_plan("plans/ci.toml");
+    EXPECT_EQ(ci.stages.drivers, full.stages.drivers);
+    EXPECT_EQ(ci.stages.lengths_um, full.stages.lengths_um);
+    EXPECT_EQ(ci.stages.input_slews, full.stages.input_slews);
+    EXPECT_EQ(ci.stages.segments, full.stages.segments);
+    EXPECT_EQ(ci.pending, full.pending);
 
     std::vector<WireFamily> families{{"metal5", "Metal5", 0.2, 1, 0.515, 0.08883e-15},
                                      {"lowcap", "Metal5", 0.2, 2.8, 1.442, 0.03172e-15}};
@@ -182,4 +190,9 @@ TEST(ReadPlan, Stages)
     std::string none = text;
     none.replace(none.find("segments = 50"), 13, "segments = 0");
     EXPECT_THROW(read_plan(folder.write("none.toml", none)), Error);
+
+    // stages need the pending list their rows are checked against
+    std::string unlisted = text;
+    unlisted.replace(unlisted.find("pending = \"signoff/pending\"\n"), 27, "");
+    EXPECT_THROW(read_plan(folder.write("unlisted.toml", unlisted)), Error);
 }

@@ -13,9 +13,10 @@ TEST(Pending, UnbuiltAndPresenceRowsPass)
                               "unbuilt:paths  path views are not built\n"
                               "\n"
                               "headtail:liberty:sg13g2_dfrbp_1/typ_1p20V_25C/present  not characterised yet\n"
-                              "budget:ci-characterisation  21 min on 2 cores against 18\n",
+                              "budget:ci-characterisation  21 min on 2 cores against 18\n"
+                              "stage:sg13g2_buf_8/lowcap/1000um  misses the stage bound\n",
                               "pending");
-    ASSERT_EQ(rows.size(), 3u);
+    ASSERT_EQ(rows.size(), 4u);
     EXPECT_EQ(rows[0].key, "unbuilt:paths");
     EXPECT_EQ(rows[0].reason, "path views are not built");
     EXPECT_EQ(rows[0].line, 2);
@@ -23,6 +24,7 @@ TEST(Pending, UnbuiltAndPresenceRowsPass)
     EXPECT_EQ(rows[1].line, 4);
     EXPECT_EQ(classify(rows[1], "pending"), RowKind::presence);
     EXPECT_EQ(classify(rows[2], "pending"), RowKind::budget);
+    EXPECT_EQ(classify(rows[3], "pending"), RowKind::stage);
     EXPECT_NO_THROW(check_pending(rows, "pending"));
 }
 

@@ -1,4 +1,4 @@
-// sta/time_stages.tcl on two wire stages of the committed Liberty, and on a copy without voltage_map.
+// sta/time_stages.tcl on three wire stages of the committed Liberty, and on a copy without voltage_map.
 #include "kit/error.hpp"
 #include "spice/runner.hpp"
 #include "stage/compare.hpp"
@@ -6,7 +6,9 @@
 #include "temporary_folder.hpp"
 
 #include <gtest/gtest.h>
+#include <nlohmann/json.hpp>
 
+#include <cmath>
 #include <filesystem>
 #include <iostream>
 #include <regex>
@@ -15,11 +17,14 @@
 
 using namespace headtail;
 namespace fs = std::filesystem;
+using nlohmann::json;
 
 namespace {
 
 const std::vector<std::string> calculators{"dmp_ceff_elmore", "dmp_ceff_two_pole", "arnoldi", "prima", "ccs_ceff"};
-const std::vector<std::string> stage_names{"buf_8_metal5_250um_30ps", "buf_8_metal5_500um_30ps"};
+const std::vector<std::string> stage_names{"buf_8_metal5_250um_30ps", "buf_8_metal5_500um_30ps",
+                                           "buf_8_metal5_1000um_30ps"};
+const std::string long_stage = "buf_8_metal5_1000um_30ps";
 
 struct StaRun {
     int status = 0;
@@ -27,24 +32,41 @@ struct StaRun {
     std::string json;
 };
 
-StaRun time_stages(const TemporaryFolder& folder, const std::string& liberty)
+std::string committed_liberty()
+{
+    return fs::current_path().string() + "/liberty/headtail_typ_1p20V_25C.lib";
+}
+
+// Without calculator names the script times the five calculators in its own order.
+StaRun time_stages(const TemporaryFolder& folder, const std::string& liberty, const std::string& label = "stages",
+                   const std::string& calculator_names = "")
 {
     std::string root = fs::current_path().string();
     std::string cases = root + "/tests/cases/sta/";
-    std::string log = (folder.path / "sta.log").string();
+    std::string log = (folder.path / (label + ".log")).string();
     StaRun run;
-    run.json = (folder.path / "stages.json").string();
+    run.json = (folder.path / (label + ".json")).string();
+    std::string names;
+    for (const std::string& name : stage_names)
+        names += (names.empty() ? "" : " ") + name;
+    std::vector<std::pair<std::string, std::string>> environment{{"STAGE_LIB", liberty},
+                                                                 {"STAGE_VERILOG", cases + "wire_stages.v"},
+                                                                 {"STAGE_TOP", "wire_stages"},
+                                                                 {"STAGE_SDC", cases + "wire_stages.sdc"},
+                                                                 {"STAGE_SPEF", cases + "wire_stages.spef"},
+                                                                 {"STAGE_NAMES", names},
+                                                                 {"STAGE_JSON", run.json}};
+    if (!calculator_names.empty())
+        environment.emplace_back("STAGE_CALCULATORS", calculator_names);
     run.status = run_program({find_program("sta"), "-no_init", "-no_splash", "-exit", root + "/sta/time_stages.tcl"},
-                             folder.path.string(), log,
-                             {{"STAGE_LIB", liberty},
-                              {"STAGE_VERILOG", cases + "wire_stages.v"},
-                              {"STAGE_TOP", "wire_stages"},
-                              {"STAGE_SDC", cases + "wire_stages.sdc"},
-                              {"STAGE_SPEF", cases + "wire_stages.spef"},
-                              {"STAGE_NAMES", stage_names[0] + " " + stage_names[1]},
-                              {"STAGE_JSON", run.json}});
+                             folder.path.string(), log, environment);
     run.log = read_text(log);
     return run;
+}
+
+json read_json(const std::string& path)
+{
+    return json::parse(read_text(path));
 }
 
 }  // namespace
@@ -52,7 +74,7 @@ StaRun time_stages(const TemporaryFolder& folder, const std::string& liberty)
 TEST(TimeStages, FiveCalculatorsWithPrimaOnTheCcsTables)
 {
     TemporaryFolder folder;
-    StaRun run = time_stages(folder, fs::current_path().string() + "/liberty/headtail_typ_1p20V_25C.lib");
+    StaRun run = time_stages(folder, committed_liberty());
     std::cout << run.log;
     ASSERT_EQ(run.status, 0);
 
@@ -67,6 +89,100 @@ TEST(TimeStages, FiveCalculatorsWithPrimaOnTheCcsTables)
         EXPECT_GT(prima.rise.net_delay, 0) << name;
         EXPECT_GT(prima.fall.receiver_slew, prima.fall.driver_slew) << name;
     }
+}
+
+// dmp_ceff_two_pole times its own two-pole reduction of the detailed SPEF, so its long stage has a
+// net delay near Elmore's and a receiver slew of its own.
+TEST(TimeStages, TwoPoleTimesItsOwnReduction)
+{
+    TemporaryFolder folder;
+    StaRun run = time_stages(folder, committed_liberty());
+    std::cout << run.log;
+    ASSERT_EQ(run.status, 0);
+
+    json figures = read_json(run.json).at("calculators");
+    for (const char* edge : {"rise", "fall"}) {
+        const json& two_pole = figures.at("dmp_ceff_two_pole").at(long_stage).at(edge);
+        const json& elmore = figures.at("dmp_ceff_elmore").at(long_stage).at(edge);
+        EXPECT_GT(two_pole.at("net_delay").get<double>(), 0.5 * elmore.at("net_delay").get<double>()) << edge;
+        EXPECT_NE(two_pole.at("receiver_slew").get<double>(), two_pole.at("driver_slew").get<double>()) << edge;
+    }
+}
+
+// The figures are rounded to 1 fs. On this stage a swapped edge is off by about 5 ps and a doubled
+// figure by about 100 ps.
+TEST(TimeStages, StageDelayFromArrivalsIsDriverDelayPlusNetDelay)
+{
+    TemporaryFolder folder;
+    StaRun run = time_stages(folder, committed_liberty());
+    std::cout << run.log;
+    ASSERT_EQ(run.status, 0);
+
+    json document = read_json(run.json);
+    double time_unit = document.at("time_unit_s").get<double>();
+    const json& stage = document.at("calculators").at("dmp_ceff_elmore").at(long_stage);
+    auto seconds = [&](const char* edge, const char* figure) {
+        return stage.at(edge).at(figure).get<double>() * time_unit;
+    };
+    const double tolerance = 10e-15;
+
+    double rise_sum = seconds("rise", "driver_delay") + seconds("rise", "net_delay");
+    double fall_sum = seconds("fall", "driver_delay") + seconds("fall", "net_delay");
+    ASSERT_GT(std::abs(rise_sum - fall_sum), 100 * tolerance);
+    EXPECT_NEAR(seconds("rise", "stage_delay"), rise_sum, tolerance);
+    EXPECT_NEAR(seconds("fall", "stage_delay"), fall_sum, tolerance);
+}
+
+// A calculator timed alone finds nothing that another reduced before it, so each must give the same
+// figures there as after the others, in either order.
+TEST(TimeStages, EachCalculatorTimesTheDetailedSpef)
+{
+    TemporaryFolder folder;
+    std::string liberty = committed_liberty();
+    const std::string backward = "ccs_ceff prima arnoldi dmp_ceff_two_pole dmp_ceff_elmore";
+    std::vector<json> runs;
+    for (const std::string& order : {std::string(), backward}) {
+        StaRun run = time_stages(folder, liberty, order.empty() ? "forward" : "backward", order);
+        ASSERT_EQ(run.status, 0) << run.log;
+        runs.push_back(read_json(run.json).at("calculators"));
+    }
+
+    for (const std::string& calculator : calculators) {
+        StaRun run = time_stages(folder, liberty, calculator, calculator);
+        ASSERT_EQ(run.status, 0) << run.log;
+        json alone = read_json(run.json).at("calculators").at(calculator);
+        EXPECT_EQ(runs[0].at(calculator), alone) << calculator << " after the calculators before it";
+        EXPECT_EQ(runs[1].at(calculator), alone) << calculator << " in the backward order";
+    }
+}
+
+// Why the script reads the detailed SPEF for dmp_ceff_two_pole. In sta 3.1.0, read_spef -reduce after
+// selecting it leaves a pi Elmore model, on which it reports no net delay and passes the driver slew
+// through. A later sta that reduces to poles and residues there fails this test.
+TEST(TimeStages, ReduceFlagLeavesTwoPoleWithoutNetDelay)
+{
+    TemporaryFolder folder;
+    std::string cases = fs::current_path().string() + "/tests/cases/sta/";
+    std::string stage = "buf_8_metal5_1000um_30ps";
+    std::string script = folder.write("reduce.tcl",
+        "read_liberty " + committed_liberty() + "\n"
+        "read_verilog " + cases + "wire_stages.v\n"
+        "link_design wire_stages\n"
+        "read_sdc " + cases + "wire_stages.sdc\n"
+        "set_delay_calculator dmp_ceff_two_pole\n"
+        "read_spef -reduce " + cases + "wire_stages.spef\n"
+        "sta::find_delays\n"
+        "set edge [get_timing_edges -from d_" + stage + "/X -to r_" + stage + "/A]\n"
+        "puts \"reduced net delay [get_property $edge delay_max_rise] [get_property $edge delay_max_fall]\"\n");
+    std::string log = (folder.path / "reduce.log").string();
+    int status = run_program({find_program("sta"), "-no_init", "-no_splash", "-exit", script}, folder.path.string(), log,
+                             {});
+    std::string text = read_text(log);
+    ASSERT_EQ(status, 0) << text;
+    std::smatch match;
+    ASSERT_TRUE(std::regex_search(text, match, std::regex("reduced net delay (\\S+) (\\S+)"))) << text;
+    EXPECT_EQ(std::stod(match[1]), 0.0);
+    EXPECT_EQ(std::stod(match[2]), 0.0);
 }
 
 TEST(TimeStages, LibertyWithoutVoltageMapFails)

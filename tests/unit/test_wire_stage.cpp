@@ -110,6 +110,12 @@ TEST(WireStage, FiguresOfAHandLine)
     EXPECT_NEAR(timing.fall.net_delay, 24e-12, 1e-16);
     EXPECT_NEAR(timing.fall.receiver_slew, 57e-12, 1e-16);
 
+    // stage delay from the input and receiver crossings, equal to the split's sum on both edges
+    EXPECT_NEAR(timing.rise.stage_delay, 100e-12, 1e-16);
+    EXPECT_NEAR(timing.fall.stage_delay, 104e-12, 1e-16);
+    EXPECT_NEAR(timing.rise.stage_delay, timing.rise.driver_delay + timing.rise.net_delay, 1e-16);
+    EXPECT_NEAR(timing.fall.stage_delay, timing.fall.driver_delay + timing.fall.net_delay, 1e-16);
+
     // receiver pin rising on the falling edge
     TaggedPoint wrong = hand_point();
     wrong.values["pindir2"] = 1;
