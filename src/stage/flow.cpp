@@ -197,8 +197,10 @@ StageRun run_stages(const CharacterizeSetup& setup, const Plan& plan, const std:
            << " ps for the slew, whichever is larger) under the sign-off calculator " << bounds.delay_calculator
            << ". The split at the driver output (driver delay, driver slew and net delay) is shown beside them "
            << "without a bound, because a wire's resistance shields the driver, so its output is no ramp and each "
-           << "calculator splits the stage at that pin by its own convention. dmp_ceff_two_pole is timed on the "
-           << "SPEF read with `read_spef -reduce`, the other calculators on the detailed SPEF. Each table cell gives "
+           << "calculator splits the stage at that pin by its own convention. Every calculator reads the detailed "
+           << "SPEF afresh after it is selected, so dmp_ceff_two_pole times its own two-pole reduction. "
+           << "`read_spef -reduce` does not serve it, because in OpenSTA 3.1.0 it leaves a pi Elmore model, on which "
+           << "dmp_ceff_two_pole gives no net delay. Each table cell gives "
            << "the worst error of OpenSTA against ngspice over both drivers, both edges and every input slew of "
            << "that family and length, with its share of the bound for the gated figures.\n\n"
            << "## Trust lengths under " << bounds.delay_calculator << "\n\n"
