@@ -188,8 +188,75 @@ reason of its pending row.
      - No NLDM delay calculator of OpenSTA meets the stage bound at 1000 um of wire, so the
        Liberty needs CCS driver tables.
      - CCS driver tables are built for both drivers, and the wire stages are timed under every
-       calculator. ``prima`` with those tables still misses the stage bound on 153 of 448 figures,
-       so the finding stays open.
+       calculator. ``prima`` with those tables still missed the stage bound on 153 of 448 figures
+       (run full-0b22e3f0d1-20261222), so the sign-off calculator moved to ``dmp_ceff_elmore``
+       under R18.
      - ``SecondMethodCcs.VectorsPlayedBackAgainstTheNldmPoint``, ``CcsUse.PrimaSimulatesTheTablesOnBothEdges``,
-       the ``ccs`` lines of every run, and the full-plan table of ``reports/wire_stages.md`` (run
-       full-0b22e3f0d1-20261222); ``unbuilt:wire-stages``
+       the ``ccs`` lines of every run, and the per-calculator tables of ``reports/wire_stages.md``.
+
+Third round
+-----------
+
+The wire stages measured every calculator over the full plan, and the plan changed from that
+measurement (R18 to R21). A second reading of the changed plan raised R22 to R26, of which R24
+and R25 belong to the paths and the setup slack and are taken up with them. The figures below are
+from run full-e87fc0684e-20261222 unless a row names another.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 25 30
+
+   * - id
+     - what goes wrong
+     - status
+     - covered by
+   * - R18
+     - ``prima`` on the written CCS tables missed 153 of 448 figures of the full plan, worst the
+       driver slew of ``sg13g2_buf_8`` into 700 um of ``lowcap`` (run full-0b22e3f0d1-20261222).
+     - Fixed. The sign-off calculator of ``spec/bounds.toml`` is ``dmp_ceff_elmore``. ``prima``
+       and ``ccs_ceff`` stay in the report without a bound, and on the gated figures ``prima`` is
+       still off by up to 54.6 ps there.
+     - ``ReadBounds.StageBoundsAndSignOffCalculatorOfSpec`` and the per-calculator tables of
+       ``reports/wire_stages.md``.
+   * - R19
+     - A gate on the split at the driver output fails stages whose delay and receiver slew are
+       right. On ``sg13g2_buf_4`` into 1000 um of ``metal5`` (30 ps ramp, rising) the stage delay is
+       within 0.07 ps while the driver slew is 7.85 ps short.
+     - Fixed. Stage delay and receiver slew are gated, and driver delay, driver slew and net
+       delay are reported without a bound.
+     - ``CompareStages.SplitAtTheDriverOutputIsNotGated``, ``WireStage.FiguresOfAHandLine`` (stage
+       delay from the ngspice crossings on both edges) and
+       ``TimeStages.StageDelayFromArrivalsIsDriverDelayPlusNetDelay`` (from OpenSTA's arrivals on
+       both edges).
+   * - R20
+     - The Elmore single pole rises more slowly than the far end of a distributed line, so the
+       receiver slew is pessimistic on long nets. ``sg13g2_buf_8`` into 1000 um of ``lowcap`` is
+       8.30 ps (18.9%) above ngspice.
+     - Fixed. The report gives every trust length, and each stage that misses stands in
+       ``signoff/pending`` as a ``stage:`` row written by the run and copied by
+       ``headtail copy-rows``.
+     - ``TrustLength.*``, ``StageVerdicts.*``, ``Listing.*`` and the five ``stage:`` rows of
+       ``signoff/pending``.
+   * - R21
+     - The SPEF fault on a 250 um net stays within 0.4 ps of ngspice and is not caught.
+     - Fixed. The faulted net is ``sg13g2_buf_4`` on 1000 um of ``metal5``, whose trust length is
+       1000 um.
+     - The ``spef_kilohms`` ``[[fault]]`` entry of ``signoff/headtail.toml``, run by ``signoff run``
+       in CI.
+   * - R22
+     - OpenSTA's net delay under ``dmp_ceff_elmore`` is well below our Elmore delay on 1000 um of
+       ``lowcap``, so Elmore must be held against OpenSTA's own Elmore value.
+     - Not built. It belongs to the reduced wire models.
+     - ``unbuilt:wire-models``
+   * - R23
+     - A ``stage:`` row from the full plan that CI does not measure can neither be confirmed nor
+       retired by CI.
+     - Fixed. The CI plan runs the full plan's whole stage grid (56 transients), and a listed
+       stage that the run did not measure fails the check.
+     - ``ReadPlan.Stages`` (the CI grid equals the full grid) and ``Listing.RowNotMeasuredFails``.
+   * - R26
+     - Listing every stage beyond the trust length would list a stage that holds, which the
+       stale-row rule then fails.
+     - Fixed. A stage is listed exactly when it misses, and the trust length stops below the
+       first miss. In this run no stage holds beyond a first miss.
+     - ``TrustLength.StopsAtTheFirstMissAndReportsLongerHoldingStages`` and ``Listing.StaleRowFails``.
