@@ -200,7 +200,7 @@ Third round
 The wire stages measured every calculator over the full plan, and the plan changed from that
 measurement (R18 to R21). A second reading of the changed plan raised R22 to R26, of which R24
 and R25 belong to the paths and the setup slack and are taken up with them. The figures below are
-from run full-e87fc0684e-20261222 unless a row names another.
+from run full-6b4f494546-20261222 unless a row names another.
 
 .. list-table::
    :header-rows: 1

@@ -92,7 +92,7 @@ calculator without a bound, because the wire's resistance shields the driver, it
 ramp, and each calculator splits the stage at that pin by its own convention. On
 `sg13g2_buf_4` with 1000 um of `metal5`, a 30 ps ramp and a rising output, for example, the stage
 delay under `dmp_ceff_elmore` is within 0.1 ps of ngspice while the driver slew is 7.8 ps short
-(run full-e87fc0684e-20261222).
+(run full-6b4f494546-20261222).
 
 The trust length of a driver and family is the longest length of the plan's grid up to which every
 stage holds on both edges and every input ramp. A stage that misses stands in `signoff/pending`
@@ -105,7 +105,7 @@ first miss that holds again is reported as holding and not listed. The run write
 replaces the `stage:` rows of the list with them. The stage check fails the run when a stage
 misses and is not listed, when a listed stage holds on every figure, when a listed stage was not
 measured by the run, and on a row whose key it cannot read. The full plan gave these trust
-lengths (run full-e87fc0684e-20261222).
+lengths (run full-6b4f494546-20261222).
 
 | driver | family | trust length | first miss |
 |---|---|---|---|
@@ -128,8 +128,9 @@ trust lengths.
 Note that `read_spef -reduce` does not serve `dmp_ceff_two_pole` in OpenSTA 3.1.0. It reduces to a
 pi Elmore model even with that calculator selected, and on that model `dmp_ceff_two_pole` reports
 no net delay and passes the driver slew through (`TimeStages.ReduceFlagLeavesTwoPoleWithoutNetDelay`).
-With the detailed SPEF it makes its own two-pole reduction, and on 1000 um of `metal5` its net
-delay is 24.3 ps.
+With the detailed SPEF it makes its own two-pole reduction. For `sg13g2_buf_8` on 1000 um of
+`metal5` with a 30 ps ramp its rising net delay is 24.3 ps against 25.9 ps in ngspice (run
+full-6b4f494546-20261222).
 
 `tests/faults/spef_kilohms.patch` prints the resistances of one net, `sg13g2_buf_4` on 1000 um of
 `metal5` with the 30 ps ramp, in kilohms under the ohm header. Its `[[fault]]` entry in
