@@ -41,6 +41,66 @@ std::vector<double> positive_list(const toml::table& table, const std::string& k
     return values;
 }
 
+std::vector<std::string> cell_list(const toml::table& table, const std::string& key, const Plan& plan,
+                                   const std::string& path)
+{
+    const toml::array* list = table.at_path(key).as_array();
+    if (list == nullptr || list->empty())
+        fail_at(path, 0, "plan key " + key + " must be a list of cells of the plan");
+    std::vector<std::string> names;
+    for (const toml::node& node : *list) {
+        auto name = node.value<std::string>();
+        if (!name || std::find(plan.cells.begin(), plan.cells.end(), *name) == plan.cells.end())
+            fail_at(path, static_cast<int>(node.source().begin.line), "plan key " + key + " must name cells of the plan");
+        names.push_back(*name);
+    }
+    return names;
+}
+
+PathPlan read_path_plan(const toml::table& table, const Plan& plan, const std::string& path)
+{
+    PathPlan paths;
+    paths.launch = cell_list(table, "paths.launch", plan, path);
+    paths.capture = cell_list(table, "paths.capture", plan, path);
+    paths.clock_slew = positive(table, "paths.clock_slew_ps", path, 1e-12);
+    paths.clock_period = positive(table, "paths.clock_period_ns", path, 1e-9);
+    paths.segments = static_cast<int>(required<int64_t>(table, "paths.segments", path));
+    if (paths.segments < 1)
+        fail_at(path, 0, "[paths] segments must be 1 or more");
+    if (plan.pending.empty())
+        fail_at(path, 0, "a plan with [paths] needs the pending list its path rows are checked against");
+
+    // a fixed list, or drivers crossed with every family and length
+    bool crossed = table.at_path("paths.drivers") || table.at_path("paths.lengths_um");
+    const toml::array* list = table.at_path("paths.path").as_array();
+    if ((list != nullptr) == crossed)
+        fail_at(path, 0, "[paths] needs either drivers and lengths_um or a list of [[paths.path]], not both");
+    if (crossed) {
+        paths.drivers = cell_list(table, "paths.drivers", plan, path);
+        paths.lengths_um = positive_list(table, "paths.lengths_um", path, 1);
+        return paths;
+    }
+    for (const toml::node& node : *list) {
+        const toml::table* entry = node.as_table();
+        int line = static_cast<int>(node.source().begin.line);
+        if (entry == nullptr)
+            fail_at(path, line, "[[paths.path]] must be a table");
+        PathEntry wired;
+        wired.driver = required<std::string>(*entry, "driver", path);
+        wired.family = required<std::string>(*entry, "family", path);
+        wired.length_um = positive(*entry, "length_um", path, 1);
+        if (std::find(plan.cells.begin(), plan.cells.end(), wired.driver) == plan.cells.end())
+            fail_at(path, line, "path driver " + wired.driver + " is not a cell of the plan");
+        for (const PathEntry& other : paths.list)
+            if (other.driver == wired.driver && other.family == wired.family && other.length_um == wired.length_um)
+                fail_at(path, line, "[[paths.path]] names the same driver, family and length twice");
+        paths.list.push_back(wired);
+    }
+    if (paths.list.empty())
+        fail_at(path, 0, "[paths] lists no path");
+    return paths;
+}
+
 }  // namespace
 
 Plan read_plan(const std::string& path)
@@ -57,6 +117,7 @@ Plan read_plan(const std::string& path)
     plan.kit = required<std::string>(table, "kit", path);
     plan.families = required<std::string>(table, "families", path);
     plan.bounds = required<std::string>(table, "bounds", path);
+    plan.pending = table["pending"].value_or(std::string());
 
     const toml::array* cells = table["cells"].as_array();
     if (cells == nullptr || cells->empty())
@@ -114,10 +175,14 @@ Plan read_plan(const std::string& path)
         stages.lengths_um = positive_list(table, "stages.lengths_um", path, 1);
         stages.input_slews = positive_list(table, "stages.input_slews_ps", path, 1e-12);
         stages.segments = static_cast<int>(required<int64_t>(table, "stages.segments", path));
-        plan.pending = required<std::string>(table, "pending", path);
+        if (plan.pending.empty())
+            fail_at(path, 0, "a plan with [stages] needs the pending list its stage rows are checked against");
         if (stages.segments < 1)
             fail_at(path, 0, "[stages] segments must be 1 or more");
     }
+
+    if (table.contains("paths"))
+        plan.paths = read_path_plan(table, plan, path);
 
     grid.ccs_samples = static_cast<int>(required<int64_t>(table, "grid.ccs_samples", path));
     grid.ccs_window_samples = static_cast<int>(required<int64_t>(table, "grid.ccs_window_samples", path));

@@ -39,6 +39,27 @@ struct StagePlan {
     bool empty() const { return drivers.empty(); }
 };
 
+// One wired path of a fixed list
+struct PathEntry {
+    std::string driver;
+    std::string family;
+    double length_um = 0;
+};
+
+// Register-to-register paths of a run: every launch and capture flop with either every driver,
+// family and length crossed, or a fixed list of drivers, families and lengths. Each wired path
+// brings its zero-length twin.
+struct PathPlan {
+    std::vector<std::string> launch, capture;
+    std::vector<std::string> drivers;
+    std::vector<double> lengths_um;
+    std::vector<PathEntry> list;       // used instead of drivers and lengths_um when given
+    double clock_slew = 0;             // seconds, 20% to 80% of the ideal clock
+    double clock_period = 0;           // seconds
+    int segments = 50;
+    bool empty() const { return launch.empty(); }
+};
+
 struct Plan {
     std::string path;
     std::string name;
@@ -48,9 +69,10 @@ struct Plan {
     std::vector<double> lengths_um;
     std::string families;
     std::string bounds;
-    std::string pending;               // the pending list that stage rows are checked against
+    std::string pending;               // the pending list that stage and path rows are checked against
     GridSettings grid;
     StagePlan stages;                  // none where the plan has no [stages]
+    PathPlan paths;                    // none where the plan has no [paths]
 };
 
 Plan read_plan(const std::string& path);

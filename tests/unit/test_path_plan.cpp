@@ -1,0 +1,116 @@
+// [paths] of the plans, and the paths, twins, names and keys they give.
+#include "characterize/cell.hpp"
+#include "kit/error.hpp"
+#include "path/path.hpp"
+#include "path/plan.hpp"
+#include "temporary_folder.hpp"
+
+#include <gtest/gtest.h>
+
+#include <regex>
+
+using namespace headtail;
+
+namespace {
+
+std::vector<WireFamily> families()
+{
+    return {{"metal5", "Metal5", 0.2, 1, 0.515, 0.08883e-15}, {"lowcap", "Metal5", 0.2, 2.8, 1.442, 0.03172e-15}};
+}
+
+std::vector<CellDescription> cells()
+{
+    return {read_cell("cells/sg13g2_buf_4.toml"), read_cell("cells/sg13g2_buf_8.toml"),
+            read_cell("cells/sg13g2_dfrbp_1.toml")};
+}
+
+std::string replaced(std::string text, const std::string& from, const std::string& to)
+{
+    size_t at = text.find(from);
+    if (at == std::string::npos)
+        throw std::runtime_error("no " + from + " in the plan text");
+    return text.replace(at, from.size(), to);
+}
+
+}  // namespace
+
+TEST(PathPlan, FullPlanCrossesEveryDriverFamilyAndLength)
+{
+    Plan plan = read_plan("plans/full.toml");
+    ASSERT_FALSE(plan.paths.empty());
+    EXPECT_DOUBLE_EQ(plan.paths.clock_slew, 40e-12);
+    EXPECT_DOUBLE_EQ(plan.paths.clock_period, 2e-9);
+
+    std::vector<Path> paths = plan_paths(plan.paths, families(), cells());
+    ASSERT_EQ(paths.size(), 2u * 2u * 7u + 2u);
+    EXPECT_EQ(paths.front().name(), "dfrbp_1_buf_4_metal5_50um_dfrbp_1");
+    EXPECT_EQ(paths.front().key(), "path:sg13g2_dfrbp_1/sg13g2_buf_4/metal5/50um/sg13g2_dfrbp_1");
+    EXPECT_EQ(paths.front().twin_name(), "dfrbp_1_buf_4_twin_dfrbp_1");
+    const Path& twin = paths.back();
+    EXPECT_TRUE(twin.twin);
+    EXPECT_EQ(twin.name(), "dfrbp_1_buf_8_twin_dfrbp_1");
+    EXPECT_EQ(twin.key(), "path:sg13g2_dfrbp_1/sg13g2_buf_8/twin/sg13g2_dfrbp_1");
+    EXPECT_THROW(path_net(twin), Error);
+
+    std::regex key(path_key_pattern);
+    for (const Path& path : paths)
+        EXPECT_TRUE(std::regex_match(path.key(), key)) << path.key();
+    EXPECT_FALSE(std::regex_match(std::string("path:sg13g2_dfrbp_1/sg13g2_buf_4/metal5/sg13g2_dfrbp_1"), key));
+
+    // the wire of the longest lowcap path, and its SPEF net from driver output to capture D
+    const Path& longest = paths[2 * 7 + 13];
+    EXPECT_EQ(longest.name(), "dfrbp_1_buf_8_lowcap_1000um_dfrbp_1");
+    EXPECT_NEAR(longest.wire.resistance, 1442, 1e-9);
+    WireNet net = path_net(longest);
+    EXPECT_EQ(net.name, "w_dfrbp_1_buf_8_lowcap_1000um_dfrbp_1");
+    EXPECT_EQ(net.driver.instance, "d_dfrbp_1_buf_8_lowcap_1000um_dfrbp_1");
+    EXPECT_EQ(net.driver.pin, "X");
+    EXPECT_EQ(net.receiver.instance, "c_dfrbp_1_buf_8_lowcap_1000um_dfrbp_1");
+    EXPECT_EQ(net.receiver.pin, "D");
+}
+
+TEST(PathPlan, CiPlanIsAFixedListWithTwins)
+{
+    Plan plan = read_plan("plans/ci.toml");
+    std::vector<Path> paths = plan_paths(plan.paths, families(), cells());
+    std::vector<std::string> names;
+    for (const Path& path : paths)
+        names.push_back(path.name());
+    EXPECT_EQ(names, (std::vector<std::string>{"dfrbp_1_buf_4_metal5_250um_dfrbp_1", "dfrbp_1_buf_4_metal5_1000um_dfrbp_1",
+                                               "dfrbp_1_buf_8_lowcap_250um_dfrbp_1", "dfrbp_1_buf_8_lowcap_1000um_dfrbp_1",
+                                               "dfrbp_1_buf_4_twin_dfrbp_1", "dfrbp_1_buf_8_twin_dfrbp_1"}));
+    EXPECT_EQ(plan.paths.clock_slew, read_plan("plans/full.toml").paths.clock_slew);
+}
+
+TEST(PathPlan, FlopPinsFromTheDescription)
+{
+    FlopPins pins = flop_pins(read_cell("cells/sg13g2_dfrbp_1.toml"));
+    EXPECT_EQ(pins.clock, "CLK");
+    EXPECT_EQ(pins.data, "D");
+    EXPECT_EQ(pins.output, "Q");
+    EXPECT_EQ(pins.inverted_output, "Q_N");
+    EXPECT_EQ(pins.tie_high, std::vector<std::string>{"RESET_B"});
+    EXPECT_TRUE(pins.tie_low.empty());
+    EXPECT_THROW(flop_pins(read_cell("cells/sg13g2_buf_4.toml")), Error);
+}
+
+TEST(PathPlan, BadPathTablesAreRefused)
+{
+    std::string text = read_text("plans/ci.toml");
+    TemporaryFolder folder;
+    auto refused = [&](const std::string& name, const std::string& plan) {
+        EXPECT_THROW(read_plan(folder.write(name, plan)), Error) << name;
+    };
+    refused("foreign_launch.toml", replaced(text, "launch = [\"sg13g2_dfrbp_1\"]", "launch = [\"sg13g2_dfrbpq_2\"]"));
+    refused("no_slew.toml", replaced(text, "clock_slew_ps = 40.0\n", ""));
+    refused("zero_period.toml", replaced(text, "clock_period_ns = 2.0", "clock_period_ns = 0.0"));
+    refused("both.toml", replaced(text, "[[paths.path]]", "drivers = [\"sg13g2_buf_4\"]\n\n[[paths.path]]"));
+    refused("repeated.toml", text + "\n[[paths.path]]\ndriver = \"sg13g2_buf_4\"\nfamily = \"metal5\"\nlength_um = 250\n");
+    refused("zero_length.toml", replaced(text, "length_um = 250", "length_um = 0"));
+    refused("no_pending.toml", replaced(text, "pending = \"signoff/pending\"\n", ""));
+    refused("garbled.toml", replaced(text, "length_um = 250", "length_um = \"250\""));
+
+    // a family the plan does not have is refused when the paths are made
+    Plan plan = read_plan(folder.write("unknown.toml", replaced(text, "family = \"metal5\"", "family = \"metal9\"")));
+    EXPECT_THROW(plan_paths(plan.paths, families(), cells()), Error);
+}
