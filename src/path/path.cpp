@@ -125,6 +125,29 @@ std::vector<Path> plan_paths(const PathPlan& plan, const std::vector<WireFamily>
     return wired;
 }
 
+PathSelection select_paths(const std::vector<Path>& paths, const std::set<std::string>& liberty_cells,
+                           const std::string& corner, const std::set<std::string>& pending_keys)
+{
+    PathSelection selection;
+    std::set<std::string> rows_missing;
+    for (const Path& path : paths) {
+        std::string missing;
+        for (const std::string* cell : {&path.launch, &path.driver, &path.capture})
+            if (missing.empty() && !liberty_cells.count(*cell))
+                missing = *cell;
+        if (missing.empty()) {
+            selection.kept.push_back(path);
+            continue;
+        }
+        std::string row = "headtail:liberty:" + missing + "/" + corner + "/present";
+        selection.dropped.push_back("path " + path.key() + " left out: " + missing +
+                                    " is not in the written Liberty (" + row + ")");
+        if (!pending_keys.count(row) && rows_missing.insert(row).second)
+            selection.missing_rows.push_back(row);
+    }
+    return selection;
+}
+
 WireNet path_net(const Path& path)
 {
     if (path.twin)

@@ -9,6 +9,7 @@
 #include "wire/ladder.hpp"
 #include "wire/spef.hpp"
 
+#include <set>
 #include <string>
 #include <vector>
 
@@ -82,6 +83,17 @@ struct PathTiming {
 // Cells must have descriptions among cells.
 std::vector<Path> plan_paths(const PathPlan& plan, const std::vector<WireFamily>& families,
                              const std::vector<CellDescription>& cells);
+
+// Paths whose cells the written Liberty holds, and for each path left out the cell that is missing
+// and its presence row (headtail:liberty:CELL/CORNER/present), which the pending list must hold.
+struct PathSelection {
+    std::vector<Path> kept;
+    std::vector<std::string> dropped;        // one line for each path left out
+    std::vector<std::string> missing_rows;   // presence rows of missing cells that pending_keys lacks
+};
+
+PathSelection select_paths(const std::vector<Path>& paths, const std::set<std::string>& liberty_cells,
+                           const std::string& corner, const std::set<std::string>& pending_keys);
 
 // The wire of a wired path as a SPEF net, from the driver output to the capture pin. A twin has none.
 WireNet path_net(const Path& path);

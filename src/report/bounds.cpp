@@ -55,6 +55,7 @@ Bounds read_bounds(const std::string& path)
     bounds.kit_median_plain_pct = positive(table, path, "liberty", "kit_median_plain_pct");
     bounds.stage_delay = {positive(table, path, "stage", "delay_pct"), positive(table, path, "stage", "delay_ps") * 1e-12};
     bounds.stage_slew = {positive(table, path, "stage", "slew_pct"), positive(table, path, "stage", "slew_ps") * 1e-12};
+    bounds.arrival = {positive(table, path, "path", "arrival_pct"), 0};
     auto calculator = table["sta"]["delay_calculator"].value<std::string>();
     if (!calculator || calculator->empty())
         fail_at(path, 0, "sta.delay_calculator is missing or not a name");

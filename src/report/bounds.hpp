@@ -20,6 +20,7 @@ struct Bounds {
     double kit_median_plain_pct = 0;
     Bound stage_delay;         // [stage] delay_pct, delay_ps
     Bound stage_slew;          // [stage] slew_pct, slew_ps
+    Bound arrival;             // [path] arrival_pct, with no floor
     std::string delay_calculator;   // [sta] delay_calculator, the sign-off one
 };
 

@@ -1,6 +1,7 @@
 // [paths] of the plans, and the paths, twins, names and keys they give.
 #include "characterize/cell.hpp"
 #include "kit/error.hpp"
+#include "liberty/cells.hpp"
 #include "path/path.hpp"
 #include "path/plan.hpp"
 #include "temporary_folder.hpp"
@@ -113,4 +114,39 @@ TEST(PathPlan, BadPathTablesAreRefused)
     // a family the plan does not have is refused when the paths are made
     Plan plan = read_plan(folder.write("unknown.toml", replaced(text, "family = \"metal5\"", "family = \"metal9\"")));
     EXPECT_THROW(plan_paths(plan.paths, families(), cells()), Error);
+}
+
+// R7: paths through a cell that the written Liberty lacks are left out before any view is written
+TEST(PathPlan, PathsThroughAMissingCellAreLeftOutAndListed)
+{
+    std::set<std::string> written = liberty_cells("liberty/headtail_typ_1p20V_25C.lib");
+    EXPECT_EQ(written, (std::set<std::string>{"sg13g2_buf_4", "sg13g2_buf_8", "sg13g2_dfrbp_1"}));
+
+    Plan plan = read_plan("plans/ci.toml");
+    std::vector<Path> paths = plan_paths(plan.paths, families(), cells());
+    std::set<std::string> without_buf_8 = written;
+    without_buf_8.erase("sg13g2_buf_8");
+    std::string row = "headtail:liberty:sg13g2_buf_8/typ_1p20V_25C/present";
+
+    PathSelection listed = select_paths(paths, without_buf_8, "typ_1p20V_25C", {row});
+    ASSERT_EQ(listed.kept.size(), 3u);
+    for (const Path& path : listed.kept)
+        EXPECT_EQ(path.driver, "sg13g2_buf_4");
+    ASSERT_EQ(listed.dropped.size(), 3u);
+    EXPECT_NE(listed.dropped[0].find("path:sg13g2_dfrbp_1/sg13g2_buf_8/lowcap/250um/sg13g2_dfrbp_1 left out"),
+              std::string::npos)
+        << listed.dropped[0];
+    EXPECT_NE(listed.dropped[0].find(row), std::string::npos);
+    EXPECT_TRUE(listed.missing_rows.empty());
+
+    // the same without the cell's presence row on the pending list names the row once
+    PathSelection unlisted = select_paths(paths, without_buf_8, "typ_1p20V_25C", {});
+    EXPECT_EQ(unlisted.missing_rows, std::vector<std::string>{row});
+
+    // every cell present keeps every path
+    EXPECT_EQ(select_paths(paths, written, "typ_1p20V_25C", {}).kept.size(), paths.size());
+
+    TemporaryFolder folder;
+    EXPECT_THROW(liberty_cells(folder.write("empty.lib", "library (empty) {\n}\n")), Error);
+    EXPECT_THROW(liberty_cells((folder.path / "none.lib").string()), Error);
 }

@@ -98,6 +98,8 @@ TEST(ReadBounds, StageBoundsAndSignOffCalculatorOfSpec)
     EXPECT_DOUBLE_EQ(bounds.stage_delay.floor, 2e-12);
     EXPECT_DOUBLE_EQ(bounds.stage_slew.pct, 5);
     EXPECT_DOUBLE_EQ(bounds.stage_slew.floor, 2e-12);
+    EXPECT_DOUBLE_EQ(bounds.arrival.pct, 10);
+    EXPECT_DOUBLE_EQ(bounds.arrival.floor, 0);
     EXPECT_EQ(bounds.delay_calculator, "dmp_ceff_elmore");
 }
 
@@ -107,6 +109,7 @@ TEST(ReadBounds, MissingStageOrCalculatorThrows)
     std::string spec = read_text("spec/bounds.toml");
     EXPECT_THROW(read_bounds(folder.write("a.toml", with(spec, "slew_ps = 2.0", ""))), Error);
     EXPECT_THROW(read_bounds(folder.write("b.toml", with(spec, "delay_calculator = \"dmp_ceff_elmore\"", ""))), Error);
+    EXPECT_THROW(read_bounds(folder.write("c.toml", with(spec, "arrival_pct = 10.0", ""))), Error);
 }
 
 TEST(CompareStages, JustPastTheBoundMissesAndJustInsideHolds)
