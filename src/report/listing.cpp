@@ -19,7 +19,8 @@ bool of_kind(const std::string& key, const std::string& kind)
 }  // namespace
 
 ListingCheck check_listing(const std::vector<JudgedItem>& items, const std::vector<PendingRow>& rows,
-                           const std::string& kind, const std::string& pattern, const std::string& pending_path)
+                           const std::string& kind, const std::string& pattern, const std::string& pending_path,
+                           const std::set<std::string>* scope)
 {
     std::regex shape(pattern);
     std::map<std::string, const PendingRow*> listed;
@@ -56,12 +57,17 @@ ListingCheck check_listing(const std::vector<JudgedItem>& items, const std::vect
             ++check.listed_misses;
         }
     }
-    for (const auto& [key, row] : listed)
+    for (const auto& [key, row] : listed) {
+        if (scope != nullptr && !scope->count(key)) {
+            check.outside.push_back(key);
+            continue;
+        }
         if (!measured.count(key)) {
             check.failing.push_back(key);
             check.messages.push_back(pending_path + ":" + std::to_string(row->line) + ": " + key +
                                      " is listed but was not measured by this run");
         }
+    }
     return check;
 }
 

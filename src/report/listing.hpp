@@ -5,6 +5,7 @@
 
 #include "report/pending.hpp"
 
+#include <set>
 #include <string>
 #include <vector>
 
@@ -20,14 +21,17 @@ struct ListingCheck {
     std::vector<std::string> failing;   // keys, in the order of the items and then the rows
     std::vector<std::string> messages;  // one for each failing key
     int listed_misses = 0;
+    std::vector<std::string> outside;   // rows of keys outside the run's scope, left to the run that has them
     bool passes() const { return failing.empty(); }
 };
 
 // Fails a miss that is not listed, a listed item that holds (a stale row), a listed key that the run
 // did not measure, and a row of the kind whose key does not match pattern (an ECMAScript regular
-// expression of the whole key).
+// expression of the whole key). With a scope, a listed key outside it is not the run's to judge and
+// is returned in outside; without one, every listed key of the kind must be measured.
 ListingCheck check_listing(const std::vector<JudgedItem>& items, const std::vector<PendingRow>& rows,
-                           const std::string& kind, const std::string& pattern, const std::string& pending_path);
+                           const std::string& kind, const std::string& pattern, const std::string& pending_path,
+                           const std::set<std::string>* scope = nullptr);
 
 // Pending rows of the misses, one line each: KEY  reason
 std::string missing_rows(const std::vector<JudgedItem>& items);

@@ -64,6 +64,27 @@ TEST(Listing, RowNotMeasuredFails)
     EXPECT_NE(result.messages[0].find("not measured"), std::string::npos);
 }
 
+// A run whose plan holds fewer items than the list leaves the other rows to the run that has them,
+// but still fails a row of its own scope that it did not measure.
+TEST(Listing, RowsOutsideTheScopeAreLeftToTheirRun)
+{
+    std::set<std::string> scope;
+    for (const JudgedItem& item : items)
+        scope.insert(item.key);
+    auto rows = parse_pending("stage:sg13g2_buf_8/lowcap/700um  misses\n"
+                              "stage:sg13g2_buf_8/lowcap/1000um  misses\n"
+                              "stage:sg13g2_buf_8/lowcap/2000um  misses in another plan\n",
+                              "signoff/pending");
+    ListingCheck scoped = check_listing(items, rows, "stage", pattern, "signoff/pending", &scope);
+    EXPECT_TRUE(scoped.passes());
+    EXPECT_EQ(scoped.outside, std::vector<std::string>{"stage:sg13g2_buf_8/lowcap/2000um"});
+
+    scope.insert("stage:sg13g2_buf_8/lowcap/2000um");
+    ListingCheck unmeasured = check_listing(items, rows, "stage", pattern, "signoff/pending", &scope);
+    EXPECT_EQ(unmeasured.failing, std::vector<std::string>{"stage:sg13g2_buf_8/lowcap/2000um"});
+    EXPECT_TRUE(unmeasured.outside.empty());
+}
+
 TEST(Listing, GarbledOrRepeatedRowFails)
 {
     for (const char* key : {"stage:sg13g2_buf_8/lowcap", "stage:sg13g2_buf_8/lowcap/700", "stage:sg13g2_buf_8//700um",
