@@ -1,6 +1,7 @@
 #include "stage/compare.hpp"
 
 #include "kit/error.hpp"
+#include "kit/json.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -33,33 +34,13 @@ const FigureField figure_fields[] = {
 
 const char* const edges[] = {"rise", "fall"};
 
-const json& member(const json& object, const std::string& key, const std::string& owner, const std::string& path)
-{
-    if (!object.is_object())
-        fail_at(path, 0, owner + " is not an object");
-    auto found = object.find(key);
-    if (found == object.end())
-        fail_at(path, 0, owner + " has no " + key);
-    return *found;
-}
-
-double finite_number(const json& value, const std::string& where, const std::string& path)
-{
-    if (!value.is_number())
-        fail_at(path, 0, where + " is not a number");
-    double number = value.get<double>();
-    if (!std::isfinite(number))
-        fail_at(path, 0, where + " is not finite");
-    return number;
-}
-
 StageFigures read_edge(const json& entry, const std::string& where, double time_unit, const std::string& path,
                        bool& ccs)
 {
     StageFigures figures;
     for (const FigureField& field : figure_fields)
-        figures.*field.value = finite_number(member(entry, field.name, where, path), where + " " + field.name, path) *
-                               time_unit;
+        figures.*field.value =
+            json_finite(json_member(entry, field.name, where, path), where + " " + field.name, path) * time_unit;
     ccs = false;
     auto flag = entry.find("ccs");
     if (flag != entry.end()) {
@@ -75,27 +56,25 @@ StageFigures read_edge(const json& entry, const std::string& where, double time_
 StaStageResults read_stage_json(const std::string& path, const std::vector<std::string>& calculators,
                                 const std::vector<std::string>& stages)
 {
-    json document;
-    try {
-        document = json::parse(read_text(path));
-    } catch (const json::exception& error) {
-        fail_at(path, 0, std::string("not JSON: ") + error.what());
-    }
+    json document = read_json_file(path);
 
-    double time_unit = finite_number(member(document, "time_unit_s", "the stage figures", path), "time_unit_s", path);
+    double time_unit =
+        json_finite(json_member(document, "time_unit_s", "the stage figures", path), "time_unit_s", path);
     if (!(time_unit > 0))
         fail_at(path, 0, "time_unit_s must be positive");
-    const json& by_calculator = member(document, "calculators", "the stage figures", path);
+    const json& by_calculator = json_member(document, "calculators", "the stage figures", path);
 
     StaStageResults results;
     for (const std::string& calculator : calculators) {
-        const json& by_stage = member(by_calculator, calculator, "calculators", path);
+        const json& by_stage = json_member(by_calculator, calculator, "calculators", path);
         for (const std::string& name : stages) {
-            const json& entry = member(by_stage, name, "calculator " + calculator, path);
+            const json& entry = json_member(by_stage, name, "calculator " + calculator, path);
             std::string where = calculator + " " + name;
             StaStage& stage = results[calculator][name];
-            stage.rise = read_edge(member(entry, "rise", where, path), where + " rise", time_unit, path, stage.ccs_rise);
-            stage.fall = read_edge(member(entry, "fall", where, path), where + " fall", time_unit, path, stage.ccs_fall);
+            stage.rise =
+                read_edge(json_member(entry, "rise", where, path), where + " rise", time_unit, path, stage.ccs_rise);
+            stage.fall =
+                read_edge(json_member(entry, "fall", where, path), where + " fall", time_unit, path, stage.ccs_fall);
         }
     }
     return results;

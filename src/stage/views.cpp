@@ -1,49 +1,19 @@
 #include "stage/views.hpp"
 
 #include "kit/error.hpp"
+#include "kit/verilog.hpp"
 
-#include <cctype>
 #include <cmath>
 #include <cstdio>
-#include <set>
 
 namespace headtail {
 
-namespace {
-
-bool identifier(const std::string& name)
-{
-    if (name.empty() || !(std::isalpha(static_cast<unsigned char>(name[0])) || name[0] == '_'))
-        return false;
-    for (char c : name)
-        if (!(std::isalnum(static_cast<unsigned char>(c)) || c == '_'))
-            return false;
-    return true;
-}
-
-void check_identifier(const std::string& name, const std::string& what)
-{
-    if (!identifier(name))
-        fail(what + " '" + name + "' is not a Verilog identifier ([A-Za-z_][A-Za-z0-9_]*)");
-}
-
-std::string connection(const std::string& pin, const std::string& net)
-{
-    return "." + pin + "(" + net + ")";
-}
-
-}  // namespace
-
 void check_stage_names(const std::vector<Stage>& stages)
 {
-    if (stages.empty())
-        fail("no stages to write");
-    std::set<std::string> seen;
-    for (const Stage& stage : stages) {
-        check_identifier(stage.name, "stage name");
-        if (!seen.insert(stage.name).second)
-            fail("stage " + stage.name + " appears twice");
-    }
+    std::vector<std::string> names;
+    for (const Stage& stage : stages)
+        names.push_back(stage.name);
+    check_names(names, "stage");
 }
 
 std::string stage_verilog(const std::string& module, const std::vector<Stage>& stages)
