@@ -6,51 +6,19 @@
 # Settings come from stage_* Tcl variables set before sourcing, else from STAGE_* environment
 # variables, because sta passes no arguments.
 
-proc stop {message} {
-  puts "time_stages: FAIL $message"
-  exit 1
-}
+set script_name time_stages
+set here [file dirname [file normalize [info script]]]
+source [file join $here common.tcl]
+source [file join $here prima_ccs.tcl]
 
-proc stage_setting {name args} {
-  global env
-  upvar #0 stage_[string tolower $name] value
-  if {[info exists value]} {
-    return $value
-  }
-  if {[info exists env(STAGE_$name)]} {
-    return $env(STAGE_$name)
-  }
-  if {[llength $args] == 1} {
-    return [lindex $args 0]
-  }
-  stop "stage_[string tolower $name] or STAGE_$name is not set"
-}
-
-set lib_file [stage_setting LIB]
-set verilog_file [stage_setting VERILOG]
-set top [stage_setting TOP]
-set sdc_file [stage_setting SDC]
-set spef_file [stage_setting SPEF]
-set stage_names [stage_setting NAMES]
-set json_file [stage_setting JSON]
-set calculators [stage_setting CALCULATORS {dmp_ceff_elmore dmp_ceff_two_pole arnoldi prima ccs_ceff}]
-
-# Captured run
-# Returns the report text of a command; a Tcl error, a warning or an error line ends the script.
-proc captured {label command} {
-  sta::redirect_string_begin
-  set status [catch {uplevel #0 $command} result]
-  set text [sta::redirect_string_end]
-  if {$status} {
-    stop "$label: $result"
-  }
-  foreach line [split $text "\n"] {
-    if {[string match "Warning*" $line] || [string match "Error*" $line]} {
-      stop "$label printed: $line"
-    }
-  }
-  return $text
-}
+set lib_file [setting STAGE LIB]
+set verilog_file [setting STAGE VERILOG]
+set top [setting STAGE TOP]
+set sdc_file [setting STAGE SDC]
+set spef_file [setting STAGE SPEF]
+set stage_names [setting STAGE NAMES]
+set json_file [setting STAGE JSON]
+set calculators [setting STAGE CALCULATORS {dmp_ceff_elmore dmp_ceff_two_pole arnoldi prima ccs_ceff}]
 
 # Design
 captured read_liberty [list read_liberty $lib_file]
@@ -100,20 +68,6 @@ foreach name $stage_names {
   }
   set stage_pins($name) [list $driver_input $driver_arc $driver_output $wire_edge $receiver_pin $input_edges]
   set driver_pin_name($name) [get_full_name $driver_output]
-}
-
-source [file join [file dirname [file normalize [info script]]] prima_ccs.tcl]
-
-proc json_string {text} {
-  return "\"[string map {\\ \\\\ \" \\\"} $text]\""
-}
-
-# An unset figure reads as sta's infinity, 1e30 seconds, so anything past 1e20 units is refused.
-proc json_number {label value} {
-  if {![string is double -strict $value] || [catch {expr {abs($value) < 1e20}} finite] || !$finite} {
-    stop "$label is not a finite number: $value"
-  }
-  return [format %.9g $value]
 }
 
 # Figures
@@ -177,11 +131,6 @@ foreach calculator $calculators {
 }
 
 # Output
-# Written beside the target and renamed, so a reader never sees half a file.
-set json "{\n  \"time_unit_s\": $time_unit_s,\n  \"calculators\": {\n[join $calculator_entries ",\n"]\n  }\n}\n"
-set partial $json_file.partial
-set out [open $partial w]
-puts -nonewline $out $json
-close $out
-file rename -force $partial $json_file
+write_atomically $json_file \
+  "{\n  \"time_unit_s\": $time_unit_s,\n  \"calculators\": {\n[join $calculator_entries ",\n"]\n  }\n}\n"
 puts "time_stages: wrote [llength $stage_names] stages under [llength $calculators] calculators to $json_file"
