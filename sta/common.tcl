@@ -42,6 +42,18 @@ proc captured {label command} {
   return $text
 }
 
+# Pins
+# The pins of an instance on a net, found from the net, so any pin names serve.
+proc instance_pin {net instance} {
+  set found {}
+  foreach pin [get_pins -quiet -of_objects $net] {
+    if {[string match "$instance/*" [get_full_name $pin]]} {
+      lappend found $pin
+    }
+  }
+  return $found
+}
+
 # JSON
 proc json_string {text} {
   return "\"[string map {\\ \\\\ \" \\\"} $text]\""

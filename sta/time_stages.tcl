@@ -31,16 +31,6 @@ set time_unit_s [format %.6g [sta::unit_scale time]]
 
 # Stage pins
 # The pins are found from the nets, so any driver and receiver pin names serve.
-proc instance_pin {net instance} {
-  set found {}
-  foreach pin [get_pins -quiet -of_objects $net] {
-    if {[string match "$instance/*" [get_full_name $pin]]} {
-      lappend found $pin
-    }
-  }
-  return $found
-}
-
 if {[llength $stage_names] == 0} {
   stop "no stage names"
 }
