@@ -133,7 +133,7 @@ TEST(TimePaths, EveryCalculatorTimesEveryPath)
         }
 }
 
-// The figures are rounded to 1 fs. A swapped edge is off by about 20 ps on these paths and a doubled
+// The figures are rounded to 1 fs. A swapped edge is off by 20 ps or more on these paths and a doubled
 // figure by far more.
 TEST(TimePaths, ArrivalIsLaunchDelayPlusDriverStage)
 {
