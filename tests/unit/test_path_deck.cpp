@@ -1,4 +1,4 @@
-// Path decks: tagged lines and their refusals, and the CI pair in ngspice.
+// Path decks: tagged lines and their refusals, the CI pair in ngspice, and the wire-on-QN fault.
 #include "path/deck.hpp"
 
 #include "characterize/cell.hpp"
@@ -15,12 +15,15 @@
 
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
+#include <filesystem>
 #include <iostream>
 #include <map>
 #include <string>
 #include <vector>
 
 using namespace headtail;
+namespace fs = std::filesystem;
 
 namespace {
 
@@ -404,3 +407,63 @@ TEST(PathDeck, WireDelayAgainstWireStage)
     }
 }
 
+// The reaction to tests/faults/wire_on_qn.patch without applying it: the deck of its one path with
+// the 0 V source moved from the flop's Q to its Q_N by text. The state check reads the flop's own
+// Q pin and passes, and Q and the arrival cross against each launch.
+TEST(PathDeck, WireOnQnFault)
+{
+    CharacterizeSetup setup = typical_setup();
+    Plan plan = read_plan("plans/ci.toml");
+    Path path = path_of("sg13g2_buf_4", metal5(), 250);
+    ASSERT_EQ(path.name(), "dfrbp_1_buf_4_metal5_250um_dfrbp_1");
+
+    std::string deck = path_deck(setup, {path}, plan.paths.clock_slew, plan.paths.segments);
+    size_t join = deck.find("\nvjoin lq q 0\n");
+    ASSERT_NE(join, std::string::npos);
+    ASSERT_EQ(deck.find("\nvjoin lq q 0\n", join + 1), std::string::npos);
+    deck.replace(join, 14, "\nvjoin lqn q 0\n");
+
+    TemporaryFolder folder;
+    SpiceRunner runner(setup.kit, folder.path.string(), 1);
+    SpiceJob job = job_of("wire on Q_N", deck, 1, path_deck_keys());
+    job.transients = 1;
+    auto results = runner.run({job});
+    ASSERT_TRUE(results[0].ok) << results[0].error;
+
+    PathTiming timing;
+    ASSERT_NO_THROW(timing = path_timing(results[0].points.at(0), setup.header, setup.vdd, path, "wire on Q_N"));
+    std::cout << "wire on Q_N rise: " << picoseconds_line(timing.rise) << "\n"
+              << "wire on Q_N fall: " << picoseconds_line(timing.fall) << "\n";
+    for (auto edge : {&PathTiming::rise, &PathTiming::fall}) {
+        const PathFigures& figures = timing.*edge;
+        int against = edge == &PathTiming::rise ? -1 : 1;
+        EXPECT_EQ(figures.q_direction, against);
+        EXPECT_EQ(figures.driver_direction, against);
+        EXPECT_EQ(figures.d_direction, against);
+        EXPECT_GT(figures.launch_delay, 0);
+        EXPECT_GT(figures.arrival, figures.launch_delay);
+    }
+
+    // clock-to-Q of Q_N is no clock-to-Q of Q
+    const PathTiming& clean = ci_pair().at(path.name());
+    EXPECT_GT(std::fabs(relative(timing.rise.launch_delay, clean.rise.launch_delay)), 0.05);
+    EXPECT_GT(std::fabs(relative(timing.fall.launch_delay, clean.fall.launch_delay)), 0.05);
+}
+
+// The fault's patch applies to a clean copy of the deck generator, and the copy then holds the
+// line that WireOnQnFault writes by hand.
+TEST(PathDeck, WireOnQnPatchApplies)
+{
+    TemporaryFolder folder;
+    fs::create_directories(folder.path / "src/path");
+    fs::copy("src/path/deck.cpp", folder.path / "src/path/deck.cpp");
+    std::string patch = fs::absolute("tests/faults/wire_on_qn.patch").string();
+    std::string command = "cd " + folder.path.string() + " && patch -s -p1 --dry-run < " + patch;
+    ASSERT_EQ(std::system(command.c_str()), 0) << "the test patch does not apply";
+    EXPECT_EQ(read_text((folder.path / "src/path/deck.cpp").string()), read_text("src/path/deck.cpp"));
+
+    command = "cd " + folder.path.string() + " && patch -s -p1 < " + patch;
+    ASSERT_EQ(std::system(command.c_str()), 0);
+    std::string patched = read_text((folder.path / "src/path/deck.cpp").string());
+    EXPECT_NE(patched.find("\"vjoin lqn q 0\""), std::string::npos);
+}
