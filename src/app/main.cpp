@@ -6,8 +6,10 @@
 #include "kit/error.hpp"
 #include "kit/kit.hpp"
 #include "kit/liberty_header.hpp"
+#include "liberty/cells.hpp"
 #include "liberty/mapping.hpp"
 #include "liberty/writer.hpp"
+#include "path/flow.hpp"
 #include "path/plan.hpp"
 #include "report/bounds.hpp"
 #include "report/listing.hpp"
@@ -77,18 +79,41 @@ bool run_plan_stages(const CharacterizeSetup& setup, const Plan& plan, const std
     return !stages.holds;
 }
 
+// Paths of one corner; true when the path check fails.
+bool run_plan_paths(const CharacterizeSetup& setup, const Plan& plan, const std::vector<WireFamily>& families,
+                    const std::vector<CellDescription>& cells, const std::string& liberty, const std::string& build,
+                    const std::string& run, const std::string& command, SpiceRunner& runner)
+{
+    if (plan.paths.empty())
+        return false;
+    std::string folder = build + "/paths/" + plan.name + "/" + setup.corner.name;
+    PathRun paths = run_paths(setup, plan, families, cells, liberty, liberty_cells(liberty), folder, run, command,
+                              runner, std::cout);
+    std::string reports = build + "/report/" + plan.name;
+    write_atomically(reports + "/paths.md", paths.report);
+    write_atomically(reports + "/paths.csv", paths.figures);
+    write_atomically(reports + "/path_rows.txt", "# path rows of run " + run + ", for " + plan.pending + "\n" +
+                                                     paths.rows);
+    std::cout << "wrote " << reports << "/paths.md, paths.csv and path_rows.txt\n";
+    return !paths.holds;
+}
+
 int copy_rows(const std::string& kind, const std::string& rows, const std::string& pending)
 {
-    if (kind != "stage")
-        fail("copy-rows copies stage rows only, not " + kind);
+    if (kind != "stage" && kind != "path")
+        fail("copy-rows copies stage and path rows only, not " + kind);
     std::string text = replace_rows(read_text(pending), pending, read_text(rows), rows, kind);
     write_atomically(pending, text);
     std::cout << "copied the " << kind << ": rows of " << rows << " into " << pending << "\n";
     return 0;
 }
 
-int run_plan(const std::string& plan_path, int jobs, const std::string& build, bool characterise)
+// What a command runs: run does everything, stages and paths time with the Liberty a run wrote.
+enum class Mode { run, stages, paths };
+
+int run_plan(const std::string& plan_path, int jobs, const std::string& build, Mode mode)
 {
+    bool characterise = mode == Mode::run;
     auto started = std::chrono::steady_clock::now();
     Plan plan = read_plan(plan_path);
     Kit kit = open_kit(plan.kit);
@@ -136,9 +161,13 @@ int run_plan(const std::string& plan_path, int jobs, const std::string& build, b
         std::string path = build + "/lib/" + corner.name + "/headtail_" + corner.name + ".lib";
         if (!characterise) {
             if (!fs::is_regular_file(path))
-                fail("no library " + path + " to time the wire stages with; run headtail run " + plan_path + " first");
-            failed = run_plan_stages(setup, plan, families, path, build, run, "headtail stages " + plan_path, runner) ||
-                     failed;
+                fail("no library " + path + " to time with; run headtail run " + plan_path + " first");
+            if (mode == Mode::stages)
+                failed = run_plan_stages(setup, plan, families, path, build, run, "headtail stages " + plan_path,
+                                         runner) || failed;
+            else
+                failed = run_plan_paths(setup, plan, families, cells, path, build, run, "headtail paths " + plan_path,
+                                        runner) || failed;
             continue;
         }
 
@@ -176,6 +205,8 @@ int run_plan(const std::string& plan_path, int jobs, const std::string& build, b
         write_atomically(path, liberty_text(info, setup.header, models));
         std::cout << "wrote " << path << "\n";
         failed = run_plan_stages(setup, plan, families, path, build, run, "headtail run " + plan_path, runner) || failed;
+        failed = run_plan_paths(setup, plan, families, cells, path, build, run, "headtail run " + plan_path, runner) ||
+                 failed;
     }
     if (characterise)
         write_atomically(build + "/report/" + plan.name + "/misses.txt", misses.str());
@@ -231,21 +262,22 @@ std::string usage()
            "\n"
            "commands:\n"
            "  run PLAN                          characterise the plan's cells, write a Liberty for each corner\n"
-           "                                    and time the plan's wire stages with it\n"
+           "                                    and time the plan's wire stages and paths with it\n"
            "  stages PLAN                       time the wire stages with the Liberty a run already wrote\n"
+           "  paths PLAN                        time the paths with the Liberty a run already wrote\n"
            "  check-pending FILE                list the pending rows of FILE, fail if an accuracy row is pending\n"
            "  copy-rows KIND ROWS PENDING       replace the KIND: rows of the pending list PENDING by those of the\n"
-           "                                    file ROWS that a run wrote (KIND is stage)\n"
+           "                                    file ROWS that a run wrote (KIND is stage or path)\n"
            "  map-check LIBERTY DESIGN --top NAME\n"
            "                                    map the Verilog DESIGN, top module NAME, to LIBERTY with Yosys\n"
            "  help                              print this text\n"
            "\n"
            "options:\n"
-           "  --build FOLDER                    build folder (default build); run, stages and map-check\n"
+           "  --build FOLDER                    build folder (default build); run, stages, paths and map-check\n"
            "  -j, --jobs N                      ngspice workers (default "
         << default_workers()
         << " on this machine: the cores, at most one\n"
-           "                                    for each 2 GB of memory); run and stages\n"
+           "                                    for each 2 GB of memory); run, stages and paths\n"
            "  -h, --help                        print this text\n";
     return out.str();
 }
@@ -295,9 +327,11 @@ int main(int argc, char** argv)
             fail("headtail " + command + " needs a file");
         std::string input = values["input"].as<std::string>();
         if (command == "run")
-            return run_plan(input, values["jobs"].as<int>(), values["build"].as<std::string>(), true);
+            return run_plan(input, values["jobs"].as<int>(), values["build"].as<std::string>(), Mode::run);
         if (command == "stages")
-            return run_plan(input, values["jobs"].as<int>(), values["build"].as<std::string>(), false);
+            return run_plan(input, values["jobs"].as<int>(), values["build"].as<std::string>(), Mode::stages);
+        if (command == "paths")
+            return run_plan(input, values["jobs"].as<int>(), values["build"].as<std::string>(), Mode::paths);
         if (command == "check-pending")
             return check_pending_file(input);
         fail("unknown command " + command);

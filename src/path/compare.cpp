@@ -232,7 +232,11 @@ std::map<std::string, PathFigureComparison> worst_figures(const std::vector<cons
 std::string error_text(const PathFigureComparison& row)
 {
     char text[120];
-    std::snprintf(text, sizeof text, "%+.2f ps (%+.1f%%)", row.error * 1e12, 100 * row.error / std::fabs(row.ngspice));
+    if (row.ngspice == 0)
+        std::snprintf(text, sizeof text, "%+.2f ps", row.error * 1e12);
+    else
+        std::snprintf(text, sizeof text, "%+.2f ps (%+.1f%%)", row.error * 1e12,
+                      100 * row.error / std::fabs(row.ngspice));
     std::string out = text;
     if (!row.wrong_direction.empty())
         out += ", wrong direction";

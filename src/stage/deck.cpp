@@ -18,7 +18,8 @@ std::string difference(const Stage& a, const Stage& b)
 {
     if (a.driver != b.driver || a.driver_input != b.driver_input || a.driver_output != b.driver_output)
         return "driver";
-    if (a.receiver != b.receiver || a.receiver_pin != b.receiver_pin || a.receiver_output != b.receiver_output)
+    if (a.receiver != b.receiver || a.receiver_pin != b.receiver_pin || a.receiver_output != b.receiver_output ||
+        a.receiver_ties != b.receiver_ties)
         return "receiver";
     if (a.wire.family != b.wire.family)
         return "wire family";
@@ -43,6 +44,16 @@ std::string instance(const CharacterizeSetup& setup, const std::string& name, co
         line += " " + node->second;
     }
     return line + " " + cell;
+}
+
+std::map<std::string, std::string> receiver_nodes(const Stage& stage)
+{
+    std::map<std::string, std::string> nodes = stage.receiver_ties;
+    for (const auto& [pin, node] : std::map<std::string, std::string>{{stage.receiver_pin, "pin"},
+                                                                     {stage.receiver_output, "rout"}})
+        if (!nodes.emplace(pin, node).second)
+            fail("stage " + stage.name + " ties receiver pin " + pin + ", which the stage already uses");
+    return nodes;
 }
 
 std::string picoseconds_text(double seconds)
@@ -110,8 +121,7 @@ std::string wire_stage_deck(const CharacterizeSetup& setup, const std::vector<St
         {"driver_instance",
          instance(setup, "xdriver", first.driver, {{first.driver_input, "in"}, {first.driver_output, "drive"}})},
         {"ladder", ladder},
-        {"receiver_instance",
-         instance(setup, "xreceiver", first.receiver, {{first.receiver_pin, "pin"}, {first.receiver_output, "rout"}})},
+        {"receiver_instance", instance(setup, "xreceiver", first.receiver, receiver_nodes(first))},
         {"receiver_load", spice_number(setup.grid.load_first)},
         {"slews", spice_list(slews)},
         {"rsegs", spice_list(resistances)},

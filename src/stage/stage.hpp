@@ -6,6 +6,7 @@
 #include "wire/ladder.hpp"
 #include "wire/spef.hpp"
 
+#include <map>
 #include <string>
 #include <vector>
 
@@ -17,6 +18,9 @@ struct Stage {
     std::string driver_input = "A", driver_output = "X";
     std::string receiver = "sg13g2_buf_4";
     std::string receiver_pin = "A", receiver_output = "X";
+    // further receiver pins and their deck nodes, for a receiver such as a flop's D pin whose
+    // clock and clear must be held (vdd, vss or a node of its own)
+    std::map<std::string, std::string> receiver_ties;
     Ladder wire;
     double input_slew = 0;       // seconds, 20% to 80% of the ramp at the driver's input
 

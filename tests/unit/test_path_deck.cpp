@@ -354,8 +354,9 @@ TEST(PathDeck, PathAndTwinInNgspice)
 
 // The wire delay of the path deck against the wire stage deck of the same driver, family and length,
 // fed with a ramp of the Q slew that the path deck measured on each launch. The stage's receiver is
-// the A pin of sg13g2_buf_4 and its delay holds the buffer, so we take the stage at 250 um less the
-// stage at 1 um, the shortest wire that ladder_of accepts.
+// the capture flop's D pin, with CLK high as it is in the path while D moves, because the A pin of
+// sg13g2_buf_4 (4.5 fF against 1.7 fF) put the stage 1.9 ps off. The stage delay holds the buffer,
+// so we take the stage at 250 um less the stage at 1 um, the shortest wire that ladder_of accepts.
 TEST(PathDeck, WireDelayAgainstWireStage)
 {
     CharacterizeSetup setup = typical_setup();
@@ -370,6 +371,10 @@ TEST(PathDeck, WireDelayAgainstWireStage)
             Stage stage;
             stage.name = std::string("buf_4_metal5_") + (length > 1 ? "250um_" : "1um_") + edge;
             stage.driver = "sg13g2_buf_4";
+            stage.receiver = "sg13g2_dfrbp_1";
+            stage.receiver_pin = "D";
+            stage.receiver_output = "Q";
+            stage.receiver_ties = {{"Q_N", "rqn"}, {"CLK", "vdd"}, {"RESET_B", "vdd"}};
             stage.wire = ladder_of(metal5(), length);
             stage.input_slew = std::string(edge) == "rise" ? wired.rise.q_slew : wired.fall.q_slew;
             stages.push_back(stage);
