@@ -48,9 +48,16 @@ struct PathVerdict {
     bool arrival_holds = true;        // both arrivals within the path bound
     PathFigureComparison worst;       // the gated figure with the greatest share of its allowance
     PathFigureComparison arrival;     // the arrival with the greater share
-    std::string reason(const std::string& run) const;    // the worst gated figure, for the pending row
+    std::vector<std::string> misses;  // FIGURE/EDGE of every gated figure that misses, in figure order
+    // for the pending row: "misses q_slew/rise q_slew/fall; worst: ..., (run R)"
+    std::string reason(const std::string& run) const;
     std::string arrival_message() const;
 };
+
+// A listed path must miss exactly the figures that its row names, so a new miss on a listed path
+// fails as well. Returns an empty string when they agree, else what differs; a row whose reason
+// names no figures is refused.
+std::string listed_figures_differ(const PathVerdict& verdict, const std::string& row_reason);
 
 // Verdicts in the order of paths; every compared path must be in paths.
 std::vector<PathVerdict> path_verdicts(const PathComparison& comparison, const std::vector<Path>& paths);

@@ -188,6 +188,20 @@ PathRun run_paths(const CharacterizeSetup& setup, const Plan& plan, const std::v
     ListingCheck check = check_listing(items, pending, "path", path_key_pattern, plan.pending, &scope);
     std::vector<std::string> failing = check.failing;
     std::vector<std::string> messages = check.messages;
+    std::map<std::string, const PendingRow*> rows_by_key;
+    for (const PendingRow& row : pending)
+        rows_by_key[row.key] = &row;
+    for (const PathVerdict& verdict : verdicts) {
+        auto row = rows_by_key.find(verdict.key);
+        if (verdict.holds || row == rows_by_key.end())
+            continue;
+        std::string differs = listed_figures_differ(verdict, row->second->reason);
+        if (differs.empty())
+            continue;
+        failing.push_back(verdict.key);
+        messages.push_back(plan.pending + ":" + std::to_string(row->second->line) + ": " + verdict.key + " " +
+                           differs + "; now it " + verdict.reason(run));
+    }
     for (const PathVerdict& verdict : verdicts)
         if (!verdict.arrival_holds) {
             if (std::find(failing.begin(), failing.end(), verdict.key) == failing.end())

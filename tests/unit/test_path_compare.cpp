@@ -223,3 +223,33 @@ TEST(ComparePaths, MissingOrGarbledFiguresFail)
         EXPECT_THROW(path_verdicts(comparison, more), Error);
     }
 }
+
+// A listed path must miss exactly what its row names, so a new miss on a listed path still fails.
+TEST(ComparePaths, ListedRowNamesEveryMissingFigure)
+{
+    Pair pair;
+    std::string wired = pair.paths[0].name();
+    pair.sta[wired].rise.q_slew += 3e-12;
+    pair.sta[wired].fall.q_slew += 3e-12;
+    PathVerdict verdict = path_verdicts(pair.compare(), pair.paths)[0];
+    ASSERT_EQ(verdict.misses, (std::vector<std::string>{"q_slew/rise", "q_slew/fall"}));
+    std::string row = verdict.reason("full-test");
+    EXPECT_EQ(row.substr(0, 35), "misses q_slew/rise q_slew/fall; wor");
+    EXPECT_EQ(listed_figures_differ(verdict, row), "");
+
+    // the launch stage now misses as well, by a wrong direction
+    pair.ngspice[wired].rise.q_direction = -1;
+    PathVerdict faulted = path_verdicts(pair.compare(), pair.paths)[0];
+    std::string differs = listed_figures_differ(faulted, row);
+    EXPECT_EQ(differs, "misses driver_stage/rise launch_delay/rise, which its row does not name");
+
+    // one of the listed figures holds again
+    Pair healed;
+    healed.sta[wired].rise.q_slew += 3e-12;
+    PathVerdict fewer = path_verdicts(healed.compare(), healed.paths)[0];
+    EXPECT_EQ(listed_figures_differ(fewer, row), "holds on q_slew/fall, which its row names");
+
+    // a row that names no figures is refused
+    EXPECT_THROW(listed_figures_differ(verdict, "misses the stage bound: slew at Q"), Error);
+    EXPECT_THROW(listed_figures_differ(verdict, "misses ; worst: slew at Q"), Error);
+}

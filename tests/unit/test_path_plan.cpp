@@ -8,6 +8,7 @@
 
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <regex>
 
 using namespace headtail;
@@ -43,7 +44,7 @@ TEST(PathPlan, FullPlanCrossesEveryDriverFamilyAndLength)
     EXPECT_DOUBLE_EQ(plan.paths.clock_period, 2e-9);
 
     std::vector<Path> paths = plan_paths(plan.paths, families(), cells());
-    ASSERT_EQ(paths.size(), 2u * 2u * 7u + 2u);
+    ASSERT_EQ(paths.size(), 2u * 2u * 8u + 2u);
     EXPECT_EQ(paths.front().name(), "dfrbp_1_buf_4_metal5_50um_dfrbp_1");
     EXPECT_EQ(paths.front().key(), "path:sg13g2_dfrbp_1/sg13g2_buf_4/metal5/50um/sg13g2_dfrbp_1");
     EXPECT_EQ(paths.front().twin_name(), "dfrbp_1_buf_4_twin_dfrbp_1");
@@ -59,7 +60,7 @@ TEST(PathPlan, FullPlanCrossesEveryDriverFamilyAndLength)
     EXPECT_FALSE(std::regex_match(std::string("path:sg13g2_dfrbp_1/sg13g2_buf_4/metal5/sg13g2_dfrbp_1"), key));
 
     // the wire of the longest lowcap path, and its SPEF net from driver output to capture D
-    const Path& longest = paths[2 * 7 + 13];
+    const Path& longest = paths[2 * 8 + 15];
     EXPECT_EQ(longest.name(), "dfrbp_1_buf_8_lowcap_1000um_dfrbp_1");
     EXPECT_NEAR(longest.wire.resistance, 1442, 1e-9);
     WireNet net = path_net(longest);
@@ -80,7 +81,15 @@ TEST(PathPlan, CiPlanIsAFixedListWithTwins)
     EXPECT_EQ(names, (std::vector<std::string>{"dfrbp_1_buf_4_metal5_250um_dfrbp_1", "dfrbp_1_buf_4_metal5_1000um_dfrbp_1",
                                                "dfrbp_1_buf_8_lowcap_250um_dfrbp_1", "dfrbp_1_buf_8_lowcap_1000um_dfrbp_1",
                                                "dfrbp_1_buf_4_twin_dfrbp_1", "dfrbp_1_buf_8_twin_dfrbp_1"}));
-    EXPECT_EQ(plan.paths.clock_slew, read_plan("plans/full.toml").paths.clock_slew);
+    // every CI path is a path of the full plan, whose run writes the path rows
+    Plan full = read_plan("plans/full.toml");
+    EXPECT_EQ(plan.paths.clock_slew, full.paths.clock_slew);
+    EXPECT_EQ(plan.paths.clock_period, full.paths.clock_period);
+    std::vector<std::string> keys;
+    for (const Path& path : plan_paths(full.paths, families(), cells()))
+        keys.push_back(path.key());
+    for (const Path& path : paths)
+        EXPECT_NE(std::find(keys.begin(), keys.end(), path.key()), keys.end()) << path.key();
 }
 
 TEST(PathPlan, FlopPinsFromTheDescription)
