@@ -21,7 +21,12 @@ says so and names its row in ``signoff/pending``.
        load, so it is far larger than OpenSTA's net delay and every wired path would miss.
      - We compare the net delay from driver output to capture pin with OpenSTA's net delay, and
        we form the wire delay (path less twin) the same way on both sides.
-     - Not built yet. Paths and OpenSTA timing stand as ``unbuilt:paths``.
+     - ``ComparePaths.WireDelayFromTheTwinsOnBothSides`` forms the wire delay from the twins on
+       both sides and shows it apart from the net delay. ``TimePaths.EveryCalculatorTimesEveryPath``
+       times the twins under every calculator. ``PathDeck.WireDelayAgainstWireStage`` checks one CI
+       path's wire delay from the path deck against the wire-stage deck of the same driver, family
+       and length, fed with the Q slew of the path deck and with the capture pin as receiver, within
+       1 ps.
    * - R2
      - blocker
      - With no earlier clock edge the operating point settles ``sg13g2_dfrbp_1`` at Q = !D, so
@@ -31,7 +36,8 @@ says so and names its row in ``signoff/pending``.
        the old value fails by value.
      - The clock and clear arc decks (``decks/seq_clock_arcs.sp``, ``decks/seq_clear_arcs.sp``),
        the state deck (``decks/seq_states.sp``) and the constraint decks (``decks/constraint.sp``)
-       of ``sg13g2_dfrbp_1``. ``SequentialDeck.MissingPrimingEdgeIsCaught`` applies the test patch
+       of ``sg13g2_dfrbp_1``, and the path deck (``decks/path.sp``), whose state check
+       ``PathDeck.WrongStateFails`` tests. ``SequentialDeck.MissingPrimingEdgeIsCaught`` applies the test patch
        ``tests/faults/no_priming_edge.patch`` to a copy of the decks and finds the output high
        before the first launch. ``ClockArcPoint.WrongStateFailsByValue``,
        ``ReadStates.LeakageAndPins`` and ``ReadBisection.WrongStateThrows`` test the checks by
@@ -77,8 +83,12 @@ says so and names its row in ``signoff/pending``.
        arrival.
      - The buffer decks measure with ``cross=1`` in either direction and take each edge's
        direction from the output's levels, which ``PointFromMeasures.AgainstSenseThrows`` in
-       ``tests/unit/test_point_measures.cpp`` tests. Paths and the fault are not built and stand
-       as ``unbuilt:paths`` and ``unbuilt:fault-wire-on-qn``.
+       ``tests/unit/test_point_measures.cpp`` tests. The path deck records the direction of every
+       crossing (``PathDeck.WrongDirectionIsAValue``), and a crossing against the launch edge is a
+       miss by value (``ComparePaths.WrongDirectionMissesByValue``). ``PathDeck.WireOnQnFault``
+       runs the 250 um path with its driver input on Q_N and finds clock-to-Q and the arrival
+       crossing against both launches with no figure missing, and the ``wire_on_qn`` fault entry
+       of ``signoff/headtail.toml`` fails that path alone.
    * - R7
      - major
      - A cell that misses at an unseen point is left out of the Liberty, but the one Verilog
@@ -88,7 +98,10 @@ says so and names its row in ``signoff/pending``.
        written and listed under the cell's pending row.
      - The writer in ``src/liberty/writer.cpp`` leaves out a cell whose model misses, and the run
        lists it as ``headtail:liberty:CELL/CORNER/present`` with its error. There is no unit test
-       of the writer yet. Dropping paths is not built and stands as ``unbuilt:paths``.
+       of the writer yet. ``PathPlan.PathsThroughAMissingCellAreLeftOutAndListed`` drops the paths
+       of a cell that the Liberty lacks before any view is written, and fails the run when that
+       cell's row is not on the pending list. ``TimePaths.LibertyWithoutACellOfThePathsFails``
+       shows that OpenSTA would otherwise time a black box.
    * - R8
      - major
      - Holding Elmore to 5% only below the first length where it misses can never fail, and for
@@ -199,7 +212,8 @@ Third round
 
 The wire stages measured every calculator over the full plan, and the plan changed from that
 measurement (R18 to R21). A second reading of the changed plan raised R22 to R26, of which R24
-and R25 belong to the paths and the setup slack and are taken up with them. The figures below are
+and R25 belong to the paths and the setup slack. R24 is built with the paths, and R25 waits for the
+setup slack. The figures below are
 from run full-6b4f494546-20261222 unless a row names another.
 
 .. list-table::
@@ -254,9 +268,18 @@ from run full-6b4f494546-20261222 unless a row names another.
      - Fixed. The CI plan runs the full plan's whole stage grid (56 transients), and a listed
        stage that the run did not measure fails the check.
      - ``ReadPlan.Stages`` (the CI grid equals the full grid) and ``Listing.RowNotMeasuredFails``.
+   * - R24
+     - With the launch state read at the driver input, the wire-on-QN patch fails the state check
+       and leaves every figure missing instead of wrong.
+     - Fixed. The flop's Q and the driver input are joined by a 0 V source (``vjoin``), the state
+       is read at the flop's own Q and the timing at the driver input.
+     - ``PathDeck.WireOnQnFault`` and ``PathDeck.WireOnQnPatchApplies``.
    * - R26
      - Listing every stage beyond the trust length would list a stage that holds, which the
        stale-row rule then fails.
      - Fixed. A stage is listed exactly when it misses, and the trust length stops below the
-       first miss. In this run no stage holds beyond a first miss.
-     - ``TrustLength.StopsAtTheFirstMissAndReportsLongerHoldingStages`` and ``Listing.StaleRowFails``.
+       first miss. In this run no stage holds beyond a first miss. Paths keep rows of their own
+       (``path:``), each naming every figure that misses, so a new miss on a listed path fails too.
+     - ``TrustLength.StopsAtTheFirstMissAndReportsLongerHoldingStages``, ``Listing.StaleRowFails``,
+       ``Listing.RowsOutsideTheScopeAreLeftToTheirRun`` and
+       ``ComparePaths.ListedRowNamesEveryMissingFigure``.

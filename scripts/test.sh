@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
-# Installs what is missing, builds, and passes the tests: unit tests, the CI plan, the Yosys
-# mapping, the own checks, the pending list and the sign-off.
+# Installs what is missing, builds, and passes the tests: unit tests, the CI plan, the main job's
+# paths, the Yosys mapping, the own checks, the pending list and the sign-off.
 set -euo pipefail
 cd "$(dirname "$0")/.."
 started=$(date +%s)
@@ -13,6 +13,9 @@ bash scripts/build.sh
 
 # CI plan
 ./build/headtail run plans/ci.toml
+
+# the main job's paths with the CI Liberty, so that every path row of the pending list is judged
+./build/headtail paths plans/full.toml
 
 # Yosys maps the shift register to every written Liberty
 shopt -s nullglob

@@ -7,8 +7,9 @@ netlists into its own Liberty, and will write Verilog, SDC, SPEF and ngspice dec
 time both ways, and report errors, reduced wire models and wire energy. The design is in the
 project's architecture document. What is built so far is the characterisation of the two drivers,
 `sg13g2_buf_4` and `sg13g2_buf_8` with CCS driver tables, and of the flop `sg13g2_dfrbp_1` at
-`typ_1p20V_25C`, the Yosys mapping of a small design to the written Liberty, and the wire stages,
-gated in CI under `dmp_ceff_elmore`. Every part not built yet stands in `signoff/pending`.
+`typ_1p20V_25C`, the Yosys mapping of a small design to the written Liberty, the wire stages, and
+the register-to-register paths launched and captured by `sg13g2_dfrbp_1`, both gated in CI under
+`dmp_ceff_elmore`. Every part not built yet stands in `signoff/pending`.
 
 ## Commands
 
@@ -28,7 +29,7 @@ these tools of the machine on `PATH`, which they do not install:
 |---|---|
 | ngspice 45 | every simulation |
 | Yosys 0.69 | mapping a small design to the written Liberty |
-| OpenSTA 3.1.0 (`sta`) | timing the wire stages, and the CCS use test |
+| OpenSTA 3.1.0 (`sta`) | timing the wire stages and the paths, and the CCS use test |
 | `signoff` | the project's sign-off; only a last line of `SIGNOFF PASS` is signed off |
 
 and `$PDK_ROOT` pointing at the process kits, with `ihp-sg13g2` below it.
@@ -136,6 +137,66 @@ full-6b4f494546-20261222).
 `metal5` with the 30 ps ramp, in kilohms under the ohm header. Its `[[fault]]` entry in
 `signoff/headtail.toml` runs the CI plan's stage check on a faulted copy, which must fail on that
 stage alone.
+
+## Paths
+
+A path is a launch flop whose Q drives a driver's input, the driver's wire, and the D pin of a
+capture flop, with one ideal clock on both flops. So far the launch and capture flop is
+`sg13g2_dfrbp_1`. The `[paths]` table of a plan names the launch and capture flops, the clock slew
+and period, the segment count, and either drivers and lengths that are crossed with every family
+(the full plan, 50 to 1000 um) or a fixed list of drivers, families and lengths (the CI plan, four
+paths). Every wired path brings its zero-length twin, with the same cells and the driver output on
+the capture pin. The full plan holds 250 um as well, so that every CI path is one of its paths.
+
+`build/headtail run` times the paths after the wire stages, and `build/headtail paths PLAN` times
+them again from the library already built. A path whose cells are not all in the written Liberty
+is left out before any view is written, and the run fails unless that cell's
+`headtail:liberty:CELL/CORNER/present` row is on the pending list. One Verilog netlist, one SDC
+(the clock on port `clk` with its period and `set_clock_transition`, and the launch D inputs) and
+one SPEF from the wire stages' writer hold every path, and `sta/time_paths.tcl` times them under the
+same five calculators, failing on any warning.
+
+`decks/path.sp` holds every length of one launch flop, driver, family and capture flop, and twins
+get a deck of their own. The kit's plain netlists of the three cells are joined by the ladder, and
+the launch flop's Q pin drives the driver input through a 0 V source (`vjoin`). A priming clock
+edge stores the old value, D changes 1 ns later, the first launch follows 2 ns after that and a
+second one moves Q back, so each transient gives a rising and a falling launch. The state check
+reads the flop's own Q pin before each launch, and every crossing is measured at the driver input,
+the driver output and the capture pin in either direction, with its direction recorded.
+
+| figure | from | to | bound under `dmp_ceff_elmore` |
+|---|---|---|---|
+| arrival | launch CLK, 50% | capture D, 50% | 10%, an accuracy gate |
+| launch stage | launch CLK, 50% | Q (the driver input), 50% | stage bound |
+| driver stage | Q, 50% | capture D, 50% | stage bound |
+| slew at Q and at D | 20% | 80% | stage bound |
+| wire delay | arrival of the path less arrival of its twin, on each side | | stage bound |
+| driver delay, driver slew, net delay | the split at the driver output | | none |
+
+An ngspice crossing against the launch edge is a miss whatever its value. A path that misses the
+arrival bound fails the run and CI, and is never listed. A path that misses a stage figure stands in
+`signoff/pending` as `path:LAUNCH/DRIVER/FAMILY/LENGTH/CAPTURE` (or `.../twin/...`), and its row
+names every figure and edge that misses, for example `misses q_slew/rise q_slew/fall; worst: ...`.
+The path check fails on an unlisted miss, on a listed path that holds, on a listed path of the plan
+that the run did not measure, and on a listed path that now misses a figure its row does not name
+or holds on one it names. Rows of paths outside a run's plan are left to the plan that holds them,
+and `scripts/test.sh` therefore also times the full plan's paths with the CI Liberty, so CI judges
+every row. The rows are written to `build/report/PLAN/path_rows.txt` and copied with
+`build/headtail copy-rows path build/report/full/path_rows.txt signoff/pending`.
+
+In run RUNNAME every arrival holds (-2.8 to +3.9 ps, within 1.6%), and every one of the 34 paths
+misses a stage figure and is listed. On every path OpenSTA puts the slew at Q above ngspice, by 2.8
+to 3.4 ps (12.5% to 13.1%) with `sg13g2_buf_4` and by 4.9 to 5.7 ps (11% to 17%) with
+`sg13g2_buf_8`, because our pin capacitance of the buffer input is its charge over the whole swing,
+more than the input has taken when Q crosses 50%. OpenSTA's driver stage is faster than ngspice's by
+up to 6.3 ps with `sg13g2_buf_4` and 9.7 ps with `sg13g2_buf_8`. The driver stage misses on 22
+paths, the slew at D on 24 and the wire delay on 4, while the launch stage holds on all of them.
+`reports/paths.md` gives every path and edge with both sides.
+
+`tests/faults/wire_on_qn.patch` joins the driver input of the 250 um `metal5` path to the launch
+flop's Q_N, and `tests/faults/spef_kilohms.patch` also prints the net of the 1000 um `metal5` path
+of `sg13g2_buf_4` in kilohms. Their `[[fault]]` entries run the CI plan's path check on a faulted
+copy, which must fail on that one path.
 
 ## Sign-off
 
