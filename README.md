@@ -184,7 +184,7 @@ and `scripts/test.sh` therefore also times the full plan's paths with the CI Lib
 every row. The rows are written to `build/report/PLAN/path_rows.txt` and copied with
 `build/headtail copy-rows path build/report/full/path_rows.txt signoff/pending`.
 
-In run RUNNAME every arrival holds (-2.8 to +3.9 ps, within 1.6%), and every one of the 34 paths
+In run full-da850d89ca-20261222 every arrival holds (-2.8 to +3.9 ps, within 1.6%), and every one of the 34 paths
 misses a stage figure and is listed. On every path OpenSTA puts the slew at Q above ngspice, by 2.8
 to 3.4 ps (12.5% to 13.1%) with `sg13g2_buf_4` and by 4.9 to 5.7 ps (11% to 17%) with
 `sg13g2_buf_8`, because our pin capacitance of the buffer input is its charge over the whole swing,
