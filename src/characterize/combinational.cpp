@@ -41,6 +41,22 @@ std::string dut_instance(const CellDescription& cell, const std::vector<std::str
     return line + " " + cell.name;
 }
 
+std::string cell_instance(const CharacterizeSetup& setup, const std::string& name, const std::string& cell,
+                          const std::map<std::string, std::string>& pins, const std::string& deck)
+{
+    std::map<std::string, std::string> nodes = pins;
+    nodes["VDD"] = "vdd";
+    nodes["VSS"] = "vss";
+    std::string line = name;
+    for (const std::string& port : read_subckt_ports(setup.kit.stdcell_spice(), cell)) {
+        auto node = nodes.find(port);
+        if (node == nodes.end())
+            fail("port " + port + " of " + cell + " has no node in " + deck);
+        line += " " + node->second;
+    }
+    return line + " " + cell;
+}
+
 std::map<std::string, std::string> deck_values(const CharacterizeSetup& setup, const CellDescription& cell)
 {
     return {

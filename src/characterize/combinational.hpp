@@ -63,6 +63,11 @@ std::vector<CellModel> characterize_cells(const CharacterizeSetup& setup, const 
 // temp and vdd.
 std::map<std::string, std::string> deck_values(const CharacterizeSetup& setup, const CellDescription& cell);
 
+// Instance line NAME of a kit cell with the given pins and its supplies (vdd, vss), its ports in the
+// order of the kit's SPICE; a port without a node fails, naming the deck.
+std::string cell_instance(const CharacterizeSetup& setup, const std::string& name, const std::string& cell,
+                          const std::map<std::string, std::string>& pins, const std::string& deck);
+
 // Instance line of the cell under test, its ports in the kit's order mapped to deck nodes.
 std::string dut_instance(const CellDescription& cell, const std::vector<std::string>& ports,
                          const std::map<std::string, std::string>& nodes);

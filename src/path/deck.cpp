@@ -1,7 +1,6 @@
 #include "path/deck.hpp"
 
 #include "kit/error.hpp"
-#include "kit/spice_ports.hpp"
 #include "spice/deck.hpp"
 
 #include <algorithm>
@@ -39,22 +38,6 @@ std::string difference(const Path& a, const Path& b)
     return "";
 }
 
-// Instance line of a cell with the given pins and its supplies; every port must have a node.
-std::string instance(const CharacterizeSetup& setup, const std::string& name, const std::string& cell,
-                     const std::map<std::string, std::string>& pins)
-{
-    std::map<std::string, std::string> nodes = pins;
-    nodes["VDD"] = "vdd";
-    nodes["VSS"] = "vss";
-    std::string line = name;
-    for (const std::string& port : read_subckt_ports(setup.kit.stdcell_spice(), cell)) {
-        auto node = nodes.find(port);
-        if (node == nodes.end())
-            fail("port " + port + " of " + cell + " has no node in a path deck");
-        line += " " + node->second;
-    }
-    return line + " " + cell;
-}
 
 // Nodes of a flop's pins, with its tied pins on the supplies
 std::map<std::string, std::string> flop_nodes(const FlopPins& pins, const std::string& data,
@@ -158,12 +141,13 @@ std::string path_deck(const CharacterizeSetup& setup, const std::vector<Path>& p
         {"high", spice_number(clock_high)},
         {"t1", spice_number(setup.grid.edge_start)},
         {"settle", spice_number(setup.grid.settle)},
-        {"launch_instance", instance(setup, "xlaunch", first.launch, launch_nodes)},
+        {"launch_instance", cell_instance(setup, "xlaunch", first.launch, launch_nodes, "a path deck")},
         {"launch_join", join},
         {"driver_instance",
-         instance(setup, "xdriver", first.driver, {{first.driver_input, "q"}, {first.driver_output, "drive"}})},
+         cell_instance(setup, "xdriver", first.driver, {{first.driver_input, "q"}, {first.driver_output, "drive"}},
+                       "a path deck")},
         {"ladder", ladder},
-        {"capture_instance", instance(setup, "xcapture", first.capture, capture_nodes)},
+        {"capture_instance", cell_instance(setup, "xcapture", first.capture, capture_nodes, "a path deck")},
         {"rsegs", spice_list(resistances)},
         {"csegs", spice_list(capacitances)},
         {"points", std::to_string(paths.size())},

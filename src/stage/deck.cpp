@@ -1,7 +1,6 @@
 #include "stage/deck.hpp"
 
 #include "kit/error.hpp"
-#include "kit/spice_ports.hpp"
 #include "spice/deck.hpp"
 
 #include <algorithm>
@@ -28,23 +27,6 @@ std::string difference(const Stage& a, const Stage& b)
     return "";
 }
 
-// Instance line of a cell with only the given pins and its supplies.
-std::string instance(const CharacterizeSetup& setup, const std::string& name, const std::string& cell,
-                     const std::map<std::string, std::string>& pins)
-{
-    std::map<std::string, std::string> nodes = pins;
-    nodes["VDD"] = "vdd";
-    nodes["VSS"] = "vss";
-    std::string line = name;
-    for (const std::string& port : read_subckt_ports(setup.kit.stdcell_spice(), cell)) {
-        auto node = nodes.find(port);
-        if (node == nodes.end())
-            fail("port " + port + " of " + cell + " has no node in a wire stage deck, which holds only a cell's "
-                 "input, output and supplies");
-        line += " " + node->second;
-    }
-    return line + " " + cell;
-}
 
 std::map<std::string, std::string> receiver_nodes(const Stage& stage)
 {
@@ -119,9 +101,10 @@ std::string wire_stage_deck(const CharacterizeSetup& setup, const std::vector<St
         {"t1", spice_number(setup.grid.edge_start)},
         {"settle", spice_number(setup.grid.settle)},
         {"driver_instance",
-         instance(setup, "xdriver", first.driver, {{first.driver_input, "in"}, {first.driver_output, "drive"}})},
+         cell_instance(setup, "xdriver", first.driver, {{first.driver_input, "in"}, {first.driver_output, "drive"}},
+                       "a wire stage deck")},
         {"ladder", ladder},
-        {"receiver_instance", instance(setup, "xreceiver", first.receiver, receiver_nodes(first))},
+        {"receiver_instance", cell_instance(setup, "xreceiver", first.receiver, receiver_nodes(first), "a wire stage deck")},
         {"receiver_load", spice_number(setup.grid.load_first)},
         {"slews", spice_list(slews)},
         {"rsegs", spice_list(resistances)},
