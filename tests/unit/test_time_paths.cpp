@@ -163,7 +163,7 @@ TEST(TimePaths, FiguresAgreeWithReportChecksAndReportDcalc)
     ASSERT_EQ(run.status, 0) << run.log;
     const CiViews& views = ci_views();
     const std::string name = "dfrbp_1_buf_4_metal5_1000um_dfrbp_1";
-    const PathTiming& timing = read_path_json(run.json, {"dmp_ceff_elmore"}, {name}).at("dmp_ceff_elmore").at(name);
+    const PathTiming timing = read_path_json(run.json, {"dmp_ceff_elmore"}, {name}).at("dmp_ceff_elmore").at(name);
 
     TemporaryFolder folder;
     std::string script = folder.write("reports.tcl",
