@@ -12,6 +12,7 @@
 #include "path/flow.hpp"
 #include "path/plan.hpp"
 #include "report/bounds.hpp"
+#include "report/histogram.hpp"
 #include "report/listing.hpp"
 #include "report/pending.hpp"
 #include "spice/runner.hpp"
@@ -90,11 +91,28 @@ bool run_plan_paths(const CharacterizeSetup& setup, const Plan& plan, const std:
     PathRun paths = run_paths(setup, plan, families, cells, liberty, liberty_cells(liberty), folder, run, command,
                               runner, std::cout);
     std::string reports = build + "/report/" + plan.name;
-    write_atomically(reports + "/paths.md", paths.report);
     write_atomically(reports + "/paths.csv", paths.figures);
+
+    // error histograms of the gated figures under the sign-off calculator
+    std::vector<Histogram> histograms =
+        histograms_of(read_error_samples(reports + "/paths.csv", setup.bounds.delay_calculator),
+                      {"arrival", "launch_delay", "driver_stage", "q_slew", "d_slew", "wire_delay"}, 0.5e-12);
+    std::map<std::string, std::string> pictures;
+    write_atomically(reports + "/histograms.csv", histogram_csv(histograms));
+    write_atomically(reports + "/histograms.gp", gnuplot_script(histograms, "histograms.csv", ".", pictures));
+    std::string folder_path = fs::absolute(reports).string();
+    int status = run_program({find_program("gnuplot"), "histograms.gp"}, folder_path, folder_path + "/gnuplot.log", {});
+    if (status != 0)
+        fail("gnuplot failed on " + reports + "/histograms.gp with status " + std::to_string(status) + ", see " + reports +
+             "/gnuplot.log");
+    write_atomically(reports + "/paths.md", paths.report + "\n## Error histograms under " +
+                                                setup.bounds.delay_calculator + "\n\nOpenSTA less ngspice over the paths "
+                                                "and launch edges of each family and length, in 0.5 ps bins "
+                                                "(`histograms.csv`).\n\n" +
+                                                histogram_report(histograms, pictures));
     write_atomically(reports + "/path_rows.txt", "# path rows of run " + run + ", for " + plan.pending + "\n" +
                                                      paths.rows);
-    std::cout << "wrote " << reports << "/paths.md, paths.csv and path_rows.txt\n";
+    std::cout << "wrote " << reports << "/paths.md, paths.csv, path_rows.txt and the histograms\n";
     return !paths.holds;
 }
 

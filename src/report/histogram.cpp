@@ -193,13 +193,15 @@ std::string gnuplot_script(const std::vector<Histogram>& histograms, const std::
         << "set datafile separator ','\n"
         << "set style fill solid 0.6\n"
         << "set boxwidth 0.9 relative\n"
+        << "set yrange [0:*]\n"
+        << "set ytics 1\n"
         << "unset key\n";
     int block = 0;
     for (const auto& [family, family_lengths] : lengths) {
         std::string picture = folder + "/histogram_" + family + ".png";
         pictures[family] = picture;
         out << "\nset terminal pngcairo size " << 260 * family_lengths.size() << "," << 180 * figures.size()
-            << " font ',8'\nset output '" << picture << "'\n"
+            << " font ',8' noenhanced\nset output '" << picture << "'\n"
             << "set multiplot layout " << figures.size() << "," << family_lengths.size() << " title '" << family
             << ": OpenSTA less ngspice, ps'\n";
         for (const std::string& figure : figures)
@@ -210,16 +212,40 @@ std::string gnuplot_script(const std::vector<Histogram>& histograms, const std::
                         found = &histogram;
                 out << "set title '" << figure << (family == "twin" ? "" : ", " + length_label(length)) << "'\n";
                 if (found == nullptr || found->counts.empty()) {
-                    out << "plot [-1:1] [0:1] NaN\n";
+                    // an empty panel keeps the layout of the lengths
+                    out << "set xrange [-1:1]\nplot 0 with lines\n";
                     continue;
                 }
                 std::string name = "$bins" + std::to_string(block++);
                 out << name << " << EOD\n";
                 for (size_t n = 0; n < found->counts.size(); ++n)
                     out << (found->first + (n + 0.5) * found->width) * 1e12 << "," << found->counts[n] << "\n";
-                out << "EOD\nplot " << name << " using 1:2 with boxes\n";
+                double low = (found->first - found->width) * 1e12;
+                double high = (found->first + (found->counts.size() + 1) * found->width) * 1e12;
+                out << "EOD\nset xrange [" << low << ":" << high << "]\nplot " << name << " using 1:2 with boxes\n";
             }
         out << "unset multiplot\nset output\n";
+    }
+    return out.str();
+}
+
+std::string histogram_report(const std::vector<Histogram>& histograms, const std::map<std::string, std::string>& pictures)
+{
+    std::ostringstream out;
+    for (const auto& [family, picture] : pictures)
+        out << "![" << family << "](" << picture << ")\n";
+    out << "\n| family | length | figure | count | median | worst |\n|---|---|---|---|---|---|\n";
+    char line[200];
+    for (const Histogram& histogram : histograms) {
+        std::string length = histogram.family == "twin" ? "-" : length_label(histogram.length_um);
+        if (histogram.errors.empty()) {
+            out << "| " << histogram.family << " | " << length << " | " << histogram.figure << " | 0 | - | - |\n";
+            continue;
+        }
+        std::snprintf(line, sizeof line, "| %s | %s | %s | %zu | %+.2f ps | %+.2f ps |\n", histogram.family.c_str(),
+                      length.c_str(), histogram.figure.c_str(), histogram.errors.size(), histogram.median() * 1e12,
+                      histogram.worst() * 1e12);
+        out << line;
     }
     return out.str();
 }

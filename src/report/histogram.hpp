@@ -51,4 +51,7 @@ std::string histogram_csv(const std::vector<Histogram>& histograms);
 std::string gnuplot_script(const std::vector<Histogram>& histograms, const std::string& csv_path,
                            const std::string& folder, std::map<std::string, std::string>& pictures);
 
+// Markdown: a link to each family's picture, then the count, median and worst of every histogram
+std::string histogram_report(const std::vector<Histogram>& histograms, const std::map<std::string, std::string>& pictures);
+
 }  // namespace headtail

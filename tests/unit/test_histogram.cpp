@@ -109,3 +109,14 @@ TEST(Histogram, GnuplotDrawsOnePicturePerFamily)
         EXPECT_GT(fs::file_size(picture), 1000u) << family;
     }
 }
+
+TEST(Histogram, ReportGivesCountMedianAndWorst)
+{
+    std::vector<ErrorSample> samples{{"metal5", 250, "arrival", 1e-12}, {"metal5", 250, "arrival", -3e-12},
+                                     {"metal5", 250, "arrival", 2e-12}};
+    std::vector<Histogram> histograms = histograms_of(samples, {"arrival", "wire_delay"}, 0.5e-12);
+    std::string report = histogram_report(histograms, {{"metal5", "./histogram_metal5.png"}});
+    EXPECT_NE(report.find("![metal5](./histogram_metal5.png)"), std::string::npos) << report;
+    EXPECT_NE(report.find("| metal5 | 250 um | arrival | 3 | +1.00 ps | -3.00 ps |"), std::string::npos) << report;
+    EXPECT_NE(report.find("| metal5 | 250 um | wire_delay | 0 | - | - |"), std::string::npos) << report;
+}
