@@ -22,7 +22,7 @@ Set up, build and pass the tests (this is what `.ci/run` calls):
     bash scripts/test.sh
 
 Both install the Debian packages that are missing (CMake, a C++17 compiler, Eigen, Boost,
-toml++, nlohmann-json, GoogleTest, OpenSSL), so they run as root or with sudo. They also need
+toml++, nlohmann-json, GoogleTest, OpenSSL, gnuplot), so they run as root or with sudo. They also need
 these tools of the machine on `PATH`, which they do not install:
 
 | tool | use |
@@ -192,6 +192,12 @@ more than the input has taken when Q crosses 50%. OpenSTA's driver stage is fast
 up to 6.3 ps with `sg13g2_buf_4` and 9.7 ps with `sg13g2_buf_8`. The driver stage misses on 22
 paths, the slew at D on 24 and the wire delay on 4, while the launch stage holds on all of them.
 `reports/paths.md` gives every path and edge with both sides.
+
+The run also writes error histograms of the gated figures under the sign-off calculator, one for
+each family, length and figure over the paths and launch edges, in 0.5 ps bins. They go to
+`build/report/PLAN/histograms.csv`, and gnuplot draws one picture per family with the lengths side by
+side (`histogram_FAMILY.png`, not committed). `paths.md` links the pictures and gives each
+histogram's count, median and worst.
 
 `tests/faults/wire_on_qn.patch` joins the driver input of the 250 um `metal5` path to the launch
 flop's Q_N, and `tests/faults/spef_kilohms.patch` also prints the net of the 1000 um `metal5` path
