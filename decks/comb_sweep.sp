@@ -1,6 +1,7 @@
 * headtail combinational sweep: {{cell}} {{related}} to {{output}} at {{corner}}
-* Each point ramps the related input up and then down and prints one tagged line, and, where
-* the sweep asks for them, the output voltage sampled over each transition.
+* Each point moves the related input up and then down and prints one tagged line, and, where
+* the sweep asks for them, the output voltage sampled over each transition. The input edge is
+* {{edge_name}}, stretched so that its 20% to 80% time is the point's slew.
 
 .lib cornerMOSlv.lib {{mos_section}}
 .include {{netlist}}
@@ -11,12 +12,14 @@
 
 .param vdd={{vdd}} slew={{first_slew}} cload={{first_load}}
 .param t1={{t1}} settle={{settle}}
-.param tramp={slew/0.6} t2={t1+tramp+settle}
+.param tedge={slew*{{edge_length}}} t2={t1+tedge+settle}
 
 * supplies and stimulus
 vvdd vdd 0 {vdd}
 vvss vss 0 0
-vin in 0 pwl(0 0 {t1} 0 {t1+tramp} {vdd} {t2} {vdd} {t2+tramp} 0)
+vin in 0 pwl(0 0
++ {{edge_rise}}
++ {{edge_fall}})
 {{side_sources}}
 
 * cell and load
@@ -37,12 +40,12 @@ while k < npt
   alterparam cload = $&c
   reset
 
-  * maximum step: a tenth of the ramp, at most the step limit
-  let tr = s / 0.6
-  let tmax = tr / 10
+  * maximum step: a tenth of a ramp with this slew, at most the step limit
+  let tmax = s / 0.6 / 10
   if tmax > {{step_limit}}
     let tmax = {{step_limit}}
   end
+  let tr = s * {{edge_length}}
   let t1 = {{t1}}
   let t2 = t1 + tr + {{settle}}
   let tstop = t2 + tr + {{settle}}

@@ -1,6 +1,8 @@
 * headtail wire stage: {{driver}} through {{segments}} pi segments of {{family}} into {{receiver_pin}} of {{receiver}} at {{corner}}
-* Each point sets the segment R and C of one wire length, ramps the driver input up and then down,
-* and prints one tagged line with the crossings at the driver output and the receiver pin.
+* Each point sets the segment R and C of one wire length, moves the driver input up and then down,
+* and prints one tagged line with the crossings at the driver output and the receiver pin. The input
+* edge is {{edge_name}}, stretched so that its 20% to 80% time is the point's slew, as in the
+* combinational sweep.
 
 .lib cornerMOSlv.lib {{mos_section}}
 .include {{netlist}}
@@ -10,7 +12,7 @@
 
 .param vdd={{vdd}} slew={{first_slew}} rseg={{first_rseg}} cseg={{first_cseg}}
 .param t1={{t1}} settle={{settle}}
-.param tramp={slew/0.6} t2={t1+tramp+settle}
+.param tedge={slew*{{edge_length}}} t2={t1+tedge+settle}
 
 * one pi segment: series resistance with half the segment capacitance at either end
 .subckt wire_segment near far
@@ -22,7 +24,9 @@ cfar far 0 {cseg/2}
 * supplies and stimulus
 vvdd vdd 0 {vdd}
 vvss vss 0 0
-vin in 0 pwl(0 0 {t1} 0 {t1+tramp} {vdd} {t2} {vdd} {t2+tramp} 0)
+vin in 0 pwl(0 0
++ {{edge_rise}}
++ {{edge_fall}})
 
 * driver, wire and receiver
 {{driver_instance}}
@@ -48,12 +52,12 @@ while k < npt
   alterparam cseg = $&c
   reset
 
-  * maximum step: a tenth of the ramp, at most the step limit
-  let tr = s / 0.6
-  let tmax = tr / 10
+  * maximum step: a tenth of a ramp with this slew, at most the step limit
+  let tmax = s / 0.6 / 10
   if tmax > {{step_limit}}
     let tmax = {{step_limit}}
   end
+  let tr = s * {{edge_length}}
   let t1 = {{t1}}
   let t2 = t1 + tr + {{settle}}
   let tstop = t2 + tr + {{settle}}

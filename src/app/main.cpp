@@ -157,6 +157,7 @@ int run_plan(const std::string& plan_path, int jobs, const std::string& build, M
         setup.slew_index = slews;
         setup.load_index = loads;
         setup.decks = "decks";
+        setup.input_edge = measure_input_edge(setup, plan.input_edge, runner, std::cout);
 
         std::string path = build + "/lib/" + corner.name + "/headtail_" + corner.name + ".lib";
         if (!characterise) {

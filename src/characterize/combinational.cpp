@@ -123,6 +123,10 @@ std::string comb_sweep_deck(const CharacterizeSetup& setup, const CellDescriptio
         {"first_load", spice_number(loads.front())},
         {"t1", spice_number(setup.grid.edge_start)},
         {"settle", spice_number(setup.grid.settle)},
+        {"edge_name", setup.input_edge.source},
+        {"edge_length", spice_number(shape_length(setup.input_edge, header))},
+        {"edge_rise", shape_points(setup.input_edge, header, "t1", true)},
+        {"edge_fall", shape_points(setup.input_edge, header, "t2", false)},
         {"side_sources", side},
         {"instance", dut_instance(cell, ports, nodes)},
         {"slews", spice_list(slews)},
@@ -657,6 +661,7 @@ std::vector<CellModel> characterize_cells(const CharacterizeSetup& setup, const 
         ArcModel arc;
         arc.arc = work.arc;
         arc.refinements = work.refinements;
+        arc.shaped_input = !work.arc.sequential() && !setup.input_edge.ramp();
         arc.cell_rise = table_of(work, &PointResult::delay_rise);
         arc.cell_fall = table_of(work, &PointResult::delay_fall);
         arc.rise_transition = table_of(work, &PointResult::transition_rise);

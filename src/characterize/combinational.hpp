@@ -7,6 +7,7 @@
 
 #include "characterize/ccs.hpp"
 #include "characterize/cell.hpp"
+#include "characterize/driver_shape.hpp"
 #include "kit/kit.hpp"
 #include "kit/liberty_header.hpp"
 #include "liberty/model.hpp"
@@ -35,6 +36,7 @@ struct CharacterizeSetup {
     std::vector<double> slew_index;   // first grid of every arc
     std::vector<double> load_index;
     std::string decks;                // folder of the deck templates
+    EdgeShape input_edge;             // of the combinational sweeps and the wire stages
 };
 
 // Measured figures of one slew and load point, both edges of the related input.

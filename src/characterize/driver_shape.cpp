@@ -1,5 +1,6 @@
 #include "characterize/driver_shape.hpp"
 
+#include "characterize/cell.hpp"
 #include "characterize/combinational.hpp"
 #include "kit/error.hpp"
 #include "path/path.hpp"
@@ -75,7 +76,7 @@ bool EdgeShape::ramp() const
 EdgeShape ramp_shape(const LibertyHeader& header)
 {
     auto [lower, upper] = share_thresholds(header);
-    return {{0, 1}, {0, 1 / (upper - lower)}};
+    return {{0, 1}, {0, 1 / (upper - lower)}, "a straight ramp"};
 }
 
 std::vector<double> shape_voltages(const LibertyHeader& header)
@@ -180,7 +181,7 @@ std::string shape_points(const EdgeShape& shape, const LibertyHeader& header, co
     std::string points;
     for (size_t k = 0; k < shape.voltages.size(); ++k) {
         double level = rising ? shape.voltages[k] : 1 - shape.voltages[k];
-        points += (k == 0 ? "{" : " {") + start + "+" + spice_number(shape.times[k] * stretch) + "*slew} {" +
+        points += std::string(k == 0 ? "{" : k % 4 == 0 ? "\n+ {" : " {") + start + "+" + spice_number(shape.times[k] * stretch) + "*slew} {" +
                   spice_number(level) + "*vdd}";
     }
     return points;
@@ -291,6 +292,52 @@ std::array<EdgeShape, 2> read_driver_shapes(const std::string& lines, const Libe
         shapes[e] = edge_shape(wave, rising, vdd, header, where);
     }
     return shapes;
+}
+
+EdgeShape measure_input_edge(const CharacterizeSetup& setup, const InputEdgePlan& plan, SpiceRunner& runner,
+                             std::ostream& log)
+{
+    if (plan.empty()) {
+        log << "input edge at " << setup.corner.name << ": a straight ramp\n";
+        return ramp_shape(setup.header);
+    }
+    CellDescription launch = read_cell("cells/" + plan.launch + ".toml");
+    CellDescription receiver = read_cell("cells/" + plan.receiver + ".toml");
+    SpiceJob job;
+    job.name = plan.launch + "/" + flop_pins(launch).output + "-" + plan.receiver + "/" + plan.pin + "/shape";
+    job.deck = driver_shape_deck(setup, launch, receiver, plan.pin, plan.clock_slew, plan.load, shape_samples);
+    job.points = 1;
+    job.transients = 1;
+    job.keys = driver_shape_keys();
+    job.record_tag = "HW";
+    const LibertyHeader& header = setup.header;
+    double vdd = setup.vdd;
+    job.check = [&header, vdd](const std::string& lines, const std::string& source) {
+        read_driver_shapes(lines, header, vdd, shape_samples, source);
+    };
+    SpiceResult result = runner.run({job}).at(0);
+    if (!result.ok)
+        fail("input edge at " + setup.corner.name + ": " + result.error);
+    auto shapes = read_driver_shapes(result.lines, header, vdd, shape_samples, job.name);
+    EdgeShape mean = mean_shape(shapes[0], shapes[1]);
+    mean.source = "the mean shape of " + plan.launch + " " + flop_pins(launch).output + " into " + plan.pin + " of " +
+                  plan.receiver;
+
+    auto row = [&](const char* name, const std::vector<double>& values) {
+        log << "  " << name;
+        char text[16];
+        for (double value : values) {
+            std::snprintf(text, sizeof text, " %.4f", value);
+            log << text;
+        }
+        log << "\n";
+    };
+    log << "input edge at " << setup.corner.name << ": " << mean.source << ", times over the 20% to 80% time\n";
+    row("share  ", mean.voltages);
+    row("rising ", shapes[0].times);
+    row("falling", shapes[1].times);
+    row("mean   ", mean.times);
+    return mean;
 }
 
 }  // namespace headtail

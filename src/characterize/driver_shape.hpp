@@ -8,8 +8,11 @@
 #include "kit/liberty_header.hpp"
 #include "liberty/table.hpp"
 #include "model/cell.hpp"
+#include "path/plan.hpp"
+#include "spice/runner.hpp"
 
 #include <array>
+#include <ostream>
 #include <string>
 #include <vector>
 
@@ -21,6 +24,7 @@ struct CharacterizeSetup;
 struct EdgeShape {
     std::vector<double> voltages;   // 0 to 1, increasing
     std::vector<double> times;      // 0 first, increasing
+    std::string source;             // for the decks' comments, for example "a straight ramp"
     bool ramp() const;
 };
 
@@ -51,7 +55,7 @@ Table2D stretched_shape(const EdgeShape& shape, const std::vector<double>& slews
 double time_at_share(const Table2D& stretched, size_t row, double share);
 
 // PWL points of an edge that starts at start, as SPICE expressions of the parameters slew and vdd,
-// for example "{t1+0.1*slew} {0.05*vdd}"
+// for example "{t1+0.1*slew} {0.05*vdd}", four to a line with continuation lines between
 std::string shape_points(const EdgeShape& shape, const LibertyHeader& header, const std::string& start, bool rising);
 
 // Time from the start of a stretched edge to its end, over the slew
@@ -67,5 +71,14 @@ std::vector<std::string> driver_shape_keys();
 // Rising and falling shapes from the tagged and sampled lines of one driver_shape_deck run
 std::array<EdgeShape, 2> read_driver_shapes(const std::string& lines, const LibertyHeader& header, double vdd,
                                             int samples, const std::string& source);
+
+// Samples of each edge of Q in the plan's driver shape run
+constexpr int shape_samples = 1000;
+
+// The input edge of a plan at the setup's corner: the ramp where the plan names none, else the mean
+// of the two shapes of one driver_shape_deck run, with both shapes and the mean in the log. A run
+// that fails throws.
+EdgeShape measure_input_edge(const CharacterizeSetup& setup, const InputEdgePlan& plan, SpiceRunner& runner,
+                             std::ostream& log);
 
 }  // namespace headtail

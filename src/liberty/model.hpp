@@ -69,6 +69,7 @@ struct ArcModel {
     std::vector<TableCheck> unseen;     // final check at the 0.71 points
     double step_difference = 0;         // largest change of a delay or slew at the fine step
     int refinements = 0;
+    bool shaped_input = false;          // the related pin was driven by the input edge shape, not a ramp
     // CCS driver vectors on the finished grid, slew-major, empty where the arc has none
     std::vector<CurrentVector> current_rise, current_fall;
     CurrentCheck current_check;

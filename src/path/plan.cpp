@@ -184,6 +184,17 @@ Plan read_plan(const std::string& path)
     if (table.contains("paths"))
         plan.paths = read_path_plan(table, plan, path);
 
+    if (table.contains("input_edge")) {
+        InputEdgePlan& edge = plan.input_edge;
+        edge.launch = required<std::string>(table, "input_edge.launch", path);
+        edge.receiver = required<std::string>(table, "input_edge.receiver", path);
+        edge.pin = required<std::string>(table, "input_edge.pin", path);
+        edge.clock_slew = positive(table, "input_edge.clock_slew_ps", path, 1e-12);
+        edge.load = positive(table, "input_edge.load_ff", path, 1e-15);
+        if (edge.launch.empty() || edge.receiver.empty() || edge.pin.empty())
+            fail_at(path, 0, "[input_edge] needs a launch flop, a receiver and its pin");
+    }
+
     grid.ccs_samples = static_cast<int>(required<int64_t>(table, "grid.ccs_samples", path));
     grid.ccs_window_samples = static_cast<int>(required<int64_t>(table, "grid.ccs_window_samples", path));
     if (grid.refine_passes < 0 || grid.points_per_deck < 1)

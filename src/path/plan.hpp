@@ -60,6 +60,15 @@ struct PathPlan {
     bool empty() const { return launch.empty(); }
 };
 
+// Input edge of the combinational sweeps and the wire stages: the mean of the two edges of the state
+// output of launch driving pin of receiver, whose output drives load. No launch means a ramp.
+struct InputEdgePlan {
+    std::string launch, receiver, pin;
+    double clock_slew = 0;             // seconds, of the launch flop's clock ramp
+    double load = 0;                   // farads
+    bool empty() const { return launch.empty(); }
+};
+
 struct Plan {
     std::string path;
     std::string name;
@@ -73,6 +82,7 @@ struct Plan {
     GridSettings grid;
     StagePlan stages;                  // none where the plan has no [stages]
     PathPlan paths;                    // none where the plan has no [paths]
+    InputEdgePlan input_edge;          // a ramp where the plan has no [input_edge]
 };
 
 Plan read_plan(const std::string& path);

@@ -1,4 +1,4 @@
-// Edge shapes: a hand edge, the stretched 20% to 80% time, refusals, and the flop's Q in ngspice.
+// Edge shapes: a hand edge, stretched 20% to 80% times, refusals, and Q and a sweep input in ngspice.
 #include "characterize/driver_shape.hpp"
 
 #include "characterize/cell.hpp"
@@ -227,22 +227,54 @@ TEST(DriverShape, FlopIntoBufferInNgspice)
     require_ok(results);
     auto shapes = read_driver_shapes(results[0].lines, setup.header, setup.vdd, samples, job.name);
     EdgeShape mean = mean_shape(shapes[0], shapes[1]);
-
-    const char* names[] = {"rise", "fall", "mean"};
-    const EdgeShape* all[] = {&shapes[0], &shapes[1], &mean};
-    std::cout << "share";
-    for (double v : mean.voltages)
-        std::printf(" %.2f", v), std::fflush(stdout);
-    std::cout << "\n";
-    for (int k = 0; k < 3; ++k) {
-        std::cout << names[k];
-        for (double t : all[k]->times)
-            std::printf(" %.3f", t), std::fflush(stdout);
-        std::cout << "\n";
-        expect_stretched_slews(*all[k]);
+    for (const EdgeShape* shape : {&shapes[0], &shapes[1], &mean}) {
+        expect_stretched_slews(*shape);
         // Q leaves its rail within one 20% to 80% time of the 20% point and settles within five
-        EXPECT_LT(all[k]->times[1], all[k]->times[5]);
-        EXPECT_LT(all[k]->times[5], 1);
-        EXPECT_LT(all[k]->times.back(), 6);
+        EXPECT_LT(shape->times[1], shape->times[5]);
+        EXPECT_LT(shape->times[5], 1);
+        EXPECT_LT(shape->times.back(), 6);
+    }
+}
+
+// The input of a combinational sweep point in ngspice, with the hand shape, has the point's slew
+// as its 20% to 80% time on both edges.
+TEST(DriverShape, SweepInputHasThePointsSlew)
+{
+    CharacterizeSetup setup = typical_setup();
+    setup.input_edge = edge_shape(hand_edge(true), true, vdd, header(), "hand");
+    setup.input_edge.source = "a hand shape";
+    CellDescription cell = read_cell("cells/sg13g2_buf_4.toml");
+    TemporaryFolder folder;
+    std::vector<double> slews{21.91e-12, 160e-12};
+    std::vector<SpiceJob> jobs;
+    for (size_t n = 0; n < slews.size(); ++n) {
+        std::string deck = comb_sweep_deck(setup, cell, cell.arcs.at(0), {{slews[n], 2e-15}}, setup.grid.step_limit);
+        EXPECT_NE(deck.find("The input edge is\n* a hand shape"), std::string::npos);
+        size_t destroy = deck.find("  destroy all");
+        ASSERT_NE(destroy, std::string::npos);
+        std::string path = (folder.path / ("input" + std::to_string(n) + ".txt")).string();
+        deck.insert(destroy, "  set wr_singlescale\n  wrdata " + path + " v(in)\n");
+        jobs.push_back(job_of("buf_4/input" + std::to_string(n), deck, 1, comb_sweep_keys()));
+    }
+    SpiceRunner runner(setup.kit, folder.path.string(), 2);
+    require_ok(runner.run(jobs));
+
+    for (size_t n = 0; n < slews.size(); ++n) {
+        Waveform wave = read_waveform((folder.path / ("input" + std::to_string(n) + ".txt")).string(), 1);
+        DenseWave input{wave.time, wave.columns[0]};
+        for (bool rising : {true, false}) {
+            DenseWave edge;
+            double middle = 0.5 * (wave.time.front() + wave.time.back());
+            for (size_t k = 0; k < input.time.size(); ++k)
+                if ((input.time[k] < middle) == rising) {
+                    edge.time.push_back(input.time[k]);
+                    edge.voltage.push_back(input.voltage[k]);
+                }
+            double span = crossing(edge, header().slew_upper_rise(), rising) -
+                          crossing(edge, header().slew_lower_rise(), rising);
+            std::cout << "slew " << slews[n] * 1e12 << " ps, " << (rising ? "rising" : "falling") << " input: 20% to 80% "
+                      << span * 1e12 << " ps\n";
+            EXPECT_NEAR(span, slews[n], 0.1e-12);
+        }
     }
 }

@@ -83,6 +83,12 @@ TEST(PathPlan, CiPlanIsAFixedListWithTwins)
                                                "dfrbp_1_buf_4_twin_dfrbp_1", "dfrbp_1_buf_8_twin_dfrbp_1"}));
     // every CI path is a path of the full plan, whose run writes the path rows
     Plan full = read_plan("plans/full.toml");
+    for (const Plan* both : {&plan, &full}) {
+        const InputEdgePlan& edge = both->input_edge;
+        EXPECT_EQ(edge.launch + " " + edge.receiver + " " + edge.pin, "sg13g2_dfrbp_1 sg13g2_buf_4 A");
+        EXPECT_DOUBLE_EQ(edge.clock_slew, 40e-12);
+        EXPECT_DOUBLE_EQ(edge.load, 1.7e-15);
+    }
     EXPECT_EQ(plan.paths.clock_slew, full.paths.clock_slew);
     EXPECT_EQ(plan.paths.clock_period, full.paths.clock_period);
     std::vector<std::string> keys;
@@ -112,13 +118,18 @@ TEST(PathPlan, BadPathTablesAreRefused)
         EXPECT_THROW(read_plan(folder.write(name, plan)), Error) << name;
     };
     refused("foreign_launch.toml", replaced(text, "launch = [\"sg13g2_dfrbp_1\"]", "launch = [\"sg13g2_dfrbpq_2\"]"));
-    refused("no_slew.toml", replaced(text, "clock_slew_ps = 40.0\n", ""));
+    refused("no_slew.toml", replaced(text, "clock_slew_ps = 40.0\nclock_period_ns", "clock_period_ns"));
     refused("zero_period.toml", replaced(text, "clock_period_ns = 2.0", "clock_period_ns = 0.0"));
     refused("both.toml", replaced(text, "[[paths.path]]", "drivers = [\"sg13g2_buf_4\"]\n\n[[paths.path]]"));
     refused("repeated.toml", text + "\n[[paths.path]]\ndriver = \"sg13g2_buf_4\"\nfamily = \"metal5\"\nlength_um = 250\n");
     refused("zero_length.toml", replaced(text, "length_um = 250", "length_um = 0"));
     refused("no_pending.toml", replaced(text, "pending = \"signoff/pending\"\n", ""));
     refused("garbled.toml", replaced(text, "length_um = 250", "length_um = \"250\""));
+
+    refused("edge_without_pin.toml", replaced(text, "pin = \"A\"\n", ""));
+    refused("edge_without_load.toml", replaced(text, "load_ff = 1.7", "load_ff = 0.0"));
+    refused("edge_without_clock.toml", replaced(text, "clock_slew_ps = 40.0\nload_ff", "load_ff"));
+    refused("edge_garbled.toml", replaced(text, "receiver = \"sg13g2_buf_4\"", "receiver = 4"));
 
     // a family the plan does not have is refused when the paths are made
     Plan plan = read_plan(folder.write("unknown.toml", replaced(text, "family = \"metal5\"", "family = \"metal9\"")));

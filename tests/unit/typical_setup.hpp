@@ -23,6 +23,7 @@ inline CharacterizeSetup typical_setup()
     setup.slew_index = geometric_index(setup.grid.slew_first, setup.grid.ratio, setup.grid.driver_input_slew_max);
     setup.load_index.assign(1, setup.grid.load_first);
     setup.decks = "decks";
+    setup.input_edge = ramp_shape(setup.header);
     return setup;
 }
 
