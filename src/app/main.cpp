@@ -202,7 +202,9 @@ int run_plan(const std::string& plan_path, int jobs, const std::string& build, M
             std::cout << "library for " << corner.name << " not written, because a simulation failed\n";
             continue;
         }
-        LibraryInfo info{"headtail_" + corner.name, "headtail run " + plan_path, run};
+        LibraryInfo info{"headtail_" + corner.name, "headtail run " + plan_path, run, {}};
+        if (!setup.input_edge.ramp())
+            info.driver_waveform = stretched_shape(setup.input_edge, slews, setup.header);
         write_atomically(path, liberty_text(info, setup.header, models));
         std::cout << "wrote " << path << "\n";
         failed = run_plan_stages(setup, plan, families, path, build, run, "headtail run " + plan_path, runner) || failed;

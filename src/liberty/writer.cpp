@@ -38,10 +38,13 @@ struct Grid {
 };
 
 void write_table(std::ostringstream& out, const std::string& group, const std::string& tmpl, const Table2D& table,
-                 double scale_1, double scale_2, double value_scale, const std::string& indent)
+                 double scale_1, double scale_2, double value_scale, const std::string& indent,
+                 const std::string& attribute = "")
 {
     table.check_shape(group);
     out << indent << group << " (" << tmpl << ") {\n";
+    if (!attribute.empty())
+        out << indent << "  " << attribute << ";\n";
     out << indent << "  index_1 (" << index_text(table.index_1, scale_1) << ");\n";
     out << indent << "  index_2 (" << index_text(table.index_2, scale_2) << ");\n";
     out << indent << "  values ( \\\n";
@@ -260,6 +263,22 @@ std::string liberty_text(const LibraryInfo& info, const LibertyHeader& header, c
             << "    index_1 (" << index_text(slews, time) << ");\n"
             << "  }\n";
 
+    // input edge of the shaped pins, its times against slew and share of the swing
+    const Table2D& waveform = info.driver_waveform;
+    bool shaped = !waveform.index_1.empty();
+    if (shaped) {
+        std::string name = "driver_waveform_" + std::to_string(waveform.index_1.size()) + "x" +
+                           std::to_string(waveform.index_2.size());
+        out << "  lu_table_template (" << name << ") {\n"
+            << "    variable_1 : input_net_transition;\n"
+            << "    variable_2 : normalized_voltage;\n"
+            << "    index_1 (" << index_text(waveform.index_1, time) << ");\n"
+            << "    index_2 (" << index_text(waveform.index_2, 1) << ");\n"
+            << "  }\n";
+        write_table(out, "normalized_driver_waveform", name, waveform, time, 1, time, "  ",
+                    std::string("driver_waveform_name : \"") + driver_waveform_name + "\"");
+    }
+
     for (const CellModel& cell : cells) {
         if (!cell.written())
             continue;
@@ -307,6 +326,19 @@ std::string liberty_text(const LibraryInfo& info, const LibertyHeader& header, c
                 out << "      rise_capacitance : " << number(rise / capacitance) << ";\n";
                 out << "      fall_capacitance : " << number(fall / capacitance) << ";\n";
                 out << "      max_transition : " << number(max_transition / time) << ";\n";
+                int shaped_arcs = 0, ramp_arcs = 0;
+                for (const ArcModel& arc : cell.arcs)
+                    if (arc.arc.related == pin.name)
+                        ++(arc.shaped_input ? shaped_arcs : ramp_arcs);
+                if (shaped_arcs > 0 && ramp_arcs > 0)
+                    fail(description.name + " pin " + pin.name + ": some arcs were characterised with the input "
+                         "edge shape and some with a ramp");
+                if (shaped_arcs > 0 && !shaped)
+                    fail(description.name + " pin " + pin.name + ": its arcs have a shaped input edge, and the "
+                         "library has no driver waveform");
+                if (shaped_arcs > 0)
+                    out << "      driver_waveform_rise : \"" << driver_waveform_name << "\";\n"
+                        << "      driver_waveform_fall : \"" << driver_waveform_name << "\";\n";
                 const InputPinModel& model = input->second;
                 if (!model.receiver_slews.empty()) {
                     out << "      receiver_capacitance () {\n";

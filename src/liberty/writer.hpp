@@ -13,9 +13,15 @@ struct LibraryInfo {
     std::string name;        // headtail_typ_1p20V_25C
     std::string generator;   // command that wrote it
     std::string run;         // run name
+    // input edge of the arcs with a shaped input, in seconds against slew and share of the swing;
+    // none where every input was a ramp
+    Table2D driver_waveform;
 };
 
-// Cells whose models missed are not written.
+// Name of the normalized_driver_waveform that the shaped input pins refer to
+constexpr const char* driver_waveform_name = "input_edge";
+
+// Cells whose models missed are not written. An arc with a shaped input needs the driver waveform.
 std::string liberty_text(const LibraryInfo& info, const LibertyHeader& header, const std::vector<CellModel>& cells);
 
 }  // namespace headtail

@@ -64,7 +64,7 @@ CellModel buffer()
 std::string written(const CellModel& cell)
 {
     LibertyHeader header = read_liberty_header(open_kit("ihp-sg13g2").stdcell_liberty("typ_1p20V_25C"));
-    return liberty_text({"headtail_typ_1p20V_25C", "unit test", "test"}, header, {cell});
+    return liberty_text({"headtail_typ_1p20V_25C", "unit test", "test", {}}, header, {cell});
 }
 
 std::string refusal(const CellModel& cell)
