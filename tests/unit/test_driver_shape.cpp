@@ -10,10 +10,12 @@
 #include "waveform.hpp"
 
 #include <gtest/gtest.h>
+#include <toml++/toml.hpp>
 
 #include <cmath>
 #include <cstdio>
 #include <iostream>
+#include <sstream>
 #include <string>
 #include <vector>
 
@@ -233,6 +235,33 @@ TEST(DriverShape, FlopIntoBufferInNgspice)
         EXPECT_LT(shape->times[1], shape->times[5]);
         EXPECT_LT(shape->times[5], 1);
         EXPECT_LT(shape->times.back(), 6);
+    }
+}
+
+// The waveform that signoff simulates is the input edge of the main plan, to the four decimals
+// that the run prints.
+TEST(DriverShape, SignoffWaveformIsThePlansInputEdge)
+{
+    CharacterizeSetup setup = typical_setup();
+    TemporaryFolder folder;
+    SpiceRunner runner(setup.kit, folder.path.string(), 1);
+    std::ostringstream log;
+    EdgeShape edge = measure_input_edge(setup, read_plan("plans/full.toml").input_edge, runner, log);
+    std::cout << log.str();
+    ASSERT_FALSE(edge.ramp());
+
+    toml::table config = toml::parse_file("signoff/headtail.toml");
+    const toml::array* waveform = config.at_path("models.waveform").as_array();
+    ASSERT_NE(waveform, nullptr) << "signoff/headtail.toml has no [models] waveform";
+    ASSERT_EQ(waveform->size(), edge.voltages.size());
+    for (size_t k = 0; k < edge.voltages.size(); ++k) {
+        const toml::array* point = (*waveform)[k].as_array();
+        ASSERT_TRUE(point != nullptr && point->size() == 2) << "point " << k;
+        auto time = (*point)[0].value<double>();
+        auto share = (*point)[1].value<double>();
+        ASSERT_TRUE(time && share) << "point " << k;
+        EXPECT_NEAR(*time, edge.times[k], 0.6e-4) << "point " << k;
+        EXPECT_NEAR(*share, edge.voltages[k], 1e-9) << "point " << k;
     }
 }
 
