@@ -63,8 +63,8 @@ row (kit median, unseen points, timed paths, wire models, energy) stands on it.
 
 ## Wire stages
 
-A wire stage is a driver, a wire and the A pin of `sg13g2_buf_4` as receiver, with a straight ramp
-at the driver's input. The `[stages]` table of a plan names the drivers, lengths, input slews and
+A wire stage is a driver, a wire and the A pin of `sg13g2_buf_4` as receiver, with the input edge
+of the combinational sweeps (below) at the driver's input. The `[stages]` table of a plan names the drivers, lengths, input slews and
 segment count, and every driver runs into every wire family at every length and slew. Each wire
 is a ladder of 50 equal pi segments with the R and C per micrometre of its family, and the same
 ladder is written to the SPEF (`src/wire/spef.cpp`) and to the ngspice deck
@@ -221,6 +221,44 @@ their own figures. Each table is refined where a point 0.37 of the way across an
 5% or 2 ps, and the final check uses the points 0.71 of the way across. The run prints the
 worst error of that check for every table and leaves out of the library a cell that misses.
 
+### Input edge
+
+The combinational sweeps and the wire stages drive their input with the edge of a flop rather
+than a straight ramp, because a flop's Q loaded by a buffer's input is no ramp. It starts steeply
+and has a long tail to the rail, and with a ramp of the same 20% to 80% time the buffer's delay
+comes out short. `decks/driver_shape.sp` primes `sg13g2_dfrbp_1`, launches a rising and then a
+falling Q into A of `sg13g2_buf_4` (the plan's `[input_edge]` table) and samples 1000 points of
+each edge. Each edge is normalised to its own 20% to 80% time and to the swing. It begins where Q
+last leaves its starting rail (within 0.01% of VDD), after the kick that the clock edge couples
+into Q, and it ends where Q first comes within 1% of its final rail, which is taken as the full
+swing. The mean of the two edges is stretched to each point's slew, so that its 20% to 80% time
+is the slew, and drives the point as a PWL source. The run prints the shape, times in 20% to 80%
+times:
+
+    input edge at typ_1p20V_25C: the mean shape of sg13g2_dfrbp_1 Q into A of sg13g2_buf_4, times over the 20% to 80% time
+      share   0.0000 0.0200 0.0500 0.1000 0.1500 0.2000 0.3000 0.4000 0.5000 0.6000 0.7000 0.8000 ...
+      mean    0.0000 0.0860 0.1853 0.3144 0.4209 0.5148 0.6827 0.8396 0.9943 1.1518 1.3188 1.5148 ...
+
+The Liberty holds it as the `normalized_driver_waveform` named `input_edge` over the slew index,
+and the buffers' A pins name it in `driver_waveform_rise` and `driver_waveform_fall`. The flop's
+pins are characterised with ramps, because the paths' clock is an ideal ramp. `signoff/headtail.toml`
+gives `signoff` the same points as `[models] waveform`, and a unit test checks them against a fresh
+run of the deck. OpenSTA 3.1.0 reads the group without a warning and warns on a malformed row, but
+none of its five delay calculators uses it, so the shape reaches OpenSTA through the tables alone.
+
+`tests/cases/review/driver_shape_probe.sp` drives the buffers at the Q slews of the CI twins into
+the capacitance of D (1.72 fF). Input 50% to output 50% in ps:
+
+| driver, edge | Q slew | ramp | shape | `decks/path.sp`, Q to D |
+|---|---|---|---|---|
+| `sg13g2_buf_4`, rise | 27.02 | 63.39 | 68.83 | 68.20 |
+| `sg13g2_buf_4`, fall | 21.91 | 55.19 | 59.45 | 57.80 |
+| `sg13g2_buf_8`, rise | 44.27 | 56.21 | 60.63 | 64.13 |
+| `sg13g2_buf_8`, fall | 33.22 | 58.34 | 63.14 | 63.59 |
+
+`sg13g2_buf_8` rising stays 3.5 ps short, because its 9.7 fF input slows the tail of Q more than
+the 4.5 fF of `sg13g2_buf_4` from which the shape is taken.
+
 ### CCS driver tables
 
 The combinational arcs also carry `output_current_rise` and `output_current_fall`, one `vector` for
@@ -233,7 +271,7 @@ capacitor rings from step to step under the trapezoidal rule. A vector starts wh
 last leaves its starting rail (0.01% of VDD) before its delay threshold, so the Miller bump of a
 fast input is left out and OpenSTA's rebuilt output, which starts at the rail, is not offset. Its
 `reference_time` is the input's delay-threshold crossing, and times count from the start of the
-input ramp.
+input edge.
 
 Each vector holds `ccs_samples` points (48). The crossings of the delay and slew thresholds are
 samples of their own, because OpenSTA interpolates the rebuilt voltage linearly in time between
@@ -250,7 +288,7 @@ The library has `voltage_map` entries for VDD and VSS and `pg_pin` groups, becau
 `prima` takes the supply from `voltage_map (VDD, ...)` and stops with an error without it. Input
 pins carry `receiver_capacitance1_rise`, `receiver_capacitance2_rise` and their falling pair
 against input slew, from the pin's charge below and above the delay threshold during the input
-ramp at the smallest load. OpenSTA 3.1.0 reads the pin-level form without a warning but does not
+edge at the smallest load. OpenSTA 3.1.0 reads the pin-level form without a warning but does not
 use it, and `prima` takes the pin capacitance instead.
 
 `sta/ccs_use.tcl` shows that `prima` really simulated the CCS tables of an arc, because it falls
