@@ -51,8 +51,9 @@ meas tran lo2 when v(q)={{vq_lower_2}} fall=1 td=$&ta2
 meas tran hi2 when v(q)={{vq_upper_2}} fall=1 td=$&ta2
 meas tran end2 when v(q)={{vq_settled_2}} fall=1 td=$&q2
 
-* Q on a uniform window from well before its lower slew crossing to where it has settled; the
-* window opens after the clock ramp has started, because Q moves against the edge before it leaves
+* Q on a uniform window from a few 20% to 80% times before its lower slew crossing, but not before
+* the launch edge, to where it has settled. The window must hold the last time Q is on its rail,
+* after the kick that the clock edge couples into it.
 let nwave = {{wave_samples}}
 let e = 1
 while e <= 2

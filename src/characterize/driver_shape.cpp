@@ -31,7 +31,7 @@ bool close_to(double a, double b)
     return std::fabs(a - b) < 1e-9;
 }
 
-// Slew thresholds as shares of the swing; a falling edge must mirror the rising one.
+// Slew thresholds as shares of the swing, which a falling edge must mirror
 std::pair<double, double> share_thresholds(const LibertyHeader& header)
 {
     double lower = header.slew_lower_rise(), upper = header.slew_upper_rise();

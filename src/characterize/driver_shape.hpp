@@ -39,16 +39,16 @@ std::vector<double> shape_voltages(const LibertyHeader& header);
 // of its final rail, which is taken as the full swing.
 constexpr double end_fraction = 0.01;
 
-// Normalised shape of one sampled edge; an edge that never leaves its rail inside the window, or
-// whose thresholds differ between rise and fall, fails.
+// Normalised shape of one sampled edge. An edge that never leaves its rail inside the window fails,
+// and so does a library whose thresholds differ between rise and fall.
 EdgeShape edge_shape(const DenseWave& wave, bool rising, double vdd, const LibertyHeader& header,
                      const std::string& where);
 
-// Mean time of two shapes at each voltage point; both must have the same points.
+// Mean time of two shapes at each voltage point. Both must have the same points.
 EdgeShape mean_shape(const EdgeShape& a, const EdgeShape& b);
 
-// Times at which the shape stretched to each slew reaches each voltage point: index_1 the slews,
-// index_2 the voltages, as in normalized_driver_waveform.
+// Times at which the shape stretched to each slew reaches each voltage point, with the slews as
+// index_1 and the voltages as index_2, as in normalized_driver_waveform.
 Table2D stretched_shape(const EdgeShape& shape, const std::vector<double>& slews, const LibertyHeader& header);
 
 // Time at which one row of a stretched shape reaches a share of the swing
@@ -61,8 +61,8 @@ std::string shape_points(const EdgeShape& shape, const LibertyHeader& header, co
 // Time from the start of a stretched edge to its end, over the slew
 double shape_length(const EdgeShape& shape, const LibertyHeader& header);
 
-// Deck of decks/driver_shape.sp: launch's state output drives receiver_pin of receiver, whose
-// output drives load. The clock of the flop is a ramp of clock_slew.
+// Deck of decks/driver_shape.sp, in which the state output of launch drives receiver_pin of
+// receiver and the receiver's output drives load. The flop's clock is a ramp of clock_slew.
 std::string driver_shape_deck(const CharacterizeSetup& setup, const CellDescription& launch,
                               const CellDescription& receiver, const std::string& receiver_pin, double clock_slew,
                               double load, int samples);

@@ -13,8 +13,8 @@ struct LibraryInfo {
     std::string name;        // headtail_typ_1p20V_25C
     std::string generator;   // command that wrote it
     std::string run;         // run name
-    // input edge of the arcs with a shaped input, in seconds against slew and share of the swing;
-    // none where every input was a ramp
+    // input edge of the arcs with a shaped input, in seconds against slew and share of the swing,
+    // empty where every input was a ramp
     Table2D driver_waveform;
 };
 

@@ -60,7 +60,7 @@ struct PathPlan {
     bool empty() const { return launch.empty(); }
 };
 
-// Input edge of the combinational sweeps and the wire stages: the mean of the two edges of the state
+// Input edge of the combinational sweeps and the wire stages, the mean of the two edges of the state
 // output of launch driving pin of receiver, whose output drives load. No launch means a ramp.
 struct InputEdgePlan {
     std::string launch, receiver, pin;
