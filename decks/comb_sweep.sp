@@ -66,6 +66,15 @@ while k < npt
   let tramp1 = t1 + tr
   meas tran qlo1 integ i(vin) from=$&t1 to=$&in1
   meas tran qhi1 integ i(vin) from=$&in1 to=$&tramp1
+  * Pin charge between the pin's own slew threshold crossings, for the pin capacitance. It is read
+  * from the running trapezoidal integral of the source current, because meas integ applies
+  * Simpson's rule, which weights the step-to-step ringing of that current unevenly.
+  let qpin = integ(i(vin))
+  meas tran inlo1 when v(in)={{vin_lower_rise}} cross=1
+  meas tran inhi1 when v(in)={{vin_upper_rise}} cross=1
+  meas tran qinlo1 find qpin at=$&inlo1
+  meas tran qinhi1 find qpin at=$&inhi1
+  let qslew1 = qinhi1 - qinlo1
 
   * second edge, input falling
   meas tran in2 when v(in)={{vin_delay_fall}} cross=1 td=$&t2
@@ -81,6 +90,11 @@ while k < npt
   let tramp2 = t2 + tr
   meas tran qlo2 integ i(vin) from=$&t2 to=$&in2
   meas tran qhi2 integ i(vin) from=$&in2 to=$&tramp2
+  meas tran inhi2 when v(in)={{vin_upper_fall}} cross=1 td=$&t2
+  meas tran inlo2 when v(in)={{vin_lower_fall}} cross=1 td=$&t2
+  meas tran qinhi2 find qpin at=$&inhi2
+  meas tran qinlo2 find qpin at=$&inlo2
+  let qslew2 = qinlo2 - qinhi2
 
   * output voltage over each transition, on a uniform window from before the output can leave
   * its rail to where it has settled; the load current is C dv/dt of these samples, because the
@@ -124,7 +138,7 @@ while k < npt
     let e = e + 1
   end
 
-  echo "HT $&k slew=$&s load=$&c t1=$&t1 t2=$&t2 tstop=$&tlast in1=$&in1 out1=$&out1 lo1=$&lo1 hi1=$&hi1 vbegin=$&vbegin vend1=$&vend1 qdd1=$&qdd1 qin1=$&qin1 idd0=$&idd0 idd1=$&idd1 in2=$&in2 out2=$&out2 lo2=$&lo2 hi2=$&hi2 vend2=$&vend2 qdd2=$&qdd2 qin2=$&qin2 idd2=$&idd2 qlo1=$&qlo1 qhi1=$&qhi1 qlo2=$&qlo2 qhi2=$&qhi2"
+  echo "HT $&k slew=$&s load=$&c t1=$&t1 t2=$&t2 tstop=$&tlast in1=$&in1 out1=$&out1 lo1=$&lo1 hi1=$&hi1 vbegin=$&vbegin vend1=$&vend1 qdd1=$&qdd1 qin1=$&qin1 idd0=$&idd0 idd1=$&idd1 in2=$&in2 out2=$&out2 lo2=$&lo2 hi2=$&hi2 vend2=$&vend2 qdd2=$&qdd2 qin2=$&qin2 idd2=$&idd2 qlo1=$&qlo1 qhi1=$&qhi1 qlo2=$&qlo2 qhi2=$&qhi2 inlo1=$&inlo1 inhi1=$&inhi1 qslew1=$&qslew1 inhi2=$&inhi2 inlo2=$&inlo2 qslew2=$&qslew2"
   destroy all
   let k = k + 1
 end

@@ -1,6 +1,7 @@
 #include "characterize/combinational.hpp"
 
 #include "characterize/grid.hpp"
+#include "characterize/pin_capacitance.hpp"
 #include "characterize/sequential.hpp"
 #include "kit/error.hpp"
 #include "kit/lef.hpp"
@@ -73,7 +74,7 @@ std::vector<std::string> comb_sweep_keys()
 {
     return {"slew", "load", "t1",  "t2",    "tstop", "in1",  "out1", "lo1", "hi1", "vbegin", "vend1", "qdd1",
             "qin1", "idd0", "idd1", "in2", "out2",  "lo2",  "hi2",  "vend2", "qdd2", "qin2", "idd2",
-            "qlo1", "qhi1", "qlo2", "qhi2"};
+            "qlo1", "qhi1", "qlo2", "qhi2", "inlo1", "inhi1", "qslew1", "inhi2", "inlo2", "qslew2"};
 }
 
 std::string comb_sweep_deck(const CharacterizeSetup& setup, const CellDescription& cell, const CellArc& arc,
@@ -132,6 +133,10 @@ std::string comb_sweep_deck(const CharacterizeSetup& setup, const CellDescriptio
         {"print_step", spice_number(std::min(step_limit, 1e-12))},
         {"vin_delay_rise", spice_number(header.delay_threshold_rise() * vdd)},
         {"vin_delay_fall", spice_number(header.delay_threshold_fall() * vdd)},
+        {"vin_lower_rise", spice_number(header.slew_lower_rise() * vdd)},
+        {"vin_upper_rise", spice_number(header.slew_upper_rise() * vdd)},
+        {"vin_lower_fall", spice_number(header.slew_lower_fall() * vdd)},
+        {"vin_upper_fall", spice_number(header.slew_upper_fall() * vdd)},
         {"vout_delay_1", spice_number(out_delay_1)},
         {"vout_delay_2", spice_number(out_delay_2)},
         {"vout_lower_1", spice_number(lower_1)},
@@ -186,10 +191,14 @@ PointResult point_from_measures(const TaggedPoint& point, const LibertyHeader& h
         result.delay_fall = delay_1, result.transition_fall = slew_1, result.energy_fall = energy_1;
         result.delay_rise = delay_2, result.transition_rise = slew_2, result.energy_rise = energy_2;
     }
-    result.capacitance_rise = -point.at("qin1") / vdd;
-    result.capacitance_fall = point.at("qin2") / vdd;
-
     // the input source's current is negative while it charges the pin
+    double span_rise = (header.slew_upper_rise() - header.slew_lower_rise()) * vdd;
+    double span_fall = (header.slew_upper_fall() - header.slew_lower_fall()) * vdd;
+    result.capacitance_rise = edge_capacitance(point.at("inlo1"), point.at("inhi1"), point.at("qslew1"), span_rise, true, where);
+    result.capacitance_fall = edge_capacitance(point.at("inhi2"), point.at("inlo2"), point.at("qslew2"), span_fall, false, where);
+    result.swing_capacitance_rise = -point.at("qin1") / vdd;
+    result.swing_capacitance_fall = point.at("qin2") / vdd;
+
     double rise_threshold = header.delay_threshold_rise() * vdd;
     double fall_threshold = (1 - header.delay_threshold_fall()) * vdd;
     result.receiver_1_rise = -point.at("qlo1") / rise_threshold;
@@ -707,13 +716,16 @@ std::vector<CellModel> characterize_cells(const CharacterizeSetup& setup, const 
             model.arcs.push_back(arc);
             continue;
         }
-        double best = work.slews.front();
-        for (double slew : work.slews)
-            if (std::fabs(std::log(slew / setup.grid.capacitance_slew)) < std::fabs(std::log(best / setup.grid.capacitance_slew)))
-                best = slew;
-        const PointResult& reference = work.measured.at({best, work.loads.front()});
-        arc.capacitance_rise = reference.capacitance_rise;
-        arc.capacitance_fall = reference.capacitance_fall;
+        CapacitanceSweep sweep;
+        for (double slew : work.slews) {
+            const PointResult& point = work.measured.at({slew, work.loads.front()});
+            sweep.add(slew, point.capacitance_rise, point.capacitance_fall, point.swing_capacitance_rise,
+                      point.swing_capacitance_fall);
+        }
+        size_t chosen = nearest_slew(sweep.slews, setup.grid.capacitance_slew);
+        log << capacitance_line(model.description.name, work.arc.related, sweep, chosen);
+        arc.capacitance_rise = sweep.rise[chosen];
+        arc.capacitance_fall = sweep.fall[chosen];
         if (!(arc.capacitance_rise > 0) || !(arc.capacitance_fall > 0))
             model.error = model.description.name + ": pin capacitance of " + work.arc.related + " is not positive";
         InputPinModel& input = model.inputs[work.arc.related];

@@ -1,7 +1,7 @@
 // Characterisation of output arcs: delay, transition and internal energy tables over input slew
-// and load, pin capacitance from the charge drawn over the swing, and leakage per state. Every
-// arc's tables start on a geometric grid, are refined where an interpolated point 0.37 of the way
-// across an interval misses the unseen bound, and end with a final check at the 0.71 points.
+// and load, pin capacitance from the charge drawn between the slew thresholds, and leakage per
+// state. Every arc's tables start on a geometric grid, are refined where an interpolated point 0.37
+// of the way across an interval misses the unseen bound, and end with a final check at the 0.71 points.
 // Combinational arcs use decks/comb_sweep.sp; sequential cells take their decks from sequential.hpp.
 #pragma once
 
@@ -43,7 +43,9 @@ struct PointResult {
     double delay_rise = 0, delay_fall = 0;            // by the output's edge
     double transition_rise = 0, transition_fall = 0;
     double energy_rise = 0, energy_fall = 0;          // internal, joules
-    double capacitance_rise = 0, capacitance_fall = 0;   // of the related pin, by its edge
+    // of the related pin by its edge, between the slew thresholds and over the whole swing
+    double capacitance_rise = 0, capacitance_fall = 0;
+    double swing_capacitance_rise = 0, swing_capacitance_fall = 0;
     // receiver capacitance of the related pin by its edge, below and above the delay threshold
     double receiver_1_rise = 0, receiver_2_rise = 0, receiver_1_fall = 0, receiver_2_fall = 0;
     // dense output waveforms by the output's edge, when the sweep sampled them, and the input's

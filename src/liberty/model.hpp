@@ -38,7 +38,8 @@ struct ConstraintModels {
     bool written() const { return misses.empty() && errors.empty(); }
 };
 
-// Input pin figures: capacitance by edge, and the internal energy of an edge that moves no output.
+// Input pin figures: capacitance by edge between the slew thresholds, and the internal energy of an
+// edge that moves no output.
 struct InputPinModel {
     double capacitance_rise = 0, capacitance_fall = 0;
     double energy_rise = 0, energy_fall = 0;

@@ -303,7 +303,7 @@ std::string liberty_text(const LibraryInfo& info, const LibertyHeader& header, c
                 double rise = input->second.capacitance_rise, fall = input->second.capacitance_fall;
                 if (pin.clock)
                     out << "      clock : true;\n";
-                out << "      capacitance : " << number(0.5 * (rise + fall) / capacitance) << ";\n";
+                out << "      capacitance : " << number(std::max(rise, fall) / capacitance) << ";\n";
                 out << "      rise_capacitance : " << number(rise / capacitance) << ";\n";
                 out << "      fall_capacitance : " << number(fall / capacitance) << ";\n";
                 out << "      max_transition : " << number(max_transition / time) << ";\n";

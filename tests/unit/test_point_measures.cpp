@@ -30,6 +30,8 @@ TaggedPoint measures(double vbegin, double vend1, double vend2, double qdd1, dou
         {"in2", 2100e-12}, {"out2", 2128e-12},   {"lo2", 2140e-12}, {"hi2", 2115e-12}, {"vend2", vend2},
         {"qdd2", qdd2},    {"qin2", 2.16e-15},   {"idd2", -1e-9},
         {"qlo1", -1.32e-15}, {"qhi1", -1.08e-15}, {"qlo2", 1.26e-15}, {"qhi2", 0.9e-15},
+        {"inlo1", 62e-12},   {"inhi1", 118e-12},  {"qslew1", -1.584e-15},
+        {"inhi2", 2062e-12}, {"inlo2", 2118e-12}, {"qslew2", 1.368e-15},
     };
     TaggedPoint point;
     for (const std::string& key : comb_sweep_keys()) {
@@ -62,8 +64,11 @@ TEST(PointFromMeasures, PositiveUnate)
     EXPECT_NEAR(result.energy_rise, 21.5952e-15, 1e-21);
     EXPECT_NEAR(result.energy_fall, 5.9952e-15, 1e-21);
 
-    EXPECT_NEAR(result.capacitance_rise, 2e-15, 1e-21);
-    EXPECT_NEAR(result.capacitance_fall, 1.8e-15, 1e-21);
+    // between the slew thresholds, 0.72 V, and over the whole swing
+    EXPECT_NEAR(result.capacitance_rise, 2.2e-15, 1e-21);
+    EXPECT_NEAR(result.capacitance_fall, 1.9e-15, 1e-21);
+    EXPECT_NEAR(result.swing_capacitance_rise, 2e-15, 1e-21);
+    EXPECT_NEAR(result.swing_capacitance_fall, 1.8e-15, 1e-21);
 
     // receiver halves around the 50% threshold, 0.6 V each
     EXPECT_NEAR(result.receiver_1_rise, 2.2e-15, 1e-21);
@@ -90,8 +95,8 @@ TEST(PointFromMeasures, NegativeUnate)
     EXPECT_NEAR(result.energy_fall, 5.9952e-15, 1e-21);
     EXPECT_NEAR(result.energy_rise, 21.5952e-15, 1e-21);
 
-    EXPECT_NEAR(result.capacitance_rise, 2e-15, 1e-21);
-    EXPECT_NEAR(result.capacitance_fall, 1.8e-15, 1e-21);
+    EXPECT_NEAR(result.capacitance_rise, 2.2e-15, 1e-21);
+    EXPECT_NEAR(result.capacitance_fall, 1.9e-15, 1e-21);
     EXPECT_NEAR(result.receiver_1_rise, 2.2e-15, 1e-21);
     EXPECT_NEAR(result.reference_fall, 40e-12, 1e-18);
     EXPECT_NEAR(result.reference_rise, 50e-12, 1e-18);

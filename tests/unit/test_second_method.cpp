@@ -58,7 +58,7 @@ TEST_F(SecondMethod, InputCapacitanceAgainstSmallSignal)
 {
     // a slow ramp at the smallest load is quasi-static
     double slew = 2e-9, load = setup.grid.load_first;
-    const int biases = 25;
+    const int biases = 31;
     double frequency = 1e6;
     SpiceRunner runner(setup.kit, folder, 2);
     auto results = runner.run({
@@ -74,21 +74,31 @@ TEST_F(SecondMethod, InputCapacitanceAgainstSmallSignal)
     PointResult product = point_from_measures(results[0].points.at(0), setup.header, setup.vdd, cell.arcs.at(0).sense,
                                               "sg13g2_buf_4 slew 2 ns");
 
-    // charge over the swing is the integral of C over the bias
-    const auto& points = results[1].points;
-    double charge = 0;
-    for (size_t k = 1; k < points.size(); ++k) {
-        double step = points[k].at("bias") - points[k - 1].at("bias");
-        charge += 0.5 * (points[k].at("cin") + points[k - 1].at("cin")) * step;
+    // charge is the integral of C over the bias, here between the slew thresholds and over the whole swing
+    std::vector<double> bias, cin;
+    for (const TaggedPoint& point : results[1].points) {
+        bias.push_back(point.at("bias"));
+        cin.push_back(point.at("cin"));
     }
-    double average = charge / setup.vdd;
+    double low = setup.header.slew_lower_rise() * setup.vdd, high = setup.header.slew_upper_rise() * setup.vdd;
+    double window = integral(bias, cin, low, high) / (high - low);
+    double average = integral(bias, cin, 0, setup.vdd) / setup.vdd;
 
     std::cout << "pin A capacitance: product rise " << product.capacitance_rise * 1e15 << " fF, fall "
-              << product.capacitance_fall * 1e15 << " fF; small-signal average over " << biases << " biases "
-              << average * 1e15 << " fF (rise " << 100 * relative(product.capacitance_rise, average) << "%, fall "
-              << 100 * relative(product.capacitance_fall, average) << "%)\n";
-    EXPECT_NEAR(product.capacitance_rise, average, 0.10 * average);
-    EXPECT_NEAR(product.capacitance_fall, average, 0.10 * average);
+              << product.capacitance_fall * 1e15 << " fF; small-signal average over " << biases << " biases from "
+              << low << " to " << high << " V " << window * 1e15 << " fF (rise "
+              << 100 * relative(product.capacitance_rise, window) << "%, fall "
+              << 100 * relative(product.capacitance_fall, window) << "%); whole swing product rise "
+              << product.swing_capacitance_rise * 1e15 << " fF, fall " << product.swing_capacitance_fall * 1e15
+              << " fF, small-signal " << average * 1e15 << " fF\n";
+    // Measured: between the thresholds rise 5.379 fF and fall 5.378 fF against 5.442 fF
+    // small-signal (-1.2%), over the swing 4.523 fF and 4.522 fF against 4.560 fF (-0.8%). A
+    // slow ramp draws more between the thresholds than over the swing, as the small-signal
+    // figures do, because the capacitance peaks between the thresholds.
+    EXPECT_NEAR(product.capacitance_rise, window, 0.10 * window);
+    EXPECT_NEAR(product.capacitance_fall, window, 0.10 * window);
+    EXPECT_NEAR(product.swing_capacitance_rise, average, 0.10 * average);
+    EXPECT_NEAR(product.swing_capacitance_fall, average, 0.10 * average);
 }
 
 TEST_F(SecondMethod, InternalEnergyAgainstSupplyWaveform)
