@@ -575,12 +575,15 @@ std::vector<CellModel> characterize_cells(const CharacterizeSetup& setup, const 
     {
         std::vector<SpiceJob> jobs;
         for (const CellDescription& cell : cells) {
+            if (cell.sequential()) {
+                jobs.push_back(state_job(setup, cell));
+                continue;
+            }
             SpiceJob job;
-            job.name = cell.name + (cell.sequential() ? "/states" : "/leakage");
-            job.deck = cell.sequential() ? state_deck(setup, cell) : leakage_deck(setup, cell);
-            job.points = cell.sequential() ? state_points(cell) : static_cast<int>(cell.leakage.size());
-            job.transients = cell.sequential() ? job.points : 0;
-            job.keys = cell.sequential() ? state_keys(cell) : leakage_keys(cell);
+            job.name = cell.name + "/leakage";
+            job.deck = leakage_deck(setup, cell);
+            job.points = static_cast<int>(cell.leakage.size());
+            job.keys = leakage_keys(cell);
             jobs.push_back(job);
         }
         auto results = runner.run(jobs);
@@ -592,7 +595,12 @@ std::vector<CellModel> characterize_cells(const CharacterizeSetup& setup, const 
             }
             if (cells[c].sequential()) {
                 try {
-                    read_states(results[c].points, cells[c], setup.vdd, models[c].leakage, models[c].inputs, jobs[c].name);
+                    auto edges = state_edges(results[c].lines, cells[c], setup.slew_index.size(), jobs[c].name);
+                    StateFigures figures = read_states(results[c].points, edges, cells[c], setup, jobs[c].name);
+                    for (const auto& [pin, sweep] : figures.capacitance)
+                        log << capacitance_line(cells[c].name, pin, sweep, nearest_slew(sweep.slews, setup.grid.capacitance_slew));
+                    models[c].leakage = figures.leakage;
+                    models[c].inputs = figures.inputs;
                 } catch (const std::exception& error) {
                     models[c].error = error.what();
                     log << "FAILED " << error.what() << "\n";

@@ -1,9 +1,11 @@
 #include "characterize/sequential.hpp"
 
+#include "characterize/pin_capacitance.hpp"
 #include "kit/error.hpp"
 #include "kit/spice_ports.hpp"
 #include "spice/deck.hpp"
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 
@@ -297,9 +299,19 @@ int resting_level(const CellDescription& cell, const CapacitanceState& state)
 
 }  // namespace
 
-int state_points(const CellDescription& cell)
+int state_points(const CellDescription& cell, size_t slews)
 {
-    return static_cast<int>(cell.leakage.size() + cell.capacitance.size());
+    return static_cast<int>(cell.leakage.size()) + state_edge_points(cell, slews);
+}
+
+int state_edge_points(const CellDescription& cell, size_t slews)
+{
+    return static_cast<int>(cell.capacitance.size() * slews);
+}
+
+std::vector<std::string> state_edge_keys()
+{
+    return {"slew", "lorise", "hirise", "qrise", "hifall", "lofall", "qfall"};
 }
 
 std::vector<std::string> state_keys(const CellDescription& cell)
@@ -322,11 +334,12 @@ std::string state_deck(const CharacterizeSetup& setup, const CellDescription& ce
     double vdd = setup.vdd;
     auto inputs = inputs_of(cell);
 
-    // per point: the stored bit, each input's level and whether it toggles
-    std::vector<double> stored, quiet, windows, toggle_times, steps;
+    // per point: the stored bit, the toggle slew, each input's level and whether it toggles
+    std::vector<double> stored, slews, quiet, windows, toggle_times, steps;
     std::map<std::string, std::vector<double>> levels, toggles;
     for (const LeakageState& state : cell.leakage) {
         stored.push_back(*state.stored);
+        slews.push_back(setup.grid.capacitance_slew);
         quiet.push_back(leakage_quiet);
         windows.push_back(leakage_window);
         toggle_times.push_back(leakage_toggle);
@@ -336,28 +349,35 @@ std::string state_deck(const CharacterizeSetup& setup, const CellDescription& ce
             toggles[pin].push_back(0);
         }
     }
-    for (const CapacitanceState& state : cell.capacitance) {
-        stored.push_back(*state.stored);
-        quiet.push_back(toggle_quiet);
-        windows.push_back(toggle_window);
-        toggle_times.push_back(toggle_time);
-        steps.push_back(setup.grid.step_limit);
-        for (const std::string& pin : inputs) {
-            bool toggling = pin == state.pin;
-            levels[pin].push_back((toggling ? resting_level(cell, state) : state.levels.at(pin)) * vdd);
-            toggles[pin].push_back(toggling ? 1 : 0);
+    for (const CapacitanceState& state : cell.capacitance)
+        for (double slew : setup.slew_index) {
+            if (slew / 0.6 > 0.5 * toggle_time)
+                fail_at(cell.path, 0, "slew " + text_of(slew * 1e12, "%.1f") + " ps is too slow for the toggle of " + state.pin);
+            stored.push_back(*state.stored);
+            slews.push_back(slew);
+            quiet.push_back(toggle_quiet);
+            windows.push_back(toggle_window);
+            toggle_times.push_back(toggle_time);
+            steps.push_back(std::min(slew / 0.6 / 10, setup.grid.step_limit));
+            for (const std::string& pin : inputs) {
+                bool toggling = pin == state.pin;
+                levels[pin].push_back((toggling ? resting_level(cell, state) : state.levels.at(pin)) * vdd);
+                toggles[pin].push_back(toggling ? 1 : 0);
+            }
         }
-    }
+
+    if (stored.empty())
+        fail_at(cell.path, 0, cell.name + " has no leakage or capacitance state");
 
     std::map<std::string, std::string> nodes{{cell.power, "vdd"}, {cell.ground, "vss"}};
-    std::string params, sources, vectors, alter, measures, outputs, echo;
+    std::string params, sources, vectors, alter, measures, outputs, edges, echo;
     for (const std::string& pin : inputs) {
         nodes[pin] = "in_" + pin;
         params += ".param lv_" + pin + "=" + spice_number(levels[pin].front()) + " tg_" + pin + "=" +
                   spice_number(toggles[pin].front()) + "\n";
         std::string level = "{lv_" + pin + "}";
         std::string away = "{lv_" + pin + "+tg_" + pin + "*(vdd-2*lv_" + pin + ")}";
-        std::string toggle = " {ta} " + level + " {ta+cr} " + away + " {tb} " + away + " {tb+cr} " + level;
+        std::string toggle = " {ta} " + level + " {ta+tramp} " + away + " {tb} " + away + " {tb+tramp} " + level;
         std::string wave;
         if (pin == roles.clock)
             wave = "0 0 {tp-cr/2} 0 {tp+cr/2} {vdd} {tp+cr/2+high} {vdd} {tp+1.5*cr+high} " + level;
@@ -378,6 +398,32 @@ std::string state_deck(const CharacterizeSetup& setup, const CellDescription& ce
         measures += "  meas tran q1_" + pin + " integ i(v_" + pin + ") from=$&ta to=$&tb\n";
         measures += "  meas tran q2_" + pin + " integ i(v_" + pin + ") from=$&tb to=$&tend\n";
         echo += " ipin_" + pin + "=$&ipin_" + pin + " q1_" + pin + "=$&q1_" + pin + " q2_" + pin + "=$&q2_" + pin;
+    }
+
+    // the toggling pin's crossings of the slew thresholds, each edge in its own window, and its
+    // charge there from the running integral of the source current, as in decks/comb_sweep.sp
+    const LibertyHeader& header = setup.header;
+    for (const CapacitanceState& state : cell.capacitance) {
+        const std::string& pin = state.pin;
+        bool rises_first = resting_level(cell, state) == 0;
+        std::string rise_after = rises_first ? "$&ta" : "$&tb";
+        std::string fall_after = rises_first ? "$&tb" : "$&ta";
+        std::string node = "v(in_" + pin + ")";
+        auto crossing = [&](const std::string& name, double level, const std::string& after) {
+            return "    meas tran " + name + " when " + node + "=" + spice_number(level * vdd) + " cross=1 td=" + after +
+                   "\n    meas tran q" + name + " find qpin at=$&" + name + "\n";
+        };
+        edges += "  if v_tg_" + pin + " > 0.5\n";
+        edges += "    let qpin = integ(i(v_" + pin + "))\n";
+        edges += crossing("lorise", header.slew_lower_rise(), rise_after);
+        edges += crossing("hirise", header.slew_upper_rise(), rise_after);
+        edges += crossing("hifall", header.slew_upper_fall(), fall_after);
+        edges += crossing("lofall", header.slew_lower_fall(), fall_after);
+        edges += "    let qrise = qhirise - qlorise\n";
+        edges += "    let qfall = qlofall - qhifall\n";
+        edges += "    echo \"HC $&kc slew=$&s lorise=$&lorise hirise=$&hirise qrise=$&qrise hifall=$&hifall "
+                 "lofall=$&lofall qfall=$&qfall\"\n";
+        edges += "  end\n";
     }
     for (const CellPin& pin : cell.pins)
         if (pin.direction == "output") {
@@ -400,6 +446,10 @@ std::string state_deck(const CharacterizeSetup& setup, const CellDescription& ce
         {"sources", sources},
         {"instance", dut_instance(cell, read_subckt_ports(setup.kit.stdcell_spice(), cell.name), nodes)},
         {"stored", spice_list(stored)},
+        {"first_slew", spice_number(slews.front())},
+        {"slews", spice_list(slews)},
+        {"leakage_points", std::to_string(cell.leakage.size())},
+        {"edge_measures", edges},
         {"level_vectors", vectors},
         {"level_alter", alter},
         {"points", std::to_string(stored.size())},
@@ -411,13 +461,39 @@ std::string state_deck(const CharacterizeSetup& setup, const CellDescription& ce
     return render_template_file(setup.decks + "/seq_states.sp", values);
 }
 
-void read_states(const std::vector<TaggedPoint>& points, const CellDescription& cell, double vdd,
-                 std::vector<std::pair<std::string, double>>& leakage, std::map<std::string, InputPinModel>& inputs,
-                 const std::string& source)
+SpiceJob state_job(const CharacterizeSetup& setup, const CellDescription& cell)
 {
-    if (points.size() != static_cast<size_t>(state_points(cell)))
+    SpiceJob job;
+    job.name = cell.name + "/states";
+    job.deck = state_deck(setup, cell);
+    job.points = state_points(cell, setup.slew_index.size());
+    job.transients = job.points;
+    job.keys = state_keys(cell);
+    job.record_tag = "HC";
+    size_t slews = setup.slew_index.size();
+    job.check = [cell, slews](const std::string& lines, const std::string& source) {
+        state_edges(lines, cell, slews, source);
+    };
+    return job;
+}
+
+std::vector<TaggedPoint> state_edges(const std::string& lines, const CellDescription& cell, size_t slews,
+                                     const std::string& source)
+{
+    return parse_tagged(lines, "HC", state_edge_points(cell, slews), state_edge_keys(), source);
+}
+
+StateFigures read_states(const std::vector<TaggedPoint>& points, const std::vector<TaggedPoint>& edges,
+                         const CellDescription& cell, const CharacterizeSetup& setup, const std::string& source)
+{
+    const std::vector<double>& slews = setup.slew_index;
+    double vdd = setup.vdd;
+    if (points.size() != static_cast<size_t>(state_points(cell, slews.size())))
         fail(source + ": the state deck of " + cell.name + " gave " + std::to_string(points.size()) + " points");
+    if (edges.size() != static_cast<size_t>(state_edge_points(cell, slews.size())))
+        fail(source + ": the state deck of " + cell.name + " gave " + std::to_string(edges.size()) + " toggling edges");
     auto pins = inputs_of(cell);
+    StateFigures figures;
 
     // every output shows the stored bit, before the toggle and after it
     auto check_outputs = [&](const TaggedPoint& point, int stored, const std::string& where) {
@@ -442,34 +518,48 @@ void read_states(const std::vector<TaggedPoint>& points, const CellDescription& 
             power -= state.levels.at(pin) * vdd * point.at("ipin_" + pin);
         if (!(power > 0))
             fail(where + ": leakage power is not positive");
-        leakage.emplace_back(state.when, power);
+        figures.leakage.emplace_back(state.when, power);
     }
 
+    const LibertyHeader& header = setup.header;
+    double span_rise = (header.slew_upper_rise() - header.slew_lower_rise()) * vdd;
+    double span_fall = (header.slew_upper_fall() - header.slew_lower_fall()) * vdd;
+    size_t e = 0;
     for (const CapacitanceState& state : cell.capacitance) {
-        const TaggedPoint& point = points[n++];
-        std::string where = source + " " + cell.name + " toggling " + state.pin;
-        check_outputs(point, *state.stored, where);
+        CapacitanceSweep& sweep = figures.capacitance[state.pin];
+        std::vector<InputPinModel> models;
+        for (double slew : slews) {
+            const TaggedPoint& point = points[n++];
+            const TaggedPoint& edge = edges[e++];
+            std::string where = source + " " + cell.name + " toggling " + state.pin + " at " +
+                                text_of(slew * 1e12, "%.1f") + " ps";
+            check_outputs(point, *state.stored, where);
+            if (std::fabs(edge.at("slew") - slew) > 1e-4 * slew)
+                fail(where + ": the toggling edge was run at " + text_of(edge.at("slew") * 1e12, "%.3f") + " ps");
 
-        // the pin rises first where it rests low
-        bool rises_first = resting_level(cell, state) == 0;
-        double q1 = point.at("q1_" + state.pin), q2 = point.at("q2_" + state.pin);
-        double static_1 = -point.at("idd") * (point.at("tb") - point.at("ta"));
-        double static_2 = -point.at("iddend") * (point.at("tend") - point.at("tb"));
-        double energy_1 = vdd * (-point.at("qdd1") - static_1);
-        double energy_2 = vdd * (-point.at("qdd2") - static_2);
-        InputPinModel model;
-        model.has_energy = true;
-        if (rises_first) {
-            model.capacitance_rise = -q1 / vdd, model.capacitance_fall = q2 / vdd;
-            model.energy_rise = energy_1, model.energy_fall = energy_2;
-        } else {
-            model.capacitance_fall = q1 / vdd, model.capacitance_rise = -q2 / vdd;
-            model.energy_fall = energy_1, model.energy_rise = energy_2;
+            // the pin rises first where it rests low
+            bool rises_first = resting_level(cell, state) == 0;
+            double q1 = point.at("q1_" + state.pin), q2 = point.at("q2_" + state.pin);
+            double static_1 = -point.at("idd") * (point.at("tb") - point.at("ta"));
+            double static_2 = -point.at("iddend") * (point.at("tend") - point.at("tb"));
+            double energy_1 = vdd * (-point.at("qdd1") - static_1);
+            double energy_2 = vdd * (-point.at("qdd2") - static_2);
+            InputPinModel model;
+            model.has_energy = true;
+            model.capacitance_rise = edge_capacitance(edge.at("lorise"), edge.at("hirise"), edge.at("qrise"), span_rise, true, where);
+            model.capacitance_fall = edge_capacitance(edge.at("hifall"), edge.at("lofall"), edge.at("qfall"), span_fall, false, where);
+            double swing_rise = -(rises_first ? q1 : q2) / vdd;
+            double swing_fall = (rises_first ? q2 : q1) / vdd;
+            model.energy_rise = rises_first ? energy_1 : energy_2;
+            model.energy_fall = rises_first ? energy_2 : energy_1;
+            if (!(model.capacitance_rise > 0) || !(model.capacitance_fall > 0) || !(swing_rise > 0) || !(swing_fall > 0))
+                fail(where + ": pin capacitance is not positive");
+            sweep.add(slew, model.capacitance_rise, model.capacitance_fall, swing_rise, swing_fall);
+            models.push_back(model);
         }
-        if (!(model.capacitance_rise > 0) || !(model.capacitance_fall > 0))
-            fail(where + ": pin capacitance is not positive");
-        inputs[state.pin] = model;
+        figures.inputs[state.pin] = models.at(nearest_slew(slews, setup.grid.capacitance_slew));
     }
+    return figures;
 }
 
 }  // namespace headtail

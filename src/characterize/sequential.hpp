@@ -4,6 +4,7 @@
 #pragma once
 
 #include "characterize/combinational.hpp"
+#include "characterize/pin_capacitance.hpp"
 
 #include <map>
 #include <string>
@@ -39,14 +40,29 @@ PointResult clear_arc_point(const TaggedPoint& point, const LibertyHeader& heade
 // Every side state that a clear or preset arc allows: the clock and the data pin at 0 and 1.
 std::vector<SideState> clear_arc_sides();
 
-// Static and toggling states of a sequential cell: its leakage states, then its capacitance states.
+// Static and toggling states of a sequential cell: its leakage states, then each capacitance state at
+// every slew of setup.slew_index. A toggling point also prints an HC line, numbered among the
+// toggling points, with the pin's slew threshold crossings and its charge between them.
 std::string state_deck(const CharacterizeSetup& setup, const CellDescription& cell);
 std::vector<std::string> state_keys(const CellDescription& cell);
-int state_points(const CellDescription& cell);
+int state_points(const CellDescription& cell, size_t slews);
+std::vector<std::string> state_edge_keys();
+int state_edge_points(const CellDescription& cell, size_t slews);
 
-// Reads the tagged lines of state_deck into leakage power per state and the input pins' figures.
-void read_states(const std::vector<TaggedPoint>& points, const CellDescription& cell, double vdd,
-                 std::vector<std::pair<std::string, double>>& leakage, std::map<std::string, InputPinModel>& inputs,
-                 const std::string& source);
+// Job of state_deck, whose HC lines are judged before the run is cached, and those lines read back.
+SpiceJob state_job(const CharacterizeSetup& setup, const CellDescription& cell);
+std::vector<TaggedPoint> state_edges(const std::string& lines, const CellDescription& cell, size_t slews,
+                                     const std::string& source);
+
+struct StateFigures {
+    std::vector<std::pair<std::string, double>> leakage;   // power by state
+    std::map<std::string, InputPinModel> inputs;           // at the slew nearest the capacitance slew
+    std::map<std::string, CapacitanceSweep> capacitance;   // every slew, for the run log
+};
+
+// Reads the HT and HC lines of state_deck. An output that moves, a pin that crosses its thresholds
+// out of order and a figure that is not positive fail.
+StateFigures read_states(const std::vector<TaggedPoint>& points, const std::vector<TaggedPoint>& edges,
+                         const CellDescription& cell, const CharacterizeSetup& setup, const std::string& source);
 
 }  // namespace headtail

@@ -59,7 +59,7 @@ struct LeakageState {
     std::optional<int> stored;           // stored bit of a sequential cell
 };
 
-// A state in which the charge drawn through an input over its swing is measured.
+// A state in which an input is toggled for its pin capacitance and the energy of its edges.
 struct CapacitanceState {
     std::string pin;
     std::map<std::string, int> levels;   // the other inputs

@@ -97,16 +97,15 @@ TEST_F(SecondMethodSequential, LeakageAgainstOperatingPoint)
 
     SpiceRunner runner(setup.kit, folder.path.string(), 2);
     auto results = runner.run({
-        job_of("dfrbp_1/states", state_deck(setup, one), state_points(one), state_keys(one)),
+        state_job(setup, one),
         job_of("dfrbp_1/leakage_op", render("flop_leakage_op.sp", {}), 1,
                {"q", "qn", "idd", "iclk", "id", "ireset"}),
     });
     require_ok(results);
-    std::vector<std::pair<std::string, double>> leakage;
-    std::map<std::string, InputPinModel> inputs;
-    read_states(results[0].points, one, setup.vdd, leakage, inputs, "dfrbp_1/states");
-    ASSERT_EQ(leakage.size(), 1u);
-    double product = leakage.front().second;
+    auto edges = state_edges(results[0].lines, one, setup.slew_index.size(), "dfrbp_1/states");
+    StateFigures figures = read_states(results[0].points, edges, one, setup, "dfrbp_1/states");
+    ASSERT_EQ(figures.leakage.size(), 1u);
+    double product = figures.leakage.front().second;
 
     // the operating point must hold the same stored bit
     const TaggedPoint& op = results[1].points.at(0);
@@ -131,47 +130,88 @@ TEST_F(SecondMethodSequential, LeakageAgainstOperatingPoint)
 TEST_F(SecondMethodSequential, InputCapacitanceAgainstSmallSignal)
 {
     CellDescription one = with_capacitance_state("D");
-    const int biases = 49;
+    setup.slew_index.assign(1, setup.grid.capacitance_slew);
+    std::string wave_path = (folder.path / "pin.txt").string();
+    SpiceJob states = state_job(setup, one);
+    size_t destroy = states.deck.find("  destroy all");
+    ASSERT_NE(destroy, std::string::npos);
+    states.deck.insert(destroy, "  set wr_singlescale\n  wrdata " + wave_path + " v(in_D) i(v_D)\n");
+    const int biases = 61;
     double frequency = 1e6;
     SpiceRunner runner(setup.kit, folder.path.string(), 2);
     auto results = runner.run({
-        job_of("dfrbp_1/states", state_deck(setup, one), state_points(one), state_keys(one)),
+        states,
         job_of("dfrbp_1/ac_capacitance",
                render("flop_ac_capacitance.sp",
                       {{"biases", std::to_string(biases)}, {"frequency", spice_number(frequency)}}),
                biases, {"bias", "q", "cin"}),
     });
     require_ok(results);
-    std::vector<std::pair<std::string, double>> leakage;
-    std::map<std::string, InputPinModel> inputs;
-    read_states(results[0].points, one, setup.vdd, leakage, inputs, "dfrbp_1/states");
-    const InputPinModel& product = inputs.at("D");
+    auto edges = state_edges(results[0].lines, one, setup.slew_index.size(), "dfrbp_1/states");
+    StateFigures figures = read_states(results[0].points, edges, one, setup, "dfrbp_1/states");
+    const InputPinModel& product = figures.inputs.at("D");
+    const CapacitanceSweep& sweep = figures.capacitance.at("D");
 
-    // Charge over the swing is the integral of C over the bias. The Miller peak of about 9 fF near
-    // 0.6 V needs 25 mV steps, which agree with 5 mV steps within 0.1%. Steps of 50 mV miss by 0.8%.
+    // Charge is the integral of C over the bias. The Miller peak of about 9 fF near 0.6 V needs 25 mV
+    // steps, which agree with 5 mV steps within 0.1%, and we take 20 mV. Steps of 50 mV miss by 0.8%.
     // With CLK low the slave holds Q and is cut off from the master, so the stored bit of each
     // operating point does not load D.
-    const auto& points = results[1].points;
-    double charge = 0;
-    for (size_t k = 1; k < points.size(); ++k) {
-        double step = points[k].at("bias") - points[k - 1].at("bias");
-        charge += 0.5 * (points[k].at("cin") + points[k - 1].at("cin")) * step;
+    std::vector<double> bias, cin;
+    for (const TaggedPoint& point : results[1].points) {
+        bias.push_back(point.at("bias"));
+        cin.push_back(point.at("cin"));
     }
-    double average = charge / setup.vdd;
-    double low = points.front().at("cin"), high = points.back().at("cin");
+    double low = setup.header.slew_lower_rise() * setup.vdd, high = setup.header.slew_upper_rise() * setup.vdd;
+    double window = integral(bias, cin, low, high) / (high - low);
+    double average = integral(bias, cin, 0, setup.vdd) / setup.vdd;
+    const auto& points = results[1].points;
 
-    std::cout << "pin D capacitance: product rise " << product.capacitance_rise * 1e15 << " fF, fall "
-              << product.capacitance_fall * 1e15 << " fF; small-signal at D = 0 " << low * 1e15 << " fF (Q "
-              << points.front().at("q") << " V), at D = VDD " << high * 1e15 << " fF (Q " << points.back().at("q")
-              << " V), average over " << biases << " biases " << average * 1e15 << " fF (rise "
-              << 100 * relative(product.capacitance_rise, average) << "%, fall "
-              << 100 * relative(product.capacitance_fall, average) << "%)\n";
-    // Measured: product rise 1.717 fF and fall 1.723 fF, small-signal average 1.720 fF (-0.2%,
-    // +0.2%), 1.203 fF at D = 0 with the operating point at Q = 1 and 1.259 fF at D = VDD with Q = 0.
-    // 10% catches a factor of 2, an edge swap (which makes both figures negative) and a figure as
-    // small as the mean of the two end biases (-28%).
-    EXPECT_NEAR(product.capacitance_rise, average, 0.10 * average);
-    EXPECT_NEAR(product.capacitance_fall, average, 0.10 * average);
+    // D rests low, so it rises after ta and falls after tb
+    const TaggedPoint& state = results[0].points.at(0);
+    Waveform wave = read_waveform(wave_path, 2);
+    const std::vector<double>& pin = wave.columns[0];
+    const std::vector<double>& current = wave.columns[1];
+    auto crossing = [&](double level, double after) {
+        for (size_t i = 1; i < wave.time.size(); ++i)
+            if (wave.time[i - 1] >= after && (pin[i - 1] - level) * (pin[i] - level) <= 0 && pin[i] != pin[i - 1])
+                return wave.time[i - 1] + (level - pin[i - 1]) / (pin[i] - pin[i - 1]) * (wave.time[i] - wave.time[i - 1]);
+        fail("D never crosses " + std::to_string(level) + " V");
+    };
+    // the source's charge at each sample by the trapezoidal rule, which the simulator's own rule conserves
+    std::vector<double> charge(wave.time.size(), 0.0);
+    for (size_t i = 1; i < wave.time.size(); ++i)
+        charge[i] = charge[i - 1] + 0.5 * (current[i] + current[i - 1]) * (wave.time[i] - wave.time[i - 1]);
+    auto charge_between = [&](double from, double to) {
+        return value_at(wave.time, charge, to) - value_at(wave.time, charge, from);
+    };
+    double by_hand_rise = -charge_between(crossing(low, state.at("ta")), crossing(high, state.at("ta"))) / (high - low);
+    double by_hand_fall = charge_between(crossing(high, state.at("tb")), crossing(low, state.at("tb"))) / (high - low);
+
+    std::cout << "pin D at " << sweep.slews[0] * 1e12 << " ps: product rise " << product.capacitance_rise * 1e15
+              << " fF, fall " << product.capacitance_fall * 1e15 << " fF; from " << wave.time.size()
+              << " samples rise " << by_hand_rise * 1e15 << " fF, fall " << by_hand_fall * 1e15 << " fF (rise "
+              << 100 * relative(product.capacitance_rise, by_hand_rise) << "%, fall "
+              << 100 * relative(product.capacitance_fall, by_hand_fall) << "%); small-signal from " << low << " to "
+              << high << " V " << window * 1e15 << " fF\n";
+    std::cout << "pin D over the swing: product rise " << sweep.swing_rise[0] * 1e15 << " fF, fall "
+              << sweep.swing_fall[0] * 1e15 << " fF; small-signal at D = 0 " << cin.front() * 1e15 << " fF (Q "
+              << points.front().at("q") << " V), at D = VDD " << cin.back() * 1e15 << " fF (Q "
+              << points.back().at("q") << " V), average over " << biases << " biases " << average * 1e15 << " fF (rise "
+              << 100 * relative(sweep.swing_rise[0], average) << "%, fall "
+              << 100 * relative(sweep.swing_fall[0], average) << "%)\n";
+
+    // Measured: between the thresholds the product gives rise 1.245 fF and fall 1.305 fF at 40 ps,
+    // 1.446 fF and 1.448 fF at 160 ps and 1.704 fF and 1.663 fF at 320 ps, against 2.039 fF
+    // small-signal, so the small-signal figure is no reference for the threshold window of this
+    // pin. The window is held to the transient's own samples instead, which agree within 0.002%,
+    // so 0.1% is tight. Over the swing the product gives 1.721 fF on both edges against 1.716 fF
+    // small-signal (+0.3%), 1.203 fF at D = 0 with the operating point at Q = 1 and 1.259 fF at
+    // D = VDD with Q = 0. 10% catches a factor of 2, an edge swap (which makes both figures
+    // negative) and a figure as small as the mean of the two end biases (-28%).
+    EXPECT_NEAR(product.capacitance_rise, by_hand_rise, 1e-3 * by_hand_rise);
+    EXPECT_NEAR(product.capacitance_fall, by_hand_fall, 1e-3 * by_hand_fall);
+    EXPECT_NEAR(sweep.swing_rise[0], average, 0.10 * average);
+    EXPECT_NEAR(sweep.swing_fall[0], average, 0.10 * average);
 }
 
 TEST_F(SecondMethodSequential, ClockArcEnergyAgainstSupplyWaveform)

@@ -176,13 +176,17 @@ TEST(ClearArcPoint, ClearFallsAndPresetRises)
 TEST(ReadStates, LeakageAndPins)
 {
     CellDescription cell = read_cell("cells/sg13g2_dfrbp_1.toml");
+    CharacterizeSetup setup = typical_setup();
+    setup.slew_index = {20e-12, 40e-12, 80e-12};
+    size_t slews = setup.slew_index.size();
     auto keys = state_keys(cell);
     std::vector<TaggedPoint> points;
-    for (int n = 0; n < state_points(cell); ++n) {
+    for (int n = 0; n < state_points(cell, slews); ++n) {
         std::map<std::string, double> values;
         for (const std::string& key : keys)
             values[key] = 0;
-        int stored = n < static_cast<int>(cell.leakage.size()) ? *cell.leakage[n].stored : *cell.capacitance[n - cell.leakage.size()].stored;
+        int leaking = static_cast<int>(cell.leakage.size());
+        int stored = n < leaking ? *cell.leakage[n].stored : *cell.capacitance[(n - leaking) / slews].stored;
         values["vo_Q"] = values["voend_Q"] = stored * vdd;
         values["vo_Q_N"] = values["voend_Q_N"] = (1 - stored) * vdd;
         values["ta"] = 8e-9, values["tb"] = 10e-9, values["tend"] = 12e-9;
@@ -199,26 +203,78 @@ TEST(ReadStates, LeakageAndPins)
         point.index = n;
         points.push_back(point);
     }
-    std::vector<std::pair<std::string, double>> leakage;
-    std::map<std::string, InputPinModel> inputs;
-    read_states(points, cell, vdd, leakage, inputs, "states");
-    ASSERT_EQ(leakage.size(), 12u);
-    // state 0 holds every input low, state 11 every input high
-    EXPECT_NEAR(leakage[0].second, 0.6e-9, 1e-15);
-    EXPECT_NEAR(leakage[11].second, 0.6e-9 + 3 * 0.12e-9, 1e-15);
-    ASSERT_EQ(inputs.size(), 3u);
-    EXPECT_NEAR(inputs["CLK"].capacitance_rise, 3e-15, 1e-21);
-    EXPECT_NEAR(inputs["CLK"].capacitance_fall, 3e-15, 1e-21);
-    // RESET_B rests high, so its first edge falls
-    EXPECT_NEAR(inputs["RESET_B"].capacitance_fall, 3e-15, 1e-21);
-    EXPECT_NEAR(inputs["RESET_B"].energy_fall, 1.2 * (5e-15 - 1e-18), 1e-21);
-    EXPECT_NEAR(inputs["RESET_B"].energy_rise, 1.2 * (2e-15 - 1e-18), 1e-21);
 
-    // an output that moved while an input toggled fails, and so does a missing point
+    // between the thresholds (0.72 V) 2.5 fF rising and 2 fF falling at 40 ps, 0.1 fF more at each
+    // slower slew
+    std::vector<TaggedPoint> edges;
+    for (int n = 0; n < state_edge_points(cell, slews); ++n) {
+        double slew = setup.slew_index[n % slews];
+        double extra = 0.1e-15 * (n % slews);
+        TaggedPoint edge = point_of(state_edge_keys(), {{"slew", slew}, {"lorise", 8.1e-9}, {"hirise", 8.1e-9 + slew},
+                                                        {"qrise", -0.72 * (2.4e-15 + extra)}, {"hifall", 10.1e-9},
+                                                        {"lofall", 10.1e-9 + slew}, {"qfall", 0.72 * (1.9e-15 + extra)}});
+        edge.index = n;
+        edges.push_back(edge);
+    }
+
+    StateFigures figures = read_states(points, edges, cell, setup, "states");
+    ASSERT_EQ(figures.leakage.size(), 12u);
+    // state 0 holds every input low, state 11 every input high
+    EXPECT_NEAR(figures.leakage[0].second, 0.6e-9, 1e-15);
+    EXPECT_NEAR(figures.leakage[11].second, 0.6e-9 + 3 * 0.12e-9, 1e-15);
+    ASSERT_EQ(figures.inputs.size(), 3u);
+    EXPECT_NEAR(figures.inputs["CLK"].capacitance_rise, 2.5e-15, 1e-21);
+    EXPECT_NEAR(figures.inputs["CLK"].capacitance_fall, 2e-15, 1e-21);
+    // RESET_B rests high, so its first edge falls
+    EXPECT_NEAR(figures.inputs["RESET_B"].capacitance_fall, 2e-15, 1e-21);
+    EXPECT_NEAR(figures.inputs["RESET_B"].energy_fall, 1.2 * (5e-15 - 1e-18), 1e-21);
+    EXPECT_NEAR(figures.inputs["RESET_B"].energy_rise, 1.2 * (2e-15 - 1e-18), 1e-21);
+    const CapacitanceSweep& sweep = figures.capacitance.at("D");
+    ASSERT_EQ(sweep.slews.size(), 3u);
+    EXPECT_NEAR(sweep.rise[2], 2.6e-15, 1e-21);
+    EXPECT_NEAR(sweep.swing_rise[0], 3e-15, 1e-21);
+    EXPECT_NEAR(sweep.swing_fall[0], 3e-15, 1e-21);
+
+    // an edge run at another slew fails just past 1e-4 of it, and so does a pin that crosses its
+    // thresholds out of order
+    auto edited = edges;
+    edited[1].values["slew"] = 40e-12 * (1 + 0.9e-4);
+    EXPECT_NO_THROW(read_states(points, edited, cell, setup, "states"));
+    edited[1].values["slew"] = 40e-12 * (1 + 1.1e-4);
+    EXPECT_THROW(read_states(points, edited, cell, setup, "states"), Error);
+    edited = edges;
+    edited[4].values["hirise"] = edited[4].values["lorise"];
+    EXPECT_THROW(read_states(points, edited, cell, setup, "states"), Error);
+
+    // an output that moved while an input toggled fails, and so does a missing point or edge
+    edited = edges;
+    edited.pop_back();
+    EXPECT_THROW(read_states(points, edited, cell, setup, "states"), Error);
     points[13].values["voend_Q"] = 0.6;
-    EXPECT_THROW(read_states(points, cell, vdd, leakage, inputs, "states"), Error);
+    EXPECT_THROW(read_states(points, edges, cell, setup, "states"), Error);
     points.pop_back();
-    EXPECT_THROW(read_states(points, cell, vdd, leakage, inputs, "states"), Error);
+    EXPECT_THROW(read_states(points, edges, cell, setup, "states"), Error);
+}
+
+// The HC lines of a state deck: every toggling point once, with every field a number.
+TEST(ReadStates, EdgeLines)
+{
+    CellDescription cell = read_cell("cells/sg13g2_dfrbp_1.toml");
+    std::string line = " slew=4e-11 lorise=8.1e-09 hirise=8.14e-09 qrise=-1.8e-15 hifall=1.01e-08 lofall=1.014e-08 qfall=1.4e-15\n";
+    std::string lines;
+    for (int n = 0; n < state_edge_points(cell, 2); ++n)
+        lines += "HT " + std::to_string(n) + " stored=0\nHC " + std::to_string(n) + line;
+    EXPECT_EQ(state_edges(lines, cell, 2, "states").size(), 6u);
+
+    auto replaced = [&](const std::string& from, const std::string& to) {
+        std::string copy = lines;
+        copy.replace(copy.rfind(from), from.size(), to);
+        return copy;
+    };
+    EXPECT_THROW(state_edges(replaced("qfall=1.4e-15", "qfall=1.4e-1x"), cell, 2, "states"), Error);
+    EXPECT_THROW(state_edges(replaced(" qfall=1.4e-15", ""), cell, 2, "states"), Error);
+    EXPECT_THROW(state_edges(replaced("HC 5", "HT 5"), cell, 2, "states"), Error);
+    EXPECT_THROW(state_edges(lines, cell, 3, "states"), Error);
 }
 
 // The priming edge removed from a copy of the clock arc deck by a deliberate test patch: the
