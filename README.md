@@ -187,11 +187,32 @@ every row. The rows are written to `build/report/PLAN/path_rows.txt` and copied 
 In run full-da850d89ca-20261222 every arrival holds (-2.8 to +3.9 ps, within 1.6%), and every one of the 34 paths
 misses a stage figure and is listed. On every path OpenSTA puts the slew at Q above ngspice, by 2.8
 to 3.4 ps (12.5% to 13.1%) with `sg13g2_buf_4` and by 4.9 to 5.7 ps (11% to 17%) with
-`sg13g2_buf_8`, because our pin capacitance of the buffer input is its charge over the whole swing,
-more than the input has taken when Q crosses 50%. OpenSTA's driver stage is faster than ngspice's by
-up to 6.3 ps with `sg13g2_buf_4` and 9.7 ps with `sg13g2_buf_8`. The driver stage misses on 22
-paths, the slew at D on 24 and the wire delay on 4, while the launch stage holds on all of them.
-`reports/paths.md` gives every path and edge with both sides.
+`sg13g2_buf_8`, because the pin capacitance of the buffer input in that run was its charge over
+the whole swing, more than the input has taken when Q crosses 50%. OpenSTA's driver stage is faster
+than ngspice's by up to 6.3 ps with `sg13g2_buf_4` and 9.7 ps with `sg13g2_buf_8`. The driver stage
+misses on 22 paths, the slew at D on 24 and the wire delay on 4, while the launch stage holds on all
+of them. `reports/paths.md` gives every path and edge with both sides.
+
+With the pin capacitance taken between the slew thresholds (run ci-6a4858c434-20261223, the CI
+paths, against the same paths timed with the committed Liberty of run full-4a374421ec-20261222),
+the figures below change under `dmp_ceff_elmore` (OpenSTA less ngspice, in ps). The two
+libraries differ only in the input pins' capacitance and edge energy.
+
+| figure | driver | rising launch, before | after | falling launch, before | after |
+|---|---|---|---|---|---|
+| launch stage | `sg13g2_buf_4` | +3.54 | +0.42 | +4.10 | +1.14 |
+| launch stage | `sg13g2_buf_8` | +7.33 | +1.79 | +6.79 | +1.61 |
+| slew at Q | `sg13g2_buf_4` | +3.38 to +3.41 | +0.05 to +0.08 | +2.81 to +2.86 | -0.08 to -0.03 |
+| slew at Q | `sg13g2_buf_8` | +4.86 to +4.89 | -2.50 to -2.47 | +5.64 to +5.67 | -0.40 to -0.36 |
+| driver stage, twin | `sg13g2_buf_4` | -3.37 | -5.52 | -1.46 | -3.23 |
+| driver stage, twin | `sg13g2_buf_8` | -5.85 | -9.41 | -2.91 | -5.74 |
+
+The slew at Q now holds except on the rising launch into `sg13g2_buf_8`, which misses by 0.29 ps
+(2.21 ps allowed). OpenSTA's driver stage is 1.4 to 3.8 ps further below ngspice than before on
+every path and edge, because its slew at Q and the capture pin's capacitance are both smaller, and
+it now misses on five of the six CI paths (all but `sg13g2_buf_4` on 1000 um of `metal5`). The
+excess slew at Q had hidden part of that error. Every arrival still holds (-11.1 to -2.1 ps,
+within 3.7%).
 
 `tests/faults/wire_on_qn.patch` joins the driver input of the 250 um `metal5` path to the launch
 flop's Q_N, and `tests/faults/spef_kilohms.patch` also prints the net of the 1000 um `metal5` path
@@ -247,11 +268,8 @@ that misses is left out. The run prints the worst of each, for example
     ccs sg13g2_buf_8 A-X: 126 vectors of 48 samples, worst charge error 0.841% at ..., rebuilt delay 0.178 ps at ..., rebuilt slew 0.426 ps at ... -> ok
 
 The library has `voltage_map` entries for VDD and VSS and `pg_pin` groups, because OpenSTA's
-`prima` takes the supply from `voltage_map (VDD, ...)` and stops with an error without it. Input
-pins carry `receiver_capacitance1_rise`, `receiver_capacitance2_rise` and their falling pair
-against input slew, from the pin's charge below and above the delay threshold during the input
-ramp at the smallest load. OpenSTA 3.1.0 reads the pin-level form without a warning but does not
-use it, and `prima` takes the pin capacitance instead.
+`prima` takes the supply from `voltage_map (VDD, ...)` and stops with an error without it. The
+input pins of these arcs also carry a receiver model, described with the pin capacitance below.
 
 `sta/ccs_use.tcl` shows that `prima` really simulated the CCS tables of an arc, because it falls
 back to its table calculator without a message when a net has no parasitics or its slew or load
@@ -259,6 +277,62 @@ lies outside the current grid. It reads the `ccs_dcalc` and `ccs_measure` debug 
 `prima` prints only for the nets it simulates, and it also fails when `prima` stopped before every
 pin of the net crossed its thresholds, where 3.1.0 reports crossings left over from an earlier
 net.
+
+### Pin capacitance
+
+An input's `rise_capacitance` and `fall_capacitance` are the charge that its source delivers
+while the pin moves between the library's slew thresholds (20% and 80% of VDD), divided by that
+span (0.72 V), each for its own edge. The deck finds the pin's own crossings of the two
+thresholds and reads the charge at both from the running trapezoidal integral of the source
+current, because `meas integ` uses Simpson's rule and weights the step-to-step ringing of that
+current unevenly. `capacitance` is the larger of the two, for tools that read a single figure.
+We used to write the charge over the whole swing divided by VDD, but a driver sees less load
+than that while its output crosses its thresholds. With the committed Liberty of run
+full-4a374421ec-20261222, which holds the whole-swing figures, OpenSTA puts the clock-to-Q of a
+flop driving `sg13g2_buf_8` 7.3 ps and its slew at Q 4.9 ps above ngspice (CI twin path, rising
+launch).
+
+`decks/comb_sweep.sp` measures the related input of every combinational arc at every slew of the
+finished grid at the smallest load, and the capacitance states of `decks/seq_states.sp` measure
+each flop input at every slew of the first grid with its outputs open. The value at the slew
+nearest `capacitance_slew_ps` (40 ps) is written, and the run prints one line for each pin with
+the range over the slews and the ratio to the whole-swing charge, for example
+
+    capacitance sg13g2_buf_8 A at 40.0 ps: rise 7.736 fF, fall 7.511 fF; over 5.0 to 320.0 ps rise 6.953 to 10.446 fF, fall 6.933 to 9.883 fF; whole swing rise 9.679 fF, fall 9.677 fF, ratio rise 0.799, fall 0.776
+
+Run ci-6a4858c434-20261223 wrote these figures (fF).
+
+| cell | pin | `rise_capacitance` | `fall_capacitance` | rise over 5 to 320 ps | fall over 5 to 320 ps | whole swing at 40 ps, rise and fall |
+|---|---|---|---|---|---|---|
+| `sg13g2_buf_4` | A | 3.530 | 3.450 | 3.263 to 4.590 | 3.175 to 4.583 | 4.519, 4.519 |
+| `sg13g2_buf_8` | A | 7.736 | 7.511 | 6.953 to 10.446 | 6.933 to 9.883 | 9.679, 9.677 |
+| `sg13g2_dfrbp_1` | CLK | 2.955 | 2.878 | 2.608 to 4.261 | 2.612 to 4.098 | 3.747, 3.750 |
+| `sg13g2_dfrbp_1` | D | 1.245 | 1.305 | 1.107 to 1.704 | 1.225 to 1.663 | 1.721, 1.721 |
+| `sg13g2_dfrbp_1` | RESET_B | 3.785 | 3.845 | 3.581 to 3.893 | 3.740 to 3.900 | 3.785, 3.780 |
+
+Except on RESET_B the figure between the thresholds is 72% to 80% of the whole-swing charge at
+40 ps, and on every pin it grows with the slew from 5 to 320 ps. With a 2 ns ramp A of
+`sg13g2_buf_4` draws 5.38 fF between the thresholds against 4.52 fF over the swing, as its
+small-signal capacitance does (5.44 and 4.56 fF), so a receiver at the end of a long wire, whose
+edge is slow, takes more than the written figure. In the same run the wire stages of
+`sg13g2_buf_4` into A of `sg13g2_buf_4` on `metal5` at 500, 700 and 1000 um and on `lowcap` at
+500 um miss the stage bound on the rising receiver slew, which OpenSTA puts 2.0 to 5.8 ps
+(5.0% to 5.7%) below ngspice. They held with the whole-swing figure, and they are not listed in
+`signoff/pending`, so that run's stage check fails. On `lowcap`, where OpenSTA's falling
+receiver slew was above ngspice, the error shrinks, and on the worst listed stage
+(`sg13g2_buf_8`, 1000 um, 30 ps ramp) it goes from +8.30 to +6.02 ps.
+
+`signoff` compares `capacitance` with its own charge over the swing within a factor of 1.35, and
+its arcs check passes with this library. Its figures are 4.52 fF on A of `sg13g2_buf_4` (1.28
+times our `capacitance`), 9.685 fF on A of `sg13g2_buf_8` (1.25 times), 3.748 fF on CLK (1.27
+times) and 3.785 to 4.695 fF on RESET_B (0.98 to 1.22 times). On D it gives 0.965 to 1.031 fF,
+below our 1.305 fF, which is 1.27 to 1.352 times its figure.
+
+Combinational inputs also carry `receiver_capacitance1_rise`, `receiver_capacitance2_rise` and
+their falling pair against input slew, from the pin's charge from the start of the input ramp to
+its delay threshold and from there to the end of the ramp, at the smallest load. At 40 ps A of
+`sg13g2_buf_8` has 7.04 and 9.03 fF rising. OpenSTA 3.1.0 reads the pin-level form without a
+warning but does not use it, and `prima` takes the pin capacitance instead.
 
 ### Sequential cells
 
@@ -271,7 +345,7 @@ whose output is not at the expected level before the edge under test fails by va
 |---|---|
 | `decks/seq_clock_arcs.sp` | `rising_edge` arcs CLK to Q and CLK to Q_N. D changes 1 ns after the priming edge and the first launch follows 2 ns later, then D returns and a second launch moves the output back, so one transient gives both edges. |
 | `decks/seq_clear_arcs.sp` | the `clear` arc RESET_B to Q and the `preset` arc RESET_B to Q_N from a stored 1. Before the grid, the middle point is run at every clock and data level and the slowest is kept (CLK low, D high). |
-| `decks/seq_states.sp` | leakage of the 12 states, each settled for 400 us because a flop's static current still falls for hundreds of microseconds after an edge, and pin capacitance with the energy of edges that move no output, one state for each input |
+| `decks/seq_states.sp` | leakage of the 12 states, each settled for 400 us because a flop's static current still falls for hundreds of microseconds after an edge, and pin capacitance at every slew of the first grid with the energy of edges that move no output, one state for each input |
 | `decks/constraint.sp` | setup, hold, recovery, removal and minimum pulse width, below |
 
 Internal energy of a clock or clear arc is the whole cell's, less leakage and the load's C V^2
