@@ -71,8 +71,8 @@ std::vector<std::string> path_deck_keys()
             "pindir2", "pinend2"};
 }
 
-std::string path_deck(const CharacterizeSetup& setup, const std::vector<Path>& paths, double clock_slew,
-                      int segments)
+std::map<std::string, std::string> path_circuit_values(const CharacterizeSetup& setup, const std::vector<Path>& paths,
+                                                       double clock_slew, int segments, const std::string& capture_clock)
 {
     if (paths.empty())
         fail("a path deck needs at least one path");
@@ -94,9 +94,6 @@ std::string path_deck(const CharacterizeSetup& setup, const std::vector<Path>& p
     if (1.5 * clock_ramp + clock_high + data_ramp / 2 > data_delay)
         fail("clock slew " + spice_number(clock_slew) + " s is too slow for a path deck, whose clock must be "
              "low again before D changes");
-
-    const LibertyHeader& header = setup.header;
-    double vdd = setup.vdd;
 
     // wire nodes from the driver output to the capture pin
     std::string ladder;
@@ -121,6 +118,7 @@ std::string path_deck(const CharacterizeSetup& setup, const std::vector<Path>& p
 
     std::map<std::string, std::string> launch_nodes = flop_nodes(first.launch_pins, "d", "lq", "lqn");
     std::map<std::string, std::string> capture_nodes = flop_nodes(first.capture_pins, "pin", "cq", "cqn");
+    capture_nodes[first.capture_pins.clock] = capture_clock;
 
     CellDescription launch;
     launch.name = first.launch;
@@ -153,6 +151,24 @@ std::string path_deck(const CharacterizeSetup& setup, const std::vector<Path>& p
         {"points", std::to_string(paths.size())},
         {"max_step", spice_number(std::min(std::min(clock_ramp, data_ramp) / 10, setup.grid.step_limit))},
         {"print_step", spice_number(std::min(setup.grid.step_limit, 1e-12))},
+    });
+
+    // the piece ends with the capture flop's line, and each deck places its own blank line after it
+    std::string piece = setup.decks + "/path_circuit.inc";
+    std::string circuit = fill_template(read_text(piece), values, piece);
+    while (!circuit.empty() && circuit.back() == '\n')
+        circuit.pop_back();
+    values["circuit"] = circuit;
+    return values;
+}
+
+std::string path_deck(const CharacterizeSetup& setup, const std::vector<Path>& paths, double clock_slew,
+                      int segments)
+{
+    const LibertyHeader& header = setup.header;
+    double vdd = setup.vdd;
+    auto values = path_circuit_values(setup, paths, clock_slew, segments, "clk");
+    values.insert({
         {"vclk_delay", spice_number(header.delay_threshold_rise() * vdd)},
         // Q, the driver output and the capture pin follow the launch: edge 1 rises, edge 2 falls
         {"vq_delay_1", spice_number(header.output_threshold_rise() * vdd)},

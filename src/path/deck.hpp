@@ -10,6 +10,7 @@
 #include "spice/measure.hpp"
 #include "spice/runner.hpp"
 
+#include <map>
 #include <string>
 #include <vector>
 
@@ -20,6 +21,13 @@ namespace headtail {
 // clock's 20% to 80% time is clock_slew, and each wire is split into the given count of segments.
 std::string path_deck(const CharacterizeSetup& setup, const std::vector<Path>& paths, double clock_slew,
                       int segments);
+
+// Values of decks/path_circuit.inc and of the title line for the paths of one deck, under the same
+// refusals as path_deck, with the filled piece as "circuit". The capture flop's clock pin is on the
+// node capture_clock, which is clk in the path deck.
+std::map<std::string, std::string> path_circuit_values(const CharacterizeSetup& setup, const std::vector<Path>& paths,
+                                                       double clock_slew, int segments,
+                                                       const std::string& capture_clock);
 std::vector<std::string> path_deck_keys();
 
 // Figures of one tagged line for both launches. A launch flop whose Q pin is not at the old value
