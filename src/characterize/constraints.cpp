@@ -602,6 +602,7 @@ std::vector<BisectionPoint> read_bisection(const std::string& lines, const Bisec
             fail_at(source, answers[k]->second, point + " answers " + picoseconds(answers[k]->first) +
                                                     ", which is not its last passing x, " + picoseconds(xpass));
         result[k].answer = xpass;
+        result[k].failing = xfail;
     }
     return result;
 }

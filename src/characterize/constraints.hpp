@@ -51,6 +51,7 @@ struct Trial {
 struct BisectionPoint {
     std::vector<Trial> trials;
     double answer = 0;             // the last passing x
+    double failing = 0;            // the last failing x, the fail end when no halving failed
 };
 
 // Reads and checks the "HC" lines of a bisection deck; anything short of a complete, consistent

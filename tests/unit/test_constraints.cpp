@@ -328,6 +328,8 @@ TEST(ReadBisection, CompleteLogGivesLastPassingX)
     ASSERT_EQ(points.size(), 2u);
     EXPECT_NEAR(points[0].answer, 4e-12, 1e-24);
     EXPECT_NEAR(points[1].answer, 11e-12, 1e-24);
+    EXPECT_NEAR(points[0].failing, 3e-12, 1e-24);
+    EXPECT_NEAR(points[1].failing, 10e-12, 1e-24);
     ASSERT_EQ(points[0].trials.size(), 6u);
     EXPECT_TRUE(points[0].trials[0].timed);
     EXPECT_FALSE(points[0].trials[2].timed);
