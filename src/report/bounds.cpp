@@ -56,6 +56,7 @@ Bounds read_bounds(const std::string& path)
     bounds.stage_delay = {positive(table, path, "stage", "delay_pct"), positive(table, path, "stage", "delay_ps") * 1e-12};
     bounds.stage_slew = {positive(table, path, "stage", "slew_pct"), positive(table, path, "stage", "slew_ps") * 1e-12};
     bounds.arrival = {positive(table, path, "path", "arrival_pct"), 0};
+    bounds.setup_slack_flop = {0, positive(table, path, "setup_slack_ps", "flop") * 1e-12};
     auto calculator = table["sta"]["delay_calculator"].value<std::string>();
     if (!calculator || calculator->empty())
         fail_at(path, 0, "sta.delay_calculator is missing or not a name");

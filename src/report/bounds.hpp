@@ -21,6 +21,7 @@ struct Bounds {
     Bound stage_delay;         // [stage] delay_pct, delay_ps
     Bound stage_slew;          // [stage] slew_pct, slew_ps
     Bound arrival;             // [path] arrival_pct, with no floor
+    Bound setup_slack_flop;    // [setup_slack_ps] flop, an absolute bound with no percentage
     std::string delay_calculator;   // [sta] delay_calculator, the sign-off one
 };
 

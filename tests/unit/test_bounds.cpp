@@ -46,6 +46,23 @@ TEST(ReadBounds, MissingUnseenPsThrows)
     EXPECT_THROW(read_bounds(path), Error);
 }
 
+// 28 ps whatever the slack, so a large slack gets no percentage
+TEST(ReadBounds, SetupSlackOfTheFlopClass)
+{
+    Bounds bounds = read_bounds("spec/bounds.toml");
+    EXPECT_DOUBLE_EQ(bounds.setup_slack_flop.pct, 0);
+    EXPECT_DOUBLE_EQ(bounds.setup_slack_flop.floor, 28e-12);
+    EXPECT_DOUBLE_EQ(bounds.setup_slack_flop.allowed(1.5e-9), 28e-12);
+    EXPECT_DOUBLE_EQ(bounds.setup_slack_flop.allowed(-1e-9), 28e-12);
+
+    TemporaryFolder folder;
+    std::string spec = read_text("spec/bounds.toml");
+    size_t at = spec.find("flop = 28.0");
+    ASSERT_NE(at, std::string::npos);
+    EXPECT_THROW(read_bounds(folder.write("none.toml", std::string(spec).erase(at, 11))), Error);
+    EXPECT_THROW(read_bounds(folder.write("text.toml", std::string(spec).replace(at, 11, "flop = \"28\""))), Error);
+}
+
 TEST(Bound, PercentOfLargeReference)
 {
     EXPECT_DOUBLE_EQ(unseen.allowed(100e-12), 5e-12);
