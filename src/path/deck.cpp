@@ -279,8 +279,7 @@ PathTiming path_timing(const TaggedPoint& point, const LibertyHeader& header, do
     return timing;
 }
 
-PathDeckJobs path_deck_jobs(const CharacterizeSetup& setup, const std::vector<Path>& paths, double clock_slew,
-                            int segments)
+std::vector<std::vector<Path>> path_deck_groups(const std::vector<Path>& paths)
 {
     std::vector<std::vector<Path>> groups;
     for (const Path& path : paths) {
@@ -292,9 +291,14 @@ PathDeckJobs path_deck_jobs(const CharacterizeSetup& setup, const std::vector<Pa
         else
             group->push_back(path);
     }
+    return groups;
+}
 
+PathDeckJobs path_deck_jobs(const CharacterizeSetup& setup, const std::vector<Path>& paths, double clock_slew,
+                            int segments)
+{
     PathDeckJobs result;
-    for (const std::vector<Path>& group : groups) {
+    for (const std::vector<Path>& group : path_deck_groups(paths)) {
         const Path& first = group.front();
         SpiceJob job;
         job.name = first.launch + "/" + first.driver + "/" +

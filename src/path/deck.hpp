@@ -41,6 +41,9 @@ struct PathDeckJobs {
     std::vector<std::vector<std::string>> paths;   // for each job, the path of each point in order
 };
 
+// The paths in groups that path_deck accepts, in the order the paths first name each group.
+std::vector<std::vector<Path>> path_deck_groups(const std::vector<Path>& paths);
+
 // One job for each group that path_deck accepts, in the order the paths first name them.
 PathDeckJobs path_deck_jobs(const CharacterizeSetup& setup, const std::vector<Path>& paths, double clock_slew,
                             int segments);
