@@ -43,6 +43,28 @@ proc single_edge {name from to} {
   return $edge
 }
 
+# Setup check
+# The figures of the one setup check at a capture pin, in the script's time unit: its arrival, the
+# setup time of the Liberty table and the capture edge. They come from the path end itself, because
+# report_checks -format json prints only four digits.
+proc setup_check {where capture_pin edge time_unit_s} {
+  if {[catch {find_timing_paths -${edge}_to $capture_pin -path_delay max} ends]} {
+    stop "$where: $ends"
+  }
+  if {[llength $ends] != 1} {
+    stop "$where: no single timing path ends at [get_full_name $capture_pin]"
+  }
+  set end [lindex $ends 0]
+  set transition [expr {$edge eq "rise" ? "^" : "v"}]
+  if {![$end is_check] || [$end check_role] ne "setup" || [$end end_transition] ne $transition} {
+    stop "$where: the path to [get_full_name $capture_pin] ends in no setup check of its $edge edge"
+  }
+  set setup_time [$end margin]
+  set capture_edge [expr {[$end data_required_time] + $setup_time}]
+  return [list [expr {[$end data_arrival_time] / $time_unit_s}] [expr {$setup_time / $time_unit_s}] \
+            [expr {$capture_edge / $time_unit_s}] [expr {[$end slack] / $time_unit_s}]]
+}
+
 # Path pins
 # The pins are found from the nets, so any flop and driver pin names serve.
 if {[llength $path_names] == 0} {
@@ -86,7 +108,10 @@ foreach name $path_names {
 
 # Figures
 # The launch flops are rising-edge triggered, so both launch edges start at the clock's rising edge.
-set figure_names {arrival launch_delay driver_stage q_slew d_slew driver_delay driver_slew net_delay}
+# Each launch edge is captured one clock period later.
+set period [get_property [lindex $clocks 0] period]
+set figure_names {arrival launch_delay driver_stage q_slew d_slew driver_delay driver_slew net_delay
+                  setup_slack setup_time capture_edge}
 set calculator_entries {}
 foreach calculator $calculators {
   captured set_delay_calculator [list set_delay_calculator $calculator]
@@ -110,6 +135,19 @@ foreach calculator $calculators {
       set q_arrival [json_number "$where launch output arrival" [get_property $launch_output arrival_max_$edge]]
       set d_arrival [json_number "$where capture pin arrival" [get_property $capture_pin arrival_max_$edge]]
 
+      # The slack is the capture edge less the setup time less the arrival. For a flop that is
+      # OpenSTA's own slack, so a difference means the check is of another kind.
+      lassign [setup_check "$where setup check" $capture_pin $edge $time_unit_s] \
+        check_arrival setup_time capture_edge check_slack
+      set setup_slack [expr {$capture_edge - $setup_time - $d_arrival}]
+      if {abs($check_arrival - $d_arrival) > 1e-6 || abs($setup_slack - $check_slack) > 1e-6} {
+        stop "$where: the setup check has arrival $check_arrival and slack $check_slack, against the capture\
+              pin's arrival $d_arrival and the slack $setup_slack formed from it"
+      }
+      if {abs($capture_edge - $period) > 1e-6} {
+        stop "$where: the capture edge is at $capture_edge, not one clock period ($period) after the launch"
+      }
+
       set figures [dict create \
         arrival $d_arrival \
         launch_delay [expr {$q_arrival - $clock_arrival}] \
@@ -118,7 +156,10 @@ foreach calculator $calculators {
         d_slew [get_property $capture_pin slew_max_$edge] \
         driver_delay [get_property $driver_arc delay_max_$edge] \
         driver_slew [get_property $driver_output slew_max_$edge] \
-        net_delay [get_property $wire_edge delay_max_$edge]]
+        net_delay [get_property $wire_edge delay_max_$edge] \
+        setup_slack $setup_slack \
+        setup_time $setup_time \
+        capture_edge $capture_edge]
       set fields {}
       set values {}
       foreach figure $figure_names {

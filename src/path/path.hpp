@@ -9,6 +9,7 @@
 #include "wire/ladder.hpp"
 #include "wire/spef.hpp"
 
+#include <limits>
 #include <set>
 #include <string>
 #include <vector>
@@ -71,6 +72,15 @@ struct PathFigures {
     // falling. OpenSTA's figures always run the edge's way; an ngspice crossing against it is a
     // wrong value.
     int q_direction = 0, driver_direction = 0, d_direction = 0;
+
+    // The setup check at the capture flop, NaN until it is found. OpenSTA's slack is the capture
+    // edge less the setup time of the Liberty table less the arrival. In ngspice the capture edge
+    // is the nominal one, one clock period after the launch edge, the setup time is the last
+    // failing setup of the setup deck's bisection, and the slack is the capture edge less the
+    // latest capture edge that fails (the setup deck's arrival plus that setup time).
+    double setup_slack = std::numeric_limits<double>::quiet_NaN();
+    double setup_time = std::numeric_limits<double>::quiet_NaN();
+    double capture_edge = std::numeric_limits<double>::quiet_NaN();
 };
 
 struct PathTiming {

@@ -19,6 +19,8 @@ const FigureField figure_fields[] = {
     {"driver_stage", &PathFigures::driver_stage}, {"q_slew", &PathFigures::q_slew},
     {"d_slew", &PathFigures::d_slew},             {"driver_delay", &PathFigures::driver_delay},
     {"driver_slew", &PathFigures::driver_slew},   {"net_delay", &PathFigures::net_delay},
+    {"setup_slack", &PathFigures::setup_slack},   {"setup_time", &PathFigures::setup_time},
+    {"capture_edge", &PathFigures::capture_edge},
 };
 
 PathFigures read_edge(const json& entry, const std::string& where, double time_unit, int direction,

@@ -2,6 +2,7 @@
 #include "characterize/cell.hpp"
 #include "kit/error.hpp"
 #include "kit/kit.hpp"
+#include "liberty/cells.hpp"
 #include "path/path.hpp"
 #include "path/plan.hpp"
 #include "path/sta.hpp"
@@ -16,6 +17,7 @@
 #include <nlohmann/json.hpp>
 
 #include <cmath>
+#include <cstdio>
 #include <filesystem>
 #include <iostream>
 #include <map>
@@ -196,6 +198,75 @@ TEST(TimePaths, FiguresAgreeWithReportChecksAndReportDcalc)
         << text;
     EXPECT_NEAR(std::stod(match[1]) * 1e-9, timing.rise.launch_delay, 10e-15);
     EXPECT_NEAR(std::stod(match[2]) * 1e-9, timing.fall.launch_delay, 10e-15);
+}
+
+// The slack of the longest CI path from the JSON's own figures, its capture edge against the SDC's
+// period, its setup time against the committed Liberty's table at the JSON's D slew and the SDC's
+// clock slew, and both against report_checks, which prints six digits in ns here.
+TEST(TimePaths, HandCheckOfOneSetupSlack)
+{
+    const StaRun& run = full_run();
+    ASSERT_EQ(run.status, 0) << run.log;
+    const CiViews& views = ci_views();
+    const std::string name = "dfrbp_1_buf_4_metal5_1000um_dfrbp_1";
+    json document = json::parse(read_text(run.json));
+    ASSERT_EQ(document["time_unit_s"].get<double>(), 1e-9);
+    const json& rise = document["calculators"]["dmp_ceff_elmore"][name]["rise"];
+    double arrival = rise["arrival"].get<double>();
+    double setup_time = rise["setup_time"].get<double>();
+    double capture_edge = rise["capture_edge"].get<double>();
+    double slack = rise["setup_slack"].get<double>();
+    std::printf("capture edge %.6f ns less setup time %.6f ns less arrival %.6f ns = %.6f ns, JSON %.6f ns\n",
+                capture_edge, setup_time, arrival, capture_edge - setup_time - arrival, slack);
+    EXPECT_NEAR(slack, capture_edge - setup_time - arrival, 1e-8);
+    EXPECT_NEAR(capture_edge, 2.0, 1e-6);
+
+    Table2D table = read_constraint_table(views.files.at("LIB"), "sg13g2_dfrbp_1", "D", "CLK", "setup_rising",
+                                          "rise_constraint");
+    double d_slew = rise["d_slew"].get<double>() * 1e-9;
+    EXPECT_NEAR(setup_time * 1e-9, table.interpolate(d_slew, 40e-12), 1e-15);
+
+    TemporaryFolder folder;
+    std::string script = folder.write("report.tcl",
+        "read_liberty " + views.files.at("LIB") + "\n"
+        "read_verilog " + views.files.at("VERILOG") + "\n"
+        "link_design paths\n"
+        "read_sdc " + views.files.at("SDC") + "\n"
+        "set_delay_calculator dmp_ceff_elmore\n"
+        "read_spef " + views.files.at("SPEF") + "\n"
+        "report_checks -rise_to c_" + name + "/D -digits 6\n");
+    std::string log = (folder.path / "report.log").string();
+    ASSERT_EQ(run_program({find_program("sta"), "-no_init", "-no_splash", "-exit", script}, folder.path.string(), log,
+                          {}),
+              0);
+    std::string text = read_text(log);
+    std::smatch match;
+    ASSERT_TRUE(std::regex_search(text, match, std::regex("-(\\S+)\\s+\\S+\\s+library setup time"))) << text;
+    EXPECT_NEAR(std::stod(match[1]), setup_time, 0.6e-6);
+    // The JSON's arrival is rounded to 1 fs, and report_checks rounds its slack to the sixth digit.
+    ASSERT_TRUE(std::regex_search(text, match, std::regex("(\\S+)\\s+slack \\(MET\\)"))) << text;
+    EXPECT_NEAR(std::stod(match[1]), slack, 1.1e-6);
+}
+
+TEST(TimePaths, MissingOrGarbledSetupFigureIsRefused)
+{
+    const StaRun& run = full_run();
+    ASSERT_EQ(run.status, 0) << run.log;
+    const std::string name = ci_views().names.back();
+    json document = json::parse(read_text(run.json));
+    TemporaryFolder folder;
+    for (const char* figure : {"setup_slack", "setup_time", "capture_edge"}) {
+        json copy = document;
+        copy["calculators"]["arnoldi"][name]["fall"].erase(figure);
+        EXPECT_THROW(read_path_json(folder.write("missing.json", copy.dump())), Error) << figure;
+        copy = document;
+        json& entry = copy["calculators"]["arnoldi"][name]["fall"];
+        entry[figure] = entry[figure].dump();
+        EXPECT_THROW(read_path_json(folder.write("text.json", copy.dump())), Error) << figure;
+        copy = document;
+        copy["calculators"]["arnoldi"][name]["fall"][figure] = nullptr;
+        EXPECT_THROW(read_path_json(folder.write("null.json", copy.dump())), Error) << figure;
+    }
 }
 
 TEST(TimePaths, MissingViewFails)
