@@ -12,30 +12,49 @@ namespace headtail {
 
 namespace {
 
+enum class BoundOf { arrival, stage_delay, stage_slew, setup_slack, constraint };
+
 struct FigureRule {
     const char* name;
     double PathFigures::*member;
     bool gated;
     bool gate;
-    bool slew;
+    BoundOf bound;
     // crossings the figure is taken from: Q, driver output, capture pin
     bool at_q, at_driver, at_capture;
+    // a figure of the setup deck, missing on the ngspice side where that deck failed
+    bool setup;
 };
 
-// wire_delay has no member of its own, because it is formed from two paths
+// wire_delay has no member of its own, because it is formed from two paths. The setup figures come
+// from the setup deck, which refuses a capture pin that crosses against the launch, so they carry no
+// crossing of the path deck.
 const std::vector<FigureRule>& rules()
 {
     static const std::vector<FigureRule> table{
-        {"arrival", &PathFigures::arrival, false, true, false, false, false, true},
-        {"launch_delay", &PathFigures::launch_delay, true, false, false, true, false, false},
-        {"driver_stage", &PathFigures::driver_stage, true, false, false, true, false, true},
-        {"q_slew", &PathFigures::q_slew, true, false, true, true, false, false},
-        {"d_slew", &PathFigures::d_slew, true, false, true, false, false, true},
-        {"driver_delay", &PathFigures::driver_delay, false, false, false, true, true, false},
-        {"driver_slew", &PathFigures::driver_slew, false, false, true, false, true, false},
-        {"net_delay", &PathFigures::net_delay, false, false, false, false, true, true},
+        {"arrival", &PathFigures::arrival, false, true, BoundOf::arrival, false, false, true, false},
+        {"launch_delay", &PathFigures::launch_delay, true, false, BoundOf::stage_delay, true, false, false, false},
+        {"driver_stage", &PathFigures::driver_stage, true, false, BoundOf::stage_delay, true, false, true, false},
+        {"q_slew", &PathFigures::q_slew, true, false, BoundOf::stage_slew, true, false, false, false},
+        {"d_slew", &PathFigures::d_slew, true, false, BoundOf::stage_slew, false, false, true, false},
+        {"driver_delay", &PathFigures::driver_delay, false, false, BoundOf::stage_delay, true, true, false, false},
+        {"driver_slew", &PathFigures::driver_slew, false, false, BoundOf::stage_slew, false, true, false, false},
+        {"net_delay", &PathFigures::net_delay, false, false, BoundOf::stage_delay, false, true, true, false},
+        {"setup_slack", &PathFigures::setup_slack, false, true, BoundOf::setup_slack, false, false, false, true},
+        {"setup_time", &PathFigures::setup_time, false, false, BoundOf::constraint, false, false, false, true},
     };
     return table;
+}
+
+const Bound& bound_of(BoundOf which, const Bounds& bounds)
+{
+    switch (which) {
+    case BoundOf::arrival: return bounds.arrival;
+    case BoundOf::stage_delay: return bounds.stage_delay;
+    case BoundOf::stage_slew: return bounds.stage_slew;
+    case BoundOf::setup_slack: return bounds.setup_slack_flop;
+    default: return bounds.constraint_unseen;
+    }
 }
 
 std::string direction_word(int direction)
@@ -76,6 +95,8 @@ std::string figure_words(const std::string& figure)
         return "slew at Q";
     if (figure == "d_slew")
         return "slew at the capture pin";
+    if (figure == "setup_slack")
+        return "setup slack";
     std::string words = figure;
     for (char& c : words)
         if (c == '_')
@@ -85,6 +106,8 @@ std::string figure_words(const std::string& figure)
 
 std::string comparison_text(const PathFigureComparison& row)
 {
+    if (!row.missing.empty())
+        return figure_words(row.figure) + ", " + (row.edge == "rise" ? "rising" : "falling") + " launch, " + row.missing;
     char text[300];
     std::snprintf(text, sizeof text, "%s, %s launch, OpenSTA %.2f ps against ngspice %.2f ps, %+.2f ps (%+.1f%%) with %.2f ps allowed",
                   figure_words(row.figure).c_str(), row.edge == "rise" ? "rising" : "falling", row.sta * 1e12,
@@ -99,12 +122,12 @@ std::string comparison_text(const PathFigureComparison& row)
 
 bool PathFigureComparison::holds() const
 {
-    return wrong_direction.empty() && std::fabs(error) <= allowed;
+    return missing.empty() && wrong_direction.empty() && std::fabs(error) <= allowed;
 }
 
 double PathFigureComparison::share() const
 {
-    if (!wrong_direction.empty())
+    if (!missing.empty() || !wrong_direction.empty())
         return std::numeric_limits<double>::infinity();
     return std::fabs(error) / allowed;
 }
@@ -129,10 +152,16 @@ PathComparison compare_paths(const std::vector<Path>& paths, const std::map<std:
         for (bool rising : {true, false}) {
             const PathFigures& spice = rising ? spice_side.rise : spice_side.fall;
             const PathFigures& timed = rising ? sta_side.rise : sta_side.fall;
+            // A setup figure that either side lacks stands as missing, which never holds. Every other
+            // figure must be there on both sides.
             auto add = [&](const std::string& figure, bool gated, bool gate, const Bound& bound, double model,
-                           double reference, const std::string& wrong) {
-                if (!std::isfinite(model) || !std::isfinite(reference))
-                    fail("path " + name + " " + figure + " has no finite value");
+                           double reference, const std::string& wrong, bool setup) {
+                std::string missing;
+                if (!std::isfinite(model) || !std::isfinite(reference)) {
+                    if (!setup)
+                        fail("path " + name + " " + figure + " has no finite value");
+                    missing = std::string("has no ") + (std::isfinite(reference) ? "OpenSTA" : "ngspice") + " figure";
+                }
                 PathFigureComparison row;
                 row.path = name;
                 row.edge = rising ? "rise" : "fall";
@@ -141,17 +170,17 @@ PathComparison compare_paths(const std::vector<Path>& paths, const std::map<std:
                 row.gate = gate;
                 row.sta = model;
                 row.ngspice = reference;
-                row.error = model - reference;
-                row.allowed = bound.allowed(reference);
+                row.missing = missing;
+                row.error = missing.empty() ? model - reference : std::numeric_limits<double>::quiet_NaN();
+                row.allowed = bound.allowed(std::isfinite(reference) ? reference : 0);
                 row.wrong_direction = wrong;
                 comparison.figures.push_back(row);
             };
 
-            for (const FigureRule& rule : rules()) {
-                const Bound& bound = rule.gate ? bounds.arrival : (rule.slew ? bounds.stage_slew : bounds.stage_delay);
-                add(rule.name, rule.gated, rule.gate, bound, timed.*rule.member, spice.*rule.member,
-                    wrong_node(spice, rising, rule.at_q, rule.at_driver, rule.at_capture));
-            }
+            for (const FigureRule& rule : rules())
+                add(rule.name, rule.gated, rule.gate, bound_of(rule.bound, bounds), timed.*rule.member,
+                    spice.*rule.member, wrong_node(spice, rising, rule.at_q, rule.at_driver, rule.at_capture),
+                    rule.setup);
 
             // wire delay: the path's arrival less its twin's, formed the same way on both sides
             if (!path.twin) {
@@ -161,7 +190,7 @@ PathComparison compare_paths(const std::vector<Path>& paths, const std::map<std:
                 if (wrong.empty() && !wrong_node(spice_zero, rising, false, false, true).empty())
                     wrong = "twin: " + wrong_node(spice_zero, rising, false, false, true);
                 add("wire_delay", true, false, bounds.stage_delay, timed.arrival - timed_zero.arrival,
-                    spice.arrival - spice_zero.arrival, wrong);
+                    spice.arrival - spice_zero.arrival, wrong, false);
             }
         }
     }
@@ -207,6 +236,11 @@ std::string PathVerdict::arrival_message() const
     return "the arrival misses the path bound: " + comparison_text(arrival);
 }
 
+std::string PathVerdict::slack_message() const
+{
+    return "the setup slack misses its bound: " + comparison_text(slack);
+}
+
 std::vector<PathVerdict> path_verdicts(const PathComparison& comparison, const std::vector<Path>& paths)
 {
     std::vector<PathVerdict> verdicts;
@@ -218,14 +252,20 @@ std::vector<PathVerdict> path_verdicts(const PathComparison& comparison, const s
         verdict.key = path.key();
         verdicts.push_back(verdict);
     }
-    std::vector<bool> gated_seen(verdicts.size(), false), arrival_seen(verdicts.size(), false);
+    std::vector<bool> gated_seen(verdicts.size(), false), arrival_seen(verdicts.size(), false),
+        slack_seen(verdicts.size(), false);
     for (const PathFigureComparison& row : comparison.figures) {
         auto found = index.find(row.path);
         if (found == index.end())
             fail("path " + row.path + " is not in the path list");
         size_t n = found->second;
         PathVerdict& verdict = verdicts[n];
-        if (row.gate) {
+        if (row.gate && row.figure == "setup_slack") {
+            if (!slack_seen[n] || row.share() > verdict.slack.share())
+                verdict.slack = row;
+            slack_seen[n] = true;
+            verdict.slack_holds = verdict.slack_holds && row.holds();
+        } else if (row.gate) {
             if (!arrival_seen[n] || row.share() > verdict.arrival.share())
                 verdict.arrival = row;
             arrival_seen[n] = true;
@@ -240,15 +280,15 @@ std::vector<PathVerdict> path_verdicts(const PathComparison& comparison, const s
         }
     }
     for (size_t n = 0; n < verdicts.size(); ++n)
-        if (!gated_seen[n] || !arrival_seen[n])
+        if (!gated_seen[n] || !arrival_seen[n] || !slack_seen[n])
             fail("path " + verdicts[n].name + " has no compared figures");
     return verdicts;
 }
 
 std::vector<std::string> path_figure_names()
 {
-    return {"arrival", "launch_delay", "driver_stage", "q_slew", "d_slew", "wire_delay", "driver_delay",
-            "driver_slew", "net_delay"};
+    return {"arrival", "launch_delay", "driver_stage", "q_slew", "d_slew", "wire_delay", "setup_slack",
+            "driver_delay", "driver_slew", "net_delay", "setup_time"};
 }
 
 std::map<std::string, PathFigureComparison> worst_figures(const std::vector<const PathFigureComparison*>& rows)
@@ -264,8 +304,11 @@ std::map<std::string, PathFigureComparison> worst_figures(const std::vector<cons
 
 std::string error_text(const PathFigureComparison& row)
 {
+    if (!row.missing.empty())
+        return std::string("missing") + ((row.gated || row.gate) ? " MISS" : "");
+    // the slack's bound has no percentage, and its share of a slack of nanoseconds says nothing
     char text[120];
-    if (row.ngspice == 0)
+    if (row.ngspice == 0 || row.figure == "setup_slack")
         std::snprintf(text, sizeof text, "%+.2f ps", row.error * 1e12);
     else
         std::snprintf(text, sizeof text, "%+.2f ps (%+.1f%%)", row.error * 1e12,

@@ -1,8 +1,9 @@
 // Path figures of OpenSTA against ngspice under one delay calculator.
 // The launch stage, the driver stage, the slews at Q and at the capture pin and the wire delay
 // (path less twin, on both sides) are held to the stage bound, and a path whose figure misses is
-// listed in the pending list. The arrival is held to the path bound as an accuracy gate, which is
-// never listed. An ngspice crossing against the launch edge is a miss whatever its value.
+// listed in the pending list. The arrival is held to the path bound and the setup slack to the flop
+// class's bound, both accuracy gates that are never listed. An ngspice crossing against the launch
+// edge is a miss whatever its value, and so is a setup figure that a side lacks.
 #pragma once
 
 #include "path/path.hpp"
@@ -18,16 +19,17 @@ struct PathFigureComparison {
     std::string path;              // Path::name()
     std::string edge;              // rise or fall, of the launch (Q's edge)
     std::string figure;            // arrival, launch_delay, driver_stage, q_slew, d_slew, wire_delay,
-                                   // driver_delay, driver_slew or net_delay
+                                   // driver_delay, driver_slew, net_delay, setup_slack or setup_time
     bool gated = false;            // a stage figure or the wire delay, listed when it misses
-    bool gate = false;             // the arrival, which fails the run when it misses
+    bool gate = false;             // the arrival or the setup slack, which fail the run when they miss
     double sta = 0;
     double ngspice = 0;
     double error = 0;              // sta - ngspice
     double allowed = 0;            // by the figure's bound, also for the split that is not gated
     std::string wrong_direction;   // the ngspice node that crossed against the edge, if any
+    std::string missing;           // why a setup figure has no value on a side, if it has none
     bool holds() const;
-    double share() const;          // error over allowance; a wrong direction counts as infinite
+    double share() const;          // error over allowance; a wrong direction or a missing figure counts as infinite
 };
 
 struct PathComparison {
@@ -35,7 +37,8 @@ struct PathComparison {
     std::vector<PathFigureComparison> figures;
 };
 
-// Every path must have figures on both sides, and every wired path its twin among paths.
+// Every path must have figures on both sides, and every wired path its twin among paths. Only the
+// setup figures may be NaN, where a setup deck failed, and they then stand as missing.
 PathComparison compare_paths(const std::vector<Path>& paths, const std::map<std::string, PathTiming>& ngspice,
                              const std::map<std::string, PathTiming>& sta, const std::string& calculator,
                              const Bounds& bounds);
@@ -46,12 +49,15 @@ struct PathVerdict {
     std::string key;                  // path:..., as it stands in the pending list
     bool holds = true;                // every gated figure within the stage bound
     bool arrival_holds = true;        // both arrivals within the path bound
+    bool slack_holds = true;          // both setup slacks within the capture class's bound
     PathFigureComparison worst;       // the gated figure with the greatest share of its allowance
     PathFigureComparison arrival;     // the arrival with the greater share
+    PathFigureComparison slack;       // the setup slack with the greater share
     std::vector<std::string> misses;  // FIGURE/EDGE of every gated figure that misses, in figure order
     // for the pending row: "misses q_slew/rise q_slew/fall; worst: ..., (run R)"
     std::string reason(const std::string& run) const;
     std::string arrival_message() const;
+    std::string slack_message() const;
 };
 
 // A listed path must miss exactly the figures that its row names, so a new miss on a listed path
@@ -66,7 +72,8 @@ std::vector<PathVerdict> path_verdicts(const PathComparison& comparison, const s
 std::vector<std::string> path_figure_names();
 std::map<std::string, PathFigureComparison> worst_figures(const std::vector<const PathFigureComparison*>& rows);
 
-// Picoseconds with sign and percent, for example "+1.20 ps (+2.3%)", and " MISS" past the bound
+// Picoseconds with sign and percent, for example "+1.20 ps (+2.3%)", and " MISS" past the bound. A
+// setup slack has no percent, and a missing figure reads "missing".
 std::string error_text(const PathFigureComparison& row);
 
 }  // namespace headtail

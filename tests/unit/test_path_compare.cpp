@@ -18,6 +18,8 @@ Bounds bounds()
     b.stage_delay = {5, 2e-12};
     b.stage_slew = {5, 2e-12};
     b.arrival = {10, 0};
+    b.setup_slack_flop = {0, 28e-12};
+    b.constraint_unseen = {5, 2e-12};
     b.delay_calculator = "dmp_ceff_elmore";
     return b;
 }
@@ -47,6 +49,9 @@ PathFigures edge(double launch, double driver, double net, int direction)
     f.d_slew = 60e-12;
     f.driver_slew = 50e-12;
     f.q_direction = f.driver_direction = f.d_direction = direction;
+    f.setup_time = 120e-12;
+    f.capture_edge = 2e-9;
+    f.setup_slack = f.capture_edge - f.setup_time - f.arrival;
     return f;
 }
 
@@ -83,13 +88,14 @@ TEST(ComparePaths, EqualSidesHoldOnEveryFigure)
 {
     Pair pair;
     PathComparison comparison = pair.compare();
-    // nine figures on each edge of the wired path, eight on the twin's
-    EXPECT_EQ(comparison.figures.size(), 2u * 9u + 2u * 8u);
+    // eleven figures on each edge of the wired path, ten on the twin's
+    EXPECT_EQ(comparison.figures.size(), 2u * 11u + 2u * 10u);
     for (const PathFigureComparison& row : comparison.figures)
         EXPECT_TRUE(row.holds()) << row.path << " " << row.edge << " " << row.figure;
     for (const PathVerdict& verdict : path_verdicts(comparison, pair.paths)) {
         EXPECT_TRUE(verdict.holds);
         EXPECT_TRUE(verdict.arrival_holds);
+        EXPECT_TRUE(verdict.slack_holds);
     }
 }
 
@@ -222,6 +228,83 @@ TEST(ComparePaths, MissingOrGarbledFiguresFail)
         more.push_back(path_of(1000));
         EXPECT_THROW(path_verdicts(comparison, more), Error);
     }
+}
+
+// The slack is a gate like the arrival: never listed, and 28 ps whatever its size
+TEST(ComparePaths, SetupSlackJustPastAndJustInsideTheBound)
+{
+    Pair pair;
+    std::string wired = pair.paths[0].name();
+    pair.sta[wired].rise.setup_slack += 28.01e-12;
+    pair.sta[wired].fall.setup_slack -= 27.99e-12;
+    PathComparison comparison = pair.compare();
+    const PathFigureComparison& rise = row_of(comparison, wired, "rise", "setup_slack");
+    EXPECT_DOUBLE_EQ(rise.allowed, 28e-12);
+    EXPECT_FALSE(rise.holds());
+    EXPECT_TRUE(rise.gate);
+    EXPECT_FALSE(rise.gated);
+    EXPECT_TRUE(row_of(comparison, wired, "fall", "setup_slack").holds());
+
+    auto verdicts = path_verdicts(comparison, pair.paths);
+    EXPECT_FALSE(verdicts[0].slack_holds);
+    EXPECT_TRUE(verdicts[0].holds);
+    EXPECT_TRUE(verdicts[0].arrival_holds);
+    EXPECT_TRUE(verdicts[0].misses.empty());
+    EXPECT_EQ(verdicts[0].slack.edge, "rise");
+    EXPECT_NE(verdicts[0].slack_message().find("setup slack, rising launch"), std::string::npos)
+        << verdicts[0].slack_message();
+    EXPECT_NE(verdicts[0].slack_message().find("+28.01 ps"), std::string::npos) << verdicts[0].slack_message();
+    EXPECT_TRUE(verdicts[1].slack_holds);
+
+    // the setup time is reported and judges nothing
+    pair.sta[wired].rise.setup_slack -= 28.01e-12;
+    pair.sta[wired].rise.setup_time += 50e-12;
+    auto reported = path_verdicts(pair.compare(), pair.paths);
+    EXPECT_TRUE(reported[0].slack_holds);
+    EXPECT_TRUE(reported[0].holds);
+}
+
+TEST(ComparePaths, SetupSlackWorstPickedInEitherOrder)
+{
+    for (bool rise_first : {true, false}) {
+        Pair pair;
+        std::string wired = pair.paths[0].name();
+        PathFigures& smaller = rise_first ? pair.sta[wired].rise : pair.sta[wired].fall;
+        PathFigures& larger = rise_first ? pair.sta[wired].fall : pair.sta[wired].rise;
+        smaller.setup_slack += 10e-12;
+        larger.setup_slack -= 20e-12;
+        auto verdicts = path_verdicts(pair.compare(), pair.paths);
+        EXPECT_TRUE(verdicts[0].slack_holds);
+        EXPECT_EQ(verdicts[0].slack.edge, rise_first ? "fall" : "rise");
+        EXPECT_NEAR(verdicts[0].slack.error, -20e-12, 1e-18);
+    }
+}
+
+// A setup deck that failed leaves NaN, which stands as a missing slack and fails the gate by name
+TEST(ComparePaths, MissingSetupSlackFails)
+{
+    double nan = std::numeric_limits<double>::quiet_NaN();
+    for (bool spice_side : {true, false}) {
+        Pair pair;
+        std::string twin = pair.paths[1].name();
+        (spice_side ? pair.ngspice : pair.sta)[twin].fall.setup_slack = nan;
+        PathComparison comparison = pair.compare();
+        const PathFigureComparison& row = row_of(comparison, twin, "fall", "setup_slack");
+        EXPECT_FALSE(row.holds());
+        EXPECT_TRUE(std::isinf(row.share()));
+        EXPECT_EQ(error_text(row), "missing MISS");
+        auto verdicts = path_verdicts(comparison, pair.paths);
+        EXPECT_TRUE(verdicts[0].slack_holds);
+        EXPECT_FALSE(verdicts[1].slack_holds);
+        std::string message = verdicts[1].slack_message();
+        EXPECT_NE(message.find(spice_side ? "has no ngspice figure" : "has no OpenSTA figure"), std::string::npos)
+            << message;
+    }
+
+    // an infinite slack is no figure either
+    Pair pair;
+    pair.ngspice[pair.paths[0].name()].rise.setup_slack = std::numeric_limits<double>::infinity();
+    EXPECT_FALSE(path_verdicts(pair.compare(), pair.paths)[0].slack_holds);
 }
 
 // A listed path must miss exactly what its row names, so a new miss on a listed path still fails.
