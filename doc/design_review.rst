@@ -67,6 +67,10 @@ says so and names its row in ``signoff/pending``.
        each end of the bracket, a bracket that does not hold the answer and one that fails at both
        ends. ``ReadBisection`` refuses a verdict that its own printed figures contradict. The
        constraint decks of the CI plan ran with no ``Error`` or ``failed`` line (run full-5b19e02f87-20261222).
+       The path setup decks (``decks/path_setup.sp``) use the same control text and reader.
+       ``PathSetup.FailingTrialsPrintNoError`` runs the decks of one CI path, whose failing trials
+       print no such line, and ``PathSetup.FailedMeasureStillFailsTheRun`` shows that a deck whose
+       failing trials do measure a crossing fails its run.
    * - R5
      - major
      - With GATE falling on ``sg13g2_slgcp_1`` a met setup keeps GCLK low, so the rule that GCLK
@@ -136,8 +140,10 @@ says so and names its row in ``signoff/pending``.
        bound could fail while every other check passes.
      - The slack bound is derived as that sum, 25 ps per arc class at typical, and the report
        states it.
-     - Not built yet. It stands as ``unbuilt:setup-slack``. The bound is in ``spec/bounds.toml``
-       under ``setup_slack_ps``.
+     - Built for the flop class, whose bound became 28 ps under R25. ``ComparePaths.SetupSlack*``
+       and ``ComparePaths.MissingSetupSlackFails`` hold the slack as a gate, ``PathSetup.*`` and
+       ``TimePaths.HandCheckOfOneSetupSlack`` check both sides of it, and the report states the
+       bound with its derivation. The latch and clock-gate classes stand as ``unbuilt:setup-slack``.
    * - R12
      - minor
      - A sweep deck that loops ``alterparam`` and ``reset`` keeps every transient, so 480
@@ -212,8 +218,8 @@ Third round
 
 The wire stages measured every calculator over the full plan, and the plan changed from that
 measurement (R18 to R21). A second reading of the changed plan raised R22 to R26, of which R24
-and R25 belong to the paths and the setup slack. R24 is built with the paths, and R25 waits for the
-setup slack. The figures below are
+and R25 belong to the paths and the setup slack. R24 is built with the paths, and R25 with the setup
+slack of the flop class. The figures below are
 from run full-6b4f494546-20261222 unless a row names another.
 
 .. list-table::
@@ -274,6 +280,18 @@ from run full-6b4f494546-20261222 unless a row names another.
      - Fixed. The flop's Q and the driver input are joined by a 0 V source (``vjoin``), the state
        is read at the flop's own Q and the timing at the driver input.
      - ``PathDeck.WireOnQnFault`` and ``PathDeck.WireOnQnPatchApplies``.
+   * - R25
+     - The terms of a 25 ps slack bound add to 25.5 ps, and with the whole driver stage and the
+       capture-pin slew's effect on the setup table to 27.7 ps, so the slack could miss while every
+       gated figure holds.
+     - Fixed for the flop class. ``spec/bounds.toml`` gives 28 ps, which ``Bounds`` reads and the
+       path check holds under ``dmp_ceff_elmore``. In run full-500c55393d-20261223 the worst slack
+       error is +14.5 ps, on ``sg13g2_buf_4`` with 1000 um of ``metal5`` and a rising launch. There
+       the setup of the path's own deck is 11.5 ps (7.7%) above the setup table at the same D slew,
+       more than the 7.0 ps that the derivation gives the table, because D at the end of a long
+       resistive wire is no ramp.
+     - ``ReadBounds.SetupSlackOfTheFlopClass``, ``ComparePaths.SetupSlackJustPastAndJustInsideTheBound``
+       and the path check of every run.
    * - R26
      - Listing every stage beyond the trust length would list a stage that holds, which the
        stale-row rule then fails.

@@ -157,7 +157,8 @@ one SPEF from the wire stages' writer hold every path, and `sta/time_paths.tcl` 
 same five calculators, failing on any warning.
 
 `decks/path.sp` holds every length of one launch flop, driver, family and capture flop, and twins
-get a deck of their own. The kit's plain netlists of the three cells are joined by the ladder, and
+get a deck of their own. Its circuit and stimulus are in `decks/path_circuit.inc`, which the setup
+decks below share. The kit's plain netlists of the three cells are joined by the ladder, and
 the launch flop's Q pin drives the driver input through a 0 V source (`vjoin`). A priming clock
 edge stores the old value, D changes 1 ns later, the first launch follows 2 ns after that and a
 second one moves Q back, so each transient gives a rising and a falling launch. The state check
@@ -171,10 +172,36 @@ the driver output and the capture pin in either direction, with its direction re
 | driver stage | Q, 50% | capture D, 50% | stage bound |
 | slew at Q and at D | 20% | 80% | stage bound |
 | wire delay | arrival of the path less arrival of its twin, on each side | | stage bound |
+| setup slack | see below | | 28 ps, an accuracy gate |
 | driver delay, driver slew, net delay | the split at the driver output | | none |
+| setup time | see below | | none |
+
+Each launch edge is captured one clock period T after it, and the setup slack is the margin by which
+that capture edge can move earlier. `decks/path_setup.sp` is the path deck's circuit and stimulus with
+the capture flop on a clock of its own (`cclk`), one deck for each launch edge of a path deck's
+group. The capture clock stores the old value 1.5 ns before the launch and then stays low until the
+capture edge, as in the characteriser's setup decks. Each point first runs the path with no capture
+edge and measures the capture pin's 50% crossing. It then bisects the capture edge against that
+crossing with the characteriser's setup bracket (-100 to 400 ps), count (10 halvings, 0.49 ps) and
+criterion, in the control text of `decks/bisection.inc`. Q of the capture flop must take the new
+value with at most 10% more clock-to-Q than with a 2 ns setup. A trial decides from Q before the
+edge and at the end, prints Q's extreme, measures crossings only when its levels pass, and prints one
+`HC try` line, so a failing trial prints no `Error` or `failed` and any such line still fails the deck.
+A path costs 28 transients (for each edge the arrival run, the reference, both ends of the bracket
+and 10 halvings).
+
+| side | setup slack | setup time (reported) |
+|---|---|---|
+| ngspice | T less the latest capture edge that fails, which is the setup deck's arrival (capture pin 50% less launch CLK 50%) plus the last failing setup | the last failing setup, its capture CLK 50% less the capture pin's 50% |
+| OpenSTA | the capture edge (data required time plus the setup margin, which must be T) less the setup time less the arrival | the setup margin that OpenSTA interpolates in the Liberty table |
+
+The slack is held to the flop class's 28 ps of `spec/bounds.toml`, which is what the gated figures
+allow on the longest CI path (10.2 ps in the launch stage, 8.6 ps in the driver stage, 7.0 ps in the
+setup table and 1.9 ps for the table's change over the capture-pin slew bound). A setup deck that
+fails leaves its paths without a slack, and each of them fails the path check by name.
 
 An ngspice crossing against the launch edge is a miss whatever its value. A path that misses the
-arrival bound fails the run and CI, and is never listed. A path that misses a stage figure stands in
+arrival or the setup slack bound fails the run and CI, and is never listed. A path that misses a stage figure stands in
 `signoff/pending` as `path:LAUNCH/DRIVER/FAMILY/LENGTH/CAPTURE` (or `.../twin/...`), and its row
 names every figure and edge that misses, for example `misses q_slew/rise q_slew/fall; worst: ...`.
 The path check fails on an unlisted miss, on a listed path that holds, on a listed path of the plan
@@ -192,6 +219,18 @@ more than the input has taken when Q crosses 50%. OpenSTA's driver stage is fast
 up to 6.3 ps with `sg13g2_buf_4` and 9.7 ps with `sg13g2_buf_8`. The driver stage misses on 22
 paths, the slew at D on 24 and the wire delay on 4, while the launch stage holds on all of them.
 `reports/paths.md` gives every path and edge with both sides.
+
+In run full-500c55393d-20261223, timed with the committed Liberty, every setup slack holds under
+`dmp_ceff_elmore`, with errors from -2.4 to +14.5 ps. The worst is `sg13g2_buf_4` on 1000 um of
+`metal5` with a rising launch, where OpenSTA's slack is 14.5 ps too large, because its arrival is
+1.8 ps early and its setup time 12.7 ps short. The slack error grows with length on every driver and
+family, because the flop needs more setup behind a long wire than the setup table gives for a ramp
+of the same 20% to 80% time (D at the far end of a resistive wire is no ramp). At the D slew that the
+setup deck measured, its setup holds to the table's own bound (5% or 2 ps) on every edge up to
+500 um, and stands above the table on 12 of the 68 path edges at 700 and 1000 um, by 6.4 to 12.4 ps
+(5.4% to 8.9%). The largest of these is more than the 7.0 ps that the bound's derivation gives the
+table. The other calculators put their worst slack error on the same path, from 10.3 ps (`arnoldi`)
+to 16.7 ps (`dmp_ceff_two_pole`).
 
 `tests/faults/wire_on_qn.patch` joins the driver input of the 250 um `metal5` path to the launch
 flop's Q_N, and `tests/faults/spef_kilohms.patch` also prints the net of the 1000 um `metal5` path
