@@ -5,10 +5,8 @@
 #include "spice/deck.hpp"
 #include "spice/measure.hpp"
 
-#include <algorithm>
 #include <cmath>
 #include <cstdio>
-#include <map>
 #include <optional>
 
 namespace headtail {
@@ -169,9 +167,11 @@ std::vector<PathSetup> read_path_setup(const std::string& lines, const Bisection
 
         // the line belongs to this path
         double segments = line.at("segments");
-        double resistance = line.at("rseg") * segments, capacitance = line.at("cseg") * segments;
+        double resistance = line.at("rseg") * segments;
+        double capacitance = line.at("cseg") * segments;
         bool matches = path.twin ? segments == 0 && line.at("rseg") == 0 && line.at("cseg") == 0
-                                 : segments >= 1 && std::fabs(resistance - path.wire.resistance) <= 1e-4 * path.wire.resistance &&
+                                 : segments >= 1 &&
+                                       std::fabs(resistance - path.wire.resistance) <= 1e-4 * path.wire.resistance &&
                                        std::fabs(capacitance - path.wire.capacitance) <= 1e-4 * path.wire.capacitance;
         if (!matches)
             fail(where + "the simulated wire does not match the path's wire");
