@@ -108,10 +108,13 @@ std::string comparison_text(const PathFigureComparison& row)
 {
     if (!row.missing.empty())
         return figure_words(row.figure) + ", " + (row.edge == "rise" ? "rising" : "falling") + " launch, " + row.missing;
+    char share[40] = "";
+    if (row.figure != "setup_slack")
+        std::snprintf(share, sizeof share, " (%+.1f%%)", 100 * row.error / std::fabs(row.ngspice));
     char text[300];
-    std::snprintf(text, sizeof text, "%s, %s launch, OpenSTA %.2f ps against ngspice %.2f ps, %+.2f ps (%+.1f%%) with %.2f ps allowed",
+    std::snprintf(text, sizeof text, "%s, %s launch, OpenSTA %.2f ps against ngspice %.2f ps, %+.2f ps%s with %.2f ps allowed",
                   figure_words(row.figure).c_str(), row.edge == "rise" ? "rising" : "falling", row.sta * 1e12,
-                  row.ngspice * 1e12, row.error * 1e12, 100 * row.error / std::fabs(row.ngspice), row.allowed * 1e12);
+                  row.ngspice * 1e12, row.error * 1e12, share, row.allowed * 1e12);
     std::string out = text;
     if (!row.wrong_direction.empty())
         out += ", and in ngspice " + row.wrong_direction;

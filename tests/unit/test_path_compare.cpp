@@ -253,7 +253,8 @@ TEST(ComparePaths, SetupSlackJustPastAndJustInsideTheBound)
     EXPECT_EQ(verdicts[0].slack.edge, "rise");
     EXPECT_NE(verdicts[0].slack_message().find("setup slack, rising launch"), std::string::npos)
         << verdicts[0].slack_message();
-    EXPECT_NE(verdicts[0].slack_message().find("+28.01 ps"), std::string::npos) << verdicts[0].slack_message();
+    EXPECT_NE(verdicts[0].slack_message().find("+28.01 ps with 28.00 ps allowed"), std::string::npos)
+        << verdicts[0].slack_message();
     EXPECT_TRUE(verdicts[1].slack_holds);
 
     // the setup time is reported and judges nothing
