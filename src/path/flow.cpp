@@ -4,6 +4,7 @@
 #include "path/compare.hpp"
 #include "path/deck.hpp"
 #include "path/path.hpp"
+#include "path/setup.hpp"
 #include "path/sta.hpp"
 #include "path/views.hpp"
 #include "report/listing.hpp"
@@ -30,15 +31,24 @@ std::string figure_heading(const std::string& figure)
     static const std::map<std::string, std::string> headings{
         {"arrival", "arrival"},          {"launch_delay", "launch stage"}, {"driver_stage", "driver stage"},
         {"q_slew", "slew at Q"},         {"d_slew", "slew at D"},          {"wire_delay", "wire delay"},
-        {"driver_delay", "driver delay"}, {"driver_slew", "driver slew"},  {"net_delay", "net delay"}};
+        {"driver_delay", "driver delay"}, {"driver_slew", "driver slew"},  {"net_delay", "net delay"},
+        {"setup_slack", "setup slack"},  {"setup_time", "setup time"}};
     return headings.at(figure);
+}
+
+// picoseconds with two decimals, or the given text where the value is missing
+std::string value_text(double seconds, const char* missing)
+{
+    if (!std::isfinite(seconds))
+        return missing;
+    char text[40];
+    std::snprintf(text, sizeof text, "%.2f", seconds * 1e12);
+    return text;
 }
 
 std::string both_sides(const PathFigureComparison& row)
 {
-    char text[80];
-    std::snprintf(text, sizeof text, "%.2f / %.2f, ", row.sta * 1e12, row.ngspice * 1e12);
-    return text + error_text(row);
+    return value_text(row.sta, "-") + " / " + value_text(row.ngspice, "-") + ", " + error_text(row);
 }
 
 std::string length_text(double length_um)
@@ -96,11 +106,14 @@ PathRun run_paths(const CharacterizeSetup& setup, const Plan& plan, const std::v
         return outcome;
     }
 
-    // ngspice
+    // ngspice: the path decks and the setup decks in one batch
     PathDeckJobs work = path_deck_jobs(setup, paths, plan.paths.clock_slew, plan.paths.segments);
-    auto results = runner.run(work.jobs);
+    PathSetupJobs searches = path_setup_jobs(setup, paths, plan.paths.clock_slew, plan.paths.segments);
+    std::vector<SpiceJob> jobs = work.jobs;
+    jobs.insert(jobs.end(), searches.jobs.begin(), searches.jobs.end());
+    auto results = runner.run(jobs);
     std::map<std::string, PathTiming> ngspice;
-    for (size_t n = 0; n < results.size(); ++n) {
+    for (size_t n = 0; n < work.jobs.size(); ++n) {
         if (!results[n].ok)
             fail("path deck " + work.jobs[n].name + " failed: " + results[n].error);
         for (const TaggedPoint& point : results[n].points) {
@@ -111,6 +124,38 @@ PathRun run_paths(const CharacterizeSetup& setup, const Plan& plan, const std::v
     for (const std::string& name : names)
         if (!ngspice.count(name))
             fail("path " + name + " has no ngspice figures");
+
+    // A setup deck that fails leaves its paths without setup figures, so each of them fails the
+    // slack gate by name and the other paths are still judged.
+    const double period = plan.paths.clock_period;
+    std::vector<std::string> search_failures;
+    for (size_t j = 0; j < searches.jobs.size(); ++j) {
+        const SpiceResult& result = results[work.jobs.size() + j];
+        const std::string& job = searches.jobs[j].name;
+        if (!result.ok) {
+            search_failures.push_back("setup deck " + job + " failed: " + result.error);
+            log << "setup deck " << job << " failed: " << result.error << "\n";
+            continue;
+        }
+        std::vector<PathSetup> found = read_path_setup(result.lines, searches.plans[j], setup.header, setup.vdd,
+                                                       searches.paths[j], searches.rising[j], job);
+        for (size_t k = 0; k < found.size(); ++k) {
+            const PathSetup& search = found[k];
+            PathTiming& timing = ngspice.at(searches.paths[j][k].name());
+            PathFigures& figures = searches.rising[j] ? timing.rise : timing.fall;
+            figures.setup_slack = search.slack(period);
+            figures.setup_time = search.failing;
+            figures.capture_edge = period;
+            char text[400];
+            std::snprintf(text, sizeof text,
+                          "setup %s %s: arrival %.2f ps, D slew %.2f ps, setup %.2f ps (last failing %.2f ps), latest "
+                          "failing capture edge %.2f ps, slack %.2f ps\n",
+                          searches.paths[j][k].name().c_str(), searches.rising[j] ? "rise" : "fall",
+                          search.arrival * 1e12, search.d_slew * 1e12, search.setup * 1e12, search.failing * 1e12,
+                          search.latest_failing_edge() * 1e12, figures.setup_slack * 1e12);
+            log << text;
+        }
+    }
 
     // views and OpenSTA
     fs::create_directories(folder);
@@ -162,12 +207,18 @@ PathRun run_paths(const CharacterizeSetup& setup, const Plan& plan, const std::v
             rows.push_back(&row);
             const Path& path = *by_name.at(row.path);
             bool judged = row.gated || row.gate;
-            std::snprintf(line, sizeof line, "%s,%s,%s,%s,%s,%g,%s,%s,%s,%s,%.4f,%.4f,%.4f,%s,%s,%s\n",
+            auto number = [](double seconds) {
+                char text[40];
+                std::snprintf(text, sizeof text, "%.4f", seconds * 1e12);
+                return std::isfinite(seconds) ? std::string(text) : std::string();
+            };
+            std::snprintf(line, sizeof line, "%s,%s,%s,%s,%s,%g,%s,%s,%s,%s,%s,%s,%s,%s,%s,%s\n",
                           calculator.c_str(), row.path.c_str(), path.launch.c_str(), path.driver.c_str(),
                           path.twin ? "" : path.wire.family.c_str(), path.twin ? 0.0 : path.wire.length_um,
                           path.capture.c_str(), row.edge.c_str(), row.figure.c_str(),
-                          row.gate ? "arrival" : (row.gated ? "yes" : "no"), row.sta * 1e12, row.ngspice * 1e12,
-                          row.error * 1e12, judged ? std::to_string(row.allowed * 1e12).c_str() : "",
+                          row.gate ? "gate" : (row.gated ? "yes" : "no"), number(row.sta).c_str(),
+                          number(row.ngspice).c_str(), number(row.error).c_str(),
+                          judged ? std::to_string(row.allowed * 1e12).c_str() : "",
                           row.wrong_direction.empty() ? "right" : "wrong", judged ? (row.holds() ? "yes" : "no") : "");
             figures << line;
         }
@@ -202,22 +253,30 @@ PathRun run_paths(const CharacterizeSetup& setup, const Plan& plan, const std::v
         messages.push_back(plan.pending + ":" + std::to_string(row->second->line) + ": " + verdict.key + " " +
                            differs + "; now it " + verdict.reason(run));
     }
-    for (const PathVerdict& verdict : verdicts)
+    for (const PathVerdict& verdict : verdicts) {
         if (!verdict.arrival_holds) {
             if (std::find(failing.begin(), failing.end(), verdict.key) == failing.end())
                 failing.push_back(verdict.key);
             messages.push_back(verdict.key + ": " + verdict.arrival_message() + " (an accuracy gate, never listed)");
         }
+        if (!verdict.slack_holds) {
+            if (std::find(failing.begin(), failing.end(), verdict.key) == failing.end())
+                failing.push_back(verdict.key);
+            messages.push_back(verdict.key + ": " + verdict.slack_message() + " (an accuracy gate, never listed)");
+        }
+    }
+    for (const std::string& failure : search_failures)
+        messages.push_back(failure);
     for (const std::string& failure : setup_failures)
         messages.push_back(failure);
 
     std::string summary;
     if (failing.empty() && setup_failures.empty()) {
         std::snprintf(line, sizeof line,
-                      "path check under %s: %zu paths judged, every arrival within %g%%, %d miss a stage figure and "
-                      "are listed in %s -> ok\n",
-                      bounds.delay_calculator.c_str(), verdicts.size(), bounds.arrival.pct, check.listed_misses,
-                      plan.pending.c_str());
+                      "path check under %s: %zu paths judged, every arrival within %g%% and every setup slack within "
+                      "%g ps, %d miss a stage figure and are listed in %s -> ok\n",
+                      bounds.delay_calculator.c_str(), verdicts.size(), bounds.arrival.pct,
+                      bounds.setup_slack_flop.floor * 1e12, check.listed_misses, plan.pending.c_str());
         summary = line;
         if (!check.outside.empty())
             summary += "  " + std::to_string(check.outside.size()) + " path rows of " + plan.pending +
@@ -250,7 +309,19 @@ PathRun run_paths(const CharacterizeSetup& setup, const Plan& plan, const std::v
            << "to the stage bound (" << bounds.stage_delay.pct << "% or " << bounds.stage_delay.floor * 1e12
            << " ps, whichever is larger), and a path that misses one stands in " << plan.pending
            << " as a path: row. The split at the driver output is shown without a bound, as for the wire stages. "
-           << "An ngspice crossing against the launch edge is a miss whatever its value.\n\n";
+           << "An ngspice crossing against the launch edge is a miss whatever its value.\n\n"
+           << "Each launch edge is captured one clock period (" << period * 1e9 << " ns) later. OpenSTA's setup "
+           << "slack is that capture edge less the setup time of the Liberty table less the arrival. In ngspice "
+           << "a setup deck bisects the capture flop's clock edge with the criterion of the Liberty's setup tables "
+           << "(Q takes the new value with at most 10% more clock-to-Q than with a 2 ns setup), and the slack is "
+           << "the capture edge less the latest capture edge that fails, both counted from the launch clock. Its "
+           << "setup time below is that failing edge less the setup deck's arrival at the capture pin. The slack "
+           << "is held to " << bounds.setup_slack_flop.floor * 1e12 << " ps for the flop class under "
+           << bounds.delay_calculator << ", an accuracy gate that fails the run. That bound is what the gated "
+           << "figures allow on the longest CI path (sg13g2_buf_4 on 1000 um of metal5), namely 10.2 ps in the "
+           << "launch stage (5% of about 204 ps), 8.6 ps in the driver stage (5% of about 171 ps), 7.0 ps in the "
+           << "setup table (5% of about 140 ps) and 1.9 ps for the table's slope of about 0.32 ps per ps over the "
+           << "5.8 ps that the capture-pin slew may be off, 27.7 ps in all.\n\n";
     if (!selection.dropped.empty()) {
         report << "## Paths left out\n\n";
         for (const std::string& dropped : selection.dropped)
@@ -304,9 +375,9 @@ PathRun run_paths(const CharacterizeSetup& setup, const Plan& plan, const std::v
     };
     report << "## Every path under " << bounds.delay_calculator << "\n\n"
            << "Each cell gives OpenSTA / ngspice in ps and the error.\n\n";
-    table({"arrival", "launch_delay", "driver_stage", "q_slew", "d_slew", "wire_delay"});
-    report << "The split at the driver output:\n\n";
-    table({"driver_delay", "driver_slew", "net_delay"});
+    table({"arrival", "launch_delay", "driver_stage", "q_slew", "d_slew", "wire_delay", "setup_slack"});
+    report << "The split at the driver output and the setup time, reported without a bound:\n\n";
+    table({"driver_delay", "driver_slew", "net_delay", "setup_time"});
 
     // worst per family and length under the sign-off calculator
     std::map<std::pair<std::string, double>, std::vector<const PathFigureComparison*>> groups;
