@@ -96,7 +96,7 @@ bool run_plan_paths(const CharacterizeSetup& setup, const Plan& plan, const std:
     // error histograms of the gated figures under the sign-off calculator
     std::vector<Histogram> histograms =
         histograms_of(read_error_samples(reports + "/paths.csv", setup.bounds.delay_calculator),
-                      {"arrival", "launch_delay", "driver_stage", "q_slew", "d_slew", "wire_delay"}, 0.5e-12);
+                      {"arrival", "launch_delay", "driver_stage", "q_slew", "d_slew", "wire_delay", "setup_slack"}, 0.5e-12);
     std::map<std::string, std::string> pictures;
     write_atomically(reports + "/histograms.csv", histogram_csv(histograms));
     write_atomically(reports + "/histograms.gp", gnuplot_script(histograms, "histograms.csv", ".", pictures));

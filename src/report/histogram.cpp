@@ -74,8 +74,8 @@ std::vector<ErrorSample> read_error_samples(const std::string& path, const std::
         if (fields[column["calculator"]] != calculator)
             continue;
         const std::string& gated = fields[column["gated"]];
-        if (gated != "yes" && gated != "no" && gated != "arrival")
-            fail_at(path, number_of_line, "gated is '" + gated + "', not yes, no or arrival");
+        if (gated != "yes" && gated != "no" && gated != "gate")
+            fail_at(path, number_of_line, "gated is '" + gated + "', not yes, no or gate");
         if (gated == "no")
             continue;
         ErrorSample sample;

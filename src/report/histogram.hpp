@@ -18,7 +18,7 @@ struct ErrorSample {
     double error = 0;
 };
 
-// The gated rows (gated yes or arrival) of one calculator. A missing column, an unparsed number, a
+// The gated rows (gated yes or gate) of one calculator. A missing column, an unparsed number, a
 // row of the wrong width or a file without a single row of the calculator fails.
 std::vector<ErrorSample> read_error_samples(const std::string& path, const std::string& calculator);
 

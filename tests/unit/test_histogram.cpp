@@ -67,10 +67,10 @@ TEST(Histogram, EmptyFigureHasNoBinsAndNoMedian)
 TEST(Histogram, ReadsTheGatedRowsOfOneCalculator)
 {
     TemporaryFolder folder;
-    std::string csv = folder.write("paths.csv", header + row("dmp_ceff_elmore", "metal5", 250, "arrival", "arrival", 1.5) +
+    std::string csv = folder.write("paths.csv", header + row("dmp_ceff_elmore", "metal5", 250, "arrival", "gate", 1.5) +
                                                     row("dmp_ceff_elmore", "metal5", 250, "driver_delay", "no", 9) +
                                                     row("dmp_ceff_elmore", "", 0, "q_slew", "yes", -2.25) +
-                                                    row("arnoldi", "metal5", 250, "arrival", "arrival", 7));
+                                                    row("arnoldi", "metal5", 250, "arrival", "gate", 7));
     std::vector<ErrorSample> samples = read_error_samples(csv, "dmp_ceff_elmore");
     ASSERT_EQ(samples.size(), 2u);
     EXPECT_EQ(samples[0].figure, "arrival");
@@ -81,7 +81,7 @@ TEST(Histogram, ReadsTheGatedRowsOfOneCalculator)
     // garbled inputs fail
     EXPECT_THROW(read_error_samples(csv, "prima"), Error);
     EXPECT_THROW(read_error_samples(folder.write("cut.csv", header + "dmp_ceff_elmore,p,x\n"), "dmp_ceff_elmore"), Error);
-    std::string text = row("dmp_ceff_elmore", "metal5", 250, "arrival", "arrival", 1.5);
+    std::string text = row("dmp_ceff_elmore", "metal5", 250, "arrival", "gate", 1.5);
     text.replace(text.find(",1.5,"), 5, ",x.5,");
     EXPECT_THROW(read_error_samples(folder.write("text.csv", header + text), "dmp_ceff_elmore"), Error);
     EXPECT_THROW(read_error_samples(folder.write("gated.csv", header + row("dmp_ceff_elmore", "metal5", 250, "arrival",
