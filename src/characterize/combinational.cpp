@@ -2,6 +2,7 @@
 
 #include "characterize/grid.hpp"
 #include "characterize/sequential.hpp"
+#include "characterize/step_check.hpp"
 #include "kit/error.hpp"
 #include "kit/lef.hpp"
 #include "kit/spice_ports.hpp"
@@ -263,8 +264,6 @@ std::string leakage_deck(const CharacterizeSetup& setup, const CellDescription& 
 namespace {
 
 // One arc of one cell through the passes of the grid.
-using TableField = std::pair<std::string, double PointResult::*>;
-
 struct ArcWork {
     size_t cell = 0;
     CellArc arc;
@@ -272,7 +271,7 @@ struct ArcWork {
     std::vector<TableField> tables;
     std::vector<double> slews, loads;
     std::map<Point, PointResult> measured;
-    std::map<Point, PointResult> fine;   // the step check point at the fine step
+    std::map<Point, PointResult> fine;   // the step check points at the fine step
     int refinements = 0;
     bool settled = false;
 };
@@ -449,7 +448,7 @@ std::vector<CellModel> characterize_cells(const CharacterizeSetup& setup, const 
                 const CellDescription& cell = cells[request.work->cell];
                 SpiceJob job;
                 job.name = cell.name + "/" + request.work->arc.related + "-" + request.work->arc.output + "/" + stage +
-                           "/" + std::to_string(first / size);
+                           (request.fine ? "-fine/" : "/") + std::to_string(first / size);
                 // the grid's own points carry the output waveforms of the CCS tables
                 int wave_samples = 0;
                 if (!request.work->arc.sequential() && !request.fine && stage.compare(0, 4, "grid") == 0) {
@@ -556,13 +555,10 @@ std::vector<CellModel> characterize_cells(const CharacterizeSetup& setup, const 
         }
     }
 
-    // first grid, the step check point, leakage and the input pins of sequential cells
+    // first grid, leakage and the input pins of sequential cells
     std::vector<Request> first;
-    for (ArcWork& work : works) {
+    for (ArcWork& work : works)
         first.push_back({&work, cross(work.slews, work.loads), false});
-        Point middle{work.slews[work.slews.size() / 2], work.loads[work.loads.size() / 2]};
-        first.push_back({&work, {middle}, true});
-    }
     {
         std::vector<SpiceJob> jobs;
         for (const CellDescription& cell : cells) {
@@ -642,12 +638,23 @@ std::vector<CellModel> characterize_cells(const CharacterizeSetup& setup, const 
         simulate(grow, "grid" + std::to_string(pass));
     }
 
-    // final check at the 0.71 points, which no grid saw
-    std::vector<Request> finals;
-    for (ArcWork& work : works)
-        if (models[work.cell].error.empty())
-            finals.push_back({&work, cross(fraction_points(work.slews, 0.71), fraction_points(work.loads, 0.71)), false});
-    simulate(finals, "unseen");
+    // final check at the 0.71 points, which no grid saw, and the step check on the finished index
+    std::vector<Request> finals, fines;
+    std::map<const ArcWork*, std::vector<Point>> step_points;
+    for (ArcWork& work : works) {
+        if (!models[work.cell].error.empty())
+            continue;
+        finals.push_back({&work, cross(fraction_points(work.slews, 0.71), fraction_points(work.loads, 0.71)), false});
+        std::vector<Point> points = capped_step_points(work.slews, work.loads, setup.grid.step_limit);
+        Point middle{work.slews[work.slews.size() / 2], work.loads[work.loads.size() / 2]};
+        if (std::find(points.begin(), points.end(), middle) == points.end())
+            points.push_back(middle);
+        step_points[&work] = points;
+        fines.push_back({&work, points, true});
+    }
+    std::vector<Request> last = finals;
+    last.insert(last.end(), fines.begin(), fines.end());
+    simulate(last, "unseen");
 
     for (Request& request : finals) {
         ArcWork& work = *request.work;
@@ -686,21 +693,29 @@ std::vector<CellModel> characterize_cells(const CharacterizeSetup& setup, const 
                                        worst.at.where + " by " + picoseconds(worst.error) + " against " + picoseconds(worst.allowed));
         }
 
-        // step check: the same point at the fine step
-        const auto& [fine_point, fine] = *work.fine.begin();
-        const PointResult& coarse = work.measured.at(fine_point);
-        std::string changes;
-        for (const auto& [name, field] : work.tables) {
-            double change = std::fabs(fine.*field - coarse.*field);
-            arc.step_difference = std::max(arc.step_difference, change);
-            changes += " " + name + " " + picoseconds(change);
+        // step check at the capped slews and the middle point
+        const std::vector<Point>& points = step_points.at(&work);
+        std::string arc_name = model.description.name + " " + work.arc.related + "-" + work.arc.output;
+        try {
+            StepChange largest = largest_step_change(points, work.tables, work.measured, work.fine, "step " + arc_name);
+            arc.step_difference = std::fabs(largest.change);
+            bool holds = step_holds(largest, setup.grid.step_agreement);
+            char line[320];
+            std::snprintf(line, sizeof line,
+                          "step %s: %zu points at the %s step, largest change %s %+.3f ps at%s -> %s\n",
+                          arc_name.c_str(), points.size(), picoseconds(setup.grid.fine_step).c_str(),
+                          largest.table.c_str(), largest.change * 1e12,
+                          where_of("", largest.point.first, largest.point.second).c_str(), holds ? "ok" : "MISS");
+            log << line;
+            if (!holds)
+                model.misses.push_back("the " + picoseconds(setup.grid.fine_step) + " step moves " + largest.table + " " +
+                                       work.arc.related + " to " + work.arc.output + " by " +
+                                       picoseconds(arc.step_difference) + " at" +
+                                       where_of("", largest.point.first, largest.point.second));
+        } catch (const std::exception& error) {
+            model.error = error.what();
+            log << "FAILED " << error.what() << "\n";
         }
-        log << "step " << model.description.name << " " << work.arc.related << "-" << work.arc.output << " at "
-            << where_of("", fine_point.first, fine_point.second) << ", change at the " << picoseconds(setup.grid.fine_step)
-            << " step:" << changes << (arc.step_difference <= setup.grid.step_agreement ? " ok\n" : " MISS\n");
-        if (arc.step_difference > setup.grid.step_agreement)
-            model.misses.push_back("the " + picoseconds(setup.grid.fine_step) + " step moves a delay or slew by " +
-                                   picoseconds(arc.step_difference));
 
         // pin capacitance of a combinational cell at the smallest load and the slew nearest the capacitance slew
         if (model.description.sequential()) {
