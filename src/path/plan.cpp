@@ -160,6 +160,9 @@ Plan read_plan(const std::string& path)
     grid.points_per_deck = static_cast<int>(required<int64_t>(table, "grid.points_per_deck", path));
     grid.settle = positive(table, "grid.settle_ns", path, 1e-9);
     grid.capacitance_slew = positive(table, "grid.capacitance_slew_ps", path, 1e-12);
+    grid.step_limit = positive(table, "grid.step_limit_ps", path, 1e-12);
+    if (!(grid.step_limit > grid.fine_step))
+        fail_at(path, 0, "grid.step_limit_ps must be above the fine step of the step check");
     grid.longest_wire_um = *std::max_element(plan.lengths_um.begin(), plan.lengths_um.end());
     if (table.contains("stages")) {
         StagePlan& stages = plan.stages;

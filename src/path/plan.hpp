@@ -24,7 +24,7 @@ struct GridSettings {
     double edge_start = 50e-12;
     double capacitance_slew = 40e-12;
     double fine_step = 1e-12;
-    double step_limit = 10e-12;
+    double step_limit = 4e-12;
     double step_agreement = 0.5e-12;
     int ccs_samples = 24;               // samples of each CCS current vector
     int ccs_window_samples = 200;       // dense samples of each transition they are picked from

@@ -142,6 +142,27 @@ TEST(ReadPlan, MissingSlewFirstThrows)
     EXPECT_THROW(read_plan(path), Error);
 }
 
+TEST(ReadPlan, StepLimit)
+{
+    for (const char* path : {"plans/full.toml", "plans/ci.toml"})
+        EXPECT_DOUBLE_EQ(read_plan(path).grid.step_limit, 4e-12) << path;
+
+    std::string text = read_text("plans/full.toml");
+    std::string line = "step_limit_ps = 4.0\n";
+    size_t found = text.find(line);
+    ASSERT_NE(found, std::string::npos);
+    TemporaryFolder folder;
+    EXPECT_THROW(read_plan(folder.write("none.toml", std::string(text).erase(found, line.size()))), Error);
+    EXPECT_THROW(read_plan(folder.write("fine.toml", std::string(text).replace(found, line.size(), "step_limit_ps = 1.0\n"))),
+                 Error);
+    EXPECT_DOUBLE_EQ(
+        read_plan(folder.write("above.toml", std::string(text).replace(found, line.size(), "step_limit_ps = 1.01\n")))
+            .grid.step_limit,
+        1.01e-12);
+    EXPECT_THROW(read_plan(folder.write("text.toml", std::string(text).replace(found, line.size(), "step_limit_ps = \"4\"\n"))),
+                 Error);
+}
+
 TEST(ReadPlan, CcsSamples)
 {
     TemporaryFolder folder;
