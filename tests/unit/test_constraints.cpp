@@ -672,3 +672,36 @@ TEST(SecondMethodSetup, SweepOfTheCaptureEdgeAgreesWithTheBisection)
     EXPECT_GE(boundary, -2);
     EXPECT_LE(boundary, 2);
 }
+
+// setup at the step limit against the same bisection at the fine step
+
+TEST(ConstraintStep, SetupAtTheStepLimitAgreesWithTheFineStep)
+{
+    CharacterizeSetup setup = typical_setup();
+    CellDescription cell = read_cell("cells/sg13g2_dfrbp_1.toml");
+    ConstraintSweep sweep = constraint_sweeps(cell).at(0);
+    ASSERT_EQ(sweep.name(), "setup_rising D rise");
+    std::vector<double> slews = constraint_slews(setup.slew_index);
+    CharacterizeSetup fine = setup;
+    fine.grid.step_limit = setup.grid.fine_step;
+
+    // a tenth of the fastest ramp lies below the fine step, so the fastest slew runs the same step
+    // under both limits and only the slowest is simulated
+    EXPECT_LT(slews.front() / 0.6 / 10, setup.grid.fine_step);
+
+    std::pair<double, double> slowest{slews.back(), slews.back()};
+    BisectionPlan plan = constraint_plan(setup, sweep, {slowest});
+    BisectionPlan fine_plan = constraint_plan(fine, sweep, {slowest});
+    TemporaryFolder build;
+    SpiceRunner runner(setup.kit, build.path.string(), 2);
+    auto results = runner.run({bisection_job("fine setup", constraint_deck(fine, cell, sweep, {slowest}), fine_plan),
+                               bisection_job("setup", constraint_deck(setup, cell, sweep, {slowest}), plan)});
+    ASSERT_TRUE(results[0].ok) << results[0].error;
+    ASSERT_TRUE(results[1].ok) << results[1].error;
+    double fine_answer = read_bisection(results[0].lines, fine_plan, "fine setup").at(0).answer;
+    double answer = read_bisection(results[1].lines, plan, "setup").at(0).answer;
+    std::printf("setup_rising D rise at %.0f ps: %.3f ps at the %.0f ps step limit, %.3f ps at 1 ps, change %+.3f ps\n",
+                slowest.first * 1e12, answer * 1e12, setup.grid.step_limit * 1e12, fine_answer * 1e12,
+                (fine_answer - answer) * 1e12);
+    EXPECT_LE(std::fabs(fine_answer - answer), setup.grid.step_agreement);
+}
