@@ -301,3 +301,32 @@ from run full-6b4f494546-20261222 unless a row names another.
      - ``TrustLength.StopsAtTheFirstMissAndReportsLongerHoldingStages``, ``Listing.StaleRowFails``,
        ``Listing.RowsOutsideTheScopeAreLeftToTheirRun`` and
        ``ComparePaths.ListedRowNamesEveryMissingFigure``.
+   * - R27
+     - The pin capacitance was the charge over the whole swing (9.68 fF on A of ``sg13g2_buf_8``),
+       more than the input has taken when the driving Q crosses 50%, so OpenSTA's clock-to-Q and
+       Q slew of a flop driving the buffer were 7.3 and 4.9 ps slow.
+     - Fixed. ``rise_capacitance`` and ``fall_capacitance`` are the charge between the pin's own
+       slew-threshold crossings over that span (7.74 and 7.51 fF on A of ``sg13g2_buf_8``, run
+       full-9369a21b00-20261223), and ``capacitance`` is the larger. In that run the launch stage
+       holds on every path (+0.5 to +2.0 ps), and ``signoff`` passed its arcs check, whose own
+       whole-swing figure is 1.25 to 1.28 times ours on the buffer inputs.
+     - ``PinCapacitance.LinearCapacitorOnSweepDeck``, ``PinCapacitance.InverterRiseAboveFall``,
+       ``PinCapacitance.EdgeOrderAndSign`` and the launch stage of every path run.
+   * - R28
+     - A flop output loaded by a buffer's nonlinear input is no ramp, so the table of a straight
+       ramp put the driver stage of ``sg13g2_buf_8`` 5.9 ps fast.
+     - Fixed for the buffers. The sweeps and the wire stages take a normalised edge from the Q of
+       ``sg13g2_dfrbp_1`` into A of ``sg13g2_buf_4``, stretched to each slew, written as
+       ``normalized_driver_waveform`` on the buffers' inputs and given to ``signoff`` as
+       ``[models] waveform``. The flop's own pins keep the ramp of the ideal clock. In run
+       full-9369a21b00-20261223 the driver stage of ``sg13g2_buf_8`` is still up to 8.1 ps fast on
+       the wired paths, where the new pin capacitance works the other way.
+     - ``DriverShape.*``, ``WriterWaveform.*`` and ``tests/cases/review/driver_shape_probe.sp``.
+   * - R29
+     - A single step check at 40 ps and 8 fF missed up to 1.59 ps at the smallest load, where the
+       10 ps step cap met a fast output.
+     - Fixed. The step limit is 4 ps, and the step check runs at the smallest load and every slew
+       whose step sits at the limit, beside the middle point. In run full-9369a21b00-20261223 the
+       largest change at the 1 ps step is 0.36 ps (``sg13g2_dfrbp_1`` RESET_B to Q,
+       ``fall_transition`` at 320 ps).
+     - ``CappedStepPoints.*``, ``LargestStepChange.*`` and the step lines of every run.

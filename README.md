@@ -91,9 +91,9 @@ what the next stage sees. These two are held to the `[stage]` bound of `spec/bou
 its sign-off calculator, `dmp_ceff_elmore`. The split at the driver output is reported for every
 calculator without a bound, because the wire's resistance shields the driver, its output is no
 ramp, and each calculator splits the stage at that pin by its own convention. On
-`sg13g2_buf_4` with 1000 um of `metal5`, a 30 ps ramp and a rising output, for example, the stage
-delay under `dmp_ceff_elmore` is within 0.1 ps of ngspice while the driver slew is 7.8 ps short
-(run full-6b4f494546-20261222).
+`sg13g2_buf_4` with 1000 um of `metal5`, a 30 ps input edge and a rising output, for example, the
+stage delay under `dmp_ceff_elmore` is within 1.3 ps of ngspice while the driver slew is 8.7 ps
+short (run full-9369a21b00-20261223).
 
 The trust length of a driver and family is the longest length of the plan's grid up to which every
 stage holds on both edges and every input ramp. A stage that misses stands in `signoff/pending`
@@ -106,18 +106,23 @@ first miss that holds again is reported as holding and not listed. The run write
 replaces the `stage:` rows of the list with them. The stage check fails the run when a stage
 misses and is not listed, when a listed stage holds on every figure, when a listed stage was not
 measured by the run, and on a row whose key it cannot read. The full plan gave these trust
-lengths (run full-6b4f494546-20261222).
+lengths (run full-9369a21b00-20261223).
 
-| driver | family | trust length | first miss |
-|---|---|---|---|
-| `sg13g2_buf_4` | `lowcap` | 500 um | 700 um |
-| `sg13g2_buf_4` | `metal5` | 1000 um | none |
-| `sg13g2_buf_8` | `lowcap` | 500 um | 700 um |
-| `sg13g2_buf_8` | `metal5` | 700 um | 1000 um |
+| driver | family | trust length | first miss | holding beyond it |
+|---|---|---|---|---|
+| `sg13g2_buf_4` | `lowcap` | 300 um | 500 um | 700 um |
+| `sg13g2_buf_4` | `metal5` | 300 um | 500 um | 1000 um |
+| `sg13g2_buf_8` | `lowcap` | 500 um | 700 um | - |
+| `sg13g2_buf_8` | `metal5` | 700 um | 1000 um | - |
 
-Every one of the five listed stages misses on its receiver slew on the falling edge, by 3.8 to
-8.3 ps, and OpenSTA is pessimistic in each, because the single Elmore pole rises more slowly than
-the far end of a distributed line. No stage delay misses. `build/report/PLAN/wire_stages.md`
+Every one of the seven listed stages misses on its receiver slew, and no stage delay misses. On the
+falling edge OpenSTA is pessimistic (by 2.7 to 5.9 ps, on `lowcap` from 700 um and on `metal5` at
+1000 um with `sg13g2_buf_8`), because the single Elmore pole rises more slowly than the far end of a
+distributed line. On the rising edge of `sg13g2_buf_4` at 500 and 700 um it is optimistic by 2.2 to
+4.8 ps, since the receiver's pin capacitance is now taken between the slew thresholds at a 40 ps
+edge, which is less than the pin takes under the slow edge at the end of a long wire. With the
+whole-swing capacitance of run full-6b4f494546-20261222 the trust lengths of `sg13g2_buf_4` were
+500 um on `lowcap` and 1000 um on `metal5`. `build/report/PLAN/wire_stages.md`
 gives the worst error of each figure for each calculator, family and length, picked by its share
 of the stage bound, and
 `wire_stages.csv` every figure. `reports/wire_stages.md` is the main job's copy.
@@ -130,8 +135,8 @@ Note that `read_spef -reduce` does not serve `dmp_ceff_two_pole` in OpenSTA 3.1.
 pi Elmore model even with that calculator selected, and on that model `dmp_ceff_two_pole` reports
 no net delay and passes the driver slew through (`TimeStages.ReduceFlagLeavesTwoPoleWithoutNetDelay`).
 With the detailed SPEF it makes its own two-pole reduction. For `sg13g2_buf_8` on 1000 um of
-`metal5` with a 30 ps ramp its rising net delay is 24.3 ps against 25.9 ps in ngspice (run
-full-6b4f494546-20261222).
+`metal5` with a 30 ps input edge its rising net delay is 23.9 ps against 25.7 ps in ngspice (run
+full-9369a21b00-20261223).
 
 `tests/faults/spef_kilohms.patch` prints the resistances of one net, `sg13g2_buf_4` on 1000 um of
 `metal5` with the 30 ps ramp, in kilohms under the ohm header. Its `[[fault]]` entry in
@@ -211,18 +216,18 @@ and `scripts/test.sh` therefore also times the full plan's paths with the CI Lib
 every row. The rows are written to `build/report/PLAN/path_rows.txt` and copied with
 `build/headtail copy-rows path build/report/full/path_rows.txt signoff/pending`.
 
-In run full-da850d89ca-20261222 every arrival holds (-2.8 to +3.9 ps, within 1.6%), and every one of the 34 paths
-misses a stage figure and is listed. On every path OpenSTA puts the slew at Q above ngspice, by 2.8
-to 3.4 ps (12.5% to 13.1%) with `sg13g2_buf_4` and by 4.9 to 5.7 ps (11% to 17%) with
-`sg13g2_buf_8`, because the pin capacitance of the buffer input in that run was its charge over
-the whole swing, more than the input has taken when Q crosses 50%. OpenSTA's driver stage is faster
-than ngspice's by up to 6.3 ps with `sg13g2_buf_4` and 9.7 ps with `sg13g2_buf_8`. The driver stage
-misses on 22 paths, the slew at D on 24 and the wire delay on 4, while the launch stage holds on all
-of them. `reports/paths.md` gives every path and edge with both sides.
+In run full-9369a21b00-20261223 every arrival holds (-6.1 to +2.1 ps, within 1.9%) and every setup slack
+holds (below), and 23 of the 34 paths miss a stage figure and are listed: the driver stage on 17,
+the slew at Q on 17, the slew at D on 14 and the wire delay on 3, while the launch stage holds on
+all of them (+0.5 to +2.0 ps). The slew at Q is within 0.12 ps with `sg13g2_buf_4` and 0.3 to
+2.4 ps small with `sg13g2_buf_8`, and OpenSTA's driver stage of `sg13g2_buf_8` is up to 8.1 ps
+(8.2%) faster than ngspice's. In run full-da850d89ca-20261222, with the whole-swing pin capacitance
+and a straight-ramp input edge, all 34 paths missed, the slew at Q by up to 5.7 ps (17%).
+`reports/paths.md` gives every path and edge with both sides.
 
 With the pin capacitance taken between the slew thresholds (run ci-6a4858c434-20261223, the CI
-paths, against the same paths timed with the committed Liberty of run full-4a374421ec-20261222),
-the figures below change under `dmp_ceff_elmore` (OpenSTA less ngspice, in ps). The two
+paths, against the same paths timed with the Liberty of run full-4a374421ec-20261222),
+the figures below changed under `dmp_ceff_elmore` (OpenSTA less ngspice, in ps). The two
 libraries differ only in the input pins' capacitance and edge energy.
 
 | figure | driver | rising launch, before | after | falling launch, before | after |
@@ -234,10 +239,10 @@ libraries differ only in the input pins' capacitance and edge energy.
 | driver stage, twin | `sg13g2_buf_4` | -3.37 | -5.52 | -1.46 | -3.23 |
 | driver stage, twin | `sg13g2_buf_8` | -5.85 | -9.41 | -2.91 | -5.74 |
 
-The slew at Q now holds except on the rising launch into `sg13g2_buf_8`, which misses by 0.29 ps
-(2.21 ps allowed). OpenSTA's driver stage is 1.4 to 3.8 ps further below ngspice than before on
+In that run the slew at Q held except on the rising launch into `sg13g2_buf_8`, which misses by 0.29 ps
+(2.21 ps allowed). OpenSTA's driver stage was 1.4 to 3.8 ps further below ngspice than before on
 every path and edge, because its slew at Q and the capture pin's capacitance are both smaller, and
-it now misses on five of the six CI paths (all but `sg13g2_buf_4` on 1000 um of `metal5`). The
+it missed on five of the six CI paths (all but `sg13g2_buf_4` on 1000 um of `metal5`). The
 excess slew at Q had hidden part of that error. Every arrival still holds (-11.1 to -2.1 ps,
 within 3.7%).
 
@@ -247,8 +252,10 @@ each family, length and figure over the paths and launch edges, in 0.5 ps bins. 
 side (`histogram_FAMILY.png`, not committed). `paths.md` links the pictures and gives each
 histogram's count, median and worst.
 
-In run full-500c55393d-20261223, timed with the committed Liberty, every setup slack holds under
-`dmp_ceff_elmore`, with errors from -2.4 to +14.5 ps. The worst is `sg13g2_buf_4` on 1000 um of
+In run full-9369a21b00-20261223 every setup slack holds under `dmp_ceff_elmore`, with errors from -0.8 to
++15.2 ps; the worst is `sg13g2_buf_8` on 1000 um of `metal5`, rising launch. In run
+full-500c55393d-20261223, timed with the whole-swing Liberty of run full-4a374421ec-20261222, the
+errors ran from -2.4 to +14.5 ps. The worst is `sg13g2_buf_4` on 1000 um of
 `metal5` with a rising launch, where OpenSTA's slack is 14.5 ps too large, because its arrival is
 1.8 ps early and its setup time 12.7 ps short. The slack error grows with length on every driver and
 family, because the flop needs more setup behind a long wire than the setup table gives for a ramp
@@ -370,7 +377,7 @@ thresholds and reads the charge at both from the running trapezoidal integral of
 current, because `meas integ` uses Simpson's rule and weights the step-to-step ringing of that
 current unevenly. `capacitance` is the larger of the two, for tools that read a single figure.
 We used to write the charge over the whole swing divided by VDD, but a driver sees less load
-than that while its output crosses its thresholds. With the committed Liberty of run
+than that while its output crosses its thresholds. With the earlier Liberty of run
 full-4a374421ec-20261222, which holds the whole-swing figures, OpenSTA puts the clock-to-Q of a
 flop driving `sg13g2_buf_8` 7.3 ps and its slew at Q 4.9 ps above ngspice (CI twin path, rising
 launch).
