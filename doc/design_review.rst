@@ -290,8 +290,11 @@ from run full-6b4f494546-20261222 unless a row names another.
        the setup of the path's own deck is 11.5 ps (7.7%) above the setup table at the same D slew,
        more than the 7.0 ps that the derivation gives the table, because D at the end of a long
        resistive wire is no ramp.
-     - ``ReadBounds.SetupSlackOfTheFlopClass``, ``ComparePaths.SetupSlackJustPastAndJustInsideTheBound``
-       and the path check of every run.
+     - ``ReadBounds.SetupSlackOfTheFlopClass``, ``ComparePaths.SetupSlackJustPastAndJustInsideTheBound``,
+       the path check of every run, and ``PathDeck.SetupSlackBoundFromTheLongestCiPath``, which
+       recomputes the sum from the stage bound, the 1000 um ``metal5`` path's own ngspice figures and
+       the written setup table and its slope over the capture-pin slew (27.15 ps on the rising
+       launch, against the bound of 28 ps).
    * - R26
      - Listing every stage beyond the trust length would list a stage that holds, which the
        stale-row rule then fails.

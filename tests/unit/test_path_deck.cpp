@@ -3,6 +3,7 @@
 
 #include "characterize/cell.hpp"
 #include "kit/error.hpp"
+#include "liberty/cells.hpp"
 #include "stage/deck.hpp"
 #include "wire/family.hpp"
 #include "wire/ladder.hpp"
@@ -471,4 +472,42 @@ TEST(PathDeck, WireOnQnPatchApplies)
     ASSERT_EQ(std::system(command.c_str()), 0);
     std::string patched = read_text((folder.path / "src/path/deck.cpp").string());
     EXPECT_NE(patched.find("\"vjoin lqn q 0\""), std::string::npos);
+}
+
+// R11 and R25: the setup slack bound of the flop class recomputed from the stage bound and the longest
+// CI path's own figures. With every gated figure at its bound the slack can be off by the launch and
+// driver stage allowances, the setup table's allowance, and the table's change over the allowance of
+// the capture-pin slew. That sum must stay within the locked bound, and a term taken twice must not.
+TEST(PathDeck, SetupSlackBoundFromTheLongestCiPath)
+{
+    CharacterizeSetup setup = typical_setup();
+    Plan plan = read_plan("plans/ci.toml");
+    Path path = path_of("sg13g2_buf_4", metal5(), 1000);
+    std::vector<Path> paths{path};
+    auto timings = simulate(paths, path_deck_jobs(setup, paths, plan.paths.clock_slew, plan.paths.segments));
+    const PathTiming& timing = timings.at(path.name());
+    const Bounds& bounds = setup.bounds;
+
+    std::string liberty = "liberty/headtail_typ_1p20V_25C.lib";
+    double worst = 0;
+    for (bool rising : {true, false}) {
+        const PathFigures& figures = rising ? timing.rise : timing.fall;
+        Table2D table = read_constraint_table(liberty, "sg13g2_dfrbp_1", "D", "CLK", "setup_rising",
+                                              rising ? "rise_constraint" : "fall_constraint");
+        double clock = plan.paths.clock_slew;
+        double setup_time = table.interpolate(figures.d_slew, clock);
+        double slew_allowed = bounds.stage_slew.allowed(figures.d_slew);
+        double slope = (table.interpolate(figures.d_slew + slew_allowed, clock) -
+                        table.interpolate(figures.d_slew - slew_allowed, clock)) /
+                       (2 * slew_allowed);
+        double sum = bounds.stage_delay.allowed(figures.launch_delay) + bounds.stage_delay.allowed(figures.driver_stage) +
+                     bounds.unseen.allowed(setup_time) + std::fabs(slope) * slew_allowed;
+        std::printf("%s launch: launch %.2f ps, driver stage %.2f ps, setup %.2f ps at D slew %.2f ps, slope %.3f, "
+                    "sum %.2f ps\n",
+                    rising ? "rising" : "falling", figures.launch_delay * 1e12, figures.driver_stage * 1e12,
+                    setup_time * 1e12, figures.d_slew * 1e12, slope, sum * 1e12);
+        worst = std::max(worst, sum);
+    }
+    EXPECT_LE(worst, bounds.setup_slack_flop.floor);
+    EXPECT_GT(2 * worst, bounds.setup_slack_flop.floor);
 }
