@@ -144,8 +144,10 @@ TEST(StageViews, OpenStaReadsTheViews)
     auto pin = receiver_capacitance(read_text(liberty));
     auto total = reported(text, "Total capacitance: ");
     EXPECT_NEAR(reported(text, "Wire capacitance: ").first, wire, 1e-6 * wire);
-    EXPECT_NEAR(total.first, wire + pin.first, 1e-8);
-    EXPECT_NEAR(total.second, wire + pin.second, 1e-8);
+    // sta keeps capacitance as a float (about 6e-9 pF here) and prints 8 digits, so the sum can land
+    // one print step off
+    EXPECT_NEAR(total.first, wire + pin.first, 2e-8);
+    EXPECT_NEAR(total.second, wire + pin.second, 2e-8);
 
     // Every driver pin annotated; the unannotated ones are the ports and receiver outputs
     for (const Stage& stage : stages)
