@@ -114,12 +114,13 @@ says so and names its row in ``signoff/pending``.
      - major
      - Seven cells at one corner need about 12,200 transients, and at a 1 ps step that takes
        about 90 minutes on 2 cores, far past the 60 minutes of CI.
-     - Every deck sets the maximum step to a tenth of its fastest ramp, at most 10 ps. The middle
-       grid point of each arc is run again at a 1 ps step, and the run prints the largest change
-       and fails a cell above 0.5 ps. Constraint tables use a 4 by 4 subset of the slew index
-       (5, 80, 160 and 320 ps), and each bisection halves a bracket of 0.5 ns 10 times. Each run
-       prints its transient count.
-     - In run full-5b19e02f87-20261222 the 1 ps step moved a delay or slew of the drivers by at most 0.20 ps and one of ``sg13g2_dfrbp_1`` by at most 0.39 ps (RESET_B to Q, ``fall_transition``). In an earlier run without ``.options trtol=1 reltol=1e-4`` the slews of the drivers moved by up to 0.88 ps and the check failed, which is why the decks set them. The CI plan of run ci-0ad267a903-20261222 started 3778 transients, 983 for the arcs, states and leakage of the three cells and 2795 for the constraint tables of ``sg13g2_dfrbp_1``. It took 377 s on 8 workers, and the same plan took 1253 s pinned to 2 cores with 2 workers, so the 18 minutes that the plan gives the characterisation of seven cells is already spent on three. The cost is about 0.7 s of CPU for each transient of the flop, because a 5 ps slew holds the step at 0.83 ps over the whole transient. The constraint decks have no 1 ps step check of their own.
+     - Every deck sets the maximum step to a tenth of its fastest ramp, at most the plan's
+       ``grid.step_limit_ps`` of 4 ps. The smallest load at every slew whose step sits at that
+       limit (40 ps and up) and the middle grid point of each arc are run again at a 1 ps step,
+       and the run prints the largest change and fails a cell above 0.5 ps. Constraint tables use
+       a 4 by 4 subset of the slew index (5, 80, 160 and 320 ps), and each bisection halves a
+       bracket of 0.5 ns 10 times. Each run prints its transient count.
+     - In run ci-917f4c5776-20261223 the 1 ps step moved a delay or slew of ``sg13g2_buf_4`` by at most 0.29 ps, of ``sg13g2_buf_8`` by at most 0.26 ps and of ``sg13g2_dfrbp_1`` by at most 0.36 ps (RESET_B to Q, ``fall_transition`` at 320 ps and 0.5 fF). The limit of 4 ps took the CI plan on 2 workers from 1342.9 s and 3840 transients in run ci-de0cd87713-20261223, with a limit of 10 ps, to 1629.5 s and 3864 transients. In an earlier run without ``.options trtol=1 reltol=1e-4`` the slews of the drivers moved by up to 0.88 ps and the check failed, which is why the decks set them. The CI plan of run ci-0ad267a903-20261222 started 3778 transients, 983 for the arcs, states and leakage of the three cells and 2795 for the constraint tables of ``sg13g2_dfrbp_1``. It took 377 s on 8 workers, and the same plan took 1253 s pinned to 2 cores with 2 workers, so the 18 minutes that the plan gives the characterisation of seven cells is already spent on three. The cost is about 0.7 s of CPU for each transient of the flop, because a 5 ps slew holds the step at 0.83 ps over the whole transient. The constraint decks have no 1 ps step check in the run. ``ConstraintStep.SetupAtTheStepLimitAgreesWithTheFineStep`` bisects ``setup_rising`` D rise at 320 ps on both pins at 4 ps and at 1 ps and holds the two within 0.5 ps, and both give 166.11 ps. At 5 ps a tenth of the ramp lies below 1 ps, so both limits run the same step there.
    * - R10
      - major
      - On ``sg13g2_buf_8`` with 1000 um of ``metal5`` the supply energy per transition less the

@@ -221,6 +221,20 @@ their own figures. Each table is refined where a point 0.37 of the way across an
 5% or 2 ps, and the final check uses the points 0.71 of the way across. The run prints the
 worst error of that check for every table and leaves out of the library a cell that misses.
 
+Every deck limits its transient step to a tenth of the input ramp and to the plan's
+`grid.step_limit_ps` (4 ps). The limit matters where a slow input drives the smallest load,
+because the output edge there lasts under 20 ps and a coarser step moves its measured slew. The
+run checks the step at the end of every arc. It runs the smallest load at every slew whose step
+sits at the limit (40 ps and up) again at a 1 ps step, and the middle grid point as well, because
+the smallest load is not always where the step moves a table most. A cell whose delay or slew
+moves by more than 0.5 ps at any of these points is left out, and the run prints the largest
+change of every arc, for example
+
+    step sg13g2_dfrbp_1 RESET_B-Q: 5 points at the 1.00 ps step, largest change fall_transition -0.360 ps at slew 320.00 ps load 0.500 fF -> ok
+
+In run ci-917f4c5776-20261223 the largest change was 0.29 ps on `sg13g2_buf_4`, 0.26 ps on
+`sg13g2_buf_8` and 0.36 ps on `sg13g2_dfrbp_1`.
+
 ### CCS driver tables
 
 The combinational arcs also carry `output_current_rise` and `output_current_fall`, one `vector` for
