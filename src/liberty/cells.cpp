@@ -1,12 +1,13 @@
 #include "liberty/cells.hpp"
 
 #include "kit/error.hpp"
+#include "liberty/mapping.hpp"
+#include "liberty/tokens.hpp"
 
 #include <cctype>
 #include <cstdlib>
 #include <functional>
 #include <regex>
-#include <sstream>
 #include <utility>
 #include <vector>
 
@@ -32,42 +33,8 @@ struct Token {
 std::vector<Token> tokens_of(const std::string& text, const std::string& path)
 {
     std::vector<Token> tokens;
-    int line = 1;
-    size_t i = 0;
-    while (i < text.size()) {
-        char c = text[i];
-        if (c == '\n') {
-            ++line;
-            ++i;
-        } else if (std::isspace(static_cast<unsigned char>(c)) || c == '\\') {
-            ++i;
-        } else if (text.compare(i, 2, "/*") == 0) {
-            size_t end = text.find("*/", i + 2);
-            if (end == std::string::npos)
-                fail_at(path, line, "comment is not closed");
-            for (size_t j = i; j < end; ++j)
-                line += text[j] == '\n';
-            i = end + 2;
-        } else if (c == '"') {
-            size_t end = text.find('"', i + 1);
-            if (end == std::string::npos)
-                fail_at(path, line, "string is not closed");
-            tokens.push_back({text.substr(i + 1, end - i - 1), true, line});
-            for (size_t j = i; j < end; ++j)
-                line += text[j] == '\n';
-            i = end + 1;
-        } else if (std::string("(){}:;,").find(c) != std::string::npos) {
-            tokens.push_back({std::string(1, c), false, line});
-            ++i;
-        } else {
-            size_t end = i;
-            while (end < text.size() && !std::isspace(static_cast<unsigned char>(text[end])) &&
-                   std::string("(){}:;,\"").find(text[end]) == std::string::npos)
-                ++end;
-            tokens.push_back({text.substr(i, end - i), true, line});
-            i = end;
-        }
-    }
+    for (const LibertyToken& token : liberty_tokens(text, path))
+        tokens.push_back({token.value, token.kind != LibertyToken::mark, token.line});
     return tokens;
 }
 
@@ -250,17 +217,10 @@ double time_scale(const Group& library, const std::string& path)
 
 std::set<std::string> liberty_cells(const std::string& path)
 {
-    std::istringstream in(read_text(path));
-    std::regex group("^\\s*cell\\s*\\(\\s*\"?([A-Za-z0-9_]+)\"?\\s*\\)\\s*\\{");
-    std::set<std::string> cells;
-    std::string line;
-    std::smatch match;
-    while (std::getline(in, line))
-        if (std::regex_search(line, match, group))
-            cells.insert(match[1]);
-    if (cells.empty())
+    std::vector<std::string> names = read_liberty_cell_names(path);
+    if (names.empty())
         fail(path + " holds no cell group");
-    return cells;
+    return std::set<std::string>(names.begin(), names.end());
 }
 
 Table2D read_constraint_table(const std::string& path, const std::string& cell, const std::string& pin,

@@ -1,5 +1,7 @@
 #include "liberty/mapping.hpp"
 
+#include "liberty/tokens.hpp"
+
 #include "kit/error.hpp"
 #include "spice/deck.hpp"
 #include "spice/runner.hpp"
@@ -18,73 +20,13 @@ using nlohmann::json;
 
 namespace {
 
-struct Token {
-    enum Kind { word, text, mark } kind;
-    std::string value;
-    int line;
-};
-
-bool is_mark(char c)
-{
-    return c == '(' || c == ')' || c == '{' || c == '}' || c == ';' || c == ':' || c == ',';
-}
-
-std::vector<Token> liberty_tokens(const std::string& text, const std::string& path)
-{
-    std::vector<Token> tokens;
-    int line = 1;
-    size_t i = 0;
-    while (i < text.size()) {
-        char c = text[i];
-        if (c == '\n') {
-            ++line;
-            ++i;
-        } else if (std::isspace(static_cast<unsigned char>(c))) {
-            ++i;
-        } else if (c == '\\' && i + 1 < text.size() && (text[i + 1] == '\n' || text[i + 1] == '\r')) {
-            ++i;
-        } else if (c == '/' && i + 1 < text.size() && text[i + 1] == '*') {
-            size_t end = text.find("*/", i + 2);
-            if (end == std::string::npos)
-                fail_at(path, line, "comment is not closed");
-            line += static_cast<int>(std::count(text.begin() + i, text.begin() + end, '\n'));
-            i = end + 2;
-        } else if (c == '"') {
-            int start = line;
-            std::string value;
-            ++i;
-            while (i < text.size() && text[i] != '"') {
-                if (text[i] == '\\' && i + 1 < text.size())
-                    value += text[i++];
-                if (text[i] == '\n')
-                    ++line;
-                value += text[i++];
-            }
-            if (i >= text.size())
-                fail_at(path, start, "string is not closed");
-            ++i;
-            tokens.push_back({Token::text, value, start});
-        } else if (is_mark(c)) {
-            tokens.push_back({Token::mark, std::string(1, c), line});
-            ++i;
-        } else {
-            size_t start = i;
-            while (i < text.size() && !std::isspace(static_cast<unsigned char>(text[i])) && !is_mark(text[i]) &&
-                   text[i] != '"')
-                ++i;
-            tokens.push_back({Token::word, text.substr(start, i - start), line});
-        }
-    }
-    return tokens;
-}
-
 // The name of a group header "KEYWORD ( NAME ) {" starting at tokens[i], or an error.
-std::string group_name(const std::vector<Token>& tokens, size_t i, const std::string& path)
+std::string group_name(const std::vector<LibertyToken>& tokens, size_t i, const std::string& path)
 {
     auto is = [&](size_t k, const char* mark) {
-        return k < tokens.size() && tokens[k].kind == Token::mark && tokens[k].value == mark;
+        return k < tokens.size() && tokens[k].kind == LibertyToken::mark && tokens[k].value == mark;
     };
-    if (!is(i + 1, "(") || i + 2 >= tokens.size() || tokens[i + 2].kind == Token::mark || !is(i + 3, ")") ||
+    if (!is(i + 1, "(") || i + 2 >= tokens.size() || tokens[i + 2].kind == LibertyToken::mark || !is(i + 3, ")") ||
         !is(i + 4, "{"))
         fail_at(path, tokens[i].line, "expected " + tokens[i].value + " (NAME) {");
     return tokens[i + 2].value;
@@ -172,15 +114,15 @@ std::string left_unmapped(const fs::path& work, const std::string& top, const st
 
 std::vector<std::string> liberty_cell_names(const std::string& text, const std::string& path)
 {
-    std::vector<Token> tokens = liberty_tokens(text, path);
+    std::vector<LibertyToken> tokens = liberty_tokens(text, path);
     std::vector<std::string> names;
     std::set<std::string> seen;
     int depth = 0;
     int libraries = 0;
     for (size_t i = 0; i < tokens.size(); ++i) {
-        const Token& token = tokens[i];
+        const LibertyToken& token = tokens[i];
         if (depth == 0) {
-            if (token.kind != Token::word || token.value != "library")
+            if (token.kind != LibertyToken::word || token.value != "library")
                 fail_at(path, token.line, "text outside the library group");
             if (++libraries > 1)
                 fail_at(path, token.line, "a second library group");
@@ -189,11 +131,11 @@ std::vector<std::string> liberty_cell_names(const std::string& text, const std::
             depth = 1;
             continue;
         }
-        if (token.kind == Token::mark && token.value == "{") {
+        if (token.kind == LibertyToken::mark && token.value == "{") {
             ++depth;
-        } else if (token.kind == Token::mark && token.value == "}") {
+        } else if (token.kind == LibertyToken::mark && token.value == "}") {
             --depth;
-        } else if (depth == 1 && token.kind == Token::word && token.value == "cell") {
+        } else if (depth == 1 && token.kind == LibertyToken::word && token.value == "cell") {
             std::string name = group_name(tokens, i, path);
             if (!seen.insert(name).second)
                 fail_at(path, token.line, "cell " + name + " is defined twice");

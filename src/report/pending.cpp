@@ -73,9 +73,11 @@ RowKind classify(const PendingRow& row, const std::string& path)
         return RowKind::stage;
     if (starts_with(key, "path:"))
         return RowKind::path;
+    if (starts_with(key, "skip:"))
+        return RowKind::skip;
     if (starts_with(key, "headtail:"))
         return RowKind::signoff;
-    fail_at(path, row.line, "row " + key + " is of no known kind (unbuilt:, budget:, stage:, path:, headtail: or an accuracy key)");
+    fail_at(path, row.line, "row " + key + " is of no known kind (unbuilt:, budget:, stage:, path:, skip:, headtail: or an accuracy key)");
 }
 
 void check_pending(const std::vector<PendingRow>& rows, const std::string& path)

@@ -12,7 +12,7 @@ struct PendingRow {
     int line = 0;
 };
 
-enum class RowKind { unbuilt, presence, signoff, budget, stage, path, accuracy };
+enum class RowKind { unbuilt, presence, signoff, budget, stage, path, skip, accuracy };
 
 std::vector<PendingRow> read_pending(const std::string& path);
 std::vector<PendingRow> parse_pending(const std::string& text, const std::string& path);

@@ -15,9 +15,10 @@ TEST(Pending, UnbuiltAndPresenceRowsPass)
                               "headtail:liberty:sg13g2_dfrbp_1/typ_1p20V_25C/present  not characterised yet\n"
                               "budget:ci-characterisation  21 min on 2 cores against 18\n"
                               "stage:sg13g2_buf_8/lowcap/1000um  misses the stage bound\n"
-                              "path:sg13g2_dfrbp_1/sg13g2_buf_8/twin/sg13g2_dfrbp_1  misses the stage bound\n",
+                              "path:sg13g2_dfrbp_1/sg13g2_buf_8/twin/sg13g2_dfrbp_1  misses the stage bound\n"
+                              "skip:TimeStages.DISABLED_Example  a disabled test and why\n",
                               "pending");
-    ASSERT_EQ(rows.size(), 5u);
+    ASSERT_EQ(rows.size(), 6u);
     EXPECT_EQ(rows[0].key, "unbuilt:paths");
     EXPECT_EQ(rows[0].reason, "path views are not built");
     EXPECT_EQ(rows[0].line, 2);
@@ -27,6 +28,7 @@ TEST(Pending, UnbuiltAndPresenceRowsPass)
     EXPECT_EQ(classify(rows[2], "pending"), RowKind::budget);
     EXPECT_EQ(classify(rows[3], "pending"), RowKind::stage);
     EXPECT_EQ(classify(rows[4], "pending"), RowKind::path);
+    EXPECT_EQ(classify(rows[5], "pending"), RowKind::skip);
     EXPECT_NO_THROW(check_pending(rows, "pending"));
 }
 

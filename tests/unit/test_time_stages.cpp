@@ -92,7 +92,7 @@ TEST(TimeStages, FiveCalculatorsWithPrimaOnTheCcsTables)
     }
 }
 
-// A known miss, kept out of CI by the DISABLED_ prefix: with the Liberty of run
+// A known miss, kept out of CI by the DISABLED_ prefix and listed in signoff/pending: with the Liberty of run
 // full-9369a21b00-20261223, prima puts the falling receiver slew of the 250 um stage 3 fs below its
 // driver slew (23.765 against 23.768 ps), although the wire slows the edge by 0.26 ps under
 // dmp_ceff_elmore. Run it with --gtest_also_run_disabled_tests.

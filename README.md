@@ -334,7 +334,8 @@ run of the deck. OpenSTA 3.1.0 reads the group without a warning and warns on a 
 none of its five delay calculators uses it, so the shape reaches OpenSTA through the tables alone.
 
 `tests/cases/review/driver_shape_probe.sp` drives the buffers at the Q slews of the CI twins into
-the capacitance of D (1.72 fF). Input 50% to output 50% in ps:
+the capacitance of D (1.72 fF). Input 50% to output 50% in ps, from one ngspice 45 run of the deck as
+committed in 473672a, and the twins' `decks/path.sp` figures of run full-da850d89ca-20261222:
 
 | driver, edge | Q slew | ramp | shape | `decks/path.sp`, Q to D |
 |---|---|---|---|---|
