@@ -10,13 +10,16 @@
 #include "liberty/mapping.hpp"
 #include "liberty/writer.hpp"
 #include "path/flow.hpp"
-#include "path/plan.hpp"
+#include "path/path.hpp"
+#include "plan/plan.hpp"
 #include "report/bounds.hpp"
 #include "report/histogram.hpp"
 #include "report/listing.hpp"
 #include "report/pending.hpp"
+#include "report/same_run.hpp"
 #include "spice/runner.hpp"
 #include "stage/flow.hpp"
+#include "stage/stage.hpp"
 #include "wire/family.hpp"
 
 #include <boost/program_options.hpp>
@@ -70,7 +73,8 @@ bool run_plan_stages(const CharacterizeSetup& setup, const Plan& plan, const std
     if (plan.stages.empty())
         return false;
     std::string folder = build + "/stages/" + plan.name + "/" + setup.corner.name;
-    StageRun stages = run_stages(setup, plan, families, liberty, folder, run, command, runner, std::cout);
+    StageRun stages = run_stages(setup, plan, plan_stages(plan.stages, families), liberty, liberty_cells(liberty),
+                                 folder, run, command, runner, std::cout);
     std::string reports = build + "/report/" + plan.name;
     write_atomically(reports + "/wire_stages.md", stages.report);
     write_atomically(reports + "/wire_stages.csv", stages.figures);
@@ -242,6 +246,42 @@ int run_plan(const std::string& plan_path, int jobs, const std::string& build, M
     return failed ? 1 : 0;
 }
 
+// The committed Liberty files and reports, and the path rows of paths outside the plan, name one run
+// of a committed tree.
+int check_runs(const std::string& plan_path)
+{
+    Plan plan = read_plan(plan_path);
+    Kit kit = open_kit(plan.kit);
+    auto families = read_families(plan.families, kit.tech_lef());
+    std::vector<CellDescription> cells;
+    for (const std::string& name : plan.cells)
+        cells.push_back(read_cell("cells/" + name + ".toml"));
+    std::set<std::string> scope;
+    if (!plan.paths.empty())
+        for (const Path& path : plan_paths(plan.paths, families, cells))
+            scope.insert(path.key());
+
+    std::vector<std::pair<std::string, std::string>> files;
+    for (const auto& [folder, extension] : {std::pair<std::string, std::string>{"liberty", ".lib"}, {"reports", ".md"}})
+        for (const std::string& file : files_under(folder, extension))
+            files.push_back({file, read_text(file)});
+    std::vector<PendingRow> rows;
+    for (const PendingRow& row : read_pending(plan.pending))
+        if (row.key.compare(0, 5, "path:") == 0 && !scope.count(row.key))
+            rows.push_back(row);
+
+    SameRunCheck check = check_same_run(files, rows, plan.pending);
+    if (!check.passes()) {
+        std::cout << "same-run check failed:\n";
+        for (const std::string& failure : check.failures)
+            std::cout << "  " << failure << "\n";
+        return 1;
+    }
+    std::cout << "same-run check: " << files.size() << " committed files and " << rows.size()
+              << " path rows outside " << plan_path << " name run " << check.run << " -> ok\n";
+    return 0;
+}
+
 int check_pending_file(const std::string& path)
 {
     auto rows = read_pending(path);
@@ -287,6 +327,9 @@ std::string usage()
            "  stages PLAN                       time the wire stages with the Liberty a run already wrote\n"
            "  paths PLAN                        time the paths with the Liberty a run already wrote\n"
            "  check-pending FILE                list the pending rows of FILE, fail if an accuracy row is pending\n"
+           "  same-run PLAN                     check that the Liberty files under liberty/, the reports under\n"
+           "                                    reports/ and the path rows of paths outside PLAN all name one\n"
+           "                                    run of a committed tree\n"
            "  copy-rows KIND ROWS PENDING       replace the KIND: rows of the pending list PENDING by those of the\n"
            "                                    file ROWS that a run wrote (KIND is stage or path)\n"
            "  map-check LIBERTY DESIGN --top NAME\n"
@@ -355,6 +398,8 @@ int main(int argc, char** argv)
             return run_plan(input, values["jobs"].as<int>(), values["build"].as<std::string>(), Mode::paths);
         if (command == "check-pending")
             return check_pending_file(input);
+        if (command == "same-run")
+            return check_runs(input);
         fail("unknown command " + command);
     } catch (const std::exception& error) {
         std::cerr << "headtail: " << error.what() << "\n";

@@ -1,7 +1,7 @@
 // Reads the cell descriptions under cells/.
 #pragma once
 
-#include "model/cell.hpp"
+#include "plan/cell.hpp"
 
 #include <string>
 

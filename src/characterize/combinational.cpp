@@ -8,6 +8,7 @@
 #include "kit/lef.hpp"
 #include "kit/spice_ports.hpp"
 #include "spice/deck.hpp"
+#include "spice/instance.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -29,47 +30,6 @@ std::string where_of(const std::string& cell, double slew, double load)
 }
 
 }  // namespace
-
-std::string dut_instance(const CellDescription& cell, const std::vector<std::string>& ports,
-                         const std::map<std::string, std::string>& nodes)
-{
-    std::string line = "xdut";
-    for (const std::string& port : ports) {
-        auto node = nodes.find(port);
-        if (node == nodes.end())
-            fail("port " + port + " of " + cell.name + " in the kit's SPICE is not in " + cell.path);
-        line += " " + node->second;
-    }
-    return line + " " + cell.name;
-}
-
-std::string cell_instance(const CharacterizeSetup& setup, const std::string& name, const std::string& cell,
-                          const std::map<std::string, std::string>& pins, const std::string& deck)
-{
-    std::map<std::string, std::string> nodes = pins;
-    nodes["VDD"] = "vdd";
-    nodes["VSS"] = "vss";
-    std::string line = name;
-    for (const std::string& port : read_subckt_ports(setup.kit.stdcell_spice(), cell)) {
-        auto node = nodes.find(port);
-        if (node == nodes.end())
-            fail("port " + port + " of " + cell + " has no node in " + deck);
-        line += " " + node->second;
-    }
-    return line + " " + cell;
-}
-
-std::map<std::string, std::string> deck_values(const CharacterizeSetup& setup, const CellDescription& cell)
-{
-    return {
-        {"cell", cell.name},
-        {"corner", setup.corner.name},
-        {"mos_section", setup.corner.mos_section},
-        {"netlist", setup.kit.stdcell_spice()},
-        {"temp", spice_number(setup.temperature)},
-        {"vdd", spice_number(setup.vdd)},
-    };
-}
 
 std::vector<std::string> comb_sweep_keys()
 {
@@ -117,7 +77,7 @@ std::string comb_sweep_deck(const CharacterizeSetup& setup, const CellDescriptio
         slews.push_back(slew);
         loads.push_back(load);
     }
-    auto values = deck_values(setup, cell);
+    auto values = deck_values(setup, cell.name);
     values.insert({
         {"related", arc.related},
         {"output", arc.output},
@@ -260,7 +220,7 @@ std::string leakage_deck(const CharacterizeSetup& setup, const CellDescription& 
         echo += " ipin_" + pin.name + "=$&ipin_" + pin.name;
     }
     auto ports = read_subckt_ports(setup.kit.stdcell_spice(), cell.name);
-    auto values = deck_values(setup, cell);
+    auto values = deck_values(setup, cell.name);
     values.insert({
         {"state_params", params},
         {"state_sources", sources},

@@ -12,8 +12,9 @@
 #include "kit/liberty_header.hpp"
 #include "liberty/model.hpp"
 #include "liberty/table.hpp"
-#include "path/plan.hpp"
+#include "plan/plan.hpp"
 #include "report/bounds.hpp"
+#include "spice/instance.hpp"
 #include "spice/runner.hpp"
 
 #include <map>
@@ -25,12 +26,9 @@
 
 namespace headtail {
 
-struct CharacterizeSetup {
-    Kit kit;
+// The kit, corner and conditions of spice/instance.hpp, and what characterisation adds to them
+struct CharacterizeSetup : DeckCorner {
     LibertyHeader header;
-    Corner corner;
-    double vdd = 0;
-    double temperature = 0;
     GridSettings grid;
     Bounds bounds;
     std::vector<double> slew_index;   // first grid of every arc
@@ -62,19 +60,6 @@ PointResult point_from_measures(const TaggedPoint& point, const LibertyHeader& h
 
 std::vector<CellModel> characterize_cells(const CharacterizeSetup& setup, const std::vector<CellDescription>& cells,
                                          SpiceRunner& runner, std::ostream& log);
-
-// Template values that every characterisation deck shares: cell, corner, mos_section, netlist,
-// temp and vdd.
-std::map<std::string, std::string> deck_values(const CharacterizeSetup& setup, const CellDescription& cell);
-
-// Instance line NAME of a kit cell with the given pins and its supplies (vdd, vss), its ports in the
-// order of the kit's SPICE; a port without a node fails, naming the deck.
-std::string cell_instance(const CharacterizeSetup& setup, const std::string& name, const std::string& cell,
-                          const std::map<std::string, std::string>& pins, const std::string& deck);
-
-// Instance line of the cell under test, its ports in the kit's order mapped to deck nodes.
-std::string dut_instance(const CellDescription& cell, const std::vector<std::string>& ports,
-                         const std::map<std::string, std::string>& nodes);
 
 // Deck of decks/comb_sweep.sp for the given points of one arc, sampling each output transition on
 // wave_samples points (none below 2).

@@ -4,6 +4,7 @@
 #include "kit/error.hpp"
 #include "kit/spice_ports.hpp"
 #include "spice/deck.hpp"
+#include "spice/instance.hpp"
 #include "spice/measure.hpp"
 
 #include <algorithm>
@@ -461,7 +462,7 @@ std::string constraint_deck(const CharacterizeSetup& setup, const CellDescriptio
     default: what = "the 50% width of the pulse"; break;
     }
 
-    auto values = deck_values(setup, cell);
+    auto values = deck_values(setup, cell.name);
     values.insert({
         {"sweep", sweep.name() + " against " + sweep.related},
         {"what", what},

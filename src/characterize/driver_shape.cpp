@@ -3,8 +3,8 @@
 #include "characterize/cell.hpp"
 #include "characterize/combinational.hpp"
 #include "kit/error.hpp"
-#include "path/path.hpp"
 #include "spice/deck.hpp"
+#include "spice/instance.hpp"
 #include "spice/measure.hpp"
 
 #include <algorithm>
@@ -236,7 +236,7 @@ std::string driver_shape_deck(const CharacterizeSetup& setup, const CellDescript
     auto [lower, upper] = share_thresholds(header);
     if (!close_to(header.output_threshold_rise(), header.output_threshold_fall()))
         fail("the library's rise and fall output thresholds differ");
-    auto values = deck_values(setup, launch);
+    auto values = deck_values(setup, launch.name);
     values.insert({
         {"launch", launch.name},
         {"output", pins.output},
@@ -248,9 +248,9 @@ std::string driver_shape_deck(const CharacterizeSetup& setup, const CellDescript
         {"load", spice_number(load)},
         {"t1", spice_number(setup.grid.edge_start)},
         {"settle", spice_number(setup.grid.settle)},
-        {"launch_instance", cell_instance(setup, "xlaunch", launch.name, launch_nodes, "the driver shape deck")},
+        {"launch_instance", cell_instance(setup.kit, "xlaunch", launch.name, launch_nodes, "the driver shape deck")},
         {"receiver_instance",
-         cell_instance(setup, "xreceiver", receiver.name, receiver_nodes, "the driver shape deck")},
+         cell_instance(setup.kit, "xreceiver", receiver.name, receiver_nodes, "the driver shape deck")},
         {"print_step", spice_number(std::min(setup.grid.fine_step, 1e-12))},
         {"max_step", spice_number(setup.grid.fine_step)},
         {"vq_delay", spice_number(header.output_threshold_rise() * vdd)},

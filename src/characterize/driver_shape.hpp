@@ -7,8 +7,8 @@
 #include "characterize/ccs.hpp"
 #include "kit/liberty_header.hpp"
 #include "liberty/table.hpp"
-#include "model/cell.hpp"
-#include "path/plan.hpp"
+#include "plan/cell.hpp"
+#include "plan/plan.hpp"
 #include "spice/runner.hpp"
 
 #include <array>

@@ -4,6 +4,7 @@
 #include "kit/error.hpp"
 #include "kit/spice_ports.hpp"
 #include "spice/deck.hpp"
+#include "spice/instance.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -58,7 +59,7 @@ bool inverted_output(const CellDescription& cell, const std::string& output)
 // Values shared by the sequential decks.
 std::map<std::string, std::string> common_values(const CharacterizeSetup& setup, const CellDescription& cell)
 {
-    auto values = deck_values(setup, cell);
+    auto values = deck_values(setup, cell.name);
     values.insert({
         {"t1", spice_number(setup.grid.edge_start)},
         {"high", spice_number(high_time)},

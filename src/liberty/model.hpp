@@ -3,7 +3,7 @@
 
 #include "liberty/current.hpp"
 #include "liberty/table.hpp"
-#include "model/cell.hpp"
+#include "plan/cell.hpp"
 #include "report/bounds.hpp"
 
 #include <map>

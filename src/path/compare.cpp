@@ -5,8 +5,6 @@
 #include <cmath>
 #include <cstdio>
 #include <limits>
-#include <set>
-#include <sstream>
 
 namespace headtail {
 
@@ -202,36 +200,12 @@ PathComparison compare_paths(const std::vector<Path>& paths, const std::map<std:
 
 std::string PathVerdict::reason(const std::string& run) const
 {
-    std::string list;
-    for (const std::string& miss : misses)
-        list += (list.empty() ? "" : " ") + miss;
-    return "misses " + list + "; worst: " + comparison_text(worst) + " (run " + run + ")";
+    return miss_reason(misses, comparison_text(worst), run);
 }
 
-std::string listed_figures_differ(const PathVerdict& verdict, const std::string& row_reason)
+JudgedItem PathVerdict::item(const std::string& run) const
 {
-    size_t end = row_reason.find(';');
-    if (row_reason.compare(0, 7, "misses ") != 0 || end == std::string::npos || end <= 7)
-        fail("the row of " + verdict.key + " names no missing figures: " + row_reason);
-    std::istringstream words(row_reason.substr(7, end - 7));
-    std::set<std::string> listed;
-    for (std::string word; words >> word;)
-        listed.insert(word);
-    std::set<std::string> missing(verdict.misses.begin(), verdict.misses.end());
-
-    std::string unlisted, holding;
-    for (const std::string& miss : missing)
-        if (!listed.count(miss))
-            unlisted += (unlisted.empty() ? "" : " ") + miss;
-    for (const std::string& row : listed)
-        if (!missing.count(row))
-            holding += (holding.empty() ? "" : " ") + row;
-    std::string out;
-    if (!unlisted.empty())
-        out = "misses " + unlisted + ", which its row does not name";
-    if (!holding.empty())
-        out += (out.empty() ? "" : ", and ") + std::string("holds on ") + holding + ", which its row names";
-    return out;
+    return {key, holds, holds ? "" : reason(run), misses};
 }
 
 std::string PathVerdict::arrival_message() const

@@ -8,6 +8,7 @@
 
 #include "path/path.hpp"
 #include "report/bounds.hpp"
+#include "report/listing.hpp"
 
 #include <map>
 #include <string>
@@ -54,16 +55,12 @@ struct PathVerdict {
     PathFigureComparison arrival;     // the arrival with the greater share
     PathFigureComparison slack;       // the setup slack with the greater share
     std::vector<std::string> misses;  // FIGURE/EDGE of every gated figure that misses, in figure order
-    // for the pending row: "misses q_slew/rise q_slew/fall; worst: ..., (run R)"
+    // for the pending row: "misses q_slew/rise q_slew/fall; worst: ... (run R)"
     std::string reason(const std::string& run) const;
+    JudgedItem item(const std::string& run) const;   // for the path check, by its stage figures
     std::string arrival_message() const;
     std::string slack_message() const;
 };
-
-// A listed path must miss exactly the figures that its row names, so a new miss on a listed path
-// fails as well. Returns an empty string when they agree, else what differs; a row whose reason
-// names no figures is refused.
-std::string listed_figures_differ(const PathVerdict& verdict, const std::string& row_reason);
 
 // Verdicts in the order of paths; every compared path must be in paths.
 std::vector<PathVerdict> path_verdicts(const PathComparison& comparison, const std::vector<Path>& paths);

@@ -2,6 +2,7 @@
 
 #include "kit/error.hpp"
 #include "spice/deck.hpp"
+#include "spice/instance.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -120,9 +121,7 @@ std::map<std::string, std::string> path_circuit_values(const CharacterizeSetup& 
     std::map<std::string, std::string> capture_nodes = flop_nodes(first.capture_pins, "pin", "cq", "cqn");
     capture_nodes[first.capture_pins.clock] = capture_clock;
 
-    CellDescription launch;
-    launch.name = first.launch;
-    auto values = deck_values(setup, launch);
+    auto values = deck_values(setup, first.launch);
     values.insert({
         {"launch", first.launch},
         {"driver", first.driver},
@@ -139,13 +138,13 @@ std::map<std::string, std::string> path_circuit_values(const CharacterizeSetup& 
         {"high", spice_number(clock_high)},
         {"t1", spice_number(setup.grid.edge_start)},
         {"settle", spice_number(setup.grid.settle)},
-        {"launch_instance", cell_instance(setup, "xlaunch", first.launch, launch_nodes, "a path deck")},
+        {"launch_instance", cell_instance(setup.kit, "xlaunch", first.launch, launch_nodes, "a path deck")},
         {"launch_join", join},
         {"driver_instance",
-         cell_instance(setup, "xdriver", first.driver, {{first.driver_input, "q"}, {first.driver_output, "drive"}},
+         cell_instance(setup.kit, "xdriver", first.driver, {{first.driver_input, "q"}, {first.driver_output, "drive"}},
                        "a path deck")},
         {"ladder", ladder},
-        {"capture_instance", cell_instance(setup, "xcapture", first.capture, capture_nodes, "a path deck")},
+        {"capture_instance", cell_instance(setup.kit, "xcapture", first.capture, capture_nodes, "a path deck")},
         {"rsegs", spice_list(resistances)},
         {"csegs", spice_list(capacitances)},
         {"points", std::to_string(paths.size())},
@@ -294,10 +293,10 @@ std::vector<std::vector<Path>> path_deck_groups(const std::vector<Path>& paths)
     return groups;
 }
 
-PathDeckJobs path_deck_jobs(const CharacterizeSetup& setup, const std::vector<Path>& paths, double clock_slew,
+PointDecks path_deck_jobs(const CharacterizeSetup& setup, const std::vector<Path>& paths, double clock_slew,
                             int segments)
 {
-    PathDeckJobs result;
+    PointDecks result;
     for (const std::vector<Path>& group : path_deck_groups(paths)) {
         const Path& first = group.front();
         SpiceJob job;
@@ -312,7 +311,7 @@ PathDeckJobs path_deck_jobs(const CharacterizeSetup& setup, const std::vector<Pa
         std::vector<std::string> names;
         for (const Path& path : group)
             names.push_back(path.name());
-        result.paths.push_back(names);
+        result.items.push_back(names);
     }
     return result;
 }

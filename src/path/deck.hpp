@@ -7,6 +7,7 @@
 #include "characterize/combinational.hpp"
 #include "kit/liberty_header.hpp"
 #include "path/path.hpp"
+#include "spice/batch.hpp"
 #include "spice/measure.hpp"
 #include "spice/runner.hpp"
 
@@ -36,16 +37,11 @@ std::vector<std::string> path_deck_keys();
 PathTiming path_timing(const TaggedPoint& point, const LibertyHeader& header, double vdd, const Path& path,
                        const std::string& where);
 
-struct PathDeckJobs {
-    std::vector<SpiceJob> jobs;
-    std::vector<std::vector<std::string>> paths;   // for each job, the path of each point in order
-};
-
 // The paths in groups that path_deck accepts, in the order the paths first name each group.
 std::vector<std::vector<Path>> path_deck_groups(const std::vector<Path>& paths);
 
 // One job for each group that path_deck accepts, in the order the paths first name them.
-PathDeckJobs path_deck_jobs(const CharacterizeSetup& setup, const std::vector<Path>& paths, double clock_slew,
+PointDecks path_deck_jobs(const CharacterizeSetup& setup, const std::vector<Path>& paths, double clock_slew,
                             int segments);
 
 }  // namespace headtail

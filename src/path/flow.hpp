@@ -5,8 +5,8 @@
 #pragma once
 
 #include "characterize/combinational.hpp"
-#include "model/cell.hpp"
-#include "path/plan.hpp"
+#include "plan/cell.hpp"
+#include "plan/plan.hpp"
 #include "spice/runner.hpp"
 #include "wire/family.hpp"
 

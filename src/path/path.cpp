@@ -34,32 +34,6 @@ const CellDescription& described(const std::vector<CellDescription>& cells, cons
 
 }  // namespace
 
-FlopPins flop_pins(const CellDescription& cell)
-{
-    if (!cell.ff || !cell.roles)
-        fail(cell.name + " is no flop with stimulus roles, so it cannot launch or capture a path");
-    FlopPins pins;
-    pins.clock = cell.roles->clock;
-    pins.data = cell.roles->data;
-    pins.output.clear();
-    pins.inverted_output.clear();
-    for (const CellPin& pin : cell.pins) {
-        if (pin.direction != "output")
-            continue;
-        if (pin.function == cell.ff->state)
-            pins.output = pin.name;
-        else if (pin.function == cell.ff->state_inverted)
-            pins.inverted_output = pin.name;
-    }
-    if (pins.output.empty())
-        fail(cell.name + " has no output whose function is its state " + cell.ff->state);
-    if (!cell.roles->clear.empty())
-        pins.tie_high.push_back(cell.roles->clear);
-    for (const auto& [pin, level] : cell.roles->ties)
-        (level ? pins.tie_high : pins.tie_low).push_back(pin);
-    return pins;
-}
-
 std::string Path::name() const
 {
     std::string middle = twin ? "twin" : wire.family + "_" + length_text(wire.length_um);
@@ -128,23 +102,16 @@ std::vector<Path> plan_paths(const PathPlan& plan, const std::vector<WireFamily>
 PathSelection select_paths(const std::vector<Path>& paths, const std::set<std::string>& liberty_cells,
                            const std::string& corner, const std::set<std::string>& pending_keys)
 {
+    std::vector<std::pair<std::string, std::vector<std::string>>> items;
+    for (const Path& path : paths)
+        items.push_back({path.key(), {path.launch, path.driver, path.capture}});
+    CellSelection cells = select_by_cells(items, liberty_cells, corner, pending_keys, "path");
     PathSelection selection;
-    std::set<std::string> rows_missing;
-    for (const Path& path : paths) {
-        std::string missing;
-        for (const std::string* cell : {&path.launch, &path.driver, &path.capture})
-            if (missing.empty() && !liberty_cells.count(*cell))
-                missing = *cell;
-        if (missing.empty()) {
-            selection.kept.push_back(path);
-            continue;
-        }
-        std::string row = "headtail:liberty:" + missing + "/" + corner + "/present";
-        selection.dropped.push_back("path " + path.key() + " left out: " + missing +
-                                    " is not in the written Liberty (" + row + ")");
-        if (!pending_keys.count(row) && rows_missing.insert(row).second)
-            selection.missing_rows.push_back(row);
-    }
+    for (size_t n : cells.kept)
+        selection.kept.push_back(paths[n]);
+    selection.dropped = cells.dropped;
+    selection.left_out = cells.left_out;
+    selection.missing_rows = cells.missing_rows;
     return selection;
 }
 

@@ -4,29 +4,19 @@
 // list gives the Verilog, SDC and SPEF that OpenSTA reads and the ngspice decks.
 #pragma once
 
-#include "model/cell.hpp"
-#include "path/plan.hpp"
+#include "plan/cell.hpp"
+#include "plan/plan.hpp"
+#include "report/listing.hpp"
 #include "wire/ladder.hpp"
 #include "wire/spef.hpp"
 
 #include <limits>
+#include <map>
 #include <set>
 #include <string>
 #include <vector>
 
 namespace headtail {
-
-// The pins a path uses on a flop, from its cell description
-struct FlopPins {
-    std::string clock = "CLK";
-    std::string data = "D";
-    std::string output = "Q";                // the pin whose function is the stored state
-    std::string inverted_output = "Q_N";     // empty when the flop has none
-    std::vector<std::string> tie_high;       // active-low asynchronous pins, held inactive
-    std::vector<std::string> tie_low;
-};
-
-FlopPins flop_pins(const CellDescription& cell);
 
 struct Path {
     std::string launch = "sg13g2_dfrbp_1";
@@ -98,8 +88,9 @@ std::vector<Path> plan_paths(const PathPlan& plan, const std::vector<WireFamily>
 // and its presence row (headtail:liberty:CELL/CORNER/present), which the pending list must hold.
 struct PathSelection {
     std::vector<Path> kept;
-    std::vector<std::string> dropped;        // one line for each path left out
-    std::vector<std::string> missing_rows;   // presence rows of missing cells that pending_keys lacks
+    std::vector<std::string> dropped;             // one line for each path left out
+    std::map<std::string, std::string> left_out;  // key of each path left out -> why
+    std::vector<std::string> missing_rows;        // presence rows of missing cells that pending_keys lacks
 };
 
 PathSelection select_paths(const std::vector<Path>& paths, const std::set<std::string>& liberty_cells,

@@ -6,7 +6,9 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <iterator>
 #include <nlohmann/json.hpp>
+#include <set>
 #include <tuple>
 #include <utility>
 
@@ -167,13 +169,6 @@ std::vector<GroupWorst> worst_per_group(const StageComparison& comparison, const
 
 namespace {
 
-std::string length_text(double length_um)
-{
-    char text[32];
-    std::snprintf(text, sizeof text, "%gum", length_um);
-    return text;
-}
-
 std::string figure_words(const std::string& figure)
 {
     std::string words = figure;
@@ -186,23 +181,36 @@ double share(const FigureComparison& row)
     return std::fabs(row.error) / row.allowed;
 }
 
+int figure_order(const std::string& figure)
+{
+    for (size_t n = 0; n < std::size(figure_fields); ++n)
+        if (figure == figure_fields[n].name)
+            return static_cast<int>(n);
+    fail("no stage figure " + figure);
+}
+
 }  // namespace
 
 std::string StageVerdict::key() const
 {
-    return "stage:" + driver + "/" + family + "/" + length_text(length_um);
+    return stage_key(driver, family, length_um);
 }
 
 std::string StageVerdict::reason(const std::string& run) const
 {
     char text[400];
     std::snprintf(text, sizeof text,
-                  "misses the stage bound: %s, %s, %g ps ramp, OpenSTA %.2f ps against ngspice %.2f ps, "
-                  "%+.2f ps (%+.1f%%) with %.2f ps allowed",
-                  figure_words(worst.figure).c_str(), worst.edge.c_str(), input_slew * 1e12, worst.sta * 1e12,
-                  worst.ngspice * 1e12, worst.error * 1e12, 100 * worst.error / std::fabs(worst.ngspice),
-                  worst.allowed * 1e12);
-    return std::string(text) + " (run " + run + ")";
+                  "%s, %s output, %g ps input edge, OpenSTA %.2f ps against ngspice %.2f ps, %+.2f ps (%+.1f%%) "
+                  "with %.2f ps allowed",
+                  figure_words(worst.figure).c_str(), worst.edge == "rise" ? "rising" : "falling", input_slew * 1e12,
+                  worst.sta * 1e12, worst.ngspice * 1e12, worst.error * 1e12,
+                  100 * worst.error / std::fabs(worst.ngspice), worst.allowed * 1e12);
+    return miss_reason(misses, text, run);
+}
+
+JudgedItem StageVerdict::item(const std::string& run) const
+{
+    return {key(), holds, holds ? "" : reason(run), misses};
 }
 
 std::vector<StageVerdict> stage_verdicts(const StageComparison& comparison, const std::map<std::string, Stage>& stages)
@@ -210,6 +218,7 @@ std::vector<StageVerdict> stage_verdicts(const StageComparison& comparison, cons
     using Group = std::tuple<std::string, std::string, double>;
     std::map<Group, StageVerdict> verdicts;
     std::map<Group, bool> seen;
+    std::map<Group, std::set<std::tuple<int, int, std::string>>> missed;
     auto group_of = [&](const std::string& name) {
         auto stage = stages.find(name);
         if (stage == stages.end())
@@ -233,16 +242,25 @@ std::vector<StageVerdict> stage_verdicts(const StageComparison& comparison, cons
             verdict.input_slew = stage->input_slew;
             seen[group] = true;
         }
-        if (!row.holds())
+        if (!row.holds()) {
             verdict.holds = false;
+            missed[group].insert({figure_order(row.figure), row.edge == "rise" ? 0 : 1, row.figure + "/" + row.edge});
+        }
     }
-    for (const std::string& fallback : comparison.fallbacks)
-        verdicts[group_of(fallback.substr(0, fallback.find(' '))).first].holds = false;
+    for (const std::string& fallback : comparison.fallbacks) {
+        size_t space = fallback.find(' ');
+        Group group = group_of(fallback.substr(0, space)).first;
+        verdicts[group].holds = false;
+        std::string edge = fallback.substr(space + 1);
+        missed[group].insert({static_cast<int>(std::size(figure_fields)), edge == "rise" ? 0 : 1, "ccs/" + edge});
+    }
 
     std::vector<StageVerdict> ordered;
-    for (const auto& [group, verdict] : verdicts) {
+    for (auto& [group, verdict] : verdicts) {
         if (!seen[group])
             fail("stage " + verdict.key() + " has no gated figure");
+        for (const auto& miss : missed[group])
+            verdict.misses.push_back(std::get<2>(miss));
         ordered.push_back(verdict);
     }
     return ordered;

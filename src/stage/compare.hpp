@@ -6,6 +6,7 @@
 #pragma once
 
 #include "report/bounds.hpp"
+#include "report/listing.hpp"
 #include "stage/stage.hpp"
 
 #include <map>
@@ -70,8 +71,13 @@ struct StageVerdict {
     FigureComparison worst;    // the gated figure with the greatest share of its allowance
     double input_slew = 0;     // of the stage that worst belongs to
     bool holds = true;         // every gated figure within its bound, and no fallback under prima
+    // FIGURE/EDGE of every gated figure that misses on some input slew, for example
+    // receiver_slew/fall, stage delay first and rise first; "ccs/EDGE" where prima fell back
+    std::vector<std::string> misses;
     std::string key() const;   // stage:DRIVER/FAMILY/LENGTHum, as it stands in signoff/pending
-    std::string reason(const std::string& run) const;   // its worst figure, for the pending row
+    // for the pending row: "misses receiver_slew/fall; worst: ... (run R)"
+    std::string reason(const std::string& run) const;
+    JudgedItem item(const std::string& run) const;
 };
 
 // Verdicts ordered by driver, family and length; every compared stage must be in stages.

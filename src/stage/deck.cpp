@@ -2,6 +2,7 @@
 
 #include "kit/error.hpp"
 #include "spice/deck.hpp"
+#include "spice/instance.hpp"
 
 #include <algorithm>
 #include <cmath>
@@ -86,9 +87,7 @@ std::string wire_stage_deck(const CharacterizeSetup& setup, const std::vector<St
         capacitances.push_back(stage.wire.capacitance / segments);
     }
 
-    CellDescription driver;
-    driver.name = first.driver;
-    auto values = deck_values(setup, driver);
+    auto values = deck_values(setup, first.driver);
     values.insert({
         {"driver", first.driver},
         {"receiver", first.receiver},
@@ -105,10 +104,10 @@ std::string wire_stage_deck(const CharacterizeSetup& setup, const std::vector<St
         {"edge_rise", shape_points(setup.input_edge, header, "t1", true)},
         {"edge_fall", shape_points(setup.input_edge, header, "t2", false)},
         {"driver_instance",
-         cell_instance(setup, "xdriver", first.driver, {{first.driver_input, "in"}, {first.driver_output, "drive"}},
+         cell_instance(setup.kit, "xdriver", first.driver, {{first.driver_input, "in"}, {first.driver_output, "drive"}},
                        "a wire stage deck")},
         {"ladder", ladder},
-        {"receiver_instance", cell_instance(setup, "xreceiver", first.receiver, receiver_nodes(first), "a wire stage deck")},
+        {"receiver_instance", cell_instance(setup.kit, "xreceiver", first.receiver, receiver_nodes(first), "a wire stage deck")},
         {"receiver_load", spice_number(setup.grid.load_first)},
         {"slews", spice_list(slews)},
         {"rsegs", spice_list(resistances)},
@@ -189,7 +188,7 @@ StageTiming stage_timing(const TaggedPoint& point, const LibertyHeader& header, 
     return timing;
 }
 
-WireStageJobs wire_stage_jobs(const CharacterizeSetup& setup, const std::vector<Stage>& stages, int segments)
+PointDecks wire_stage_jobs(const CharacterizeSetup& setup, const std::vector<Stage>& stages, int segments)
 {
     std::vector<std::vector<Stage>> groups;
     for (const Stage& stage : stages) {
@@ -202,7 +201,7 @@ WireStageJobs wire_stage_jobs(const CharacterizeSetup& setup, const std::vector<
             group->push_back(stage);
     }
 
-    WireStageJobs result;
+    PointDecks result;
     for (const std::vector<Stage>& group : groups) {
         const Stage& first = group.front();
         SpiceJob job;
@@ -216,7 +215,7 @@ WireStageJobs wire_stage_jobs(const CharacterizeSetup& setup, const std::vector<
         std::vector<std::string> names;
         for (const Stage& stage : group)
             names.push_back(stage.name);
-        result.stages.push_back(names);
+        result.items.push_back(names);
     }
     return result;
 }

@@ -5,6 +5,7 @@
 
 #include "characterize/combinational.hpp"
 #include "kit/liberty_header.hpp"
+#include "spice/batch.hpp"
 #include "spice/measure.hpp"
 #include "spice/runner.hpp"
 #include "stage/stage.hpp"
@@ -24,12 +25,7 @@ std::vector<std::string> wire_stage_keys();
 StageTiming stage_timing(const TaggedPoint& point, const LibertyHeader& header, double vdd, const Stage& stage,
                          const std::string& where);
 
-struct WireStageJobs {
-    std::vector<SpiceJob> jobs;
-    std::vector<std::vector<std::string>> stages;   // for each job, the stage of each point in order
-};
-
 // One job for each driver, receiver, family and input slew, in the order the stages first name them.
-WireStageJobs wire_stage_jobs(const CharacterizeSetup& setup, const std::vector<Stage>& stages, int segments);
+PointDecks wire_stage_jobs(const CharacterizeSetup& setup, const std::vector<Stage>& stages, int segments);
 
 }  // namespace headtail

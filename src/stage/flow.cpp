@@ -3,6 +3,8 @@
 #include "kit/error.hpp"
 #include "report/listing.hpp"
 #include "report/pending.hpp"
+#include "spice/batch.hpp"
+#include "sta/run.hpp"
 #include "stage/compare.hpp"
 #include "stage/deck.hpp"
 #include "stage/views.hpp"
@@ -20,10 +22,6 @@ namespace headtail {
 namespace fs = std::filesystem;
 
 namespace {
-
-const std::vector<std::string> calculators{"dmp_ceff_elmore", "dmp_ceff_two_pole", "arnoldi", "prima", "ccs_ceff"};
-
-const char* const stage_key_pattern = "stage:[A-Za-z0-9_]+/[A-Za-z0-9_]+/[0-9]+(\\.[0-9]+)?um";
 
 std::string figure_text(const Worst& worst, bool gated)
 {
@@ -46,80 +44,68 @@ std::string length_text(double length_um)
     return text;
 }
 
-}  // namespace
-
-StageRun run_stages(const CharacterizeSetup& setup, const Plan& plan, const std::vector<WireFamily>& families,
-                    const std::string& liberty, const std::string& folder, const std::string& run,
-                    const std::string& command, SpiceRunner& runner, std::ostream& log)
+// ngspice figures of every stage, in the order of the stages
+std::vector<StageTiming> simulate_stages(const CharacterizeSetup& setup, const std::vector<Stage>& stages,
+                                         int segments, SpiceRunner& runner)
 {
-    std::vector<Stage> stages = plan_stages(plan.stages, families);
-    std::map<std::string, Stage> by_name;
-    std::vector<std::string> names;
+    DeckBatch batch;
+    batch.add(wire_stage_jobs(setup, stages, segments), "wire stage deck");
+    batch.run(runner);
+    std::vector<StageTiming> timings;
     for (const Stage& stage : stages) {
-        by_name[stage.name] = stage;
-        names.push_back(stage.name);
+        const ItemPoint& found = batch.point(stage.name);
+        timings.push_back(stage_timing(found.point, setup.header, setup.vdd, stage, found.deck));
     }
-    std::vector<PendingRow> pending = read_pending(plan.pending);
+    return timings;
+}
 
-    // ngspice
-    WireStageJobs work = wire_stage_jobs(setup, stages, plan.stages.segments);
-    auto results = runner.run(work.jobs);
-    std::map<std::string, StageTiming> measured;
-    for (size_t n = 0; n < results.size(); ++n) {
-        if (!results[n].ok)
-            fail("wire stage deck " + work.jobs[n].name + " failed: " + results[n].error);
-        for (const TaggedPoint& point : results[n].points) {
-            const Stage& stage = by_name.at(work.stages[n].at(point.index));
-            measured[stage.name] = stage_timing(point, setup.header, setup.vdd, stage, work.jobs[n].name);
-        }
-    }
-    std::vector<StageTiming> ngspice;
-    for (const std::string& name : names) {
-        if (!measured.count(name))
-            fail("wire stage " + name + " has no ngspice figures");
-        ngspice.push_back(measured.at(name));
-    }
-
-    // views and OpenSTA
+// OpenSTA's figures of every stage under every calculator, from one netlist, SDC and SPEF
+StaStageResults time_stages(const CharacterizeSetup& setup, const std::vector<Stage>& stages,
+                            const std::string& liberty, const std::string& folder)
+{
     fs::create_directories(folder);
     std::string base = (fs::absolute(folder) / "stages").string();
     write_atomically(base + ".v", stage_verilog("stages", stages));
     write_atomically(base + ".sdc", stage_sdc(stages, setup.header.time_scale()));
     std::vector<WireNet> nets;
-    for (const Stage& stage : stages)
-        nets.push_back(stage_net(stage));
-    write_atomically(base + ".spef", spef_text("stages", nets));
-    std::string json = base + ".json";
-    fs::remove(json);
+    std::vector<std::string> names;
     std::string list;
-    for (const std::string& name : names)
-        list += (list.empty() ? "" : " ") + name;
-    std::string log_path = base + ".sta.log";
-    int status = run_program({find_program("sta"), "-no_init", "-no_splash", "-exit",
-                              (fs::current_path() / "sta" / "time_stages.tcl").string()},
-                             fs::absolute(folder).string(), log_path,
-                             {{"STAGE_LIB", fs::absolute(liberty).string()},
-                              {"STAGE_VERILOG", base + ".v"},
-                              {"STAGE_TOP", "stages"},
-                              {"STAGE_SDC", base + ".sdc"},
-                              {"STAGE_SPEF", base + ".spef"},
-                              {"STAGE_NAMES", list},
-                              {"STAGE_JSON", json}});
-    if (status != 0)
-        fail("sta timing of the wire stages failed with status " + std::to_string(status) + ", see " + log_path);
-    StaStageResults timed = read_stage_json(json, calculators, names);
+    for (const Stage& stage : stages) {
+        nets.push_back(stage_net(stage));
+        names.push_back(stage.name);
+        list += (list.empty() ? "" : " ") + stage.name;
+    }
+    write_atomically(base + ".spef", spef_text("stages", nets));
+    std::string json = run_sta({"time_stages.tcl",
+                                "STAGE",
+                                {{"LIB", fs::absolute(liberty).string()},
+                                 {"VERILOG", base + ".v"},
+                                 {"TOP", "stages"},
+                                 {"SDC", base + ".sdc"},
+                                 {"SPEF", base + ".spef"},
+                                 {"NAMES", list}}},
+                               folder, base);
+    return read_stage_json(json, timed_calculators(), names);
+}
 
-    // comparison under every calculator
-    const Bounds& bounds = setup.bounds;
-    if (std::find(calculators.begin(), calculators.end(), bounds.delay_calculator) == calculators.end())
-        fail("the sign-off calculator " + bounds.delay_calculator + " of " + plan.bounds + " is not one that "
-             "sta/time_stages.tcl times");
+// The comparison under every calculator: the CSV, the log lines, the tables of the report and the
+// verdicts under the sign-off calculator
+struct StageComparisons {
+    std::string figures;
+    std::string tables;
+    std::vector<StageVerdict> verdicts;
+};
+
+StageComparisons compare_every_calculator(const std::vector<StageTiming>& ngspice, const StaStageResults& timed,
+                                          const std::map<std::string, Stage>& by_name, const Bounds& bounds,
+                                          std::ostream& log)
+{
     std::ostringstream tables, figures;
     figures << "calculator,stage,driver,family,length_um,input_slew_ps,edge,figure,gated,sta_ps,ngspice_ps,error_ps,"
                "allowed_ps,holds\n";
-    std::vector<StageVerdict> verdicts;
+    StageComparisons out;
     char line[400];
-    for (const std::string& calculator : calculators) {
+    for (const std::string& calculator : timed_calculators()) {
         StageComparison comparison =
             compare_stages(ngspice, timed, calculator, bounds.stage_delay, bounds.stage_slew);
         bool signoff = calculator == bounds.delay_calculator;
@@ -155,41 +141,27 @@ StageRun run_stages(const CharacterizeSetup& setup, const Plan& plan, const std:
             tables << "\n";
         }
         if (signoff)
-            verdicts = stage_verdicts(comparison, by_name);
+            out.verdicts = stage_verdicts(comparison, by_name);
     }
+    out.figures = figures.str();
+    out.tables = tables.str();
+    return out;
+}
 
-    // stage check against the pending list
-    std::vector<JudgedItem> items;
-    for (const StageVerdict& verdict : verdicts)
-        items.push_back({verdict.key(), verdict.holds, verdict.holds ? "" : verdict.reason(run)});
-    ListingCheck check = check_listing(items, pending, "stage", stage_key_pattern, plan.pending);
-    std::string summary;
-    if (check.passes()) {
-        std::snprintf(line, sizeof line, "stage check under %s: %zu stages judged, %d miss and are listed in %s -> ok\n",
-                      bounds.delay_calculator.c_str(), items.size(), check.listed_misses, plan.pending.c_str());
-        summary = line;
-    } else {
-        summary = "stage check under " + bounds.delay_calculator + " failed on " + std::to_string(check.failing.size()) +
-                  (check.failing.size() == 1 ? " stage:" : " stages:");
-        for (const std::string& key : check.failing)
-            summary += " " + key;
-        summary += "\n";
-        for (const std::string& message : check.messages)
-            summary += "  " + message + "\n";
-    }
-    log << summary;
-
-    // report
-    StageRun outcome;
-    outcome.holds = check.passes();
-    outcome.rows = missing_rows(items);
-    outcome.figures = figures.str();
+std::string stage_report(const CharacterizeSetup& setup, const Plan& plan, const std::string& run,
+                         const std::string& command, const StageSelection& selection,
+                         const std::vector<StageVerdict>& verdicts, const std::string& rows,
+                         const std::string& summary, const std::string& tables)
+{
+    const Bounds& bounds = setup.bounds;
     std::ostringstream report;
     report << "# Wire stages\n\n"
            << "Generated by `" << command << "` from run " << run << ", corner " << setup.corner.name
            << ". Each stage is a driver, a ladder of " << plan.stages.segments
-           << " pi segments and the A pin of sg13g2_buf_4, with a straight ramp at the driver's input, "
-           << "simulated in ngspice and timed by OpenSTA from the run's Liberty, Verilog, SDC and SPEF.\n\n"
+           << " pi segments and the A pin of sg13g2_buf_4. The driver's input is driven by "
+           << setup.input_edge.source << ", stretched so that its 20% to 80% time is the stage's input slew, "
+           << "as in the combinational sweeps of the Liberty. Each stage is simulated in ngspice and timed by "
+           << "OpenSTA from the run's Liberty, Verilog, SDC and SPEF.\n\n"
            << "The gated figures of a stage are its delay, from the driver input to the receiver pin, and the slew "
            << "at the receiver pin, because these are what the next stage sees. Each is held to the specification's "
            << "stage bound (" << bounds.stage_delay.pct << "% or " << bounds.stage_delay.floor * 1e12
@@ -202,10 +174,16 @@ StageRun run_stages(const CharacterizeSetup& setup, const Plan& plan, const std:
            << "`read_spef -reduce` does not serve it, because in OpenSTA 3.1.0 it leaves a pi Elmore model, on which "
            << "dmp_ceff_two_pole gives no net delay. Each table cell gives "
            << "the worst error of OpenSTA against ngspice over both drivers, both edges and every input slew of "
-           << "that family and length, with its share of the bound for the gated figures.\n\n"
-           << "## Trust lengths under " << bounds.delay_calculator << "\n\n"
+           << "that family and length, with its share of the bound for the gated figures.\n\n";
+    if (!selection.dropped.empty()) {
+        report << "## Stages left out\n\n";
+        for (const std::string& dropped : selection.dropped)
+            report << "- " << dropped << "\n";
+        report << "\n";
+    }
+    report << "## Trust lengths under " << bounds.delay_calculator << "\n\n"
            << "The trust length is the longest length on the grid up to which every stage holds on both edges and "
-           << "every input ramp.\n\n"
+           << "every input slew.\n\n"
            << "| driver | family | trust length | first miss | holding beyond the first miss |\n"
            << "|---|---|---|---|---|\n";
     for (const TrustLength& trust : trust_lengths(verdicts)) {
@@ -218,15 +196,86 @@ StageRun run_stages(const CharacterizeSetup& setup, const Plan& plan, const std:
                << (beyond.empty() ? "-" : beyond) << " |\n";
     }
     report << "\n## Listed stages\n\n";
-    if (outcome.rows.empty())
+    if (rows.empty())
         report << "No stage misses under " << bounds.delay_calculator << ".\n";
     else
         report << "Each stage that misses under " << bounds.delay_calculator << " stands in " << plan.pending
-               << " with this row, which the run writes to `stage_rows.txt` beside this report and "
-               << "`headtail copy-rows stage FILE " << plan.pending << "` copies into the list.\n\n```\n"
-               << outcome.rows << "```\n";
-    report << "\n" << summary << tables.str();
-    outcome.report = report.str();
+               << " with this row, which names every figure and edge that misses and then the worst. The run writes "
+               << "the rows to `stage_rows.txt` beside this report, and `headtail copy-rows stage FILE "
+               << plan.pending << "` copies them into the list.\n\n```\n"
+               << rows << "```\n";
+    report << "\n" << summary << tables;
+    return report.str();
+}
+
+}  // namespace
+
+StageRun run_stages(const CharacterizeSetup& setup, const Plan& plan, const std::vector<Stage>& planned,
+                    const std::string& liberty, const std::set<std::string>& liberty_cells,
+                    const std::string& folder, const std::string& run, const std::string& command,
+                    SpiceRunner& runner, std::ostream& log)
+{
+    const Bounds& bounds = setup.bounds;
+    check_signoff_calculator(bounds.delay_calculator, plan.bounds);
+    std::vector<PendingRow> pending = read_pending(plan.pending);
+    std::set<std::string> pending_keys;
+    for (const PendingRow& row : pending)
+        pending_keys.insert(row.key);
+
+    // stages whose cells are all in the written Liberty, before any view is written
+    StageSelection selection = select_stages(planned, liberty_cells, setup.corner.name, pending_keys);
+    for (const std::string& line : selection.dropped)
+        log << line << "\n";
+    const std::vector<Stage>& stages = selection.kept;
+    std::map<std::string, Stage> by_name;
+    for (const Stage& stage : stages)
+        by_name[stage.name] = stage;
+
+    StageComparisons compared;
+    if (!stages.empty()) {
+        std::vector<StageTiming> ngspice = simulate_stages(setup, stages, plan.stages.segments, runner);
+        StaStageResults timed = time_stages(setup, stages, liberty, folder);
+        compared = compare_every_calculator(ngspice, timed, by_name, bounds, log);
+    } else {
+        log << "stages: none of the plan's stages has its driver and receiver in the written Liberty\n";
+    }
+
+    // stage check against the pending list
+    std::vector<JudgedItem> items;
+    for (const StageVerdict& verdict : compared.verdicts)
+        items.push_back(verdict.item(run));
+    ListingCheck check =
+        check_listing(items, pending, "stage", stage_key_pattern, plan.pending, nullptr, selection.left_out);
+    for (const std::string& row : selection.missing_rows) {
+        check.failing.push_back(row);
+        check.messages.push_back("stages were left out for a cell whose row " + row + " is not in " + plan.pending);
+    }
+    std::string summary;
+    char line[400];
+    if (check.passes()) {
+        std::snprintf(line, sizeof line, "stage check under %s: %zu stages judged, %d miss and are listed in %s -> ok\n",
+                      bounds.delay_calculator.c_str(), items.size(), check.listed_misses, plan.pending.c_str());
+        summary = line;
+        if (!selection.left_out.empty())
+            summary += "  " + std::to_string(selection.left_out.size()) +
+                       " stages were left out and stand under their cells' presence rows\n";
+    } else {
+        summary = "stage check under " + bounds.delay_calculator + " failed on " + std::to_string(check.failing.size()) +
+                  (check.failing.size() == 1 ? " stage:" : " stages:");
+        for (const std::string& key : check.failing)
+            summary += " " + key;
+        summary += "\n";
+        for (const std::string& message : check.messages)
+            summary += "  " + message + "\n";
+    }
+    log << summary;
+
+    StageRun outcome;
+    outcome.holds = check.passes();
+    outcome.rows = missing_rows(items);
+    outcome.figures = compared.figures;
+    outcome.report = stage_report(setup, plan, run, command, selection, compared.verdicts, outcome.rows, summary,
+                                  compared.tables);
     return outcome;
 }
 

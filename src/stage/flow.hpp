@@ -1,15 +1,17 @@
-// Wire stages of a run: ngspice decks, the views OpenSTA reads, timing under every delay
-// calculator, the comparison, and the check of the stages that miss under the sign-off calculator
-// against their rows in the pending list.
+// Wire stages of a run: the stages whose cells the written Liberty holds, their ngspice decks, the
+// views OpenSTA reads, timing under every delay calculator, the comparison, and the check of the
+// stages that miss under the sign-off calculator against their rows in the pending list.
 #pragma once
 
 #include "characterize/combinational.hpp"
-#include "path/plan.hpp"
+#include "plan/plan.hpp"
 #include "spice/runner.hpp"
-#include "wire/family.hpp"
+#include "stage/stage.hpp"
 
 #include <ostream>
+#include <set>
 #include <string>
+#include <vector>
 
 namespace headtail {
 
@@ -20,10 +22,13 @@ struct StageRun {
     std::string rows;        // pending rows of the stages that miss under the sign-off calculator
 };
 
-// folder receives the views, the sta log and its JSON; liberty is the run's written library, and
-// command the one that started the run, for the report.
-StageRun run_stages(const CharacterizeSetup& setup, const Plan& plan, const std::vector<WireFamily>& families,
-                    const std::string& liberty, const std::string& folder, const std::string& run,
-                    const std::string& command, SpiceRunner& runner, std::ostream& log);
+// liberty is the run's written library and liberty_cells the cells it holds; a stage whose driver
+// or receiver is not among them is left out and must stand under that cell's presence row. folder
+// receives the views, the sta log and its JSON, and command is the one that started the run, for
+// the report.
+StageRun run_stages(const CharacterizeSetup& setup, const Plan& plan, const std::vector<Stage>& stages,
+                    const std::string& liberty, const std::set<std::string>& liberty_cells,
+                    const std::string& folder, const std::string& run, const std::string& command,
+                    SpiceRunner& runner, std::ostream& log);
 
 }  // namespace headtail

@@ -1,8 +1,24 @@
 #include "stage/stage.hpp"
 
+#include "report/listing.hpp"
+
 #include <cstdio>
 
 namespace headtail {
+
+const char* const stage_key_pattern = "stage:[A-Za-z0-9_]+/[A-Za-z0-9_]+/[0-9]+(\\.[0-9]+)?um";
+
+std::string stage_key(const std::string& driver, const std::string& family, double length_um)
+{
+    char length[40];
+    std::snprintf(length, sizeof length, "%gum", length_um);
+    return "stage:" + driver + "/" + family + "/" + length;
+}
+
+std::string Stage::key() const
+{
+    return stage_key(driver, wire.family, wire.length_um);
+}
 
 WireNet stage_net(const Stage& stage)
 {
@@ -29,6 +45,22 @@ std::vector<Stage> plan_stages(const StagePlan& plan, const std::vector<WireFami
                     stages.push_back(stage);
                 }
     return stages;
+}
+
+StageSelection select_stages(const std::vector<Stage>& stages, const std::set<std::string>& liberty_cells,
+                             const std::string& corner, const std::set<std::string>& pending_keys)
+{
+    std::vector<std::pair<std::string, std::vector<std::string>>> items;
+    for (const Stage& stage : stages)
+        items.push_back({stage.key(), {stage.driver, stage.receiver}});
+    CellSelection cells = select_by_cells(items, liberty_cells, corner, pending_keys, "stage");
+    StageSelection selection;
+    for (size_t n : cells.kept)
+        selection.kept.push_back(stages[n]);
+    selection.dropped = cells.dropped;
+    selection.left_out = cells.left_out;
+    selection.missing_rows = cells.missing_rows;
+    return selection;
 }
 
 }  // namespace headtail

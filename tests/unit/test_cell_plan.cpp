@@ -1,6 +1,6 @@
 #include "characterize/cell.hpp"
 #include "kit/error.hpp"
-#include "path/plan.hpp"
+#include "plan/plan.hpp"
 #include "stage/stage.hpp"
 
 #include "temporary_folder.hpp"

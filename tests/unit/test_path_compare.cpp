@@ -2,6 +2,8 @@
 #include "kit/error.hpp"
 #include "path/compare.hpp"
 #include "report/bounds.hpp"
+#include "report/listing.hpp"
+#include "report/pending.hpp"
 
 #include <gtest/gtest.h>
 
@@ -317,23 +319,32 @@ TEST(ComparePaths, ListedRowNamesEveryMissingFigure)
     pair.sta[wired].fall.q_slew += 3e-12;
     PathVerdict verdict = path_verdicts(pair.compare(), pair.paths)[0];
     ASSERT_EQ(verdict.misses, (std::vector<std::string>{"q_slew/rise", "q_slew/fall"}));
-    std::string row = verdict.reason("full-test");
-    EXPECT_EQ(row.substr(0, 35), "misses q_slew/rise q_slew/fall; wor");
-    EXPECT_EQ(listed_figures_differ(verdict, row), "");
+    std::string reason = verdict.reason("full-test");
+    EXPECT_EQ(reason.substr(0, 35), "misses q_slew/rise q_slew/fall; wor");
+    auto rows = parse_pending(verdict.key + "  " + reason + "\n", "signoff/pending");
+    auto judge = [&](const PathVerdict& now) {
+        return check_listing({now.item("full-now")}, rows, "path", path_key_pattern, "signoff/pending");
+    };
+    EXPECT_TRUE(judge(verdict).passes());
 
     // the launch stage now misses as well, by a wrong direction
     pair.ngspice[wired].rise.q_direction = -1;
-    PathVerdict faulted = path_verdicts(pair.compare(), pair.paths)[0];
-    std::string differs = listed_figures_differ(faulted, row);
-    EXPECT_EQ(differs, "misses driver_stage/rise launch_delay/rise, which its row does not name");
+    ListingCheck faulted = judge(path_verdicts(pair.compare(), pair.paths)[0]);
+    ASSERT_EQ(faulted.messages.size(), 1u);
+    EXPECT_NE(faulted.messages[0].find("misses driver_stage/rise launch_delay/rise, which its row does not name (an "
+                                       "unlisted miss)"),
+              std::string::npos)
+        << faulted.messages[0];
 
     // one of the listed figures holds again
     Pair healed;
     healed.sta[wired].rise.q_slew += 3e-12;
-    PathVerdict fewer = path_verdicts(healed.compare(), healed.paths)[0];
-    EXPECT_EQ(listed_figures_differ(fewer, row), "holds on q_slew/fall, which its row names");
+    ListingCheck fewer = judge(path_verdicts(healed.compare(), healed.paths)[0]);
+    ASSERT_EQ(fewer.messages.size(), 1u);
+    EXPECT_NE(fewer.messages[0].find("holds on q_slew/fall, which its row names (a stale row)"), std::string::npos)
+        << fewer.messages[0];
 
     // a row that names no figures is refused
-    EXPECT_THROW(listed_figures_differ(verdict, "misses the stage bound: slew at Q"), Error);
-    EXPECT_THROW(listed_figures_differ(verdict, "misses ; worst: slew at Q"), Error);
+    EXPECT_THROW(named_misses(verdict.key, "misses the stage bound: slew at Q"), Error);
+    EXPECT_THROW(named_misses(verdict.key, "misses ; worst: slew at Q"), Error);
 }

@@ -111,7 +111,7 @@ std::string picoseconds_line(const PathFigures& figures)
 }
 
 // Every job of the given paths in one run, timed by path name
-std::map<std::string, PathTiming> simulate(const std::vector<Path>& paths, const PathDeckJobs& grouped)
+std::map<std::string, PathTiming> simulate(const std::vector<Path>& paths, const PointDecks& grouped)
 {
     CharacterizeSetup setup = typical_setup();
     std::map<std::string, Path> by_name;
@@ -125,7 +125,7 @@ std::map<std::string, PathTiming> simulate(const std::vector<Path>& paths, const
     std::map<std::string, PathTiming> timings;
     for (size_t n = 0; n < results.size(); ++n)
         for (const TaggedPoint& point : results[n].points) {
-            const Path& path = by_name.at(grouped.paths[n].at(point.index));
+            const Path& path = by_name.at(grouped.items[n].at(point.index));
             timings[path.name()] = path_timing(point, setup.header, setup.vdd, path, grouped.jobs[n].name);
         }
     return timings;
@@ -313,11 +313,11 @@ TEST(PathDeck, DeckRefusesMixedGroups)
     EXPECT_NO_THROW(path_deck(setup, {base}, 175e-12, 50));
     EXPECT_THROW(path_deck(setup, {base}, 190e-12, 50), Error);
 
-    PathDeckJobs grouped = path_deck_jobs(setup, {base, twin, driver, longer, twin}, 40e-12, 50);
+    PointDecks grouped = path_deck_jobs(setup, {base, twin, driver, longer, twin}, 40e-12, 50);
     ASSERT_EQ(grouped.jobs.size(), 3u);
-    EXPECT_EQ(grouped.paths[0], (std::vector<std::string>{base.name(), longer.name()}));
-    EXPECT_EQ(grouped.paths[1], (std::vector<std::string>{twin.name(), twin.name()}));
-    EXPECT_EQ(grouped.paths[2], (std::vector<std::string>{driver.name()}));
+    EXPECT_EQ(grouped.items[0], (std::vector<std::string>{base.name(), longer.name()}));
+    EXPECT_EQ(grouped.items[1], (std::vector<std::string>{twin.name(), twin.name()}));
+    EXPECT_EQ(grouped.items[2], (std::vector<std::string>{driver.name()}));
     EXPECT_EQ(grouped.jobs[0].name, "sg13g2_dfrbp_1/sg13g2_buf_4/metal5/50_segments/sg13g2_dfrbp_1");
     EXPECT_EQ(grouped.jobs[1].name, "sg13g2_dfrbp_1/sg13g2_buf_4/twin/sg13g2_dfrbp_1");
     EXPECT_EQ(grouped.jobs[0].points, 2);
@@ -386,14 +386,14 @@ TEST(PathDeck, WireDelayAgainstWireStage)
 
     TemporaryFolder folder;
     SpiceRunner runner(setup.kit, folder.path.string(), 2);
-    WireStageJobs grouped = wire_stage_jobs(setup, stages, 50);
+    PointDecks grouped = wire_stage_jobs(setup, stages, 50);
     ASSERT_EQ(grouped.jobs.size(), 2u);
     auto results = runner.run(grouped.jobs);
     require_ok(results);
     std::map<std::string, StageTiming> stage_timings;
     for (size_t n = 0; n < results.size(); ++n)
         for (const TaggedPoint& point : results[n].points) {
-            const Stage& stage = by_name.at(grouped.stages[n].at(point.index));
+            const Stage& stage = by_name.at(grouped.items[n].at(point.index));
             stage_timings[stage.name] = stage_timing(point, setup.header, setup.vdd, stage, grouped.jobs[n].name);
         }
 

@@ -3,7 +3,7 @@
 #include "kit/error.hpp"
 #include "liberty/cells.hpp"
 #include "path/path.hpp"
-#include "path/plan.hpp"
+#include "plan/plan.hpp"
 #include "temporary_folder.hpp"
 
 #include <gtest/gtest.h>

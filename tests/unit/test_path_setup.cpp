@@ -107,7 +107,7 @@ struct CiSetup {
         CharacterizeSetup setup = typical_setup();
         Plan plan = read_plan("plans/ci.toml");
         searches = path_setup_jobs(setup, {path}, plan.paths.clock_slew, plan.paths.segments);
-        PathDeckJobs deck = path_deck_jobs(setup, {path}, plan.paths.clock_slew, plan.paths.segments);
+        PointDecks deck = path_deck_jobs(setup, {path}, plan.paths.clock_slew, plan.paths.segments);
         std::vector<SpiceJob> jobs = searches.jobs;
         jobs.push_back(deck.jobs.at(0));
         TemporaryFolder folder;

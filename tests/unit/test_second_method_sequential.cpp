@@ -5,7 +5,7 @@
 #include "kit/error.hpp"
 #include "kit/kit.hpp"
 #include "kit/liberty_header.hpp"
-#include "path/plan.hpp"
+#include "plan/plan.hpp"
 #include "spice/deck.hpp"
 #include "spice/runner.hpp"
 

@@ -1,6 +1,9 @@
 #include "kit/error.hpp"
 #include "report/bounds.hpp"
+#include "report/listing.hpp"
+#include "report/pending.hpp"
 #include "stage/compare.hpp"
+#include "stage/stage.hpp"
 
 #include "temporary_folder.hpp"
 
@@ -255,15 +258,59 @@ TEST(StageVerdicts, WorstOverEdgesAndRampsInEitherOrder)
         EXPECT_EQ(miss.worst.edge, "fall");
         EXPECT_EQ(miss.worst.figure, "receiver_slew");
         EXPECT_DOUBLE_EQ(miss.input_slew, 120e-12);
+        EXPECT_EQ(miss.misses, (std::vector<std::string>{"receiver_slew/rise", "receiver_slew/fall"}));
         EXPECT_EQ(miss.reason("r1"),
-                  "misses the stage bound: receiver slew, fall, 120 ps ramp, OpenSTA 48.00 ps against ngspice "
-                  "40.00 ps, +8.00 ps (+20.0%) with 2.00 ps allowed (run r1)");
+                  "misses receiver_slew/rise receiver_slew/fall; worst: receiver slew, falling output, 120 ps input "
+                  "edge, OpenSTA 48.00 ps against ngspice 40.00 ps, +8.00 ps (+20.0%) with 2.00 ps allowed (run r1)");
     }
 
     stages.erase("short");
     StageComparison comparison = compare_stages({reference("fast"), reference("slow"), reference("short")}, results,
                                                 "dmp_ceff_elmore", delay_bound, slew_bound);
     EXPECT_THROW(stage_verdicts(comparison, stages), Error);
+}
+
+// A stage row names every figure and edge that misses, so a listed stage that misses on a figure its
+// row does not name fails, and so does one that holds on a figure its row names.
+TEST(StageVerdicts, RowNamesEveryMissingFigureAndEdge)
+{
+    std::map<std::string, Stage> stages{{"s", named_stage("s", "sg13g2_buf_8", "lowcap", 1000, 30e-12)}};
+    StaStageResults results{{"dmp_ceff_elmore", {{"s", matching()}}}};
+    results["dmp_ceff_elmore"]["s"].rise.stage_delay += 6e-12;   // delay rise, 1.19 of 5.05 ps
+    results["dmp_ceff_elmore"]["s"].fall.receiver_slew = 45e-12;  // slew fall, 2.5 of the bound
+    StageComparison comparison = compare_stages({reference("s")}, results, "dmp_ceff_elmore", delay_bound, slew_bound);
+    std::vector<StageVerdict> verdicts = stage_verdicts(comparison, stages);
+    ASSERT_EQ(verdicts.size(), 1u);
+    JudgedItem item = verdicts[0].item("full-0123456789-20261223");
+    EXPECT_FALSE(item.holds);
+    EXPECT_EQ(item.misses, (std::vector<std::string>{"stage_delay/rise", "receiver_slew/fall"}));
+    EXPECT_EQ(item.reason.substr(0, 42), "misses stage_delay/rise receiver_slew/fall");
+
+    const std::string key = "stage:sg13g2_buf_8/lowcap/1000um  ";
+    const std::string worst = "; worst: receiver slew, falling output (run full-0123456789-20261223)\n";
+    auto check = [&](const std::string& named) {
+        return check_listing({item}, parse_pending(key + "misses " + named + worst, "signoff/pending"), "stage",
+                             stage_key_pattern, "signoff/pending");
+    };
+
+    ListingCheck slew_only = check("receiver_slew/fall");
+    EXPECT_EQ(slew_only.failing, std::vector<std::string>{"stage:sg13g2_buf_8/lowcap/1000um"});
+    ASSERT_EQ(slew_only.messages.size(), 1u);
+    EXPECT_NE(slew_only.messages[0].find("misses stage_delay/rise, which its row does not name (an unlisted miss)"),
+              std::string::npos)
+        << slew_only.messages[0];
+
+    ListingCheck both = check("stage_delay/rise receiver_slew/fall");
+    EXPECT_TRUE(both.passes());
+    EXPECT_EQ(both.listed_misses, 1);
+    EXPECT_TRUE(check("receiver_slew/fall stage_delay/rise").passes());
+
+    ListingCheck stale = check("stage_delay/rise stage_delay/fall receiver_slew/fall");
+    EXPECT_EQ(stale.failing, std::vector<std::string>{"stage:sg13g2_buf_8/lowcap/1000um"});
+    ASSERT_EQ(stale.messages.size(), 1u);
+    EXPECT_NE(stale.messages[0].find("holds on stage_delay/fall, which its row names (a stale row)"),
+              std::string::npos)
+        << stale.messages[0];
 }
 
 TEST(StageVerdicts, PrimaFallbackFailsItsStage)
@@ -275,6 +322,7 @@ TEST(StageVerdicts, PrimaFallbackFailsItsStage)
     std::vector<StageVerdict> verdicts = stage_verdicts(comparison, stages);
     ASSERT_EQ(verdicts.size(), 1u);
     EXPECT_FALSE(verdicts[0].holds);
+    EXPECT_EQ(verdicts[0].misses, std::vector<std::string>{"ccs/rise"});
 }
 
 TEST(TrustLength, FirstMissAtTheLongestLength)

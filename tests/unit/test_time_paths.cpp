@@ -4,7 +4,7 @@
 #include "kit/kit.hpp"
 #include "liberty/cells.hpp"
 #include "path/path.hpp"
-#include "path/plan.hpp"
+#include "plan/plan.hpp"
 #include "path/sta.hpp"
 #include "path/views.hpp"
 #include "spice/runner.hpp"

@@ -142,10 +142,10 @@ TEST(WireStage, DeckRefusesMixedStages)
     EXPECT_THROW(wire_stage_deck(setup, {base, family}, 50), Error);
     EXPECT_THROW(wire_stage_deck(setup, {base, slew}, 50), Error);
 
-    WireStageJobs grouped = wire_stage_jobs(setup, {base, driver, longer}, 50);
+    PointDecks grouped = wire_stage_jobs(setup, {base, driver, longer}, 50);
     ASSERT_EQ(grouped.jobs.size(), 2u);
-    EXPECT_EQ(grouped.stages[0], (std::vector<std::string>{base.name, longer.name}));
-    EXPECT_EQ(grouped.stages[1], (std::vector<std::string>{driver.name}));
+    EXPECT_EQ(grouped.items[0], (std::vector<std::string>{base.name, longer.name}));
+    EXPECT_EQ(grouped.items[1], (std::vector<std::string>{driver.name}));
 }
 
 // 200 segments against 50: the ladder of the stage decks is fine enough for the net figures.
@@ -162,12 +162,12 @@ TEST(WireStage, SegmentCountInNgspice)
     SpiceRunner runner(setup.kit, folder.path.string(), 2);
     std::map<int, std::map<std::string, StageTiming>> timings;
     for (int segments : {50, 200}) {
-        WireStageJobs grouped = wire_stage_jobs(setup, stages, segments);
+        PointDecks grouped = wire_stage_jobs(setup, stages, segments);
         auto results = runner.run(grouped.jobs);
         require_ok(results);
         for (size_t n = 0; n < results.size(); ++n)
             for (const TaggedPoint& point : results[n].points) {
-                const Stage& stage = by_name.at(grouped.stages[n].at(point.index));
+                const Stage& stage = by_name.at(grouped.items[n].at(point.index));
                 timings[segments][stage.name] = stage_timing(point, setup.header, setup.vdd, stage, grouped.jobs[n].name);
             }
     }

@@ -5,7 +5,7 @@
 #include "characterize/grid.hpp"
 #include "kit/kit.hpp"
 #include "kit/liberty_header.hpp"
-#include "path/plan.hpp"
+#include "plan/plan.hpp"
 #include "report/bounds.hpp"
 
 namespace headtail {

@@ -1,4 +1,4 @@
-#include "path/plan.hpp"
+#include "plan/plan.hpp"
 
 #include "kit/error.hpp"
 

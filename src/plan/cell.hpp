@@ -84,4 +84,16 @@ struct CellDescription {
     bool sequential() const { return ff.has_value(); }
 };
 
+// The pins a path or a driver shape deck uses on a flop, from its cell description
+struct FlopPins {
+    std::string clock = "CLK";
+    std::string data = "D";
+    std::string output = "Q";                // the pin whose function is the stored state
+    std::string inverted_output = "Q_N";     // empty when the flop has none
+    std::vector<std::string> tie_high;       // active-low asynchronous pins, held inactive
+    std::vector<std::string> tie_low;
+};
+
+FlopPins flop_pins(const CellDescription& cell);
+
 }  // namespace headtail
