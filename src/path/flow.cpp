@@ -59,19 +59,33 @@ std::string length_text(double length_um)
     return text;
 }
 
+// The path decks and the setup decks of every path, in one batch
+struct PathDecks {
+    DeckBatch batch;
+    PathSetupJobs searches;
+    std::vector<size_t> places;   // of the setup decks in the batch
+};
+
+PathDecks path_decks(const CharacterizeSetup& setup, const PathPlan& plan, const std::vector<Path>& paths)
+{
+    PathDecks decks;
+    decks.batch.add(path_deck_jobs(setup, paths, plan.clock_slew, plan.segments), "path deck");
+    decks.searches = path_setup_jobs(setup, paths, plan.clock_slew, plan.segments);
+    for (const SpiceJob& job : decks.searches.jobs)
+        decks.places.push_back(decks.batch.add(job));
+    return decks;
+}
+
 // ngspice figures of every path, with the setup figures of the setup decks that passed. A setup deck
 // that fails leaves its paths without setup figures, so each of them fails the slack gate by name
 // and the other paths are still judged; its message goes to search_failures.
 std::map<std::string, PathTiming> simulate_paths(const CharacterizeSetup& setup, const PathPlan& plan,
-                                                 const std::vector<Path>& paths, SpiceRunner& runner,
-                                                 std::vector<std::string>& search_failures, std::ostream& log)
+                                                 const std::vector<Path>& paths, PathDecks& decks,
+                                                 SpiceRunner& runner, std::vector<std::string>& search_failures,
+                                                 std::ostream& log)
 {
-    DeckBatch batch;
-    batch.add(path_deck_jobs(setup, paths, plan.clock_slew, plan.segments), "path deck");
-    PathSetupJobs searches = path_setup_jobs(setup, paths, plan.clock_slew, plan.segments);
-    std::vector<size_t> places;
-    for (const SpiceJob& job : searches.jobs)
-        places.push_back(batch.add(job));
+    DeckBatch& batch = decks.batch;
+    const PathSetupJobs& searches = decks.searches;
     batch.run(runner);
 
     std::map<std::string, PathTiming> ngspice;
@@ -81,7 +95,7 @@ std::map<std::string, PathTiming> simulate_paths(const CharacterizeSetup& setup,
     }
 
     for (size_t j = 0; j < searches.jobs.size(); ++j) {
-        const SpiceResult& result = batch.result(places[j]);
+        const SpiceResult& result = batch.result(decks.places[j]);
         const std::string& job = searches.jobs[j].name;
         if (!result.ok) {
             search_failures.push_back("setup deck " + job + " failed: " + result.error);
@@ -110,15 +124,22 @@ std::map<std::string, PathTiming> simulate_paths(const CharacterizeSetup& setup,
     return ngspice;
 }
 
-// OpenSTA's figures of every path under every calculator, from one netlist, SDC and SPEF
-StaPathResults time_paths(const CharacterizeSetup& setup, const PathPlan& plan, const std::vector<Path>& paths,
-                          const std::string& liberty, const std::string& folder)
+// One Verilog netlist, SDC and SPEF of every path in folder; returns their common base name
+std::string write_path_views(const CharacterizeSetup& setup, const PathPlan& plan, const std::vector<Path>& paths,
+                             const std::string& folder)
 {
     fs::create_directories(folder);
     std::string base = (fs::absolute(folder) / "paths").string();
     write_atomically(base + ".v", path_verilog("paths", paths));
     write_atomically(base + ".sdc", path_sdc(paths, plan.clock_slew, plan.clock_period, setup.header.time_scale()));
     write_atomically(base + ".spef", spef_text("paths", path_nets(paths)));
+    return base;
+}
+
+// OpenSTA's figures of every path under every calculator, from the views at base
+StaPathResults time_paths(const std::vector<Path>& paths, const std::string& liberty, const std::string& folder,
+                          const std::string& base)
+{
     std::string list;
     for (const Path& path : paths)
         list += (list.empty() ? "" : " ") + path.name();
@@ -415,9 +436,11 @@ PathRun run_paths(const CharacterizeSetup& setup, const Plan& plan, const std::v
     PathComparisons compared;
     std::vector<PathVerdict> verdicts;
     if (!paths.empty()) {
+        PathDecks decks = path_decks(setup, plan.paths, paths);
         std::map<std::string, PathTiming> ngspice =
-            simulate_paths(setup, plan.paths, paths, runner, search_failures, log);
-        StaPathResults timed = time_paths(setup, plan.paths, paths, liberty, folder);
+            simulate_paths(setup, plan.paths, paths, decks, runner, search_failures, log);
+        std::string views = write_path_views(setup, plan.paths, paths, folder);
+        StaPathResults timed = time_paths(paths, liberty, folder, views);
         compared = compare_every_calculator(paths, by_name, ngspice, timed, bounds);
         verdicts = path_verdicts(compared.signoff, paths);
     } else {

@@ -37,8 +37,11 @@ std::string run_sta(const StaScript& script, const std::string& folder, const st
     for (const auto& [name, value] : script.settings)
         environment.emplace_back(script.prefix + "_" + name, value);
     environment.emplace_back(script.prefix + "_JSON", json);
-    int status = run_program({find_program("sta"), "-no_init", "-no_splash", "-exit",
-                              (fs::current_path() / "sta" / script.script).string()},
+    fs::path file = fs::path(script.script).is_absolute() ? fs::path(script.script)
+                                                           : fs::current_path() / "sta" / script.script;
+    if (!fs::is_regular_file(file))
+        fail("no timing script " + file.string());
+    int status = run_program({find_program("sta"), "-no_init", "-no_splash", "-exit", file.string()},
                              fs::absolute(folder).string(), log_path, environment);
     if (status != 0)
         fail("sta on " + script.script + " failed with status " + std::to_string(status) + ", see " + log_path);

@@ -16,7 +16,7 @@ const std::vector<std::string>& timed_calculators();
 void check_signoff_calculator(const std::string& calculator, const std::string& bounds);
 
 struct StaScript {
-    std::string script;   // under sta/, for example time_paths.tcl
+    std::string script;   // under sta/, for example time_paths.tcl, or an absolute path
     std::string prefix;   // of the environment settings, for example PATH
     std::vector<std::pair<std::string, std::string>> settings;   // NAME and value, without the prefix
 };

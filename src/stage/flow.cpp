@@ -46,10 +46,8 @@ std::string length_text(double length_um)
 
 // ngspice figures of every stage, in the order of the stages
 std::vector<StageTiming> simulate_stages(const CharacterizeSetup& setup, const std::vector<Stage>& stages,
-                                         int segments, SpiceRunner& runner)
+                                         DeckBatch& batch, SpiceRunner& runner)
 {
-    DeckBatch batch;
-    batch.add(wire_stage_jobs(setup, stages, segments), "wire stage deck");
     batch.run(runner);
     std::vector<StageTiming> timings;
     for (const Stage& stage : stages) {
@@ -59,23 +57,31 @@ std::vector<StageTiming> simulate_stages(const CharacterizeSetup& setup, const s
     return timings;
 }
 
-// OpenSTA's figures of every stage under every calculator, from one netlist, SDC and SPEF
-StaStageResults time_stages(const CharacterizeSetup& setup, const std::vector<Stage>& stages,
-                            const std::string& liberty, const std::string& folder)
+// One Verilog netlist, SDC and SPEF of every stage in folder; returns their common base name
+std::string write_stage_views(const CharacterizeSetup& setup, const std::vector<Stage>& stages,
+                              const std::string& folder)
 {
     fs::create_directories(folder);
     std::string base = (fs::absolute(folder) / "stages").string();
     write_atomically(base + ".v", stage_verilog("stages", stages));
     write_atomically(base + ".sdc", stage_sdc(stages, setup.header.time_scale()));
     std::vector<WireNet> nets;
+    for (const Stage& stage : stages)
+        nets.push_back(stage_net(stage));
+    write_atomically(base + ".spef", spef_text("stages", nets));
+    return base;
+}
+
+// OpenSTA's figures of every stage under every calculator, from the views at base
+StaStageResults time_stages(const std::vector<Stage>& stages, const std::string& liberty, const std::string& folder,
+                            const std::string& base)
+{
     std::vector<std::string> names;
     std::string list;
     for (const Stage& stage : stages) {
-        nets.push_back(stage_net(stage));
         names.push_back(stage.name);
         list += (list.empty() ? "" : " ") + stage.name;
     }
-    write_atomically(base + ".spef", spef_text("stages", nets));
     std::string json = run_sta({"time_stages.tcl",
                                 "STAGE",
                                 {{"LIB", fs::absolute(liberty).string()},
@@ -233,8 +239,11 @@ StageRun run_stages(const CharacterizeSetup& setup, const Plan& plan, const std:
 
     StageComparisons compared;
     if (!stages.empty()) {
-        std::vector<StageTiming> ngspice = simulate_stages(setup, stages, plan.stages.segments, runner);
-        StaStageResults timed = time_stages(setup, stages, liberty, folder);
+        DeckBatch decks;
+        decks.add(wire_stage_jobs(setup, stages, plan.stages.segments), "wire stage deck");
+        std::vector<StageTiming> ngspice = simulate_stages(setup, stages, decks, runner);
+        std::string views = write_stage_views(setup, stages, folder);
+        StaStageResults timed = time_stages(stages, liberty, folder, views);
         compared = compare_every_calculator(ngspice, timed, by_name, bounds, log);
     } else {
         log << "stages: none of the plan's stages has its driver and receiver in the written Liberty\n";
