@@ -334,3 +334,91 @@ from run full-6b4f494546-20261222 unless a row names another.
        largest change at the 1 ps step is 0.36 ps (``sg13g2_dfrbp_1`` RESET_B to Q,
        ``fall_transition`` at 320 ps).
      - ``CappedStepPoints.*``, ``LargestStepChange.*`` and the step lines of every run.
+
+Fifth and sixth rounds, and the probe after them
+------------------------------------------------
+
+The path issues measured the method on 34 paths (R30 to R33), a second reading of those changes
+raised R34 to R38, and a second simulation of the twin of ``sg13g2_buf_8`` found R39. A finding
+whose part is not built names the ``signoff/pending`` row that stands for it. Figures are from run
+full-ca9c167a36-20261223 unless a row names another.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 25 30
+
+   * - id
+     - what goes wrong
+     - status
+     - covered by
+   * - R30
+     - D at the end of a long resistive wire is no ramp, so the path's own setup time on 700 and
+       1000 um stands up to 12.4 ps (8.9%) above the setup table at the same D slew (run
+       full-500c55393d-20261223), more than the 7.0 ps that the slack derivation gives the table.
+     - Fixed as the plan asks. The 28 ps bound is not changed, and the report gives the setup time
+       of both sides beside the slack for every path and edge.
+     - The setup time columns of ``reports/paths.md``, ``PathSetup.CiPathAgainstTheLibertyTable``
+       and the slack gate of every path run (``ComparePaths.SetupSlackJustPastAndJustInsideTheBound``).
+   * - R31
+     - With the pin capacitance of A taken at a 40 ps edge, the rising receiver slew of
+       ``sg13g2_buf_4`` into 500 and 700 um is 2.2 to 4.8 ps fast, because the slow edge at the end
+       of a long wire draws more charge.
+     - Fixed as the plan asks. The capacitance stays at one stated slew, its range over the slew
+       index is printed, and the misses stand as ``stage:`` rows.
+     - The ``capacitance`` lines of every run, ``PinCapacitance.*``, and the rows
+       ``stage:sg13g2_buf_4/lowcap/500um``, ``stage:sg13g2_buf_4/metal5/500um`` and
+       ``stage:sg13g2_buf_4/metal5/700um``.
+   * - R32
+     - A ``stage:`` row named only its worst figure, so a listed stage that began to miss on a
+       second figure or edge still passed. ``stage:sg13g2_buf_8/lowcap/1000um`` misses its rising
+       receiver slew as well as the falling one that its row named.
+     - Fixed. A ``stage:`` row names every figure and edge that misses (``receiver_slew/rise``,
+       ``stage_delay/fall`` and so on) and then the worst. A listed stage that misses on a figure
+       its row does not name fails as an unlisted miss, and a named figure that holds fails as a
+       stale row.
+     - ``StageVerdicts.RowNamesEveryMissingFigureAndEdge``, ``Listing.GarbledOrRepeatedRowFails``,
+       ``ComparePaths.ListedRowNamesEveryMissingFigure`` and the stage check of every run.
+   * - R33
+     - CI characterises every built cell, and a constraint table takes about 310 transients, so
+       the four capture cells still to come would not fit the CI budget.
+     - Not built. CI still characterises the plan's three cells.
+     - ``unbuilt:ci-sample`` and ``budget:ci-characterisation``.
+   * - R34
+     - Judging every ``path:`` row in CI means timing all paths of the full plan, which would take
+       CI past its limit once the other cells are built.
+     - Fixed. CI times only the CI plan's paths. A ``path:`` row of a path outside the run's plan
+       must name the run of the committed Liberty, and ``headtail same-run`` fails a committed
+       Liberty, report or such row that names no run, a run with uncommitted changes, or another
+       run than the others.
+     - ``SameRun.*`` and the ``same-run`` step of ``scripts/test.sh``.
+   * - R35
+     - Only ``sg13g2_sdfbbp_1`` runs the SET_B and scan-mux branches of the flop code, so CI would
+       not see a change that breaks them while the sample holds another flop.
+     - Not built. ``sg13g2_sdfbbp_1`` is not characterised, and CI has no sample yet.
+     - ``headtail:liberty:sg13g2_sdfbbp_1/typ_1p20V_25C/present`` and ``unbuilt:ci-sample``.
+   * - R36
+     - A cell that misses at one corner is left out of the library, and OpenSTA then fails the
+       whole stage run, because ``sg13g2_buf_4`` is every stage's receiver.
+     - Fixed. A stage whose driver or receiver is not in the written Liberty is not timed and
+       stands under that cell's presence row, and the other stages are timed. A row of the left-out
+       stage itself fails.
+     - ``StageFlow.StageWhoseReceiverIsMissingIsListedUnderItsCell``, ``Listing.SelectionByCells``
+       and ``Listing.RowOfAnItemLeftOutFails``.
+   * - R37
+     - One ``[models] waveform`` per configuration cannot serve corners that each measure their
+       own input edge.
+     - Not built. There is one corner, with one pair of files.
+     - ``unbuilt:low-supply-corners``.
+   * - R38
+     - The kit's tables put the setup of ``sg13g2_sdfbbp_1`` about 11% above that of
+       ``sg13g2_dfrbp_1``, which would take the slack derivation's sum to about 28.6 ps.
+     - Not built. The sum is to be taken again from our own tables when the cell is built.
+     - ``headtail:liberty:sg13g2_sdfbbp_1/typ_1p20V_25C/present``.
+   * - R39
+     - One input edge does not serve both drivers. Into A of ``sg13g2_buf_8`` Q stalls between 80%
+       and 93% of its swing, and the rising driver stage of every ``sg13g2_buf_8`` path runs about
+       5 ps slower in ngspice than in OpenSTA.
+     - Not built. Tables of each driver from an edge measured with that driver as the flop's load
+       wait for a review of the library files.
+     - ``unbuilt:driver-edge-per-driver`` and the ``driver_stage/rise`` of every
+       ``path:sg13g2_dfrbp_1/sg13g2_buf_8/...`` row.
