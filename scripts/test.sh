@@ -11,14 +11,14 @@ bash scripts/build.sh
 # unit tests
 (cd build && ctest --output-on-failure -j 2)
 
-# CI plan
+# CI plan: the sample afresh, the wire stages and paths with the committed whole library
 ./build/headtail run plans/ci.toml
 
-# Yosys maps the shift register to every written Liberty
+# Yosys maps the shift register to the sample just written and to the committed whole library
 shopt -s nullglob
-libraries=(build/lib/*/headtail_*.lib)
+libraries=(build/lib/sample/*/headtail_*.lib liberty/headtail_*.lib)
 shopt -u nullglob
-[ "${#libraries[@]}" -gt 0 ] || { echo "test.sh: no Liberty under build/lib to map to" >&2; exit 1; }
+[ "${#libraries[@]}" -ge 2 ] || { echo "test.sh: no written sample or no committed library to map to" >&2; exit 1; }
 for library in "${libraries[@]}"; do
   ./build/headtail map-check "$library" tests/cases/yosys/shift_register.v --top shift_register
 done
@@ -27,11 +27,13 @@ done
 ./build/headtail check-pending signoff/pending
 ./build/headtail same-run plans/ci.toml
 
-# sign-off
-signoff run signoff/headtail.toml | tee build/signoff.txt
-last=$(tail -n 1 build/signoff.txt)
-case "$last" in
-  "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;;
-  *) echo "test.sh: sign-off ended with: $last" >&2; exit 1 ;;
-esac
+# sign-off of the sample just built and of the committed whole library
+for configuration in headtail library; do
+  signoff run "signoff/$configuration.toml" | tee "build/signoff-$configuration.txt"
+  last=$(tail -n 1 "build/signoff-$configuration.txt")
+  case "$last" in
+    "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;;
+    *) echo "test.sh: sign-off of signoff/$configuration.toml ended with: $last" >&2; exit 1 ;;
+  esac
+done
 echo "test.sh: finished in $(( $(date +%s) - started )) s"

@@ -1,4 +1,5 @@
 // The headtail command.
+#include "app/run_plan.hpp"
 #include "characterize/cell.hpp"
 #include "characterize/combinational.hpp"
 #include "characterize/constraints.hpp"
@@ -37,89 +38,6 @@ using namespace headtail;
 
 namespace {
 
-std::string command_output(const std::string& command)
-{
-    std::string out;
-    FILE* pipe = ::popen(command.c_str(), "r");
-    if (pipe == nullptr)
-        return out;
-    char buffer[256];
-    while (std::fgets(buffer, sizeof buffer, pipe))
-        out += buffer;
-    ::pclose(pipe);
-    while (!out.empty() && (out.back() == '\n' || out.back() == '\r'))
-        out.pop_back();
-    return out;
-}
-
-std::string run_name(const std::string& plan)
-{
-    std::string commit = command_output("git rev-parse --short=10 HEAD 2>/dev/null");
-    if (commit.empty())
-        commit = "uncommitted";
-    else if (!command_output("git status --porcelain --untracked-files=no 2>/dev/null").empty())
-        commit += "+changes";
-    std::time_t now = std::time(nullptr);
-    char date[16];
-    std::strftime(date, sizeof date, "%Y%m%d", std::gmtime(&now));
-    return plan + "-" + commit + "-" + date;
-}
-
-// Wire stages of one corner; true when the stage check fails.
-bool run_plan_stages(const CharacterizeSetup& setup, const Plan& plan, const std::vector<WireFamily>& families,
-                     const std::string& liberty, const std::string& build, const std::string& run,
-                     const std::string& command, SpiceRunner& runner)
-{
-    if (plan.stages.empty())
-        return false;
-    std::string folder = build + "/stages/" + plan.name + "/" + setup.corner.name;
-    StageRun stages = run_stages(setup, plan, plan_stages(plan.stages, families), liberty, liberty_cells(liberty),
-                                 folder, run, command, runner, std::cout);
-    std::string reports = build + "/report/" + plan.name;
-    write_atomically(reports + "/wire_stages.md", stages.report);
-    write_atomically(reports + "/wire_stages.csv", stages.figures);
-    write_atomically(reports + "/stage_rows.txt", "# stage rows of run " + run + ", for " + plan.pending + "\n" +
-                                                      stages.rows);
-    std::cout << "wrote " << reports << "/wire_stages.md, wire_stages.csv and stage_rows.txt\n";
-    return !stages.holds;
-}
-
-// Paths of one corner; true when the path check fails.
-bool run_plan_paths(const CharacterizeSetup& setup, const Plan& plan, const std::vector<WireFamily>& families,
-                    const std::vector<CellDescription>& cells, const std::string& liberty, const std::string& build,
-                    const std::string& run, const std::string& command, SpiceRunner& runner)
-{
-    if (plan.paths.empty())
-        return false;
-    std::string folder = build + "/paths/" + plan.name + "/" + setup.corner.name;
-    PathRun paths = run_paths(setup, plan, families, cells, liberty, liberty_cells(liberty), folder, run, command,
-                              runner, std::cout);
-    std::string reports = build + "/report/" + plan.name;
-    write_atomically(reports + "/paths.csv", paths.figures);
-
-    // error histograms of the gated figures under the sign-off calculator
-    std::vector<Histogram> histograms =
-        histograms_of(read_error_samples(reports + "/paths.csv", setup.bounds.delay_calculator),
-                      {"arrival", "launch_delay", "driver_stage", "q_slew", "d_slew", "wire_delay", "setup_slack"}, 0.5e-12);
-    std::map<std::string, std::string> pictures;
-    write_atomically(reports + "/histograms.csv", histogram_csv(histograms));
-    write_atomically(reports + "/histograms.gp", gnuplot_script(histograms, "histograms.csv", ".", pictures));
-    std::string folder_path = fs::absolute(reports).string();
-    int status = run_program({find_program("gnuplot"), "histograms.gp"}, folder_path, folder_path + "/gnuplot.log", {});
-    if (status != 0)
-        fail("gnuplot failed on " + reports + "/histograms.gp with status " + std::to_string(status) + ", see " + reports +
-             "/gnuplot.log");
-    write_atomically(reports + "/paths.md", paths.report + "\n## Error histograms under " +
-                                                setup.bounds.delay_calculator + "\n\nOpenSTA less ngspice over the paths "
-                                                "and launch edges of each family and length, in 0.5 ps bins "
-                                                "(`histograms.csv`).\n\n" +
-                                                histogram_report(histograms, pictures));
-    write_atomically(reports + "/path_rows.txt", "# path rows of run " + run + ", for " + plan.pending + "\n" +
-                                                     paths.rows);
-    std::cout << "wrote " << reports << "/paths.md, paths.csv, path_rows.txt and the histograms\n";
-    return !paths.holds;
-}
-
 int copy_rows(const std::string& kind, const std::string& rows, const std::string& pending)
 {
     if (kind != "stage" && kind != "path")
@@ -128,122 +46,6 @@ int copy_rows(const std::string& kind, const std::string& rows, const std::strin
     write_atomically(pending, text);
     std::cout << "copied the " << kind << ": rows of " << rows << " into " << pending << "\n";
     return 0;
-}
-
-// What a command runs: run does everything, stages and paths time with the Liberty a run wrote.
-enum class Mode { run, stages, paths };
-
-int run_plan(const std::string& plan_path, int jobs, const std::string& build, Mode mode)
-{
-    bool characterise = mode == Mode::run;
-    auto started = std::chrono::steady_clock::now();
-    Plan plan = read_plan(plan_path);
-    Kit kit = open_kit(plan.kit);
-    Bounds bounds = read_bounds(plan.bounds);
-    auto families = read_families(plan.families, kit.tech_lef());
-    std::string run = run_name(plan.name);
-    std::cout << "run " << run << " with " << jobs << " workers\n";
-
-    // load index reaches past the longest wire of the most capacitive family and its capture pin
-    double largest_load = 0;
-    for (const WireFamily& family : families) {
-        double load = family.c_per_um * plan.grid.longest_wire_um + plan.grid.capture_pin_max;
-        std::printf("family %s: r %.4f ohm/um, c %.5f fF/um, %g um plus capture pin %.1f fF -> %.2f fF\n",
-                    family.name.c_str(), family.r_per_um, family.c_per_um * 1e15, plan.grid.longest_wire_um,
-                    plan.grid.capture_pin_max * 1e15, load * 1e15);
-        largest_load = std::max(largest_load, load);
-    }
-    auto slews = geometric_index(plan.grid.slew_first, plan.grid.ratio, plan.grid.driver_input_slew_max);
-    auto loads = geometric_index(plan.grid.load_first, plan.grid.ratio, largest_load);
-    std::printf("first grid: %zu slews %.1f to %.1f ps, %zu loads %.2f to %.1f fF\n", slews.size(), slews.front() * 1e12,
-                slews.back() * 1e12, loads.size(), loads.front() * 1e15, loads.back() * 1e15);
-
-    std::vector<CellDescription> cells;
-    for (const std::string& name : plan.cells)
-        cells.push_back(read_cell("cells/" + name + ".toml"));
-
-    SpiceRunner runner(kit, build, jobs);
-    runner.report_progress(std::cout);
-    std::cout << "ngspice: " << runner.ngspice_version() << "\n";
-    bool failed = false;
-    std::ostringstream misses;
-    for (const Corner& corner : plan.corners) {
-        CharacterizeSetup setup;
-        setup.kit = kit;
-        setup.header = read_liberty_header(kit.stdcell_liberty(corner.name));
-        setup.corner = corner;
-        setup.vdd = setup.header.conditions.voltage;
-        setup.temperature = setup.header.conditions.temperature;
-        setup.grid = plan.grid;
-        setup.bounds = bounds;
-        setup.slew_index = slews;
-        setup.load_index = loads;
-        setup.decks = "decks";
-        setup.input_edge = measure_input_edge(setup, plan.input_edge, runner, std::cout);
-
-        std::string path = build + "/lib/" + corner.name + "/headtail_" + corner.name + ".lib";
-        if (!characterise) {
-            if (!fs::is_regular_file(path))
-                fail("no library " + path + " to time with; run headtail run " + plan_path + " first");
-            if (mode == Mode::stages)
-                failed = run_plan_stages(setup, plan, families, path, build, run, "headtail stages " + plan_path,
-                                         runner) || failed;
-            else
-                failed = run_plan_paths(setup, plan, families, cells, path, build, run, "headtail paths " + plan_path,
-                                        runner) || failed;
-            continue;
-        }
-
-        auto models = characterize_cells(setup, cells, runner, std::cout);
-        for (CellModel& model : models) {
-            if (!model.description.sequential() || !model.error.empty())
-                continue;
-            auto constraints = std::make_shared<ConstraintModels>(
-                characterize_constraints(setup, model.description, runner, std::cout));
-            for (const std::string& error : constraints->errors)
-                model.error += (model.error.empty() ? "" : "; ") + error;
-            for (const std::string& miss : constraints->misses)
-                model.misses.push_back(miss);
-            model.constraints = constraints;
-        }
-        for (const CellModel& model : models) {
-            if (!model.error.empty()) {
-                failed = true;
-                std::cout << "cell " << model.description.name << " at " << corner.name << " failed: " << model.error << "\n";
-            }
-            for (const std::string& miss : model.misses) {
-                failed = true;
-                misses << "headtail:liberty:" << model.description.name << "/" << corner.name << "/present  " << miss << "\n";
-                std::cout << "cell " << model.description.name << " left out of the library: " << miss << "\n";
-            }
-        }
-        bool any_error = false;
-        for (const CellModel& model : models)
-            any_error = any_error || !model.error.empty();
-        if (any_error) {
-            std::cout << "library for " << corner.name << " not written, because a simulation failed\n";
-            continue;
-        }
-        LibraryInfo info{"headtail_" + corner.name, "headtail run " + plan_path, run, {}};
-        if (!setup.input_edge.ramp())
-            info.driver_waveform = stretched_shape(setup.input_edge, slews, setup.header);
-        write_atomically(path, liberty_text(info, setup.header, models));
-        std::cout << "wrote " << path << "\n";
-        failed = run_plan_stages(setup, plan, families, path, build, run, "headtail run " + plan_path, runner) || failed;
-        failed = run_plan_paths(setup, plan, families, cells, path, build, run, "headtail run " + plan_path, runner) ||
-                 failed;
-    }
-    if (characterise)
-        write_atomically(build + "/report/" + plan.name + "/misses.txt", misses.str());
-
-    const RunCounts& counts = runner.counts();
-    double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - started).count();
-    std::printf("transients: %ld started, %ld from the cache, %ld not started (decks: %ld started, %ld cached, "
-                "%ld not started, %ld failed)\n",
-                counts.transients_started, counts.transients_cached, counts.transients_not_started,
-                counts.decks_started, counts.decks_cached, counts.decks_not_started, counts.decks_failed);
-    std::printf("wall time %.1f s\n", seconds);
-    return failed ? 1 : 0;
 }
 
 // The committed Liberty files and reports, and the path rows of paths outside the plan, name one run
@@ -279,6 +81,68 @@ int check_runs(const std::string& plan_path)
     }
     std::cout << "same-run check: " << files.size() << " committed files and " << rows.size()
               << " path rows outside " << plan_path << " name run " << check.run << " -> ok\n";
+    return 0;
+}
+
+// Step limits of the bisection decks of one cell against the fine step
+int step_limits(int argc, char** argv)
+{
+    po::options_description options("step-limits options");
+    options.add_options()
+        ("plan", po::value<std::string>()->required(), "plan")
+        ("cell", po::value<std::string>()->required(), "sequential cell of the plan")
+        ("limits", po::value<std::vector<double>>()->multitoken()->required(), "step limits in ps")
+        ("jobs,j", po::value<int>()->default_value(default_workers()), "ngspice workers")
+        ("build", po::value<std::string>()->default_value("build"), "build folder");
+    po::positional_options_description positional;
+    positional.add("plan", 1);
+    po::variables_map values;
+    po::store(po::command_line_parser(argc, argv).options(options).positional(positional).run(), values);
+    po::notify(values);
+
+    std::string plan_path = values["plan"].as<std::string>();
+    Plan plan = read_plan(plan_path);
+    std::string name = values["cell"].as<std::string>();
+    if (std::find(plan.cells.begin(), plan.cells.end(), name) == plan.cells.end())
+        fail(name + " is not a cell of " + plan_path);
+    CellDescription cell = read_cell("cells/" + name + ".toml");
+    if (!cell.sequential())
+        fail(name + " has no constraints");
+    std::vector<double> limits;
+    for (double limit : values["limits"].as<std::vector<double>>()) {
+        if (!(limit * 1e-12 > plan.grid.fine_step))
+            fail("a step limit must lie above the fine step of " + picoseconds(plan.grid.fine_step));
+        limits.push_back(limit * 1e-12);
+    }
+    std::string run = run_name(plan.name + "-step-limits");
+    std::cout << "run " << run << "\n";
+
+    Kit kit = open_kit(plan.kit);
+    CharacterizeSetup setup;
+    setup.kit = kit;
+    setup.header = read_liberty_header(kit.stdcell_liberty(plan.corners.at(0).name));
+    setup.corner = plan.corners.at(0);
+    setup.vdd = setup.header.conditions.voltage;
+    setup.temperature = setup.header.conditions.temperature;
+    setup.grid = plan.grid;
+    setup.bounds = read_bounds(plan.bounds);
+    setup.slew_index = geometric_index(plan.grid.slew_first, plan.grid.ratio, plan.grid.driver_input_slew_max);
+    setup.load_index.assign(1, plan.grid.load_first);
+    setup.decks = "decks";
+    SpiceRunner runner(kit, values["build"].as<std::string>(), values["jobs"].as<int>());
+    auto moves = measure_step_limits(setup, cell, limits, runner);
+    std::printf("%s at %s, each point bisected to %.3f ps, moves against the %.1f ps step:\n", name.c_str(),
+                setup.corner.name.c_str(), bracket_width() / 16384 * 1e12, plan.grid.fine_step * 1e12);
+    for (const StepLimitMove& move : moves)
+        std::printf("  %-34s at %5.1f ps: %8.3f ps at 1 ps, %+7.3f ps at %.1f ps%s\n", move.sweep.c_str(),
+                    move.slew * 1e12, move.fine * 1e12, move.move() * 1e12, move.limit * 1e12,
+                    std::fabs(move.move()) <= plan.grid.step_agreement ? "" : "  MOVES");
+    double kept = largest_holding_limit(moves, plan.grid.step_agreement);
+    if (kept > 0)
+        std::printf("largest step limit that moves no constraint by more than %.2f ps: %.1f ps\n",
+                    plan.grid.step_agreement * 1e12, kept * 1e12);
+    else
+        std::printf("every step limit moves a constraint by more than %.2f ps\n", plan.grid.step_agreement * 1e12);
     return 0;
 }
 
@@ -332,6 +196,9 @@ std::string usage()
            "                                    run of a committed tree\n"
            "  copy-rows KIND ROWS PENDING       replace the KIND: rows of the pending list PENDING by those of the\n"
            "                                    file ROWS that a run wrote (KIND is stage or path)\n"
+           "  step-limits PLAN --cell CELL --limits PS...\n"
+           "                                    the constraints of CELL at its fastest and slowest slews under\n"
+           "                                    each step limit of the bisection decks, against the fine step\n"
            "  map-check LIBERTY DESIGN --top NAME\n"
            "                                    map the Verilog DESIGN, top module NAME, to LIBERTY with Yosys\n"
            "  help                              print this text\n"
@@ -372,6 +239,8 @@ int main(int argc, char** argv)
         std::string command = argv[1];
         if (command == "map-check")
             return map_check(argc - 1, argv + 1);
+        if (command == "step-limits")
+            return step_limits(argc - 1, argv + 1);
         if (command == "copy-rows") {
             if (argc != 5)
                 fail("usage: headtail copy-rows KIND ROWS PENDING");

@@ -29,8 +29,11 @@ const double flat = 1e-14;          // shortest top of a pulse
 
 // bisection and criteria
 const double reference = 2e-9;      // x of every reference run
-const double width = 0.5e-9;        // bracket, 0.49 ps after 10 halvings
-const int iterations = 10;
+const double width = 0.5e-9;        // window, 0.49 ps after 10 halvings
+const double half = 2e-12;          // a neighbour's bracket, 0.5 ps after 3 halvings
+// 0.5 ps and 0.1% more, so that a bracket halved down to exactly 0.5 ps is not halved again
+const double resolution = 0.5005e-12;
+const int widenings = 6;            // the last step is 256 ps, past the window
 const double delay_limit = 1.1;
 const double band_share = 0.1;
 
@@ -205,7 +208,185 @@ std::vector<double> constraint_slews(const std::vector<double>& slew_index)
 
 double reference_x(SweepKind) { return reference; }
 double bracket_width() { return width; }
-int bisection_iterations() { return iterations; }
+double bracket_half() { return half; }
+double bisection_resolution() { return resolution; }
+int bracket_widenings() { return widenings; }
+
+std::vector<Neighbours> table_neighbours(size_t rows, size_t columns)
+{
+    std::vector<Neighbours> out(rows * columns);
+    for (size_t i = 0; i < rows; ++i)
+        for (size_t m = 0; m < columns; ++m) {
+            Neighbours& n = out[i * columns + m];
+            if (m > 0) {
+                n.along = static_cast<int>(i * columns + m - 1);
+                if (i > 0) {
+                    n.across = static_cast<int>((i - 1) * columns + m);
+                    n.corner = static_cast<int>((i - 1) * columns + m - 1);
+                }
+            } else if (i > 0) {
+                n.along = static_cast<int>((i - 1) * columns);
+            }
+        }
+    return out;
+}
+
+std::vector<Neighbours> chain_neighbours(size_t points)
+{
+    std::vector<Neighbours> out(points);
+    for (size_t k = 1; k < points; ++k)
+        out[k].along = static_cast<int>(k - 1);
+    return out;
+}
+
+namespace {
+
+int halvings_of(double from, double to)
+{
+    int count = 0;
+    while (from > to) {
+        from /= 2;
+        ++count;
+    }
+    return count;
+}
+
+}  // namespace
+
+int BisectionPlan::trial_limit() const
+{
+    return 3 + widenings + halvings_of(width, resolution);
+}
+
+int BisectionPlan::expected_trials() const
+{
+    int whole = 3 + halvings_of(width, resolution);
+    int near = 4 + halvings_of(2 * half, resolution);
+    int total = 0;
+    for (const Neighbours& n : neighbours)
+        total += n.along < 0 ? whole : near;
+    return total;
+}
+
+PointSearch::PointSearch(const BisectionPlan& plan, size_t point, const std::vector<double>& answers)
+    : plan_(plan), point_(point)
+{
+    low_ = plan.lows.at(point);
+    high_ = low_ + plan.width;
+    const Neighbours& n = plan.neighbours.at(point);
+    if (n.along < 0) {
+        fail_ = low_;
+        pass_ = high_;
+        step_ = plan.width;
+        return;
+    }
+    double centre = answers.at(n.along);
+    if (n.across >= 0)
+        centre = centre + answers.at(n.across) - answers.at(n.corner);
+    if (centre < low_ + plan.half)
+        centre = low_ + plan.half;
+    if (centre > high_ - plan.half)
+        centre = high_ - plan.half;
+    fail_ = centre - plan.half;
+    pass_ = centre + plan.half;
+    step_ = 2 * plan.half;
+}
+
+PointSearch::Role PointSearch::role() const
+{
+    if (trials_ == 0)
+        return Role::reference;
+    if (!known_pass_)
+        return Role::pass_end;
+    if (!known_fail_)
+        return Role::fail_end;
+    return Role::middle;
+}
+
+double PointSearch::x() const
+{
+    switch (role()) {
+    case Role::reference: return plan_.reference_x;
+    case Role::pass_end: return pass_;
+    case Role::fail_end: return fail_;
+    default: return (pass_ + fail_) / 2;
+    }
+}
+
+std::string PointSearch::record(bool pass)
+{
+    if (!searching_)
+        fail("point " + std::to_string(point_) + " has a trial after its search ended");
+    std::string point = "point " + std::to_string(point_);
+    std::string error;
+    switch (role()) {
+    case Role::reference:
+        if (!pass)
+            error = "the reference of " + point + " fails its own criterion";
+        break;
+    case Role::pass_end:
+        if (pass) {
+            known_pass_ = true;
+        } else if (pass_ >= high_) {
+            error = point + " fails at the pass end of its window, x = " + picoseconds(pass_);
+        } else if (widened_ >= plan_.widenings) {
+            error = point + " fails at the pass end of its bracket after " + std::to_string(widened_) +
+                    " widenings, x = " + picoseconds(pass_);
+        } else {
+            fail_ = pass_;
+            known_fail_ = true;
+            step_ = 2 * step_;
+            pass_ = fail_ + step_;
+            if (pass_ > high_)
+                pass_ = high_;
+            ++widened_;
+        }
+        break;
+    case Role::fail_end:
+        if (!pass) {
+            known_fail_ = true;
+        } else if (fail_ <= low_) {
+            error = point + " passes at the fail end of its window, x = " + picoseconds(fail_);
+        } else if (widened_ >= plan_.widenings) {
+            error = point + " passes at the fail end of its bracket after " + std::to_string(widened_) +
+                    " widenings, x = " + picoseconds(fail_);
+        } else {
+            pass_ = fail_;
+            known_pass_ = true;
+            step_ = 2 * step_;
+            fail_ = pass_ - step_;
+            if (fail_ < low_)
+                fail_ = low_;
+            ++widened_;
+        }
+        break;
+    case Role::middle:
+        (pass ? pass_ : fail_) = (pass_ + fail_) / 2;
+        break;
+    }
+    ++trials_;
+    if (!error.empty())
+        searching_ = false;
+    if (known_pass_ && known_fail_ && pass_ - fail_ <= plan_.resolution)
+        searching_ = false;
+    if (searching_ && trials_ >= plan_.trial_limit()) {
+        error = point + " has run all " + std::to_string(plan_.trial_limit()) + " of its trials";
+        searching_ = false;
+    }
+    return error;
+}
+
+int counted_trials(const std::string& lines)
+{
+    int count = 0;
+    std::size_t at = 0;
+    while ((at = lines.find("HC try ", at)) != std::string::npos) {
+        if (at == 0 || lines[at - 1] == '\n')
+            ++count;
+        at += 7;
+    }
+    return count;
+}
 
 // Each kind of constraint of sg13g2_dfrbp_1 lies inside one half-nanosecond bracket at every slew
 // of the index, with 100 ps or more to spare at its extremes in run
@@ -301,25 +482,43 @@ std::vector<ConstraintSweep> constraint_sweeps(const CellDescription& cell)
 std::string bisection_control(const std::string& decks, const BisectionPlan& plan, const std::vector<Point>& slews,
                               const BisectionParts& parts)
 {
-    if (slews.empty() || slews.size() != plan.lows.size())
-        fail("a bisection deck needs one bracket for each of its points");
+    if (slews.empty() || slews.size() != plan.lows.size() || slews.size() != plan.neighbours.size())
+        fail("a bisection deck needs one window and one set of neighbours for each of its points");
     if (!(plan.width > 0) || plan.width > 1e-9 * (1 + 1e-12))
         fail("a bracket must be wider than 0 and at most 1 ns, not " + picoseconds(plan.width));
-    if (plan.iterations < 1)
-        fail("a bisection needs at least one iteration");
-    std::vector<double> constrained, clock;
+    if (!(plan.resolution > 0) || !(plan.half > 0) || 2 * plan.half > plan.width || plan.widenings < 0)
+        fail("a bisection needs a resolution, a neighbour's bracket inside its window and a widening count");
+    std::vector<double> constrained, clock, along, across, corner;
     for (const auto& [a, b] : slews) {
         constrained.push_back(a);
         clock.push_back(b);
+    }
+    for (size_t k = 0; k < plan.neighbours.size(); ++k) {
+        const Neighbours& n = plan.neighbours[k];
+        int point = static_cast<int>(k);
+        bool valid = n.along < point && (n.across < 0) == (n.corner < 0) && n.across < point && n.corner < point &&
+                     (n.along >= 0 || n.across < 0);
+        if (!valid)
+            fail("point " + std::to_string(k) + " is predicted from points that do not come before it");
+        along.push_back(n.along);
+        across.push_back(n.across);
+        corner.push_back(n.corner);
     }
     const Criterion& c = plan.criterion;
     std::map<std::string, std::string> values{
         {"constrained_slews", spice_list(constrained)},
         {"clock_slews", spice_list(clock)},
         {"bracket_lows", spice_list(plan.lows)},
+        {"along", spice_list(along)},
+        {"across", spice_list(across)},
+        {"corner", spice_list(corner)},
+        {"answers", spice_list(std::vector<double>(slews.size(), 0.0))},
         {"points", std::to_string(slews.size())},
-        {"iterations", std::to_string(plan.iterations)},
+        {"trial_limit", std::to_string(plan.trial_limit())},
         {"bracket_width", spice_number(plan.width)},
+        {"half_width", spice_number(plan.half)},
+        {"resolution", spice_number(plan.resolution)},
+        {"widenings", std::to_string(plan.widenings)},
         {"reference_x", spice_number(plan.reference_x)},
         {"vold", spice_number(c.vold)},
         {"vnew", spice_number(c.vnew)},
@@ -337,20 +536,40 @@ std::string bisection_control(const std::string& decks, const BisectionPlan& pla
     return render_template_file(decks + "/bisection.inc", values);
 }
 
-BisectionPlan constraint_plan(const CharacterizeSetup& setup, const ConstraintSweep& sweep, const std::vector<Point>& points)
+SpiceJob bisection_job(const std::string& name, const std::string& deck, const BisectionPlan& plan)
 {
+    SpiceJob job;
+    job.name = name;
+    job.tag = "HC";
+    job.deck = deck;
+    job.points = static_cast<int>(plan.lows.size());
+    job.transients = plan.expected_trials();
+    job.count = counted_trials;
+    job.check = [plan](const std::string& lines, const std::string& source) { read_bisection(lines, plan, source); };
+    job.refuse = {"Warning", "warning"};
+    return job;
+}
+
+BisectionPlan constraint_plan(const CharacterizeSetup& setup, const ConstraintSweep& sweep, const std::vector<Point>& points,
+                              const std::vector<Neighbours>& neighbours)
+{
+    if (neighbours.size() != points.size())
+        fail("a bisection plan needs the neighbours of each of its " + std::to_string(points.size()) + " points");
     BisectionPlan plan;
     for (const auto& [constrained, clock] : points)
         plan.lows.push_back(bracket_low(sweep.kind, constrained, clock));
+    plan.neighbours = neighbours;
     plan.width = width;
-    plan.iterations = iterations;
+    plan.half = half;
+    plan.resolution = resolution;
+    plan.widenings = widenings;
     plan.reference_x = reference_x(sweep.kind);
     plan.criterion = criterion_of(sweep, setup.vdd);
     return plan;
 }
 
 std::string constraint_deck(const CharacterizeSetup& setup, const CellDescription& cell, const ConstraintSweep& sweep,
-                            const std::vector<Point>& points)
+                            const std::vector<Point>& points, const BisectionPlan& plan, double step_limit)
 {
     const LibertyHeader& header = setup.header;
     // the ramps and the edge times assume the kit's thresholds
@@ -403,10 +622,10 @@ std::string constraint_deck(const CharacterizeSetup& setup, const CellDescriptio
     }
     instance += " " + cell.name;
 
+    if (!(step_limit > 0))
+        fail("a constraint deck needs a positive step limit");
     Stimulus stimulus = stimulus_of(sweep);
-    BisectionPlan plan = constraint_plan(setup, sweep, points);
     const Criterion& c = plan.criterion;
-    double step_limit = setup.grid.step_limit;
     std::string print_step = spice_number(std::min(step_limit, 1e-12));
     double vhalf = (c.vnew > c.vold ? header.output_threshold_rise() : header.output_threshold_fall()) * setup.vdd;
     double vsettled = c.vnew > c.vold ? setup.vdd - c.vband : c.vband;
@@ -420,17 +639,12 @@ std::string constraint_deck(const CharacterizeSetup& setup, const CellDescriptio
         "  alterparam sk = $&sk\n"
         "  let trc = sc / 0.6\n"
         "  let trk = sk / 0.6\n"
-        "  * maximum step: a tenth of the fastest ramp, at most the step limit\n"
         "  let trmax = trc\n"
-        "  let tmax = trc / 10\n"
         "  if trk gt trc\n"
         "    let trmax = trk\n"
-        "  else\n"
-        "    let tmax = trk / 10\n"
         "  end\n"
-        "  if tmax gt " + spice_number(step_limit) + "\n"
-        "    let tmax = " + spice_number(step_limit) + "\n"
-        "  end\n"
+        "  * a pass or fail needs no fine crossing time, so the step is the bisection's own limit\n"
+        "  let tmax = " + spice_number(step_limit) + "\n"
         "  let tc = " + spice_number(prime + edge_delay) + "\n"
         "  let tpre = tc - " + stimulus.edge_ramp + " / 2";
     parts.transient =
@@ -490,15 +704,18 @@ std::string constraint_deck(const CharacterizeSetup& setup, const CellDescriptio
 std::vector<BisectionPoint> read_bisection(const std::string& lines, const BisectionPlan& plan, const std::string& source)
 {
     const Criterion& c = plan.criterion;
-    const int trials = plan.iterations + 3;
+    const int limit = plan.trial_limit();
     const int points = static_cast<int>(plan.lows.size());
+    if (plan.neighbours.size() != plan.lows.size())
+        fail(source + ": the plan gives neighbours for " + std::to_string(plan.neighbours.size()) + " of its " +
+             std::to_string(points) + " points");
     std::vector<RecordForm> forms{
         {"try", 2, {{"x", "qpre", "qend", "qext", "pass"}, {"x", "qpre", "qend", "qext", "delay", "settle", "pass"}}},
         {"answer", 1, {{"x"}}},
     };
     auto records = parse_records(lines, "HC", forms, source);
 
-    std::vector<std::vector<std::optional<Trial>>> tried(points, std::vector<std::optional<Trial>>(trials));
+    std::vector<std::vector<std::optional<Trial>>> tried(points, std::vector<std::optional<Trial>>(limit));
     std::vector<std::optional<std::pair<double, int>>> answers(points);
     for (const TaggedRecord& record : records) {
         int k = record.indexes[0];
@@ -512,9 +729,9 @@ std::vector<BisectionPoint> read_bisection(const std::string& lines, const Bisec
             continue;
         }
         int n = record.indexes[1];
-        if (n >= trials)
+        if (n >= limit)
             fail_at(source, record.line, "point " + std::to_string(k) + " has a trial " + std::to_string(n) + " past its " +
-                                             std::to_string(trials) + " trials");
+                                             std::to_string(limit) + " trials");
         if (tried[k][n])
             fail_at(source, record.line, "trial " + std::to_string(n) + " of point " + std::to_string(k) + " is printed twice");
         if (answers[k])
@@ -537,26 +754,23 @@ std::vector<BisectionPoint> read_bisection(const std::string& lines, const Bisec
         tried[k][n] = trial;
     }
 
+    // each point's search replayed from its own verdicts, in the deck's order
     std::vector<BisectionPoint> result(points);
+    std::vector<double> found(points, 0.0);
     for (int k = 0; k < points; ++k) {
         std::string point = "point " + std::to_string(k);
-        int count = 0;
-        for (const auto& trial : tried[k])
-            count += trial ? 1 : 0;
-        if (count != trials)
-            fail_at(source, 0, point + " has " + std::to_string(count) + " of its " + std::to_string(trials) + " trials");
-        if (!answers[k])
-            fail_at(source, 0, point + " has no answer");
-
-        double lo = plan.lows[k], hi = lo + plan.width;
-        double xpass = hi, xfail = lo;
+        PointSearch search(plan, static_cast<size_t>(k), found);
         double dref = 0;
-        for (int n = 0; n < trials; ++n) {
+        int n = 0;
+        for (; n < limit && search.searching(); ++n) {
+            if (!tried[k][n])
+                fail_at(source, 0, point + " has no trial " + std::to_string(n) + ", although its search goes on");
             const Trial& trial = *tried[k][n];
             std::string where = point + " trial " + std::to_string(n);
-            double expected = n == 0 ? plan.reference_x : n == 1 ? hi : n == 2 ? lo : 0.5 * (xpass + xfail);
+            double expected = search.x();
             if (!same_x(trial.x, expected))
-                fail_at(source, 0, where + " ran at x = " + picoseconds(trial.x) + ", but the bisection puts it at " + picoseconds(expected));
+                fail_at(source, 0, where + " ran at x = " + picoseconds(trial.x) + ", but the search puts it at " +
+                                       picoseconds(expected));
 
             // the state that the priming edge or the clear pin set
             if (within(trial.qpre, c.vold, c.vband) < 0) {
@@ -582,28 +796,26 @@ std::vector<BisectionPoint> read_bisection(const std::string& lines, const Bisec
             if ((pass == 1 && !trial.pass) || (pass == -1 && trial.pass))
                 fail_at(source, 0, where + " has the verdict pass=" + std::to_string(trial.pass ? 1 : 0) +
                                        ", which its own figures contradict");
+            if (n == 0 && trial.pass && c.timed)
+                dref = trial.delay;
 
-            if (n == 0) {
-                if (!trial.pass)
-                    fail_at(source, 0, point + ": the reference at x = " + picoseconds(trial.x) + " fails its own criterion");
-                if (c.timed)
-                    dref = trial.delay;
-            } else if (n == 1 && !trial.pass) {
-                fail_at(source, 0, point + ": the bracket " + picoseconds(lo) + " to " + picoseconds(hi) +
-                                       " does not hold the answer, its pass end fails");
-            } else if (n == 2 && trial.pass) {
-                fail_at(source, 0, point + ": the bracket " + picoseconds(lo) + " to " + picoseconds(hi) +
-                                       " does not hold the answer, its fail end passes");
-            } else if (n >= 3) {
-                (trial.pass ? xpass : xfail) = expected;
-            }
+            std::string error = search.record(trial.pass);
+            if (!error.empty())
+                fail_at(source, 0, error);
             result[k].trials.push_back(trial);
         }
-        if (!same_x(answers[k]->first, xpass))
+        if (n < limit && tried[k][n])
+            fail_at(source, 0, point + " has a trial " + std::to_string(n) + " after its search ended");
+        if (!answers[k])
+            fail_at(source, 0, point + " has no answer");
+        if (!same_x(answers[k]->first, search.pass_end()))
             fail_at(source, answers[k]->second, point + " answers " + picoseconds(answers[k]->first) +
-                                                    ", which is not its last passing x, " + picoseconds(xpass));
-        result[k].answer = xpass;
-        result[k].failing = xfail;
+                                                    ", which is not the pass end of its last bracket, " +
+                                                    picoseconds(search.pass_end()));
+        result[k].answer = search.pass_end();
+        result[k].failing = search.fail_end();
+        result[k].widened = search.widened();
+        found[k] = search.pass_end();
     }
     return result;
 }
@@ -653,6 +865,67 @@ Worst unseen_worst_1d(const std::vector<double>& slews, const std::vector<double
     return worst_of(comparisons, bound);
 }
 
+std::vector<StepLimitMove> measure_step_limits(const CharacterizeSetup& setup, const CellDescription& cell,
+                                               const std::vector<double>& limits, SpiceRunner& runner)
+{
+    if (limits.empty())
+        fail("no step limit to measure");
+    std::vector<double> slews = constraint_slews(setup.slew_index);
+    std::vector<double> all{setup.grid.fine_step};
+    all.insert(all.end(), limits.begin(), limits.end());
+    std::vector<SpiceJob> jobs;
+    std::vector<BisectionPlan> plans;
+    std::vector<StepLimitMove> moves;
+    for (const ConstraintSweep& sweep : constraint_sweeps(cell))
+        for (double slew : {slews.front(), slews.back()}) {
+            std::pair<double, double> point{slew, slew};
+            BisectionPlan plan = constraint_plan(setup, sweep, {point}, chain_neighbours(1));
+            plan.resolution = plan.width / 16384 * 1.001;
+            for (double limit : all) {
+                char name[200];
+                std::snprintf(name, sizeof name, "%s/%s/%.0f ps/step %.1f ps", cell.name.c_str(), sweep.name().c_str(),
+                              slew * 1e12, limit * 1e12);
+                jobs.push_back(bisection_job(name, constraint_deck(setup, cell, sweep, {point}, plan, limit), plan));
+                plans.push_back(plan);
+            }
+            for (double limit : limits)
+                moves.push_back({sweep.name(), slew, limit, 0, 0});
+        }
+    auto results = runner.run(jobs);
+    for (size_t j = 0; j < jobs.size(); ++j)
+        if (!results[j].ok)
+            fail(jobs[j].name + ": " + results[j].error);
+    size_t per_point = all.size();
+    for (size_t point = 0; point * per_point < jobs.size(); ++point) {
+        double fine = read_bisection(results[point * per_point].lines, plans[point * per_point], jobs[point * per_point].name)
+                          .at(0)
+                          .answer;
+        for (size_t m = 1; m < per_point; ++m) {
+            size_t j = point * per_point + m;
+            StepLimitMove& move = moves[point * limits.size() + m - 1];
+            move.fine = fine;
+            move.answer = read_bisection(results[j].lines, plans[j], jobs[j].name).at(0).answer;
+        }
+    }
+    return moves;
+}
+
+double largest_holding_limit(const std::vector<StepLimitMove>& moves, double agreement)
+{
+    if (moves.empty())
+        fail("no step limit was measured");
+    std::map<double, bool> holds;
+    for (const StepLimitMove& move : moves) {
+        auto [entry, added] = holds.emplace(move.limit, true);
+        entry->second = entry->second && std::fabs(move.move()) <= agreement;
+    }
+    double largest = 0;
+    for (const auto& [limit, held] : holds)
+        if (held)
+            largest = std::max(largest, limit);
+    return largest;
+}
+
 ConstraintModels characterize_constraints(const CharacterizeSetup& setup, const CellDescription& cell, SpiceRunner& runner,
                                           std::ostream& log)
 {
@@ -665,11 +938,16 @@ ConstraintModels characterize_constraints(const CharacterizeSetup& setup, const 
     const std::vector<double>& pulse_slews = setup.slew_index;
     std::vector<double> pulse_unseen = fraction_points(pulse_slews, 0.71);
 
-    // one deck for the grid and one for the unseen points of every sweep
+    // for every sweep, one deck for the grid, one for the unseen points, and its fastest point again
+    // at the fine step
+    enum Part { grid_part, unseen_part, step_part };
+    const char* part_names[] = {"grid", "unseen", "fine step"};
     struct Work {
         ConstraintSweep sweep;
         std::vector<Point> grid, fresh;
         std::vector<double> grid_answers, fresh_answers;
+        double fine_answer = 0;
+        long transients[3] = {0, 0, 0};
         bool ok = true;
     };
     std::vector<Work> works;
@@ -678,11 +956,14 @@ ConstraintModels characterize_constraints(const CharacterizeSetup& setup, const 
     for (const ConstraintSweep& sweep : sweeps) {
         Work work;
         work.sweep = sweep;
+        std::vector<Neighbours> grid_neighbours, fresh_neighbours;
         if (is_pulse(sweep.kind)) {
             for (double a : pulse_slews)
                 work.grid.emplace_back(a, a);
             for (double a : pulse_unseen)
                 work.fresh.emplace_back(a, a);
+            grid_neighbours = chain_neighbours(work.grid.size());
+            fresh_neighbours = chain_neighbours(work.fresh.size());
         } else {
             for (double a : slews)
                 for (double b : slews)
@@ -690,30 +971,32 @@ ConstraintModels characterize_constraints(const CharacterizeSetup& setup, const 
             for (double a : unseen)
                 for (double b : unseen)
                     work.fresh.emplace_back(a, b);
+            grid_neighbours = table_neighbours(slews.size(), slews.size());
+            fresh_neighbours = table_neighbours(unseen.size(), unseen.size());
         }
-        for (int part = 0; part < 2; ++part) {
-            const std::vector<Point>& points = part == 0 ? work.grid : work.fresh;
-            BisectionPlan plan = constraint_plan(setup, sweep, points);
-            SpiceJob job;
-            job.name = cell.name + "/" + sweep.name() + (part == 0 ? "/grid" : "/unseen");
-            job.tag = "HC";
-            job.deck = constraint_deck(setup, cell, sweep, points);
-            job.points = static_cast<int>(points.size());
-            job.transients = job.points * (plan.iterations + 3);
-            job.check = [plan](const std::string& lines, const std::string& source) { read_bisection(lines, plan, source); };
-            job.refuse = {"Warning", "warning"};
-            jobs.push_back(job);
+        for (int part : {grid_part, unseen_part, step_part}) {
+            std::vector<Point> points = part == grid_part ? work.grid : part == unseen_part ? work.fresh
+                                                                                            : std::vector<Point>{work.grid.front()};
+            std::vector<Neighbours> neighbours = part == grid_part ? grid_neighbours
+                                                 : part == unseen_part ? fresh_neighbours
+                                                                       : chain_neighbours(1);
+            double step = part == step_part ? setup.grid.fine_step : setup.grid.bisection_step_limit;
+            BisectionPlan plan = constraint_plan(setup, sweep, points, neighbours);
+            jobs.push_back(bisection_job(cell.name + "/" + sweep.name() + "/" + part_names[part],
+                                         constraint_deck(setup, cell, sweep, points, plan, step), plan));
             plans.push_back(plan);
         }
         works.push_back(work);
     }
 
-    RunCounts before = runner.counts();
-    auto results = runner.run(jobs);
-    models.transients_started = runner.counts().transients_started - before.transients_started;
-    models.transients_cached = runner.counts().transients_cached - before.transients_cached;
+    RunCounts counts;
+    auto results = runner.run(jobs, &counts);
+    models.transients_started = counts.transients_started;
+    models.transients_cached = counts.transients_cached;
     for (size_t j = 0; j < jobs.size(); ++j) {
-        Work& work = works[j / 2];
+        Work& work = works[j / 3];
+        int part = static_cast<int>(j % 3);
+        work.transients[part] = results[j].transients;
         if (!results[j].ok) {
             work.ok = false;
             models.errors.push_back(jobs[j].name + ": " + results[j].error);
@@ -721,7 +1004,11 @@ ConstraintModels characterize_constraints(const CharacterizeSetup& setup, const 
             continue;
         }
         auto points = read_bisection(results[j].lines, plans[j], jobs[j].name);
-        auto& answers = j % 2 == 0 ? work.grid_answers : work.fresh_answers;
+        if (part == step_part) {
+            work.fine_answer = points.at(0).answer;
+            continue;
+        }
+        auto& answers = part == grid_part ? work.grid_answers : work.fresh_answers;
         for (const BisectionPoint& point : points)
             answers.push_back(point.answer);
     }
@@ -744,6 +1031,28 @@ ConstraintModels characterize_constraints(const CharacterizeSetup& setup, const 
         if (!worst.holds())
             models.misses.push_back(what + " misses at " + worst.at.where + " by " + picoseconds(worst.error) + " against " +
                                     picoseconds(worst.allowed));
+    };
+
+    // the fastest point at the bisection's step limit against the fine step, and the transients
+    auto report_sweep = [&](const Work& work) {
+        double change = work.grid_answers.front() - work.fine_answer;
+        bool holds = std::fabs(change) <= setup.grid.step_agreement;
+        char line[400];
+        std::snprintf(line, sizeof line,
+                      "step %s %s at slews %.2f ps and %.2f ps: %.2f ps at the %.2f ps step limit, %.2f ps at %.2f ps, "
+                      "change %+.2f ps of allowed %.2f ps -> %s\n",
+                      cell.name.c_str(), work.sweep.name().c_str(), work.grid.front().first * 1e12,
+                      work.grid.front().second * 1e12, work.grid_answers.front() * 1e12,
+                      setup.grid.bisection_step_limit * 1e12, work.fine_answer * 1e12, setup.grid.fine_step * 1e12,
+                      change * 1e12, setup.grid.step_agreement * 1e12, holds ? "ok" : "MISS");
+        log << line;
+        if (!holds)
+            models.misses.push_back(work.sweep.name() + ": the " + picoseconds(setup.grid.fine_step) +
+                                    " step moves its fastest point by " + picoseconds(change) + " against " +
+                                    picoseconds(setup.grid.step_agreement));
+        log << "transients " << cell.name << " " << work.sweep.name() << ": " << work.transients[grid_part] << " grid ("
+            << work.grid.size() << " points), " << work.transients[unseen_part] << " unseen (" << work.fresh.size()
+            << " points), " << work.transients[step_part] << " fine step\n";
     };
 
     for (const CellConstraint& constraint : cell.constraints)
@@ -777,6 +1086,7 @@ ConstraintModels characterize_constraints(const CharacterizeSetup& setup, const 
                 print_row(label, row);
             }
             report(what, table.unseen);
+            report_sweep(work);
             models.tables.push_back(table);
         }
 
@@ -796,6 +1106,7 @@ ConstraintModels characterize_constraints(const CharacterizeSetup& setup, const 
             log << "pulse case " << cell.name << " " << work.sweep.name() << " in ps\n";
             print_row("slew", pulse_slews);
             print_row("width", work.grid_answers);
+            report_sweep(work);
         }
         if (!complete || grid_cases.empty())
             continue;

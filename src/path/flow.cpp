@@ -79,7 +79,7 @@ PathDecks path_decks(const CharacterizeSetup& setup, const PathPlan& plan, const
 // ngspice figures of every path, with the setup figures of the setup decks that passed. A setup deck
 // that fails leaves its paths without setup figures, so each of them fails the slack gate by name
 // and the other paths are still judged; its message goes to search_failures.
-std::map<std::string, PathTiming> simulate_paths(const CharacterizeSetup& setup, const PathPlan& plan,
+std::map<std::string, PathTiming> simulate_path_decks(const CharacterizeSetup& setup, const PathPlan& plan,
                                                  const std::vector<Path>& paths, PathDecks& decks,
                                                  SpiceRunner& runner, std::vector<std::string>& search_failures,
                                                  std::ostream& log)
@@ -407,10 +407,24 @@ std::string path_report(const CharacterizeSetup& setup, const Plan& plan, const 
 
 }  // namespace
 
-PathRun run_paths(const CharacterizeSetup& setup, const Plan& plan, const std::vector<WireFamily>& families,
-                  const std::vector<CellDescription>& cells, const std::string& liberty,
-                  const std::set<std::string>& liberty_cells, const std::string& folder, const std::string& run,
-                  const std::string& command, SpiceRunner& runner, std::ostream& log)
+PathSimulation simulate_paths(const CharacterizeSetup& setup, const Plan& plan, const std::vector<WireFamily>& families,
+                              const std::vector<CellDescription>& cells, SpiceRunner& runner)
+{
+    PathSimulation simulation;
+    simulation.planned = plan_paths(plan.paths, families, cells);
+    if (simulation.planned.empty())
+        return simulation;
+    PathDecks decks = path_decks(setup, plan.paths, simulation.planned);
+    std::ostringstream log;
+    simulation.ngspice =
+        simulate_path_decks(setup, plan.paths, simulation.planned, decks, runner, simulation.search_failures, log);
+    simulation.log = log.str();
+    return simulation;
+}
+
+PathRun run_paths(const CharacterizeSetup& setup, const Plan& plan, const PathSimulation& simulation,
+                  const std::string& liberty, const std::set<std::string>& liberty_cells, const std::string& folder,
+                  const std::string& run, const std::string& command, std::ostream& log)
 {
     const Bounds& bounds = setup.bounds;
     check_signoff_calculator(bounds.delay_calculator, plan.bounds);
@@ -420,7 +434,8 @@ PathRun run_paths(const CharacterizeSetup& setup, const Plan& plan, const std::v
         pending_keys.insert(row.key);
 
     // paths whose cells are all in the written Liberty, before any view is written
-    std::vector<Path> planned = plan_paths(plan.paths, families, cells);
+    log << simulation.log;
+    const std::vector<Path>& planned = simulation.planned;
     std::set<std::string> scope;
     for (const Path& path : planned)
         scope.insert(path.key());
@@ -432,13 +447,13 @@ PathRun run_paths(const CharacterizeSetup& setup, const Plan& plan, const std::v
     for (const Path& path : paths)
         by_name[path.name()] = path;
 
-    std::vector<std::string> search_failures;
+    const std::vector<std::string>& search_failures = simulation.search_failures;
     PathComparisons compared;
     std::vector<PathVerdict> verdicts;
     if (!paths.empty()) {
-        PathDecks decks = path_decks(setup, plan.paths, paths);
-        std::map<std::string, PathTiming> ngspice =
-            simulate_paths(setup, plan.paths, paths, decks, runner, search_failures, log);
+        std::map<std::string, PathTiming> ngspice;
+        for (const Path& path : paths)
+            ngspice[path.name()] = simulation.ngspice.at(path.name());
         std::string views = write_path_views(setup, plan.paths, paths, folder);
         StaPathResults timed = time_paths(paths, liberty, folder, views);
         compared = compare_every_calculator(paths, by_name, ngspice, timed, bounds);

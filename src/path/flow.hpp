@@ -6,10 +6,12 @@
 
 #include "characterize/combinational.hpp"
 #include "plan/cell.hpp"
+#include "path/path.hpp"
 #include "plan/plan.hpp"
 #include "spice/runner.hpp"
 #include "wire/family.hpp"
 
+#include <map>
 #include <ostream>
 #include <set>
 #include <string>
@@ -24,11 +26,22 @@ struct PathRun {
     std::string rows;        // pending rows of the paths that miss under the sign-off calculator
 };
 
-// liberty_cells are the cells the written library holds; a path naming another is dropped before
-// any view is written and must stand under that cell's presence row of the pending list.
-PathRun run_paths(const CharacterizeSetup& setup, const Plan& plan, const std::vector<WireFamily>& families,
-                  const std::vector<CellDescription>& cells, const std::string& liberty,
-                  const std::set<std::string>& liberty_cells, const std::string& folder, const std::string& run,
-                  const std::string& command, SpiceRunner& runner, std::ostream& log);
+// ngspice figures of every planned path with its setup searches, which need no Liberty. A setup
+// deck that fails leaves its paths without setup figures and its message in search_failures.
+struct PathSimulation {
+    std::vector<Path> planned;
+    std::map<std::string, PathTiming> ngspice;
+    std::vector<std::string> search_failures;
+    std::string log;
+};
+PathSimulation simulate_paths(const CharacterizeSetup& setup, const Plan& plan, const std::vector<WireFamily>& families,
+                              const std::vector<CellDescription>& cells, SpiceRunner& runner);
+
+// liberty is the library to time with and liberty_cells the cells it holds; a path naming another is
+// dropped before any view is written and must stand under that cell's presence row of the pending
+// list.
+PathRun run_paths(const CharacterizeSetup& setup, const Plan& plan, const PathSimulation& simulation,
+                  const std::string& liberty, const std::set<std::string>& liberty_cells, const std::string& folder,
+                  const std::string& run, const std::string& command, std::ostream& log);
 
 }  // namespace headtail

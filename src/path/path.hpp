@@ -85,7 +85,7 @@ std::vector<Path> plan_paths(const PathPlan& plan, const std::vector<WireFamily>
                              const std::vector<CellDescription>& cells);
 
 // Paths whose cells the written Liberty holds, and for each path left out the cell that is missing
-// and its presence row (headtail:liberty:CELL/CORNER/present), which the pending list must hold.
+// and its presence row (library:liberty:CELL/CORNER/present), which the pending list must hold.
 struct PathSelection {
     std::vector<Path> kept;
     std::vector<std::string> dropped;             // one line for each path left out

@@ -43,7 +43,7 @@ BisectionPlan path_setup_plan(const CharacterizeSetup& setup, size_t points, boo
 {
     ConstraintSweep sweep{SweepKind::setup, "D", "CLK", rising};
     std::vector<std::pair<double, double>> slews(points, {0, 0});
-    return constraint_plan(setup, sweep, slews);
+    return constraint_plan(setup, sweep, slews, chain_neighbours(points));
 }
 
 std::string path_setup_deck(const CharacterizeSetup& setup, const std::vector<Path>& paths, double clock_slew,
@@ -106,7 +106,7 @@ std::string path_setup_deck(const CharacterizeSetup& setup, const std::vector<Pa
         "  * every capture edge of the bisection follows the capture pin's crossing by x\n"
         "  let tdata = tpin\n"
         "  alterparam tdata = $&tdata\n"
-        "  let tpre = tdata + xlo - tr / 2\n"
+        "  let tpre = tdata + wlo - tr / 2\n"
         "  destroy all";
     parts.transient =
         "    alterparam x = $&x\n"
@@ -212,14 +212,14 @@ PathSetupJobs path_setup_jobs(const CharacterizeSetup& setup, const std::vector<
     for (const std::vector<Path>& group : path_deck_groups(paths))
         for (bool rising : {true, false}) {
             BisectionPlan plan = path_setup_plan(setup, group.size(), rising);
-            SpiceJob job;
-            job.name = "setup/" + std::string(rising ? "rise/" : "fall/") + group_name(group.front(), segments);
-            job.tag = "HC";
+            SpiceJob job = bisection_job("setup/" + std::string(rising ? "rise/" : "fall/") +
+                                             group_name(group.front(), segments),
+                                         path_setup_deck(setup, group, clock_slew, segments, rising), plan);
             job.record_tag = "HP";
-            job.deck = path_setup_deck(setup, group, clock_slew, segments, rising);
-            job.points = static_cast<int>(group.size());
-            // the arrival run, the reference, both ends of the bracket and the halvings
-            job.transients = job.points * (plan.iterations + 4);
+            // an arrival run before each point's search
+            int points = job.points;
+            job.transients += points;
+            job.count = [points](const std::string& lines) { return counted_trials(lines) + points; };
             job.check = [plan, header, vdd, group, rising](const std::string& lines, const std::string& source) {
                 read_path_setup(lines, plan, header, vdd, group, rising, source);
             };

@@ -3,6 +3,7 @@
 #include "kit/error.hpp"
 
 #include <algorithm>
+#include <set>
 #include <toml++/toml.hpp>
 
 namespace headtail {
@@ -101,9 +102,69 @@ PathPlan read_path_plan(const toml::table& table, const Plan& plan, const std::s
     return paths;
 }
 
+// [library]: characterise every cell and take the sample of another plan, or characterise a sample
+// of this plan's own and time with a committed library
+Plan read_plan_at(const std::string& path, int depth);
+
+LibraryPlan read_library_plan(const toml::table& table, const Plan& plan, const std::string& path, int depth)
+{
+    LibraryPlan library;
+    std::string characterise = required<std::string>(table, "library.characterise", path);
+    if (characterise != "cells" && characterise != "sample")
+        fail_at(path, 0, "library.characterise must be cells or sample, not " + characterise);
+    library.sample_only = characterise == "sample";
+    bool own = static_cast<bool>(table.at_path("library.sample"));
+    bool other = static_cast<bool>(table.at_path("library.sample_plan"));
+    if (own == other)
+        fail_at(path, 0, "[library] needs either a sample or a sample_plan, not both");
+    if (own) {
+        library.sample = cell_list(table, "library.sample", plan, path);
+    } else {
+        if (library.sample_only)
+            fail_at(path, 0, "a plan that characterises its sample lists the sample itself");
+        if (depth > 0)
+            fail_at(path, 0, "a sample_plan must list its sample itself");
+        std::string other_path = required<std::string>(table, "library.sample_plan", path);
+        library.sample = read_plan_at(other_path, depth + 1).library.sample;
+        for (const std::string& cell : library.sample)
+            if (std::find(plan.cells.begin(), plan.cells.end(), cell) == plan.cells.end())
+                fail_at(path, 0, "sample cell " + cell + " of " + other_path + " is not a cell of this plan");
+    }
+    std::set<std::string> seen(library.sample.begin(), library.sample.end());
+    if (seen.size() != library.sample.size())
+        fail_at(path, 0, "library.sample names a cell twice");
+    if (table.at_path("library.timing")) {
+        if (!library.sample_only)
+            fail_at(path, 0, "only a plan that characterises its sample times with another library");
+        library.timing_folder = required<std::string>(table, "library.timing", path);
+    } else if (library.sample_only) {
+        fail_at(path, 0, "a plan that characterises its sample needs library.timing, the committed whole library");
+    }
+    return library;
+}
+
 }  // namespace
 
-Plan read_plan(const std::string& path)
+std::string whole_library_path(const std::string& build, const std::string& corner)
+{
+    return build + "/lib/" + corner + "/headtail_" + corner + ".lib";
+}
+
+std::string sample_library_path(const std::string& build, const std::string& corner)
+{
+    return build + "/lib/sample/" + corner + "/headtail_" + corner + ".lib";
+}
+
+std::string timing_library_path(const Plan& plan, const std::string& build, const std::string& corner)
+{
+    if (plan.library.sample_only)
+        return plan.library.timing_folder + "/headtail_" + corner + ".lib";
+    return whole_library_path(build, corner);
+}
+
+namespace {
+
+Plan read_plan_at(const std::string& path, int depth)
 {
     toml::table table;
     try {
@@ -163,6 +224,9 @@ Plan read_plan(const std::string& path)
     grid.step_limit = positive(table, "grid.step_limit_ps", path, 1e-12);
     if (!(grid.step_limit > grid.fine_step))
         fail_at(path, 0, "grid.step_limit_ps must be above the fine step of the step check");
+    grid.bisection_step_limit = positive(table, "grid.bisection_step_limit_ps", path, 1e-12);
+    if (!(grid.bisection_step_limit > grid.fine_step))
+        fail_at(path, 0, "grid.bisection_step_limit_ps must be above the fine step of the step check");
     grid.longest_wire_um = *std::max_element(plan.lengths_um.begin(), plan.lengths_um.end());
     if (table.contains("stages")) {
         StagePlan& stages = plan.stages;
@@ -204,7 +268,15 @@ Plan read_plan(const std::string& path)
         fail_at(path, 0, "refine_passes must be 0 or more and points_per_deck 1 or more");
     if (grid.ccs_samples < 2 || grid.ccs_window_samples < 2 * grid.ccs_samples)
         fail_at(path, 0, "ccs_samples must be 2 or more, and ccs_window_samples at least twice ccs_samples");
+    plan.library = read_library_plan(table, plan, path, depth);
     return plan;
+}
+
+}  // namespace
+
+Plan read_plan(const std::string& path)
+{
+    return read_plan_at(path, 0);
 }
 
 }  // namespace headtail

@@ -25,6 +25,7 @@ struct GridSettings {
     double capacitance_slew = 40e-12;
     double fine_step = 1e-12;
     double step_limit = 4e-12;
+    double bisection_step_limit = 4e-12;   // every transient of a constraint bisection
     double step_agreement = 0.5e-12;
     int ccs_samples = 24;               // samples of each CCS current vector
     int ccs_window_samples = 200;       // dense samples of each transition they are picked from
@@ -69,6 +70,15 @@ struct InputEdgePlan {
     bool empty() const { return launch.empty(); }
 };
 
+// What a run characterises and which library times its stages and paths. A run of every cell
+// writes the whole library and the CI sample beside it; a run of the sample alone writes the sample
+// and times with the committed whole library.
+struct LibraryPlan {
+    bool sample_only = false;
+    std::vector<std::string> sample;   // the CI sample
+    std::string timing_folder;         // the committed whole library, for a sample run
+};
+
 struct Plan {
     std::string path;
     std::string name;
@@ -83,7 +93,17 @@ struct Plan {
     StagePlan stages;                  // none where the plan has no [stages]
     PathPlan paths;                    // none where the plan has no [paths]
     InputEdgePlan input_edge;          // a ramp where the plan has no [input_edge]
+    LibraryPlan library;
+
+    // the cells that a run characterises
+    std::vector<std::string> characterised() const { return library.sample_only ? library.sample : cells; }
 };
+
+// Libraries of a corner: the whole one, the sample, and the one that the stages and paths are timed
+// with, under the build folder
+std::string whole_library_path(const std::string& build, const std::string& corner);
+std::string sample_library_path(const std::string& build, const std::string& corner);
+std::string timing_library_path(const Plan& plan, const std::string& build, const std::string& corner);
 
 Plan read_plan(const std::string& path);
 

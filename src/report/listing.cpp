@@ -189,7 +189,7 @@ std::string replace_rows(const std::string& pending, const std::string& pending_
 
 std::string presence_row(const std::string& cell, const std::string& corner)
 {
-    return "headtail:liberty:" + cell + "/" + corner + "/present";
+    return "library:liberty:" + cell + "/" + corner + "/present";
 }
 
 CellSelection select_by_cells(const std::vector<std::pair<std::string, std::vector<std::string>>>& items,

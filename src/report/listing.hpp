@@ -57,7 +57,7 @@ std::string missing_rows(const std::vector<JudgedItem>& items);
 std::string replace_rows(const std::string& pending, const std::string& pending_path, const std::string& rows,
                          const std::string& rows_path, const std::string& kind);
 
-// The presence row of a cell at a corner: headtail:liberty:CELL/CORNER/present
+// The presence row of a cell at a corner: library:liberty:CELL/CORNER/present
 std::string presence_row(const std::string& cell, const std::string& corner);
 
 // Items whose cells the written Liberty holds. Each other item is left out before any view is

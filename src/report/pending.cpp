@@ -59,11 +59,11 @@ std::vector<PendingRow> read_pending(const std::string& path)
 RowKind classify(const PendingRow& row, const std::string& path)
 {
     const std::string& key = row.key;
-    for (const char* accuracy : {"headtail:reference", "headtail:arcs", "unseen:", "median:", "paths:", "wire:",
-                                 "energy:", "accuracy:", "slack:"})
+    for (const char* accuracy : {"headtail:reference", "headtail:arcs", "library:reference", "library:arcs", "unseen:",
+                                 "median:", "paths:", "wire:", "energy:", "accuracy:", "slack:"})
         if (starts_with(key, accuracy))
             return RowKind::accuracy;
-    if (starts_with(key, "headtail:liberty:") && ends_with(key, "/present"))
+    if ((starts_with(key, "headtail:liberty:") || starts_with(key, "library:liberty:")) && ends_with(key, "/present"))
         return RowKind::presence;
     if (starts_with(key, "unbuilt:"))
         return RowKind::unbuilt;
@@ -75,9 +75,10 @@ RowKind classify(const PendingRow& row, const std::string& path)
         return RowKind::path;
     if (starts_with(key, "skip:"))
         return RowKind::skip;
-    if (starts_with(key, "headtail:"))
+    if (starts_with(key, "headtail:") || starts_with(key, "library:"))
         return RowKind::signoff;
-    fail_at(path, row.line, "row " + key + " is of no known kind (unbuilt:, budget:, stage:, path:, skip:, headtail: or an accuracy key)");
+    fail_at(path, row.line, "row " + key + " is of no known kind (unbuilt:, budget:, stage:, path:, skip:, headtail:, "
+                            "library: or an accuracy key)");
 }
 
 void check_pending(const std::vector<PendingRow>& rows, const std::string& path)

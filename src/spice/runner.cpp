@@ -3,6 +3,7 @@
 #include "kit/error.hpp"
 
 #include <algorithm>
+#include <condition_variable>
 #include <cstdlib>
 #include <cstring>
 #include <fcntl.h>
@@ -241,40 +242,95 @@ SpiceResult SpiceRunner::run_one(const SpiceJob& job, int worker)
     return result;
 }
 
-std::vector<SpiceResult> SpiceRunner::run(const std::vector<SpiceJob>& jobs)
+// One caller's decks in the pool
+struct SpiceRunner::Call {
+    const std::vector<SpiceJob>* jobs = nullptr;
+    std::vector<SpiceResult> results;
+    RunCounts counts;
+    size_t finished = 0;
+    std::condition_variable done;
+};
+
+SpiceRunner::~SpiceRunner()
 {
-    std::vector<SpiceResult> results(jobs.size());
-    std::atomic<size_t> next{0};
-    std::mutex guard;
-    RunCounts batch;
-    auto work = [&](int worker) {
-        while (true) {
-            size_t index = next.fetch_add(1);
-            if (index >= jobs.size())
-                return;
-            SpiceResult result = run_one(jobs[index], worker);
-            std::lock_guard<std::mutex> lock(guard);
-            if (!result.warning.empty())
-                std::cerr << result.warning + "\n" << std::flush;
-            for (RunCounts* counts : {&counts_, &batch})
-                add_result(*counts, result, jobs[index].transients);
-            if (progress_ != nullptr)
-                *progress_ << "deck " << batch.decks_started + batch.decks_cached + batch.decks_not_started << "/"
-                           << jobs.size() << " " << jobs[index].name << (result.ok ? "" : " (failed)") << ": "
-                           << counts_.transients_started << " transients started, " << counts_.transients_cached
-                           << " cached so far (" << batch.decks_started << " started, " << batch.decks_cached
-                           << " cached, " << batch.decks_not_started << " not started)\n"
-                           << std::flush;
-            results[index] = std::move(result);
-        }
-    };
-    int count = std::min<int>(workers_, static_cast<int>(jobs.size()));
-    std::vector<std::thread> threads;
-    for (int worker = 0; worker < count; ++worker)
-        threads.emplace_back(work, worker);
-    for (auto& thread : threads)
+    {
+        std::lock_guard<std::mutex> lock(guard_);
+        stopping_ = true;
+    }
+    waiting_changed_.notify_all();
+    for (auto& thread : threads_)
         thread.join();
-    return results;
+}
+
+RunCounts SpiceRunner::counts() const
+{
+    std::lock_guard<std::mutex> lock(guard_);
+    return counts_;
+}
+
+std::vector<std::string> SpiceRunner::started_order() const
+{
+    std::lock_guard<std::mutex> lock(guard_);
+    return started_;
+}
+
+std::vector<SpiceResult> SpiceRunner::run(const std::vector<SpiceJob>& jobs, RunCounts* batch)
+{
+    Call call;
+    call.jobs = &jobs;
+    call.results.resize(jobs.size());
+    std::unique_lock<std::mutex> lock(guard_);
+    if (threads_.empty())
+        for (int worker = 0; worker < workers_; ++worker)
+            threads_.emplace_back(&SpiceRunner::work, this, worker);
+    for (size_t index = 0; index < jobs.size(); ++index)
+        waiting_.push_back({&jobs[index], index, &call, handed_++});
+
+    // longest first; among equal counts, in the order they were handed over
+    std::stable_sort(waiting_.begin(), waiting_.end(), [](const Waiting& a, const Waiting& b) {
+        return a.job->transients > b.job->transients;
+    });
+    waiting_changed_.notify_all();
+    call.done.wait(lock, [&] { return call.finished == jobs.size(); });
+    if (batch != nullptr)
+        *batch = call.counts;
+    return std::move(call.results);
+}
+
+void SpiceRunner::work(int worker)
+{
+    std::unique_lock<std::mutex> lock(guard_);
+    while (true) {
+        waiting_changed_.wait(lock, [&] { return stopping_ || !waiting_.empty(); });
+        if (waiting_.empty())
+            return;
+        Waiting next = waiting_.front();
+        waiting_.pop_front();
+        started_.push_back(next.job->name);
+        lock.unlock();
+
+        SpiceResult result = run_one(*next.job, worker);
+        result.transients = next.job->transients;
+        if (result.ok && next.job->count)
+            result.transients = next.job->count(result.lines);
+
+        lock.lock();
+        Call& call = *next.call;
+        if (!result.warning.empty())
+            std::cerr << result.warning + "\n" << std::flush;
+        for (RunCounts* counts : {&counts_, &call.counts})
+            add_result(*counts, result, result.transients);
+        if (progress_ != nullptr)
+            *progress_ << "deck " << call.counts.decks_started + call.counts.decks_cached + call.counts.decks_not_started
+                       << "/" << call.jobs->size() << " " << next.job->name << (result.ok ? "" : " (failed)") << ": "
+                       << counts_.transients_started << " transients started, " << counts_.transients_cached
+                       << " cached so far (" << call.counts.decks_started << " started, " << call.counts.decks_cached
+                       << " cached, " << call.counts.decks_not_started << " not started)\n"
+                       << std::flush;
+        call.results[next.index] = std::move(result);
+        if (++call.finished == call.jobs->size())
+            call.done.notify_all();
+    }
 }
 
 }  // namespace headtail

@@ -1,17 +1,22 @@
-// ngspice runs in a pool of workers, one run folder and one ngspice process per worker.
-// A deck's tagged lines are cached once its log is clean and every point is complete, so an
-// unchanged deck is never simulated twice. A failed run is reported and never stored, and a
-// stored entry that no longer parses is discarded and simulated again.
+// ngspice runs in one pool of workers, one run folder and one ngspice process per worker. Any
+// number of callers can hand it decks at once, and each free worker takes the waiting deck with the
+// most transients, so the long decks start first whichever part of a run they belong to. A deck's
+// tagged lines are cached once its log is clean and every point is complete, so an unchanged deck
+// is never simulated twice. A failed run is reported and never stored, and a stored entry that no
+// longer parses is discarded and simulated again.
 #pragma once
 
 #include "kit/kit.hpp"
 #include "spice/cache.hpp"
 #include "spice/measure.hpp"
 
-#include <atomic>
+#include <condition_variable>
+#include <deque>
 #include <functional>
+#include <mutex>
 #include <ostream>
 #include <string>
+#include <thread>
 #include <vector>
 
 namespace headtail {
@@ -21,7 +26,10 @@ struct SpiceJob {
     std::string deck;
     std::string tag = "HT";
     int points = 0;
-    int transients = 0;                // transients the deck starts
+    int transients = 0;                // transients the deck starts, or is expected to start
+    // The transients that the kept lines show the deck ran, where that count is known only after
+    // the run (a bisection); the runner counts these instead of transients.
+    std::function<int(const std::string& lines)> count;
     std::vector<std::string> keys;     // fields of every tagged line, when it has one line a point
     std::string record_tag;            // further lines kept and cached with the tagged ones
     // The kept lines come back as text in SpiceResult::lines, and check judges them, throwing to
@@ -38,6 +46,7 @@ struct SpiceResult {
     std::vector<TaggedPoint> points;
     std::string lines;                 // the tagged and record lines
     std::string warning;               // a cache entry that was discarded
+    long transients = 0;               // counted for this deck
 };
 
 // Every deck is started, cached or not started, the last when it fails before ngspice starts.
@@ -54,19 +63,35 @@ struct RunCounts {
 class SpiceRunner {
 public:
     SpiceRunner(const Kit& kit, std::string build_folder, int workers);
+    ~SpiceRunner();
+    SpiceRunner(const SpiceRunner&) = delete;
+    SpiceRunner& operator=(const SpiceRunner&) = delete;
 
-    // Runs every job; results come back in the order of the jobs.
-    std::vector<SpiceResult> run(const std::vector<SpiceJob>& jobs);
+    // Hands every job to the pool and waits for them; results come back in the order of the jobs.
+    // Several threads may call it at once. The counts of this call alone go to batch.
+    std::vector<SpiceResult> run(const std::vector<SpiceJob>& jobs, RunCounts* batch = nullptr);
 
     // One line for each finished deck from now on; none by default.
     void report_progress(std::ostream& out) { progress_ = &out; }
 
-    const RunCounts& counts() const { return counts_; }
+    RunCounts counts() const;
     const std::string& ngspice_version() const { return version_; }
     int workers() const { return workers_; }
+    // Names of the decks in the order the workers took them
+    std::vector<std::string> started_order() const;
 
 private:
+    struct Call;
+    struct Waiting {
+        const SpiceJob* job;
+        size_t index;
+        Call* call;
+        long order;
+    };
+
     SpiceResult run_one(const SpiceJob& job, int worker);
+    void work(int worker);
+
 
     Kit kit_;
     std::string build_;
@@ -77,6 +102,14 @@ private:
     ResultCache cache_;
     RunCounts counts_;
     std::ostream* progress_ = nullptr;
+
+    mutable std::mutex guard_;
+    std::condition_variable waiting_changed_;
+    std::deque<Waiting> waiting_;
+    std::vector<std::string> started_;
+    std::vector<std::thread> threads_;
+    long handed_ = 0;
+    bool stopping_ = false;
 };
 
 // Cores, capped at one worker for each 2 GB of memory.

@@ -44,19 +44,6 @@ std::string length_text(double length_um)
     return text;
 }
 
-// ngspice figures of every stage, in the order of the stages
-std::vector<StageTiming> simulate_stages(const CharacterizeSetup& setup, const std::vector<Stage>& stages,
-                                         DeckBatch& batch, SpiceRunner& runner)
-{
-    batch.run(runner);
-    std::vector<StageTiming> timings;
-    for (const Stage& stage : stages) {
-        const ItemPoint& found = batch.point(stage.name);
-        timings.push_back(stage_timing(found.point, setup.header, setup.vdd, stage, found.deck));
-    }
-    return timings;
-}
-
 // One Verilog netlist, SDC and SPEF of every stage in folder; returns their common base name
 std::string write_stage_views(const CharacterizeSetup& setup, const std::vector<Stage>& stages,
                               const std::string& folder)
@@ -216,11 +203,29 @@ std::string stage_report(const CharacterizeSetup& setup, const Plan& plan, const
 
 }  // namespace
 
-StageRun run_stages(const CharacterizeSetup& setup, const Plan& plan, const std::vector<Stage>& planned,
+StageSimulation simulate_stages(const CharacterizeSetup& setup, const Plan& plan, const std::vector<Stage>& stages,
+                                SpiceRunner& runner)
+{
+    StageSimulation simulation;
+    simulation.planned = stages;
+    if (stages.empty())
+        return simulation;
+    DeckBatch batch;
+    batch.add(wire_stage_jobs(setup, stages, plan.stages.segments), "wire stage deck");
+    batch.run(runner);
+    for (const Stage& stage : stages) {
+        const ItemPoint& found = batch.point(stage.name);
+        simulation.ngspice[stage.name] = stage_timing(found.point, setup.header, setup.vdd, stage, found.deck);
+    }
+    return simulation;
+}
+
+StageRun run_stages(const CharacterizeSetup& setup, const Plan& plan, const StageSimulation& simulation,
                     const std::string& liberty, const std::set<std::string>& liberty_cells,
                     const std::string& folder, const std::string& run, const std::string& command,
-                    SpiceRunner& runner, std::ostream& log)
+                    std::ostream& log)
 {
+    const std::vector<Stage>& planned = simulation.planned;
     const Bounds& bounds = setup.bounds;
     check_signoff_calculator(bounds.delay_calculator, plan.bounds);
     std::vector<PendingRow> pending = read_pending(plan.pending);
@@ -239,9 +244,9 @@ StageRun run_stages(const CharacterizeSetup& setup, const Plan& plan, const std:
 
     StageComparisons compared;
     if (!stages.empty()) {
-        DeckBatch decks;
-        decks.add(wire_stage_jobs(setup, stages, plan.stages.segments), "wire stage deck");
-        std::vector<StageTiming> ngspice = simulate_stages(setup, stages, decks, runner);
+        std::vector<StageTiming> ngspice;
+        for (const Stage& stage : stages)
+            ngspice.push_back(simulation.ngspice.at(stage.name));
         std::string views = write_stage_views(setup, stages, folder);
         StaStageResults timed = time_stages(stages, liberty, folder, views);
         compared = compare_every_calculator(ngspice, timed, by_name, bounds, log);

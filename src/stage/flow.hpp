@@ -8,6 +8,7 @@
 #include "spice/runner.hpp"
 #include "stage/stage.hpp"
 
+#include <map>
 #include <ostream>
 #include <set>
 #include <string>
@@ -22,13 +23,21 @@ struct StageRun {
     std::string rows;        // pending rows of the stages that miss under the sign-off calculator
 };
 
-// liberty is the run's written library and liberty_cells the cells it holds; a stage whose driver
-// or receiver is not among them is left out and must stand under that cell's presence row. folder
+// ngspice figures of every planned stage, which need no Liberty
+struct StageSimulation {
+    std::vector<Stage> planned;
+    std::map<std::string, StageTiming> ngspice;
+};
+StageSimulation simulate_stages(const CharacterizeSetup& setup, const Plan& plan, const std::vector<Stage>& stages,
+                                SpiceRunner& runner);
+
+// liberty is the library to time with and liberty_cells the cells it holds; a stage whose driver or
+// receiver is not among them is left out and must stand under that cell's presence row. folder
 // receives the views, the sta log and its JSON, and command is the one that started the run, for
 // the report.
-StageRun run_stages(const CharacterizeSetup& setup, const Plan& plan, const std::vector<Stage>& stages,
+StageRun run_stages(const CharacterizeSetup& setup, const Plan& plan, const StageSimulation& simulation,
                     const std::string& liberty, const std::set<std::string>& liberty_cells,
                     const std::string& folder, const std::string& run, const std::string& command,
-                    SpiceRunner& runner, std::ostream& log);
+                    std::ostream& log);
 
 }  // namespace headtail

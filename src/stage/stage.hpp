@@ -65,7 +65,7 @@ WireNet stage_net(const Stage& stage);
 std::vector<Stage> plan_stages(const StagePlan& plan, const std::vector<WireFamily>& families);
 
 // Stages whose driver and receiver the written Liberty holds. Each stage left out stands under the
-// presence row (headtail:liberty:CELL/CORNER/present) of its missing cell, which the pending list
+// presence row (library:liberty:CELL/CORNER/present) of its missing cell, which the pending list
 // must hold, and is not timed.
 struct StageSelection {
     std::vector<Stage> kept;

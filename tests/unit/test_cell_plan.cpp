@@ -217,3 +217,65 @@ TEST(ReadPlan, Stages)
     unlisted.replace(unlisted.find("pending = \"signoff/pending\"\n"), 27, "");
     EXPECT_THROW(read_plan(folder.write("unlisted.toml", unlisted)), Error);
 }
+
+TEST(ReadPlan, LibraryAndSample)
+{
+    Plan ci = read_plan("plans/ci.toml");
+    Plan full = read_plan("plans/full.toml");
+    EXPECT_TRUE(ci.library.sample_only);
+    EXPECT_EQ(ci.library.sample, (std::vector<std::string>{"sg13g2_buf_4", "sg13g2_dfrbp_1"}));
+    EXPECT_EQ(ci.characterised(), ci.library.sample);
+    EXPECT_EQ(ci.library.timing_folder, "liberty");
+    EXPECT_EQ(timing_library_path(ci, "build", "typ_1p20V_25C"), "liberty/headtail_typ_1p20V_25C.lib");
+
+    // the main job characterises every cell and takes CI's sample
+    EXPECT_FALSE(full.library.sample_only);
+    EXPECT_EQ(full.library.sample, ci.library.sample);
+    EXPECT_EQ(full.characterised(), full.cells);
+    EXPECT_EQ(timing_library_path(full, "build", "typ_1p20V_25C"), "build/lib/typ_1p20V_25C/headtail_typ_1p20V_25C.lib");
+    EXPECT_EQ(sample_library_path("build", "typ_1p20V_25C"), "build/lib/sample/typ_1p20V_25C/headtail_typ_1p20V_25C.lib");
+    EXPECT_DOUBLE_EQ(ci.grid.bisection_step_limit, 4e-12);
+}
+
+TEST(ReadPlan, GarbledLibraryThrows)
+{
+    std::string text = read_text("plans/ci.toml");
+    auto changed = [&](const std::string& from, const std::string& to) {
+        std::string out = text;
+        size_t at = out.find(from);
+        if (at == std::string::npos)
+            fail("no " + from + " in plans/ci.toml");
+        return out.replace(at, from.size(), to);
+    };
+    TemporaryFolder folder;
+    auto failure = [&](const std::string& name, const std::string& plan) {
+        try {
+            read_plan(folder.write(name, plan));
+        } catch (const Error& error) {
+            return std::string(error.what());
+        }
+        return std::string("no failure");
+    };
+    EXPECT_NE(failure("cell.toml", changed("sample = [\"sg13g2_buf_4\"", "sample = [\"sg13g2_inv_1\""))
+                  .find("must name cells of the plan"),
+              std::string::npos);
+    EXPECT_NE(failure("kind.toml", changed("characterise = \"sample\"", "characterise = \"some\"")).find("cells or sample"),
+              std::string::npos);
+    EXPECT_NE(failure("timing.toml", changed("timing = \"liberty\"\n", "")).find("needs library.timing"),
+              std::string::npos);
+    EXPECT_NE(failure("twice.toml", changed("sample = [\"sg13g2_buf_4\", \"sg13g2_dfrbp_1\"]",
+                                            "sample = [\"sg13g2_buf_4\", \"sg13g2_buf_4\"]"))
+                  .find("names a cell twice"),
+              std::string::npos);
+    EXPECT_NE(failure("both.toml", changed("timing = \"liberty\"\n", "timing = \"liberty\"\nsample_plan = \"plans/ci.toml\"\n"))
+                  .find("not both"),
+              std::string::npos);
+    EXPECT_NE(failure("none.toml", changed("[library]", "[other]")).find("library.characterise"), std::string::npos);
+
+    // a sample_plan that takes its sample from a third plan is refused, so plans cannot loop
+    std::string full = read_text("plans/full.toml");
+    std::string looped = full.replace(full.find("sample_plan = \"plans/ci.toml\""), 29,
+                                      "sample_plan = \"" + (folder.path / "full.toml").string() + "\"");
+    std::string path = folder.write("full.toml", looped);
+    EXPECT_THROW(read_plan(path), Error);
+}

@@ -15,6 +15,7 @@
 
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <fstream>
@@ -38,13 +39,17 @@ std::string failure_of(const std::function<void()>& action)
     return "";
 }
 
-// A plan of small brackets for the parser: 3 halvings of 8 ps from the given lows.
+// A plan of small windows for the parser: each point searches its whole 8 ps window down to 1 ps
+// in 3 halvings, and may be widened twice.
 BisectionPlan small_plan(std::vector<double> lows, bool timed = true)
 {
     BisectionPlan plan;
     plan.lows = std::move(lows);
+    plan.neighbours.assign(plan.lows.size(), Neighbours{});
     plan.width = 8e-12;
-    plan.iterations = 3;
+    plan.half = 2e-12;
+    plan.resolution = 1.001e-12;
+    plan.widenings = 2;
     plan.reference_x = 2e-9;
     plan.criterion.vold = 0;
     plan.criterion.vnew = 1.2;
@@ -56,19 +61,22 @@ BisectionPlan small_plan(std::vector<double> lows, bool timed = true)
 std::string number(double value)
 {
     char text[32];
-    std::snprintf(text, sizeof text, "%g", value);
+    std::snprintf(text, sizeof text, "%.9g", value);
     return text;
 }
 
-// The lines a correct deck prints for trials that pass where x reaches xstar of their point.
+// The lines a correct deck prints for trials that pass where x reaches xstar of their point. A
+// point whose search ends in an error prints its trials and no answer.
 std::vector<std::string> bisection_lines(const BisectionPlan& plan, const std::vector<double>& stars)
 {
     std::vector<std::string> lines;
     const Criterion& c = plan.criterion;
+    std::vector<double> answers(plan.lows.size(), 0.0);
     for (size_t k = 0; k < plan.lows.size(); ++k) {
-        double lo = plan.lows[k], hi = lo + plan.width, xpass = hi, xfail = lo;
-        for (int n = 0; n < plan.iterations + 3; ++n) {
-            double x = n == 0 ? plan.reference_x : n == 1 ? hi : n == 2 ? lo : 0.5 * (xpass + xfail);
+        PointSearch search(plan, k, answers);
+        std::string error;
+        for (int n = 0; search.searching(); ++n) {
+            double x = search.x();
             bool pass = x >= stars[k];
             double qend = pass ? c.vnew : c.vold;
             std::string line = "HC try " + std::to_string(k) + " " + std::to_string(n) + " x=" + number(x) +
@@ -77,10 +85,11 @@ std::vector<std::string> bisection_lines(const BisectionPlan& plan, const std::v
                 line += " delay=1e-10 settle=1.2e-10";
             line += std::string(" pass=") + (pass ? "1" : "0");
             lines.push_back(line);
-            if (n >= 3)
-                (pass ? xpass : xfail) = x;
+            error = search.record(pass);
         }
-        lines.push_back("HC answer " + std::to_string(k) + " x=" + number(xpass));
+        if (error.empty())
+            lines.push_back("HC answer " + std::to_string(k) + " x=" + number(search.pass_end()));
+        answers[k] = search.pass_end();
     }
     return lines;
 }
@@ -130,26 +139,16 @@ std::string synthetic_deck(const BisectionPlan& plan, const std::vector<double>&
                                 {{"bisection", bisection_control("decks", plan, slews, parts)}});
 }
 
-SpiceJob bisection_job(const std::string& name, const std::string& deck, const BisectionPlan& plan)
-{
-    SpiceJob job;
-    job.name = name;
-    job.tag = "HC";
-    job.deck = deck;
-    job.points = static_cast<int>(plan.lows.size());
-    job.transients = job.points * (plan.iterations + 3);
-    job.check = [plan](const std::string& lines, const std::string& source) { read_bisection(lines, plan, source); };
-    job.refuse = {"Warning", "warning"};
-    return job;
-}
-
-// brackets of the constraint decks' width, centred on zero
+// windows of the constraint decks' width, centred on zero, each point predicted from the one before
 BisectionPlan synthetic_plan(size_t points)
 {
     BisectionPlan plan;
     plan.lows.assign(points, -bracket_width() / 2);
+    plan.neighbours = chain_neighbours(points);
     plan.width = bracket_width();
-    plan.iterations = bisection_iterations();
+    plan.half = bracket_half();
+    plan.resolution = bisection_resolution();
+    plan.widenings = bracket_widenings();
     plan.reference_x = 2e-9;
     plan.criterion.vold = 0;
     plan.criterion.vnew = 1.2;
@@ -157,10 +156,18 @@ BisectionPlan synthetic_plan(size_t points)
     return plan;
 }
 
-// smallest point of the bracket's grid at or above star
+// The same plan with every point searching its whole window
+BisectionPlan whole_window_plan(size_t points)
+{
+    BisectionPlan plan = synthetic_plan(points);
+    plan.neighbours.assign(points, Neighbours{});
+    return plan;
+}
+
+// smallest point of the whole window's lattice at or above star
 double grid_answer(const BisectionPlan& plan, size_t k, double star)
 {
-    double step = plan.width / std::pow(2.0, plan.iterations);
+    double step = plan.width / 1024;
     double lo = plan.lows[k];
     return lo + std::ceil((star - lo) / step - 1e-9) * step;
 }
@@ -293,11 +300,15 @@ TEST(ConstraintDeck, EverySweepRenders)
     CharacterizeSetup setup = typical_setup();
     CellDescription cell = read_cell("cells/sg13g2_dfrbp_1.toml");
     for (const ConstraintSweep& sweep : constraint_sweeps(cell)) {
-        std::string deck = constraint_deck(setup, cell, sweep, {{20e-12, 20e-12}, {80e-12, 80e-12}});
+        std::vector<std::pair<double, double>> points{{20e-12, 20e-12}, {80e-12, 80e-12}};
+        BisectionPlan plan = constraint_plan(setup, sweep, points, chain_neighbours(2));
+        std::string deck = constraint_deck(setup, cell, sweep, points, plan, 8e-12);
         EXPECT_EQ(deck.rfind("* headtail constraint bisection: sg13g2_dfrbp_1 " + sweep.name(), 0), 0u) << deck;
         EXPECT_NE(deck.find("set num_threads=1"), std::string::npos);
         EXPECT_NE(deck.find("destroy all"), std::string::npos);
         EXPECT_NE(deck.find("compose pt_lo values"), std::string::npos);
+        EXPECT_NE(deck.find("compose pt_na values (-1) (0) 0"), std::string::npos);
+        EXPECT_NE(deck.find("let tmax = 8e-12"), std::string::npos);
         EXPECT_EQ(deck.find("{{"), std::string::npos);
     }
 }
@@ -307,7 +318,9 @@ TEST(ConstraintDeck, PulseAtTwoSlewsThrows)
     CharacterizeSetup setup = typical_setup();
     CellDescription cell = read_cell("cells/sg13g2_dfrbp_1.toml");
     ConstraintSweep pulse = constraint_sweeps(cell).back();
-    EXPECT_NE(failure_of([&] { constraint_deck(setup, cell, pulse, {{20e-12, 80e-12}}); }).find("pulsed pin's slew"),
+    BisectionPlan plan = constraint_plan(setup, pulse, {{20e-12, 80e-12}}, chain_neighbours(1));
+    EXPECT_NE(failure_of([&] { constraint_deck(setup, cell, pulse, {{20e-12, 80e-12}}, plan, 4e-12); })
+                  .find("pulsed pin's slew"),
               std::string::npos);
 }
 
@@ -340,13 +353,14 @@ TEST(ReadBisection, MissingLineThrows)
     BisectionPlan plan = small_plan({0});
     auto lines = bisection_lines(plan, {3.4e-12});
     lines.erase(lines.begin() + 4);
-    EXPECT_NE(read_failure(joined(lines), plan).find("has 5 of its 6 trials"), std::string::npos);
+    EXPECT_NE(read_failure(joined(lines), plan).find("point 0 has no trial 4, although its search goes on"),
+              std::string::npos);
 
     lines = bisection_lines(plan, {3.4e-12});
     lines.pop_back();
     EXPECT_NE(read_failure(joined(lines), plan).find("point 0 has no answer"), std::string::npos);
 
-    EXPECT_NE(read_failure("", plan).find("has 0 of its 6 trials"), std::string::npos);
+    EXPECT_NE(read_failure("", plan).find("point 0 has no trial 0"), std::string::npos);
 }
 
 TEST(ReadBisection, GarbledNumberThrows)
@@ -368,10 +382,12 @@ TEST(ReadBisection, WrongCountThrows)
 {
     BisectionPlan plan = small_plan({0});
     auto lines = bisection_lines(plan, {3.4e-12});
-    std::string extra = replaced(lines[3], "HC try 0 3", "HC try 0 6");
     auto more = lines;
-    more.insert(more.begin() + 6, extra);
-    EXPECT_NE(read_failure(joined(more), plan).find("trial 6 past its 6 trials"), std::string::npos);
+    more.insert(more.begin() + 6, replaced(lines[3], "HC try 0 3", "HC try 0 8"));
+    EXPECT_NE(read_failure(joined(more), plan).find("trial 8 past its 8 trials"), std::string::npos);
+    more = lines;
+    more.insert(more.begin() + 6, replaced(lines[3], "HC try 0 3", "HC try 0 6"));
+    EXPECT_NE(read_failure(joined(more), plan).find("point 0 has a trial 6 after its search ended"), std::string::npos);
 
     more = lines;
     more.insert(more.begin() + 4, lines[3]);
@@ -387,20 +403,23 @@ TEST(ReadBisection, WrongCountThrows)
 
     // a deck with one halving more than the plan
     BisectionPlan longer = plan;
-    longer.iterations = 4;
-    EXPECT_NE(read_failure(joined(bisection_lines(longer, {3.4e-12})), plan).find("past its 6 trials"),
+    longer.resolution = 0.5005e-12;
+    EXPECT_NE(read_failure(joined(bisection_lines(longer, {3.4e-12})), plan).find("has a trial 6 after its search ended"),
               std::string::npos);
 }
 
 TEST(ReadBisection, WrongBracketVerdictsThrow)
 {
     BisectionPlan plan = small_plan({0});
-    // answer above the bracket: the pass end fails
-    EXPECT_NE(read_failure(joined(bisection_lines(plan, {9e-12})), plan).find("its pass end fails"), std::string::npos);
-    // answer below the bracket: the fail end passes
-    EXPECT_NE(read_failure(joined(bisection_lines(plan, {-1e-12})), plan).find("its fail end passes"), std::string::npos);
+    // answer above the window: the pass end fails
+    EXPECT_NE(read_failure(joined(bisection_lines(plan, {9e-12})), plan).find("point 0 fails at the pass end of its window"),
+              std::string::npos);
+    // answer below the window: the fail end passes
+    EXPECT_NE(
+        read_failure(joined(bisection_lines(plan, {-1e-12})), plan).find("point 0 passes at the fail end of its window"),
+        std::string::npos);
     // a reference that fails
-    EXPECT_NE(read_failure(joined(bisection_lines(plan, {3e-9})), plan).find("the reference at x = 2000.00 ps fails"),
+    EXPECT_NE(read_failure(joined(bisection_lines(plan, {3e-9})), plan).find("the reference of point 0 fails"),
               std::string::npos);
 }
 
@@ -409,7 +428,7 @@ TEST(ReadBisection, AnswerThatIsNotTheLastPassingXThrows)
     BisectionPlan plan = small_plan({0});
     std::string log = joined(bisection_lines(plan, {3.4e-12}));
     EXPECT_NE(read_failure(replaced(log, "HC answer 0 x=4e-12", "HC answer 0 x=3e-12"), plan)
-                  .find("answers 3.00 ps, which is not its last passing x, 4.00 ps"),
+                  .find("answers 3.00 ps, which is not the pass end of its last bracket, 4.00 ps"),
               std::string::npos);
 }
 
@@ -453,7 +472,7 @@ TEST(ReadBisection, VerdictAgainstItsFiguresThrows)
               std::string::npos);
     // a trial that ran at the wrong x
     EXPECT_NE(read_failure(replaced(log, "HC try 0 4 x=2e-12", "HC try 0 4 x=2.5e-12"), plan)
-                  .find("trial 4 ran at x = 2.50 ps, but the bisection puts it at 2.00 ps"),
+                  .find("trial 4 ran at x = 2.50 ps, but the search puts it at 2.00 ps"),
               std::string::npos);
 }
 
@@ -537,7 +556,7 @@ TEST(SyntheticBisection, AnswerAtEitherEndOfTheBracket)
 {
     TemporaryFolder build;
     SpiceRunner runner(open_kit("ihp-sg13g2"), build.path.string(), 1);
-    BisectionPlan plan = synthetic_plan(4);
+    BisectionPlan plan = whole_window_plan(4);
     // just above the low end, in the middle, and twice just below the high end
     double low = plan.lows[0], high = low + plan.width;
     std::vector<double> stars{low + 0.0003e-9, 0.1234e-9, high - 0.0004e-9, high - 0.00001e-9};
@@ -577,12 +596,12 @@ TEST(SyntheticBisection, BracketWithoutTheAnswerFails)
     // passes at both ends
     auto below = runner.run({bisection_job("below", synthetic_deck(plan, {-0.6e-9}, false), plan)});
     EXPECT_FALSE(below[0].ok);
-    EXPECT_NE(below[0].error.find("Error: point 0 passes at the fail end of its bracket"), std::string::npos)
+    EXPECT_NE(below[0].error.find("Error: point 0 passes at the fail end of its window"), std::string::npos)
         << below[0].error;
     // fails at both ends
     auto above = runner.run({bisection_job("above", synthetic_deck(plan, {0.6e-9}, false), plan)});
     EXPECT_FALSE(above[0].ok);
-    EXPECT_NE(above[0].error.find("Error: point 0 fails at the pass end of its bracket"), std::string::npos)
+    EXPECT_NE(above[0].error.find("Error: point 0 fails at the pass end of its window"), std::string::npos)
         << above[0].error;
     // nothing of a failed run is cached
     auto again = runner.run({bisection_job("above", synthetic_deck(plan, {0.6e-9}, false), plan)});
@@ -595,13 +614,121 @@ TEST(SyntheticBisection, FailedBracketStillFailsOnTheVerdictLines)
     // the lines of a deck whose bracket misses, without its Error line, are refused too
     TemporaryFolder build;
     SpiceRunner runner(open_kit("ihp-sg13g2"), build.path.string(), 1);
-    BisectionPlan plan = synthetic_plan(2);
+    BisectionPlan plan = whole_window_plan(2);
     std::string deck = synthetic_deck(plan, {0.1e-9, 0.6e-9}, false);
-    deck = replaced(deck, "echo \"Error: point $&k fails at the pass end of its bracket, x = $&x\"",
+    deck = replaced(deck, "echo \"Error: point $&k fails at the pass end of its window, x = $&x\"",
                     "echo \"pass end of point $&k\"");
     auto results = runner.run({bisection_job("quiet", deck, plan)});
     EXPECT_FALSE(results[0].ok);
-    EXPECT_NE(results[0].error.find("point 1 has 2 of its 13 trials"), std::string::npos) << results[0].error;
+    EXPECT_NE(results[0].error.find("point 1 fails at the pass end of its window"), std::string::npos)
+        << results[0].error;
+}
+
+// brackets around the neighbours' prediction
+
+TEST(TableNeighbours, AlongTheRowMovedByTheRowBefore)
+{
+    auto n = table_neighbours(2, 3);
+    ASSERT_EQ(n.size(), 6u);
+    EXPECT_EQ(n[0].along, -1);
+    EXPECT_EQ(n[1].along, 0);
+    EXPECT_EQ(n[1].across, -1);
+    EXPECT_EQ(n[3].along, 0);
+    EXPECT_EQ(n[3].across, -1);
+    EXPECT_EQ(n[5].along, 4);
+    EXPECT_EQ(n[5].across, 2);
+    EXPECT_EQ(n[5].corner, 1);
+    auto chain = chain_neighbours(3);
+    EXPECT_EQ(chain[0].along, -1);
+    EXPECT_EQ(chain[2].along, 1);
+    EXPECT_EQ(chain[2].across, -1);
+}
+
+TEST(PointSearch, NeighbourThatBracketsAtOnce)
+{
+    BisectionPlan plan = synthetic_plan(2);
+    std::vector<double> stars{0.1e-9, 0.1011e-9};
+    auto points = read_bisection(joined(bisection_lines(plan, stars)), plan, "deck.log");
+    // the reference, both ends of a 4 ps bracket, and three halvings to 0.5 ps
+    EXPECT_EQ(points[1].trials.size(), 6u);
+    EXPECT_EQ(points[1].widened, 0);
+    EXPECT_GE(points[1].answer, stars[1]);
+    EXPECT_LE(points[1].answer - points[1].failing, 0.5005e-12);
+    EXPECT_LT(points[1].answer - stars[1], 0.5005e-12);
+}
+
+TEST(PointSearch, NeighbourThatNeedsWideningEitherWay)
+{
+    BisectionPlan plan = synthetic_plan(3);
+    // 20 ps above the first point, then 20 ps below the second
+    std::vector<double> stars{0.1e-9, 0.12e-9, 0.1e-9};
+    auto points = read_bisection(joined(bisection_lines(plan, stars)), plan, "deck.log");
+    for (size_t k = 1; k < 3; ++k) {
+        EXPECT_EQ(points[k].widened, 2) << k;
+        EXPECT_GE(points[k].answer, stars[k]) << k;
+        EXPECT_LT(points[k].answer - stars[k], 0.5005e-12) << k;
+    }
+    // each widening leaves a known end behind: the reference, three pass ends and five halvings of 16 ps
+    EXPECT_EQ(points[1].trials.size(), 1u + 3 + 5);
+}
+
+TEST(PointSearch, JustPastTheWideningCountFailsThePoint)
+{
+    BisectionPlan plan = synthetic_plan(2);
+    plan.lows.assign(2, -0.5e-9);
+    plan.width = 1e-9;
+    // six widenings reach 506 ps above the first answer
+    double first = -0.45e-9;
+    auto within = read_bisection(joined(bisection_lines(plan, {first, first + 0.5e-9})), plan, "deck.log");
+    EXPECT_EQ(within[1].widened, 6);
+    std::string past = read_failure(joined(bisection_lines(plan, {first, first + 0.51e-9})), plan);
+    EXPECT_NE(past.find("point 1 fails at the pass end of its bracket after 6 widenings"), std::string::npos) << past;
+    // the same below the neighbour
+    std::string below = read_failure(joined(bisection_lines(plan, {0.45e-9, -0.07e-9})), plan);
+    EXPECT_NE(below.find("point 1 passes at the fail end of its bracket after 6 widenings"), std::string::npos) << below;
+}
+
+TEST(PointSearch, TablePredictionFollowsTheRowBefore)
+{
+    // a plane with steps of 30 ps and 50 ps: the last point's bracket holds its answer at once
+    BisectionPlan plan = synthetic_plan(4);
+    plan.neighbours = table_neighbours(2, 2);
+    std::vector<double> stars{0.1e-9, 0.13e-9, 0.15e-9, 0.18e-9};
+    auto points = read_bisection(joined(bisection_lines(plan, stars)), plan, "deck.log");
+    EXPECT_GT(points[1].widened, 0);
+    EXPECT_GT(points[2].widened, 0);
+    EXPECT_EQ(points[3].widened, 0);
+    EXPECT_EQ(points[3].trials.size(), 6u);
+}
+
+TEST(SyntheticBisection, NeighbourBracketsInTheDeck)
+{
+    TemporaryFolder build;
+    SpiceRunner runner(open_kit("ihp-sg13g2"), build.path.string(), 1);
+    BisectionPlan plan = synthetic_plan(3);
+    // at once, then widened twice
+    std::vector<double> stars{0.1e-9, 0.1011e-9, 0.12e-9};
+    auto results = runner.run({bisection_job("neighbours", synthetic_deck(plan, stars, false), plan)});
+    ASSERT_TRUE(results[0].ok) << results[0].error;
+    auto points = read_bisection(results[0].lines, plan, "neighbours");
+    EXPECT_EQ(points[1].widened, 0);
+    EXPECT_EQ(points[2].widened, 2);
+    for (size_t k = 0; k < stars.size(); ++k) {
+        EXPECT_GE(points[k].answer, stars[k]) << k;
+        EXPECT_LT(points[k].answer - stars[k], 0.5005e-12) << k;
+    }
+    EXPECT_EQ(results[0].transients, 13 + 6 + 9);
+    EXPECT_EQ(runner.counts().transients_started, 13 + 6 + 9);
+
+    // just past the widening count
+    plan = synthetic_plan(2);
+    plan.lows.assign(2, -0.5e-9);
+    plan.width = 1e-9;
+    auto past = runner.run({bisection_job("past", synthetic_deck(plan, {-0.45e-9, 0.06e-9}, false), plan)});
+    EXPECT_FALSE(past[0].ok);
+    EXPECT_NE(past[0].error.find("Error: point 1 fails at the pass end of its bracket after 6 widenings"),
+              std::string::npos)
+        << past[0].error;
 }
 
 // the product's setup at one point against a sweep of the capture edge
@@ -615,8 +742,9 @@ TEST(SecondMethodSetup, SweepOfTheCaptureEdgeAgreesWithTheBisection)
     double slew = 20e-12;
     TemporaryFolder build;
     SpiceRunner runner(setup.kit, build.path.string(), 1);
-    BisectionPlan plan = constraint_plan(setup, sweep, {{slew, slew}});
-    auto product = runner.run({bisection_job("setup", constraint_deck(setup, cell, sweep, {{slew, slew}}), plan)});
+    BisectionPlan plan = constraint_plan(setup, sweep, {{slew, slew}}, chain_neighbours(1));
+    auto product = runner.run({bisection_job(
+        "setup", constraint_deck(setup, cell, sweep, {{slew, slew}}, plan, setup.grid.bisection_step_limit), plan)});
     ASSERT_TRUE(product[0].ok) << product[0].error;
     double answer = read_bisection(product[0].lines, plan, "setup").at(0).answer;
 
@@ -677,33 +805,98 @@ TEST(SecondMethodSetup, SweepOfTheCaptureEdgeAgreesWithTheBisection)
 
 // setup at the step limit against the same bisection at the fine step
 
-TEST(ConstraintStep, SetupAtTheStepLimitAgreesWithTheFineStep)
+TEST(ConstraintStep, SlowestSetupAtTheBisectionStepLimitAgreesWithTheFineStep)
+{
+    // the run checks the fastest point of every table at the fine step; this is the slowest
+    CharacterizeSetup setup = typical_setup();
+    CellDescription cell = read_cell("cells/sg13g2_dfrbp_1.toml");
+    ConstraintSweep sweep = constraint_sweeps(cell).at(0);
+    ASSERT_EQ(sweep.name(), "setup_rising D rise");
+    std::vector<double> slews = constraint_slews(setup.slew_index);
+    std::pair<double, double> slowest{slews.back(), slews.back()};
+    BisectionPlan plan = constraint_plan(setup, sweep, {slowest}, chain_neighbours(1));
+    TemporaryFolder build;
+    SpiceRunner runner(setup.kit, build.path.string(), 2);
+    auto results = runner.run(
+        {bisection_job("fine setup", constraint_deck(setup, cell, sweep, {slowest}, plan, setup.grid.fine_step), plan),
+         bisection_job("setup", constraint_deck(setup, cell, sweep, {slowest}, plan, setup.grid.bisection_step_limit),
+                       plan)});
+    ASSERT_TRUE(results[0].ok) << results[0].error;
+    ASSERT_TRUE(results[1].ok) << results[1].error;
+    double fine_answer = read_bisection(results[0].lines, plan, "fine setup").at(0).answer;
+    double answer = read_bisection(results[1].lines, plan, "setup").at(0).answer;
+    std::printf("setup_rising D rise at %.0f ps: %.3f ps at the %.0f ps step limit, %.3f ps at 1 ps, change %+.3f ps\n",
+                slowest.first * 1e12, answer * 1e12, setup.grid.bisection_step_limit * 1e12, fine_answer * 1e12,
+                (fine_answer - answer) * 1e12);
+    EXPECT_LE(std::fabs(fine_answer - answer), setup.grid.step_agreement);
+}
+
+// the neighbour brackets against the search they replaced
+
+TEST(ConstraintSearch, NewSearchAgreesWithTheOldTable)
 {
     CharacterizeSetup setup = typical_setup();
     CellDescription cell = read_cell("cells/sg13g2_dfrbp_1.toml");
     ConstraintSweep sweep = constraint_sweeps(cell).at(0);
     ASSERT_EQ(sweep.name(), "setup_rising D rise");
     std::vector<double> slews = constraint_slews(setup.slew_index);
-    CharacterizeSetup fine = setup;
-    fine.grid.step_limit = setup.grid.fine_step;
+    std::vector<std::pair<double, double>> points;
+    for (double a : slews)
+        for (double b : slews)
+            points.emplace_back(a, b);
 
-    // a tenth of the fastest ramp lies below the fine step, so the fastest slew runs the same step
-    // under both limits and only the slowest is simulated
-    EXPECT_LT(slews.front() / 0.6 / 10, setup.grid.fine_step);
+    std::ifstream file("tests/cases/constraints/setup_rise_old_search.txt");
+    ASSERT_TRUE(file) << "no old table";
+    std::vector<double> old;
+    std::string line;
+    while (std::getline(file, line)) {
+        if (line.empty() || line[0] == '#')
+            continue;
+        std::istringstream values(line);
+        double value;
+        while (values >> value)
+            old.push_back(value * 1e-12);
+    }
+    ASSERT_EQ(old.size(), points.size());
 
-    std::pair<double, double> slowest{slews.back(), slews.back()};
-    BisectionPlan plan = constraint_plan(setup, sweep, {slowest});
-    BisectionPlan fine_plan = constraint_plan(fine, sweep, {slowest});
+    BisectionPlan plan = constraint_plan(setup, sweep, points, table_neighbours(slews.size(), slews.size()));
     TemporaryFolder build;
-    SpiceRunner runner(setup.kit, build.path.string(), 2);
-    auto results = runner.run({bisection_job("fine setup", constraint_deck(fine, cell, sweep, {slowest}), fine_plan),
-                               bisection_job("setup", constraint_deck(setup, cell, sweep, {slowest}), plan)});
+    SpiceRunner runner(setup.kit, build.path.string(), 1);
+    auto results = runner.run(
+        {bisection_job("setup", constraint_deck(setup, cell, sweep, points, plan, setup.grid.bisection_step_limit), plan)});
     ASSERT_TRUE(results[0].ok) << results[0].error;
-    ASSERT_TRUE(results[1].ok) << results[1].error;
-    double fine_answer = read_bisection(results[0].lines, fine_plan, "fine setup").at(0).answer;
-    double answer = read_bisection(results[1].lines, plan, "setup").at(0).answer;
-    std::printf("setup_rising D rise at %.0f ps: %.3f ps at the %.0f ps step limit, %.3f ps at 1 ps, change %+.3f ps\n",
-                slowest.first * 1e12, answer * 1e12, setup.grid.step_limit * 1e12, fine_answer * 1e12,
-                (fine_answer - answer) * 1e12);
-    EXPECT_LE(std::fabs(fine_answer - answer), setup.grid.step_agreement);
+    auto found = read_bisection(results[0].lines, plan, "setup");
+    double worst = 0;
+    for (size_t k = 0; k < points.size(); ++k) {
+        std::printf("D %5.1f ps, CLK %5.1f ps: old %8.3f ps, new %8.3f ps, %+.3f ps, %zu trials\n",
+                    points[k].first * 1e12, points[k].second * 1e12, old[k] * 1e12, found[k].answer * 1e12,
+                    (found[k].answer - old[k]) * 1e12, found[k].trials.size());
+        EXPECT_LE(std::fabs(found[k].answer - old[k]), 1e-12) << k;
+        worst = std::max(worst, std::fabs(found[k].answer - old[k]));
+    }
+    std::printf("worst change %.3f ps; %ld transients against the old search's %zu\n", worst * 1e12,
+                results[0].transients, 13 * points.size());
+    EXPECT_LT(results[0].transients, static_cast<long>(13 * points.size()));
+}
+
+TEST(StepLimits, LargestLimitThatMovesNoConstraintPastTheAgreement)
+{
+    auto move = [](const char* sweep, double limit, double change) {
+        return StepLimitMove{sweep, 5e-12, limit, 100e-12, 100e-12 + change};
+    };
+    // 8 ps moves one sweep just past 0.5 ps, 16 ps none; in either order
+    std::vector<StepLimitMove> moves{move("setup", 8e-12, 0.3e-12), move("hold", 8e-12, -0.501e-12),
+                                     move("setup", 16e-12, 0.499e-12), move("hold", 16e-12, -0.2e-12)};
+    EXPECT_DOUBLE_EQ(largest_holding_limit(moves, 0.5e-12), 16e-12);
+    std::reverse(moves.begin(), moves.end());
+    EXPECT_DOUBLE_EQ(largest_holding_limit(moves, 0.5e-12), 16e-12);
+
+    // 16 ps just past it too: only 4 ps is left
+    moves.push_back(move("removal", 16e-12, 0.51e-12));
+    moves.push_back(move("removal", 4e-12, 0.1e-12));
+    EXPECT_DOUBLE_EQ(largest_holding_limit(moves, 0.5e-12), 4e-12);
+
+    // none holds, and no measurement at all fails
+    EXPECT_DOUBLE_EQ(largest_holding_limit({move("setup", 8e-12, 0.6e-12)}, 0.5e-12), 0.0);
+    EXPECT_THROW(largest_holding_limit({}, 0.5e-12), Error);
 }

@@ -238,8 +238,8 @@ TEST(DriverShape, FlopIntoBufferInNgspice)
     }
 }
 
-// The waveform that signoff simulates is the input edge of the main plan, to the four decimals
-// that the run prints.
+// The waveform that signoff simulates, in both configurations, is the input edge of the main plan,
+// to the four decimals that the run prints.
 TEST(DriverShape, SignoffWaveformIsThePlansInputEdge)
 {
     CharacterizeSetup setup = typical_setup();
@@ -250,18 +250,21 @@ TEST(DriverShape, SignoffWaveformIsThePlansInputEdge)
     std::cout << log.str();
     ASSERT_FALSE(edge.ramp());
 
-    toml::table config = toml::parse_file("signoff/headtail.toml");
-    const toml::array* waveform = config.at_path("models.waveform").as_array();
-    ASSERT_NE(waveform, nullptr) << "signoff/headtail.toml has no [models] waveform";
-    ASSERT_EQ(waveform->size(), edge.voltages.size());
-    for (size_t k = 0; k < edge.voltages.size(); ++k) {
-        const toml::array* point = (*waveform)[k].as_array();
-        ASSERT_TRUE(point != nullptr && point->size() == 2) << "point " << k;
-        auto time = (*point)[0].value<double>();
-        auto share = (*point)[1].value<double>();
-        ASSERT_TRUE(time && share) << "point " << k;
-        EXPECT_NEAR(*time, edge.times[k], 0.6e-4) << "point " << k;
-        EXPECT_NEAR(*share, edge.voltages[k], 1e-9) << "point " << k;
+    // the sample's configuration and the whole library's carry the same edge
+    for (const char* path : {"signoff/headtail.toml", "signoff/library.toml"}) {
+        toml::table config = toml::parse_file(path);
+        const toml::array* waveform = config.at_path("models.waveform").as_array();
+        ASSERT_NE(waveform, nullptr) << path << " has no [models] waveform";
+        ASSERT_EQ(waveform->size(), edge.voltages.size()) << path;
+        for (size_t k = 0; k < edge.voltages.size(); ++k) {
+            const toml::array* point = (*waveform)[k].as_array();
+            ASSERT_TRUE(point != nullptr && point->size() == 2) << path << " point " << k;
+            auto time = (*point)[0].value<double>();
+            auto share = (*point)[1].value<double>();
+            ASSERT_TRUE(time && share) << path << " point " << k;
+            EXPECT_NEAR(*time, edge.times[k], 0.6e-4) << path << " point " << k;
+            EXPECT_NEAR(*share, edge.voltages[k], 1e-9) << path << " point " << k;
+        }
     }
 }
 

@@ -147,8 +147,8 @@ TEST(Listing, SelectionByCells)
         {"stage:sg13g2_buf_4/metal5/100um", {"sg13g2_buf_4", "sg13g2_dllrq_1"}},
     };
     const std::set<std::string> liberty{"sg13g2_buf_4", "sg13g2_dfrbp_1"};
-    const std::string buf_8 = "headtail:liberty:sg13g2_buf_8/typ_1p20V_25C/present";
-    const std::string latch = "headtail:liberty:sg13g2_dllrq_1/typ_1p20V_25C/present";
+    const std::string buf_8 = "library:liberty:sg13g2_buf_8/typ_1p20V_25C/present";
+    const std::string latch = "library:liberty:sg13g2_dllrq_1/typ_1p20V_25C/present";
 
     CellSelection listed = select_by_cells(items, liberty, "typ_1p20V_25C", {buf_8, latch}, "stage");
     EXPECT_EQ(listed.kept, std::vector<size_t>{0});

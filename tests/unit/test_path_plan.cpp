@@ -146,7 +146,7 @@ TEST(PathPlan, PathsThroughAMissingCellAreLeftOutAndListed)
     std::vector<Path> paths = plan_paths(plan.paths, families(), cells());
     std::set<std::string> without_buf_8 = written;
     without_buf_8.erase("sg13g2_buf_8");
-    std::string row = "headtail:liberty:sg13g2_buf_8/typ_1p20V_25C/present";
+    std::string row = "library:liberty:sg13g2_buf_8/typ_1p20V_25C/present";
 
     PathSelection listed = select_paths(paths, without_buf_8, "typ_1p20V_25C", {row});
     ASSERT_EQ(listed.kept.size(), 3u);

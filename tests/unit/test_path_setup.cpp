@@ -63,15 +63,15 @@ std::string hand_lines(const BisectionPlan& plan, double star)
     std::string out =
         "HP arrival 0 segments=50 rseg=2.575 cseg=4.4415e-16 state=0.001 clk=3.0833e-09 clklo=3.07e-09 "
         "clkhi=3.0967e-09 pin=3.3743e-09 pinlo=3.3589e-09 pinhi=3.3967e-09 pindir=1 pinend=1.2\n";
-    double lo = plan.lows[0], hi = lo + plan.width, xpass = hi, xfail = lo;
-    for (int n = 0; n < plan.iterations + 3; ++n) {
-        double x = n == 0 ? plan.reference_x : n == 1 ? hi : n == 2 ? lo : 0.5 * (xpass + xfail);
+    PointSearch search(plan, 0, {0.0});
+    for (int n = 0; search.searching(); ++n) {
+        double x = search.x();
         bool pass = x >= star;
         out += "HC try 0 " + std::to_string(n) + " x=" + number(x) + " qpre=0 qend=" + (pass ? "1.2" : "0") +
                " qext=0" + (pass ? " delay=1.5e-10 settle=1.7e-10" : "") + " pass=" + (pass ? "1" : "0") + "\n";
-        if (n >= 3)
-            (pass ? xpass : xfail) = x;
+        search.record(pass);
     }
+    double xpass = search.pass_end();
     return out + "HC answer 0 x=" + number(xpass) + "\n";
 }
 
@@ -136,7 +136,8 @@ TEST(PathSetup, SlackOfHandLines)
     BisectionPlan plan = path_setup_plan(setup, 1, true);
     ASSERT_DOUBLE_EQ(plan.lows[0], -100e-12);
     ASSERT_DOUBLE_EQ(plan.width, 500e-12);
-    ASSERT_EQ(plan.iterations, 10);
+    ASSERT_EQ(plan.trial_limit(), 19);
+    ASSERT_EQ(plan.neighbours.at(0).along, -1);
     ASSERT_DOUBLE_EQ(plan.reference_x, 2e-9);
 
     Path path = path_of(250);
@@ -201,7 +202,7 @@ TEST(PathSetup, DeckOfTheCiPair)
     EXPECT_NE(deck.find("\nxcapture cq cqn cclk pin vdd vdd vss sg13g2_dfrbp_1\n"), std::string::npos);
     EXPECT_NE(deck.find("\n.param tl={tl2} tcp="), std::string::npos);
     EXPECT_NE(deck.find("compose pt_lo values (-1e-10) (-1e-10) 0"), std::string::npos);
-    EXPECT_NE(deck.find("let ntrial = 10 + 3"), std::string::npos);
+    EXPECT_NE(deck.find("let ntrial = 19"), std::string::npos);
     EXPECT_NE(deck.find("meas tran qext max v(cq)"), std::string::npos);
     EXPECT_EQ(deck.find("{{"), std::string::npos);
     EXPECT_THROW(path_setup_deck(setup, {path, twin}, 40e-12, 50, true), Error);
@@ -217,7 +218,7 @@ TEST(PathSetup, DeckOfTheCiPair)
     ASSERT_EQ(jobs.jobs.size(), 4u);
     EXPECT_EQ(jobs.jobs[0].name, "setup/rise/sg13g2_dfrbp_1/sg13g2_buf_4/metal5/50_segments/sg13g2_dfrbp_1");
     EXPECT_EQ(jobs.jobs[3].name, "setup/fall/sg13g2_dfrbp_1/sg13g2_buf_4/twin/sg13g2_dfrbp_1");
-    EXPECT_EQ(jobs.jobs[1].transients, 2 * 14);
+    EXPECT_EQ(jobs.jobs[1].transients, 13 + 7 + 2);
     EXPECT_EQ(jobs.jobs[2].transients, 14);
     EXPECT_EQ(jobs.rising, (std::vector<bool>{true, false, true, false}));
 }

@@ -1,12 +1,15 @@
 #include "kit/error.hpp"
 #include "kit/kit.hpp"
+#include "spice/batch.hpp"
 #include "spice/runner.hpp"
 
 #include "temporary_folder.hpp"
 
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cstdlib>
+#include <future>
 #include <filesystem>
 #include <sstream>
 #include <string>
@@ -357,4 +360,81 @@ TEST(SpiceRunner, OneProgressLineForEachDeck)
         << progress.str();
     EXPECT_EQ(progress.str().find('\033'), std::string::npos);
     EXPECT_EQ(progress.str().find('\r'), std::string::npos);
+}
+
+// one pool for every caller
+
+TEST(SpiceRunner, LongestDeckFirstInEitherOrder)
+{
+    TemporaryFolder build;
+    SpiceRunner runner(open_kit("ihp-sg13g2"), build.path.string(), 1);
+    SpiceJob short_deck = job_of("short", divider_deck("echo \"HT 0 v=$&vb\"\necho \"HX short\"\n"));
+    SpiceJob long_deck = job_of("long", divider_deck("echo \"HT 0 v=$&vb\"\necho \"HX long\"\n"));
+    short_deck.transients = 3;
+    long_deck.transients = 40;
+
+    auto first = runner.run({short_deck, long_deck});
+    auto second = runner.run({long_deck, short_deck});
+    EXPECT_EQ(runner.started_order(), (std::vector<std::string>{"long", "short", "long", "short"}));
+    // results still come back in the order of the jobs
+    ASSERT_TRUE(first[0].ok && first[1].ok && second[0].ok && second[1].ok);
+    EXPECT_EQ(first[0].transients, 3);
+    EXPECT_EQ(second[0].transients, 40);
+}
+
+TEST(SpiceRunner, CallersShareThePoolAndAFailedDeckFailsItsOwnCaller)
+{
+    TemporaryFolder build;
+    SpiceRunner runner(open_kit("ihp-sg13g2"), build.path.string(), 2);
+    std::vector<SpiceJob> good, mixed;
+    for (int i = 0; i < 4; ++i) {
+        good.push_back(job_of("good/" + std::to_string(i),
+                              divider_deck("echo \"HT 0 v=$&vb\"\necho \"HX good " + std::to_string(i) + "\"\n")));
+        good.back().transients = 2 + i;
+    }
+    mixed.push_back(job_of("mixed/ok", divider_deck("echo \"HT 0 v=$&vb\"\necho \"HX mixed\"\n")));
+    mixed.push_back(job_of("mixed/error", divider_deck("echo \"Error: a deck that fails\"\n")));
+    mixed[0].transients = 7;
+    mixed[1].transients = 11;
+
+    RunCounts good_counts, mixed_counts;
+    auto good_future = std::async(std::launch::async, [&] { return runner.run(good, &good_counts); });
+    auto mixed_results = runner.run(mixed, &mixed_counts);
+    auto good_results = good_future.get();
+    for (const SpiceResult& result : good_results)
+        EXPECT_TRUE(result.ok) << result.error;
+    EXPECT_TRUE(mixed_results[0].ok) << mixed_results[0].error;
+    EXPECT_FALSE(mixed_results[1].ok);
+    EXPECT_EQ(mixed_counts.decks_failed, 1);
+    EXPECT_EQ(good_counts.decks_failed, 0);
+
+    // a DeckBatch of point decks fails on the failed deck
+    DeckBatch batch;
+    PointDecks decks;
+    decks.jobs = mixed;
+    decks.items = {{"a"}, {"b"}};
+    batch.add(decks, "test deck");
+    EXPECT_THROW(batch.run(runner), Error);
+
+    // every deck is counted once, started or cached, and the counts add up to the jobs' transients
+    RunCounts total = runner.counts();
+    EXPECT_EQ(good_counts.transients_started + good_counts.transients_cached, 2 + 3 + 4 + 5);
+    EXPECT_EQ(mixed_counts.transients_started + mixed_counts.transients_cached, 7 + 11);
+    EXPECT_EQ(total.transients_started + total.transients_cached + total.transients_not_started, 14 + 18 + 18);
+    EXPECT_EQ(total.transients_cached, 7);
+}
+
+TEST(SpiceRunner, CountedTransientsReplaceTheExpectedOnes)
+{
+    TemporaryFolder build;
+    SpiceRunner runner(open_kit("ihp-sg13g2"), build.path.string(), 1);
+    SpiceJob job = job_of("counted", divider_deck("echo \"HT 0 v=$&vb\"\necho \"HT 1 v=$&vb\"\n"), 2);
+    job.transients = 13;
+    job.count = [](const std::string& lines) { return static_cast<int>(std::count(lines.begin(), lines.end(), '\n')); };
+    auto first = runner.run({job});
+    auto second = runner.run({job});
+    EXPECT_EQ(first[0].transients, 2);
+    EXPECT_EQ(second[0].transients, 2);
+    EXPECT_EQ(runner.counts().transients_started, 2);
+    EXPECT_EQ(runner.counts().transients_cached, 2);
 }

@@ -45,12 +45,16 @@ TEST(StageFlow, StageWhoseReceiverIsMissingIsListedUnderItsCell)
     // the committed Liberty holds sg13g2_buf_8, so its absence is given by the cell set
     const std::string liberty = "liberty/headtail_typ_1p20V_25C.lib";
     const std::set<std::string> cells{"sg13g2_buf_4", "sg13g2_dfrbp_1"};
-    const std::string row = "headtail:liberty:sg13g2_buf_8/typ_1p20V_25C/present";
+    const std::string row = "library:liberty:sg13g2_buf_8/typ_1p20V_25C/present";
+
+    // ngspice simulates every planned stage, before the library is known
+    StageSimulation simulation = simulate_stages(setup, plan, stages, runner);
+    EXPECT_EQ(simulation.ngspice.size(), 2u);
 
     plan.pending = folder.write("pending", row + "  not characterised in this test\n");
     std::ostringstream log;
-    StageRun listed = run_stages(setup, plan, stages, liberty, cells, (folder.path / "stages").string(), "test-run",
-                                 "test", runner, log);
+    StageRun listed = run_stages(setup, plan, simulation, liberty, cells, (folder.path / "stages").string(), "test-run",
+                                 "test", log);
     EXPECT_NE(log.str().find("stage stage:sg13g2_buf_4/metal5/100um left out: sg13g2_buf_8 is not in the written "
                              "Liberty (" + row + ")"),
               std::string::npos)
@@ -66,8 +70,8 @@ TEST(StageFlow, StageWhoseReceiverIsMissingIsListedUnderItsCell)
     // without the presence row the stage check fails and names the row
     plan.pending = folder.write("pending", "unbuilt:other  nothing here\n");
     std::ostringstream unlisted_log;
-    StageRun unlisted = run_stages(setup, plan, stages, liberty, cells, (folder.path / "stages").string(), "test-run",
-                                   "test", runner, unlisted_log);
+    StageRun unlisted = run_stages(setup, plan, simulation, liberty, cells, (folder.path / "stages").string(),
+                                   "test-run", "test", unlisted_log);
     EXPECT_FALSE(unlisted.holds);
     EXPECT_NE(unlisted_log.str().find("stages were left out for a cell whose row " + row + " is not in"),
               std::string::npos)
@@ -77,8 +81,8 @@ TEST(StageFlow, StageWhoseReceiverIsMissingIsListedUnderItsCell)
     plan.pending = folder.write("pending", row + "  not characterised in this test\n"
                                 "stage:sg13g2_buf_4/metal5/100um  misses receiver_slew/rise; worst: x (run test-run)\n");
     std::ostringstream own_log;
-    StageRun own = run_stages(setup, plan, stages, liberty, cells, (folder.path / "stages").string(), "test-run",
-                              "test", runner, own_log);
+    StageRun own = run_stages(setup, plan, simulation, liberty, cells, (folder.path / "stages").string(), "test-run",
+                              "test", own_log);
     EXPECT_FALSE(own.holds);
     EXPECT_NE(own_log.str().find("the run left it out"), std::string::npos) << own_log.str();
 }
