@@ -50,8 +50,8 @@ says so and names its row in ``signoff/pending``.
        margin less arrival, and refer the latch's D-to-Q push-out to the later of the D crossing
        and the opening.
      - Not built yet. It stands as ``unbuilt:setup-slack``,
-       ``headtail:liberty:sg13g2_dllrq_1/typ_1p20V_25C/present`` and
-       ``headtail:liberty:sg13g2_slgcp_1/typ_1p20V_25C/present``.
+       ``library:liberty:sg13g2_dllrq_1/typ_1p20V_25C/present`` and
+       ``library:liberty:sg13g2_slgcp_1/typ_1p20V_25C/present``.
    * - R4
      - blocker
      - A failing bisection iteration leaves a failed measure, and ngspice prints ``Error`` and
@@ -77,7 +77,7 @@ says so and names its row in ``signoff/pending``.
        rises with CLK inverts pass and fail and the bisection runs to one end.
      - For a falling GATE the clock gate passes when GCLK stays below 10% of VDD through the high
        phase of CLK.
-     - Not built yet. It stands as ``headtail:liberty:sg13g2_slgcp_1/typ_1p20V_25C/present``.
+     - Not built yet. It stands as ``library:liberty:sg13g2_slgcp_1/typ_1p20V_25C/present``.
    * - R6
      - major
      - With the wire on Q_N a crossing measured in one direction is not found, which gives a
@@ -101,7 +101,8 @@ says so and names its row in ``signoff/pending``.
      - Paths whose cells are not all in the written Liberty are dropped before any view is
        written and listed under the cell's pending row.
      - The writer in ``src/liberty/writer.cpp`` leaves out a cell whose model misses, and the run
-       lists it as ``headtail:liberty:CELL/CORNER/present`` with its error. There is no unit test
+       lists it as ``library:liberty:CELL/CORNER/present`` with its error (``headtail:`` for a cell of
+       the CI sample, whose configuration is ``signoff/headtail.toml``). There is no unit test
        of the writer yet. ``PathPlan.PathsThroughAMissingCellAreLeftOutAndListed`` drops the paths
        of a cell that the Liberty lacks before any view is written, and fails the run when that
        cell's row is not on the pending list. ``TimePaths.LibertyWithoutACellOfThePathsFails``
@@ -381,8 +382,15 @@ full-ca9c167a36-20261223 unless a row names another.
    * - R33
      - CI characterises every built cell, and a constraint table takes about 310 transients, so
        the four capture cells still to come would not fit the CI budget.
-     - Not built. CI still characterises the plan's three cells.
-     - ``unbuilt:ci-sample`` and ``budget:ci-characterisation``.
+     - Built as the plan asks, but not yet within budget. CI characterises the fixed sample of
+       ``plans/ci.toml`` (``sg13g2_buf_4`` and ``sg13g2_dfrbp_1``), ``signoff/headtail.toml``
+       judges it and ``signoff/library.toml`` the committed whole library, which the main job
+       writes in the same run as the committed sample. Brackets around the neighbours' answers
+       and a flat 4 ps step take a constraint table from 311 transients to 224 (run
+       full-e0316739be-20261223), not to half. The projection for the sample of four cells still
+       misses the architecture's 16 minutes, so the budget row stands.
+     - ``ReadPlan.LibraryAndSample``, ``PointSearch.*``, ``ConstraintSearch.NewSearchAgreesWithTheOldTable``,
+       the two ``signoff run`` steps of ``scripts/test.sh``, and ``budget:ci-characterisation``.
    * - R34
      - Judging every ``path:`` row in CI means timing all paths of the full plan, which would take
        CI past its limit once the other cells are built.
@@ -394,8 +402,8 @@ full-ca9c167a36-20261223 unless a row names another.
    * - R35
      - Only ``sg13g2_sdfbbp_1`` runs the SET_B and scan-mux branches of the flop code, so CI would
        not see a change that breaks them while the sample holds another flop.
-     - Not built. ``sg13g2_sdfbbp_1`` is not characterised, and CI has no sample yet.
-     - ``headtail:liberty:sg13g2_sdfbbp_1/typ_1p20V_25C/present`` and ``unbuilt:ci-sample``.
+     - Not built. The sample holds ``sg13g2_dfrbp_1`` until ``sg13g2_sdfbbp_1`` is characterised.
+     - ``library:liberty:sg13g2_sdfbbp_1/typ_1p20V_25C/present``.
    * - R36
      - A cell that misses at one corner is left out of the library, and OpenSTA then fails the
        whole stage run, because ``sg13g2_buf_4`` is every stage's receiver.
@@ -413,7 +421,7 @@ full-ca9c167a36-20261223 unless a row names another.
      - The kit's tables put the setup of ``sg13g2_sdfbbp_1`` about 11% above that of
        ``sg13g2_dfrbp_1``, which would take the slack derivation's sum to about 28.6 ps.
      - Not built. The sum is to be taken again from our own tables when the cell is built.
-     - ``headtail:liberty:sg13g2_sdfbbp_1/typ_1p20V_25C/present``.
+     - ``library:liberty:sg13g2_sdfbbp_1/typ_1p20V_25C/present``.
    * - R39
      - One input edge does not serve both drivers. Into A of ``sg13g2_buf_8`` Q stalls between 80%
        and 93% of its swing, and the rising driver stage of every ``sg13g2_buf_8`` path runs about

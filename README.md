@@ -9,7 +9,8 @@ project's architecture document. What is built so far is the characterisation of
 `sg13g2_buf_4` and `sg13g2_buf_8` with CCS driver tables, and of the flop `sg13g2_dfrbp_1` at
 `typ_1p20V_25C`, the Yosys mapping of a small design to the written Liberty, the wire stages, and
 the register-to-register paths launched and captured by `sg13g2_dfrbp_1`, both gated in CI under
-`dmp_ceff_elmore`. Every part not built yet stands in `signoff/pending`.
+`dmp_ceff_elmore`. The main job writes the whole library and a CI sample of it, and CI
+characterises the sample afresh. Every part not built yet stands in `signoff/pending`.
 
 ## Commands
 
@@ -36,15 +37,33 @@ and `$PDK_ROOT` pointing at the process kits, with `ihp-sg13g2` below it.
 
 ## Running
 
-`build/headtail run PLAN [--jobs N]` characterises the plan's cells at its corners and writes
-`build/lib/CORNER/headtail_CORNER.lib`. The worker count defaults to the number of cores, capped
-at one worker for each 2 GB of memory. Each worker has its own run folder under `build/run/`
-with a copy of the kit's `.spiceinit`. Results are cached under `build/cache/` by the SHA-256 of
-the deck, every file it reads and the ngspice version, so a second run of an unchanged plan starts
-no ngspice; an entry that no longer parses is discarded with a warning and simulated again.
-Every run prints a line for each finished deck, how many transients it started, how many came from
-the cache and how many were never started because their deck failed first, and the worst
-unseen-point error of every table. `build/headtail --help` lists the commands.
+`build/headtail run PLAN [--jobs N]` characterises the plan's cells at its corners, writes their
+Liberty and times the plan's wire stages and paths with it. A plan whose `[library]` says
+`characterise = "cells"` (the main job) characterises every cell and writes the whole library
+`build/lib/CORNER/headtail_CORNER.lib` and, beside it, the CI sample
+`build/lib/sample/CORNER/headtail_CORNER.lib`. A plan that says `characterise = "sample"` (CI)
+characterises its sample alone, writes the sample, and times its stages and paths with the
+committed whole library in the folder that `timing` names. The worker count defaults to the number
+of cores, capped at one worker for each 2 GB of memory. Each worker has its own run folder under
+`build/run/` with a copy of the kit's `.spiceinit`. Results are cached under `build/cache/` by the
+SHA-256 of the deck, every file it reads and the ngspice version, so a second run of an unchanged
+plan starts no ngspice; an entry that no longer parses is discarded with a warning and simulated
+again.
+
+Every deck of a run goes to one pool. The input edge, the arcs, the constraints of each sequential
+cell, the wire stages and the paths each run in a thread of their own and hand their decks to the
+pool, and each free worker takes the waiting deck with the most transients. A part waits only for
+what it needs: the arcs and the wire stages for the input edge, and the timing of stages and paths
+(not their ngspice decks) for the library. Each part prints its log in one piece when it ends. Every
+run prints a line for each finished deck, how many transients it started, how many came from the
+cache and how many were never started because their deck failed first, and the worst unseen-point
+error of every table. When the libraries are written, and again at the end, it prints the wall
+time, the CPU time of its child processes and the share of the workers that they kept busy, for
+example (run full-e0316739be-20261223)
+
+    characterisation at typ_1p20V_25C: 524.4 s wall, 3562.1 s CPU in child processes, 84.9% of 8 workers busy
+
+`build/headtail --help` lists the commands.
 
 `build/headtail map-check LIBERTY DESIGN.v --top NAME` has Yosys map a design to a Liberty with
 `dfflibmap` and `abc` (the script is `yosys/map.ys`) and passes only when Yosys reports no error and
@@ -53,7 +72,7 @@ a constant. The log and the netlist after each step are kept in `build/map/`. A 
 Liberty and the cells that Yosys left unmapped, for example `$_DFF_PN0_ 4 (flop on the rising edge
 of C, cleared to 0 at once while R is low)` for the shift register against a Liberty without the
 reset flop. The CI maps `tests/cases/yosys/shift_register.v`, four stages cleared by `rst_n`, to
-every written Liberty. It maps onto `sg13g2_dfrbp_1` and needs no logic cell, so `abc` has nothing
+the sample it has just written and to the committed whole library. It maps onto `sg13g2_dfrbp_1` and needs no logic cell, so `abc` has nothing
 to do. Note that while the Liberty's only combinational cells are buffers, ABC cannot read it as a
 cell library and Yosys warns that its SCL conversion failed. The check counts these warnings in
 its pass line, and a design with logic fails there with an ABC error.
@@ -62,12 +81,13 @@ its pass line, and a design with logic fails there with an ABC error.
 row (kit median, unseen points, timed paths, wire models, energy) stands on it.
 
 `build/headtail same-run plans/ci.toml` checks that the committed files come from one run of the
-main job on a committed tree. Every Liberty under `liberty/` and every report under `reports/`
-must name a run in its `Generated by` line, and so must every `path:` row of a path outside the
-CI plan, at the end of its reason. The check fails when one of them names no run, names a run of
-a tree with uncommitted changes (`+changes`) or outside git (`uncommitted`), or names another run
-than the rest. A run name is the plan, the first ten hex digits of the commit and the date, for
-example `full-ca9c167a36-20261223`. CI runs it after the pending check.
+main job on a committed tree. Every Liberty under `liberty/` (the whole library and the sample under
+`liberty/sample/`) and every report under `reports/` must name a run in its `Generated by` line, and
+so must every `path:` row of a path outside the CI plan, at the end of its reason. The check fails
+when one of them names no run, names a run of a tree with uncommitted changes (`+changes`) or
+outside git (`uncommitted`), or names another run than the rest, so a sample regenerated alone
+cannot stand beside an older whole library. A run name is the plan, the first ten hex digits of the
+commit and the date, for example `full-ca9c167a36-20261223`. CI runs it after the pending check.
 
 ## Wire stages
 
@@ -121,9 +141,9 @@ misses and is not listed, when a listed stage misses on a figure or edge that it
 name, when a figure that its row names holds, when a listed stage holds on every figure, when a
 listed stage was not measured by the run, and on a row whose key or named figures it cannot read.
 
-Stages follow the drop rule of paths. A stage whose driver or receiver is not in the written
-Liberty is not timed. The run names it in its log and in the report, and the cell's
-`headtail:liberty:CELL/CORNER/present` row must stand in the pending list, or the stage check
+Stages follow the drop rule of paths. A stage whose driver or receiver is not in the library it is
+timed with is not timed. The run names it in its log and in the report, and the cell's
+`library:liberty:CELL/CORNER/present` row must stand in the pending list, or the stage check
 fails. A row of the left-out stage itself fails as well, because the stage stands under its
 cell's row. The other stages are timed as usual. The full plan gave these trust
 lengths (run full-ca9c167a36-20261223).
@@ -177,9 +197,9 @@ paths). Every wired path brings its zero-length twin, with the same cells and th
 the capture pin. The full plan holds 250 um as well, so that every CI path is one of its paths.
 
 `build/headtail run` times the paths after the wire stages, and `build/headtail paths PLAN` times
-them again from the library already built. A path whose cells are not all in the written Liberty
-is left out before any view is written, and the run fails unless that cell's
-`headtail:liberty:CELL/CORNER/present` row is on the pending list. One Verilog netlist, one SDC
+them again from the library already built. A path whose cells are not all in the library it is
+timed with is left out before any view is written, and the run fails unless that cell's
+`library:liberty:CELL/CORNER/present` row is on the pending list. One Verilog netlist, one SDC
 (the clock on port `clk` with its period and `set_clock_transition`, and the launch D inputs) and
 one SPEF from the wire stages' writer hold every path, and `sta/time_paths.tcl` times them under the
 same five calculators, failing on any warning.
@@ -297,21 +317,32 @@ copy, which must fail on that one path.
 
 ## Sign-off
 
-`signoff run signoff/headtail.toml` judges the written Liberty against fresh ngspice runs and the
-kit's tables. The locked files `signoff/headtail.limits.toml` and `spec/bounds.toml` are copies
-of the specification's, made with
+The main job writes two libraries in one run, and both are committed and name that run: the whole
+library `liberty/headtail_typ_1p20V_25C.lib`, every cell of `plans/full.toml`, and the CI sample
+`liberty/sample/headtail_typ_1p20V_25C.lib`. The sample is the list `[library] sample` of
+`plans/ci.toml`, one cell for each kind of characterisation code: `sg13g2_buf_4` (combinational
+arcs, CCS tables, the input edge) and `sg13g2_dfrbp_1` (the flop code). CI characterises the sample
+alone and times the wire stages and its paths with the committed whole library, because they use
+`sg13g2_buf_8`, which is outside the sample. Their ngspice side needs no Liberty.
+
+`signoff run signoff/headtail.toml` judges the sample that CI has just built against fresh ngspice
+runs and the kit's tables, compares it with the committed sample (`[[rebuilt]]`), and plants the
+faults. `signoff run signoff/library.toml` judges the committed whole library, every cell of the
+main job, and the cells not built yet stand in `signoff/pending` as
+`library:liberty:CELL/typ_1p20V_25C/present`. CI runs both whole and fails when either ends in
+anything but `SIGNOFF PASS` or `SIGNOFF OPEN`. Both include the locked
+`signoff/headtail.limits.toml`, and the project reads its bounds from the locked
+`spec/bounds.toml`. These are copies of the specification's, made with
 
     rsync -rl --exclude pending ../shared/lock/ .
 
-and are never edited. The committed `liberty/headtail_typ_1p20V_25C.lib` is a copy of the built
-library, and `signoff` checks that the two agree.
+and are never edited.
 
-The committed Liberty, `reports/wire_stages.md`, `reports/paths.md` and the `stage:` and `path:`
-rows of `signoff/pending` come from run full-ca9c167a36-20261223, the main job (`bash
-scripts/main.sh`) on a clean clone of commit ca9c167, which started 4863 transients and took
-710.3 s on 8 workers. To renew them, run the main job on a committed tree, copy the Liberty and
-the two reports from `build/`, copy the rows with `headtail copy-rows`, and commit them together.
-The Liberty equals the one of run full-9369a21b00-20261223 apart from its header.
+The two libraries, `reports/wire_stages.md`, `reports/paths.md` and the `stage:` and `path:` rows
+of `signoff/pending` come from run full-e0316739be-20261223, the main job (`bash scripts/main.sh`) on a clean clone
+of commit e031673, which started 3730 transients and took 525.3 s on 8 workers. To
+renew them, run the main job on a committed tree, copy both libraries and the two reports from
+`build/`, copy the rows with `headtail copy-rows`, and commit them together.
 
 ## Source layout
 
@@ -499,13 +530,38 @@ on a rising output, and it stands on both Q and Q_N as `signoff` expects.
 
 Setup, hold, recovery, removal and minimum pulse width of `sg13g2_dfrbp_1` are found by bisection
 inside ngspice, with one deck for each sweep (`decks/constraint.sp` around the shared control text
-of `decks/bisection.inc`). Each point runs a reference transient, both ends of its bracket and then
-10 halvings, so it always costs 13 transients. The deck judges every trial from Q just before the
-edge under test, Q at the end and, where the criterion needs it, Q's extreme over a window. Only a
-trial that passes those checks has its crossings measured, so no measure can fail. Every transient
-prints one `HC try` line, and `read_bisection` in `src/characterize/constraints.cpp` judges each
-trial again from its printed figures and refuses anything short of a complete, consistent
-bisection.
+of `decks/bisection.inc`). Each point runs a reference transient and then searches for x, the
+bisected time, which passes above the answer and fails below it. The first point of a deck searches
+its whole window (below) in 10 halvings. Every later point starts from a bracket of 4 ps around the
+answer that its neighbours predict, tests its pass end and its fail end, and widens the bracket
+until the pass end passes and the fail end fails, each widening moving the failed end out by twice
+the step before (8, 16, 32 ps and on). A widening leaves a known end behind, so it costs one
+transient. After at most 6 widenings, or at the edge of its window, a point that still has no
+bracket fails with an `Error` line. The bracket is then halved down to 0.5 ps. The deck judges
+every trial from Q just before the edge under test, Q at the end and, where the criterion needs it,
+Q's extreme over a window. Only a trial that passes those checks has its crossings measured, so no
+measure can fail. Every transient prints one `HC try` line, and `read_bisection` in
+`src/characterize/constraints.cpp` replays the search (`PointSearch`) from the printed verdicts,
+judges each trial again from its printed figures, and refuses anything short of a complete,
+consistent search.
+
+The points of a table go row by row, rows by the constrained pin's slew. A point is predicted from
+the point before it in its row, moved by the change that the row before shows over the same step
+(for the point at row i and column m, `a[i][m-1] + a[i-1][m] - a[i-1][m-1]`), and the first point
+of a row from the first point of the row before. The pulse widths and the path setup searches are
+lists, and each point is predicted from the one before. The first point of each row and column
+needs two or three widenings (its neighbour lies 16 to 60 ps away), while the inner points of a
+table nearly always bracket at once and cost 6 transients. Every run prints the transients of each
+table, for example (run full-e0316739be-20261223)
+
+    transients sg13g2_dfrbp_1 setup_rising D rise: 134 grid (16 points), 79 unseen (9 points), 13 fine step
+
+The unit test `ConstraintSearch.NewSearchAgreesWithTheOldTable` runs the `setup_rising` D rise
+table with the new search and compares it with the table of the old one (every point over its whole
+window in 10 halvings, and the step at a tenth of the faster ramp), which
+`tests/cases/constraints/setup_rise_old_search.txt` keeps from run full-ca9c167a36-20261223. Run
+from the build of commit e031673, every point lies within 0.313 ps of the old one, and the table
+takes 134 transients against 208.
 
 Every transient starts from a known state. A priming clock edge at 0.4 ns stores the old value
 while D holds it, D changes 1 ns later, and the edge under test comes 3 ns after the priming edge,
@@ -532,10 +588,9 @@ crossing after the edge. A pulse narrower than its ramp becomes a triangle with 
 rate and the same 50% width, so pulse brackets start at zero width. A CLK pulse table is the wider
 of its two data cases at each slew.
 
-Brackets are 0.5 ns wide, from -0.1 ns for setup and recovery, -0.3 ns for hold, -0.4 ns for
-removal and 0 for pulse widths, so 10 halvings resolve 0.49 ps. Each kind's answers lie 100 ps or
-more inside its bracket. The answer is the last passing x. Before halving, a deck checks that its
-pass end passes and its fail end fails, and otherwise echoes an `Error` line that fails the run.
+Windows are 0.5 ns wide, from -0.1 ns for setup and recovery, -0.3 ns for hold, -0.4 ns for
+removal and 0 for pulse widths, so a whole window resolves 0.49 ps. Each kind's answers lie 100 ps
+or more inside its window. The answer is the pass end of the last bracket.
 The two-dimensional tables use the first and the three last values of the first slew index (5, 80,
 160 and 320 ps) on both axes, with the constrained pin's slew as index_1 and the clock's as
 index_2, because setup and hold are straight at small slews and bend at large ones. A pulse-width
@@ -543,19 +598,49 @@ table has one axis and takes all 7 slews. Each table is checked against a fresh 
 points 0.71 of the way across every interval, held to `constraint_unseen_pct` and
 `constraint_unseen_ps` of `spec/bounds.toml`.
 
-In run full-5b19e02f87-20261222 every table meets that bound.
+In run full-e0316739be-20261223 every table meets that bound.
 
 | table | worst unseen error | allowed | at constrained slew, clock slew |
 |---|---|---|---|
-| `setup_rising` D `rise_constraint` | 2.07 ps | 5.96 ps | 58.25 ps, 58.25 ps |
-| `setup_rising` D `fall_constraint` | 1.66 ps | 2.62 ps | 58.25 ps, 273.60 ps |
-| `hold_rising` D `rise_constraint` | 1.00 ps | 2.40 ps | 58.25 ps, 58.25 ps |
-| `hold_rising` D `fall_constraint` | 0.98 ps | 2.00 ps | 58.25 ps, 58.25 ps |
-| `recovery_rising` RESET_B `rise_constraint` | 0.96 ps | 5.43 ps | 58.25 ps, 136.80 ps |
-| `removal_rising` RESET_B `rise_constraint` | 1.66 ps | 5.23 ps | 58.25 ps, 58.25 ps |
-| `min_pulse_width` CLK `rise_constraint` | 2.04 ps | 6.15 ps | 68.40 ps |
-| `min_pulse_width` CLK `fall_constraint` | 2.56 ps | 8.01 ps | 136.80 ps |
-| `min_pulse_width` RESET_B `fall_constraint` | 2.67 ps | 11.43 ps | 273.60 ps |
+| `setup_rising` D `rise_constraint` | 2.52 ps | 5.94 ps | 58.25 ps, 58.25 ps |
+| `setup_rising` D `fall_constraint` | 1.80 ps | 2.61 ps | 58.25 ps, 273.60 ps |
+| `hold_rising` D `rise_constraint` | 1.33 ps | 2.38 ps | 58.25 ps, 58.25 ps |
+| `hold_rising` D `fall_constraint` | 0.89 ps | 2.00 ps | 136.80 ps, 273.60 ps |
+| `recovery_rising` RESET_B `rise_constraint` | 2.14 ps | 7.78 ps | 136.80 ps, 58.25 ps |
+| `removal_rising` RESET_B `rise_constraint` | 1.86 ps | 5.21 ps | 58.25 ps, 58.25 ps |
+| `min_pulse_width` CLK `rise_constraint` | 2.23 ps | 6.16 ps | 68.40 ps |
+| `min_pulse_width` CLK `fall_constraint` | 2.66 ps | 8.01 ps | 136.80 ps |
+| `min_pulse_width` RESET_B `fall_constraint` | 1.54 ps | 5.96 ps | 68.40 ps |
+
+Against the tables of run full-ca9c167a36-20261223, written by the old search with the old step
+rule, no constraint of the new library moves by more than 0.85 ps (the CLK high pulse width at
+80 ps), and the arcs are unchanged.
+
+### Step of the bisection decks
+
+A bisection decides pass or fail and needs no fine crossing time, so its transients take the plan's
+`grid.bisection_step_limit_ps` at every slew instead of a tenth of the faster ramp. At the fastest
+slew, 5 ps, the ramp rule gave 0.83 ps and the constraint decks ran about three times longer there.
+`headtail step-limits PLAN --cell CELL --limits PS...` measures candidate limits: it bisects the
+fastest and the slowest point (5 and 320 ps on both pins) of every sweep of the cell over its whole
+window down to 0.031 ps, at each limit and at the 1 ps fine step, and prints every move and the
+largest limit under which no constraint moves by more than 0.5 ps (`grid.step_agreement`). In run
+full-step-limits-e0316739be-20261223 on `sg13g2_dfrbp_1` the largest move was 0.31 ps at 4 ps
+(the CLK high pulse width with Q falling, at 5 ps), 0.92 ps at 8 ps (the CLK high pulse width with
+Q rising, at 5 ps) and 1.28 ps at 16 ps (the rising `hold_rising`, at 320 ps, with 1.04 ps on the
+falling one). At the fastest slew alone 16 ps would have passed (0.43 ps at most), but its moves at
+the slowest slew rule it out, so the kept limit is 4 ps for every table.
+
+Every run checks the limit again. The fastest point of every sweep is run at 1 ps over its whole
+window, as the grid deck's first point is, and a table whose constraint there moves by more than
+0.5 ps leaves its cell out of the library. The run prints one line for each sweep, for example
+(run full-e0316739be-20261223)
+
+    step sg13g2_dfrbp_1 min_pulse_width CLK low, Q rise at slews 5.00 ps and 5.00 ps: 134.77 ps at the 4.00 ps step limit, 135.25 ps at 1.00 ps, change -0.49 ps of allowed 0.50 ps -> ok
+
+Both searches of that line end on the same lattice of 0.49 ps, so a true move of 0.03 ps can show
+as one lattice step. The unit test `ConstraintStep.SlowestSetupAtTheBisectionStepLimitAgreesWithTheFineStep`
+checks the slowest `setup_rising` point the same way.
 
 An earlier subset, every second slew (5, 20, 80 and 320 ps) with 1 ns brackets, missed the bound
 on `setup_rising` and on the falling `hold_rising` between clock slews of 80 and 320 ps (run
