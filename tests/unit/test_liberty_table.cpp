@@ -44,16 +44,16 @@ TEST(ConstraintTable, SetupOfTheCommittedFlop)
     EXPECT_DOUBLE_EQ(rise.index_1[1], 0.08e-9);
     EXPECT_DOUBLE_EQ(rise.index_2[3], 0.32e-9);
     EXPECT_DOUBLE_EQ(rise.values(0, 0), 0.123145e-9);
-    EXPECT_DOUBLE_EQ(rise.values(1, 2), 0.10459e-9);
-    EXPECT_DOUBLE_EQ(rise.values(3, 3), 0.166113e-9);
+    EXPECT_DOUBLE_EQ(rise.values(1, 2), 0.104645e-9);
+    EXPECT_DOUBLE_EQ(rise.values(3, 3), 0.166145e-9);
 
     Table2D fall = read_constraint_table(committed, "sg13g2_dfrbp_1", "D", "CLK", "setup_rising", "fall_constraint");
-    EXPECT_DOUBLE_EQ(fall.values(0, 3), 0.0206055e-9);
+    EXPECT_DOUBLE_EQ(fall.values(0, 3), 0.0202148e-9);
     Table2D hold = read_constraint_table(committed, "sg13g2_dfrbp_1", "D", "CLK", "hold_rising", "rise_constraint");
     EXPECT_DOUBLE_EQ(hold.values(0, 0), -0.0407227e-9);
 
     // midway between the first two rows and columns
-    EXPECT_NEAR(rise.interpolate(42.5e-12, 42.5e-12), 0.25e-9 * (0.123145 + 0.0923828 + 0.150977 + 0.120703), 1e-18);
+    EXPECT_NEAR(rise.interpolate(42.5e-12, 42.5e-12), 0.25e-9 * (0.123145 + 0.0921445 + 0.151145 + 0.120645), 1e-18);
 }
 
 TEST(ConstraintTable, MissingOrGarbledTableFails)
@@ -67,11 +67,11 @@ TEST(ConstraintTable, MissingOrGarbledTableFails)
 
     TemporaryFolder folder;
     std::string text = read_text(committed);
-    std::string short_row = folder.write("short.lib", replaced(text, "\"0.123145, 0.0923828, 0.0762695, 0.0582031\"",
-                                                               "\"0.123145, 0.0923828, 0.0762695\""));
+    std::string short_row = folder.write("short.lib", replaced(text, "\"0.123145, 0.0921445, 0.0761445, 0.0581445\"",
+                                                               "\"0.123145, 0.0921445, 0.0761445\""));
     EXPECT_NE(failure_of(short_row, "D", "setup_rising", "rise_constraint").find("row 0 does not match index_2"),
               std::string::npos);
-    std::string garbled = folder.write("garbled.lib", replaced(text, "\"0.123145, 0.0923828,", "\"0.123145, 0.09x,"));
+    std::string garbled = folder.write("garbled.lib", replaced(text, "\"0.123145, 0.0921445,", "\"0.123145, 0.09x,"));
     EXPECT_NE(failure_of(garbled, "D", "setup_rising", "rise_constraint").find("which is no number"), std::string::npos);
     std::string swapped = folder.write("swapped.lib", replaced(text, "variable_1 : constrained_pin_transition;",
                                                                 "variable_1 : related_pin_transition;"));
