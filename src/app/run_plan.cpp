@@ -288,8 +288,10 @@ int run_plan(const std::string& plan_path, int jobs, const std::string& build, M
             }
             std::string folder = build + "/stages/" + plan.name + "/" + corner.name;
             StageRun stages = run_stages(shaped, plan, simulation, library.path, library.cells, folder, run, command, log);
-            bool missed = write_stage_reports(stages, plan, build, run, log);
             printer.print(log.str());
+            std::ostringstream written;
+            bool missed = write_stage_reports(stages, plan, build, run, written);
+            printer.print(written.str());
             return missed;
         });
         auto path_part = std::async(std::launch::async, [&]() -> bool {
@@ -304,8 +306,10 @@ int run_plan(const std::string& plan_path, int jobs, const std::string& build, M
             }
             std::string folder = build + "/paths/" + plan.name + "/" + corner.name;
             PathRun paths = run_paths(setup, plan, simulation, library.path, library.cells, folder, run, command, log);
-            bool missed = write_path_reports(paths, setup, plan, build, run, log);
             printer.print(log.str());
+            std::ostringstream written;
+            bool missed = write_path_reports(paths, setup, plan, build, run, written);
+            printer.print(written.str());
             return missed;
         });
 
