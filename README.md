@@ -47,7 +47,7 @@ committed whole library in the folder that `timing` names. The worker count defa
 of cores, capped at one worker for each 2 GB of memory. Each worker has its own run folder under
 `build/run/` with a copy of the kit's `.spiceinit`. Results are cached under `build/cache/` by the
 SHA-256 of the deck, every file it reads and the ngspice version, so a second run of an unchanged
-plan starts no ngspice; an entry that no longer parses is discarded with a warning and simulated
+plan starts no ngspice. An entry that no longer parses is discarded with a warning and simulated
 again.
 
 Every deck of a run goes to one pool. The input edge, the arcs, the constraints of each sequential
@@ -230,13 +230,14 @@ the capture flop on a clock of its own (`cclk`), one deck for each launch edge o
 group. The capture clock stores the old value 1.5 ns before the launch and then stays low until the
 capture edge, as in the characteriser's setup decks. Each point first runs the path with no capture
 edge and measures the capture pin's 50% crossing. It then bisects the capture edge against that
-crossing with the characteriser's setup bracket (-100 to 400 ps), count (10 halvings, 0.49 ps) and
-criterion, in the control text of `decks/bisection.inc`. Q of the capture flop must take the new
+crossing with the characteriser's setup window (-100 to 400 ps), search and criterion, in the
+control text of `decks/bisection.inc`. The first path of a deck searches the whole window, and
+each later one starts from a bracket around the setup of the path before it. Q of the capture flop must take the new
 value with at most 10% more clock-to-Q than with a 2 ns setup. A trial decides from Q before the
 edge and at the end, prints Q's extreme, measures crossings only when its levels pass, and prints one
 `HC try` line, so a failing trial prints no `Error` or `failed` and any such line still fails the deck.
-A path costs 28 transients (for each edge the arrival run, the reference, both ends of the bracket
-and 10 halvings).
+The first path of a deck costs 14 transients for each edge (the arrival run, the reference, both
+ends of the window and 10 halvings), a later one about 8.
 
 | side | setup slack | setup time (reported) |
 |---|---|---|
@@ -344,6 +345,53 @@ of commit e031673, which started 3730 transients and took 525.3 s on 8 workers. 
 renew them, run the main job on a committed tree, copy both libraries and the two reports from
 `build/`, copy the rows with `headtail copy-rows`, and commit them together.
 
+## Continuous integration
+
+`.ci/run` calls `scripts/test.sh`. It installs what is missing, builds, runs the unit tests, runs
+the CI plan, maps the shift register with Yosys to the sample just written and to the committed
+whole library, runs `check-pending` and `same-run`, and runs `signoff` on both configurations.
+The architecture gives CI 60 minutes on 8 cores and a budget for each stage. A clean clone of
+commit 8dfb922 with an empty HOME took 695 s in all (run ci-8dfb92205c-20261223 of the CI plan).
+
+| stage | budget on 8 cores | taken |
+|---|---|---|
+| packages, build, unit tests | 4 min | 171 s, of which 119 s for the unit tests |
+| characterisation of the sample, the wire stages and the CI paths, in one pool | 16, 1 and 5 min | 348.7 s |
+| Yosys mapping, own checks, `signoff run` on the sample with its faults and on the whole library | 1, 4 and 3 min | 3 s, 159 s (149 s of it the three faults) and 12 s |
+
+Every deck of a run now shares one pool, and the constraint searches start from their neighbours.
+These are the transients and the share of the workers kept busy before and after.
+
+| | before | after |
+|---|---|---|
+| two-dimensional constraint table, grid and unseen points | 325 | 209 to 221, and 13 for the fine-step check |
+| pulse-width sweep, grid and unseen points | 169 | 108 to 124, and 13 |
+| constraints of `sg13g2_dfrbp_1`, 9 Liberty tables | 2795, 311 a table | 2012, 224 a table |
+| path setup searches of the full plan, 68 points | 952 | 602 |
+| main job | 4863 transients in 710.3 s (run full-ca9c167a36-20261223) | 3730 transients in 525.3 s |
+| main job, characterisation, CPU over wall times 8 workers | 81.3%, 3501 s over 538.2 s | 84.9%, 3562.1 s over 524.4 s |
+| CI plan | 4051 transients in 564.4 s (run ci-6f2ef43a76-20261223) | 3092 transients in 348.7 s |
+| CI plan, characterisation, CPU over wall times 8 workers | the main job's 81.3% (below) | 83.3%, 2325.2 s over 348.7 s |
+
+The before figures of the characterisation come from run full-6f2ef43a76-20261223, the main job
+on a clean clone of commit 6f2ef43 with every deck phase after phase, measured from the CPU time of
+its finished child processes when it wrote the Liberty. The old CI plan characterised the same
+three cells with the same decks, so that share stands for both. The after figures include the
+wire stages and the paths, which now run in the same pool while the cells are characterised. The
+arcs then set the end of the run, because their refinement passes follow one another and their
+short decks wait behind the long constraint decks.
+
+The characterisation row of the budget does not hold yet for the sample that the architecture
+plans, `sg13g2_buf_4`, `sg13g2_sdfbbp_1`, `sg13g2_dllrq_1` and `sg13g2_slgcp_1`. Counting the
+constraints that these cells need (setup and hold of every data, scan and enable pin on both
+edges, recovery and removal of every clear and preset, and the pulse widths, about 30
+two-dimensional tables and 10 pulse-width sweeps) at the measured 227 and 130 transients with
+their fine-step checks gives about 8100 transients, and their arcs, capacitance and leakage about 2000 more, scaled from those of
+`sg13g2_dfrbp_1` (697) by their arcs and pins. At the 0.75 s of CPU that a transient took in the
+CI run above and 83% of 8 workers, that is about 19 minutes against the 16 of the table, so
+`budget:ci-characterisation` stays in `signoff/pending` with these figures. The counts of each
+new cell are to be measured before it joins the sample.
+
 ## Source layout
 
 Each folder under `src/` includes only folders on its own floor or below, in the order of the
@@ -399,8 +447,8 @@ times:
 The Liberty holds it as the `normalized_driver_waveform` named `input_edge` over the slew index,
 and the buffers' A pins name it in `driver_waveform_rise` and `driver_waveform_fall`. The flop's
 pins are characterised with ramps, because the paths' clock is an ideal ramp. `signoff/headtail.toml`
-gives `signoff` the same points as `[models] waveform`, and a unit test checks them against a fresh
-run of the deck. OpenSTA 3.1.0 reads the group without a warning and warns on a malformed row, but
+and `signoff/library.toml` give `signoff` the same points as `[models] waveform`, and a unit test
+checks both against a fresh run of the deck. OpenSTA 3.1.0 reads the group without a warning and warns on a malformed row, but
 none of its five delay calculators uses it, so the shape reaches OpenSTA through the tables alone.
 
 `tests/cases/review/driver_shape_probe.sp` drives the buffers at the Q slews of the CI twins into
@@ -621,7 +669,7 @@ rule, no constraint of the new library moves by more than 0.85 ps (the CLK high 
 A bisection decides pass or fail and needs no fine crossing time, so its transients take the plan's
 `grid.bisection_step_limit_ps` at every slew instead of a tenth of the faster ramp. At the fastest
 slew, 5 ps, the ramp rule gave 0.83 ps and the constraint decks ran about three times longer there.
-`headtail step-limits PLAN --cell CELL --limits PS...` measures candidate limits: it bisects the
+`headtail step-limits PLAN --cell CELL --limits PS...` measures candidate limits. It bisects the
 fastest and the slowest point (5 and 320 ps on both pins) of every sweep of the cell over its whole
 window down to 0.031 ps, at each limit and at the 1 ps fine step, and prints every move and the
 largest limit under which no constraint moves by more than 0.5 ps (`grid.step_agreement`). In run
