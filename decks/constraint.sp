@@ -25,9 +25,7 @@ vclear clear 0 {{clear_wave}}
 {{tie_sources}}
 * cell and loads
 {{instance}}
-cq q 0 {{load}}
-cqn qn 0 {{load}}
-
+{{loads}}
 .control
 set num_threads=1
 {{bisection}}

@@ -137,6 +137,8 @@ Stimulus stimulus_of(const ConstraintSweep& sweep)
     }
     case SweepKind::clear_low: {
         s.data = "{vdd}";
+        if (sweep.clock_high)
+            add_edge(clock, "tedge-1n", "trk", "0", "{vdd}");
         Wave clear{{"0", "{vdd}"}};
         add_pulse(clear, "tedge", "tedge+x", "trc", "fc", false);
         s.clear = pwl(clear);
@@ -191,7 +193,7 @@ std::string ConstraintSweep::name() const
     switch (kind) {
     case SweepKind::clock_high: return "min_pulse_width " + pin + " high, Q " + (rise ? "rise" : "fall");
     case SweepKind::clock_low: return "min_pulse_width " + pin + " low, Q " + (rise ? "rise" : "fall");
-    case SweepKind::clear_low: return "min_pulse_width " + pin + " low";
+    case SweepKind::clear_low: return "min_pulse_width " + pin + " low" + (clock_high ? ", " + related + " high" : "");
     default: return group_of(kind) + " " + pin + " " + (rise ? "rise" : "fall");
     }
 }
@@ -471,7 +473,10 @@ std::vector<ConstraintSweep> constraint_sweeps(const CellDescription& cell)
             sweeps.push_back({kind, pulse.pin, roles.clock, true});
             sweeps.push_back({kind, pulse.pin, roles.clock, false});
         } else if (!roles.clear.empty() && pulse.pin == roles.clear && pulse.level == "low") {
-            sweeps.push_back({SweepKind::clear_low, pulse.pin, roles.clock, false});
+            // the clock high holds the master latch closed on the stored bit, which a short clear
+            // pulse may leave to restore itself, so both clock levels are cases of the pulse
+            sweeps.push_back({SweepKind::clear_low, pulse.pin, roles.clock, false, false});
+            sweeps.push_back({SweepKind::clear_low, pulse.pin, roles.clock, false, true});
         } else {
             fail_at(cell.path, 0, "no stimulus for a " + pulse.level + " pulse of pin " + pulse.pin);
         }
@@ -611,8 +616,8 @@ std::string constraint_deck(const CharacterizeSetup& setup, const CellDescriptio
         has_q = has_q || node == "q";
         has_qn = has_qn || node == "qn";
     }
-    if (!has_q || !has_qn)
-        fail_at(cell.path, 0, cell.name + " needs outputs for both the ff state and its inverse");
+    if (!has_q)
+        fail_at(cell.path, 0, cell.name + " needs an output of the ff state");
     std::string instance = "xdut";
     for (const std::string& port : read_subckt_ports(setup.kit.stdcell_spice(), cell.name)) {
         auto node = nodes.find(port);
@@ -695,7 +700,8 @@ std::string constraint_deck(const CharacterizeSetup& setup, const CellDescriptio
         {"instance", instance},
         // the smallest load, where the 10% allowance on clock-to-Q is smallest, so the tables lean
         // to the safe side
-        {"load", spice_number(setup.load_index.front())},
+        {"loads", "cq q 0 " + spice_number(setup.load_index.front()) + "\n" +
+                      (has_qn ? "cqn qn 0 " + spice_number(setup.load_index.front()) + "\n" : std::string())},
         {"bisection", bisection_control(setup.decks, plan, points, parts)},
     });
     return render_template_file(setup.decks + "/constraint.sp", values);

@@ -123,6 +123,7 @@ struct ConstraintSweep {
     std::string pin;               // constrained or pulsed pin
     std::string related;           // the clock
     bool rise = true;              // edge of the constrained pin, or of the output for a clock pulse
+    bool clock_high = false;       // a clear pulse with the clock held high, not low
     std::string name() const;      // for example setup_rising D rise
 };
 

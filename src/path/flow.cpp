@@ -20,6 +20,7 @@
 #include <filesystem>
 #include <map>
 #include <sstream>
+#include <tuple>
 
 namespace headtail {
 
@@ -378,6 +379,61 @@ std::string path_report(const CharacterizeSetup& setup, const Plan& plan, const 
     table({"arrival", "launch_delay", "driver_stage", "q_slew", "d_slew", "wire_delay", "setup_slack"});
     report << "The split at the driver output and the setup time, reported without a bound:\n\n";
     table({"driver_delay", "driver_slew", "net_delay", "setup_time"});
+
+    // the driver stages of each launch flop side by side, because a stronger Q drives the driver's
+    // input with a faster edge
+    std::vector<std::string> launches;
+    for (const Path& path : paths)
+        if (std::find(launches.begin(), launches.end(), path.launch) == launches.end())
+            launches.push_back(path.launch);
+    if (launches.size() > 1) {
+        using Place = std::tuple<std::string, std::string, double, std::string>;
+        std::vector<Place> places;
+        std::map<std::pair<Place, std::string>, const Path*> launched;
+        for (const Path& path : paths) {
+            Place place{path.driver, path.twin ? "twin" : path.wire.family, path.twin ? 0.0 : path.wire.length_um,
+                        path.capture};
+            if (std::find(places.begin(), places.end(), place) == places.end())
+                places.push_back(place);
+            launched[{place, path.launch}] = &path;
+        }
+        report << "## Driver stages by launch flop under " << bounds.delay_calculator << "\n\n"
+               << "The slew at Q in ngspice and the driver stage's error, rising and falling launch, for each launch "
+               << "flop of the same driver, wire and capture flop.\n\n| driver | family | length | capture |";
+        for (const std::string& launch : launches)
+            report << " " << launch << " slew at Q | " << launch << " driver stage |";
+        report << "\n|---|---|---|---|";
+        for (size_t n = 0; n < launches.size(); ++n)
+            report << "---|---|";
+        report << "\n";
+        for (const Place& place : places) {
+            const auto& [driver, family, length, capture] = place;
+            report << "| " << driver << " | " << family << " | " << (family == "twin" ? "-" : length_text(length))
+                   << " | " << capture << " |";
+            for (const std::string& launch : launches) {
+                auto found = launched.find({place, launch});
+                if (found == launched.end()) {
+                    report << " - | - |";
+                    continue;
+                }
+                std::string slews, errors;
+                for (const char* edge : {"rise", "fall"}) {
+                    const auto& row = cells_of.at({found->second->name(), edge});
+                    char text[64];
+                    std::snprintf(text, sizeof text, "%s%.2f", slews.empty() ? "" : " / ",
+                                  row.count("q_slew") ? row.at("q_slew")->ngspice * 1e12 : NAN);
+                    slews += text;
+                    std::snprintf(text, sizeof text, "%s%+.2f%s", errors.empty() ? "" : " / ",
+                                  row.count("driver_stage") ? row.at("driver_stage")->error * 1e12 : NAN,
+                                  row.count("driver_stage") && !row.at("driver_stage")->holds() ? " MISS" : "");
+                    errors += text;
+                }
+                report << " " << slews << " | " << errors << " |";
+            }
+            report << "\n";
+        }
+        report << "\n";
+    }
 
     // worst per family and length under the sign-off calculator
     std::map<std::pair<std::string, double>, std::vector<const PathFigureComparison*>> groups;

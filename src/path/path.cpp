@@ -3,6 +3,7 @@
 #include "kit/error.hpp"
 
 #include <algorithm>
+#include <tuple>
 #include <cstdio>
 
 namespace headtail {
@@ -74,27 +75,41 @@ std::vector<Path> plan_paths(const PathPlan& plan, const std::vector<WireFamily>
         fail("path family " + name + " is not a wire family of the plan");
     };
 
-    std::vector<Path> wired, twins;
+    // entries that name no flop cross the plan's launch and capture flops; the others follow them
+    std::vector<std::tuple<std::string, std::string, PathEntry>> crossed;
     for (const std::string& launch : plan.launch)
         for (const std::string& capture : plan.capture)
-            for (const PathEntry& entry : entries) {
-                Path path;
-                path.launch = launch;
-                path.capture = capture;
-                path.driver = entry.driver;
-                path.launch_pins = flop_pins(described(cells, launch));
-                path.capture_pins = flop_pins(described(cells, capture));
-                path.wire = ladder_of(family_of(entry.family), entry.length_um, plan.segments);
-                wired.push_back(path);
+            for (const PathEntry& entry : entries)
+                if (entry.launch.empty() && entry.capture.empty())
+                    crossed.emplace_back(launch, capture, entry);
+    for (const PathEntry& entry : entries) {
+        if (entry.launch.empty() && entry.capture.empty())
+            continue;
+        for (const std::string& launch : entry.launch.empty() ? plan.launch : std::vector<std::string>{entry.launch})
+            for (const std::string& capture :
+                 entry.capture.empty() ? plan.capture : std::vector<std::string>{entry.capture})
+                crossed.emplace_back(launch, capture, entry);
+    }
 
-                Path twin = path;
-                twin.twin = true;
-                twin.wire = Ladder();
-                bool known = std::any_of(twins.begin(), twins.end(),
-                                         [&](const Path& other) { return other.name() == twin.name(); });
-                if (!known)
-                    twins.push_back(twin);
-            }
+    std::vector<Path> wired, twins;
+    for (const auto& [launch, capture, entry] : crossed) {
+        Path path;
+        path.launch = launch;
+        path.capture = capture;
+        path.driver = entry.driver;
+        path.launch_pins = flop_pins(described(cells, launch));
+        path.capture_pins = flop_pins(described(cells, capture));
+        path.wire = ladder_of(family_of(entry.family), entry.length_um, plan.segments);
+        wired.push_back(path);
+
+        Path twin = path;
+        twin.twin = true;
+        twin.wire = Ladder();
+        bool known = std::any_of(twins.begin(), twins.end(),
+                                 [&](const Path& other) { return other.name() == twin.name(); });
+        if (!known)
+            twins.push_back(twin);
+    }
     wired.insert(wired.end(), twins.begin(), twins.end());
     return wired;
 }

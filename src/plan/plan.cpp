@@ -92,9 +92,15 @@ PathPlan read_path_plan(const toml::table& table, const Plan& plan, const std::s
         wired.length_um = positive(*entry, "length_um", path, 1);
         if (std::find(plan.cells.begin(), plan.cells.end(), wired.driver) == plan.cells.end())
             fail_at(path, line, "path driver " + wired.driver + " is not a cell of the plan");
+        wired.launch = (*entry)["launch"].value_or(std::string());
+        wired.capture = (*entry)["capture"].value_or(std::string());
+        for (const std::string* cell : {&wired.launch, &wired.capture})
+            if (!cell->empty() && std::find(plan.cells.begin(), plan.cells.end(), *cell) == plan.cells.end())
+                fail_at(path, line, "path flop " + *cell + " is not a cell of the plan");
         for (const PathEntry& other : paths.list)
-            if (other.driver == wired.driver && other.family == wired.family && other.length_um == wired.length_um)
-                fail_at(path, line, "[[paths.path]] names the same driver, family and length twice");
+            if (other.driver == wired.driver && other.family == wired.family && other.length_um == wired.length_um &&
+                other.launch == wired.launch && other.capture == wired.capture)
+                fail_at(path, line, "[[paths.path]] names the same flops, driver, family and length twice");
         paths.list.push_back(wired);
     }
     if (paths.list.empty())

@@ -40,11 +40,12 @@ struct StagePlan {
     bool empty() const { return drivers.empty(); }
 };
 
-// One wired path of a fixed list
+// One wired path of a fixed list; an empty launch or capture takes each of the plan's
 struct PathEntry {
     std::string driver;
     std::string family;
     double length_um = 0;
+    std::string launch, capture;
 };
 
 // Register-to-register paths of a run: every launch and capture flop with either every driver,

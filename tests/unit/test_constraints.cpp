@@ -5,6 +5,7 @@
 #include "kit/error.hpp"
 #include "kit/kit.hpp"
 #include "kit/liberty_header.hpp"
+#include "kit/spice_ports.hpp"
 #include "plan/plan.hpp"
 #include "spice/deck.hpp"
 #include "spice/runner.hpp"
@@ -20,6 +21,7 @@
 #include <cstdio>
 #include <fstream>
 #include <iostream>
+#include <map>
 #include <sstream>
 #include <string>
 #include <vector>
@@ -238,11 +240,11 @@ TEST(ConstraintSlews, ShortIndexThrows)
     EXPECT_NE(failure_of([] { constraint_slews({5e-12}); }).find("holds only 1"), std::string::npos);
 }
 
-TEST(ConstraintSweeps, FlopHasElevenSweeps)
+TEST(ConstraintSweeps, FlopHasTwelveSweeps)
 {
     CellDescription cell = read_cell("cells/sg13g2_dfrbp_1.toml");
     auto sweeps = constraint_sweeps(cell);
-    ASSERT_EQ(sweeps.size(), 11u);
+    ASSERT_EQ(sweeps.size(), 12u);
     EXPECT_EQ(sweeps[0].name(), "setup_rising D rise");
     EXPECT_EQ(sweeps[1].name(), "setup_rising D fall");
     EXPECT_EQ(sweeps[2].name(), "hold_rising D rise");
@@ -251,6 +253,8 @@ TEST(ConstraintSweeps, FlopHasElevenSweeps)
     EXPECT_EQ(sweeps[6].name(), "min_pulse_width CLK high, Q rise");
     EXPECT_EQ(sweeps[9].name(), "min_pulse_width CLK low, Q fall");
     EXPECT_EQ(sweeps[10].name(), "min_pulse_width RESET_B low");
+    EXPECT_EQ(sweeps[11].name(), "min_pulse_width RESET_B low, CLK high");
+    EXPECT_TRUE(sweeps[11].clock_high);
 }
 
 TEST(ConstraintSweeps, UnknownConstraintPinThrows)
@@ -271,7 +275,7 @@ TEST(Criterion, LevelsOfEverySweep)
 {
     CellDescription cell = read_cell("cells/sg13g2_dfrbp_1.toml");
     auto sweeps = constraint_sweeps(cell);
-    // old and new level of Q, timed, extreme, settled window, in the order of FlopHasElevenSweeps
+    // old and new level of Q, timed, extreme, settled window, in the order of FlopHasTwelveSweeps
     struct Expected {
         double vold, vnew;
         bool timed, extreme, settled;
@@ -280,7 +284,7 @@ TEST(Criterion, LevelsOfEverySweep)
         {0, 1.2, true, false, false},   {1.2, 0, true, false, false},  {1.2, 0, true, true, true},
         {0, 1.2, true, true, true},     {0, 1.2, true, false, false},  {0, 0, false, true, false},
         {0, 1.2, true, true, true},     {1.2, 0, true, true, true},    {0, 1.2, true, true, true},
-        {1.2, 0, true, true, true},     {1.2, 0, true, true, true},
+        {1.2, 0, true, true, true},     {1.2, 0, true, true, true},    {1.2, 0, true, true, true},
     };
     ASSERT_EQ(sweeps.size(), expected.size());
     for (size_t i = 0; i < sweeps.size(); ++i) {
@@ -310,6 +314,9 @@ TEST(ConstraintDeck, EverySweepRenders)
         EXPECT_NE(deck.find("compose pt_na values (-1) (0) 0"), std::string::npos);
         EXPECT_NE(deck.find("let tmax = 8e-12"), std::string::npos);
         EXPECT_EQ(deck.find("{{"), std::string::npos);
+        // the clear pulse with the clock high raises the clock again 1 ns before the pulse
+        EXPECT_EQ(deck.find("{tedge-1n-trk/2} 0 {tedge-1n+trk/2} {vdd}") != std::string::npos, sweep.clock_high)
+            << sweep.name();
     }
 }
 
@@ -733,10 +740,31 @@ TEST(SyntheticBisection, NeighbourBracketsInTheDeck)
 
 // the product's setup at one point against a sweep of the capture edge
 
-TEST(SecondMethodSetup, SweepOfTheCaptureEdgeAgreesWithTheBisection)
+namespace {
+
+// The kit's instance of a flop with Q on q, Q_N on qn, CLK on clk, D on d and RESET_B on rb, and
+// 0.5 fF on each output it has
+std::pair<std::string, std::string> sweep_instance(const Kit& kit, const std::string& cell)
+{
+    std::map<std::string, std::string> nodes{{"Q", "q"},   {"Q_N", "qn"}, {"CLK", "clk"},
+                                             {"D", "d"},   {"RESET_B", "rb"}, {"VDD", "vdd"},
+                                             {"VSS", "vss"}};
+    std::string instance = "xdut", loads;
+    for (const std::string& port : read_subckt_ports(kit.stdcell_spice(), cell)) {
+        auto node = nodes.find(port);
+        if (node == nodes.end())
+            fail("port " + port + " of " + cell + " has no node in the setup sweep");
+        instance += " " + node->second;
+        if (port == "Q" || port == "Q_N")
+            loads += "c" + node->second + " " + node->second + " 0 0.5f\n";
+    }
+    return {instance + " " + cell, loads};
+}
+
+void setup_against_a_sweep_of_the_capture_edge(const std::string& name)
 {
     CharacterizeSetup setup = typical_setup();
-    CellDescription cell = read_cell("cells/sg13g2_dfrbp_1.toml");
+    CellDescription cell = read_cell("cells/" + name + ".toml");
     ConstraintSweep sweep = constraint_sweeps(cell).at(0);
     ASSERT_EQ(sweep.name(), "setup_rising D rise");
     double slew = 20e-12;
@@ -755,8 +783,12 @@ TEST(SecondMethodSetup, SweepOfTheCaptureEdgeAgreesWithTheBisection)
     std::string values;
     for (double s : setups)
         values += "(" + spice_number(s) + ") ";
+    auto [instance, loads] = sweep_instance(setup.kit, name);
     std::string deck = render_template_file("tests/cases/constraints/setup_sweep.sp",
-                                            {{"netlist", setup.kit.stdcell_spice()},
+                                            {{"cell", name},
+                                             {"instance", instance},
+                                             {"loads", loads},
+                                             {"netlist", setup.kit.stdcell_spice()},
                                              {"vdd", spice_number(setup.vdd)},
                                              {"slew", spice_number(slew)},
                                              {"setups", values},
@@ -801,6 +833,18 @@ TEST(SecondMethodSetup, SweepOfTheCaptureEdgeAgreesWithTheBisection)
         EXPECT_EQ(passes[j + 5], j >= boundary) << j;
     EXPECT_GE(boundary, -2);
     EXPECT_LE(boundary, 2);
+}
+
+}  // namespace
+
+TEST(SecondMethodSetup, SweepOfTheCaptureEdgeAgreesWithTheBisection)
+{
+    setup_against_a_sweep_of_the_capture_edge("sg13g2_dfrbp_1");
+}
+
+TEST(SecondMethodSetup, SweepOfTheCaptureEdgeAgreesWithTheBisectionOnTheQOnlyFlop)
+{
+    setup_against_a_sweep_of_the_capture_edge("sg13g2_dfrbpq_2");
 }
 
 // setup at the step limit against the same bisection at the fine step

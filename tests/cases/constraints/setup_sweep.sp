@@ -1,4 +1,4 @@
-* second method: sg13g2_dfrbp_1 setup of a rising D, found by moving the capture edge in fixed steps
+* second method: {{cell}} setup of a rising D, found by moving the capture edge in fixed steps
 * D rises 1 ns after the priming edge and stays high. The capture edge follows it by each setup
 * time in turn, and Q of every run is written to a file for the test to judge.
 
@@ -18,11 +18,9 @@ vclk clk 0 pwl(0 0 {t0-ramp/2} 0 {t0+ramp/2} {vdd} {t0+0.5n+ramp/2} {vdd} {t0+0.
 vd d 0 pwl(0 0 {td-ramp/2} 0 {td+ramp/2} {vdd})
 vrb rb 0 {vdd}
 
-* ports in the kit's order Q Q_N CLK D RESET_B VDD VSS
-xdut q qn clk d rb vdd vss sg13g2_dfrbp_1
-cq q 0 0.5f
-cqn qn 0 0.5f
-
+* the cell in the kit's port order, and 0.5 fF on each output
+{{instance}}
+{{loads}}
 .control
 set num_threads=1
 set wr_singlescale

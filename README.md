@@ -32,6 +32,7 @@ these tools of the machine on `PATH`, which they do not install:
 | Yosys 0.69 | mapping a small design to the written Liberty |
 | OpenSTA 3.1.0 (`sta`) | timing the wire stages and the paths, and the CCS use test |
 | `signoff` | the project's sign-off; only a last line of `SIGNOFF PASS` is signed off |
+| Icarus Verilog 13 (`iverilog`, `vvp`) | the unit test of a flop's clear against the kit's Verilog model |
 
 and `$PDK_ROOT` pointing at the process kits, with `ihp-sg13g2` below it.
 
@@ -72,8 +73,8 @@ a constant. The log and the netlist after each step are kept in `build/map/`. A 
 Liberty and the cells that Yosys left unmapped, for example `$_DFF_PN0_ 4 (flop on the rising edge
 of C, cleared to 0 at once while R is low)` for the shift register against a Liberty without the
 reset flop. The CI maps `tests/cases/yosys/shift_register.v`, four stages cleared by `rst_n`, to
-the sample it has just written and to the committed whole library. It maps onto `sg13g2_dfrbp_1` and needs no logic cell, so `abc` has nothing
-to do. Note that while the Liberty's only combinational cells are buffers, ABC cannot read it as a
+the sample it has just written and to the committed whole library. It maps onto a reset flop and
+needs no logic cell, so `abc` has nothing to do. Note that while the Liberty's only combinational cells are buffers, ABC cannot read it as a
 cell library and Yosys warns that its SCL conversion failed. The check counts these warnings in
 its pass line, and a design with logic fails there with an ABC error.
 
@@ -189,11 +190,14 @@ stage alone.
 ## Paths
 
 A path is a launch flop whose Q drives a driver's input, the driver's wire, and the D pin of a
-capture flop, with one ideal clock on both flops. So far the launch and capture flop is
-`sg13g2_dfrbp_1`. The `[paths]` table of a plan names the launch and capture flops, the clock slew
-and period, the segment count, and either drivers and lengths that are crossed with every family
-(the full plan, 50 to 1000 um) or a fixed list of drivers, families and lengths (the CI plan, four
-paths). Every wired path brings its zero-length twin, with the same cells and the driver output on
+capture flop, with one ideal clock on both flops. So far the launch and capture flops are
+`sg13g2_dfrbp_1` and `sg13g2_dfrbpq_2`. The `[paths]` table of a plan names the launch and capture
+flops, the clock slew and period, the segment count, and either drivers and lengths that are
+crossed with every family (the full plan, 50 to 1000 um) or a fixed list of drivers, families and
+lengths (the CI plan, six paths). An entry of the list may name its own `launch` or `capture`
+flop, and otherwise it takes every flop of the table. The CI list holds four paths launched and
+captured by `sg13g2_dfrbp_1`, one launched by `sg13g2_dfrbpq_2` (`sg13g2_buf_8` on 250 um of
+`lowcap`) and one captured by it (`sg13g2_buf_4` on 1000 um of `metal5`). Every wired path brings its zero-length twin, with the same cells and the driver output on
 the capture pin. The full plan holds 250 um as well, so that every CI path is one of its paths.
 
 `build/headtail run` times the paths after the wire stages, and `build/headtail paths PLAN` times
@@ -560,9 +564,12 @@ warning but does not use it, and `prima` takes the pin capacitance instead.
 ### Sequential cells
 
 A flop's description under `cells/` gives its `ff` group and the role of each pin in the stimulus
-(clock, data and an active-low clear). Every sequential deck first stores a known value with a
-priming clock edge, because the operating point settles `sg13g2_dfrbp_1` at Q = !D, and a point
-whose output is not at the expected level before the edge under test fails by value.
+(clock, data and an active-low clear). Two flops are characterised: `sg13g2_dfrbp_1` with Q and
+Q_N, and `sg13g2_dfrbpq_2`, with Q alone and a stronger output stage, whose `ff` group names the
+inverted state that no pin shows. Every sequential deck first stores a known value with a priming
+clock edge, because the operating point settles `sg13g2_dfrbp_1` at Q = !D, and a point whose
+output is not at the expected level before the edge under test fails by value. The constraint
+decks load every output the flop has with the smallest load of the index, and judge Q.
 
 | deck | what it measures |
 |---|---|
@@ -572,7 +579,11 @@ whose output is not at the expected level before the edge under test fails by va
 | `decks/constraint.sp` | setup, hold, recovery, removal and minimum pulse width, below |
 
 Internal energy of a clock or clear arc is the whole cell's, less leakage and the load's C V^2
-on a rising output, and it stands on both Q and Q_N as `signoff` expects.
+on a rising output, and it stands on both Q and Q_N as `signoff` expects. The unit test
+`FlopModels.ClearOfTheQOnlyFlopAgainstTheKitsVerilog` simulates the kit's Verilog model of
+`sg13g2_dfrbpq_2` with Icarus Verilog, the module alone because Icarus cannot parse the other
+modules' `specify` blocks. After a stored 1, Q stays low while RESET_B is low for every level and
+edge of CLK and D, and the committed library's `ff` group of the cell says `clear : "!RESET_B"`.
 
 ## Constraints
 
@@ -627,14 +638,18 @@ side.
 | `removal_rising`, D = 1 | CLK before the release of RESET_B | Q stays within 10% of VDD of 0 from the start of the clock edge to the end |
 | `min_pulse_width` of CLK high, Q rise and fall | 50% width of the high pulse | Q takes D with clock-to-Q at most 10% longer than after a 2 ns pulse and stays in its settled window |
 | `min_pulse_width` of CLK low, Q rise and fall | 50% width of the low pulse before the edge under test | the same, from the rising edge that ends the pulse |
-| `min_pulse_width` of RESET_B low, D = 1, CLK low | 50% width of the low pulse | Q clears with RESET_B-to-Q at most 10% longer than after a 2 ns pulse and stays in its settled window |
+| `min_pulse_width` of RESET_B low, D = 1, CLK low and CLK high | 50% width of the low pulse | Q clears with RESET_B-to-Q at most 10% longer than after a 2 ns pulse and stays in its settled window |
 
 The settled window begins at the edge under test plus 1.1 times the time the point's reference
 took to come within 10% of VDD of its final level, and it ends 1 ns after the last edge, so a Q
 that settles and then moves toward the late value fails. Clock-to-Q is taken at Q's last 50%
 crossing after the edge. A pulse narrower than its ramp becomes a triangle with the same edge
 rate and the same 50% width, so pulse brackets start at zero width. A CLK pulse table is the wider
-of its two data cases at each slew.
+of its two data cases at each slew, and a RESET_B pulse table the wider of its two clock levels.
+With CLK high the master latch is closed on the stored 1 and restores it after a short clear, so
+that case sets the table. A trial run of `sg13g2_dfrbpq_2` with CLK low alone wrote 79.1 ps at
+5 ps, and `signoff` found the cell still failing at 85.4 ps with CLK high. The CLK high case gives
+100.1 ps there.
 
 Windows are 0.5 ns wide, from -0.1 ns for setup and recovery, -0.3 ns for hold, -0.4 ns for
 removal and 0 for pulse widths, so a whole window resolves 0.49 ps. Each kind's answers lie 100 ps
