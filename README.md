@@ -6,11 +6,11 @@ of up to 1 mm and a capture cell. The kit characterises the path cells from the 
 netlists into its own Liberty, and will write Verilog, SDC, SPEF and ngspice decks for each path,
 time both ways, and report errors, reduced wire models and wire energy. The design is in the
 project's architecture document. What is built so far is the characterisation of the two drivers,
-`sg13g2_buf_4` and `sg13g2_buf_8` with CCS driver tables, and of the flop `sg13g2_dfrbp_1` at
-`typ_1p20V_25C`, the Yosys mapping of a small design to the written Liberty, the wire stages, and
-the register-to-register paths launched and captured by `sg13g2_dfrbp_1`, both gated in CI under
-`dmp_ceff_elmore`. The main job writes the whole library and a CI sample of it, and CI
-characterises the sample afresh. Every part not built yet stands in `signoff/pending`.
+`sg13g2_buf_4` and `sg13g2_buf_8` with CCS driver tables, and of the flops `sg13g2_dfrbp_1` and
+`sg13g2_dfrbpq_2` at `typ_1p20V_25C`, the Yosys mapping of a small design to the written Liberty,
+the wire stages, and the register-to-register paths launched and captured by those two flops, both
+gated in CI under `dmp_ceff_elmore`. The main job writes the whole library and a CI sample of it,
+and CI characterises the sample afresh. Every part not built yet stands in `signoff/pending`.
 
 ## Commands
 
