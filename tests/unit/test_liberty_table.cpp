@@ -76,6 +76,7 @@ TEST(ConstraintTable, MissingOrGarbledTableFails)
     std::string swapped = folder.write("swapped.lib", replaced(text, "variable_1 : constrained_pin_transition;",
                                                                 "variable_1 : related_pin_transition;"));
     EXPECT_NE(failure_of(swapped, "D", "setup_rising", "rise_constraint").find("does not index"), std::string::npos);
-    std::string cut = folder.write("cut.lib", text.substr(0, text.size() / 2));
+    // cut inside the flop's setup table
+    std::string cut = folder.write("cut.lib", text.substr(0, text.find("0.123145, 0.0921445")));
     EXPECT_NE(failure_of(cut, "D", "setup_rising", "rise_constraint").find("not closed"), std::string::npos);
 }

@@ -344,10 +344,14 @@ anything but `SIGNOFF PASS` or `SIGNOFF OPEN`. Both include the locked
 and are never edited.
 
 The two libraries, `reports/wire_stages.md`, `reports/paths.md` and the `stage:` and `path:` rows
-of `signoff/pending` come from run full-e0316739be-20261223, the main job (`bash scripts/main.sh`) on a clean clone
-of commit e031673, which started 3730 transients and took 525.3 s on 8 workers. To
-renew them, run the main job on a committed tree, copy both libraries and the two reports from
-`build/`, copy the rows with `headtail copy-rows`, and commit them together.
+of `signoff/pending` come from run full-eec06e0b5c-20261223, the main job (`bash scripts/main.sh`)
+on a clean clone of commit eec06e0. It took every transient from the cache of run
+full-f3e4c7fb1e-20261223, the main job cold on a clean clone of f3e4c7f, whose code and decks are
+the same and which started 8312 transients in 979.6 s on 8 workers, with 94.9% of them busy. That
+run wrote the rows of the new paths through `sg13g2_dfrbpq_2`, and eec06e0 added them to the
+pending list, so that the main job judges every path against its row. To renew them, run the
+main job on a committed tree, copy both libraries and the two reports from `build/`, copy the
+rows with `headtail copy-rows`, and commit them together.
 
 ## Continuous integration
 
@@ -376,6 +380,9 @@ These are the transients and the share of the workers kept busy before and after
 | main job, characterisation, CPU over wall times 8 workers | 81.3%, 3501 s over 538.2 s | 84.9%, 3562.1 s over 524.4 s |
 | CI plan | 4051 transients in 564.4 s (run ci-6f2ef43a76-20261223) | 3092 transients in 348.7 s |
 | CI plan, characterisation, CPU over wall times 8 workers | the main job's 81.3% (below) | 83.3%, 2325.2 s over 348.7 s |
+
+With `sg13g2_dfrbpq_2` and the 136 paths that cross both flops, the main job started 8312
+transients in 979.6 s, 7436.9 s of CPU and 94.9% of 8 workers busy (run full-f3e4c7fb1e-20261223).
 
 The before figures of the characterisation come from run full-6f2ef43a76-20261223, the main job
 on a clean clone of commit 6f2ef43 with every deck phase after phase, measured from the CPU time of
@@ -647,9 +654,9 @@ crossing after the edge. A pulse narrower than its ramp becomes a triangle with 
 rate and the same 50% width, so pulse brackets start at zero width. A CLK pulse table is the wider
 of its two data cases at each slew, and a RESET_B pulse table the wider of its two clock levels.
 With CLK high the master latch is closed on the stored 1 and restores it after a short clear, so
-that case sets the table. A trial run of `sg13g2_dfrbpq_2` with CLK low alone wrote 79.1 ps at
-5 ps, and `signoff` found the cell still failing at 85.4 ps with CLK high. The CLK high case gives
-100.1 ps there.
+that case sets the table. With CLK low alone the RESET_B pulse of `sg13g2_dfrbpq_2` is 79.1 ps at
+5 ps, and `signoff` found a trial library with that table still failing at 85.4 ps from CLK high.
+The CLK high case gives 100.1 ps there (both cases from run full-eec06e0b5c-20261223).
 
 Windows are 0.5 ns wide, from -0.1 ns for setup and recovery, -0.3 ns for hold, -0.4 ns for
 removal and 0 for pulse widths, so a whole window resolves 0.49 ps. Each kind's answers lie 100 ps
@@ -661,23 +668,25 @@ table has one axis and takes all 7 slews. Each table is checked against a fresh 
 points 0.71 of the way across every interval, held to `constraint_unseen_pct` and
 `constraint_unseen_ps` of `spec/bounds.toml`.
 
-In run full-e0316739be-20261223 every table meets that bound.
+In run full-eec06e0b5c-20261223 every table of both flops meets that bound.
 
-| table | worst unseen error | allowed | at constrained slew, clock slew |
-|---|---|---|---|
-| `setup_rising` D `rise_constraint` | 2.52 ps | 5.94 ps | 58.25 ps, 58.25 ps |
-| `setup_rising` D `fall_constraint` | 1.80 ps | 2.61 ps | 58.25 ps, 273.60 ps |
-| `hold_rising` D `rise_constraint` | 1.33 ps | 2.38 ps | 58.25 ps, 58.25 ps |
-| `hold_rising` D `fall_constraint` | 0.89 ps | 2.00 ps | 136.80 ps, 273.60 ps |
-| `recovery_rising` RESET_B `rise_constraint` | 2.14 ps | 7.78 ps | 136.80 ps, 58.25 ps |
-| `removal_rising` RESET_B `rise_constraint` | 1.86 ps | 5.21 ps | 58.25 ps, 58.25 ps |
-| `min_pulse_width` CLK `rise_constraint` | 2.23 ps | 6.16 ps | 68.40 ps |
-| `min_pulse_width` CLK `fall_constraint` | 2.66 ps | 8.01 ps | 136.80 ps |
-| `min_pulse_width` RESET_B `fall_constraint` | 1.54 ps | 5.96 ps | 68.40 ps |
+| table | `sg13g2_dfrbp_1` worst, allowed | `sg13g2_dfrbpq_2` worst, allowed |
+|---|---|---|
+| `setup_rising` D `rise_constraint` | 2.52 ps, 5.94 ps | 2.30 ps, 6.04 ps |
+| `setup_rising` D `fall_constraint` | 1.80 ps, 2.61 ps | 1.55 ps, 2.52 ps |
+| `hold_rising` D `rise_constraint` | 1.33 ps, 2.38 ps | 1.33 ps, 2.65 ps |
+| `hold_rising` D `fall_constraint` | 0.89 ps, 2.00 ps | 1.00 ps, 2.00 ps |
+| `recovery_rising` RESET_B `rise_constraint` | 2.14 ps, 7.78 ps | 1.91 ps, 6.48 ps |
+| `removal_rising` RESET_B `rise_constraint` | 1.86 ps, 5.21 ps | 1.86 ps, 5.11 ps |
+| `min_pulse_width` CLK `rise_constraint` | 2.23 ps, 6.16 ps | 2.56 ps, 10.52 ps |
+| `min_pulse_width` CLK `fall_constraint` | 2.66 ps, 8.01 ps | 1.61 ps, 8.04 ps |
+| `min_pulse_width` RESET_B `fall_constraint` | 4.76 ps, 16.12 ps | 4.47 ps, 15.98 ps |
 
 Against the tables of run full-ca9c167a36-20261223, written by the old search with the old step
-rule, no constraint of the new library moves by more than 0.85 ps (the CLK high pulse width at
-80 ps), and the arcs are unchanged.
+rule, no constraint of run full-e0316739be-20261223 moved by more than 0.85 ps (the CLK high pulse
+width at 80 ps), and the arcs were unchanged. The RESET_B pulse table has since taken the CLK high
+case and grown, for `sg13g2_dfrbp_1` from 96.2 to 103.0 ps at 5 ps and from 246.1 to 349.0 ps at
+320 ps (run full-eec06e0b5c-20261223).
 
 ### Step of the bisection decks
 
