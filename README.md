@@ -194,11 +194,24 @@ capture flop, with one ideal clock on both flops. So far the launch and capture 
 `sg13g2_dfrbp_1` and `sg13g2_dfrbpq_2`. The `[paths]` table of a plan names the launch and capture
 flops, the clock slew and period, the segment count, and either drivers and lengths that are
 crossed with every family (the full plan, 50 to 1000 um) or a fixed list of drivers, families and
-lengths (the CI plan, six paths). An entry of the list may name its own `launch` or `capture`
+lengths (the CI plan, six paths and their twins). An entry of the list may name its own `launch` or `capture`
 flop, and otherwise it takes every flop of the table. The CI list holds four paths launched and
 captured by `sg13g2_dfrbp_1`, one launched by `sg13g2_dfrbpq_2` (`sg13g2_buf_8` on 250 um of
-`lowcap`) and one captured by it (`sg13g2_buf_4` on 1000 um of `metal5`). Every wired path brings its zero-length twin, with the same cells and the driver output on
-the capture pin. The full plan holds 250 um as well, so that every CI path is one of its paths.
+`lowcap`) and one captured by it (`sg13g2_buf_4` on 1000 um of `metal5`). Every wired path
+brings its zero-length twin, with the same cells and the driver output on the capture pin. The
+full plan holds 250 um as well, so that every CI path is one of its paths.
+
+The stronger Q of `sg13g2_dfrbpq_2` drives the driver's input with a faster edge, so
+`reports/paths.md` sets the driver stages of each launch flop side by side. In run
+full-eec06e0b5c-20261223 its Q reaches A of `sg13g2_buf_8` in 28.9 ps rising and 25.0 ps falling,
+against 44.0 and 33.0 ps from `sg13g2_dfrbp_1`, and the rising driver stage of `sg13g2_buf_8` is
+1.7 to 3.9 ps below ngspice, inside the stage bound, where the same stage launched by
+`sg13g2_dfrbp_1` misses by 5.3 to 8.1 ps. The slower edge of `sg13g2_dfrbp_1` stalls in the
+larger input of `sg13g2_buf_8` (R39 of the design review), and the faster one hardly does. On the
+zero-length twin into `sg13g2_buf_8` its launch stage is 1.24 ps (0.7%) above ngspice rising and
+1.10 ps (0.6%) falling. The paths launched by it still miss the capture-pin slew on the wires of
+500 um and longer that the wire stages list, as those launched by `sg13g2_dfrbp_1` do, and all 60
+`path:` rows stand in `signoff/pending`.
 
 `build/headtail run` times the paths after the wire stages, and `build/headtail paths PLAN` times
 them again from the library already built. A path whose cells are not all in the library it is
