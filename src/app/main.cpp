@@ -118,17 +118,11 @@ int step_limits(int argc, char** argv)
     std::cout << "run " << run << "\n";
 
     Kit kit = open_kit(plan.kit);
-    CharacterizeSetup setup;
-    setup.kit = kit;
-    setup.header = read_liberty_header(kit.stdcell_liberty(plan.corners.at(0).name));
-    setup.corner = plan.corners.at(0);
-    setup.vdd = setup.header.conditions.voltage;
-    setup.temperature = setup.header.conditions.temperature;
-    setup.grid = plan.grid;
-    setup.bounds = read_bounds(plan.bounds);
-    setup.slew_index = geometric_index(plan.grid.slew_first, plan.grid.ratio, plan.grid.driver_input_slew_max);
-    setup.load_index.assign(1, plan.grid.load_first);
-    setup.decks = "decks";
+    // the constraint decks load their outputs with the first load of the index alone
+    CharacterizeSetup setup =
+        corner_setup(plan, kit, read_bounds(plan.bounds), plan.corners.at(0),
+                     geometric_index(plan.grid.slew_first, plan.grid.ratio, plan.grid.driver_input_slew_max),
+                     {plan.grid.load_first});
     SpiceRunner runner(kit, values["build"].as<std::string>(), values["jobs"].as<int>());
     auto moves = measure_step_limits(setup, cell, limits, runner);
     std::printf("%s at %s, each point bisected to %.3f ps, moves against the %.1f ps step:\n", name.c_str(),

@@ -190,6 +190,23 @@ std::string run_name(const std::string& plan)
     return plan + "-" + commit + "-" + date;
 }
 
+CharacterizeSetup corner_setup(const Plan& plan, const Kit& kit, const Bounds& bounds, const Corner& corner,
+                               const std::vector<double>& slews, const std::vector<double>& loads)
+{
+    CharacterizeSetup setup;
+    setup.kit = kit;
+    setup.header = read_liberty_header(kit.stdcell_liberty(corner.name));
+    setup.corner = corner;
+    setup.vdd = setup.header.conditions.voltage;
+    setup.temperature = setup.header.conditions.temperature;
+    setup.grid = plan.grid;
+    setup.bounds = bounds;
+    setup.slew_index = slews;
+    setup.load_index = loads;
+    setup.decks = "decks";
+    return setup;
+}
+
 int run_plan(const std::string& plan_path, int jobs, const std::string& build, Mode mode)
 {
     bool characterise = mode == Mode::run;
@@ -241,17 +258,7 @@ int run_plan(const std::string& plan_path, int jobs, const std::string& build, M
     bool failed = false;
     std::ostringstream misses;
     for (const Corner& corner : plan.corners) {
-        CharacterizeSetup setup;
-        setup.kit = kit;
-        setup.header = read_liberty_header(kit.stdcell_liberty(corner.name));
-        setup.corner = corner;
-        setup.vdd = setup.header.conditions.voltage;
-        setup.temperature = setup.header.conditions.temperature;
-        setup.grid = plan.grid;
-        setup.bounds = bounds;
-        setup.slew_index = slews;
-        setup.load_index = loads;
-        setup.decks = "decks";
+        CharacterizeSetup setup = corner_setup(plan, kit, bounds, corner, slews, loads);
 
         bool stages_wanted = !plan.stages.empty() && mode != Mode::paths;
         bool paths_wanted = !plan.paths.empty() && mode != Mode::stages;

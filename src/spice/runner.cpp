@@ -284,7 +284,7 @@ std::vector<SpiceResult> SpiceRunner::run(const std::vector<SpiceJob>& jobs, Run
         for (int worker = 0; worker < workers_; ++worker)
             threads_.emplace_back(&SpiceRunner::work, this, worker);
     for (size_t index = 0; index < jobs.size(); ++index)
-        waiting_.push_back({&jobs[index], index, &call, handed_++});
+        waiting_.push_back({&jobs[index], index, &call});
 
     // longest first; among equal counts, in the order they were handed over
     std::stable_sort(waiting_.begin(), waiting_.end(), [](const Waiting& a, const Waiting& b) {

@@ -86,12 +86,10 @@ private:
         const SpiceJob* job;
         size_t index;
         Call* call;
-        long order;
     };
 
     SpiceResult run_one(const SpiceJob& job, int worker);
     void work(int worker);
-
 
     Kit kit_;
     std::string build_;
@@ -108,7 +106,6 @@ private:
     std::deque<Waiting> waiting_;
     std::vector<std::string> started_;
     std::vector<std::thread> threads_;
-    long handed_ = 0;
     bool stopping_ = false;
 };
 

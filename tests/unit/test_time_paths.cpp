@@ -152,8 +152,9 @@ TEST(TimePaths, ArrivalIsLaunchDelayPlusDriverStage)
             double fall_sum = fall.launch_delay + fall.driver_stage;
             // the rising and falling launch of sg13g2_dfrbpq_2 into sg13g2_buf_8 arrive within 0.2 ps
             // of each other, so only the paths launched by sg13g2_dfrbp_1 show a swapped edge here
-            if (name.rfind("dfrbp_1_", 0) == 0)
+            if (name.rfind("dfrbp_1_", 0) == 0) {
                 ASSERT_GT(std::abs(rise_sum - fall_sum), 100 * tolerance) << where;
+            }
             EXPECT_NEAR(rise.arrival, rise_sum, tolerance) << where;
             EXPECT_NEAR(fall.arrival, fall_sum, tolerance) << where;
             EXPECT_NEAR(rise.driver_stage, rise.driver_delay + rise.net_delay, tolerance) << where;

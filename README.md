@@ -389,9 +389,9 @@ These are the transients and the share of the workers kept busy before and after
 | pulse-width sweep, grid and unseen points | 169 | 108 to 124, and 13 |
 | constraints of `sg13g2_dfrbp_1`, 9 Liberty tables | 2795, 311 a table | 2012, 224 a table |
 | path setup searches of the full plan, 68 points | 952 | 602 |
-| main job | 4863 transients in 710.3 s (run full-ca9c167a36-20261223) | 3730 transients in 525.3 s |
+| main job | 4863 transients in 710.3 s (run full-ca9c167a36-20261223) | 3730 transients in 525.3 s (run full-e0316739be-20261223) |
 | main job, characterisation, CPU over wall times 8 workers | 81.3%, 3501 s over 538.2 s | 84.9%, 3562.1 s over 524.4 s |
-| CI plan | 4051 transients in 564.4 s (run ci-6f2ef43a76-20261223) | 3092 transients in 348.7 s |
+| CI plan | 4051 transients in 564.4 s (run ci-6f2ef43a76-20261223) | 3092 transients in 348.7 s (run ci-8dfb92205c-20261223) |
 | CI plan, characterisation, CPU over wall times 8 workers | the main job's 81.3% (below) | 83.3%, 2325.2 s over 348.7 s |
 
 With `sg13g2_dfrbpq_2` and the 136 paths that cross both flops, the main job started 8312
@@ -400,10 +400,12 @@ transients in 979.6 s, 7436.9 s of CPU and 94.9% of 8 workers busy (run full-f3e
 The before figures of the characterisation come from run full-6f2ef43a76-20261223, the main job
 on a clean clone of commit 6f2ef43 with every deck phase after phase, measured from the CPU time of
 its finished child processes when it wrote the Liberty. The old CI plan characterised the same
-three cells with the same decks, so that share stands for both. The after figures include the
-wire stages and the paths, which now run in the same pool while the cells are characterised. The
-arcs then set the end of the run, because their refinement passes follow one another and their
-short decks wait behind the long constraint decks.
+three cells with the same decks, so that share stands for both. The after figures of the tables,
+the path setup searches and the main job come from run full-e0316739be-20261223, and those of
+the CI plan from run ci-8dfb92205c-20261223. They include the wire stages and the paths, which
+now run in the same pool while the cells are characterised. The arcs then set the end of the
+run, because their refinement passes follow one another and their short decks wait behind the
+long constraint decks.
 
 The characterisation row of the budget does not hold yet for the sample that the architecture
 plans, `sg13g2_buf_4`, `sg13g2_sdfbbp_1`, `sg13g2_dllrq_1` and `sg13g2_slgcp_1`. Counting the
@@ -668,7 +670,8 @@ rate and the same 50% width, so pulse brackets start at zero width. A CLK pulse 
 of its two data cases at each slew, and a RESET_B pulse table the wider of its two clock levels.
 With CLK high the master latch is closed on the stored 1 and restores it after a short clear, so
 that case sets the table. With CLK low alone the RESET_B pulse of `sg13g2_dfrbpq_2` is 79.1 ps at
-5 ps, and `signoff` found a trial library with that table still failing at 85.4 ps from CLK high.
+5 ps, and a `signoff --only arcs` run on a trial library with that table, built from the
+uncommitted tree and not kept, found the cell still failing at 85.4 ps from CLK high.
 The CLK high case gives 100.1 ps there (both cases from run full-eec06e0b5c-20261223).
 
 Windows are 0.5 ns wide, from -0.1 ns for setup and recovery, -0.3 ns for hold, -0.4 ns for
@@ -704,8 +707,8 @@ case and grown, for `sg13g2_dfrbp_1` from 96.2 to 103.0 ps at 5 ps and from 246.
 ### Step of the bisection decks
 
 A bisection decides pass or fail and needs no fine crossing time, so its transients take the plan's
-`grid.bisection_step_limit_ps` at every slew instead of a tenth of the faster ramp. At the fastest
-slew, 5 ps, the ramp rule gave 0.83 ps and the constraint decks ran about three times longer there.
+`grid.bisection_step_limit_ps` at every slew instead of a tenth of the faster ramp, which gave
+0.83 ps at the fastest slew, 5 ps.
 `headtail step-limits PLAN --cell CELL --limits PS...` measures candidate limits. It bisects the
 fastest and the slowest point (5 and 320 ps on both pins) of every sweep of the cell over its whole
 window down to 0.031 ps, at each limit and at the 1 ps fine step, and prints every move and the
