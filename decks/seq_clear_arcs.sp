@@ -1,6 +1,7 @@
 * headtail clear arc sweep: {{cell}} {{related}} to {{output}} at {{corner}}
-* Each point stores a 1 with a priming clock edge, sets the clock and D to the point's side
-* state, then asserts the clear pin and prints one tagged line.
+* Each point stores the bit that the pin under test moves away from with a priming clock edge, sets
+* the clock and the other inputs to the point's side state, then asserts the pin and prints one
+* tagged line.
 
 .lib cornerMOSlv.lib {{mos_section}}
 .include {{netlist}}
@@ -9,9 +10,11 @@
 .options trtol=1 reltol=1e-4
 
 .param vdd={{vdd}} slew={{first_slew}} cload={{first_load}}
-.param clkside={{first_clock}} dside={{first_data}}
+.param clkside={{first_clock}}
+{{side_params}}
 .param tr={slew/0.6} cr={{data_ramp}} high={{high}}
-* priming edge by its 50% point, D to its side level 1 ns later, clear 3 ns after the edge
+* priming edge by its 50% point, the inputs to their side levels 1 ns later, the pin under test
+* 3 ns after the edge
 .param t1={{t1}}
 .param tp={t1+cr/2} td1={tp+1n} tc={tp+3n}
 
@@ -19,8 +22,7 @@
 vvdd vdd 0 {vdd}
 vvss vss 0 0
 vclk clk 0 pwl(0 0 {tp-cr/2} 0 {tp+cr/2} {vdd} {tp+cr/2+high} {vdd} {tp+1.5*cr+high} {clkside})
-vd d 0 pwl(0 {vdd} {td1-cr/2} {vdd} {td1+cr/2} {dside})
-vclr clr 0 pwl(0 {vdd} {tc-tr/2} {vdd} {tc+tr/2} 0)
+{{side_sources}}vclr clr 0 pwl(0 {vdd} {tc-tr/2} {vdd} {tc+tr/2} 0)
 {{tie_sources}}
 
 * cell and load
@@ -33,19 +35,16 @@ set num_threads=1
 compose pt_slew values {{slews}} 0
 compose pt_load values {{loads}} 0
 compose pt_clock values {{clock_levels}} 0
-compose pt_data values {{data_levels}} 0
-let npt = {{points}}
+{{side_vectors}}let npt = {{points}}
 let k = 0
 while k < npt
   let s = pt_slew[k]
   let c = pt_load[k]
   let vc = pt_clock[k]
-  let vdata = pt_data[k]
   alterparam slew = $&s
   alterparam cload = $&c
   alterparam clkside = $&vc
-  alterparam dside = $&vdata
-  reset
+{{side_alter}}  reset
 
   * maximum step: a tenth of the clear ramp, at most the step limit
   let tr = s / 0.6
@@ -71,7 +70,7 @@ while k < npt
   meas tran idd0 avg i(vvdd) from=$&tq1 to=$&ta1
   meas tran idd1 avg i(vvdd) from=$&tz1 to=$&tlast
 
-  echo "HT $&k slew=$&s load=$&c clock=$&vc data=$&vdata ta1=$&ta1 tb1=$&tlast vbegin=$&vbegin in1=$&in1 out1=$&out1 lo1=$&lo1 hi1=$&hi1 vend1=$&vend1 qdd1=$&qdd1 idd0=$&idd0 idd1=$&idd1"
+  echo "HT $&k slew=$&s load=$&c clock=$&vc ta1=$&ta1 tb1=$&tlast vbegin=$&vbegin in1=$&in1 out1=$&out1 lo1=$&lo1 hi1=$&hi1 vend1=$&vend1 qdd1=$&qdd1 idd0=$&idd0 idd1=$&idd1"
   destroy all
   let k = k + 1
 end

@@ -9,12 +9,12 @@
 .options trtol=1 reltol=1e-4
 
 .param vdd={{vdd}} slew={{first_slew}} cload={{first_load}}
-.param tr={slew/0.6} dr={{data_ramp}} high={{high}}
+.param tr={slew/0.6} dr={{data_ramp}} high={{high}} lhigh={{launch_high}}
 * clock edges by their 50% points: the priming edge, a launch 3 ns later and a second launch
 * 1 ns after D has returned, which it does once the clock is low again
 .param t1={{t1}}
 .param tp={t1+tr/2} td1={tp+1n} tl1={tp+3n}
-.param td2={tl1+1.5*tr+high+100p+dr/2} tl2={td2+1n}
+.param td2={tl1+1.5*tr+lhigh+100p+dr/2} tl2={td2+1n}
 .param dold={{data_old}} dnew={vdd-dold}
 
 * supplies and stimulus
@@ -22,8 +22,8 @@ vvdd vdd 0 {vdd}
 vvss vss 0 0
 vclk clk 0 pwl(0 0
 + {tp-tr/2} 0 {tp+tr/2} {vdd} {tp+tr/2+high} {vdd} {tp+1.5*tr+high} 0
-+ {tl1-tr/2} 0 {tl1+tr/2} {vdd} {tl1+tr/2+high} {vdd} {tl1+1.5*tr+high} 0
-+ {tl2-tr/2} 0 {tl2+tr/2} {vdd} {tl2+tr/2+high} {vdd} {tl2+1.5*tr+high} 0)
++ {tl1-tr/2} 0 {tl1+tr/2} {vdd} {tl1+tr/2+lhigh} {vdd} {tl1+1.5*tr+lhigh} 0
++ {tl2-tr/2} 0 {tl2+tr/2} {vdd} {tl2+tr/2+lhigh} {vdd} {tl2+1.5*tr+lhigh} 0)
 vd d 0 pwl(0 {dold} {td1-dr/2} {dold} {td1+dr/2} {dnew} {td2-dr/2} {dnew} {td2+dr/2} {dold})
 {{tie_sources}}
 
@@ -53,13 +53,13 @@ while k < npt
   end
   let tp = {{t1}} + tr / 2
   let tl1 = tp + 3n
-  let tl2 = tl1 + 1.5 * tr + {{high}} + 100p + {{data_ramp}} / 2 + 1n
-  let tstop = tl2 + tr / 2 + {{high}}
+  let tl2 = tl1 + 1.5 * tr + {{launch_high}} + 100p + {{data_ramp}} / 2 + 1n
+  let tstop = tl2 + tr / 2 + {{launch_high}}
   tran {{print_step}} $&tstop 0 $&tmax
 
   * first launch, output rising
   let ta1 = tl1 - tr / 2
-  let tb1 = tl1 + tr / 2 + {{high}}
+  let tb1 = tl1 + tr / 2 + {{launch_high}}
   let tq1 = ta1 - 200p
   let tz1 = tb1 - 300p
   meas tran vbegin find v(out) at=$&ta1

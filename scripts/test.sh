@@ -14,13 +14,19 @@ bash scripts/build.sh
 # CI plan: the sample afresh, the wire stages and paths with the committed whole library
 ./build/headtail run plans/ci.toml
 
-# Yosys maps the shift register to the sample just written and to the committed whole library
+# Yosys maps the shift register to the committed whole library, and a scan chain of the sample's flop
+# to the sample just written and to the whole library; dfflibmap infers no flop with a scan mux, so
+# the shift register cannot map to the sample (see signoff/pending)
 shopt -s nullglob
-libraries=(build/lib/sample/*/headtail_*.lib liberty/headtail_*.lib)
+samples=(build/lib/sample/*/headtail_*.lib)
+wholes=(liberty/headtail_*.lib)
 shopt -u nullglob
-[ "${#libraries[@]}" -ge 2 ] || { echo "test.sh: no written sample or no committed library to map to" >&2; exit 1; }
-for library in "${libraries[@]}"; do
+[ "${#samples[@]}" -ge 1 ] && [ "${#wholes[@]}" -ge 1 ] || { echo "test.sh: no written sample or no committed library to map to" >&2; exit 1; }
+for library in "${wholes[@]}"; do
   ./build/headtail map-check "$library" tests/cases/yosys/shift_register.v --top shift_register
+done
+for library in "${samples[@]}" "${wholes[@]}"; do
+  ./build/headtail map-check "$library" tests/cases/yosys/scan_chain.v --top scan_chain
 done
 
 # own checks and the pending list; the path rows outside the CI plan name the run of the committed files

@@ -1,6 +1,9 @@
 #include "characterize/cell.hpp"
 
 #include "kit/error.hpp"
+#include "plan/logic.hpp"
+
+#include <algorithm>
 
 #include <optional>
 #include <set>
@@ -69,7 +72,8 @@ void check_input(const CellDescription& cell, const std::string& pin, int line, 
     fail_at(cell.path, line, what + " " + pin + " is not a pin of " + cell.name);
 }
 
-// A sequential state: an active clear forces the stored bit to 0.
+// A sequential state: active asynchronous pins force the stored bit, and an input with no level
+// rests inactive.
 void check_stored(const CellDescription& cell, const std::map<std::string, int>& levels, const std::optional<int>& stored,
                   int line, const std::string& what)
 {
@@ -77,11 +81,34 @@ void check_stored(const CellDescription& cell, const std::map<std::string, int>&
         return;
     if (!stored)
         fail_at(cell.path, line, what + " of a sequential cell gives no stored bit");
-    if (!cell.roles->clear.empty()) {
-        auto clear = levels.find(cell.roles->clear);
-        if (clear != levels.end() && clear->second == 0 && *stored != 0)
-            fail_at(cell.path, line, what + " holds " + cell.roles->clear + " low, so its stored bit must be 0");
+    std::map<std::string, int> all = levels;
+    for (const std::string& pin : cell.roles->asynchronous())
+        all.emplace(pin, 1);
+    int forced = forced_state(cell, all);
+    if (forced >= 0 && *stored != forced)
+        fail_at(cell.path, line, what + " holds its asynchronous pins so that the stored bit is " + std::to_string(forced));
+}
+
+// A when of an arc: a valid expression of the cell's inputs
+std::string when_of(const CellDescription& cell, const CellArc& arc, const std::string& text, int line)
+{
+    std::string where = "cell " + cell.name + " arc " + arc.related + " to " + arc.output;
+    try {
+        LogicExpression when(text);
+        for (const std::string& pin : when.pins()) {
+            bool input = false;
+            for (const CellPin& candidate : cell.pins)
+                input = input || (candidate.name == pin && candidate.direction == "input");
+            if (!input)
+                fail_at(cell.path, line, where + ": when \"" + text + "\" reads " + pin + ", which is no input of the cell");
+        }
+    } catch (const Error& error) {
+        std::string message = error.what();
+        if (message.find(where) != std::string::npos)
+            throw;
+        fail_at(cell.path, line, where + ": " + message);
     }
+    return text;
 }
 
 }  // namespace
@@ -137,6 +164,22 @@ CellDescription read_cell(const std::string& path)
         group.next_state = text_of(view["next_state"], path, "ff next_state");
         group.clear = view["clear"].value_or(std::string());
         group.preset = view["preset"].value_or(std::string());
+        group.clear_preset_var1 = view["clear_preset_var1"].value_or(std::string());
+        group.clear_preset_var2 = view["clear_preset_var2"].value_or(std::string());
+        for (const std::string* expression : {&group.next_state, &group.clear, &group.preset})
+            if (!expression->empty()) {
+                try {
+                    LogicExpression parsed(*expression);
+                } catch (const Error& error) {
+                    fail_at(path, line_of(*ff.node()), "ff group of " + cell.name + ": " + error.what());
+                }
+            }
+        bool both = !group.clear.empty() && !group.preset.empty();
+        for (const std::string* var : {&group.clear_preset_var1, &group.clear_preset_var2})
+            if (both ? (*var != "H" && *var != "L") : !var->empty())
+                fail_at(path, line_of(*ff.node()), both ? "a flop with clear and preset gives clear_preset_var1 and "
+                                                          "clear_preset_var2 as H or L"
+                                                        : "clear_preset_var1 and clear_preset_var2 need clear and preset");
         cell.ff = group;
 
         auto roles_node = root["sequential"];
@@ -148,16 +191,21 @@ CellDescription read_cell(const std::string& path)
         roles.clock = text_of(roles_view["clock"], path, "sequential clock");
         roles.data = text_of(roles_view["data"], path, "sequential data");
         roles.clear = roles_view["clear"].value_or(std::string());
+        roles.preset = roles_view["preset"].value_or(std::string());
         roles.ties = levels_of(roles_view["ties"], path);
         check_input(cell, roles.clock, line, "clock");
         check_input(cell, roles.data, line, "data pin");
         if (!roles.clear.empty())
             check_input(cell, roles.clear, line, "clear pin");
+        if (!roles.preset.empty())
+            check_input(cell, roles.preset, line, "preset pin");
+        if ((group.clear.empty() != roles.clear.empty()) || (group.preset.empty() != roles.preset.empty()))
+            fail_at(path, line, "the clear and preset pins of [sequential] must match the ff group's clear and preset");
         if (!cell.pin(roles.clock).clock)
             fail_at(path, line, "clock " + roles.clock + " is not marked clock = true");
         for (const CellPin& pin : cell.pins)
             if (pin.direction == "input" && pin.name != roles.clock && pin.name != roles.data &&
-                pin.name != roles.clear && !roles.ties.count(pin.name))
+                pin.name != roles.clear && pin.name != roles.preset && !roles.ties.count(pin.name))
                 fail_at(path, line, "input " + pin.name + " has no role and no tie level");
         cell.roles = roles;
     } else if (root["sequential"]) {
@@ -191,10 +239,33 @@ CellDescription read_cell(const std::string& path)
             if (arc.sequential()) {
                 if (!cell.sequential())
                     fail_at(path, line_of(node), "a " + arc.type + " arc needs an ff group");
-                const std::string& expected = arc.type == "rising_edge" ? cell.roles->clock : cell.roles->clear;
-                if (arc.related != expected)
-                    fail_at(path, line_of(node), "a " + arc.type + " arc starts at " +
-                                                     (expected.empty() ? std::string("a clear pin") : expected));
+                if (arc.type == "rising_edge") {
+                    if (arc.related != cell.roles->clock)
+                        fail_at(path, line_of(node), "a rising_edge arc starts at " + cell.roles->clock);
+                } else {
+                    // the asynchronous pin's forced bit moves the output down for a clear arc
+                    int forced = -1;
+                    if (arc.related == cell.roles->clear)
+                        forced = 0;
+                    else if (arc.related == cell.roles->preset)
+                        forced = 1;
+                    if (forced < 0)
+                        fail_at(path, line_of(node), "a " + arc.type + " arc starts at a clear or preset pin");
+                    bool falls = output_level(cell, arc.output, forced, false) == 0;
+                    if (falls != (arc.type == "clear"))
+                        fail_at(path, line_of(node), arc.related + " moves " + arc.output + (falls ? " down" : " up") +
+                                                         ", so the arc's type is " + (falls ? "clear" : "preset"));
+                }
+            }
+            if (auto when = view["when"]; when) {
+                auto text = when.value<std::string>();
+                if (!text || text->empty())
+                    fail_at(path, line_of(node), "cell " + cell.name + " arc " + arc.related + " to " + arc.output +
+                                                     ": when must be a Liberty expression");
+                if (!arc.sequential())
+                    fail_at(path, line_of(node), "cell " + cell.name + " arc " + arc.related + " to " + arc.output +
+                                                     ": a combinational arc gives its side pins, not a when");
+                arc.when = when_of(cell, arc, *text, line_of(node));
             }
             arc.side = levels_of(view["side"], path);
             cell.arcs.push_back(arc);
@@ -210,15 +281,63 @@ CellDescription read_cell(const std::string& path)
             constraint.type = text_of(view["type"], path, "constraint type");
             constraint.pin = text_of(view["pin"], path, "constraint pin");
             constraint.related = text_of(view["related"], path, "constraint related pin");
+            int line = line_of(node);
             if (!cell.sequential())
-                fail_at(path, line_of(node), "constraints need an ff group");
+                fail_at(path, line, "constraints need an ff group");
             bool data = constraint.type == "setup_rising" || constraint.type == "hold_rising";
-            bool clear = constraint.type == "recovery_rising" || constraint.type == "removal_rising";
-            if (!data && !clear)
-                fail_at(path, line_of(node), "constraint type must be setup_rising, hold_rising, recovery_rising or removal_rising");
-            if (constraint.pin != (data ? cell.roles->data : cell.roles->clear) || constraint.related != cell.roles->clock)
-                fail_at(path, line_of(node), constraint.type + " constrains the " + (data ? "data" : "clear") +
-                                                 " pin against the clock");
+            bool asynchronous = constraint.type == "recovery_rising" || constraint.type == "removal_rising";
+            if (!data && !asynchronous)
+                fail_at(path, line, "constraint type must be setup_rising, hold_rising, recovery_rising or removal_rising");
+            if (constraint.related != cell.roles->clock)
+                fail_at(path, line, constraint.type + " of " + constraint.pin + " is against the clock " + cell.roles->clock);
+            auto free = free_inputs(cell);
+            auto async_pins = cell.roles->asynchronous();
+            if (asynchronous) {
+                if (std::find(async_pins.begin(), async_pins.end(), constraint.pin) == async_pins.end())
+                    fail_at(path, line, constraint.type + " constrains a clear or preset pin");
+                if (view["levels"] || view["cases"])
+                    fail_at(path, line, constraint.type + " takes the tie levels, not levels or cases");
+                constraint.cases.push_back({});
+                cell.constraints.push_back(constraint);
+                continue;
+            }
+            if (std::find(free.begin(), free.end(), constraint.pin) == free.end())
+                fail_at(path, line, constraint.type + " constrains an input that is neither the clock nor a clear or preset pin");
+
+            // the levels of the other free inputs in each case, by default their tie levels
+            if (view["levels"] && view["cases"])
+                fail_at(path, line, "a constraint gives levels or cases, not both");
+            if (const toml::array* cases = view["cases"].as_array()) {
+                for (const toml::node& entry : *cases)
+                    constraint.cases.push_back(levels_of(toml::node_view<const toml::node>(&entry), path));
+                if (constraint.cases.empty())
+                    fail_at(path, line, "cases of a constraint must not be empty");
+            } else if (view["cases"]) {
+                fail_at(path, line, "cases must be a list of level tables");
+            } else if (view["levels"]) {
+                constraint.cases.push_back(levels_of(view["levels"], path));
+            } else {
+                std::map<std::string, int> levels;
+                for (const std::string& pin : free)
+                    if (pin != constraint.pin && cell.roles->ties.count(pin))
+                        levels[pin] = cell.roles->ties.at(pin);
+                constraint.cases.push_back(levels);
+            }
+            for (const auto& levels : constraint.cases) {
+                for (const std::string& pin : free)
+                    if (pin != constraint.pin && !levels.count(pin))
+                        fail_at(path, line, constraint.type + " of " + constraint.pin + " gives no level for input " + pin);
+                for (const auto& [pin, level] : levels)
+                    if (pin == constraint.pin || std::find(free.begin(), free.end(), pin) == free.end())
+                        fail_at(path, line, constraint.type + " of " + constraint.pin + " gives a level for " + pin +
+                                                ", which is the pin itself, the clock or a clear or preset pin");
+                std::map<std::string, int> low = levels, high = levels;
+                low[constraint.pin] = 0;
+                high[constraint.pin] = 1;
+                if (next_state_of(cell, low) == next_state_of(cell, high))
+                    fail_at(path, line, constraint.type + " of " + constraint.pin + ": in one of its cases the pin does not "
+                                                                                      "change the stored bit");
+            }
             cell.constraints.push_back(constraint);
         }
     if (const toml::array* pulses = root["pulse"].as_array())
@@ -231,10 +350,12 @@ CellDescription read_cell(const std::string& path)
                 fail_at(path, line_of(node), "pulse widths need an ff group");
             if (pulse.level != "high" && pulse.level != "low")
                 fail_at(path, line_of(node), "pulse level must be high or low");
+            auto async_pins = cell.roles->asynchronous();
             bool clock = pulse.pin == cell.roles->clock;
-            bool clear = !cell.roles->clear.empty() && pulse.pin == cell.roles->clear && pulse.level == "low";
-            if (!clock && !clear)
-                fail_at(path, line_of(node), "a pulse width is of the clock, or of the clear pin held low");
+            bool asynchronous = std::find(async_pins.begin(), async_pins.end(), pulse.pin) != async_pins.end() &&
+                                pulse.level == "low";
+            if (!clock && !asynchronous)
+                fail_at(path, line_of(node), "a pulse width is of the clock, or of a clear or preset pin held low");
             cell.pulses.push_back(pulse);
         }
 

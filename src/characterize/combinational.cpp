@@ -240,7 +240,8 @@ namespace {
 struct ArcWork {
     size_t cell = 0;
     CellArc arc;
-    SideState side;                    // clock and data levels of a clear or preset arc
+    SideState side;                    // clock and free input levels of a clear or preset arc
+    ClockSide clock_side;              // launching pin and free input levels of a clock arc
     std::vector<TableField> tables;
     std::vector<double> slews, loads;
     std::map<Point, PointResult> measured;
@@ -289,7 +290,7 @@ std::string arc_deck(const CharacterizeSetup& setup, const CellDescription& cell
                      const std::vector<Point>& points, double step_limit, int wave_samples)
 {
     if (work.arc.type == "rising_edge")
-        return clock_arc_deck(setup, cell, work.arc, points, step_limit);
+        return clock_arc_deck(setup, cell, work.arc, points, step_limit, work.clock_side);
     if (work.arc.type == "clear" || work.arc.type == "preset")
         return clear_arc_deck(setup, cell, work.arc, points, std::vector<SideState>(points.size(), work.side), step_limit);
     return comb_sweep_deck(setup, cell, work.arc, points, step_limit, wave_samples);
@@ -475,57 +476,94 @@ std::vector<CellModel> characterize_cells(const CharacterizeSetup& setup, const 
         }
     };
 
-    // side state of every clear and preset arc: the slowest at the middle grid point
+    // side state of every sequential arc: the slowest at the middle grid point, where it has more than one
     {
         std::vector<SpiceJob> jobs;
-        std::vector<ArcWork*> owners;
-        auto sides = clear_arc_sides();
+        std::vector<std::pair<ArcWork*, size_t>> owners;
+        std::map<ArcWork*, std::vector<SideState>> clear_sides;
+        std::map<ArcWork*, std::vector<ClockSide>> clock_sides;
         for (ArcWork& work : works) {
-            if (work.arc.type != "clear" && work.arc.type != "preset")
+            if (!work.arc.sequential())
                 continue;
-            Point middle{work.slews[work.slews.size() / 2], work.loads[work.loads.size() / 2]};
             const CellDescription& cell = cells[work.cell];
-            SpiceJob job;
-            job.name = cell.name + "/" + work.arc.related + "-" + work.arc.output + "/sides";
-            job.deck = clear_arc_deck(setup, cell, work.arc, std::vector<Point>(sides.size(), middle), sides,
-                                      setup.grid.step_limit);
-            job.points = static_cast<int>(sides.size());
-            job.transients = job.points;
-            job.keys = clear_arc_keys();
-            jobs.push_back(job);
-            owners.push_back(&work);
+            Point middle{work.slews[work.slews.size() / 2], work.loads[work.loads.size() / 2]};
+            std::string name = cell.name + "/" + work.arc.related + "-" + work.arc.output + "/sides";
+            try {
+                if (work.arc.type == "rising_edge") {
+                    auto sides = clock_arc_sides(cell, work.arc);
+                    work.clock_side = sides.front();
+                    if (sides.size() == 1)
+                        continue;
+                    clock_sides[&work] = sides;
+                    for (size_t n = 0; n < sides.size(); ++n) {
+                        SpiceJob job;
+                        job.name = name + "/" + std::to_string(n);
+                        job.deck = clock_arc_deck(setup, cell, work.arc, {middle}, setup.grid.step_limit, sides[n]);
+                        job.points = 1;
+                        job.transients = 1;
+                        job.keys = clock_arc_keys();
+                        jobs.push_back(job);
+                        owners.emplace_back(&work, n);
+                    }
+                    continue;
+                }
+                auto sides = clear_arc_sides(cell, work.arc);
+                work.side = sides.front();
+                clear_sides[&work] = sides;
+                SpiceJob job;
+                job.name = name;
+                job.deck = clear_arc_deck(setup, cell, work.arc, std::vector<Point>(sides.size(), middle), sides,
+                                          setup.grid.step_limit);
+                job.points = static_cast<int>(sides.size());
+                job.transients = job.points;
+                job.keys = clear_arc_keys();
+                jobs.push_back(job);
+                owners.emplace_back(&work, 0);
+            } catch (const std::exception& error) {
+                models[work.cell].error = error.what();
+                log << "FAILED " << error.what() << "\n";
+            }
         }
         auto results = runner.run(jobs);
+        std::map<ArcWork*, std::pair<double, std::string>> slowest;
         for (size_t n = 0; n < results.size(); ++n) {
-            ArcWork& work = *owners[n];
+            ArcWork& work = *owners[n].first;
             CellModel& model = models[work.cell];
             if (!results[n].ok) {
                 model.error = results[n].error;
                 log << "FAILED " << jobs[n].name << ": " << results[n].error << "\n";
                 continue;
             }
-            double slowest = -1;
-            std::string report;
+            auto& [delay_of_slowest, report] = slowest.try_emplace(&work, -1.0, std::string()).first->second;
             for (const TaggedPoint& tagged : results[n].points) {
                 try {
-                    PointResult point = clear_arc_point(tagged, setup.header, setup.vdd, work.arc, jobs[n].name);
+                    bool clock = work.arc.type == "rising_edge";
+                    PointResult point = clock ? clock_arc_point(tagged, setup.header, setup.vdd, jobs[n].name)
+                                              : clear_arc_point(tagged, setup.header, setup.vdd, work.arc, jobs[n].name);
                     double delay = std::max(point.delay_rise, point.delay_fall);
-                    const SideState& side = sides[tagged.index];
-                    report += " " + cells[work.cell].roles->clock + "=" + std::to_string(side.clock) + "," +
-                              cells[work.cell].roles->data + "=" + std::to_string(side.data) + " " + picoseconds(delay);
-                    if (delay > slowest) {
-                        slowest = delay;
-                        work.side = side;
+                    std::string text = clock ? side_text(clock_sides[&work][owners[n].second].pin,
+                                                         clock_sides[&work][owners[n].second].levels)
+                                             : side_text("", clear_sides[&work][tagged.index]);
+                    report += (report.empty() ? " " : ", ") + text + " " + picoseconds(delay);
+                    if (delay > delay_of_slowest) {
+                        delay_of_slowest = delay;
+                        if (clock)
+                            work.clock_side = clock_sides[&work][owners[n].second];
+                        else
+                            work.side = clear_sides[&work][tagged.index];
                     }
                 } catch (const std::exception& error) {
                     model.error = error.what();
                     log << "FAILED " << error.what() << "\n";
                 }
             }
-            log << "sides " << cells[work.cell].name << " " << work.arc.related << "-" << work.arc.output << ":" << report
-                << ", slowest " << cells[work.cell].roles->clock << "=" << work.side.clock << ","
-                << cells[work.cell].roles->data << "=" << work.side.data << "\n";
         }
+        for (auto& [work, entry] : slowest)
+            log << "sides " << cells[work->cell].name << " " << work->arc.related << "-" << work->arc.output << ":"
+                << entry.second << "; slowest "
+                << (work->arc.type == "rising_edge" ? side_text(work->clock_side.pin, work->clock_side.levels)
+                                                    : side_text("", work->side))
+                << "\n";
     }
 
     // first grid, leakage and the input pins of sequential cells

@@ -12,6 +12,7 @@
 #include <cstdio>
 #include <map>
 #include <optional>
+#include <set>
 
 namespace headtail {
 
@@ -30,6 +31,7 @@ const double flat = 1e-14;          // shortest top of a pulse
 // bisection and criteria
 const double reference = 2e-9;      // x of every reference run
 const double width = 0.5e-9;        // window, 0.49 ps after 10 halvings
+const double removal_width = 1e-9;  // window of a removal, 0.49 ps after 11 halvings
 const double half = 2e-12;          // a neighbour's bracket, 0.5 ps after 3 halvings
 // 0.5 ps and 0.1% more, so that a bracket halved down to exactly 0.5 ps is not halved again
 const double resolution = 0.5005e-12;
@@ -112,8 +114,9 @@ Stimulus stimulus_of(const ConstraintSweep& sweep)
     }
     case SweepKind::recovery:
     case SweepKind::removal: {
+        // D holds the bit that the pin does not force, so that a clock edge would move the output
         add_edge(clock, "tedge", "trk", "0", "{vdd}");
-        s.data = "{vdd}";
+        s.data = sweep.forced ? "0" : "{vdd}";
         Wave clear{{"0", "0"}};
         add_edge(clear, sweep.kind == SweepKind::recovery ? "tedge-x" : "tedge+x", "trc", "0", "{vdd}");
         s.clear = pwl(clear);
@@ -136,7 +139,7 @@ Stimulus stimulus_of(const ConstraintSweep& sweep)
         break;
     }
     case SweepKind::clear_low: {
-        s.data = "{vdd}";
+        s.data = sweep.forced ? "0" : "{vdd}";
         if (sweep.clock_high)
             add_edge(clock, "tedge-1n", "trk", "0", "{vdd}");
         Wave clear{{"0", "{vdd}"}};
@@ -190,12 +193,14 @@ bool same_x(double printed, double expected)
 
 std::string ConstraintSweep::name() const
 {
+    std::string name;
     switch (kind) {
-    case SweepKind::clock_high: return "min_pulse_width " + pin + " high, Q " + (rise ? "rise" : "fall");
-    case SweepKind::clock_low: return "min_pulse_width " + pin + " low, Q " + (rise ? "rise" : "fall");
-    case SweepKind::clear_low: return "min_pulse_width " + pin + " low" + (clock_high ? ", " + related + " high" : "");
-    default: return group_of(kind) + " " + pin + " " + (rise ? "rise" : "fall");
+    case SweepKind::clock_high: name = "min_pulse_width " + pin + " high, Q " + (rise ? "rise" : "fall"); break;
+    case SweepKind::clock_low: name = "min_pulse_width " + pin + " low, Q " + (rise ? "rise" : "fall"); break;
+    case SweepKind::clear_low: name = "min_pulse_width " + pin + " low" + (clock_high ? ", " + related + " high" : ""); break;
+    default: name = group_of(kind) + " " + pin + " " + (rise ? "rise" : "fall"); break;
     }
+    return case_name.empty() ? name : name + ", " + case_name;
 }
 
 std::vector<double> constraint_slews(const std::vector<double>& slew_index)
@@ -210,6 +215,7 @@ std::vector<double> constraint_slews(const std::vector<double>& slew_index)
 
 double reference_x(SweepKind) { return reference; }
 double bracket_width() { return width; }
+double bracket_width(SweepKind kind) { return kind == SweepKind::removal ? removal_width : width; }
 double bracket_half() { return half; }
 double bisection_resolution() { return resolution; }
 int bracket_widenings() { return widenings; }
@@ -393,8 +399,10 @@ int counted_trials(const std::string& lines)
 // Each kind of constraint of sg13g2_dfrbp_1 lies inside one half-nanosecond bracket at every slew
 // of the index, with 100 ps or more to spare at its extremes in run
 // constraints-full-5ef2526004-20261222 (setup 20 to 246 ps, hold -127 to 58 ps, recovery 66 to
-// 240 ps, removal -209 to -51 ps, pulse widths 71 to 247 ps). A deck whose bracket misses an
-// answer fails.
+// 240 ps, removal -209 to -51 ps, pulse widths 71 to 247 ps). The removal of SET_B of
+// sg13g2_sdfbbp_1 passed the end of that bracket at a 320 ps clock in run
+// trial-7782b97b8e+changes-20261223, so a removal takes a window of 1 ns. A deck whose bracket
+// misses an answer fails.
 double bracket_low(SweepKind kind, double, double)
 {
     switch (kind) {
@@ -440,6 +448,10 @@ Criterion criterion_of(const ConstraintSweep& sweep, double vdd)
         c.vnew = 0;
         break;
     }
+    if (sweep.old_bit >= 0 && sweep.new_bit >= 0) {
+        c.vold = sweep.old_bit * vdd;
+        c.vnew = sweep.new_bit * vdd;
+    }
     c.timed = sweep.kind != SweepKind::removal;
     c.use_extreme = sweep.kind != SweepKind::setup && sweep.kind != SweepKind::recovery;
     c.settled_window = c.use_extreme && sweep.kind != SweepKind::removal;
@@ -451,18 +463,59 @@ std::vector<ConstraintSweep> constraint_sweeps(const CellDescription& cell)
     if (!cell.roles)
         fail_at(cell.path, 0, cell.name + " has no pin roles, so its constraints have no stimulus");
     const SequentialRoles& roles = *cell.roles;
+    auto async_pins = roles.asynchronous();
+    auto is_async = [&](const std::string& pin) {
+        return std::find(async_pins.begin(), async_pins.end(), pin) != async_pins.end();
+    };
+    // free inputs at their tie levels, with the data pin at the given level
+    auto tie_levels = [&](int data) {
+        std::map<std::string, int> levels;
+        for (const std::string& pin : free_inputs(cell))
+            levels[pin] = pin == roles.data ? data : roles.ties.at(pin);
+        return levels;
+    };
+    auto stored = [&](std::map<std::string, int> levels, const std::string& pin, int level) {
+        levels[pin] = level;
+        return next_state_of(cell, levels);
+    };
+
     std::vector<ConstraintSweep> sweeps;
     for (const CellConstraint& constraint : cell.constraints) {
         if (constraint.related != roles.clock)
             fail_at(cell.path, 0, constraint.type + " of " + constraint.pin + " is not against the clock " + roles.clock);
-        if ((constraint.type == "setup_rising" || constraint.type == "hold_rising") && constraint.pin == roles.data) {
+        bool data = constraint.type == "setup_rising" || constraint.type == "hold_rising";
+        bool recovery = constraint.type == "recovery_rising" || constraint.type == "removal_rising";
+        if (data && !is_async(constraint.pin) && constraint.pin != roles.clock && !constraint.cases.empty()) {
             SweepKind kind = constraint.type == "setup_rising" ? SweepKind::setup : SweepKind::hold;
-            sweeps.push_back({kind, constraint.pin, constraint.related, true});
-            sweeps.push_back({kind, constraint.pin, constraint.related, false});
-        } else if ((constraint.type == "recovery_rising" || constraint.type == "removal_rising") &&
-                   !roles.clear.empty() && constraint.pin == roles.clear) {
+            for (const auto& levels : constraint.cases) {
+                // the sweep names its levels where they are not the tie levels of the data pin's own case
+                std::string case_name;
+                if (constraint.cases.size() > 1 || constraint.pin != roles.data) {
+                    for (const auto& [pin, level] : levels)
+                        case_name += (case_name.empty() ? "" : " ") + pin + "=" + std::to_string(level);
+                }
+                for (bool rise : {true, false}) {
+                    ConstraintSweep sweep{kind, constraint.pin, constraint.related, rise};
+                    sweep.levels = levels;
+                    sweep.case_name = case_name;
+                    int from = stored(levels, constraint.pin, rise ? 0 : 1), to = stored(levels, constraint.pin, rise ? 1 : 0);
+                    if (from == to)
+                        fail_at(cell.path, 0, constraint.type + " of " + constraint.pin + ": the pin does not change the stored bit");
+                    sweep.old_bit = kind == SweepKind::setup ? from : to;
+                    sweep.new_bit = kind == SweepKind::setup ? to : from;
+                    sweeps.push_back(sweep);
+                }
+            }
+        } else if (recovery && is_async(constraint.pin)) {
             SweepKind kind = constraint.type == "recovery_rising" ? SweepKind::recovery : SweepKind::removal;
-            sweeps.push_back({kind, constraint.pin, constraint.related, true});
+            ConstraintSweep sweep{kind, constraint.pin, constraint.related, true};
+            sweep.forced = constraint.pin == roles.clear ? 0 : 1;
+            if (stored(tie_levels(sweep.forced ? 0 : 1), roles.data, sweep.forced ? 0 : 1) != 1 - sweep.forced)
+                fail_at(cell.path, 0, "the data pin of " + cell.name + " cannot store the bit that " + constraint.pin +
+                                          " does not force at the tie levels");
+            sweep.old_bit = sweep.forced;
+            sweep.new_bit = kind == SweepKind::recovery ? 1 - sweep.forced : sweep.forced;
+            sweeps.push_back(sweep);
         } else {
             fail_at(cell.path, 0, "no stimulus for " + constraint.type + " of pin " + constraint.pin);
         }
@@ -470,13 +523,24 @@ std::vector<ConstraintSweep> constraint_sweeps(const CellDescription& cell)
     for (const CellPulse& pulse : cell.pulses) {
         if (pulse.pin == roles.clock && (pulse.level == "high" || pulse.level == "low")) {
             SweepKind kind = pulse.level == "high" ? SweepKind::clock_high : SweepKind::clock_low;
-            sweeps.push_back({kind, pulse.pin, roles.clock, true});
-            sweeps.push_back({kind, pulse.pin, roles.clock, false});
-        } else if (!roles.clear.empty() && pulse.pin == roles.clear && pulse.level == "low") {
-            // the clock high holds the master latch closed on the stored bit, which a short clear
-            // pulse may leave to restore itself, so both clock levels are cases of the pulse
-            sweeps.push_back({SweepKind::clear_low, pulse.pin, roles.clock, false, false});
-            sweeps.push_back({SweepKind::clear_low, pulse.pin, roles.clock, false, true});
+            for (bool rise : {true, false}) {
+                ConstraintSweep sweep{kind, pulse.pin, roles.clock, rise};
+                sweep.old_bit = stored(tie_levels(0), roles.data, rise ? 0 : 1);
+                sweep.new_bit = stored(tie_levels(0), roles.data, rise ? 1 : 0);
+                if (sweep.old_bit != (rise ? 0 : 1) || sweep.new_bit != (rise ? 1 : 0))
+                    fail_at(cell.path, 0, "the data pin of " + cell.name + " does not store its own level at the tie levels");
+                sweeps.push_back(sweep);
+            }
+        } else if (is_async(pulse.pin) && pulse.level == "low") {
+            // the clock high holds the master latch closed on the stored bit, which a short pulse
+            // may leave to restore itself, so both clock levels are cases of the pulse
+            for (bool clock_high : {false, true}) {
+                ConstraintSweep sweep{SweepKind::clear_low, pulse.pin, roles.clock, false, clock_high};
+                sweep.forced = pulse.pin == roles.clear ? 0 : 1;
+                sweep.old_bit = 1 - sweep.forced;
+                sweep.new_bit = sweep.forced;
+                sweeps.push_back(sweep);
+            }
         } else {
             fail_at(cell.path, 0, "no stimulus for a " + pulse.level + " pulse of pin " + pulse.pin);
         }
@@ -564,7 +628,7 @@ BisectionPlan constraint_plan(const CharacterizeSetup& setup, const ConstraintSw
     for (const auto& [constrained, clock] : points)
         plan.lows.push_back(bracket_low(sweep.kind, constrained, clock));
     plan.neighbours = neighbours;
-    plan.width = width;
+    plan.width = bracket_width(sweep.kind);
     plan.half = half;
     plan.resolution = resolution;
     plan.widenings = widenings;
@@ -592,21 +656,33 @@ std::string constraint_deck(const CharacterizeSetup& setup, const CellDescriptio
             if (constrained != clock)
                 fail("a pulse sweep drives every pin at the pulsed pin's slew");
 
-    // pins to nodes
+    // pins to nodes: the data node is the constrained pin of a setup or hold, else the data pin;
+    // the clear node is the asynchronous pin under test, else the clear or preset pin, held inactive
+    bool data_sweep = sweep.kind == SweepKind::setup || sweep.kind == SweepKind::hold;
+    bool async_sweep = sweep.kind == SweepKind::recovery || sweep.kind == SweepKind::removal ||
+                       sweep.kind == SweepKind::clear_low;
+    std::string data_pin = data_sweep ? sweep.pin : roles.data;
+    std::string clear_pin = async_sweep ? sweep.pin : (!roles.clear.empty() ? roles.clear : roles.preset);
+    auto async_pins = roles.asynchronous();
     std::map<std::string, std::string> nodes{{cell.power, "vdd"}, {cell.ground, "vss"}};
     std::string ties;
     for (const CellPin& pin : cell.pins) {
         if (pin.name == roles.clock)
             nodes[pin.name] = "clk";
-        else if (pin.name == roles.data)
+        else if (pin.name == data_pin)
             nodes[pin.name] = "data";
-        else if (!roles.clear.empty() && pin.name == roles.clear)
+        else if (!clear_pin.empty() && pin.name == clear_pin)
             nodes[pin.name] = "clear";
         else if (pin.direction == "output")
             nodes[pin.name] = pin.function == cell.ff->state ? "q" : (pin.function == cell.ff->state_inverted ? "qn" : "");
         else {
+            int level = 1;
+            if (sweep.levels.count(pin.name))
+                level = sweep.levels.at(pin.name);
+            else if (std::find(async_pins.begin(), async_pins.end(), pin.name) == async_pins.end())
+                level = roles.ties.at(pin.name);
             nodes[pin.name] = "tie_" + pin.name;
-            ties += "vtie_" + pin.name + " tie_" + pin.name + " 0 " + spice_number(roles.ties.at(pin.name) * setup.vdd) + "\n";
+            ties += "vtie_" + pin.name + " tie_" + pin.name + " 0 " + spice_number(level * setup.vdd) + "\n";
         }
         if (nodes[pin.name].empty())
             fail_at(cell.path, 0, "output " + pin.name + " is neither the ff state nor its inverse");
@@ -674,10 +750,14 @@ std::string constraint_deck(const CharacterizeSetup& setup, const CellDescriptio
 
     std::string what;
     switch (sweep.kind) {
-    case SweepKind::setup: what = "the time from D's edge to the clock edge"; break;
-    case SweepKind::hold: what = "the time from the clock edge to D's late edge"; break;
-    case SweepKind::recovery: what = "the time from the release of the clear to the clock edge"; break;
-    case SweepKind::removal: what = "the time from the clock edge to the release of the clear"; break;
+    case SweepKind::setup: what = "the time from " + sweep.pin + "'s edge to the clock edge"; break;
+    case SweepKind::hold: what = "the time from the clock edge to " + sweep.pin + "'s late edge"; break;
+    case SweepKind::recovery:
+        what = std::string("the time from the release of the ") + (sweep.forced ? "preset" : "clear") + " to the clock edge";
+        break;
+    case SweepKind::removal:
+        what = std::string("the time from the clock edge to the release of the ") + (sweep.forced ? "preset" : "clear");
+        break;
     default: what = "the 50% width of the pulse"; break;
     }
 
@@ -932,92 +1012,260 @@ double largest_holding_limit(const std::vector<StepLimitMove>& moves, double agr
     return largest;
 }
 
+namespace {
+
+// One sweep through its passes: the grid with its refinement checks, the step check, and the final
+// unseen points.
+struct SweepWork {
+    ConstraintSweep sweep;
+    bool pulse = false;
+    std::vector<double> rows, columns;         // constrained-pin and clock slews; a pulse has rows only
+    std::map<Point, double> answers;           // every point bisected at the sweep's step
+    std::vector<Point> fresh;                  // the final unseen points
+    std::vector<double> fresh_answers;
+    double fine_answer = 0;
+    double step = 0;                           // step limit of its grid, refinement and unseen decks
+    bool moved = false;                        // the bisection step limit moved its fastest point
+    long transients[4] = {0, 0, 0, 0};         // grid, refinement checks, unseen, fine step
+    bool ok = true;
+
+    std::vector<Point> grid() const
+    {
+        std::vector<Point> points;
+        for (double a : rows)
+            for (double b : (pulse ? std::vector<double>{a} : columns))
+                points.emplace_back(a, b);
+        return points;
+    }
+    std::vector<Point> checks() const
+    {
+        std::vector<Point> points;
+        for (double a : fraction_points(rows, 0.37))
+            for (double b : fraction_points(columns, 0.37))
+                points.emplace_back(a, b);
+        return points;
+    }
+};
+
+enum Part { grid_part, check_part, unseen_part, step_part };
+
+struct Bisection {
+    SweepWork* work;
+    Part part;
+    std::vector<Point> points;
+    std::vector<Neighbours> neighbours;
+    std::string label;
+};
+
+// Table of one constraint edge from the largest answer of its cases at every point of the index
+Table2D largest_table(const std::vector<SweepWork*>& cases)
+{
+    const SweepWork& first = *cases.front();
+    Table2D table(first.rows, first.columns);
+    for (size_t i = 0; i < first.rows.size(); ++i)
+        for (size_t m = 0; m < first.columns.size(); ++m) {
+            double value = 0;
+            for (size_t c = 0; c < cases.size(); ++c) {
+                double answer = cases[c]->answers.at({first.rows[i], first.columns[m]});
+                value = c == 0 ? answer : std::max(value, answer);
+            }
+            table.values(i, m) = value;
+        }
+    return table;
+}
+
+}  // namespace
+
 ConstraintModels characterize_constraints(const CharacterizeSetup& setup, const CellDescription& cell, SpiceRunner& runner,
                                           std::ostream& log)
 {
     ConstraintModels models;
     std::vector<double> slews = constraint_slews(setup.slew_index);
-    std::vector<double> unseen = fraction_points(slews, 0.71);
-    std::vector<ConstraintSweep> sweeps = constraint_sweeps(cell);
-
     // a pulse-width table has one axis, so it takes the whole first slew index
     const std::vector<double>& pulse_slews = setup.slew_index;
-    std::vector<double> pulse_unseen = fraction_points(pulse_slews, 0.71);
 
-    // for every sweep, one deck for the grid, one for the unseen points, and its fastest point again
-    // at the fine step
-    enum Part { grid_part, unseen_part, step_part };
-    const char* part_names[] = {"grid", "unseen", "fine step"};
-    struct Work {
-        ConstraintSweep sweep;
-        std::vector<Point> grid, fresh;
-        std::vector<double> grid_answers, fresh_answers;
-        double fine_answer = 0;
-        long transients[3] = {0, 0, 0};
-        bool ok = true;
-    };
-    std::vector<Work> works;
-    std::vector<SpiceJob> jobs;
-    std::vector<BisectionPlan> plans;
-    for (const ConstraintSweep& sweep : sweeps) {
-        Work work;
+    std::vector<SweepWork> works;
+    for (const ConstraintSweep& sweep : constraint_sweeps(cell)) {
+        SweepWork work;
         work.sweep = sweep;
-        std::vector<Neighbours> grid_neighbours, fresh_neighbours;
-        if (is_pulse(sweep.kind)) {
-            for (double a : pulse_slews)
-                work.grid.emplace_back(a, a);
-            for (double a : pulse_unseen)
-                work.fresh.emplace_back(a, a);
-            grid_neighbours = chain_neighbours(work.grid.size());
-            fresh_neighbours = chain_neighbours(work.fresh.size());
-        } else {
-            for (double a : slews)
-                for (double b : slews)
-                    work.grid.emplace_back(a, b);
-            for (double a : unseen)
-                for (double b : unseen)
-                    work.fresh.emplace_back(a, b);
-            grid_neighbours = table_neighbours(slews.size(), slews.size());
-            fresh_neighbours = table_neighbours(unseen.size(), unseen.size());
-        }
-        for (int part : {grid_part, unseen_part, step_part}) {
-            std::vector<Point> points = part == grid_part ? work.grid : part == unseen_part ? work.fresh
-                                                                                            : std::vector<Point>{work.grid.front()};
-            std::vector<Neighbours> neighbours = part == grid_part ? grid_neighbours
-                                                 : part == unseen_part ? fresh_neighbours
-                                                                       : chain_neighbours(1);
-            double step = part == step_part ? setup.grid.fine_step : setup.grid.bisection_step_limit;
-            BisectionPlan plan = constraint_plan(setup, sweep, points, neighbours);
-            jobs.push_back(bisection_job(cell.name + "/" + sweep.name() + "/" + part_names[part],
-                                         constraint_deck(setup, cell, sweep, points, plan, step), plan));
-            plans.push_back(plan);
-        }
+        work.pulse = is_pulse(sweep.kind);
+        work.rows = work.pulse ? pulse_slews : slews;
+        if (!work.pulse)
+            work.columns = slews;
+        work.step = setup.grid.bisection_step_limit;
         works.push_back(work);
     }
 
-    RunCounts counts;
-    auto results = runner.run(jobs, &counts);
-    models.transients_started = counts.transients_started;
-    models.transients_cached = counts.transients_cached;
-    for (size_t j = 0; j < jobs.size(); ++j) {
-        Work& work = works[j / 3];
-        int part = static_cast<int>(j % 3);
-        work.transients[part] = results[j].transients;
-        if (!results[j].ok) {
-            work.ok = false;
-            models.errors.push_back(jobs[j].name + ": " + results[j].error);
-            log << "FAILED " << jobs[j].name << ": " << results[j].error << "\n";
-            continue;
+    // every bisection of one round in one hand-over to the pool
+    RunCounts total;
+    auto bisect = [&](std::vector<Bisection> requests) {
+        std::vector<SpiceJob> jobs;
+        std::vector<BisectionPlan> plans;
+        for (const Bisection& request : requests) {
+            double step = request.part == step_part ? setup.grid.fine_step : request.work->step;
+            BisectionPlan plan = constraint_plan(setup, request.work->sweep, request.points, request.neighbours);
+            jobs.push_back(bisection_job(cell.name + "/" + request.work->sweep.name() + "/" + request.label,
+                                         constraint_deck(setup, cell, request.work->sweep, request.points, plan, step), plan));
+            plans.push_back(plan);
         }
-        auto points = read_bisection(results[j].lines, plans[j], jobs[j].name);
-        if (part == step_part) {
-            work.fine_answer = points.at(0).answer;
-            continue;
+        RunCounts counts;
+        auto results = runner.run(jobs, &counts);
+        total.transients_started += counts.transients_started;
+        total.transients_cached += counts.transients_cached;
+        for (size_t j = 0; j < jobs.size(); ++j) {
+            Bisection& request = requests[j];
+            SweepWork& work = *request.work;
+            work.transients[request.part] += results[j].transients;
+            if (!results[j].ok) {
+                work.ok = false;
+                models.errors.push_back(jobs[j].name + ": " + results[j].error);
+                log << "FAILED " << jobs[j].name << ": " << results[j].error << "\n";
+                continue;
+            }
+            auto points = read_bisection(results[j].lines, plans[j], jobs[j].name);
+            for (size_t k = 0; k < points.size(); ++k) {
+                if (request.part == step_part)
+                    work.fine_answer = points[k].answer;
+                else if (request.part == unseen_part)
+                    work.fresh_answers.push_back(points[k].answer);
+                else
+                    work.answers[request.points[k]] = points[k].answer;
+            }
         }
-        auto& answers = part == grid_part ? work.grid_answers : work.fresh_answers;
-        for (const BisectionPoint& point : points)
-            answers.push_back(point.answer);
+    };
+    auto grid_requests = [&](SweepWork& work, std::vector<Bisection>& requests) {
+        if (work.pulse) {
+            requests.push_back({&work, grid_part, work.grid(), chain_neighbours(work.rows.size()), "grid"});
+            for (double a : fraction_points(work.rows, 0.71))
+                work.fresh.emplace_back(a, a);
+            requests.push_back({&work, unseen_part, work.fresh, chain_neighbours(work.fresh.size()), "unseen"});
+            return;
+        }
+        requests.push_back({&work, grid_part, work.grid(), table_neighbours(work.rows.size(), work.columns.size()), "grid"});
+        requests.push_back({&work, check_part, work.checks(), table_neighbours(work.rows.size() - 1, work.columns.size() - 1),
+                            "refine"});
+    };
+
+    // first pass: the grid, the checks at 0.37 of the way across (the final unseen points of a
+    // pulse, whose index is the whole first slew index), and the fastest point at the fine step
+    {
+        std::vector<Bisection> requests;
+        for (SweepWork& work : works) {
+            grid_requests(work, requests);
+            requests.push_back({&work, step_part, {work.grid().front()}, chain_neighbours(1), "fine step"});
+        }
+        bisect(requests);
     }
+
+    // a sweep whose fastest point moves at the bisection's step limit takes the fine step throughout
+    {
+        std::vector<Bisection> requests;
+        for (SweepWork& work : works) {
+            if (!work.ok)
+                continue;
+            double change = work.answers.at(work.grid().front()) - work.fine_answer;
+            if (std::fabs(change) <= setup.grid.step_agreement)
+                continue;
+            char line[300];
+            std::snprintf(line, sizeof line,
+                          "step %s %s: the %.2f ps step limit moves its fastest point by %+.2f ps, so it runs again at "
+                          "the %.2f ps step\n",
+                          cell.name.c_str(), work.sweep.name().c_str(), work.step * 1e12, change * 1e12,
+                          setup.grid.fine_step * 1e12);
+            log << line;
+            work.moved = true;
+            work.step = setup.grid.fine_step;
+            work.answers.clear();
+            work.fresh.clear();
+            work.fresh_answers.clear();
+            grid_requests(work, requests);
+        }
+        if (!requests.empty())
+            bisect(requests);
+    }
+
+    // the cases of each constraint edge, which share their index
+    std::vector<std::vector<SweepWork*>> groups;
+    for (const CellConstraint& constraint : cell.constraints)
+        for (bool rise : {true, false}) {
+            std::vector<SweepWork*> cases;
+            for (SweepWork& work : works)
+                if (!work.pulse && group_of(work.sweep.kind) == constraint.type && work.sweep.pin == constraint.pin &&
+                    work.sweep.rise == rise)
+                    cases.push_back(&work);
+            if (!cases.empty())
+                groups.push_back(cases);
+        }
+    auto complete = [](const std::vector<SweepWork*>& cases) {
+        for (const SweepWork* work : cases)
+            if (!work->ok)
+                return false;
+        return true;
+    };
+
+    // refinement: a slew is added to an index wherever a check misses the bound
+    std::vector<int> refinements(groups.size(), 0);
+    std::vector<bool> settled(groups.size(), false);
+    for (int pass = 1; pass <= setup.grid.refine_passes; ++pass) {
+        std::vector<Bisection> requests;
+        for (size_t g = 0; g < groups.size(); ++g) {
+            std::vector<SweepWork*>& cases = groups[g];
+            if (settled[g] || !complete(cases))
+                continue;
+            Table2D table = largest_table(cases);
+            std::set<size_t> row_intervals, column_intervals;
+            for (const Point& point : cases.front()->checks()) {
+                double reference = 0;
+                for (size_t c = 0; c < cases.size(); ++c)
+                    reference = c == 0 ? cases[c]->answers.at(point) : std::max(reference, cases[c]->answers.at(point));
+                if (!setup.bounds.constraint_unseen.holds(table.interpolate(point.first, point.second), reference)) {
+                    row_intervals.insert(interval_of(cases.front()->rows, point.first, "slew"));
+                    column_intervals.insert(interval_of(cases.front()->columns, point.second, "slew"));
+                }
+            }
+            if (row_intervals.empty()) {
+                settled[g] = true;
+                continue;
+            }
+            refinements[g] += 1;
+            for (SweepWork* work : cases) {
+                work->rows = with_midpoints(work->rows, row_intervals);
+                work->columns = with_midpoints(work->columns, column_intervals);
+                // the new grid points and the new checks, each predicted from the point before it
+                std::vector<Point> missing;
+                for (const std::vector<Point>& points : {work->grid(), work->checks()})
+                    for (const Point& point : points)
+                        if (!work->answers.count(point) && std::find(missing.begin(), missing.end(), point) == missing.end())
+                            missing.push_back(point);
+                if (!missing.empty())
+                    requests.push_back({work, check_part, missing, chain_neighbours(missing.size()),
+                                        "refine" + std::to_string(pass)});
+            }
+            log << cell.name << " " << cases.front()->sweep.name() << ": pass " << pass << " adds "
+                << row_intervals.size() << " " << cases.front()->sweep.pin << " slew and " << column_intervals.size()
+                << " " << cases.front()->sweep.related << " slew points\n";
+        }
+        if (requests.empty())
+            break;
+        bisect(requests);
+    }
+
+    // final check at the 0.71 points of each finished index, which no grid saw
+    {
+        std::vector<Bisection> requests;
+        for (SweepWork& work : works) {
+            if (work.pulse || !work.ok)
+                continue;
+            std::vector<double> rows = fraction_points(work.rows, 0.71), columns = fraction_points(work.columns, 0.71);
+            for (double a : rows)
+                for (double b : columns)
+                    work.fresh.emplace_back(a, b);
+            requests.push_back({&work, unseen_part, work.fresh, table_neighbours(rows.size(), columns.size()), "unseen"});
+        }
+        bisect(requests);
+    }
+    models.transients_started = total.transients_started;
+    models.transients_cached = total.transients_cached;
 
     auto print_row = [&](const std::string& label, const std::vector<double>& values) {
         log << "  " << label << ":";
@@ -1027,6 +1275,18 @@ ConstraintModels characterize_constraints(const CharacterizeSetup& setup, const 
             log << number;
         }
         log << "\n";
+    };
+    auto print_table = [&](const std::string& title, const Table2D& values) {
+        log << title;
+        print_row("slew", values.index_2);
+        for (size_t i = 0; i < values.index_1.size(); ++i) {
+            std::vector<double> row;
+            for (size_t m = 0; m < values.index_2.size(); ++m)
+                row.push_back(values.values(i, m));
+            char label[32];
+            std::snprintf(label, sizeof label, "%6.1f", values.index_1[i] * 1e12);
+            print_row(label, row);
+        }
     };
     auto report = [&](const std::string& what, const Worst& worst) {
         char line[400];
@@ -1039,82 +1299,92 @@ ConstraintModels characterize_constraints(const CharacterizeSetup& setup, const 
                                     picoseconds(worst.allowed));
     };
 
-    // the fastest point at the bisection's step limit against the fine step, and the transients
-    auto report_sweep = [&](const Work& work) {
-        double change = work.grid_answers.front() - work.fine_answer;
+    // the fastest point against the fine step, and the transients
+    auto report_sweep = [&](const SweepWork& work) {
+        double change = work.answers.at(work.grid().front()) - work.fine_answer;
         bool holds = std::fabs(change) <= setup.grid.step_agreement;
         char line[400];
         std::snprintf(line, sizeof line,
                       "step %s %s at slews %.2f ps and %.2f ps: %.2f ps at the %.2f ps step limit, %.2f ps at %.2f ps, "
                       "change %+.2f ps of allowed %.2f ps -> %s\n",
-                      cell.name.c_str(), work.sweep.name().c_str(), work.grid.front().first * 1e12,
-                      work.grid.front().second * 1e12, work.grid_answers.front() * 1e12,
-                      setup.grid.bisection_step_limit * 1e12, work.fine_answer * 1e12, setup.grid.fine_step * 1e12,
-                      change * 1e12, setup.grid.step_agreement * 1e12, holds ? "ok" : "MISS");
+                      cell.name.c_str(), work.sweep.name().c_str(), work.grid().front().first * 1e12,
+                      work.grid().front().second * 1e12, work.answers.at(work.grid().front()) * 1e12, work.step * 1e12,
+                      work.fine_answer * 1e12, setup.grid.fine_step * 1e12, change * 1e12, setup.grid.step_agreement * 1e12,
+                      holds ? "ok" : "MISS");
         log << line;
         if (!holds)
             models.misses.push_back(work.sweep.name() + ": the " + picoseconds(setup.grid.fine_step) +
                                     " step moves its fastest point by " + picoseconds(change) + " against " +
                                     picoseconds(setup.grid.step_agreement));
         log << "transients " << cell.name << " " << work.sweep.name() << ": " << work.transients[grid_part] << " grid ("
-            << work.grid.size() << " points), " << work.transients[unseen_part] << " unseen (" << work.fresh.size()
-            << " points), " << work.transients[step_part] << " fine step\n";
+            << work.grid().size() << " points";
+        if (!work.pulse)
+            log << "), " << work.transients[check_part] << " refinement checks (" << work.answers.size() - work.grid().size()
+                << " points";
+        log << "), " << work.transients[unseen_part] << " unseen (" << work.fresh.size() << " points), "
+            << work.transients[step_part] << " fine step" << (work.moved ? ", every deck at the fine step" : "") << "\n";
     };
 
-    for (const CellConstraint& constraint : cell.constraints)
-        for (const Work& work : works) {
-            if (group_of(work.sweep.kind) != constraint.type || work.sweep.pin != constraint.pin || !work.ok)
-                continue;
-            ConstraintTable table;
-            table.constraint = constraint;
-            table.edge = work.sweep.rise ? "rise_constraint" : "fall_constraint";
-            table.table = Table2D(slews, slews);
-            for (size_t i = 0; i < slews.size(); ++i)
-                for (size_t m = 0; m < slews.size(); ++m)
-                    table.table.values(i, m) = work.grid_answers[i * slews.size() + m];
-            std::string what = constraint.type + " " + constraint.pin + " " + table.edge;
-            table.table.check_shape(what);
-            std::vector<UnseenPoint> fresh;
-            for (size_t i = 0; i < work.fresh.size(); ++i)
-                fresh.push_back({work.fresh[i].first, work.fresh[i].second, work.fresh_answers[i]});
-            table.unseen = unseen_worst(table.table, fresh, setup.bounds.constraint_unseen, what);
-
-            log << "constraint " << cell.name << " " << what << " in ps, rows " << constraint.pin << " slew, columns "
-                << constraint.related << " slew\n";
-            std::vector<double> header(slews);
-            print_row("slew", header);
-            for (size_t i = 0; i < slews.size(); ++i) {
-                std::vector<double> row;
-                for (size_t m = 0; m < slews.size(); ++m)
-                    row.push_back(table.table.values(i, m));
-                char label[32];
-                std::snprintf(label, sizeof label, "%6.1f", slews[i] * 1e12);
-                print_row(label, row);
+    for (size_t g = 0; g < groups.size(); ++g) {
+        const std::vector<SweepWork*>& cases = groups[g];
+        if (!complete(cases))
+            continue;
+        const ConstraintSweep& sweep = cases.front()->sweep;
+        ConstraintTable table;
+        for (const CellConstraint& constraint : cell.constraints)
+            if (constraint.type == group_of(sweep.kind) && constraint.pin == sweep.pin)
+                table.constraint = constraint;
+        table.edge = sweep.rise ? "rise_constraint" : "fall_constraint";
+        table.table = largest_table(cases);
+        std::string what = table.constraint.type + " " + table.constraint.pin + " " + table.edge;
+        table.table.check_shape(what);
+        std::vector<UnseenPoint> fresh;
+        for (size_t i = 0; i < cases.front()->fresh.size(); ++i) {
+            double value = 0;
+            for (size_t c = 0; c < cases.size(); ++c) {
+                if (cases[c]->fresh_answers.size() != cases.front()->fresh.size())
+                    fail(cell.name + " " + cases[c]->sweep.name() + ": its unseen points differ from its cases'");
+                value = c == 0 ? cases[c]->fresh_answers[i] : std::max(value, cases[c]->fresh_answers[i]);
             }
-            report(what, table.unseen);
-            report_sweep(work);
-            models.tables.push_back(table);
+            fresh.push_back({cases.front()->fresh[i].first, cases.front()->fresh[i].second, value});
         }
+        table.unseen = unseen_worst(table.table, fresh, setup.bounds.constraint_unseen, what);
+
+        if (cases.size() > 1)
+            for (SweepWork* work : cases)
+                print_table("constraint case " + cell.name + " " + work->sweep.name() + " in ps\n", largest_table({work}));
+        print_table("constraint " + cell.name + " " + what + " in ps, rows " + table.constraint.pin + " slew, columns " +
+                        table.constraint.related + " slew" + (cases.size() > 1 ? ", the largest of its cases" : "") +
+                        (refinements[g] > 0 ? ", refined " + std::to_string(refinements[g]) + " times" : "") + "\n",
+                    table.table);
+        report(what, table.unseen);
+        for (const SweepWork* work : cases)
+            report_sweep(*work);
+        models.tables.push_back(table);
+    }
 
     for (const CellPulse& pulse : cell.pulses) {
         std::vector<std::vector<double>> grid_cases, fresh_cases;
-        bool complete = true;
-        for (const Work& work : works) {
+        bool whole = true;
+        for (const SweepWork& work : works) {
             bool high = work.sweep.kind == SweepKind::clock_high;
-            if (!is_pulse(work.sweep.kind) || work.sweep.pin != pulse.pin || (high != (pulse.level == "high")))
+            if (!work.pulse || work.sweep.pin != pulse.pin || (high != (pulse.level == "high")))
                 continue;
             if (!work.ok) {
-                complete = false;
+                whole = false;
                 continue;
             }
-            grid_cases.push_back(work.grid_answers);
+            std::vector<double> widths;
+            for (const Point& point : work.grid())
+                widths.push_back(work.answers.at(point));
+            grid_cases.push_back(widths);
             fresh_cases.push_back(work.fresh_answers);
             log << "pulse case " << cell.name << " " << work.sweep.name() << " in ps\n";
             print_row("slew", pulse_slews);
-            print_row("width", work.grid_answers);
+            print_row("width", widths);
             report_sweep(work);
         }
-        if (!complete || grid_cases.empty())
+        if (!whole || grid_cases.empty())
             continue;
         PulseTable table;
         table.pulse = pulse;
@@ -1122,9 +1392,10 @@ ConstraintModels characterize_constraints(const CharacterizeSetup& setup, const 
         table.slews = pulse_slews;
         table.widths = widest(grid_cases);
         std::vector<double> fresh_widths = widest(fresh_cases);
+        std::vector<double> pulse_unseen = fraction_points(pulse_slews, 0.71);
         std::vector<UnseenPoint> fresh;
         for (size_t i = 0; i < pulse_unseen.size(); ++i)
-            fresh.push_back({pulse_unseen[i], pulse_unseen[i], fresh_widths[i]});
+            fresh.push_back({pulse_unseen[i], pulse_unseen[i], fresh_widths.at(i)});
         std::string what = "min_pulse_width " + pulse.pin + " " + table.edge;
         table.unseen = unseen_worst_1d(table.slews, table.widths, fresh, setup.bounds.constraint_unseen, what);
         log << "constraint " << cell.name << " " << what << " in ps, the wider of its data cases\n";

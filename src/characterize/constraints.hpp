@@ -11,6 +11,7 @@
 #include "report/bounds.hpp"
 #include "spice/runner.hpp"
 
+#include <map>
 #include <ostream>
 #include <string>
 #include <utility>
@@ -119,11 +120,20 @@ std::vector<BisectionPoint> read_bisection(const std::string& lines, const Bisec
                                            const std::string& source);
 
 struct ConstraintSweep {
+    ConstraintSweep() = default;
+    ConstraintSweep(SweepKind kind, std::string pin, std::string related, bool rise, bool clock_high = false)
+        : kind(kind), pin(std::move(pin)), related(std::move(related)), rise(rise), clock_high(clock_high)
+    {
+    }
     SweepKind kind = SweepKind::setup;
     std::string pin;               // constrained or pulsed pin
     std::string related;           // the clock
     bool rise = true;              // edge of the constrained pin, or of the output for a clock pulse
-    bool clock_high = false;       // a clear pulse with the clock held high, not low
+    bool clock_high = false;       // a clear or preset pulse with the clock held high, not low
+    std::map<std::string, int> levels;   // the other free inputs, where they are not at their tie levels
+    std::string case_name;         // of one of several cases of a constraint, else empty
+    int forced = 0;                // the bit that an asynchronous pin under test forces
+    int old_bit = -1, new_bit = -1;      // stored bit before and after the edge under test, -1 for D and a clear
     std::string name() const;      // for example setup_rising D rise
 };
 
@@ -135,7 +145,8 @@ std::vector<double> constraint_slews(const std::vector<double>& slew_index);
 
 Criterion criterion_of(const ConstraintSweep& sweep, double vdd);
 double reference_x(SweepKind kind);
-double bracket_width();
+double bracket_width();                  // of every kind but removal
+double bracket_width(SweepKind kind);
 double bracket_low(SweepKind kind, double constrained_slew, double clock_slew);
 // half width of a neighbour's bracket, the resolution and the count of widenings
 double bracket_half();

@@ -3,6 +3,7 @@
 #include "characterize/pin_capacitance.hpp"
 #include "kit/error.hpp"
 #include "kit/spice_ports.hpp"
+#include "plan/logic.hpp"
 #include "spice/deck.hpp"
 #include "spice/instance.hpp"
 
@@ -18,6 +19,10 @@ using Point = std::pair<double, double>;
 
 // clock high time of every pulse
 constexpr double high_time = 1.2e-9;
+// Clock high time of the launches of a clock arc deck, whose energy windows end as the clock falls.
+// Q of sg13g2_sdfbbp_1 into 128 fF takes 0.63 ns to its 50% point and 0.52 ns from 20% to 80%, and
+// with 1.2 ns its rising window missed part of the load's charge.
+constexpr double launch_high_time = 3e-9;
 
 // State deck: a leakage point settles for 400 us and averages over its last 20 us, because the
 // static current of a flop falls for hundreds of microseconds after its last edge (by 1.8% between
@@ -44,18 +49,6 @@ const SequentialRoles& roles_of(const CellDescription& cell)
     return *cell.roles;
 }
 
-// The stored bit drives an output directly or inverted.
-bool inverted_output(const CellDescription& cell, const std::string& output)
-{
-    const std::string& function = cell.pin(output).function;
-    if (function == cell.ff->state)
-        return false;
-    if (function == cell.ff->state_inverted)
-        return true;
-    fail_at(cell.path, 0, "output " + output + " of " + cell.name + " is neither " + cell.ff->state + " nor " +
-                              cell.ff->state_inverted);
-}
-
 // Values shared by the sequential decks.
 std::map<std::string, std::string> common_values(const CharacterizeSetup& setup, const CellDescription& cell)
 {
@@ -69,20 +62,36 @@ std::map<std::string, std::string> common_values(const CharacterizeSetup& setup,
     return values;
 }
 
-// Sources for the tied inputs, and the clear pin held inactive where the deck does not drive it.
-std::string tie_sources(const CharacterizeSetup& setup, const SequentialRoles& roles, bool clear_inactive,
-                        std::map<std::string, std::string>& nodes)
+// Sources for inputs held at levels, then the asynchronous pins that the deck does not drive, inactive.
+std::string tie_sources(const CharacterizeSetup& setup, const SequentialRoles& roles, const std::map<std::string, int>& levels,
+                        const std::string& driven, std::map<std::string, std::string>& nodes)
 {
     std::string out;
     auto tie = [&](const std::string& pin, int level) {
         nodes[pin] = "tie_" + pin;
         out += "vtie_" + pin + " tie_" + pin + " 0 " + spice_number(level * setup.vdd) + "\n";
     };
-    for (const auto& [pin, level] : roles.ties)
+    for (const auto& [pin, level] : levels)
         tie(pin, level);
-    if (clear_inactive && !roles.clear.empty())
-        tie(roles.clear, 1);
+    for (const std::string& pin : roles.asynchronous())
+        if (pin != driven)
+            tie(pin, 1);
     return out;
+}
+
+// Whether a when holds under levels, where it reads only pins that have one
+bool when_holds(const CellDescription& cell, const CellArc& arc, const std::map<std::string, int>& levels)
+{
+    if (arc.when.empty())
+        return true;
+    std::map<std::string, int> all = levels;
+    for (const std::string& pin : cell.roles->asynchronous())
+        all.emplace(pin, 1);
+    try {
+        return LogicExpression(arc.when).evaluate(all) == 1;
+    } catch (const Error& error) {
+        fail_at(cell.path, 0, "cell " + cell.name + " arc " + arc.related + " to " + arc.output + ": " + error.what());
+    }
 }
 
 void output_nodes(const CellDescription& cell, const std::string& measured, std::map<std::string, std::string>& nodes)
@@ -114,16 +123,79 @@ std::vector<std::string> clock_arc_keys()
             "qdd1", "idd0", "idd1", "vmid", "in2", "out2", "lo2",    "hi2", "vend2", "qdd2", "idd2", "idd3"};
 }
 
+ClockSide default_clock_side(const CellDescription& cell)
+{
+    const SequentialRoles& roles = roles_of(cell);
+    ClockSide side;
+    side.pin = roles.data;
+    for (const std::string& pin : free_inputs(cell))
+        if (pin != roles.data)
+            side.levels[pin] = roles.ties.at(pin);
+    return side;
+}
+
+std::string side_text(const std::string& pin, const std::map<std::string, int>& levels)
+{
+    std::string text = pin.empty() ? "" : pin + " launching";
+    for (const auto& [name, level] : levels)
+        text += (text.empty() ? "" : " ") + name + "=" + std::to_string(level);
+    return text;
+}
+
+std::vector<ClockSide> clock_arc_sides(const CellDescription& cell, const CellArc& arc)
+{
+    roles_of(cell);
+    auto inputs = free_inputs(cell);
+    std::vector<ClockSide> sides;
+    for (const std::string& pin : inputs) {
+        std::vector<std::string> others;
+        for (const std::string& other : inputs)
+            if (other != pin)
+                others.push_back(other);
+        for (unsigned code = 0; code < (1u << others.size()); ++code) {
+            ClockSide side{pin, {}};
+            for (size_t n = 0; n < others.size(); ++n)
+                side.levels[others[n]] = (code >> (others.size() - 1 - n)) & 1;
+            std::map<std::string, int> low = side.levels, high = side.levels;
+            low[pin] = 0;
+            high[pin] = 1;
+            if (next_state_of(cell, low) != next_state_of(cell, high) && when_holds(cell, arc, low) &&
+                when_holds(cell, arc, high))
+                sides.push_back(side);
+        }
+    }
+    if (sides.empty())
+        fail_at(cell.path, 0, "cell " + cell.name + " arc " + arc.related + " to " + arc.output +
+                                  ": no side state that its when allows launches a new value");
+    return sides;
+}
+
 std::string clock_arc_deck(const CharacterizeSetup& setup, const CellDescription& cell, const CellArc& arc,
                            const std::vector<Point>& points, double step_limit)
+{
+    return clock_arc_deck(setup, cell, arc, points, step_limit, default_clock_side(cell));
+}
+
+std::string clock_arc_deck(const CharacterizeSetup& setup, const CellDescription& cell, const CellArc& arc,
+                           const std::vector<Point>& points, double step_limit, const ClockSide& side)
 {
     const LibertyHeader& header = setup.header;
     const SequentialRoles& roles = roles_of(cell);
     double vdd = setup.vdd;
 
-    std::map<std::string, std::string> nodes{{cell.power, "vdd"}, {cell.ground, "vss"}, {roles.clock, "clk"}, {roles.data, "d"}};
-    std::string ties = tie_sources(setup, roles, true, nodes);
+    std::map<std::string, std::string> nodes{{cell.power, "vdd"}, {cell.ground, "vss"}, {roles.clock, "clk"}, {side.pin, "d"}};
+    std::string ties = tie_sources(setup, roles, side.levels, "", nodes);
     output_nodes(cell, arc.output, nodes);
+
+    // the launching pin's level before the first launch, so that the output rises at it
+    std::map<std::string, int> low = side.levels;
+    low[side.pin] = 0;
+    int output_low = output_level(cell, arc.output, next_state_of(cell, low), false);
+    std::map<std::string, int> high = side.levels;
+    high[side.pin] = 1;
+    if (output_level(cell, arc.output, next_state_of(cell, high), false) == output_low)
+        fail_at(cell.path, 0, "cell " + cell.name + " arc " + arc.related + " to " + arc.output + ": " + side.pin +
+                                  " launches no new value with " + side_text("", side.levels));
 
     std::vector<double> slews, loads;
     for (const auto& [slew, load] : points) {
@@ -137,7 +209,8 @@ std::string clock_arc_deck(const CharacterizeSetup& setup, const CellDescription
         {"output", arc.output},
         {"first_slew", spice_number(slews.front())},
         {"first_load", spice_number(loads.front())},
-        {"data_old", spice_number(inverted_output(cell, arc.output) ? vdd : 0)},
+        {"data_old", spice_number(output_low == 0 ? 0 : vdd)},
+        {"launch_high", spice_number(launch_high_time)},
         {"tie_sources", ties},
         {"instance", dut_instance(cell, read_subckt_ports(setup.kit.stdcell_spice(), cell.name), nodes)},
         {"slews", spice_list(slews)},
@@ -188,14 +261,29 @@ PointResult clock_arc_point(const TaggedPoint& point, const LibertyHeader& heade
     return result;
 }
 
-std::vector<SideState> clear_arc_sides()
+std::vector<SideState> clear_arc_sides(const CellDescription& cell, const CellArc& arc)
 {
-    return {{0, 0}, {0, 1}, {1, 0}, {1, 1}};
+    const SequentialRoles& roles = roles_of(cell);
+    std::vector<std::string> pins{roles.clock};
+    for (const std::string& pin : free_inputs(cell))
+        pins.push_back(pin);
+    std::vector<SideState> sides;
+    for (unsigned code = 0; code < (1u << pins.size()); ++code) {
+        SideState side;
+        for (size_t n = 0; n < pins.size(); ++n)
+            side[pins[n]] = (code >> (pins.size() - 1 - n)) & 1;
+        if (when_holds(cell, arc, side))
+            sides.push_back(side);
+    }
+    if (sides.empty())
+        fail_at(cell.path, 0, "cell " + cell.name + " arc " + arc.related + " to " + arc.output +
+                                  ": its when allows no side state");
+    return sides;
 }
 
 std::vector<std::string> clear_arc_keys()
 {
-    return {"slew", "load", "clock", "data", "ta1", "tb1", "vbegin", "in1", "out1",
+    return {"slew", "load", "clock", "ta1", "tb1", "vbegin", "in1", "out1",
             "lo1",  "hi1",  "vend1", "qdd1", "idd0", "idd1"};
 }
 
@@ -205,23 +293,56 @@ std::string clear_arc_deck(const CharacterizeSetup& setup, const CellDescription
     const LibertyHeader& header = setup.header;
     const SequentialRoles& roles = roles_of(cell);
     double vdd = setup.vdd;
-    if (sides.size() != points.size())
+    if (sides.size() != points.size() || points.empty())
         fail("clear arc deck of " + cell.name + ": one side state is needed for each point");
+    if (arc.related != roles.clear && arc.related != roles.preset)
+        fail_at(cell.path, 0, "cell " + cell.name + " arc " + arc.related + " to " + arc.output +
+                                  " does not start at a clear or preset pin");
 
-    std::map<std::string, std::string> nodes{{cell.power, "vdd"},  {cell.ground, "vss"}, {roles.clock, "clk"},
-                                             {roles.data, "d"}, {roles.clear, "clr"}};
-    std::string ties = tie_sources(setup, roles, false, nodes);
+    std::map<std::string, std::string> nodes{{cell.power, "vdd"}, {cell.ground, "vss"}, {roles.clock, "clk"},
+                                             {arc.related, "clr"}};
+    std::string ties = tie_sources(setup, roles, {}, arc.related, nodes);
     output_nodes(cell, arc.output, nodes);
 
-    // a stored 1 is cleared, so the output falls where it shows the stored bit and rises where it is inverted
-    bool rises = inverted_output(cell, arc.output);
-    std::vector<double> slews, loads, clocks, datas;
+    // the priming edge stores the bit that the pin moves away from, through the data pin with the
+    // other free inputs at their tie levels, and they move to the point's side levels 1 ns later
+    int forced = arc.related == roles.clear ? 0 : 1;
+    std::map<std::string, int> priming;
+    for (const std::string& pin : free_inputs(cell))
+        if (pin != roles.data)
+            priming[pin] = roles.ties.at(pin);
+    priming[roles.data] = 1 - forced;
+    if (next_state_of(cell, priming) != 1 - forced) {
+        priming[roles.data] = forced;
+        if (next_state_of(cell, priming) != 1 - forced)
+            fail_at(cell.path, 0, cell.name + ": the data pin cannot store " + std::to_string(1 - forced) + " at the tie levels");
+    }
+    bool rises = output_level(cell, arc.output, forced, false) == 1;
+
+    std::vector<double> slews, loads, clocks;
+    std::map<std::string, std::vector<double>> levels;
     for (size_t i = 0; i < points.size(); ++i) {
         slews.push_back(points[i].first);
         loads.push_back(points[i].second);
-        clocks.push_back(sides[i].clock * vdd);
-        datas.push_back(sides[i].data * vdd);
+        clocks.push_back(sides[i].at(roles.clock) * vdd);
+        for (const std::string& pin : free_inputs(cell)) {
+            auto level = sides[i].find(pin);
+            if (level == sides[i].end())
+                fail("clear arc deck of " + cell.name + ": a side state gives no level for " + pin);
+            levels[pin].push_back(level->second * vdd);
+        }
     }
+    std::string params = ".param", sources, vectors, alter;
+    for (const std::string& pin : free_inputs(cell)) {
+        std::string name = "side_" + pin;
+        nodes[pin] = "in_" + pin;
+        params += " " + name + "=" + spice_number(levels[pin].front());
+        std::string prime = spice_number(priming.at(pin) * vdd);
+        sources += "v_" + pin + " in_" + pin + " 0 pwl(0 " + prime + " {td1-cr/2} " + prime + " {td1+cr/2} {" + name + "})\n";
+        vectors += "compose pt_" + name + " values " + spice_list(levels[pin]) + " 0\n";
+        alter += "  let v_" + name + " = pt_" + name + "[k]\n  alterparam " + name + " = $&v_" + name + "\n";
+    }
+
     auto values = common_values(setup, cell);
     values.insert({
         {"related", arc.related},
@@ -229,13 +350,15 @@ std::string clear_arc_deck(const CharacterizeSetup& setup, const CellDescription
         {"first_slew", spice_number(slews.front())},
         {"first_load", spice_number(loads.front())},
         {"first_clock", spice_number(clocks.front())},
-        {"first_data", spice_number(datas.front())},
+        {"side_params", params},
+        {"side_sources", sources},
+        {"side_vectors", vectors},
+        {"side_alter", alter},
         {"tie_sources", ties},
         {"instance", dut_instance(cell, read_subckt_ports(setup.kit.stdcell_spice(), cell.name), nodes)},
         {"slews", spice_list(slews)},
         {"loads", spice_list(loads)},
         {"clock_levels", spice_list(clocks)},
-        {"data_levels", spice_list(datas)},
         {"points", std::to_string(points.size())},
         {"step_limit", spice_number(step_limit)},
         {"print_step", spice_number(std::min(step_limit, 1e-12))},
@@ -257,8 +380,8 @@ PointResult clear_arc_point(const TaggedPoint& point, const LibertyHeader& heade
     if ((arc.type == "clear") != (arc.sense == "positive_unate"))
         fail(where + ": a clear arc is positive_unate and a preset arc negative_unate");
 
-    check_level(point.at("vbegin"), rises ? 0 : vdd, vdd, where, "the output before the clear pin moves");
-    check_level(point.at("vend1"), rises ? vdd : 0, vdd, where, "the output after the clear pin moves");
+    check_level(point.at("vbegin"), rises ? 0 : vdd, vdd, where, "the output before " + arc.related + " moves");
+    check_level(point.at("vend1"), rises ? vdd : 0, vdd, where, "the output after " + arc.related + " moves");
 
     double delay = point.at("out1") - point.at("in1");
     double slew = std::fabs(point.at("hi1") - point.at("lo1")) * header.slew_derate();
@@ -285,7 +408,8 @@ std::vector<std::string> inputs_of(const CellDescription& cell)
     return inputs;
 }
 
-// Level at which a toggling input rests: the clock low, the data pin at the stored bit, the clear pin inactive.
+// Level at which a toggling input rests: the clock low, the data pin at the stored bit, a clear or
+// preset pin inactive, any other input at its tie level.
 int resting_level(const CellDescription& cell, const CapacitanceState& state)
 {
     const SequentialRoles& roles = *cell.roles;
@@ -293,7 +417,7 @@ int resting_level(const CellDescription& cell, const CapacitanceState& state)
         return 0;
     if (state.pin == roles.data)
         return *state.stored;
-    if (state.pin == roles.clear)
+    if (state.pin == roles.clear || state.pin == roles.preset)
         return 1;
     return roles.ties.at(state.pin);
 }
@@ -380,12 +504,16 @@ std::string state_deck(const CharacterizeSetup& setup, const CellDescription& ce
         std::string away = "{lv_" + pin + "+tg_" + pin + "*(vdd-2*lv_" + pin + ")}";
         std::string toggle = " {ta} " + level + " {ta+tramp} " + away + " {tb} " + away + " {tb+tramp} " + level;
         std::string wave;
+        std::string tie_level = roles.ties.count(pin) ? spice_number(roles.ties.at(pin) * vdd) : "0";
         if (pin == roles.clock)
             wave = "0 0 {tp-cr/2} 0 {tp+cr/2} {vdd} {tp+cr/2+high} {vdd} {tp+1.5*cr+high} " + level;
         else if (pin == roles.data)
             wave = "0 {stored*vdd} {td1-cr/2} {stored*vdd} {td1+cr/2} " + level;
-        else if (pin == roles.clear)
+        else if (pin == roles.clear || pin == roles.preset)
             wave = "0 {vdd} {td1-cr/2} {vdd} {td1+cr/2} " + level;
+        else if (roles.ties.count(pin))
+            // at its tie level for the priming edge, so that the data pin stores the bit
+            wave = "0 " + tie_level + " {td1-cr/2} " + tie_level + " {td1+cr/2} " + level;
         else
             wave = "0 " + level;
         sources += "v_" + pin + " in_" + pin + " 0 pwl(" + wave + toggle + ")\n";
@@ -497,11 +625,11 @@ StateFigures read_states(const std::vector<TaggedPoint>& points, const std::vect
     StateFigures figures;
 
     // every output shows the stored bit, before the toggle and after it
-    auto check_outputs = [&](const TaggedPoint& point, int stored, const std::string& where) {
+    auto check_outputs = [&](const TaggedPoint& point, int stored, bool both_active, const std::string& where) {
         for (const CellPin& pin : cell.pins) {
             if (pin.direction != "output")
                 continue;
-            double expected = (inverted_output(cell, pin.name) ? 1 - stored : stored) * vdd;
+            double expected = output_level(cell, pin.name, stored, both_active) * vdd;
             check_level(point.at("vo_" + pin.name), expected, vdd, where, "output " + pin.name + " before the toggle");
             check_level(point.at("voend_" + pin.name), expected, vdd, where, "output " + pin.name + " after the toggle");
         }
@@ -511,7 +639,9 @@ StateFigures read_states(const std::vector<TaggedPoint>& points, const std::vect
     for (const LeakageState& state : cell.leakage) {
         const TaggedPoint& point = points[n++];
         std::string where = source + " " + cell.name + " state " + state.when;
-        check_outputs(point, *state.stored, where);
+        bool both_active = !cell.roles->clear.empty() && !cell.roles->preset.empty() &&
+                           state.levels.at(cell.roles->clear) == 0 && state.levels.at(cell.roles->preset) == 0;
+        check_outputs(point, *state.stored, both_active, where);
 
         // every source counts, the input drivers' gate leakage too
         double power = -vdd * point.at("idd");
@@ -534,7 +664,7 @@ StateFigures read_states(const std::vector<TaggedPoint>& points, const std::vect
             const TaggedPoint& edge = edges[e++];
             std::string where = source + " " + cell.name + " toggling " + state.pin + " at " +
                                 text_of(slew * 1e12, "%.1f") + " ps";
-            check_outputs(point, *state.stored, where);
+            check_outputs(point, *state.stored, false, where);
             if (std::fabs(edge.at("slew") - slew) > 1e-4 * slew)
                 fail(where + ": the toggling edge was run at " + text_of(edge.at("slew") * 1e12, "%.3f") + " ps");
 

@@ -13,23 +13,31 @@
 
 namespace headtail {
 
-// Clock and data levels of a clear or preset arc, as 0 or 1.
-struct SideState {
-    int clock = 0;
-    int data = 0;
-    bool operator<(const SideState& other) const
-    {
-        return clock != other.clock ? clock < other.clock : data < other.data;
-    }
+// Levels of the clock and of every free input while a clear or preset arc switches, as 0 or 1.
+using SideState = std::map<std::string, int>;
+
+// The input that launches the new value of a clock arc, and the levels of the other free inputs.
+struct ClockSide {
+    std::string pin;
+    std::map<std::string, int> levels;
 };
 
-// Clock-to-output arcs: the first launch moves the output up, the second down.
+// Clock-to-output arcs: the first launch moves the output up, the second down. Without a side, the
+// data pin launches and the other free inputs take their tie levels.
 std::string clock_arc_deck(const CharacterizeSetup& setup, const CellDescription& cell, const CellArc& arc,
                            const std::vector<std::pair<double, double>>& points, double step_limit);
+std::string clock_arc_deck(const CharacterizeSetup& setup, const CellDescription& cell, const CellArc& arc,
+                           const std::vector<std::pair<double, double>>& points, double step_limit, const ClockSide& side);
 std::vector<std::string> clock_arc_keys();
 PointResult clock_arc_point(const TaggedPoint& point, const LibertyHeader& header, double vdd, const std::string& where);
 
-// Clear and preset arcs from the active-low clear pin, one output edge per point.
+// Every side state of a clock arc that its when allows: each free input that changes the stored bit
+// under the other free inputs' levels, in pin order, the first pin's level the slowest to change.
+std::vector<ClockSide> clock_arc_sides(const CellDescription& cell, const CellArc& arc);
+ClockSide default_clock_side(const CellDescription& cell);
+std::string side_text(const std::string& pin, const std::map<std::string, int>& levels);
+
+// Clear and preset arcs from an active-low asynchronous pin, one output edge per point.
 std::string clear_arc_deck(const CharacterizeSetup& setup, const CellDescription& cell, const CellArc& arc,
                            const std::vector<std::pair<double, double>>& points, const std::vector<SideState>& sides,
                            double step_limit);
@@ -37,8 +45,8 @@ std::vector<std::string> clear_arc_keys();
 PointResult clear_arc_point(const TaggedPoint& point, const LibertyHeader& header, double vdd, const CellArc& arc,
                             const std::string& where);
 
-// Every side state that a clear or preset arc allows: the clock and the data pin at 0 and 1.
-std::vector<SideState> clear_arc_sides();
+// Every side state that a clear or preset arc's when allows: the clock and the free inputs at 0 and 1.
+std::vector<SideState> clear_arc_sides(const CellDescription& cell, const CellArc& arc);
 
 // Static and toggling states of a sequential cell: its leakage states, then each capacitance state at
 // every slew of setup.slew_index. A toggling point also prints an HC line, numbered among the

@@ -305,6 +305,9 @@ std::string liberty_text(const LibraryInfo& info, const LibertyHeader& header, c
                 out << "      clear : \"" << ff.clear << "\";\n";
             if (!ff.preset.empty())
                 out << "      preset : \"" << ff.preset << "\";\n";
+            if (!ff.clear_preset_var1.empty())
+                out << "      clear_preset_var1 : " << ff.clear_preset_var1 << ";\n"
+                    << "      clear_preset_var2 : " << ff.clear_preset_var2 << ";\n";
             out << "      clocked_on : \"" << ff.clocked_on << "\";\n"
                 << "      next_state : \"" << ff.next_state << "\";\n"
                 << "    }\n";
@@ -386,6 +389,8 @@ std::string liberty_text(const LibraryInfo& info, const LibertyHeader& header, c
                         << "        related_pin : \"" << arc.arc.related << "\";\n"
                         << "        timing_sense : " << arc.arc.sense << ";\n"
                         << "        timing_type : " << arc.arc.type << ";\n";
+                    if (!arc.arc.when.empty())
+                        out << "        when : \"" << arc.arc.when << "\";\n";
                     if (has("cell_rise"))
                         write_table(out, "cell_rise", "delay_" + name, arc.cell_rise, time, capacitance, time, "        ");
                     if (has("rise_transition"))
@@ -404,6 +409,8 @@ std::string liberty_text(const LibraryInfo& info, const LibertyHeader& header, c
                     out << "      }\n";
                     out << "      internal_power () {\n"
                         << "        related_pin : \"" << arc.arc.related << "\";\n";
+                    if (!arc.arc.when.empty())
+                        out << "        when : \"" << arc.arc.when << "\";\n";
                     if (has("cell_rise"))
                         write_table(out, "rise_power", "power_" + name, arc.rise_power, time, capacitance, energy, "        ");
                     if (has("cell_fall"))

@@ -1,10 +1,12 @@
 #include "path/flow.hpp"
 
 #include "kit/error.hpp"
+#include "liberty/cells.hpp"
 #include "path/compare.hpp"
 #include "path/deck.hpp"
 #include "path/path.hpp"
 #include "path/setup.hpp"
+#include "path/slack_bound.hpp"
 #include "path/sta.hpp"
 #include "path/views.hpp"
 #include "report/listing.hpp"
@@ -291,7 +293,8 @@ std::string check_summary(const PathCheck& check, size_t judged, const Bounds& b
 std::string path_report(const CharacterizeSetup& setup, const Plan& plan, const std::vector<Path>& paths,
                         const std::map<std::string, Path>& by_name, const std::set<std::string>& pending_keys,
                         const PathSelection& selection, const PathComparisons& compared,
-                        const std::string& summary, const std::string& rows)
+                        const std::vector<SlackDerivation>& derivations, const std::string& summary,
+                        const std::string& rows)
 {
     const Bounds& bounds = setup.bounds;
     std::ostringstream report;
@@ -317,11 +320,30 @@ std::string path_report(const CharacterizeSetup& setup, const Plan& plan, const 
            << "the capture edge less the latest capture edge that fails, both counted from the launch clock. Its "
            << "setup time below is that failing edge less the setup deck's arrival at the capture pin. The slack "
            << "is held to " << bounds.setup_slack_flop.floor * 1e12 << " ps for the flop class under "
-           << bounds.delay_calculator << ", an accuracy gate that fails the run. That bound is what the gated "
-           << "figures allow on the longest CI path (sg13g2_buf_4 on 1000 um of metal5), namely 10.2 ps in the "
-           << "launch stage (5% of about 204 ps), 8.6 ps in the driver stage (5% of about 171 ps), 7.0 ps in the "
-           << "setup table (5% of about 140 ps) and 1.9 ps for the table's slope of about 0.32 ps per ps over the "
-           << "5.8 ps that the capture-pin slew may be off, 27.7 ps in all.\n\n";
+           << bounds.delay_calculator << ", an accuracy gate that fails the run. That bound is the sum of what the "
+           << "gated figures allow on the longest path: the stage bound of the launch stage, of the driver stage "
+           << "and of the setup time of the table, and the table's slope over the stage bound of the capture-pin "
+           << "slew. The next section takes that sum again for each capture flop of this run.\n\n";
+    if (!derivations.empty()) {
+        report << "## Setup slack bound by capture flop\n\n"
+               << "The sum is taken from OpenSTA's figures under " << bounds.delay_calculator << " on this run's "
+               << "Liberty, on the wired path of each capture flop with the latest arrival, for its launch edge with "
+               << "the larger sum. Each term gives the allowance and, after the slash, the figure it is taken of, in "
+               << "ps. The flop class's bound stays at " << bounds.setup_slack_flop.floor * 1e12 << " ps.\n\n"
+               << "| capture | path | launch | launch stage | driver stage | setup time | slope x slew | sum |\n"
+               << "|---|---|---|---|---|---|---|---|\n";
+        for (const SlackDerivation& d : derivations) {
+            char row[400];
+            std::snprintf(row, sizeof row, "| %s | %s | %s | %.2f / %.1f | %.2f / %.1f | %.2f / %.1f | %.3f x %.2f = %.2f | "
+                                           "%.2f%s |\n",
+                          d.capture.c_str(), d.path.c_str(), d.edge.c_str(), d.launch_term * 1e12, d.launch_delay * 1e12,
+                          d.driver_term * 1e12, d.driver_stage * 1e12, d.setup_term * 1e12, d.setup_time * 1e12,
+                          d.slope, d.slew_allowed * 1e12, d.slew_term * 1e12, d.sum() * 1e12,
+                          d.sum() > bounds.setup_slack_flop.floor ? ", over the bound" : "");
+            report << row;
+        }
+        report << "\n";
+    }
     if (!selection.dropped.empty()) {
         report << "## Paths left out\n\n";
         for (const std::string& dropped : selection.dropped)
@@ -506,6 +528,7 @@ PathRun run_paths(const CharacterizeSetup& setup, const Plan& plan, const PathSi
     const std::vector<std::string>& search_failures = simulation.search_failures;
     PathComparisons compared;
     std::vector<PathVerdict> verdicts;
+    std::vector<SlackDerivation> derivations;
     if (!paths.empty()) {
         std::map<std::string, PathTiming> ngspice;
         for (const Path& path : paths)
@@ -514,6 +537,22 @@ PathRun run_paths(const CharacterizeSetup& setup, const Plan& plan, const PathSi
         StaPathResults timed = time_paths(paths, liberty, folder, views);
         compared = compare_every_calculator(paths, by_name, ngspice, timed, bounds);
         verdicts = path_verdicts(compared.signoff, paths);
+
+        // the slack bound's sum on each capture flop's longest path, from the tables of this Liberty
+        std::map<std::pair<std::string, std::string>, Table2D> tables;
+        for (const Path& path : paths)
+            for (const char* edge : {"rise", "fall"})
+                if (!path.twin && !tables.count({path.capture, edge}))
+                    tables[{path.capture, edge}] =
+                        read_constraint_table(liberty, path.capture, path.capture_pins.data, path.capture_pins.clock,
+                                              "setup_rising", std::string(edge) + "_constraint");
+        auto timing = timed.find(bounds.delay_calculator);
+        if (timing == timed.end())
+            fail("paths: OpenSTA gave no figures under " + bounds.delay_calculator);
+        derivations = derive_slack_bounds(paths, timing->second, tables, plan.paths.clock_slew, bounds.stage_delay,
+                                          bounds.stage_slew);
+        for (const SlackDerivation& derivation : derivations)
+            log << derivation_text(derivation, bounds.setup_slack_flop.floor) << "\n";
     } else {
         log << "paths: none of the plan's paths has all its cells in the written Liberty\n";
     }
@@ -527,8 +566,8 @@ PathRun run_paths(const CharacterizeSetup& setup, const Plan& plan, const PathSi
     outcome.rows = missing_rows(check.items);
     outcome.figures = compared.figures;
     outcome.report = "# Paths\n\nGenerated by `" + command + "` from run " + run + ", corner " + setup.corner.name +
-                     ".\n\n" + path_report(setup, plan, paths, by_name, pending_keys, selection, compared, summary,
-                                           outcome.rows);
+                     ".\n\n" + path_report(setup, plan, paths, by_name, pending_keys, selection, compared, derivations,
+                                           summary, outcome.rows);
     return outcome;
 }
 

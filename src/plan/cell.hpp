@@ -21,6 +21,7 @@ struct CellArc {
     std::string sense;                   // positive_unate, negative_unate, or non_unate for an edge arc
     std::string type = "combinational";  // combinational, rising_edge, clear or preset
     std::map<std::string, int> side;     // other inputs held at 0 or 1 (combinational arcs)
+    std::string when;                    // Liberty when of a sequential arc; its side states must meet it
     bool sequential() const { return type != "combinational"; }
 };
 
@@ -31,20 +32,26 @@ struct FlopGroup {
     std::string next_state;
     std::string clear;                   // empty when the flop has none
     std::string preset;
+    std::string clear_preset_var1;       // IQ and IQN while clear and preset are both active (H or L)
+    std::string clear_preset_var2;
 };
 
-// Roles of the pins in the stimulus of a sequential deck. Asynchronous pins are active low,
-// and every other input is tied to the level in ties.
+// Roles of the pins in the stimulus of a sequential deck. Asynchronous pins (clear, preset) are
+// active low, and every other input is tied to the level in ties, which paths use too.
 struct SequentialRoles {
-    std::string clock, data, clear;
+    std::string clock, data, clear, preset;
     std::map<std::string, int> ties;
+    std::vector<std::string> asynchronous() const;
 };
 
-// setup_rising, hold_rising, recovery_rising or removal_rising of pin against related
+// setup_rising, hold_rising, recovery_rising or removal_rising of pin against related. A setup or
+// hold is measured in each case, a level for every input that is neither the pin, the clock nor
+// an asynchronous pin, and the table takes the largest; a recovery or removal has one empty case.
 struct CellConstraint {
     std::string type;
     std::string pin;
     std::string related;
+    std::vector<std::map<std::string, int>> cases;
 };
 
 // min_pulse_width of pin at level high or low
@@ -95,5 +102,16 @@ struct FlopPins {
 };
 
 FlopPins flop_pins(const CellDescription& cell);
+
+// Inputs of a flop that are neither its clock nor an asynchronous pin, in pin order
+std::vector<std::string> free_inputs(const CellDescription& cell);
+// The bit that a clock edge stores under levels of the free inputs
+int next_state_of(const CellDescription& cell, const std::map<std::string, int>& levels);
+// The stored bit that active asynchronous pins force under levels that give every asynchronous pin,
+// or -1 where none is active
+int forced_state(const CellDescription& cell, const std::map<std::string, int>& levels);
+// Level of an output for a stored bit, and where clear and preset are both active, for the ff group's
+// clear_preset_var1 and clear_preset_var2
+int output_level(const CellDescription& cell, const std::string& output, int stored, bool both_active);
 
 }  // namespace headtail

@@ -260,7 +260,7 @@ TEST(ConstraintSweeps, FlopHasTwelveSweeps)
 TEST(ConstraintSweeps, UnknownConstraintPinThrows)
 {
     CellDescription cell = read_cell("cells/sg13g2_dfrbp_1.toml");
-    cell.constraints.push_back({"setup_rising", "RESET_B", "CLK"});
+    cell.constraints.push_back({"setup_rising", "RESET_B", "CLK", {{}}});
     EXPECT_NE(failure_of([&] { constraint_sweeps(cell); }).find("no stimulus for setup_rising of pin RESET_B"),
               std::string::npos);
     cell = read_cell("cells/sg13g2_dfrbp_1.toml");

@@ -89,6 +89,56 @@ TEST(FlopModels, ClearOfTheQOnlyFlopAgainstTheKitsVerilog)
     EXPECT_EQ(ff.find("preset"), std::string::npos) << ff;
 }
 
+// With SET_B and RESET_B both low the kit's Verilog model of the scan flop holds Q at 1 and Q_N at 0,
+// from either stored bit, and after a release the pin still low decides. The cell description's ff
+// group gives the same at every step, through clear_preset_var1 and clear_preset_var2 while both are
+// low, and the committed library writes those two as H and L.
+TEST(FlopModels, SetAndResetBothLowAgainstTheKitsVerilog)
+{
+    Kit kit = open_kit("ihp-sg13g2");
+    TemporaryFolder folder;
+    auto lines = simulate(kit, "sg13g2_sdfbbp_1", "tests/cases/verilog/sdfbbp_1_set_reset.v", "sdfbbp_1_set_reset", folder);
+    std::vector<std::string> filtered;
+    for (const std::string& line : lines)
+        if (line.find("sorry: ifnone") == std::string::npos)
+            filtered.push_back(line);
+    ASSERT_EQ(filtered.size(), 8u);
+
+    CellDescription cell = read_cell("cells/sg13g2_sdfbbp_1.toml");
+    // the Liberty's view of each step: the asynchronous levels, else the stored bit
+    auto expected = [&](const std::string& what, int set_b, int reset_b, int stored) {
+        int forced = forced_state(cell, {{"SET_B", set_b}, {"RESET_B", reset_b}});
+        bool both = set_b == 0 && reset_b == 0;
+        int bit = forced >= 0 ? forced : stored;
+        return what + " q=" + std::to_string(output_level(cell, "Q", bit, both)) +
+               " q_n=" + std::to_string(output_level(cell, "Q_N", bit, both));
+    };
+    // RESET_B released first: the set still holds the 1
+    EXPECT_EQ(filtered[0], expected("stored", 1, 1, 1));
+    EXPECT_EQ(filtered[1], expected("both low", 0, 0, 1));
+    EXPECT_EQ(filtered[2], expected("RESET_B released", 0, 1, 1));
+    EXPECT_EQ(filtered[3], expected("SET_B released", 1, 1, 1));
+    // SET_B released first from a stored 0: the clear still holds, so the 0 comes back
+    EXPECT_EQ(filtered[4], expected("stored", 1, 1, 0));
+    EXPECT_EQ(filtered[5], expected("both low", 0, 0, 0));
+    EXPECT_EQ(filtered[6], expected("SET_B released", 1, 0, 0));
+    EXPECT_EQ(filtered[7], expected("RESET_B released", 1, 1, 0));
+    EXPECT_EQ(filtered[5], "both low q=1 q_n=0");
+    EXPECT_EQ(filtered[6], "SET_B released q=0 q_n=1");
+
+    std::string library = read_text("liberty/headtail_typ_1p20V_25C.lib");
+    std::size_t at = library.find("cell (sg13g2_sdfbbp_1)");
+    ASSERT_NE(at, std::string::npos) << "the committed library has no sg13g2_sdfbbp_1";
+    std::size_t group = library.find("ff (IQ,IQN) {", at);
+    ASSERT_NE(group, std::string::npos);
+    std::string ff = library.substr(group, library.find('}', group) - group);
+    EXPECT_NE(ff.find("clear : \"!RESET_B\";"), std::string::npos) << ff;
+    EXPECT_NE(ff.find("preset : \"!SET_B\";"), std::string::npos) << ff;
+    EXPECT_NE(ff.find("clear_preset_var1 : H;"), std::string::npos) << ff;
+    EXPECT_NE(ff.find("clear_preset_var2 : L;"), std::string::npos) << ff;
+    EXPECT_NE(ff.find("next_state : \"(SCE&SCD)|(!SCE&D)\";"), std::string::npos) << ff;
+}
+
 // A testbench that does not exist, or a module the kit lacks, fails.
 TEST(FlopModels, MissingBenchOrModuleFails)
 {

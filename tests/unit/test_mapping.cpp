@@ -68,7 +68,8 @@ MappingRun run_of(const std::string& liberty, const std::string& design, const s
 TEST(LibertyCells, CommittedLibraryHasTheBuffersAndTheFlops)
 {
     auto names = read_liberty_cell_names(committed);
-    EXPECT_EQ(names, (std::vector<std::string>{"sg13g2_buf_4", "sg13g2_buf_8", "sg13g2_dfrbp_1", "sg13g2_dfrbpq_2"}));
+    EXPECT_EQ(names, (std::vector<std::string>{"sg13g2_buf_4", "sg13g2_buf_8", "sg13g2_dfrbp_1", "sg13g2_dfrbpq_2",
+                                               "sg13g2_sdfbbp_1"}));
 }
 
 TEST(LibertyCells, BufferLibraryHasNoFlop)

@@ -23,7 +23,8 @@ std::vector<WireFamily> families()
 std::vector<CellDescription> cells()
 {
     return {read_cell("cells/sg13g2_buf_4.toml"), read_cell("cells/sg13g2_buf_8.toml"),
-            read_cell("cells/sg13g2_dfrbp_1.toml"), read_cell("cells/sg13g2_dfrbpq_2.toml")};
+            read_cell("cells/sg13g2_dfrbp_1.toml"), read_cell("cells/sg13g2_dfrbpq_2.toml"),
+            read_cell("cells/sg13g2_sdfbbp_1.toml")};
 }
 
 std::string replaced(std::string text, const std::string& from, const std::string& to)
@@ -44,17 +45,21 @@ TEST(PathPlan, FullPlanCrossesEveryDriverFamilyAndLength)
     EXPECT_DOUBLE_EQ(plan.paths.clock_period, 2e-9);
 
     std::vector<Path> paths = plan_paths(plan.paths, families(), cells());
-    // two launch and two capture flops, each pair with every driver, family and length and its twins
-    ASSERT_EQ(paths.size(), 2u * 2u * (2u * 2u * 8u + 2u));
+    // three launch and three capture flops, each pair with every driver, family and length and its twins
+    ASSERT_EQ(paths.size(), 3u * 3u * (2u * 2u * 8u + 2u));
     EXPECT_EQ(paths.front().name(), "dfrbp_1_buf_4_metal5_50um_dfrbp_1");
     EXPECT_EQ(paths.front().key(), "path:sg13g2_dfrbp_1/sg13g2_buf_4/metal5/50um/sg13g2_dfrbp_1");
     EXPECT_EQ(paths.front().twin_name(), "dfrbp_1_buf_4_twin_dfrbp_1");
     const Path& twin = paths.back();
     EXPECT_TRUE(twin.twin);
-    EXPECT_EQ(twin.name(), "dfrbpq_2_buf_8_twin_dfrbpq_2");
-    EXPECT_EQ(twin.key(), "path:sg13g2_dfrbpq_2/sg13g2_buf_8/twin/sg13g2_dfrbpq_2");
-    EXPECT_TRUE(twin.launch_pins.inverted_output.empty());
-    const Path& first_twin = paths[2 * 2 * 2 * 2 * 8];
+    EXPECT_EQ(twin.name(), "sdfbbp_1_buf_8_twin_sdfbbp_1");
+    EXPECT_EQ(twin.key(), "path:sg13g2_sdfbbp_1/sg13g2_buf_8/twin/sg13g2_sdfbbp_1");
+    EXPECT_EQ(twin.launch_pins.tie_high, (std::vector<std::string>{"RESET_B", "SET_B"}));
+    EXPECT_EQ(twin.capture_pins.tie_low, (std::vector<std::string>{"SCD", "SCE"}));
+    const Path& q_only = paths[3 * 3 * 2 * 2 * 8 - 1 - 3 * 2 * 2 * 8];
+    EXPECT_EQ(q_only.name(), "dfrbpq_2_buf_8_lowcap_1000um_sdfbbp_1");
+    EXPECT_TRUE(q_only.launch_pins.inverted_output.empty());
+    const Path& first_twin = paths[3 * 3 * 2 * 2 * 8];
     EXPECT_EQ(first_twin.name(), "dfrbp_1_buf_4_twin_dfrbp_1");
     EXPECT_THROW(path_net(twin), Error);
 
@@ -82,12 +87,14 @@ TEST(PathPlan, CiPlanIsAFixedListWithTwins)
     std::vector<std::string> names;
     for (const Path& path : paths)
         names.push_back(path.name());
-    // the four crossed entries, then the two that name their own flop, then the twins
+    // the four crossed entries, then the three that name their own flop, then the twins
     EXPECT_EQ(names, (std::vector<std::string>{"dfrbp_1_buf_4_metal5_250um_dfrbp_1", "dfrbp_1_buf_4_metal5_1000um_dfrbp_1",
                                                "dfrbp_1_buf_8_lowcap_250um_dfrbp_1", "dfrbp_1_buf_8_lowcap_1000um_dfrbp_1",
                                                "dfrbpq_2_buf_8_lowcap_250um_dfrbp_1", "dfrbp_1_buf_4_metal5_1000um_dfrbpq_2",
+                                               "dfrbp_1_buf_4_metal5_1000um_sdfbbp_1",
                                                "dfrbp_1_buf_4_twin_dfrbp_1", "dfrbp_1_buf_8_twin_dfrbp_1",
-                                               "dfrbpq_2_buf_8_twin_dfrbp_1", "dfrbp_1_buf_4_twin_dfrbpq_2"}));
+                                               "dfrbpq_2_buf_8_twin_dfrbp_1", "dfrbp_1_buf_4_twin_dfrbpq_2",
+                                               "dfrbp_1_buf_4_twin_sdfbbp_1"}));
     // every CI path is a path of the full plan, whose run writes the path rows
     Plan full = read_plan("plans/full.toml");
     for (const Plan* both : {&plan, &full}) {
@@ -150,7 +157,8 @@ TEST(PathPlan, BadPathTablesAreRefused)
 TEST(PathPlan, PathsThroughAMissingCellAreLeftOutAndListed)
 {
     std::set<std::string> written = liberty_cells("liberty/headtail_typ_1p20V_25C.lib");
-    EXPECT_EQ(written, (std::set<std::string>{"sg13g2_buf_4", "sg13g2_buf_8", "sg13g2_dfrbp_1", "sg13g2_dfrbpq_2"}));
+    EXPECT_EQ(written, (std::set<std::string>{"sg13g2_buf_4", "sg13g2_buf_8", "sg13g2_dfrbp_1", "sg13g2_dfrbpq_2",
+                                              "sg13g2_sdfbbp_1"}));
 
     Plan plan = read_plan("plans/ci.toml");
     std::vector<Path> paths = plan_paths(plan.paths, families(), cells());
@@ -159,7 +167,7 @@ TEST(PathPlan, PathsThroughAMissingCellAreLeftOutAndListed)
     std::string row = "library:liberty:sg13g2_buf_8/typ_1p20V_25C/present";
 
     PathSelection listed = select_paths(paths, without_buf_8, "typ_1p20V_25C", {row});
-    ASSERT_EQ(listed.kept.size(), 5u);
+    ASSERT_EQ(listed.kept.size(), 7u);
     for (const Path& path : listed.kept)
         EXPECT_EQ(path.driver, "sg13g2_buf_4");
     ASSERT_EQ(listed.dropped.size(), 5u);

@@ -251,7 +251,7 @@ TEST_F(SecondMethodSequential, ClearDelayAgainstOwnDeck)
 {
     double slew = 40e-12, load = 2e-15;
     const CellArc& arc = arc_of(cell, "RESET_B", "Q");
-    auto sides = clear_arc_sides();
+    auto sides = clear_arc_sides(cell, arc);
     SpiceRunner runner(setup.kit, folder.path.string(), 2);
     auto results = runner.run({
         job_of("dfrbp_1/clear_sides",
@@ -273,16 +273,16 @@ TEST_F(SecondMethodSequential, ClearDelayAgainstOwnDeck)
     for (const TaggedPoint& tagged : results[0].points) {
         PointResult point = clear_arc_point(tagged, setup.header, setup.vdd, arc, "sg13g2_dfrbp_1 clear");
         const SideState& side = sides.at(tagged.index);
-        std::cout << "product clear delay with CLK=" << side.clock << ", D=" << side.data << ": "
+        std::cout << "product clear delay with CLK=" << side.at("CLK") << ", D=" << side.at("D") << ": "
                   << point.delay_fall * 1e12 << " ps\n";
         if (point.delay_fall > slowest) {
             slowest = point.delay_fall;
             slowest_side = side;
         }
-        if (side.clock == 0 && side.data == 1)
+        if (side.at("CLK") == 0 && side.at("D") == 1)
             product = point.delay_fall;
     }
-    EXPECT_EQ(slowest_side.clock, 0);
+    EXPECT_EQ(slowest_side.at("CLK"), 0);
 
     const TaggedPoint& own = results[1].points.at(0);
     ASSERT_GT(own.at("qbefore"), 0.9 * setup.vdd) << "the clock pulse did not store a 1";

@@ -154,7 +154,7 @@ TEST(ClearArcPoint, ClearFallsAndPresetRises)
 {
     CellDescription cell = read_cell("cells/sg13g2_dfrbp_1.toml");
     std::map<std::string, double> values{
-        {"slew", 40e-12}, {"load", 2e-15},   {"clock", 0},       {"data", 1.2},     {"ta1", 3e-9},
+        {"slew", 40e-12}, {"load", 2e-15},   {"clock", 0},       {"ta1", 3e-9},
         {"tb1", 5e-9},    {"vbegin", 1.2},   {"in1", 3.033e-9},  {"out1", 3.233e-9}, {"lo1", 3.25e-9},
         {"hi1", 3.22e-9}, {"vend1", 0},      {"qdd1", -10e-15},  {"idd0", -1e-9},   {"idd1", -1e-9},
     };
