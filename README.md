@@ -6,10 +6,10 @@ of up to 1 mm and a capture cell. The kit characterises the path cells from the 
 netlists into its own Liberty, and will write Verilog, SDC, SPEF and ngspice decks for each path,
 time both ways, and report errors, reduced wire models and wire energy. The design is in the
 project's architecture document. What is built so far is the characterisation of the two drivers,
-`sg13g2_buf_4` and `sg13g2_buf_8` with CCS driver tables, and of the flops `sg13g2_dfrbp_1` and
-`sg13g2_dfrbpq_2` at `typ_1p20V_25C`, the Yosys mapping of a small design to the written Liberty,
-the wire stages, and the register-to-register paths launched and captured by those two flops, both
-gated in CI under `dmp_ceff_elmore`. The main job writes the whole library and a CI sample of it,
+`sg13g2_buf_4` and `sg13g2_buf_8` with CCS driver tables, and of the flops `sg13g2_dfrbp_1`,
+`sg13g2_dfrbpq_2` and `sg13g2_sdfbbp_1` (the scan flop with set and reset) at `typ_1p20V_25C`, the
+Yosys mapping of small designs to the written Liberty, the wire stages, and the register-to-register
+paths launched and captured by those three flops, both gated in CI under `dmp_ceff_elmore`. The main job writes the whole library and a CI sample of it,
 and CI characterises the sample afresh. Every part not built yet stands in `signoff/pending`.
 
 ## Commands
@@ -32,7 +32,7 @@ these tools of the machine on `PATH`, which they do not install:
 | Yosys 0.69 | mapping a small design to the written Liberty |
 | OpenSTA 3.1.0 (`sta`) | timing the wire stages and the paths, and the CCS use test |
 | `signoff` | the project's sign-off; only a last line of `SIGNOFF PASS` is signed off |
-| Icarus Verilog 13 (`iverilog`, `vvp`) | the unit test of a flop's clear against the kit's Verilog model |
+| Icarus Verilog 13 (`iverilog`, `vvp`) | the unit tests of the flops' clear, set and reset against the kit's Verilog models |
 
 and `$PDK_ROOT` pointing at the process kits, with `ihp-sg13g2` below it.
 
@@ -73,8 +73,12 @@ a constant. The log and the netlist after each step are kept in `build/map/`. A 
 Liberty and the cells that Yosys left unmapped, for example `$_DFF_PN0_ 4 (flop on the rising edge
 of C, cleared to 0 at once while R is low)` for the shift register against a Liberty without the
 reset flop. The CI maps `tests/cases/yosys/shift_register.v`, four stages cleared by `rst_n`, to
-the sample it has just written and to the committed whole library. It maps onto a reset flop and
-needs no logic cell, so `abc` has nothing to do. Note that while the Liberty's only combinational cells are buffers, ABC cannot read it as a
+the committed whole library, where it maps onto a reset flop and needs no logic cell, so `abc` has
+nothing to do. The sample's only flop is `sg13g2_sdfbbp_1`, whose `next_state` is a scan mux, and
+Yosys 0.69's `dfflibmap` infers no such flop ("dffs with async set or reset are not supported"), so
+the shift register cannot map to the sample, which `signoff/pending` lists. CI maps
+`tests/cases/yosys/scan_chain.v`, four `sg13g2_sdfbbp_1` in a scan chain and a `sg13g2_buf_4` on
+the output, to the sample and to the whole library instead. Note that while the Liberty's only combinational cells are buffers, ABC cannot read it as a
 cell library and Yosys warns that its SCL conversion failed. The check counts these warnings in
 its pass line, and a design with logic fails there with an ABC error.
 
@@ -191,13 +195,15 @@ stage alone.
 
 A path is a launch flop whose Q drives a driver's input, the driver's wire, and the D pin of a
 capture flop, with one ideal clock on both flops. So far the launch and capture flops are
-`sg13g2_dfrbp_1` and `sg13g2_dfrbpq_2`. The `[paths]` table of a plan names the launch and capture
+`sg13g2_dfrbp_1`, `sg13g2_dfrbpq_2` and `sg13g2_sdfbbp_1`, whose SCE and SCD are tied low and SET_B
+and RESET_B high. The `[paths]` table of a plan names the launch and capture
 flops, the clock slew and period, the segment count, and either drivers and lengths that are
-crossed with every family (the full plan, 50 to 1000 um) or a fixed list of drivers, families and
-lengths (the CI plan, six paths and their twins). An entry of the list may name its own `launch` or `capture`
-flop, and otherwise it takes every flop of the table. The CI list holds four paths launched and
-captured by `sg13g2_dfrbp_1`, one launched by `sg13g2_dfrbpq_2` (`sg13g2_buf_8` on 250 um of
-`lowcap`) and one captured by it (`sg13g2_buf_4` on 1000 um of `metal5`). Every wired path
+crossed with every family (the full plan, 50 to 1000 um, 306 paths) or a fixed list of drivers,
+families and lengths (the CI plan, seven paths and their twins). An entry of the list may name its
+own `launch` or `capture` flop, and otherwise it takes every flop of the table. The CI list holds
+four paths launched and captured by `sg13g2_dfrbp_1`, one launched by `sg13g2_dfrbpq_2`
+(`sg13g2_buf_8` on 250 um of `lowcap`), one captured by it and one captured by `sg13g2_sdfbbp_1`
+(each `sg13g2_buf_4` on 1000 um of `metal5`). Every wired path
 brings its zero-length twin, with the same cells and the driver output on the capture pin. The
 full plan holds 250 um as well, so that every CI path is one of its paths.
 
@@ -586,9 +592,22 @@ warning but does not use it, and `prima` takes the pin capacitance instead.
 ### Sequential cells
 
 A flop's description under `cells/` gives its `ff` group and the role of each pin in the stimulus
-(clock, data and an active-low clear). Two flops are characterised: `sg13g2_dfrbp_1` with Q and
-Q_N, and `sg13g2_dfrbpq_2`, with Q alone and a stronger output stage, whose `ff` group names the
-inverted state that no pin shows. Every sequential deck first stores a known value with a priming
+(clock, data, an active-low clear and an active-low preset, and the tie levels of every other
+input, which paths use too). Three flops are characterised: `sg13g2_dfrbp_1` with Q and Q_N,
+`sg13g2_dfrbpq_2`, with Q alone and a stronger output stage, whose `ff` group names the inverted
+state that no pin shows, and `sg13g2_sdfbbp_1`, with a scan mux in front of its master (SCE high
+selects SCD), SET_B and RESET_B. Its `ff` group has `next_state : "(SCE&SCD)|(!SCE&D)"` and, because
+the kit's Verilog model sets Q while both SET_B and RESET_B are low, `clear_preset_var1 : H` and
+`clear_preset_var2 : L`. The program reads `next_state`, `clear`, `preset` and any `when` as Liberty
+expressions (`src/plan/logic.cpp`), and a garbled one or one that reads a pin the cell lacks fails
+the run with the cell and arc named.
+
+The inputs that are neither the clock nor a clear or preset pin are the free inputs (D, SCD and SCE
+of the scan flop). A clock arc is run at the middle grid point in every side state that its `when`
+allows: each free input that changes the stored bit, with the others at every level where they let
+it. The slowest state is kept. A clear or preset arc takes every level of the clock and the free
+inputs the same way. For `sg13g2_sdfbbp_1` the six clock states lie within 0.5 ps of each other and
+the 16 states of RESET_B within 2 ps (run trial-7782b97b8e+changes-20261223, below). Every sequential deck first stores a known value with a priming
 clock edge, because the operating point settles `sg13g2_dfrbp_1` at Q = !D, and a point whose
 output is not at the expected level before the edge under test fails by value. The constraint
 decks load every output the flop has with the smallest load of the index, and judge Q.
@@ -596,8 +615,8 @@ decks load every output the flop has with the smallest load of the index, and ju
 | deck | what it measures |
 |---|---|
 | `decks/seq_clock_arcs.sp` | `rising_edge` arcs CLK to Q and CLK to Q_N. D changes 1 ns after the priming edge and the first launch follows 2 ns later, then D returns and a second launch moves the output back, so one transient gives both edges. |
-| `decks/seq_clear_arcs.sp` | the `clear` arc RESET_B to Q and the `preset` arc RESET_B to Q_N from a stored 1. Before the grid, the middle point is run at every clock and data level and the slowest is kept (CLK low, D high). |
-| `decks/seq_states.sp` | leakage of the 12 states, each settled for 400 us because a flop's static current still falls for hundreds of microseconds after an edge, and pin capacitance at every slew of the first grid with the energy of edges that move no output, one state for each input |
+| `decks/seq_clear_arcs.sp` | the `clear` and `preset` arcs from an asynchronous pin, from the stored bit that the pin moves away from (a 1 for RESET_B, a 0 for SET_B), in the slowest side state |
+| `decks/seq_states.sp` | leakage of the states that the description lists (12 for `sg13g2_dfrbp_1`, 19 for `sg13g2_sdfbbp_1`, one of them with SET_B and RESET_B both low), each settled for 400 us because a flop's static current still falls for hundreds of microseconds after an edge, and pin capacitance at every slew of the first grid with the energy of edges that move no output, one state for each input |
 | `decks/constraint.sp` | setup, hold, recovery, removal and minimum pulse width, below |
 
 Internal energy of a clock or clear arc is the whole cell's, less leakage and the load's C V^2
@@ -606,10 +625,22 @@ on a rising output, and it stands on both Q and Q_N as `signoff` expects. The un
 `sg13g2_dfrbpq_2` with Icarus Verilog, the module alone because Icarus cannot parse the other
 modules' `specify` blocks. After a stored 1, Q stays low while RESET_B is low for every level and
 edge of CLK and D, and the committed library's `ff` group of the cell says `clear : "!RESET_B"`.
+`FlopModels.SetAndResetBothLowAgainstTheKitsVerilog` does the same for `sg13g2_sdfbbp_1` with
+`tests/cases/verilog/sdfbbp_1_set_reset.v`. From a stored 1 and from a stored 0, SET_B and RESET_B
+both low give Q = 1 and Q_N = 0, and releasing RESET_B first keeps the 1 while releasing SET_B
+first brings back the 0. The description's `ff` group gives the same at every step, and the
+committed library writes `clear_preset_var1 : H` and `clear_preset_var2 : L`. The leakage state
+with both low checks the transistor netlist against the same two levels.
+
+The energy of an input edge that moves no output is taken with D and SCD of the scan flop selected
+and the clock high, where the edge stops at the closed master latch. With the clock low the master
+follows D, and D came to 20.98 fJ for both edges, outside the 1.35 factor of the range that `signoff`
+measured, -0.65 to 11.72 fJ (a `signoff --only arcs,liberty,logic` run on the sample of run
+trial-7782b97b8e+changes-20261223, built from the uncommitted tree and not kept).
 
 ## Constraints
 
-Setup, hold, recovery, removal and minimum pulse width of `sg13g2_dfrbp_1` are found by bisection
+Setup, hold, recovery, removal and minimum pulse width of the flops are found by bisection
 inside ngspice, with one deck for each sweep (`decks/constraint.sp` around the shared control text
 of `decks/bisection.inc`). Each point runs a reference transient and then searches for x, the
 bisected time, which passes above the answer and fails below it. The first point of a deck searches
@@ -647,7 +678,12 @@ takes 134 transients against 208.
 Every transient starts from a known state. A priming clock edge at 0.4 ns stores the old value
 while D holds it, D changes 1 ns later, and the edge under test comes 3 ns after the priming edge,
 so a reference with 2 ns of setup changes D exactly 1 ns after the priming edge. For recovery and
-removal, RESET_B holds Q at 0 from the start. Inputs are straight ramps whose full swing lasts
+removal, RESET_B holds Q at 0 from the start, and SET_B holds it at 1 with D at 0. A setup or
+hold of a free input is measured in each of its cases, a level for every other free input, and the
+table takes the larger answer at each point. D of `sg13g2_sdfbbp_1` takes the tie levels (SCE and
+SCD low), SCD takes SCE high and D low, and SCE takes D and SCD apart in both orders, so that it
+stores either level. The bit stored before and after the edge under test comes from the `ff`
+group's `next_state`, so the criterion below reads "the new value" of that case. Inputs are straight ramps whose full swing lasts
 slew / 0.6. Q and Q_N each carry 0.5 fF, the first value of the load index, because the 10%
 allowance on clock-to-Q is smallest at the smallest load and the tables then lean to the safe
 side.
@@ -656,11 +692,12 @@ side.
 |---|---|---|
 | `setup_rising`, D rise and fall | D's 50% crossing before CLK's | Q takes the new value and its clock-to-Q is at most 10% longer than at x = 2 ns |
 | `hold_rising`, D rise and fall | CLK's 50% crossing before D's late edge | Q takes the value D held at the edge, clock-to-Q is at most 10% longer than at x = 2 ns, and Q stays in its settled window |
-| `recovery_rising`, D = 1 | the release of RESET_B before CLK | Q rises and its clock-to-Q is at most 10% longer than at x = 2 ns |
-| `removal_rising`, D = 1 | CLK before the release of RESET_B | Q stays within 10% of VDD of 0 from the start of the clock edge to the end |
+| `recovery_rising`, D = 1 (D = 0 for SET_B) | the release of RESET_B (SET_B) before CLK | Q takes D and its clock-to-Q is at most 10% longer than at x = 2 ns |
+| `removal_rising`, D = 1 (D = 0 for SET_B) | CLK before the release of RESET_B (SET_B) | Q stays within 10% of VDD of 0 (of VDD for SET_B) from the start of the clock edge to the end |
 | `min_pulse_width` of CLK high, Q rise and fall | 50% width of the high pulse | Q takes D with clock-to-Q at most 10% longer than after a 2 ns pulse and stays in its settled window |
 | `min_pulse_width` of CLK low, Q rise and fall | 50% width of the low pulse before the edge under test | the same, from the rising edge that ends the pulse |
 | `min_pulse_width` of RESET_B low, D = 1, CLK low and CLK high | 50% width of the low pulse | Q clears with RESET_B-to-Q at most 10% longer than after a 2 ns pulse and stays in its settled window |
+| `min_pulse_width` of SET_B low, D = 0, CLK low and CLK high | 50% width of the low pulse | Q sets, the same way |
 
 The settled window begins at the edge under test plus 1.1 times the time the point's reference
 took to come within 10% of VDD of its final level, and it ends 1 ns after the last edge, so a Q
@@ -674,15 +711,21 @@ that case sets the table. With CLK low alone the RESET_B pulse of `sg13g2_dfrbpq
 uncommitted tree and not kept, found the cell still failing at 85.4 ps from CLK high.
 The CLK high case gives 100.1 ps there (both cases from run full-eec06e0b5c-20261223).
 
-Windows are 0.5 ns wide, from -0.1 ns for setup and recovery, -0.3 ns for hold, -0.4 ns for
-removal and 0 for pulse widths, so a whole window resolves 0.49 ps. Each kind's answers lie 100 ps
-or more inside its window. The answer is the pass end of the last bracket.
-The two-dimensional tables use the first and the three last values of the first slew index (5, 80,
-160 and 320 ps) on both axes, with the constrained pin's slew as index_1 and the clock's as
-index_2, because setup and hold are straight at small slews and bend at large ones. A pulse-width
-table has one axis and takes all 7 slews. Each table is checked against a fresh bisection at the
-points 0.71 of the way across every interval, held to `constraint_unseen_pct` and
-`constraint_unseen_ps` of `spec/bounds.toml`.
+Windows are 0.5 ns wide, from -0.1 ns for setup and recovery, -0.3 ns for hold and 0 for pulse
+widths, so a whole window resolves 0.49 ps. A removal takes 1 ns from -0.4 ns (0.49 ps after 11
+halvings), because the SET_B removal of `sg13g2_sdfbbp_1` passed +0.1 ns at a 320 ps clock in run
+trial-7782b97b8e+changes-20261223. The answer is the pass end of the last bracket.
+The two-dimensional tables start from the first and the three last values of the first slew index
+(5, 80, 160 and 320 ps) on both axes, with the constrained pin's slew as index_1 and the clock's as
+index_2, because setup and hold are mostly straight at small slews and bend at large ones. Each
+table is then refined as the arcs are: it is checked against fresh bisections at the points 0.37 of
+the way across every interval, and a slew is added to an index wherever one misses, for at most
+`grid.refine_passes` passes. A pulse-width table has one axis and takes all 7 slews. Each finished
+table is checked against a fresh bisection at the points 0.71 of the way across every interval,
+which no pass saw, held to `constraint_unseen_pct` and `constraint_unseen_ps` of
+`spec/bounds.toml`. Without the refinement the falling `hold_rising` of D of `sg13g2_sdfbbp_1`
+missed there by 2.06 ps against 2.00 ps (D at 58 ps, CLK at 274 ps), and the check at 0.37 added
+42.5 ps to its D index.
 
 In run full-eec06e0b5c-20261223 every table of both flops meets that bound.
 
@@ -720,8 +763,10 @@ falling one). At the fastest slew alone 16 ps would have passed (0.43 ps at most
 the slowest slew rule it out, so the kept limit is 4 ps for every table.
 
 Every run checks the limit again. The fastest point of every sweep is run at 1 ps over its whole
-window, as the grid deck's first point is, and a table whose constraint there moves by more than
-0.5 ps leaves its cell out of the library. The run prints one line for each sweep, for example
+window, as the grid deck's first point is. A sweep whose constraint there moves by more than 0.5 ps
+runs its grid, checks and unseen points again at 1 ps, because the larger step holds only where a
+run at 1 ps shows that it moves nothing past the agreement. The SET_B pulse of `sg13g2_sdfbbp_1`
+with CLK high moved by -0.98 ps at 5 ps and takes the fine step. The run prints one line for each sweep, for example
 (run full-e0316739be-20261223)
 
     step sg13g2_dfrbp_1 min_pulse_width CLK low, Q rise at slews 5.00 ps and 5.00 ps: 134.77 ps at the 4.00 ps step limit, 135.25 ps at 1.00 ps, change -0.49 ps of allowed 0.50 ps -> ok
