@@ -73,8 +73,11 @@ TEST(ConstraintTable, MissingOrGarbledTableFails)
               std::string::npos);
     std::string garbled = folder.write("garbled.lib", replaced(text, "\"0.123145, 0.0921445,", "\"0.123145, 0.09x,"));
     EXPECT_NE(failure_of(garbled, "D", "setup_rising", "rise_constraint").find("which is no number"), std::string::npos);
-    std::string swapped = folder.write("swapped.lib", replaced(text, "variable_1 : constrained_pin_transition;",
-                                                                "variable_1 : related_pin_transition;"));
+    // every constraint template, so that the flop's own is among them
+    std::string swapped_text = text;
+    for (size_t at = 0; (at = swapped_text.find("variable_1 : constrained_pin_transition;", at)) != std::string::npos;)
+        swapped_text.replace(at, 40, "variable_1 : related_pin_transition;");
+    std::string swapped = folder.write("swapped.lib", swapped_text);
     EXPECT_NE(failure_of(swapped, "D", "setup_rising", "rise_constraint").find("does not index"), std::string::npos);
     // cut inside the flop's setup table
     std::string cut = folder.write("cut.lib", text.substr(0, text.find("0.123145, 0.0921445")));

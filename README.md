@@ -269,7 +269,16 @@ ends of the window and 10 halvings), a later one about 8.
 
 The slack is held to the flop class's 28 ps of `spec/bounds.toml`, which is what the gated figures
 allow on the longest CI path (10.2 ps in the launch stage, 8.6 ps in the driver stage, 7.0 ps in the
-setup table and 1.9 ps for the table's change over the capture-pin slew bound). A setup deck that
+setup table and 1.9 ps for the table's change over the capture-pin slew bound). Every run takes
+that sum again from OpenSTA's figures on its own Liberty, for each capture flop on its wired path
+with the latest arrival, prints it (`slack bound of ...`) and gives it in `reports/paths.md`. In
+run full-0542892af2-20261223 the longest paths are launched by `sg13g2_sdfbbp_1`, whose CLK to Q is
+299.7 ps, and the sum is 31.90 ps into `sg13g2_dfrbp_1`, 32.00 ps into `sg13g2_dfrbpq_2` and
+32.42 ps into `sg13g2_sdfbbp_1` (14.98 ps for the launch stage, 7.52 for the driver stage, 7.84 for
+the setup time of 156.9 ps and 0.385 ps per ps over 5.39 ps of capture-pin slew, 2.07 ps). So a
+slack miss can occur there while every gated figure holds. The 28 ps is not raised, and the
+measured slack error stays well inside it: at most 17.15 ps into `sg13g2_sdfbbp_1` and 15.36 ps into
+`sg13g2_dfrbp_1`, both `sg13g2_buf_8` on 1000 um of `metal5` launched by `sg13g2_dfrbp_1`. A setup deck that
 fails leaves its paths without a slack, and each of them fails the path check by name.
 
 An ngspice crossing against the launch edge is a miss whatever its value. A path that misses the
@@ -345,7 +354,8 @@ The main job writes two libraries in one run, and both are committed and name th
 library `liberty/headtail_typ_1p20V_25C.lib`, every cell of `plans/full.toml`, and the CI sample
 `liberty/sample/headtail_typ_1p20V_25C.lib`. The sample is the list `[library] sample` of
 `plans/ci.toml`, one cell for each kind of characterisation code: `sg13g2_buf_4` (combinational
-arcs, CCS tables, the input edge) and `sg13g2_dfrbp_1` (the flop code). CI characterises the sample
+arcs, CCS tables, the input edge) and `sg13g2_sdfbbp_1` (the flop code, whose clear, preset and scan
+mux run every branch of it). CI characterises the sample
 alone and times the wire stages and its paths with the committed whole library, because they use
 `sg13g2_buf_8`, which is outside the sample. Their ngspice side needs no Liberty.
 
@@ -363,20 +373,22 @@ anything but `SIGNOFF PASS` or `SIGNOFF OPEN`. Both include the locked
 and are never edited.
 
 The two libraries, `reports/wire_stages.md`, `reports/paths.md` and the `stage:` and `path:` rows
-of `signoff/pending` come from run full-eec06e0b5c-20261223, the main job (`bash scripts/main.sh`)
-on a clean clone of commit eec06e0. It took every transient from the cache of run
-full-f3e4c7fb1e-20261223, the main job cold on a clean clone of f3e4c7f, whose code and decks are
-the same and which started 8312 transients in 979.6 s on 8 workers, with 94.9% of them busy. That
-run wrote the rows of the new paths through `sg13g2_dfrbpq_2`, and eec06e0 added them to the
-pending list, so that the main job judges every path against its row. To renew them, run the
+of `signoff/pending` come from run full-0542892af2-20261223, the main job (`bash scripts/main.sh`)
+on a clean clone of commit 0542892. It took every transient from the cache of run
+full-7971e5fc54-20261223, the main job on a clean clone of 7971e5f, whose code and decks are the
+same. That run started 5557 transients and took 15897 from caches of earlier runs and trials of the
+same decks, in 985.6 s on 8 workers with 96.5% of them busy. It wrote the rows of the new paths
+through `sg13g2_sdfbbp_1`, and 0542892 added them to the pending list, so that the main job judges
+every path against its row. The main job judges 306 paths, and 157 miss a stage figure and are
+listed. To renew them, run the
 main job on a committed tree, copy both libraries and the two reports from `build/`, copy the
 rows with `headtail copy-rows`, and commit them together.
 
 ## Continuous integration
 
 `.ci/run` calls `scripts/test.sh`. It installs what is missing, builds, runs the unit tests, runs
-the CI plan, maps the shift register with Yosys to the sample just written and to the committed
-whole library, runs `check-pending` and `same-run`, and runs `signoff` on both configurations.
+the CI plan, maps the shift register with Yosys to the committed whole library and the scan chain to
+the sample just written and to the whole library, runs `check-pending` and `same-run`, and runs `signoff` on both configurations.
 The architecture gives CI 60 minutes on 8 cores and a budget for each stage. A clean clone of
 commit 8dfb922 with an empty HOME took 695 s in all (run ci-8dfb92205c-20261223 of the CI plan).
 
@@ -606,8 +618,9 @@ The inputs that are neither the clock nor a clear or preset pin are the free inp
 of the scan flop). A clock arc is run at the middle grid point in every side state that its `when`
 allows: each free input that changes the stored bit, with the others at every level where they let
 it. The slowest state is kept. A clear or preset arc takes every level of the clock and the free
-inputs the same way. For `sg13g2_sdfbbp_1` the six clock states lie within 0.5 ps of each other and
-the 16 states of RESET_B within 2 ps (run trial-7782b97b8e+changes-20261223, below). Every sequential deck first stores a known value with a priming
+inputs the same way. For `sg13g2_sdfbbp_1` the six clock states of CLK to Q lie within 0.51 ps of each other
+(312.68 to 313.19 ps at the middle point) and the 16 states of RESET_B to Q within 2 ps (run
+full-0542892af2-20261223). Every sequential deck first stores a known value with a priming
 clock edge, because the operating point settles `sg13g2_dfrbp_1` at Q = !D, and a point whose
 output is not at the expected level before the edge under test fails by value. The constraint
 decks load every output the flop has with the smallest load of the index, and judge Q.
@@ -724,8 +737,13 @@ the way across every interval, and a slew is added to an index wherever one miss
 table is checked against a fresh bisection at the points 0.71 of the way across every interval,
 which no pass saw, held to `constraint_unseen_pct` and `constraint_unseen_ps` of
 `spec/bounds.toml`. Without the refinement the falling `hold_rising` of D of `sg13g2_sdfbbp_1`
-missed there by 2.06 ps against 2.00 ps (D at 58 ps, CLK at 274 ps), and the check at 0.37 added
-42.5 ps to its D index.
+missed there by 2.06 ps against 2.00 ps (D at 58 ps, CLK at 274 ps, run
+trial-7782b97b8e+changes-20261223 of the uncommitted tree). In run full-0542892af2-20261223 the
+check at 0.37 added one slew on each axis to that table and to the `recovery_rising` of RESET_B,
+and every one of the 20 constraint tables of `sg13g2_sdfbbp_1` meets the bound at its 0.71 points.
+The scan flop took 7904 transients for its constraints: about 308 for a table of 16 points (134 on
+the grid, 81 for the refinement checks, 80 unseen and 13 for the fine step), 586 for each refined
+table, 114 to 136 for a pulse case, and 291 for the SET_B pulse with CLK high at the fine step.
 
 In run full-eec06e0b5c-20261223 every table of both flops meets that bound.
 
