@@ -292,16 +292,9 @@ CellDescription read_cell(const std::string& path)
                 fail_at(path, line, constraint.type + " of " + constraint.pin + " is against the clock " + cell.roles->clock);
             auto free = free_inputs(cell);
             auto async_pins = cell.roles->asynchronous();
-            if (asynchronous) {
-                if (std::find(async_pins.begin(), async_pins.end(), constraint.pin) == async_pins.end())
-                    fail_at(path, line, constraint.type + " constrains a clear or preset pin");
-                if (view["levels"] || view["cases"])
-                    fail_at(path, line, constraint.type + " takes the tie levels, not levels or cases");
-                constraint.cases.push_back({});
-                cell.constraints.push_back(constraint);
-                continue;
-            }
-            if (std::find(free.begin(), free.end(), constraint.pin) == free.end())
+            if (asynchronous && std::find(async_pins.begin(), async_pins.end(), constraint.pin) == async_pins.end())
+                fail_at(path, line, constraint.type + " constrains a clear or preset pin");
+            if (!asynchronous && std::find(free.begin(), free.end(), constraint.pin) == free.end())
                 fail_at(path, line, constraint.type + " constrains an input that is neither the clock nor a clear or preset pin");
 
             // the levels of the other free inputs in each case, by default their tie levels
@@ -319,18 +312,30 @@ CellDescription read_cell(const std::string& path)
             } else {
                 std::map<std::string, int> levels;
                 for (const std::string& pin : free)
-                    if (pin != constraint.pin && cell.roles->ties.count(pin))
+                    if (pin != constraint.pin && pin != cell.roles->data && cell.roles->ties.count(pin))
                         levels[pin] = cell.roles->ties.at(pin);
                 constraint.cases.push_back(levels);
             }
+            // a recovery or removal drives the data pin itself, so its cases give the other free inputs
+            const std::string& driven = asynchronous ? cell.roles->data : constraint.pin;
             for (const auto& levels : constraint.cases) {
                 for (const std::string& pin : free)
-                    if (pin != constraint.pin && !levels.count(pin))
+                    if (pin != driven && !levels.count(pin))
                         fail_at(path, line, constraint.type + " of " + constraint.pin + " gives no level for input " + pin);
                 for (const auto& [pin, level] : levels)
-                    if (pin == constraint.pin || std::find(free.begin(), free.end(), pin) == free.end())
+                    if (pin == driven || std::find(free.begin(), free.end(), pin) == free.end())
                         fail_at(path, line, constraint.type + " of " + constraint.pin + " gives a level for " + pin +
-                                                ", which is the pin itself, the clock or a clear or preset pin");
+                                                ", which is the pin it drives, the clock or a clear or preset pin");
+                if (asynchronous) {
+                    // the clock edge must store the bit that the pin does not force
+                    int kept = constraint.pin == cell.roles->clear ? 1 : 0;
+                    std::map<std::string, int> stored = levels;
+                    stored[driven] = kept;
+                    if (next_state_of(cell, stored) != kept)
+                        fail_at(path, line, constraint.type + " of " + constraint.pin + ": in one of its cases the data pin "
+                                                                                          "cannot store " + std::to_string(kept));
+                    continue;
+                }
                 std::map<std::string, int> low = levels, high = levels;
                 low[constraint.pin] = 0;
                 high[constraint.pin] = 1;

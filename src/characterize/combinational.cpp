@@ -476,17 +476,22 @@ std::vector<CellModel> characterize_cells(const CharacterizeSetup& setup, const 
         }
     };
 
-    // side state of every sequential arc: the slowest at the middle grid point, where it has more than one
+    // side state of every sequential arc, where it has more than one: the slowest over the middle grid
+    // point and the two slowest slews at the smallest load, by the sum of its delays there, because
+    // states that tie at the middle can part by several picoseconds at a slow input and a small load
     {
         std::vector<SpiceJob> jobs;
         std::vector<std::pair<ArcWork*, size_t>> owners;
         std::map<ArcWork*, std::vector<SideState>> clear_sides;
         std::map<ArcWork*, std::vector<ClockSide>> clock_sides;
+        std::map<ArcWork*, std::vector<double>> sums;
         for (ArcWork& work : works) {
             if (!work.arc.sequential())
                 continue;
             const CellDescription& cell = cells[work.cell];
-            Point middle{work.slews[work.slews.size() / 2], work.loads[work.loads.size() / 2]};
+            std::vector<Point> probes{{work.slews[work.slews.size() / 2], work.loads[work.loads.size() / 2]},
+                                      {work.slews[work.slews.size() - 2], work.loads.front()},
+                                      {work.slews.back(), work.loads.front()}};
             std::string name = cell.name + "/" + work.arc.related + "-" + work.arc.output + "/sides";
             try {
                 if (work.arc.type == "rising_edge") {
@@ -495,12 +500,13 @@ std::vector<CellModel> characterize_cells(const CharacterizeSetup& setup, const 
                     if (sides.size() == 1)
                         continue;
                     clock_sides[&work] = sides;
+                    sums[&work].assign(sides.size(), 0.0);
                     for (size_t n = 0; n < sides.size(); ++n) {
                         SpiceJob job;
                         job.name = name + "/" + std::to_string(n);
-                        job.deck = clock_arc_deck(setup, cell, work.arc, {middle}, setup.grid.step_limit, sides[n]);
-                        job.points = 1;
-                        job.transients = 1;
+                        job.deck = clock_arc_deck(setup, cell, work.arc, probes, setup.grid.step_limit, sides[n]);
+                        job.points = static_cast<int>(probes.size());
+                        job.transients = job.points;
                         job.keys = clock_arc_keys();
                         jobs.push_back(job);
                         owners.emplace_back(&work, n);
@@ -509,12 +515,21 @@ std::vector<CellModel> characterize_cells(const CharacterizeSetup& setup, const 
                 }
                 auto sides = clear_arc_sides(cell, work.arc);
                 work.side = sides.front();
+                if (sides.size() == 1)
+                    continue;
                 clear_sides[&work] = sides;
+                sums[&work].assign(sides.size(), 0.0);
+                std::vector<Point> points;
+                std::vector<SideState> states;
+                for (const SideState& side : sides)
+                    for (const Point& probe : probes) {
+                        points.push_back(probe);
+                        states.push_back(side);
+                    }
                 SpiceJob job;
                 job.name = name;
-                job.deck = clear_arc_deck(setup, cell, work.arc, std::vector<Point>(sides.size(), middle), sides,
-                                          setup.grid.step_limit);
-                job.points = static_cast<int>(sides.size());
+                job.deck = clear_arc_deck(setup, cell, work.arc, points, states, setup.grid.step_limit);
+                job.points = static_cast<int>(points.size());
                 job.transients = job.points;
                 job.keys = clear_arc_keys();
                 jobs.push_back(job);
@@ -525,7 +540,6 @@ std::vector<CellModel> characterize_cells(const CharacterizeSetup& setup, const 
             }
         }
         auto results = runner.run(jobs);
-        std::map<ArcWork*, std::pair<double, std::string>> slowest;
         for (size_t n = 0; n < results.size(); ++n) {
             ArcWork& work = *owners[n].first;
             CellModel& model = models[work.cell];
@@ -534,36 +548,41 @@ std::vector<CellModel> characterize_cells(const CharacterizeSetup& setup, const 
                 log << "FAILED " << jobs[n].name << ": " << results[n].error << "\n";
                 continue;
             }
-            auto& [delay_of_slowest, report] = slowest.try_emplace(&work, -1.0, std::string()).first->second;
+            bool clock = work.arc.type == "rising_edge";
             for (const TaggedPoint& tagged : results[n].points) {
                 try {
-                    bool clock = work.arc.type == "rising_edge";
                     PointResult point = clock ? clock_arc_point(tagged, setup.header, setup.vdd, jobs[n].name)
                                               : clear_arc_point(tagged, setup.header, setup.vdd, work.arc, jobs[n].name);
-                    double delay = std::max(point.delay_rise, point.delay_fall);
-                    std::string text = clock ? side_text(clock_sides[&work][owners[n].second].pin,
-                                                         clock_sides[&work][owners[n].second].levels)
-                                             : side_text("", clear_sides[&work][tagged.index]);
-                    report += (report.empty() ? " " : ", ") + text + " " + picoseconds(delay);
-                    if (delay > delay_of_slowest) {
-                        delay_of_slowest = delay;
-                        if (clock)
-                            work.clock_side = clock_sides[&work][owners[n].second];
-                        else
-                            work.side = clear_sides[&work][tagged.index];
-                    }
+                    size_t state = clock ? owners[n].second : static_cast<size_t>(tagged.index) / 3;
+                    sums[&work].at(state) += std::max(point.delay_rise, point.delay_fall);
                 } catch (const std::exception& error) {
                     model.error = error.what();
                     log << "FAILED " << error.what() << "\n";
                 }
             }
         }
-        for (auto& [work, entry] : slowest)
-            log << "sides " << cells[work->cell].name << " " << work->arc.related << "-" << work->arc.output << ":"
-                << entry.second << "; slowest "
-                << (work->arc.type == "rising_edge" ? side_text(work->clock_side.pin, work->clock_side.levels)
-                                                    : side_text("", work->side))
-                << "\n";
+        for (auto& [work, totals] : sums) {
+            if (!models[work->cell].error.empty())
+                continue;
+            bool clock = work->arc.type == "rising_edge";
+            std::string report;
+            size_t slowest = 0;
+            for (size_t n = 0; n < totals.size(); ++n) {
+                report += (n ? ", " : " ") +
+                          (clock ? side_text(clock_sides[work][n].pin, clock_sides[work][n].levels)
+                                 : side_text("", clear_sides[work][n])) +
+                          " " + picoseconds(totals[n]);
+                if (totals[n] > totals[slowest])
+                    slowest = n;
+            }
+            if (clock)
+                work->clock_side = clock_sides[work][slowest];
+            else
+                work->side = clear_sides[work][slowest];
+            log << "sides " << cells[work->cell].name << " " << work->arc.related << "-" << work->arc.output
+                << ", delays summed over three points:" << report << "; slowest "
+                << (clock ? side_text(work->clock_side.pin, work->clock_side.levels) : side_text("", work->side)) << "\n";
+        }
     }
 
     // first grid, leakage and the input pins of sequential cells

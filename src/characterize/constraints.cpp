@@ -508,14 +508,27 @@ std::vector<ConstraintSweep> constraint_sweeps(const CellDescription& cell)
             }
         } else if (recovery && is_async(constraint.pin)) {
             SweepKind kind = constraint.type == "recovery_rising" ? SweepKind::recovery : SweepKind::removal;
-            ConstraintSweep sweep{kind, constraint.pin, constraint.related, true};
-            sweep.forced = constraint.pin == roles.clear ? 0 : 1;
-            if (stored(tie_levels(sweep.forced ? 0 : 1), roles.data, sweep.forced ? 0 : 1) != 1 - sweep.forced)
-                fail_at(cell.path, 0, "the data pin of " + cell.name + " cannot store the bit that " + constraint.pin +
-                                          " does not force at the tie levels");
-            sweep.old_bit = sweep.forced;
-            sweep.new_bit = kind == SweepKind::recovery ? 1 - sweep.forced : sweep.forced;
-            sweeps.push_back(sweep);
+            std::vector<std::map<std::string, int>> cases = constraint.cases;
+            if (cases.empty())
+                cases.push_back({});
+            for (const auto& levels : cases) {
+                ConstraintSweep sweep{kind, constraint.pin, constraint.related, true};
+                sweep.forced = constraint.pin == roles.clear ? 0 : 1;
+                std::map<std::string, int> all = tie_levels(0);
+                for (const auto& [pin, level] : levels)
+                    all[pin] = level;
+                if (stored(all, roles.data, 1 - sweep.forced) != 1 - sweep.forced)
+                    fail_at(cell.path, 0, "the data pin of " + cell.name + " cannot store the bit that " + constraint.pin +
+                                              " does not force");
+                if (cases.size() > 1) {
+                    sweep.levels = levels;
+                    for (const auto& [pin, level] : levels)
+                        sweep.case_name += (sweep.case_name.empty() ? "" : " ") + pin + "=" + std::to_string(level);
+                }
+                sweep.old_bit = sweep.forced;
+                sweep.new_bit = kind == SweepKind::recovery ? 1 - sweep.forced : sweep.forced;
+                sweeps.push_back(sweep);
+            }
         } else {
             fail_at(cell.path, 0, "no stimulus for " + constraint.type + " of pin " + constraint.pin);
         }
