@@ -272,7 +272,7 @@ allow on the longest CI path (10.2 ps in the launch stage, 8.6 ps in the driver 
 setup table and 1.9 ps for the table's change over the capture-pin slew bound). Every run takes
 that sum again from OpenSTA's figures on its own Liberty, for each capture flop on its wired path
 with the latest arrival, prints it (`slack bound of ...`) and gives it in `reports/paths.md`. In
-run full-0542892af2-20261223 the longest paths are launched by `sg13g2_sdfbbp_1`, whose CLK to Q is
+run full-206db88c68-20261223 the longest paths are launched by `sg13g2_sdfbbp_1`, whose CLK to Q is
 299.7 ps, and the sum is 31.90 ps into `sg13g2_dfrbp_1`, 32.00 ps into `sg13g2_dfrbpq_2` and
 32.42 ps into `sg13g2_sdfbbp_1` (14.98 ps for the launch stage, 7.52 for the driver stage, 7.84 for
 the setup time of 156.9 ps and 0.385 ps per ps over 5.39 ps of capture-pin slew, 2.07 ps). So a
@@ -373,8 +373,8 @@ anything but `SIGNOFF PASS` or `SIGNOFF OPEN`. Both include the locked
 and are never edited.
 
 The two libraries, `reports/wire_stages.md`, `reports/paths.md` and the `stage:` and `path:` rows
-of `signoff/pending` come from run full-0542892af2-20261223, the main job (`bash scripts/main.sh`)
-on a clean clone of commit 0542892. It took every transient from the cache of run
+of `signoff/pending` come from run full-206db88c68-20261223, the main job (`bash scripts/main.sh`)
+on a clean clone of commit 206db88. It took most transients from the cache of run
 full-7971e5fc54-20261223, the main job on a clean clone of 7971e5f, whose code and decks are the
 same. That run started 5557 transients and took 15897 from caches of earlier runs and trials of the
 same decks, in 985.6 s on 8 workers with 96.5% of them busy. It wrote the rows of the new paths
@@ -624,7 +624,7 @@ point (113.02 against 113.25 ps), and `signoff` found the slew of the CLK high s
 above the table of the CLK low state at 160 ps and 0.5 fF in the CI run of commit ac7c019, which
 chose by the middle point alone. For `sg13g2_sdfbbp_1` the six clock states of CLK to Q lie within 0.51 ps of each other
 (312.68 to 313.19 ps at the middle point) and the 16 states of RESET_B to Q within 2 ps (run
-full-0542892af2-20261223). Every sequential deck first stores a known value with a priming
+full-206db88c68-20261223). Every sequential deck first stores a known value with a priming
 clock edge, because the operating point settles `sg13g2_dfrbp_1` at Q = !D, and a point whose
 output is not at the expected level before the edge under test fails by value. The constraint
 decks load every output the flop has with the smallest load of the index, and judge Q.
@@ -746,7 +746,7 @@ table is checked against a fresh bisection at the points 0.71 of the way across 
 which no pass saw, held to `constraint_unseen_pct` and `constraint_unseen_ps` of
 `spec/bounds.toml`. Without the refinement the falling `hold_rising` of D of `sg13g2_sdfbbp_1`
 missed there by 2.06 ps against 2.00 ps (D at 58 ps, CLK at 274 ps, run
-trial-7782b97b8e+changes-20261223 of the uncommitted tree). In run full-0542892af2-20261223 the
+trial-7782b97b8e+changes-20261223 of the uncommitted tree). In run full-206db88c68-20261223 the
 check at 0.37 added one slew on each axis to that table and to the `recovery_rising` of RESET_B,
 and every one of the 20 constraint tables of `sg13g2_sdfbbp_1` meets the bound at its 0.71 points.
 The scan flop took 7904 transients for its constraints: about 308 for a table of 16 points (134 on
