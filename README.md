@@ -374,11 +374,11 @@ and are never edited.
 
 The two libraries, `reports/wire_stages.md`, `reports/paths.md` and the `stage:` and `path:` rows
 of `signoff/pending` come from run full-206db88c68-20261223, the main job (`bash scripts/main.sh`)
-on a clean clone of commit 206db88. It took most transients from the cache of run
-full-7971e5fc54-20261223, the main job on a clean clone of 7971e5f, whose code and decks are the
-same. That run started 5557 transients and took 15897 from caches of earlier runs and trials of the
-same decks, in 985.6 s on 8 workers with 96.5% of them busy. It wrote the rows of the new paths
-through `sg13g2_sdfbbp_1`, and 0542892 added them to the pending list, so that the main job judges
+on a clean clone of commit 206db88, which took its transients from the caches of run
+full-7971e5fc54-20261223 (the main job on a clean clone of 7971e5f, 5557 transients started in
+985.6 s on 8 workers, 96.5% busy) and of trial runs of the uncommitted tree. Run
+full-7971e5fc54-20261223 wrote the rows of the new paths through `sg13g2_sdfbbp_1`, and 0542892
+added them to the pending list, so that the main job judges
 every path against its row. The main job judges 306 paths, and 157 miss a stage figure and are
 listed. To renew them, run the
 main job on a committed tree, copy both libraries and the two reports from `build/`, copy the
@@ -749,9 +749,10 @@ missed there by 2.06 ps against 2.00 ps (D at 58 ps, CLK at 274 ps, run
 trial-7782b97b8e+changes-20261223 of the uncommitted tree). In run full-206db88c68-20261223 the
 check at 0.37 added one slew on each axis to that table and to the `recovery_rising` of RESET_B,
 and every one of the 20 constraint tables of `sg13g2_sdfbbp_1` meets the bound at its 0.71 points.
-The scan flop took 7904 transients for its constraints: about 308 for a table of 16 points (134 on
-the grid, 81 for the refinement checks, 80 unseen and 13 for the fine step), 586 for each refined
-table, 114 to 136 for a pulse case, and 291 for the SET_B pulse with CLK high at the fine step.
+The scan flop took 9437 transients for its constraints (recovery and removal in two cases each): about
+308 for a table of 16 points (134 on the grid, 81 for the refinement checks, 80 unseen and 13 for the
+fine step), 114 to 136 for a pulse case, and 291 for the SET_B pulse with CLK high at the fine step
+(counts of run full-0542892af2-20261223, before the cases of recovery and removal).
 
 In run full-eec06e0b5c-20261223 every table of both flops meets that bound.
 
