@@ -125,8 +125,9 @@ int step_limits(int argc, char** argv)
                      {plan.grid.load_first});
     SpiceRunner runner(kit, values["build"].as<std::string>(), values["jobs"].as<int>());
     auto moves = measure_step_limits(setup, cell, limits, runner);
-    std::printf("%s at %s, each point bisected to %.3f ps, moves against the %.1f ps step:\n", name.c_str(),
-                setup.corner.name.c_str(), bracket_width() / 16384 * 1e12, plan.grid.fine_step * 1e12);
+    std::printf("%s at %s, each point bisected to 1/16384 of its window (%.3f ps, %.3f ps for a removal), moves "
+                "against the %.1f ps step:\n", name.c_str(), setup.corner.name.c_str(), bracket_width() / 16384 * 1e12,
+                bracket_width(SweepKind::removal) / 16384 * 1e12, plan.grid.fine_step * 1e12);
     for (const StepLimitMove& move : moves)
         std::printf("  %-34s at %5.1f ps: %8.3f ps at 1 ps, %+7.3f ps at %.1f ps%s\n", move.sweep.c_str(),
                     move.slew * 1e12, move.fine * 1e12, move.move() * 1e12, move.limit * 1e12,

@@ -485,6 +485,7 @@ std::vector<CellModel> characterize_cells(const CharacterizeSetup& setup, const 
         std::map<ArcWork*, std::vector<SideState>> clear_sides;
         std::map<ArcWork*, std::vector<ClockSide>> clock_sides;
         std::map<ArcWork*, std::vector<double>> sums;
+        constexpr size_t probe_count = 3;   // points run in each side state, below
         for (ArcWork& work : works) {
             if (!work.arc.sequential())
                 continue;
@@ -492,6 +493,7 @@ std::vector<CellModel> characterize_cells(const CharacterizeSetup& setup, const 
             std::vector<Point> probes{{work.slews[work.slews.size() / 2], work.loads[work.loads.size() / 2]},
                                       {work.slews[work.slews.size() - 2], work.loads.front()},
                                       {work.slews.back(), work.loads.front()}};
+            static_assert(probe_count == 3, "three probes for each side state");
             std::string name = cell.name + "/" + work.arc.related + "-" + work.arc.output + "/sides";
             try {
                 if (work.arc.type == "rising_edge") {
@@ -553,7 +555,7 @@ std::vector<CellModel> characterize_cells(const CharacterizeSetup& setup, const 
                 try {
                     PointResult point = clock ? clock_arc_point(tagged, setup.header, setup.vdd, jobs[n].name)
                                               : clear_arc_point(tagged, setup.header, setup.vdd, work.arc, jobs[n].name);
-                    size_t state = clock ? owners[n].second : static_cast<size_t>(tagged.index) / 3;
+                    size_t state = clock ? owners[n].second : static_cast<size_t>(tagged.index) / probe_count;
                     sums[&work].at(state) += std::max(point.delay_rise, point.delay_fall);
                 } catch (const std::exception& error) {
                     model.error = error.what();

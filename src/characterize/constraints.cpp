@@ -489,11 +489,8 @@ std::vector<ConstraintSweep> constraint_sweeps(const CellDescription& cell)
             SweepKind kind = constraint.type == "setup_rising" ? SweepKind::setup : SweepKind::hold;
             for (const auto& levels : constraint.cases) {
                 // the sweep names its levels where they are not the tie levels of the data pin's own case
-                std::string case_name;
-                if (constraint.cases.size() > 1 || constraint.pin != roles.data) {
-                    for (const auto& [pin, level] : levels)
-                        case_name += (case_name.empty() ? "" : " ") + pin + "=" + std::to_string(level);
-                }
+                std::string case_name =
+                    constraint.cases.size() > 1 || constraint.pin != roles.data ? levels_text(levels) : "";
                 for (bool rise : {true, false}) {
                     ConstraintSweep sweep{kind, constraint.pin, constraint.related, rise};
                     sweep.levels = levels;
@@ -522,8 +519,7 @@ std::vector<ConstraintSweep> constraint_sweeps(const CellDescription& cell)
                                               " does not force");
                 if (cases.size() > 1) {
                     sweep.levels = levels;
-                    for (const auto& [pin, level] : levels)
-                        sweep.case_name += (sweep.case_name.empty() ? "" : " ") + pin + "=" + std::to_string(level);
+                    sweep.case_name = levels_text(levels);
                 }
                 sweep.old_bit = sweep.forced;
                 sweep.new_bit = kind == SweepKind::recovery ? 1 - sweep.forced : sweep.forced;

@@ -136,10 +136,10 @@ ClockSide default_clock_side(const CellDescription& cell)
 
 std::string side_text(const std::string& pin, const std::map<std::string, int>& levels)
 {
-    std::string text = pin.empty() ? "" : pin + " launching";
-    for (const auto& [name, level] : levels)
-        text += (text.empty() ? "" : " ") + name + "=" + std::to_string(level);
-    return text;
+    std::string text = levels_text(levels);
+    if (pin.empty())
+        return text;
+    return pin + " launching" + (text.empty() ? "" : " " + text);
 }
 
 std::vector<ClockSide> clock_arc_sides(const CellDescription& cell, const CellArc& arc)

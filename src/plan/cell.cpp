@@ -97,6 +97,14 @@ int forced_state(const CellDescription& cell, const std::map<std::string, int>& 
     return clear ? 0 : (preset ? 1 : -1);
 }
 
+std::string levels_text(const std::map<std::string, int>& levels)
+{
+    std::string text;
+    for (const auto& [pin, level] : levels)
+        text += (text.empty() ? "" : " ") + pin + "=" + std::to_string(level);
+    return text;
+}
+
 int output_level(const CellDescription& cell, const std::string& output, int stored, bool both_active)
 {
     const std::string& function = cell.pin(output).function;

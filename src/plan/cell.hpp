@@ -110,6 +110,8 @@ int next_state_of(const CellDescription& cell, const std::map<std::string, int>&
 // The stored bit that active asynchronous pins force under levels that give every asynchronous pin,
 // or -1 where none is active
 int forced_state(const CellDescription& cell, const std::map<std::string, int>& levels);
+// Pin levels as text, for example "D=0 SCE=1"
+std::string levels_text(const std::map<std::string, int>& levels);
 // Level of an output for a stored bit, and where clear and preset are both active, for the ff group's
 // clear_preset_var1 and clear_preset_var2
 int output_level(const CellDescription& cell, const std::string& output, int stored, bool both_active);

@@ -621,7 +621,7 @@ arc takes every level of the clock and the free inputs the same way. Each state 
 middle grid point and at the two slowest slews with the smallest load, and the state with the
 largest sum of delays there is kept. The states of SET_B to Q_N of the scan flop tie at the middle
 point (113.02 against 113.25 ps), and `signoff` found the slew of the CLK high state 2.4 ps (10.7%)
-above the table of the CLK low state at 160 ps and 0.5 fF in the CI run of commit ac7c019, which
+above the table of the CLK low state at 160 ps and 0.5 fF in run ci-ac7c0197b9-20261223 (CI on a clean clone of commit ac7c019), which
 chose by the middle point alone. For `sg13g2_sdfbbp_1` the six clock states of CLK to Q lie within 0.51 ps of each other
 (312.68 to 313.19 ps at the middle point) and the 16 states of RESET_B to Q within 2 ps (run
 full-206db88c68-20261223). Every sequential deck first stores a known value with a priming
@@ -698,8 +698,8 @@ so a reference with 2 ns of setup changes D exactly 1 ns after the priming edge.
 removal, RESET_B holds Q at 0 from the start, and SET_B holds it at 1 with D at 0. The recovery
 and removal of the scan flop are each measured through both sides of the scan mux (SCE low, and SCE
 high with SCD at D's level), because `signoff` found the SET_B removal with SCE high 8.2 ps longer
-than the table of SCE low (62.08 against 53.89 ps at CLK 80 ps and SET_B 5 ps) in the CI run of
-commit ac7c019. A setup or
+than the table of SCE low (62.08 against 53.89 ps at CLK 80 ps and SET_B 5 ps) in run
+ci-ac7c0197b9-20261223 (CI on a clean clone of commit ac7c019). A setup or
 hold of a free input is measured in each of its cases, a level for every other free input, and the
 table takes the larger answer at each point. D of `sg13g2_sdfbbp_1` takes the tie levels (SCE and
 SCD low), SCD takes SCE high and D low, and SCE takes D and SCD apart in both orders, so that it
