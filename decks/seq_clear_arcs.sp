@@ -16,13 +16,15 @@
 * priming edge by its 50% point, the inputs to their side levels 1 ns later, the pin under test
 * 3 ns after the edge
 .param t1={{t1}}
-.param tp={t1+cr/2} td1={tp+1n} tc={tp+3n}
+.param tp={t1+cr/2} td1={tp+1n} tc={tp+3n} tstart={tc-tr/2}
 
 * supplies and stimulus
 vvdd vdd 0 {vdd}
 vvss vss 0 0
 vclk clk 0 pwl(0 0 {tp-cr/2} 0 {tp+cr/2} {vdd} {tp+cr/2+high} {vdd} {tp+1.5*cr+high} {clkside})
-{{side_sources}}vclr clr 0 pwl(0 {vdd} {tc-tr/2} {vdd} {tc+tr/2} 0)
+{{side_sources}}* the pin under test falls from tstart along {{edge_name}}, stretched to the point's slew
+vclr clr 0 pwl(0 {vdd}
++ {{clear_edge}})
 {{tie_sources}}
 
 * cell and load

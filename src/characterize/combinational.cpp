@@ -704,7 +704,9 @@ std::vector<CellModel> characterize_cells(const CharacterizeSetup& setup, const 
         ArcModel arc;
         arc.arc = work.arc;
         arc.refinements = work.refinements;
-        arc.shaped_input = !work.arc.sequential() && !setup.input_edge.ramp();
+        // the clear and preset pins take the input edge too, as signoff drives every pin with it;
+        // the clock keeps a ramp, because the paths clock the flops from an ideal ramp
+        arc.shaped_input = work.arc.type != "rising_edge" && !setup.input_edge.ramp();
         arc.cell_rise = table_of(work, &PointResult::delay_rise);
         arc.cell_fall = table_of(work, &PointResult::delay_fall);
         arc.rise_transition = table_of(work, &PointResult::transition_rise);

@@ -1,5 +1,6 @@
 #include "characterize/sequential.hpp"
 
+#include "characterize/driver_shape.hpp"
 #include "characterize/pin_capacitance.hpp"
 #include "kit/error.hpp"
 #include "kit/spice_ports.hpp"
@@ -350,6 +351,8 @@ std::string clear_arc_deck(const CharacterizeSetup& setup, const CellDescription
         {"first_slew", spice_number(slews.front())},
         {"first_load", spice_number(loads.front())},
         {"first_clock", spice_number(clocks.front())},
+        {"edge_name", setup.input_edge.source},
+        {"clear_edge", shape_points(setup.input_edge, header, "tstart", false)},
         {"side_params", params},
         {"side_sources", sources},
         {"side_vectors", vectors},
