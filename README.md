@@ -272,7 +272,7 @@ allow on the longest CI path (10.2 ps in the launch stage, 8.6 ps in the driver 
 setup table and 1.9 ps for the table's change over the capture-pin slew bound). Every run takes
 that sum again from OpenSTA's figures on its own Liberty, for each capture flop on its wired path
 with the latest arrival, prints it (`slack bound of ...`) and gives it in `reports/paths.md`. In
-run full-206db88c68-20261223 the longest paths are launched by `sg13g2_sdfbbp_1`, whose CLK to Q is
+run full-50fa8c8a33-20261223 the longest paths are launched by `sg13g2_sdfbbp_1`, whose CLK to Q is
 299.7 ps, and the sum is 31.90 ps into `sg13g2_dfrbp_1`, 32.00 ps into `sg13g2_dfrbpq_2` and
 32.42 ps into `sg13g2_sdfbbp_1` (14.98 ps for the launch stage, 7.52 for the driver stage, 7.84 for
 the setup time of 156.9 ps and 0.385 ps per ps over 5.39 ps of capture-pin slew, 2.07 ps). So a
@@ -373,12 +373,14 @@ anything but `SIGNOFF PASS` or `SIGNOFF OPEN`. Both include the locked
 and are never edited.
 
 The two libraries, `reports/wire_stages.md`, `reports/paths.md` and the `stage:` and `path:` rows
-of `signoff/pending` come from run full-206db88c68-20261223, the main job (`bash scripts/main.sh`)
-on a clean clone of commit 206db88, which took its transients from the caches of run
-full-7971e5fc54-20261223 (the main job on a clean clone of 7971e5f, 5557 transients started in
-985.6 s on 8 workers, 96.5% busy) and of trial runs of the uncommitted tree. Run
-full-7971e5fc54-20261223 wrote the rows of the new paths through `sg13g2_sdfbbp_1`, and 0542892
-added them to the pending list, so that the main job judges
+of `signoff/pending` come from run full-50fa8c8a33-20261223, the main job (`bash scripts/main.sh`)
+on a clean clone of commit 50fa8c8. It simulated the clear and preset arcs again (1589.6 s of CPU,
+246.4 s wall), because they
+now take the input edge, and took every other transient from the cache of run
+full-206db88c68-20261223 of commit 206db88, which took its own from runs and trials of the same
+decks. Run full-7971e5fc54-20261223 (the main job on a clean clone of 7971e5f, 5557 transients
+started in 985.6 s on 8 workers, 96.5% busy) wrote the rows of the new paths through
+`sg13g2_sdfbbp_1`, and 0542892 added them to the pending list, so that the main job judges
 every path against its row. The main job judges 306 paths, and 157 miss a stage figure and are
 listed. To renew them, run the
 main job on a committed tree, copy both libraries and the two reports from `build/`, copy the
@@ -489,8 +491,11 @@ times:
       mean    0.0000 0.0860 0.1853 0.3144 0.4209 0.5148 0.6827 0.8396 0.9943 1.1518 1.3188 1.5148 ...
 
 The Liberty holds it as the `normalized_driver_waveform` named `input_edge` over the slew index,
-and the buffers' A pins name it in `driver_waveform_rise` and `driver_waveform_fall`. The flop's
-pins are characterised with ramps, because the paths' clock is an ideal ramp. `signoff/headtail.toml`
+and the buffers' A pins name it in `driver_waveform_rise` and `driver_waveform_fall`. So do the
+flops' clear and preset pins, whose arcs are characterised with it too, because `signoff` drives
+every pin with `[models] waveform`. With a ramp, the table of SET_B to Q_N of `sg13g2_sdfbbp_1` fell
+2.5 ps (11.4%) below `signoff`'s ngspice at 160 ps and 0.5 fF in run ci-2dd63b9641-20261223. The
+flops' clock and data pins are characterised with ramps, because the paths' clock is an ideal ramp. `signoff/headtail.toml`
 and `signoff/library.toml` give `signoff` the same points as `[models] waveform`, and a unit test
 checks both against a fresh run of the deck. OpenSTA 3.1.0 reads the group without a warning and warns on a malformed row, but
 none of its five delay calculators uses it, so the shape reaches OpenSTA through the tables alone.
@@ -620,11 +625,14 @@ that changes the stored bit, with the others at every level where they let it. A
 arc takes every level of the clock and the free inputs the same way. Each state is run at the
 middle grid point and at the two slowest slews with the smallest load, and the state with the
 largest sum of delays there is kept. The states of SET_B to Q_N of the scan flop tie at the middle
-point (113.02 against 113.25 ps), and `signoff` found the slew of the CLK high state 2.4 ps (10.7%)
-above the table of the CLK low state at 160 ps and 0.5 fF in run ci-ac7c0197b9-20261223 (CI on a clean clone of commit ac7c019), which
-chose by the middle point alone. For `sg13g2_sdfbbp_1` the six clock states of CLK to Q lie within 0.51 ps of each other
+point (113.02 against 113.25 ps). `signoff` found that arc's slew at 160 ps and 0.5 fF 2.4 ps above
+the table in run ci-ac7c0197b9-20261223, when the states were chosen at the middle point alone, and
+still 2.5 ps above it in run ci-2dd63b9641-20261223, with the three points and the CLK high state
+that `signoff` named. With SET_B driven by the input edge instead of a ramp (see Input edge), all 173
+arcs items of the whole library of run full-50fa8c8a33-20261223 passed in a `signoff run
+signoff/library.toml --only arcs,liberty,logic,reference`. For `sg13g2_sdfbbp_1` the six clock states of CLK to Q lie within 0.51 ps of each other
 (312.68 to 313.19 ps at the middle point) and the 16 states of RESET_B to Q within 2 ps (run
-full-206db88c68-20261223). Every sequential deck first stores a known value with a priming
+full-0542892af2-20261223, whose log gives each state at the middle point). Every sequential deck first stores a known value with a priming
 clock edge, because the operating point settles `sg13g2_dfrbp_1` at Q = !D, and a point whose
 output is not at the expected level before the edge under test fails by value. The constraint
 decks load every output the flop has with the smallest load of the index, and judge Q.
@@ -632,7 +640,7 @@ decks load every output the flop has with the smallest load of the index, and ju
 | deck | what it measures |
 |---|---|
 | `decks/seq_clock_arcs.sp` | `rising_edge` arcs CLK to Q and CLK to Q_N. D changes 1 ns after the priming edge and the first launch follows 2 ns later, then D returns and a second launch moves the output back, so one transient gives both edges. |
-| `decks/seq_clear_arcs.sp` | the `clear` and `preset` arcs from an asynchronous pin, from the stored bit that the pin moves away from (a 1 for RESET_B, a 0 for SET_B), in the slowest side state |
+| `decks/seq_clear_arcs.sp` | the `clear` and `preset` arcs from an asynchronous pin, from the stored bit that the pin moves away from (a 1 for RESET_B, a 0 for SET_B), in the slowest side state, the pin driven by the input edge (below) |
 | `decks/seq_states.sp` | leakage of the states that the description lists (12 for `sg13g2_dfrbp_1`, 19 for `sg13g2_sdfbbp_1`, one of them with SET_B and RESET_B both low), each settled for 400 us because a flop's static current still falls for hundreds of microseconds after an edge, and pin capacitance at every slew of the first grid with the energy of edges that move no output, one state for each input |
 | `decks/constraint.sp` | setup, hold, recovery, removal and minimum pulse width, below |
 
@@ -746,7 +754,7 @@ table is checked against a fresh bisection at the points 0.71 of the way across 
 which no pass saw, held to `constraint_unseen_pct` and `constraint_unseen_ps` of
 `spec/bounds.toml`. Without the refinement the falling `hold_rising` of D of `sg13g2_sdfbbp_1`
 missed there by 2.06 ps against 2.00 ps (D at 58 ps, CLK at 274 ps, run
-trial-7782b97b8e+changes-20261223 of the uncommitted tree). In run full-206db88c68-20261223 the
+trial-7782b97b8e+changes-20261223 of the uncommitted tree). In run full-50fa8c8a33-20261223 the
 check at 0.37 added one slew on each axis to that table and to the `recovery_rising` of RESET_B,
 and every one of the 20 constraint tables of `sg13g2_sdfbbp_1` meets the bound at its 0.71 points.
 The scan flop took 9437 transients for its constraints (recovery and removal in two cases each): about
