@@ -3,7 +3,7 @@
 set -euo pipefail
 
 packages=(build-essential cmake git rsync pkg-config libeigen3-dev libboost-dev libboost-program-options-dev
-          libtomlplusplus-dev nlohmann-json3-dev libgtest-dev libssl-dev gnuplot-nox)
+          libtomlplusplus-dev nlohmann-json3-dev libgtest-dev libssl-dev gnuplot-nox ccache)
 missing=()
 for package in "${packages[@]}"; do
   dpkg-query -W -f='${Status}' "$package" 2>/dev/null | grep -q "install ok installed" || missing+=("$package")

@@ -17,6 +17,7 @@
 #include "report/histogram.hpp"
 #include "report/listing.hpp"
 #include "report/pending.hpp"
+#include "report/provenance.hpp"
 #include "report/same_run.hpp"
 #include "spice/runner.hpp"
 #include "stage/flow.hpp"
@@ -49,7 +50,7 @@ int copy_rows(const std::string& kind, const std::string& rows, const std::strin
 }
 
 // The committed Liberty files and reports, and the path rows of paths outside the plan, name one run
-// of a committed tree.
+// of a committed tree, whose libraries carry the input digest of the commit under test.
 int check_runs(const std::string& plan_path)
 {
     Plan plan = read_plan(plan_path);
@@ -73,6 +74,12 @@ int check_runs(const std::string& plan_path)
             rows.push_back(row);
 
     SameRunCheck check = check_same_run(files, rows, plan.pending);
+    std::vector<std::pair<std::string, std::string>> libraries;
+    for (const auto& file : files)
+        if (fs::path(file.first).extension() == ".lib")
+            libraries.push_back(file);
+    for (const std::string& failure : check_provenance(libraries, "."))
+        check.failures.push_back(failure);
     if (!check.passes()) {
         std::cout << "same-run check failed:\n";
         for (const std::string& failure : check.failures)
@@ -80,7 +87,8 @@ int check_runs(const std::string& plan_path)
         return 1;
     }
     std::cout << "same-run check: " << files.size() << " committed files and " << rows.size()
-              << " path rows outside " << plan_path << " name run " << check.run << " -> ok\n";
+              << " path rows outside " << plan_path << " name run " << check.run << ", and the " << libraries.size()
+              << " libraries carry the input digest of the commit under test -> ok\n";
     return 0;
 }
 
@@ -188,7 +196,8 @@ std::string usage()
            "  check-pending FILE                list the pending rows of FILE, fail if an accuracy row is pending\n"
            "  same-run PLAN                     check that the Liberty files under liberty/, the reports under\n"
            "                                    reports/ and the path rows of paths outside PLAN all name one\n"
-           "                                    run of a committed tree\n"
+           "                                    run of a committed tree, and that the libraries carry the digest\n"
+           "                                    of the inputs of the commit under test\n"
            "  copy-rows KIND ROWS PENDING       replace the KIND: rows of the pending list PENDING by those of the\n"
            "                                    file ROWS that a run wrote (KIND is stage or path)\n"
            "  step-limits PLAN --cell CELL --limits PS...\n"

@@ -12,12 +12,14 @@
 #include "kit/error.hpp"
 #include "kit/kit.hpp"
 #include "kit/liberty_header.hpp"
+#include "kit/process.hpp"
 #include "liberty/cells.hpp"
 #include "liberty/writer.hpp"
 #include "path/flow.hpp"
 #include "plan/plan.hpp"
 #include "report/bounds.hpp"
 #include "report/histogram.hpp"
+#include "report/provenance.hpp"
 #include "spice/runner.hpp"
 #include "stage/flow.hpp"
 #include "stage/stage.hpp"
@@ -44,21 +46,6 @@ namespace fs = std::filesystem;
 
 namespace {
 
-std::string command_output(const std::string& command)
-{
-    std::string out;
-    FILE* pipe = ::popen(command.c_str(), "r");
-    if (pipe == nullptr)
-        return out;
-    char buffer[256];
-    while (std::fgets(buffer, sizeof buffer, pipe))
-        out += buffer;
-    ::pclose(pipe);
-    while (!out.empty() && (out.back() == '\n' || out.back() == '\r'))
-        out.pop_back();
-    return out;
-}
-
 // CPU time of the child processes that have ended, ngspice above all
 double children_seconds()
 {
@@ -74,6 +61,40 @@ std::string busy_text(const std::string& what, double wall, double cpu, int work
     std::snprintf(line, sizeof line, "%s: %.1f s wall, %.1f s CPU in child processes, %.1f%% of %d workers busy\n",
                   what.c_str(), wall, cpu, 100 * cpu / (wall * workers), workers);
     return line;
+}
+
+// The digest of the inputs, where every input is committed
+std::optional<InputDigest> run_inputs()
+{
+    try {
+        if (changed_inputs(".").empty())
+            return commit_digest(".");
+    } catch (const Error&) {
+    }
+    return std::nullopt;
+}
+
+// CPU seconds and wall span of each part, and the rest of the process with its children, for the
+// budget lines of CI
+std::string cpu_text(const std::string& run, double wall)
+{
+    rusage self{};
+    ::getrusage(RUSAGE_SELF, &self);
+    double total = children_seconds() + self.ru_utime.tv_sec + self.ru_stime.tv_sec +
+                   1e-6 * (self.ru_utime.tv_usec + self.ru_stime.tv_usec);
+    std::ostringstream out;
+    out << "# CPU by part of run " << run << ": part, CPU seconds, wall seconds from its first to its last work\n";
+    char line[200];
+    double charged = 0;
+    for (const auto& [part, charge] : cpu_by_part()) {
+        std::snprintf(line, sizeof line, "cpu %s %.1f %.1f\n", part.c_str(), charge.seconds, charge.last - charge.first);
+        out << line;
+        charged += charge.seconds;
+    }
+    std::snprintf(line, sizeof line, "cpu rest %.1f %.1f\ncpu whole %.1f %.1f\n", std::max(0.0, total - charged), wall,
+                  total, wall);
+    out << line;
+    return out.str();
 }
 
 // Logs of the parts, each printed in one piece
@@ -179,10 +200,11 @@ std::vector<CellModel> sample_of(const std::vector<CellModel>& models, const std
 
 std::string run_name(const std::string& plan)
 {
-    std::string commit = command_output("git rev-parse --short=10 HEAD 2>/dev/null");
+    ProgramOutput head = program_output({"git", "rev-parse", "--short=10", "HEAD"}, ".");
+    std::string commit = head.status == 0 ? head.out : "";
     if (commit.empty())
         commit = "uncommitted";
-    else if (!command_output("git status --porcelain --untracked-files=no 2>/dev/null").empty())
+    else if (!program_output({"git", "status", "--porcelain", "--untracked-files=no"}, ".").out.empty())
         commit += "+changes";
     std::time_t now = std::time(nullptr);
     char date[16];
@@ -275,6 +297,7 @@ int run_plan(const std::string& plan_path, int jobs, const std::string& build, M
         std::shared_future<EdgeShape> edge;
         if (characterise || stages_wanted)
             edge = std::async(std::launch::async, [&] {
+                       CpuPart part(characterise ? "characterisation" : "stages");
                        std::ostringstream log;
                        EdgeShape shape = measure_input_edge(setup, plan.input_edge, runner, log);
                        printer.print(log.str());
@@ -284,6 +307,7 @@ int run_plan(const std::string& plan_path, int jobs, const std::string& build, M
         auto stage_part = std::async(std::launch::async, [&]() -> bool {
             if (!stages_wanted)
                 return false;
+            CpuPart part("stages");
             CharacterizeSetup shaped = setup;
             shaped.input_edge = edge.get();
             StageSimulation simulation = simulate_stages(shaped, plan, plan_stages(plan.stages, families), runner);
@@ -304,6 +328,7 @@ int run_plan(const std::string& plan_path, int jobs, const std::string& build, M
         auto path_part = std::async(std::launch::async, [&]() -> bool {
             if (!paths_wanted)
                 return false;
+            CpuPart part("paths");
             PathSimulation simulation = simulate_paths(setup, plan, families, cells, runner);
             TimingLibrary library = timing.get();
             std::ostringstream log;
@@ -324,7 +349,9 @@ int run_plan(const std::string& plan_path, int jobs, const std::string& build, M
         std::exception_ptr thrown;
         if (characterise) {
             try {
+                CpuPart part("characterisation");
                 auto arcs = std::async(std::launch::async, [&] {
+                    CpuPart part("characterisation");
                     CharacterizeSetup shaped = setup;
                     shaped.input_edge = edge.get();
                     std::ostringstream log;
@@ -337,6 +364,7 @@ int run_plan(const std::string& plan_path, int jobs, const std::string& build, M
                     if (!cell.sequential())
                         continue;
                     constraints.emplace_back(cell.name, std::async(std::launch::async, [&setup, &runner, &printer, &cell] {
+                                                 CpuPart part("characterisation");
                                                  std::ostringstream log;
                                                  auto models = characterize_constraints(setup, cell, runner, log);
                                                  printer.print(log.str());
@@ -370,7 +398,7 @@ int run_plan(const std::string& plan_path, int jobs, const std::string& build, M
                     if (written_here)
                         timing_promise.set_value({});
                 } else {
-                    LibraryInfo info{"headtail_" + corner.name, command, run, {}};
+                    LibraryInfo info{"headtail_" + corner.name, command, run, {}, run_inputs()};
                     if (!edge.get().ramp())
                         info.driver_waveform = stretched_shape(edge.get(), slews, setup.header);
                     std::string sample_path = sample_library_path(build, corner.name);
@@ -413,6 +441,8 @@ int run_plan(const std::string& plan_path, int jobs, const std::string& build, M
                 counts.transients_started, counts.transients_cached, counts.transients_not_started,
                 counts.decks_started, counts.decks_cached, counts.decks_not_started, counts.decks_failed);
     std::cout << busy_text("whole run", seconds_since_start(), children_seconds(), runner.workers());
+    std::cout << cpu_text(run, seconds_since_start());
+    write_atomically(build + "/report/" + plan.name + "/cpu.txt", cpu_text(run, seconds_since_start()));
     std::printf("wall time %.1f s\n", seconds_since_start());
     return failed ? 1 : 0;
 }

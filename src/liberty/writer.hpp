@@ -3,6 +3,9 @@
 
 #include "kit/liberty_header.hpp"
 #include "liberty/model.hpp"
+#include "report/provenance.hpp"
+
+#include <optional>
 
 #include <string>
 #include <vector>
@@ -16,6 +19,7 @@ struct LibraryInfo {
     // input edge of the arcs with a shaped input, in seconds against slew and share of the swing,
     // empty where every input was a ramp
     Table2D driver_waveform;
+    std::optional<InputDigest> inputs;   // none where the run's inputs held uncommitted changes
 };
 
 // Name of the normalized_driver_waveform that the shaped input pins refer to

@@ -1,13 +1,13 @@
 // Result cache keyed by the SHA-256 of a deck, every file it reads and the ngspice version.
 #pragma once
 
+#include "kit/hash.hpp"
+
 #include <optional>
 #include <string>
 #include <vector>
 
 namespace headtail {
-
-std::string sha256_hex(const std::string& data);
 
 // Files a deck includes or loads: .lib and .include lines (followed into the files they name),
 // the .spiceinit beside it and the OSDI files that one loads. Paths are resolved against the

@@ -12,7 +12,9 @@
 #include <iostream>
 #include <mutex>
 #include <sstream>
+#include <sys/resource.h>
 #include <sys/wait.h>
+#include <time.h>
 #include <thread>
 #include <unistd.h>
 
@@ -54,6 +56,88 @@ std::string find_program(const std::string& name)
     fail("program " + name + " is not on PATH");
 }
 
+namespace {
+
+struct Ledger {
+    std::mutex guard;
+    std::map<std::string, CpuCharge> parts;
+};
+
+Ledger& ledger()
+{
+    static Ledger instance;
+    return instance;
+}
+
+double thread_seconds()
+{
+    timespec now{};
+    ::clock_gettime(CLOCK_THREAD_CPUTIME_ID, &now);
+    return now.tv_sec + 1e-9 * now.tv_nsec;
+}
+
+double steady_seconds()
+{
+    timespec now{};
+    ::clock_gettime(CLOCK_MONOTONIC, &now);
+    return now.tv_sec + 1e-9 * now.tv_nsec;
+}
+
+void charge(const std::string& part, double seconds)
+{
+    if (part.empty())
+        return;
+    double now = steady_seconds();
+    Ledger& book = ledger();
+    std::lock_guard<std::mutex> lock(book.guard);
+    auto [entry, added] = book.parts.try_emplace(part);
+    if (added)
+        entry->second.first = now;
+    entry->second.seconds += seconds;
+    entry->second.last = now;
+}
+
+// part of this thread and the thread CPU time at which it was last charged
+thread_local std::string thread_part;
+thread_local double thread_since = 0;
+
+}  // namespace
+
+CpuPart::CpuPart(std::string part) : outer_(thread_part)
+{
+    double now = thread_seconds();
+    charge(thread_part, now - thread_since);
+    thread_part = std::move(part);
+    thread_since = now;
+    charge(thread_part, 0);
+}
+
+CpuPart::~CpuPart()
+{
+    double now = thread_seconds();
+    charge(thread_part, now - thread_since);
+    thread_part = outer_;
+    thread_since = now;
+}
+
+const std::string& current_cpu_part()
+{
+    return thread_part;
+}
+
+std::map<std::string, CpuCharge> cpu_by_part()
+{
+    {
+        // the calling thread's own time up to now
+        double now = thread_seconds();
+        charge(thread_part, now - thread_since);
+        thread_since = now;
+    }
+    Ledger& book = ledger();
+    std::lock_guard<std::mutex> lock(book.guard);
+    return book.parts;
+}
+
 int run_program(const std::vector<std::string>& arguments, const std::string& folder, const std::string& log_path,
                 const std::vector<std::pair<std::string, std::string>>& environment)
 {
@@ -81,9 +165,12 @@ int run_program(const std::vector<std::string>& arguments, const std::string& fo
         ::_exit(127);
     }
     int status = 0;
-    while (::waitpid(child, &status, 0) < 0)
+    rusage usage{};
+    while (::wait4(child, &status, 0, &usage) < 0)
         if (errno != EINTR)
-            fail("waitpid failed");
+            fail("wait4 failed");
+    charge(thread_part, usage.ru_utime.tv_sec + usage.ru_stime.tv_sec +
+                            1e-6 * (usage.ru_utime.tv_usec + usage.ru_stime.tv_usec));
     if (WIFEXITED(status))
         return WEXITSTATUS(status);
     return 128 + (WIFSIGNALED(status) ? WTERMSIG(status) : 0);
@@ -284,7 +371,7 @@ std::vector<SpiceResult> SpiceRunner::run(const std::vector<SpiceJob>& jobs, Run
         for (int worker = 0; worker < workers_; ++worker)
             threads_.emplace_back(&SpiceRunner::work, this, worker);
     for (size_t index = 0; index < jobs.size(); ++index)
-        waiting_.push_back({&jobs[index], index, &call});
+        waiting_.push_back({&jobs[index], index, &call, current_cpu_part()});
 
     // longest first; among equal counts, in the order they were handed over
     std::stable_sort(waiting_.begin(), waiting_.end(), [](const Waiting& a, const Waiting& b) {
@@ -309,10 +396,14 @@ void SpiceRunner::work(int worker)
         started_.push_back(next.job->name);
         lock.unlock();
 
-        SpiceResult result = run_one(*next.job, worker);
-        result.transients = next.job->transients;
-        if (result.ok && next.job->count)
-            result.transients = next.job->count(result.lines);
+        SpiceResult result;
+        {
+            CpuPart part(next.part);
+            result = run_one(*next.job, worker);
+            result.transients = next.job->transients;
+            if (result.ok && next.job->count)
+                result.transients = next.job->count(result.lines);
+        }
 
         lock.lock();
         Call& call = *next.call;

@@ -13,6 +13,7 @@
 #include <condition_variable>
 #include <deque>
 #include <functional>
+#include <map>
 #include <mutex>
 #include <ostream>
 #include <string>
@@ -86,6 +87,7 @@ private:
         const SpiceJob* job;
         size_t index;
         Call* call;
+        std::string part;
     };
 
     SpiceResult run_one(const SpiceJob& job, int worker);
@@ -109,12 +111,37 @@ private:
     bool stopping_ = false;
 };
 
+// CPU time by part of a run. A thread names the part it works for, and the CPU of the programs that
+// it runs and its own are charged to that part; a deck is charged to the part of the thread that
+// handed it to the pool. Parts may nest on one thread, and the inner one is charged while it lasts.
+class CpuPart {
+public:
+    explicit CpuPart(std::string part);
+    ~CpuPart();
+    CpuPart(const CpuPart&) = delete;
+    CpuPart& operator=(const CpuPart&) = delete;
+
+private:
+    std::string outer_;
+};
+
+struct CpuCharge {
+    double seconds = 0;   // CPU of the part's threads and of the programs they ran
+    double first = 0;     // steady-clock seconds at which the part first and last ran
+    double last = 0;
+};
+
+// The part of the calling thread, empty outside every part
+const std::string& current_cpu_part();
+std::map<std::string, CpuCharge> cpu_by_part();
+
 // Cores, capped at one worker for each 2 GB of memory.
 int default_workers();
 
 std::string find_program(const std::string& name);
 
-// Runs a program with arguments in a folder, output to a log file; returns the exit status.
+// Runs a program with arguments in a folder, output to a log file; returns the exit status. Its CPU
+// time is charged to the calling thread's part.
 int run_program(const std::vector<std::string>& arguments, const std::string& folder, const std::string& log_path,
                 const std::vector<std::pair<std::string, std::string>>& environment);
 

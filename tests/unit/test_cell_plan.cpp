@@ -223,7 +223,7 @@ TEST(ReadPlan, LibraryAndSample)
     Plan ci = read_plan("plans/ci.toml");
     Plan full = read_plan("plans/full.toml");
     EXPECT_TRUE(ci.library.sample_only);
-    EXPECT_EQ(ci.library.sample, (std::vector<std::string>{"sg13g2_buf_4", "sg13g2_sdfbbp_1"}));
+    EXPECT_EQ(ci.library.sample, (std::vector<std::string>{"sg13g2_buf_4", "sg13g2_dfrbp_1"}));
     EXPECT_EQ(ci.characterised(), ci.library.sample);
     EXPECT_EQ(ci.library.timing_folder, "liberty");
     EXPECT_EQ(timing_library_path(ci, "build", "typ_1p20V_25C"), "liberty/headtail_typ_1p20V_25C.lib");
@@ -263,7 +263,7 @@ TEST(ReadPlan, GarbledLibraryThrows)
               std::string::npos);
     EXPECT_NE(failure("timing.toml", changed("timing = \"liberty\"\n", "")).find("needs library.timing"),
               std::string::npos);
-    EXPECT_NE(failure("twice.toml", changed("sample = [\"sg13g2_buf_4\", \"sg13g2_sdfbbp_1\"]",
+    EXPECT_NE(failure("twice.toml", changed("sample = [\"sg13g2_buf_4\", \"sg13g2_dfrbp_1\"]",
                                             "sample = [\"sg13g2_buf_4\", \"sg13g2_buf_4\"]"))
                   .find("names a cell twice"),
               std::string::npos);
