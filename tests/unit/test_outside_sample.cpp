@@ -1,0 +1,459 @@
+// The scan flop's own arcs and constraints, which the CI sample leaves out, at one point against the committed library
+#include "characterize/cell.hpp"
+#include "characterize/combinational.hpp"
+#include "characterize/constraints.hpp"
+#include "characterize/driver_shape.hpp"
+#include "characterize/sequential.hpp"
+#include "kit/error.hpp"
+#include "liberty/cells.hpp"
+#include "liberty/tokens.hpp"
+#include "plan/cell.hpp"
+#include "spice/deck.hpp"
+#include "spice/runner.hpp"
+
+#include "temporary_folder.hpp"
+#include "typical_setup.hpp"
+#include "waveform.hpp"
+
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <cstdio>
+#include <map>
+#include <optional>
+#include <sstream>
+#include <string>
+#include <utility>
+#include <vector>
+
+using namespace headtail;
+
+namespace {
+
+const char* const library_path = "liberty/headtail_typ_1p20V_25C.lib";
+const char* const scan_flop = "cells/sg13g2_sdfbbp_1.toml";
+
+// Liberty groups, enough to read the delay tables and the input edge that nothing in src/ reads
+struct LibertyGroup {
+    std::string kind;
+    std::vector<std::string> arguments;
+    std::vector<std::pair<std::string, std::vector<std::string>>> attributes;
+    std::vector<LibertyGroup> groups;
+};
+
+bool is_mark(const LibertyToken& token, const char* text)
+{
+    return token.kind == LibertyToken::mark && token.value == text;
+}
+
+void read_statements(const std::vector<LibertyToken>& tokens, size_t& at, LibertyGroup& group)
+{
+    auto next = [&]() -> const LibertyToken& {
+        if (at >= tokens.size())
+            fail(std::string(library_path) + " ends inside a statement");
+        return tokens[at++];
+    };
+    while (at < tokens.size()) {
+        const LibertyToken& name = next();
+        if (is_mark(name, "}"))
+            return;
+        const LibertyToken& after = next();
+        if (is_mark(after, ":")) {
+            group.attributes.push_back({name.value, {next().value}});
+            next();
+            continue;
+        }
+        std::vector<std::string> arguments;
+        for (const LibertyToken* token = &next(); !is_mark(*token, ")"); token = &next())
+            if (token->kind != LibertyToken::mark)
+                arguments.push_back(token->value);
+        if (is_mark(next(), "{")) {
+            LibertyGroup child{name.value, arguments, {}, {}};
+            read_statements(tokens, at, child);
+            group.groups.push_back(std::move(child));
+        } else {
+            group.attributes.push_back({name.value, arguments});
+        }
+    }
+}
+
+std::vector<std::string> attribute(const LibertyGroup& group, const std::string& name)
+{
+    for (const auto& [key, values] : group.attributes)
+        if (key == name)
+            return values;
+    fail(group.kind + " group has no " + name);
+}
+
+const LibertyGroup& group_of(const LibertyGroup& parent, const std::string& kind, const std::string& name)
+{
+    for (const LibertyGroup& group : parent.groups)
+        if (group.kind == kind && (name.empty() || (group.arguments.size() == 1 && group.arguments[0] == name)))
+            return group;
+    fail(parent.kind + " group has no " + kind + " " + name);
+}
+
+const LibertyGroup& committed_library()
+{
+    static const LibertyGroup library = [] {
+        LibertyGroup top;
+        size_t at = 0;
+        read_statements(liberty_tokens(read_text(library_path), library_path), at, top);
+        const LibertyGroup& only = group_of(top, "library", "");
+        if (attribute(only, "time_unit") != std::vector<std::string>{"1ns"} ||
+            attribute(only, "capacitive_load_unit") != std::vector<std::string>{"1", "pf"})
+            fail(std::string(library_path) + " is not in ns and pF");
+        return only;
+    }();
+    return library;
+}
+
+std::vector<double> numbers(const std::string& text, double scale)
+{
+    std::vector<double> out;
+    std::istringstream in(text);
+    std::string item;
+    while (std::getline(in, item, ','))
+        out.push_back(std::stod(item) * scale);
+    return out;
+}
+
+size_t index_at(const std::vector<double>& index, double value)
+{
+    for (size_t i = 0; i < index.size(); ++i)
+        if (std::fabs(index[i] - value) <= 1e-6 * value)
+            return i;
+    fail(spice_number(value) + " is no point of the committed index");
+}
+
+// A delay or transition table entry of a cell's output pin at one slew and load
+double delay_entry(const std::string& cell, const std::string& pin, const std::string& related,
+                   const std::string& timing_type, const std::string& table, double slew, double load)
+{
+    const LibertyGroup& output = group_of(group_of(committed_library(), "cell", cell), "pin", pin);
+    for (const LibertyGroup& timing : output.groups) {
+        if (timing.kind != "timing" || attribute(timing, "related_pin") != std::vector<std::string>{related} ||
+            attribute(timing, "timing_type") != std::vector<std::string>{timing_type})
+            continue;
+        const LibertyGroup& values = group_of(timing, table, "");
+        size_t row = index_at(numbers(attribute(values, "index_1").at(0), 1e-9), slew);
+        size_t column = index_at(numbers(attribute(values, "index_2").at(0), 1e-12), load);
+        return numbers(attribute(values, "values").at(row), 1e-9).at(column);
+    }
+    fail(cell + " pin " + pin + " has no " + timing_type + " timing from " + related);
+}
+
+double constraint_entry(const std::string& pin, const std::string& timing_type, bool rise, double slew, double clock_slew)
+{
+    return read_constraint_table(library_path, "sg13g2_sdfbbp_1", pin, "CLK", timing_type,
+                                 rise ? "rise_constraint" : "fall_constraint")
+        .interpolate(slew, clock_slew);
+}
+
+// The committed normalized_driver_waveform that a pin names, at one slew of its index
+struct CommittedEdge {
+    EdgeShape shape;
+    std::vector<double> times;   // at the slew, from the edge's start
+};
+
+CommittedEdge committed_edge(const std::string& cell, const std::string& pin, double slew)
+{
+    const LibertyGroup& input = group_of(group_of(committed_library(), "cell", cell), "pin", pin);
+    std::string name = attribute(input, "driver_waveform_fall").at(0);
+    for (const LibertyGroup& group : committed_library().groups) {
+        if (group.kind != "normalized_driver_waveform" || attribute(group, "driver_waveform_name").at(0) != name)
+            continue;
+        size_t row = index_at(numbers(attribute(group, "index_1").at(0), 1e-9), slew);
+        CommittedEdge edge;
+        edge.shape.voltages = numbers(attribute(group, "index_2").at(0), 1);
+        edge.times = numbers(attribute(group, "values").at(row), 1e-9);
+        for (double time : edge.times)
+            edge.shape.times.push_back(time / slew);
+        edge.shape.source = "the committed " + name;
+        return edge;
+    }
+    fail(std::string(library_path) + " has no normalized_driver_waveform " + name);
+}
+
+const CellArc& arc_of(const CellDescription& cell, const std::string& related, const std::string& output)
+{
+    for (const CellArc& arc : cell.arcs)
+        if (arc.related == related && arc.output == output)
+            return arc;
+    fail(cell.name + " has no arc from " + related + " to " + output);
+}
+
+ClockSide side_of(const std::vector<ClockSide>& sides, const std::string& pin, const std::map<std::string, int>& levels)
+{
+    for (const ClockSide& side : sides)
+        if (side.pin == pin && side.levels == levels)
+            return side;
+    fail("no side state " + side_text(pin, levels));
+}
+
+SideState state_of(const std::vector<SideState>& sides, const SideState& wanted)
+{
+    for (const SideState& side : sides)
+        if (side == wanted)
+            return side;
+    fail("no side state " + side_text("", wanted));
+}
+
+SpiceJob counted_job(const std::string& name, const std::string& deck, int points, const std::vector<std::string>& keys)
+{
+    SpiceJob job = job_of(name, deck, points, keys);
+    job.transients = points;
+    return job;
+}
+
+double ps(double seconds) { return seconds * 1e12; }
+
+}  // namespace
+
+class ScanFlopOutsideSample : public ::testing::Test {
+protected:
+    void SetUp() override
+    {
+        setup = typical_setup();
+        cell = read_cell(scan_flop);
+    }
+
+    std::string render(const std::string& name, std::map<std::string, std::string> values) const
+    {
+        values["netlist"] = setup.kit.stdcell_spice();
+        values["vdd"] = spice_number(setup.vdd);
+        values["half"] = spice_number(0.5 * setup.vdd);
+        return render_template_file("tests/cases/second_method/" + name, values);
+    }
+
+    // One search of a constraint sweep at one point, in a window of 16 ps around the committed
+    // value, which takes 8 transients where the whole window takes 13. A boundary outside it fails
+    // the search at one end of the window.
+    struct NarrowSearch {
+        std::string name;
+        double committed = 0;
+        BisectionPlan plan;
+        SpiceJob job;
+    };
+
+    NarrowSearch narrow_search(const std::string& name, std::pair<double, double> point) const
+    {
+        for (const ConstraintSweep& sweep : constraint_sweeps(cell)) {
+            if (sweep.name() != name)
+                continue;
+            std::string timing_type = name.substr(0, name.find(' '));
+            NarrowSearch search;
+            search.name = name;
+            search.committed = constraint_entry(sweep.pin, timing_type, sweep.rise, point.first, point.second);
+            search.plan = constraint_plan(setup, sweep, {point}, chain_neighbours(1));
+            search.plan.lows.assign(1, search.committed - 8e-12);
+            search.plan.width = 16e-12;
+            search.job = bisection_job(name, constraint_deck(setup, cell, sweep, {point}, search.plan,
+                                                             setup.grid.bisection_step_limit),
+                                       search.plan);
+            return search;
+        }
+        fail("sg13g2_sdfbbp_1 has no sweep " + name);
+    }
+
+    // Runs the searches and returns each answer, or a failure and no answer for a search that did
+    // not finish
+    std::vector<std::optional<double>> answers(const std::vector<NarrowSearch>& searches, SpiceRunner& runner) const
+    {
+        std::vector<SpiceJob> jobs;
+        for (const NarrowSearch& search : searches)
+            jobs.push_back(search.job);
+        auto results = runner.run(jobs);
+        std::vector<std::optional<double>> found;
+        for (size_t j = 0; j < searches.size(); ++j) {
+            if (!results[j].ok) {
+                ADD_FAILURE() << searches[j].name << " did not finish its search: " << results[j].error;
+                found.emplace_back();
+                continue;
+            }
+            BisectionPoint point = read_bisection(results[j].lines, searches[j].plan, searches[j].name).at(0);
+            std::printf("%s: search %.3f ps, committed %.3f ps (%+.3f ps), %ld transients\n", searches[j].name.c_str(),
+                        ps(point.answer), ps(searches[j].committed), ps(point.answer - searches[j].committed),
+                        results[j].transients);
+            found.push_back(point.answer);
+        }
+        return found;
+    }
+
+    CharacterizeSetup setup;
+    CellDescription cell;
+    TemporaryFolder folder;
+};
+
+// The launch through the scan mux, SCD with SCE high and SCE with D and SCD apart, at 40 ps and
+// 8 fF, the middle of the table and one of the three points at which the product picks the side
+// state of the whole table.
+TEST_F(ScanFlopOutsideSample, ClockArcThroughTheScanMux)
+{
+    double slew = 40e-12, load = 8e-15;
+    const CellArc& arc = arc_of(cell, "CLK", "Q");
+    auto sides = clock_arc_sides(cell, arc);
+    std::vector<ClockSide> scan{side_of(sides, "SCD", {{"D", 1}, {"SCE", 1}}), side_of(sides, "SCE", {{"D", 1}, {"SCD", 0}})};
+
+    SpiceRunner runner(setup.kit, folder.path.string(), 3);
+    std::vector<SpiceJob> jobs;
+    for (const ClockSide& side : scan)
+        jobs.push_back(counted_job(side_text(side.pin, side.levels),
+                                   clock_arc_deck(setup, cell, arc, {{slew, load}}, setup.grid.step_limit, side), 1,
+                                   clock_arc_keys()));
+    jobs.push_back(counted_job("own SCD launch",
+                               render("scan_flop_scd_launch.sp", {{"ramp", spice_number(slew / 0.6)},
+                                                                  {"load", spice_number(load)}}),
+                               1, {"qbefore", "qafter", "tin", "tout", "delay"}));
+    auto results = runner.run(jobs);
+    for (size_t j = 0; j < jobs.size(); ++j)
+        ASSERT_TRUE(results[j].ok) << "CLK to Q, " << jobs[j].name << " did not run: " << results[j].error;
+
+    double rise = delay_entry(cell.name, "Q", "CLK", "rising_edge", "cell_rise", slew, load);
+    double fall = delay_entry(cell.name, "Q", "CLK", "rising_edge", "cell_fall", slew, load);
+    double rise_slew = delay_entry(cell.name, "Q", "CLK", "rising_edge", "rise_transition", slew, load);
+    double fall_slew = delay_entry(cell.name, "Q", "CLK", "rising_edge", "fall_transition", slew, load);
+    std::vector<PointResult> product;
+    for (size_t n = 0; n < scan.size(); ++n) {
+        product.push_back(clock_arc_point(results[n].points.at(0), setup.header, setup.vdd,
+                                          "sg13g2_sdfbbp_1 CLK to Q, " + jobs[n].name));
+        const PointResult& point = product.back();
+        std::printf("CLK to Q, %s: cell_rise %.3f ps, cell_fall %.3f ps, rise_transition %.3f ps, fall_transition "
+                    "%.3f ps; committed %.3f, %.3f, %.3f and %.3f ps\n",
+                    jobs[n].name.c_str(), ps(point.delay_rise), ps(point.delay_fall), ps(point.transition_rise),
+                    ps(point.transition_fall), ps(rise), ps(fall), ps(rise_slew), ps(fall_slew));
+    }
+
+    const TaggedPoint& own = results[2].points.at(0);
+    ASSERT_LT(own.at("qbefore"), 0.1 * setup.vdd) << "the priming pulse did not store SCD = 0";
+    ASSERT_GT(own.at("qafter"), 0.9 * setup.vdd) << "the launch did not move Q to SCD = 1";
+    std::printf("CLK to Q rise launching SCD: product %.3f ps, own deck %.3f ps (%+.3f ps)\n", ps(product[0].delay_rise),
+                ps(own.at("delay")), ps(product[0].delay_rise - own.at("delay")));
+
+    // Measured by this test: SCD launching gives 313.19, 264.86, 43.01 and 34.89 ps, each the
+    // committed figure, and SCE launching lies within 0.02 ps of them. Run in all six side states
+    // at this point the deck spread by 0.51 ps, so a swap between launching pins is not told
+    // apart, but a side that launches nothing fails its deck. The committed cell_rise and
+    // cell_fall differ by 48 ps.
+    for (const PointResult& point : product) {
+        EXPECT_NEAR(point.delay_rise, rise, 0.1e-12);
+        EXPECT_NEAR(point.delay_fall, fall, 0.1e-12);
+        EXPECT_NEAR(point.transition_rise, rise_slew, 0.1e-12);
+        EXPECT_NEAR(point.transition_fall, fall_slew, 0.1e-12);
+    }
+    // Measured by this test: product 313.19 ps at its 4 ps step, own deck 313.10 ps at 1 ps. The
+    // product holds its tables to 0.5 ps against the 1 ps step.
+    EXPECT_NEAR(product[0].delay_rise, own.at("delay"), 0.5e-12);
+    std::printf("transients %ld\n", runner.counts().transients_started);
+}
+
+// Setup of SCD with SCE high, and of SCE with D high and SCD low, the larger of SCE's two cases
+// on its rising edge at this point.
+TEST_F(ScanFlopOutsideSample, SetupThroughTheScanMux)
+{
+    std::pair<double, double> point{80e-12, 80e-12};
+    std::vector<NarrowSearch> searches{narrow_search("setup_rising SCD rise, D=0 SCE=1", point),
+                                       narrow_search("setup_rising SCE rise, D=1 SCD=0", point)};
+    SpiceRunner runner(setup.kit, folder.path.string(), 3);
+    auto found = answers(searches, runner);
+
+    // Measured by this test: each search ends on the committed value (157.77 ps for SCD, 210.97 ps
+    // for SCE), which the window's 0.5 ps steps hold. The same decks over the whole window gave
+    // 157.81 and 210.55 ps, and the other case of SCE 139.26 ps. The committed fall_constraint
+    // lies 48 ps above for SCD and 40 ps below for SCE, so 1 ps, twice the search's resolution,
+    // catches a swapped edge or case. SCE held low in the case of SCD stores nothing, which fails
+    // the search.
+    for (size_t j = 0; j < searches.size(); ++j) {
+        if (found[j]) {
+            EXPECT_NEAR(*found[j], searches[j].committed, 1e-12) << searches[j].name;
+        }
+    }
+    std::printf("transients %ld\n", runner.counts().transients_started);
+}
+
+// SET_B to Q and to Q_N with CLK high, the side state that the product picks for both, at 40 ps
+// and 8 fF along the input edge that the committed SET_B names.
+TEST_F(ScanFlopOutsideSample, PresetArcs)
+{
+    double slew = 40e-12, load = 8e-15;
+    CommittedEdge edge = committed_edge(cell.name, "SET_B", slew);
+    setup.input_edge = edge.shape;
+    SideState side{{"CLK", 1}, {"D", 0}, {"SCD", 0}, {"SCE", 0}};
+
+    std::string points;
+    double start = 4e-9;
+    for (size_t k = 0; k < edge.times.size(); ++k)
+        points += (k ? " " : "") + spice_number(start + edge.times[k]) + " " +
+                  spice_number((1 - edge.shape.voltages[k]) * setup.vdd);
+    SpiceRunner runner(setup.kit, folder.path.string(), 3);
+    std::vector<SpiceJob> jobs;
+    for (const char* output : {"Q", "Q_N"}) {
+        const CellArc& arc = arc_of(cell, "SET_B", output);
+        SideState state = state_of(clear_arc_sides(cell, arc), side);
+        jobs.push_back(counted_job(std::string("SET_B to ") + output,
+                                   clear_arc_deck(setup, cell, arc, {{slew, load}}, {state}, setup.grid.step_limit), 1,
+                                   clear_arc_keys()));
+    }
+    jobs.push_back(counted_job("own SET_B to Q",
+                               render("scan_flop_preset_delay.sp", {{"ramp", spice_number(slew / 0.6)},
+                                                                    {"load", spice_number(load)},
+                                                                    {"edge", points}}),
+                               1, {"qbefore", "qafter", "tin", "tout", "delay"}));
+    auto results = runner.run(jobs);
+    for (size_t j = 0; j < jobs.size(); ++j)
+        ASSERT_TRUE(results[j].ok) << jobs[j].name << " did not run: " << results[j].error;
+
+    const CellArc& to_q = arc_of(cell, "SET_B", "Q");
+    const CellArc& to_qn = arc_of(cell, "SET_B", "Q_N");
+    PointResult q = clear_arc_point(results[0].points.at(0), setup.header, setup.vdd, to_q, "sg13g2_sdfbbp_1 SET_B to Q");
+    PointResult qn =
+        clear_arc_point(results[1].points.at(0), setup.header, setup.vdd, to_qn, "sg13g2_sdfbbp_1 SET_B to Q_N");
+    double q_rise = delay_entry(cell.name, "Q", "SET_B", "preset", "cell_rise", slew, load);
+    double q_slew = delay_entry(cell.name, "Q", "SET_B", "preset", "rise_transition", slew, load);
+    double qn_fall = delay_entry(cell.name, "Q_N", "SET_B", "clear", "cell_fall", slew, load);
+    double qn_slew = delay_entry(cell.name, "Q_N", "SET_B", "clear", "fall_transition", slew, load);
+    const TaggedPoint& own = results[2].points.at(0);
+    ASSERT_LT(own.at("qbefore"), 0.1 * setup.vdd) << "the clock edge did not store D = 0";
+    ASSERT_GT(own.at("qafter"), 0.9 * setup.vdd) << "SET_B did not set the flop";
+
+    std::printf("SET_B to Q: cell_rise %.3f ps, rise_transition %.3f ps; committed %.3f and %.3f ps; own deck %.3f ps "
+                "(%+.3f ps)\n",
+                ps(q.delay_rise), ps(q.transition_rise), ps(q_rise), ps(q_slew), ps(own.at("delay")),
+                ps(q.delay_rise - own.at("delay")));
+    std::printf("SET_B to Q_N: cell_fall %.3f ps, fall_transition %.3f ps; committed %.3f and %.3f ps\n",
+                ps(qn.delay_fall), ps(qn.transition_fall), ps(qn_fall), ps(qn_slew));
+
+    // Measured by this test: 156.37 and 41.97 ps to Q, 120.54 and 42.79 ps to Q_N, each the
+    // committed figure. Run in all 16 side states at this point, Q_N fell up to 0.20 ps later and
+    // Q rose up to 0.06 ps earlier with CLK low, so the clock level is barely told apart, while
+    // the two outputs differ by 36 ps.
+    EXPECT_NEAR(q.delay_rise, q_rise, 0.1e-12);
+    EXPECT_NEAR(q.transition_rise, q_slew, 0.1e-12);
+    EXPECT_NEAR(qn.delay_fall, qn_fall, 0.1e-12);
+    EXPECT_NEAR(qn.transition_fall, qn_slew, 0.1e-12);
+    // Measured by this test: product 156.37 ps at its 4 ps step, own deck 156.33 ps at 1 ps
+    EXPECT_NEAR(q.delay_rise, own.at("delay"), 0.5e-12);
+    std::printf("transients %ld\n", runner.counts().transients_started);
+}
+
+// Recovery of SET_B with the scan mux on D, and its removal with SCE high, the larger case of each
+TEST_F(ScanFlopOutsideSample, PresetRecoveryAndRemoval)
+{
+    std::pair<double, double> point{80e-12, 80e-12};
+    std::vector<NarrowSearch> searches{narrow_search("recovery_rising SET_B rise, SCD=0 SCE=0", point),
+                                       narrow_search("removal_rising SET_B rise, SCD=0 SCE=1", point)};
+    SpiceRunner runner(setup.kit, folder.path.string(), 3);
+    auto found = answers(searches, runner);
+
+    // Measured by this test: each search ends on the committed value, 32.16 ps for recovery and
+    // 28.86 ps for removal. The same decks over the whole window gave 32.32 and 28.71 ps, and the
+    // other SCE level 31.35 and 27.73 ps, which 1 ps cannot tell apart. The committed RESET_B
+    // figures are 76.75 and -47.53 ps, and RESET_B held in place of SET_B clears the flop before
+    // the edge, which fails the search.
+    for (size_t j = 0; j < searches.size(); ++j) {
+        if (found[j]) {
+            EXPECT_NEAR(*found[j], searches[j].committed, 1e-12) << searches[j].name;
+        }
+    }
+    std::printf("transients %ld\n", runner.counts().transients_started);
+}

@@ -1,0 +1,103 @@
+# Commands
+
+`bash scripts/main.sh` and `bash scripts/test.sh` build `build/headtail` and run it. This page
+describes its commands, which we also run by hand while working on a part. `build/headtail --help`
+lists them.
+
+## Running a plan
+
+`build/headtail run PLAN [--jobs N]` characterises the plan's cells at its corners, writes their
+Liberty and times the plan's wire stages and paths with it. A plan whose `[library]` says
+`characterise = "cells"` (the main job) characterises every cell and writes the whole library
+`build/lib/CORNER/headtail_CORNER.lib` and, beside it, the CI sample
+`build/lib/sample/CORNER/headtail_CORNER.lib`. A plan that says `characterise = "sample"` (CI)
+characterises its sample alone, writes the sample, and times its stages and paths with the
+committed whole library in the folder that `timing` names. The worker count defaults to the number
+of cores, capped at one worker for each 2 GB of memory. Each worker has its own run folder under
+`build/run/` with a copy of the kit's `.spiceinit`. Results are cached under `build/cache/` by the
+SHA-256 of the deck, every file it reads and the ngspice version, so a second run of an unchanged
+plan starts no ngspice. An entry that no longer parses is discarded with a warning and simulated
+again.
+
+Every deck of a run goes to one pool. The input edge, the arcs, the constraints of each sequential
+cell, the wire stages and the paths each run in a thread of their own and hand their decks to the
+pool, and each free worker takes the waiting deck with the most transients. A part waits only for
+what it needs: the arcs and the wire stages for the input edge, and the timing of stages and paths
+(not their ngspice decks) for the library. Each part prints its log in one piece when it ends. Every
+run prints a line for each finished deck, how many transients it started, how many came from the
+cache and how many were never started because their deck failed first, and the worst unseen-point
+error of every table. When the libraries are written, and again at the end, it prints the wall
+time, the CPU time of its child processes and the share of the workers that they kept busy, for
+example (run full-e0316739be-20261223)
+
+    characterisation at typ_1p20V_25C: 524.4 s wall, 3562.1 s CPU in child processes, 84.9% of 8 workers busy
+
+`build/headtail stages PLAN` and `build/headtail paths PLAN` time the wire stages or the paths
+again from the library that a run already wrote (see [wire stages](wire_stages.md) and
+[paths](paths.md)).
+
+## Yosys mapping
+
+`build/headtail map-check LIBERTY DESIGN.v --top NAME` has Yosys map a design to a Liberty with
+`dfflibmap` and `abc` (the script is `yosys/map.ys`) and passes only when Yosys reports no error and
+the mapped netlist holds at least one cell, every cell comes from that Liberty and no pin is tied to
+a constant. The log and the netlist after each step are kept in `build/map/`. A failure names the
+Liberty and the cells that Yosys left unmapped, for example `$_DFF_PN0_ 4 (flop on the rising edge
+of C, cleared to 0 at once while R is low)` for the shift register against a Liberty without the
+reset flop.
+
+CI maps `tests/cases/yosys/shift_register.v`, four stages cleared by `rst_n`, to the sample just
+written and to the committed whole library. In both it maps onto a reset flop and needs no logic
+cell, so `abc` has nothing to do. CI also maps `tests/cases/yosys/scan_chain.v`, four
+`sg13g2_sdfbbp_1` in a scan chain and a `sg13g2_buf_4` on the output, to the whole library alone,
+because the sample holds no scan flop. The scan chain instantiates its flops, because Yosys 0.69's
+`dfflibmap` infers no flop whose `next_state` is a scan mux ("dffs with async set or reset are not
+supported"). Note that while the Liberty's only combinational cells are buffers, ABC cannot read it
+as a cell library and Yosys warns that its SCL conversion failed. The check counts these warnings
+in its pass line, and a design with logic fails there with an ABC error.
+
+## Pending list
+
+`build/headtail check-pending signoff/pending` prints the pending list and fails if an accuracy
+row (kit median, unseen points, timed paths, wire models, energy) stands on it.
+
+`build/headtail copy-rows KIND ROWS PENDING` replaces the `stage:` or `path:` rows (KIND is `stage`
+or `path`) of the pending list with those of the rows file that a run wrote, for example
+
+    build/headtail copy-rows stage build/report/full/stage_rows.txt signoff/pending
+
+The rows and the checks that judge them are described with the [wire stages](wire_stages.md) and
+the [paths](paths.md).
+
+## Provenance check
+
+`build/headtail same-run plans/ci.toml` checks that the committed files come from one run of the
+main job on a committed tree, and that this run read the same inputs as the commit under test. CI
+runs it after the pending check.
+
+Every Liberty under `liberty/` (the whole library and the sample under `liberty/sample/`) and every
+report under `reports/` must name a run in its `Generated by` line, and so must every `path:` row
+of a path outside the CI plan, at the end of its reason. The check fails when one of them names no
+run, names a run of a tree with uncommitted changes (`+changes`) or outside git (`uncommitted`), or
+names another run than the rest, so a sample regenerated alone cannot stand beside an older whole
+library. A run name is the plan, the first ten hex digits of the commit and the date, for example
+`full-ca9c167a36-20261223`.
+
+The main job also writes into the header of both library files a digest of its inputs, which are
+the git tree ids of `src/`, `decks/`, `sta/`, `cells/`, `wires/`, `plans/` and `spec/` and the
+blob id of `CMakeLists.txt`. `same-run` computes the same digest for the commit under test (HEAD)
+and fails when the two differ, naming the folders that changed. A run on a tree with uncommitted
+changes to its inputs writes no digest (its name carries `+changes`), so its files cannot pass. A
+header without a digest fails, and so does a digest that cannot be computed (no git, or no such
+folder). The digest needs no history, so a rebase, a squash or a depth-1 clone that keeps the
+inputs passes, even where the commit that the run's name gives is gone.
+
+When the check fails, rerun the main job on a clean tree (`bash scripts/main.sh` on a committed
+tree) and commit what it writes, as [sign-off](signoff.md) describes under "Renewing the committed
+files".
+
+## Step limits of the bisection decks
+
+`build/headtail step-limits PLAN --cell CELL --limits PS...` measures candidate step limits for the
+constraint bisections of a cell against the 1 ps fine step. The method and the limit it gave are in
+[step of the bisection decks](bisection_step.md).
