@@ -89,7 +89,8 @@ blob id of `CMakeLists.txt`. `same-run` computes the same digest for the commit 
 and fails when the two differ, naming the folders that changed. A run on a tree with uncommitted
 changes to its inputs writes no digest (its name carries `+changes`), so its files cannot pass. A
 header without a digest fails, and so does a digest that cannot be computed (no git, or no such
-folder). The digest needs no history, so a rebase, a squash or a depth-1 clone that keeps the
+folder). The check also fails while the inputs of the tree under test hold uncommitted changes,
+because the code under test is then no commit. The digest needs no history, so a rebase, a squash or a depth-1 clone that keeps the
 inputs passes, even where the commit that the run's name gives is gone.
 
 When the check fails, rerun the main job on a clean tree (`bash scripts/main.sh` on a committed

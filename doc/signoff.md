@@ -50,22 +50,24 @@ CI plan or one unit test, which must fail with the text that the entry's `says` 
 The first three patches are described with the [wire stages](wire_stages.md) and the
 [paths](paths.md), and the last four with the code outside the sample in
 [continuous integration](continuous_integration.md).
-`tests/faults/build.sh` configures `build/fault` with `CMAKE_CXX_COMPILER_LAUNCHER=ccache` and the
-copy's root as `CCACHE_BASEDIR`, so after the first fault each recompiles only the files that its
-patch touches.
+`tests/faults/build.sh` removes the CMake cache that the copy brought along, which names the
+original tree, and rebuilds the copy's own `build/` with `scripts/build.sh`. That script builds
+through ccache with the tree's root as `CCACHE_BASEDIR`, the project's own build as well as every
+copy's, so each copy compiles only the files that its patch touches and takes every other object
+from the project's build. `signoff` runs the clean copies of the faults side by side, so a cache
+that only the first fault filled would serve none of them.
 
 ## Committed files and their run
 
 The two libraries, `reports/wire_stages.md`, `reports/paths.md` and the `stage:` and `path:` rows
-of `signoff/pending` come from run full-50fa8c8a33-20261223, the main job (`bash scripts/main.sh`)
-on a clean clone of commit 50fa8c8. It simulated the clear and preset arcs again (1589.6 s of CPU,
-246.4 s wall), because they now take the input edge, and took every other transient from the
-cache of run full-206db88c68-20261223 of commit 206db88, which took its own from runs and trials
-of the same decks. Run full-7971e5fc54-20261223 (the main job on a clean clone of 7971e5f, 5557
-transients started in 985.6 s on 8 workers, 96.5% busy) wrote the rows of the new paths through
-`sg13g2_sdfbbp_1`, and 0542892 added them to the pending list, so that the main job judges
-every path against its row. The main job judges 306 paths, and 157 miss a stage figure and are
-listed.
+of `signoff/pending` come from run full-892b790321-20261223, the main job (`bash scripts/main.sh`)
+on a clean clone of commit 892b790 from an empty cache. It started 23163 transients and took
+27646.2 s of CPU in 3682.4 s of wall time on 8 workers (93.8% busy), 15427.3 s of the CPU for the
+characterisation and 12209.4 s for the paths with their setup searches. That is past the 5 CPU
+hours that the architecture allows the main job, and `budget:main-job` stands in
+`signoff/pending` with these figures. The whole library differs from that of the run before it,
+full-50fa8c8a33-20261223, only in its header. The
+main job judges 306 paths, and 157 miss a stage figure and are listed.
 
 ## Renewing the committed files
 
