@@ -60,7 +60,7 @@ record "characterisation of the sample at one corner" 30 "$(part characterisatio
 record "wire stages and CI paths with their setup searches" 10 \
        "$(awk -v a="$(part stages 3)" -v b="$(part paths 3)" 'BEGIN { printf "%.1f", a + b }')" \
        "$(awk -v a="$(part stages 4)" -v b="$(part paths 4)" 'BEGIN { printf "%.1f", (a > b ? a : b) }')"
-record "rest of the CI plan's run (kit, Liberty and report files)" - "$(part rest 3)" "$(part rest 4)"
+record "CI plan: CPU outside its parts (kit, Liberty, reports), wall of the whole run" - "$(part rest 3)" "$(part rest 4)"
 
 # Yosys maps the shift register to the sample just written and to the committed whole library, and
 # the scan chain to the whole library, which holds the scan flop
