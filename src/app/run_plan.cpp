@@ -63,13 +63,18 @@ std::string busy_text(const std::string& what, double wall, double cpu, int work
     return line;
 }
 
-// The digest of the inputs, where every input is committed
-std::optional<InputDigest> run_inputs()
+// The digest of the inputs, where every input is committed; otherwise none, and why
+std::optional<InputDigest> run_inputs(std::string& why)
 {
     try {
-        if (changed_inputs(".").empty())
+        std::vector<std::string> changed = changed_inputs(".");
+        if (changed.empty())
             return commit_digest(".");
-    } catch (const Error&) {
+        why = "these inputs hold uncommitted changes:";
+        for (const std::string& input : changed)
+            why += " " + input;
+    } catch (const Error& error) {
+        why = error.what();
     }
     return std::nullopt;
 }
@@ -398,7 +403,10 @@ int run_plan(const std::string& plan_path, int jobs, const std::string& build, M
                     if (written_here)
                         timing_promise.set_value({});
                 } else {
-                    LibraryInfo info{"headtail_" + corner.name, command, run, {}, run_inputs()};
+                    std::string why;
+                    LibraryInfo info{"headtail_" + corner.name, command, run, {}, run_inputs(why)};
+                    if (!info.inputs)
+                        printer.print("the libraries carry no input digest, so same-run will refuse them: " + why + "\n");
                     if (!edge.get().ramp())
                         info.driver_waveform = stretched_shape(edge.get(), slews, setup.header);
                     std::string sample_path = sample_library_path(build, corner.name);
@@ -441,8 +449,9 @@ int run_plan(const std::string& plan_path, int jobs, const std::string& build, M
                 counts.transients_started, counts.transients_cached, counts.transients_not_started,
                 counts.decks_started, counts.decks_cached, counts.decks_not_started, counts.decks_failed);
     std::cout << busy_text("whole run", seconds_since_start(), children_seconds(), runner.workers());
-    std::cout << cpu_text(run, seconds_since_start());
-    write_atomically(build + "/report/" + plan.name + "/cpu.txt", cpu_text(run, seconds_since_start()));
+    std::string cpu = cpu_text(run, seconds_since_start());
+    std::cout << cpu;
+    write_atomically(build + "/report/" + plan.name + "/cpu.txt", cpu);
     std::printf("wall time %.1f s\n", seconds_since_start());
     return failed ? 1 : 0;
 }

@@ -161,7 +161,7 @@ std::string liberty_text(const LibraryInfo& info, const LibertyHeader& header, c
     if (info.inputs)
         out << digest_lines(*info.inputs, "   ");
     else
-        out << "   No input digest, because the run's inputs were not all committed.\n";
+        out << "   No input digest, because the run's inputs were not all committed or git could not tell.\n";
     out << "*/\n";
     out << "library (" << info.name << ") {\n";
     out << "  technology (cmos);\n";

@@ -11,6 +11,7 @@
 #include <fstream>
 #include <iostream>
 #include <mutex>
+#include <sched.h>
 #include <sstream>
 #include <sys/resource.h>
 #include <sys/wait.h>
@@ -24,7 +25,12 @@ namespace fs = std::filesystem;
 
 int default_workers()
 {
-    unsigned cores = std::max(1u, std::thread::hardware_concurrency());
+    // the cores that this process may run on, as nproc counts them, so that taskset limits the pool
+    cpu_set_t allowed;
+    CPU_ZERO(&allowed);
+    int cores = ::sched_getaffinity(0, sizeof allowed, &allowed) == 0 ? CPU_COUNT(&allowed) : 0;
+    if (cores < 1)
+        cores = static_cast<int>(std::max(1u, std::thread::hardware_concurrency()));
     long long memory_kb = 0;
     std::ifstream meminfo("/proc/meminfo");
     std::string key;
@@ -38,7 +44,7 @@ int default_workers()
     int by_memory = static_cast<int>(memory_kb / (2LL * 1024 * 1024));
     if (by_memory < 1)
         by_memory = 1;
-    return std::max(1, std::min(static_cast<int>(cores), by_memory));
+    return std::max(1, std::min(cores, by_memory));
 }
 
 std::string find_program(const std::string& name)

@@ -135,7 +135,7 @@ struct CpuCharge {
 const std::string& current_cpu_part();
 std::map<std::string, CpuCharge> cpu_by_part();
 
-// Cores, capped at one worker for each 2 GB of memory.
+// The cores of the affinity mask, as nproc gives them, capped at one worker for each 2 GB of memory.
 int default_workers();
 
 std::string find_program(const std::string& name);

@@ -280,6 +280,22 @@ protected:
         return found;
     }
 
+    // Each search at 80 ps on both pins within 1 ps of the committed value, twice the search's
+    // resolution
+    void expect_committed(const std::vector<std::string>& names) const
+    {
+        std::pair<double, double> point{80e-12, 80e-12};
+        std::vector<NarrowSearch> searches;
+        for (const std::string& name : names)
+            searches.push_back(narrow_search(name, point));
+        SpiceRunner runner(setup.kit, folder.path.string(), 3);
+        auto found = answers(searches, runner);
+        for (size_t j = 0; j < searches.size(); ++j)
+            if (found[j])
+                EXPECT_NEAR(*found[j], searches[j].committed, 1e-12) << searches[j].name;
+        std::printf("transients %ld\n", runner.counts().transients_started);
+    }
+
     CharacterizeSetup setup;
     CellDescription cell;
     TemporaryFolder folder;
@@ -351,24 +367,13 @@ TEST_F(ScanFlopOutsideSample, ClockArcThroughTheScanMux)
 // on its rising edge at this point.
 TEST_F(ScanFlopOutsideSample, SetupThroughTheScanMux)
 {
-    std::pair<double, double> point{80e-12, 80e-12};
-    std::vector<NarrowSearch> searches{narrow_search("setup_rising SCD rise, D=0 SCE=1", point),
-                                       narrow_search("setup_rising SCE rise, D=1 SCD=0", point)};
-    SpiceRunner runner(setup.kit, folder.path.string(), 3);
-    auto found = answers(searches, runner);
-
     // Measured by this test: each search ends on the committed value (157.77 ps for SCD, 210.97 ps
     // for SCE), which the window's 0.5 ps steps hold. The same decks over the whole window gave
     // 157.81 and 210.55 ps, and the other case of SCE 139.26 ps. The committed fall_constraint
     // lies 48 ps above for SCD and 40 ps below for SCE, so 1 ps, twice the search's resolution,
     // catches a swapped edge or case. SCE held low in the case of SCD stores nothing, which fails
     // the search.
-    for (size_t j = 0; j < searches.size(); ++j) {
-        if (found[j]) {
-            EXPECT_NEAR(*found[j], searches[j].committed, 1e-12) << searches[j].name;
-        }
-    }
-    std::printf("transients %ld\n", runner.counts().transients_started);
+    expect_committed({"setup_rising SCD rise, D=0 SCE=1", "setup_rising SCE rise, D=1 SCD=0"});
 }
 
 // SET_B to Q and to Q_N with CLK high, the side state that the product picks for both, at 40 ps
@@ -439,21 +444,10 @@ TEST_F(ScanFlopOutsideSample, PresetArcs)
 // Recovery of SET_B with the scan mux on D, and its removal with SCE high, the larger case of each
 TEST_F(ScanFlopOutsideSample, PresetRecoveryAndRemoval)
 {
-    std::pair<double, double> point{80e-12, 80e-12};
-    std::vector<NarrowSearch> searches{narrow_search("recovery_rising SET_B rise, SCD=0 SCE=0", point),
-                                       narrow_search("removal_rising SET_B rise, SCD=0 SCE=1", point)};
-    SpiceRunner runner(setup.kit, folder.path.string(), 3);
-    auto found = answers(searches, runner);
-
     // Measured by this test: each search ends on the committed value, 32.16 ps for recovery and
     // 28.86 ps for removal. The same decks over the whole window gave 32.32 and 28.71 ps, and the
     // other SCE level 31.35 and 27.73 ps, which 1 ps cannot tell apart. The committed RESET_B
     // figures are 76.75 and -47.53 ps, and RESET_B held in place of SET_B clears the flop before
     // the edge, which fails the search.
-    for (size_t j = 0; j < searches.size(); ++j) {
-        if (found[j]) {
-            EXPECT_NEAR(*found[j], searches[j].committed, 1e-12) << searches[j].name;
-        }
-    }
-    std::printf("transients %ld\n", runner.counts().transients_started);
+    expect_committed({"recovery_rising SET_B rise, SCD=0 SCE=0", "removal_rising SET_B rise, SCD=0 SCE=1"});
 }

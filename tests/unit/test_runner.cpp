@@ -11,7 +11,9 @@
 #include <cstdlib>
 #include <future>
 #include <filesystem>
+#include <sched.h>
 #include <sstream>
+#include <thread>
 #include <string>
 #include <vector>
 
@@ -437,4 +439,27 @@ TEST(SpiceRunner, CountedTransientsReplaceTheExpectedOnes)
     EXPECT_EQ(second[0].transients, 2);
     EXPECT_EQ(runner.counts().transients_started, 2);
     EXPECT_EQ(runner.counts().transients_cached, 2);
+}
+
+// taskset narrows the pool as it narrows nproc
+TEST(DefaultWorkers, FollowTheAffinityMask)
+{
+    int all = default_workers();
+    int narrowed = 0;
+    std::thread probe([&] {
+        cpu_set_t allowed;
+        CPU_ZERO(&allowed);
+        ASSERT_EQ(::sched_getaffinity(0, sizeof allowed, &allowed), 0);
+        int first = 0;
+        while (!CPU_ISSET(first, &allowed))
+            ++first;
+        cpu_set_t one;
+        CPU_ZERO(&one);
+        CPU_SET(first, &one);
+        ASSERT_EQ(::sched_setaffinity(0, sizeof one, &one), 0);
+        narrowed = default_workers();
+    });
+    probe.join();
+    EXPECT_EQ(narrowed, 1);
+    EXPECT_GE(all, narrowed);
 }
