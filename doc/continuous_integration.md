@@ -13,14 +13,42 @@ machine that runs it, which can have as few as 2 cores. So CI is held to a budge
 which do not depend on the core count, and `.ci/run` prints the CPU and wall time of each line of
 the budget.
 
-| line | budget, CPU minutes |
-|---|---|
-| build and unit tests | 12 |
-| characterisation of the sample at one corner | 30 |
-| wire stages of the full plan's grid and the CI plan's paths with their setup searches | 10 |
-| Yosys mapping and own checks | 2 |
-| `signoff run` on the sample with its faults, and on the whole library | 16 |
-| total | 70 |
+| line | budget, CPU minutes | 8 cores, CPU and wall | 2 cores, CPU and wall |
+|---|---|---|---|
+| build and unit tests | 12 | 931.4 s, 158.6 s | 850.0 s, 431.6 s |
+| characterisation of the sample at one corner | 30 | 2522.0 s, 433.9 s | 2484.8 s, 1534.8 s |
+| wire stages of the full plan's grid and the CI plan's paths with their setup searches | 10 | 627.5 s, 244.2 s | 570.5 s, 977.1 s |
+| Yosys mapping and own checks | 2 | 0.5 s, 0.5 s | 0.5 s, 0.5 s |
+| `signoff run` on the sample with its faults, and on the whole library | 16 | 348.7 s, 79.0 s | 342.0 s, 189.3 s |
+| total | 70 | 4431.9 s in 674 s | 4249.1 s in 2158 s |
+
+The 8-core figures come from the clean-clone `.ci/run` of commit e5f366e (its CI plan is run
+ci-e5f366e1ce-20261223) and the 2-core figures from that of commit 02882e5 under
+`taskset -c 0,1` (run ci-02882e5532-20261223). The stages and paths overlap the characterisation
+in one pool, so their wall times overlap too. The lines that miss stand in `signoff/pending` as
+`budget:ci-build-and-unit-tests`, `budget:ci-characterisation` and `budget:ci-stages-and-paths`.
+The characterisation is mostly the constraint tables of `sg13g2_dfrbp_1`, which the search on a
+smooth margin (`unbuilt:margin-search`) is to cut.
+
+## Faults through ccache
+
+Every fault of `signoff` builds a patched copy of the project. Since `scripts/build.sh` and
+`tests/faults/build.sh` both build through ccache with the tree's root as base folder and the
+same `build/` folder, a copy compiles only the files that its patch touches (see
+[sign-off](signoff.md)). We measured the three faults of the CI plan with `signoff run --only
+faults` in a clean clone of commit bf472e8, with the fault scripts of commit e5f366e for the
+second and third rows, after its CI plan had filled the ngspice cache.
+
+| fault builds | faults | wall | CPU |
+|---|---|---|---|
+| each in its own `build/fault`, without ccache (the commands of commit 5b9e236) | 3 | 159.0 s | 1027.8 s |
+| through ccache from the project's build | 3 | 38.7 s | 79.7 s |
+| through ccache from the project's build | all 7 | 45.4 s | 241.0 s |
+
+In the first clean-clone `.ci/run` of commit bf472e8 the faults built through ccache in
+`build/fault`, where only a copy made after the first could hit, and the `signoff` line took
+2241.3 s of CPU. `signoff` starts the clean copies of the faults side by side, so none of them
+found the cache filled, and the faults now take their objects from the project's own build.
 
 We measure a run on 2 cores with `taskset -c 0,1 bash .ci/run` on a clean clone, because `nproc`,
 and so the worker count, follows the affinity mask. The same section asks that the main job take
