@@ -20,7 +20,9 @@ ProgramOutput program_output(const std::vector<std::string>& arguments, const st
     argv.push_back(nullptr);
 
     int pipe_ends[2];
-    if (::pipe(pipe_ends) != 0)
+    // close-on-exec, so that a program that another thread starts meanwhile does not hold the
+    // write end open and keep the read below waiting for it
+    if (::pipe2(pipe_ends, O_CLOEXEC) != 0)
         fail("pipe failed: " + std::string(std::strerror(errno)));
     pid_t child = ::fork();
     if (child < 0)

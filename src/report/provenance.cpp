@@ -64,7 +64,8 @@ InputDigest commit_digest(const std::string& repository, const std::string& comm
 
 std::vector<std::string> changed_inputs(const std::string& repository)
 {
-    std::vector<std::string> arguments{"git", "status", "--porcelain", "--untracked-files=all", "--"};
+    // -z keeps names with spaces or other quoted characters as they are
+    std::vector<std::string> arguments{"git", "status", "--porcelain", "-z", "--untracked-files=all", "--"};
     for (const std::string& input : digest_inputs())
         arguments.push_back(git_path(input));
     ProgramOutput status = program_output(arguments, repository);
@@ -72,13 +73,22 @@ std::vector<std::string> changed_inputs(const std::string& repository)
         fail("git cannot be run, so the inputs of " + repository + " cannot be checked for changes");
     if (status.status != 0)
         fail(repository + " is no git work tree, so its inputs cannot be checked for changes");
+    // entries "XY path", and after a rename or copy the entry of the original path
+    std::vector<std::string> paths;
+    std::istringstream entries(status.out);
+    std::string entry;
+    bool original = false;
+    while (std::getline(entries, entry, '\0')) {
+        if (original) {
+            paths.push_back(entry);
+            original = false;
+        } else if (entry.size() >= 4) {
+            paths.push_back(entry.substr(3));
+            original = entry[0] == 'R' || entry[0] == 'C';
+        }
+    }
     std::vector<std::string> changed;
-    std::istringstream lines(status.out);
-    std::string line;
-    while (std::getline(lines, line)) {
-        if (line.size() < 4)
-            continue;
-        std::string path = line.substr(3);
+    for (const std::string& path : paths) {
         for (const std::string& input : digest_inputs()) {
             bool inside = input.back() == '/' ? path.compare(0, input.size(), input) == 0 : path == input;
             if (inside && std::find(changed.begin(), changed.end(), input) == changed.end())

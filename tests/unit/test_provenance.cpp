@@ -188,6 +188,19 @@ TEST_F(Provenance, UncommittedInputsFailAndWriteNoDigest)
     write(root / "cells/new.toml", "new\n");
     write(root / "doc/new.md", "new\n");
     EXPECT_EQ(changed_inputs(root.string()), (std::vector<std::string>{"sta/", "cells/"}));
+
+    // names that git quotes, and a rename out of an input
+    fs::path quoted = folder.path / "quoted";
+    fs::copy(root, quoted, fs::copy_options::recursive);
+    write(quoted / "sta/file.txt", "sta/\n");
+    fs::remove(quoted / "cells/new.toml");
+    fs::remove(quoted / "doc/new.md");
+    EXPECT_TRUE(changed_inputs(quoted.string()).empty());
+    write(quoted / "wires/a name with spaces.toml", "new\n");
+    EXPECT_EQ(changed_inputs(quoted.string()), (std::vector<std::string>{"wires/"}));
+    fs::remove(quoted / "wires/a name with spaces.toml");
+    git(quoted.string(), {"mv", "spec/file.txt", "doc/moved.txt"});
+    EXPECT_EQ(changed_inputs(quoted.string()), (std::vector<std::string>{"spec/"}));
     EXPECT_TRUE(names(check(written, root), "sta/ and cells/ of"));
     EXPECT_TRUE(names(check(written, root), "hold uncommitted changes"));
 

@@ -38,13 +38,10 @@ and `$PDK_ROOT` pointing at the process kits, with `ihp-sg13g2` below it.
 
 | command | 8 cores | 2 cores |
 |---|---|---|
-| `bash scripts/test.sh` on a clean clone | 674 s wall, 4431.9 s of CPU (commit e5f366e, CI plan run ci-e5f366e1ce-20261223) | 2158 s wall, 4249.1 s of CPU under `taskset -c 0,1` (commit 02882e5, CI plan run ci-02882e5532-20261223) |
+| `bash scripts/test.sh` on a clean clone | 645 s wall, 4264.9 s of CPU (commit ac6e6c8, CI plan run ci-ac6e6c8b38-20261224) | 2049 s wall, 4030.2 s of CPU under `taskset -c 0,1` (the same commit and run name) |
 | `bash scripts/main.sh` from an empty cache | 3682.4 s wall, 27646.2 s of CPU (run full-892b790321-20261223) | not run; that CPU at the same 94% of the workers busy comes to about 4.1 hours |
 
-Note that the 2-core run started 8 ngspice workers on its 2 cores, because the worker count did
-not yet follow the affinity mask, which commit 8207499 changed. Its CPU figures stand, and both
-cores were busy throughout. Each `test.sh` run prints the CPU and wall time of every line of its
-budget at its end.
+Each `test.sh` run prints the CPU and wall time of every line of its budget at its end.
 
 A second run of an unchanged plan takes its results from the cache under `build/cache/` and
 starts no ngspice. The limits that CI and the main job are held to are in

@@ -15,18 +15,19 @@ the budget.
 
 | line | budget, CPU minutes | 8 cores, CPU and wall | 2 cores, CPU and wall |
 |---|---|---|---|
-| build and unit tests | 12 | 931.4 s, 158.6 s | 850.0 s, 431.6 s |
-| characterisation of the sample at one corner | 30 | 2522.0 s, 433.9 s | 2484.8 s, 1534.8 s |
-| wire stages of the full plan's grid and the CI plan's paths with their setup searches | 10 | 627.5 s, 244.2 s | 570.5 s, 977.1 s |
-| Yosys mapping and own checks | 2 | 0.5 s, 0.5 s | 0.5 s, 0.5 s |
-| `signoff run` on the sample with its faults, and on the whole library | 16 | 348.7 s, 79.0 s | 342.0 s, 189.3 s |
-| total | 70 | 4431.9 s in 674 s | 4249.1 s in 2158 s |
+| build and unit tests | 12 | 885.8 s, 146.7 s | 774.4 s, 391.5 s |
+| characterisation of the sample at one corner | 30 | 2417.6 s, 410.4 s | 2366.7 s, 1474.2 s |
+| wire stages of the full plan's grid and the CI plan's paths with their setup searches | 10 | 569.5 s, 233.7 s | 555.3 s, 1069.6 s |
+| Yosys mapping and own checks | 2 | 0.4 s, 0.4 s | 0.6 s, 0.6 s |
+| `signoff run` on the sample with its faults, and on the whole library | 16 | 389.9 s, 84.9 s | 332.1 s, 181.5 s |
+| total | 70 | 4264.9 s in 645 s | 4030.2 s in 2049 s |
 
-The 8-core figures come from the clean-clone `.ci/run` of commit e5f366e (its CI plan is run
-ci-e5f366e1ce-20261223) and the 2-core figures from that of commit 02882e5 under
-`taskset -c 0,1` (run ci-02882e5532-20261223). The stages and paths overlap the characterisation
+Both columns come from clean-clone runs of `.ci/run` on commit ac6e6c8, the second under
+`taskset -c 0,1` (its CI plan is run ci-ac6e6c8b38-20261224 in both). The stages and paths overlap the characterisation
 in one pool, so their wall times overlap too. The lines that miss stand in `signoff/pending` as
-`budget:ci-build-and-unit-tests`, `budget:ci-characterisation` and `budget:ci-stages-and-paths`.
+`budget:ci-build-and-unit-tests` and `budget:ci-characterisation`. The stage and path line sits at
+its budget and missed in the run of commit e5f366e (627.5 s of CPU on 8 cores), so it stands there
+too, as `budget:ci-stages-and-paths`.
 The characterisation is mostly the constraint tables of `sg13g2_dfrbp_1`, which the search on a
 smooth margin (`unbuilt:margin-search`) is to cut.
 
