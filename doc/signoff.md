@@ -60,8 +60,8 @@ that only the first fault filled would serve none of them.
 ## Committed files and their run
 
 The two libraries, `reports/wire_stages.md`, `reports/paths.md` and the `stage:` and `path:` rows
-of `signoff/pending` come from run full-8207499381-20261224, the main job (`bash scripts/main.sh`)
-on a clean clone of commit 8207499. It took all its 23163 transients from the cache of run
+of `signoff/pending` come from run full-15bee68392-20261224, the main job (`bash scripts/main.sh`)
+on a clean clone of commit 15bee68. It took all its 23163 transients from the cache of run
 full-892b790321-20261223, the main job on a clean clone of commit 892b790 from an empty cache,
 which started them and took 27646.2 s of CPU in 3682.4 s of wall time on 8 workers (93.8% busy),
 15427.3 s of the CPU for the characterisation and 12209.4 s for the paths with their setup
