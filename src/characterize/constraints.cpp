@@ -114,7 +114,12 @@ Stimulus stimulus_of(const ConstraintSweep& sweep)
     }
     case SweepKind::recovery:
     case SweepKind::removal: {
-        // D holds the bit that the pin does not force, so that a clock edge would move the output
+        // D holds the bit that the pin does not force, so that a clock edge would move the output.
+        // The priming pulse leaves clocked stack nodes of the master partly discharged, and with
+        // the clock low they float back over about 100 us, so a clock held low from power-up is a
+        // case of its own.
+        if (sweep.clock_held_low)
+            clock = {{"0", "0"}};
         add_edge(clock, "tedge", "trk", "0", "{vdd}");
         s.data = sweep.forced ? "0" : "{vdd}";
         Wave clear{{"0", "0"}};
@@ -200,7 +205,9 @@ std::string ConstraintSweep::name() const
     case SweepKind::clear_low: name = "min_pulse_width " + pin + " low" + (clock_high ? ", " + related + " high" : ""); break;
     default: name = group_of(kind) + " " + pin + " " + (rise ? "rise" : "fall"); break;
     }
-    return case_name.empty() ? name : name + ", " + case_name;
+    if (!case_name.empty())
+        name += ", " + case_name;
+    return clock_held_low ? name + ", " + related + " held low" : name;
 }
 
 std::vector<double> constraint_slews(const std::vector<double>& slew_index)
@@ -523,7 +530,11 @@ std::vector<ConstraintSweep> constraint_sweeps(const CellDescription& cell)
                 }
                 sweep.old_bit = sweep.forced;
                 sweep.new_bit = kind == SweepKind::recovery ? 1 - sweep.forced : sweep.forced;
-                sweeps.push_back(sweep);
+                // after a clock pulse while the pin is asserted, and with the clock low throughout
+                for (bool held_low : {false, true}) {
+                    sweep.clock_held_low = held_low;
+                    sweeps.push_back(sweep);
+                }
             }
         } else {
             fail_at(cell.path, 0, "no stimulus for " + constraint.type + " of pin " + constraint.pin);

@@ -130,6 +130,7 @@ struct ConstraintSweep {
     std::string related;           // the clock
     bool rise = true;              // edge of the constrained pin, or of the output for a clock pulse
     bool clock_high = false;       // a clear or preset pulse with the clock held high, not low
+    bool clock_held_low = false;   // a recovery or removal with the clock low from power-up, not pulsed
     std::map<std::string, int> levels;   // the other free inputs, where they are not at their tie levels
     std::string case_name;         // of one of several cases of a constraint, else empty
     int forced = 0;                // the bit that an asynchronous pin under test forces

@@ -240,21 +240,25 @@ TEST(ConstraintSlews, ShortIndexThrows)
     EXPECT_NE(failure_of([] { constraint_slews({5e-12}); }).find("holds only 1"), std::string::npos);
 }
 
-TEST(ConstraintSweeps, FlopHasTwelveSweeps)
+TEST(ConstraintSweeps, FlopHasFourteenSweeps)
 {
     CellDescription cell = read_cell("cells/sg13g2_dfrbp_1.toml");
     auto sweeps = constraint_sweeps(cell);
-    ASSERT_EQ(sweeps.size(), 12u);
+    ASSERT_EQ(sweeps.size(), 14u);
     EXPECT_EQ(sweeps[0].name(), "setup_rising D rise");
     EXPECT_EQ(sweeps[1].name(), "setup_rising D fall");
     EXPECT_EQ(sweeps[2].name(), "hold_rising D rise");
     EXPECT_EQ(sweeps[4].name(), "recovery_rising RESET_B rise");
-    EXPECT_EQ(sweeps[5].name(), "removal_rising RESET_B rise");
-    EXPECT_EQ(sweeps[6].name(), "min_pulse_width CLK high, Q rise");
-    EXPECT_EQ(sweeps[9].name(), "min_pulse_width CLK low, Q fall");
-    EXPECT_EQ(sweeps[10].name(), "min_pulse_width RESET_B low");
-    EXPECT_EQ(sweeps[11].name(), "min_pulse_width RESET_B low, CLK high");
-    EXPECT_TRUE(sweeps[11].clock_high);
+    EXPECT_EQ(sweeps[5].name(), "recovery_rising RESET_B rise, CLK held low");
+    EXPECT_EQ(sweeps[6].name(), "removal_rising RESET_B rise");
+    EXPECT_EQ(sweeps[7].name(), "removal_rising RESET_B rise, CLK held low");
+    EXPECT_FALSE(sweeps[6].clock_held_low);
+    EXPECT_TRUE(sweeps[7].clock_held_low);
+    EXPECT_EQ(sweeps[8].name(), "min_pulse_width CLK high, Q rise");
+    EXPECT_EQ(sweeps[11].name(), "min_pulse_width CLK low, Q fall");
+    EXPECT_EQ(sweeps[12].name(), "min_pulse_width RESET_B low");
+    EXPECT_EQ(sweeps[13].name(), "min_pulse_width RESET_B low, CLK high");
+    EXPECT_TRUE(sweeps[13].clock_high);
 }
 
 TEST(ConstraintSweeps, UnknownConstraintPinThrows)
@@ -275,16 +279,17 @@ TEST(Criterion, LevelsOfEverySweep)
 {
     CellDescription cell = read_cell("cells/sg13g2_dfrbp_1.toml");
     auto sweeps = constraint_sweeps(cell);
-    // old and new level of Q, timed, extreme, settled window, in the order of FlopHasTwelveSweeps
+    // old and new level of Q, timed, extreme, settled window, in the order of FlopHasFourteenSweeps
     struct Expected {
         double vold, vnew;
         bool timed, extreme, settled;
     };
     std::vector<Expected> expected{
         {0, 1.2, true, false, false},   {1.2, 0, true, false, false},  {1.2, 0, true, true, true},
-        {0, 1.2, true, true, true},     {0, 1.2, true, false, false},  {0, 0, false, true, false},
-        {0, 1.2, true, true, true},     {1.2, 0, true, true, true},    {0, 1.2, true, true, true},
-        {1.2, 0, true, true, true},     {1.2, 0, true, true, true},    {1.2, 0, true, true, true},
+        {0, 1.2, true, true, true},     {0, 1.2, true, false, false},  {0, 1.2, true, false, false},
+        {0, 0, false, true, false},     {0, 0, false, true, false},    {0, 1.2, true, true, true},
+        {1.2, 0, true, true, true},     {0, 1.2, true, true, true},    {1.2, 0, true, true, true},
+        {1.2, 0, true, true, true},     {1.2, 0, true, true, true},
     };
     ASSERT_EQ(sweeps.size(), expected.size());
     for (size_t i = 0; i < sweeps.size(); ++i) {
@@ -317,6 +322,12 @@ TEST(ConstraintDeck, EverySweepRenders)
         // the clear pulse with the clock high raises the clock again 1 ns before the pulse
         EXPECT_EQ(deck.find("{tedge-1n-trk/2} 0 {tedge-1n+trk/2} {vdd}") != std::string::npos, sweep.clock_high)
             << sweep.name();
+        // a recovery or removal with the clock held low has no priming pulse
+        bool primed = deck.find("vclk clk 0 pwl(0 0 {tprime-trk/2} 0 {tprime+trk/2} {vdd}") != std::string::npos;
+        if (sweep.kind == SweepKind::recovery || sweep.kind == SweepKind::removal)
+            EXPECT_EQ(primed, !sweep.clock_held_low) << sweep.name();
+        else
+            EXPECT_TRUE(primed || sweep.kind == SweepKind::clear_low) << sweep.name();
     }
 }
 

@@ -290,9 +290,10 @@ protected:
             searches.push_back(narrow_search(name, point));
         SpiceRunner runner(setup.kit, folder.path.string(), 3);
         auto found = answers(searches, runner);
-        for (size_t j = 0; j < searches.size(); ++j)
+        for (size_t j = 0; j < searches.size(); ++j) {
             if (found[j])
                 EXPECT_NEAR(*found[j], searches[j].committed, 1e-12) << searches[j].name;
+        }
         std::printf("transients %ld\n", runner.counts().transients_started);
     }
 
@@ -450,4 +451,88 @@ TEST_F(ScanFlopOutsideSample, PresetRecoveryAndRemoval)
     // figures are 76.75 and -47.53 ps, and RESET_B held in place of SET_B clears the flop before
     // the edge, which fails the search.
     expect_committed({"recovery_rising SET_B rise, SCD=0 SCE=0", "removal_rising SET_B rise, SCD=0 SCE=1"});
+}
+
+// Removal of SET_B and RESET_B with the pin low from power-up and CLK low until the edge under
+// test, at the points that tests/cases/constraints/removal_clock_low.txt lists. At the latest
+// release that the committed removal table and the unseen-point bound allow, the flop must stay
+// set or cleared. At the release that the committed recovery table calls enough, it must capture
+// D, which shows that the clock edge of the deck reaches the master.
+TEST_F(ScanFlopOutsideSample, RemovalWithTheClockHeldLow)
+{
+    struct Row {
+        std::string pin;
+        double pin_slew = 0, clock_slew = 0;
+        double committed = 0, latest = 0, recovery = 0;
+    };
+    std::vector<Row> rows;
+    std::istringstream text(read_text("tests/cases/constraints/removal_clock_low.txt"));
+    std::string line;
+    for (int number = 1; std::getline(text, line); ++number) {
+        if (line.empty() || line[0] == '#')
+            continue;
+        std::istringstream fields(line);
+        Row row;
+        double pin_ps = 0, clock_ps = 0;
+        std::string rest;
+        if (!(fields >> row.pin >> pin_ps >> clock_ps) || (fields >> rest) || (row.pin != "SET_B" && row.pin != "RESET_B") ||
+            !(pin_ps > 0) || !(clock_ps > 0))
+            FAIL() << "removal_clock_low.txt line " << number << " is not a pin and two slews: " << line;
+        // as the index reads them, in ns
+        row.pin_slew = pin_ps / 1000 * 1e-9;
+        row.clock_slew = clock_ps / 1000 * 1e-9;
+        row.committed = constraint_entry(row.pin, "removal_rising", true, row.pin_slew, row.clock_slew);
+        row.recovery = constraint_entry(row.pin, "recovery_rising", true, row.pin_slew, row.clock_slew);
+        // the latest boundary b that the bound lets the table hold, b = committed + allowed(b)
+        row.latest = row.committed;
+        for (int k = 0; k < 20; ++k)
+            row.latest = row.committed + setup.bounds.constraint_unseen.allowed(row.latest);
+        rows.push_back(row);
+    }
+    ASSERT_FALSE(rows.empty()) << "removal_clock_low.txt lists no point";
+
+    auto deck = [&](const Row& row, double release) {
+        bool set = row.pin == "SET_B";
+        double tc = 3.4e-9, pin_ramp = row.pin_slew / 0.6, clock_ramp = row.clock_slew / 0.6;
+        double stop = tc + std::max(release, 0.0) + pin_ramp + 1e-9;
+        std::string wave = "pwl(0 0 " + spice_number(tc + release - pin_ramp / 2) + " 0 " +
+                           spice_number(tc + release + pin_ramp / 2) + " {vdd})";
+        return render("scan_flop_removal_clock_low.sp",
+                      {{"pin", row.pin},
+                       {"pin_ramp", spice_number(pin_ramp)},
+                       {"clock_ramp", spice_number(clock_ramp)},
+                       {"release", spice_number(release)},
+                       {"d_level", set ? "0" : "{vdd}"},
+                       {"set_wave", set ? wave : "{vdd}"},
+                       {"reset_wave", set ? "{vdd}" : wave},
+                       {"edge_start", spice_number(tc - clock_ramp / 2)},
+                       {"stop", spice_number(stop)},
+                       {"last", spice_number(stop - 1e-12)}});
+    };
+    SpiceRunner runner(setup.kit, folder.path.string(), 3);
+    std::vector<SpiceJob> jobs;
+    for (const Row& row : rows) {
+        std::string where = row.pin + " at " + spice_number(row.pin_slew) + " and CLK at " + spice_number(row.clock_slew);
+        jobs.push_back(counted_job(where + ", latest release", deck(row, row.latest), 1, {"qbefore", "qmin", "qmax", "qend"}));
+        jobs.push_back(counted_job(where + ", early release", deck(row, -row.recovery), 1,
+                                   {"qbefore", "qmin", "qmax", "qend"}));
+    }
+    auto results = runner.run(jobs);
+    double band = 0.1 * setup.vdd;
+    for (size_t r = 0; r < rows.size(); ++r) {
+        const Row& row = rows[r];
+        double forced = row.pin == "SET_B" ? setup.vdd : 0;
+        ASSERT_TRUE(results[2 * r].ok) << jobs[2 * r].name << " did not run: " << results[2 * r].error;
+        ASSERT_TRUE(results[2 * r + 1].ok) << jobs[2 * r + 1].name << " did not run: " << results[2 * r + 1].error;
+        const TaggedPoint& late = results[2 * r].points.at(0);
+        const TaggedPoint& early = results[2 * r + 1].points.at(0);
+        std::printf("%s: committed %.2f ps, release at %.2f ps gives Q from %.3f to %.3f V, at %.2f ps Q ends at %.3f V\n",
+                    jobs[2 * r].name.c_str(), ps(row.committed), ps(row.latest), late.at("qmin"), late.at("qmax"),
+                    ps(-row.recovery), early.at("qend"));
+        ASSERT_NEAR(late.at("qbefore"), forced, band) << jobs[2 * r].name << ": the pin did not force Q from power-up";
+        EXPECT_NEAR(late.at("qmin"), forced, band) << jobs[2 * r].name << ": Q left the forced level";
+        EXPECT_NEAR(late.at("qmax"), forced, band) << jobs[2 * r].name << ": Q left the forced level";
+        EXPECT_NEAR(early.at("qend"), setup.vdd - forced, band) << jobs[2 * r + 1].name << ": the flop did not capture D";
+    }
+    std::printf("transients %ld\n", runner.counts().transients_started);
 }

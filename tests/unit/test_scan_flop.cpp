@@ -104,8 +104,8 @@ TEST(ScanFlop, SweepsOfEveryBranch)
     auto sweeps = constraint_sweeps(cell);
     // D, SCD and SCE's two cases at both edges for setup and hold, four recovery and removal, two
     // clock pulses at each level and each asynchronous pulse at both clock levels; the recovery and
-    // removal each through both sides of the scan mux
-    ASSERT_EQ(sweeps.size(), 32u);
+    // removal each through both sides of the scan mux, after a clock pulse and with the clock held low
+    ASSERT_EQ(sweeps.size(), 40u);
     EXPECT_EQ(sweeps[0].name(), "setup_rising D rise");
     EXPECT_EQ(sweeps[4].name(), "setup_rising SCD rise, D=0 SCE=1");
     EXPECT_EQ(sweeps[8].name(), "setup_rising SCE rise, D=0 SCD=1");
@@ -123,16 +123,20 @@ TEST(ScanFlop, SweepsOfEveryBranch)
     EXPECT_EQ(hold.new_bit, 0);
 
     // SET_B forces a 1: recovery ends at 0 from D=0, removal keeps the 1
-    EXPECT_EQ(sweeps[17].name(), "recovery_rising RESET_B rise, SCD=1 SCE=1");
-    EXPECT_EQ(sweeps[20].name(), "recovery_rising SET_B rise, SCD=0 SCE=0");
-    EXPECT_EQ(sweeps[20].forced, 1);
-    EXPECT_EQ(sweeps[20].old_bit, 1);
-    EXPECT_EQ(sweeps[20].new_bit, 0);
-    EXPECT_EQ(sweeps[23].name(), "removal_rising SET_B rise, SCD=0 SCE=1");
-    EXPECT_EQ(sweeps[23].new_bit, 1);
-    EXPECT_EQ(sweeps[30].name(), "min_pulse_width SET_B low");
-    EXPECT_EQ(sweeps[31].name(), "min_pulse_width SET_B low, CLK high");
-    Criterion preset = criterion_of(sweeps[30], 1.2);
+    EXPECT_EQ(sweeps[18].name(), "recovery_rising RESET_B rise, SCD=1 SCE=1");
+    EXPECT_EQ(sweeps[19].name(), "recovery_rising RESET_B rise, SCD=1 SCE=1, CLK held low");
+    EXPECT_FALSE(sweeps[18].clock_held_low);
+    EXPECT_TRUE(sweeps[19].clock_held_low);
+    EXPECT_EQ(sweeps[24].name(), "recovery_rising SET_B rise, SCD=0 SCE=0");
+    EXPECT_EQ(sweeps[24].forced, 1);
+    EXPECT_EQ(sweeps[24].old_bit, 1);
+    EXPECT_EQ(sweeps[24].new_bit, 0);
+    EXPECT_EQ(sweeps[31].name(), "removal_rising SET_B rise, SCD=0 SCE=1, CLK held low");
+    EXPECT_EQ(sweeps[31].new_bit, 1);
+    EXPECT_EQ(sweeps[38].name(), "min_pulse_width SET_B low");
+    EXPECT_EQ(sweeps[39].name(), "min_pulse_width SET_B low, CLK high");
+    EXPECT_FALSE(sweeps[38].clock_held_low);
+    Criterion preset = criterion_of(sweeps[38], 1.2);
     EXPECT_DOUBLE_EQ(preset.vold, 0);
     EXPECT_DOUBLE_EQ(preset.vnew, 1.2);
 }
@@ -156,7 +160,7 @@ TEST(ScanFlop, ConstraintDeckDrivesTheSweptPin)
     EXPECT_NE(deck.find("vtie_SET_B tie_SET_B 0 1.2"), std::string::npos);
     EXPECT_NE(deck.find("vclear clear 0 {vdd}"), std::string::npos);
 
-    const ConstraintSweep& recovery = sweeps[20];
+    const ConstraintSweep& recovery = sweeps[24];
     plan = constraint_plan(setup, recovery, points, chain_neighbours(1));
     deck = constraint_deck(setup, cell, recovery, points, plan, 4e-12);
     EXPECT_NE(deck.find("xdut q qn clk data tie_RESET_B tie_SCD tie_SCE clear vdd vss sg13g2_sdfbbp_1"), std::string::npos)
