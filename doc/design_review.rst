@@ -519,3 +519,8 @@ of the changed plan raised R40 to R45. A finding whose part is not built names t
      - Fixed. The CI sample is characterised at the typical corner alone, and new corners will
        join ``signoff/library.toml``.
      - The one ``[[corner]]`` of ``plans/ci.toml``, ``typ_1p20V_25C``.
+   * - R46
+     - Recovery and removal came only after a priming clock pulse, so SET_B removal of
+       ``sg13g2_sdfbbp_1`` behind a clock held low ran 7 ps past its table.
+     - Fixed. Both histories are bisected, the larger kept.
+     - ``ScanFlopOutsideSample.RemovalWithTheClockHeldLow``

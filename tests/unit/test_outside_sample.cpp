@@ -291,8 +291,9 @@ protected:
         SpiceRunner runner(setup.kit, folder.path.string(), 3);
         auto found = answers(searches, runner);
         for (size_t j = 0; j < searches.size(); ++j) {
-            if (found[j])
+            if (found[j]) {
                 EXPECT_NEAR(*found[j], searches[j].committed, 1e-12) << searches[j].name;
+            }
         }
         std::printf("transients %ld\n", runner.counts().transients_started);
     }
@@ -442,15 +443,16 @@ TEST_F(ScanFlopOutsideSample, PresetArcs)
     std::printf("transients %ld\n", runner.counts().transients_started);
 }
 
-// Recovery of SET_B with the scan mux on D, and its removal with SCE high, the larger case of each
+// Recovery of SET_B with the scan mux on D after a clock pulse, and its removal with SCE high and
+// CLK held low from power-up, the larger case of each
 TEST_F(ScanFlopOutsideSample, PresetRecoveryAndRemoval)
 {
     // Measured by this test: each search ends on the committed value, 32.16 ps for recovery and
-    // 28.86 ps for removal. The same decks over the whole window gave 32.32 and 28.71 ps, and the
-    // other SCE level 31.35 and 27.73 ps, which 1 ps cannot tell apart. The committed RESET_B
-    // figures are 76.75 and -47.53 ps, and RESET_B held in place of SET_B clears the flop before
+    // 34.72 ps for removal. The removal after a clock pulse gave 28.72 ps, 6.0 ps shorter, and with
+    // SCE low and CLK held low 34.22 ps, which 1 ps cannot tell apart. The committed RESET_B
+    // figures are 76.75 and -44.60 ps, and RESET_B held in place of SET_B clears the flop before
     // the edge, which fails the search.
-    expect_committed({"recovery_rising SET_B rise, SCD=0 SCE=0", "removal_rising SET_B rise, SCD=0 SCE=1"});
+    expect_committed({"recovery_rising SET_B rise, SCD=0 SCE=0", "removal_rising SET_B rise, SCD=0 SCE=1, CLK held low"});
 }
 
 // Removal of SET_B and RESET_B with the pin low from power-up and CLK low until the edge under

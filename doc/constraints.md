@@ -46,12 +46,21 @@ takes 134 transients against 208.
 Every transient starts from a known state. A priming clock edge at 0.4 ns stores the old value
 while D holds it, D changes 1 ns later, and the edge under test comes 3 ns after the priming edge,
 so a reference with 2 ns of setup changes D exactly 1 ns after the priming edge. For recovery and
-removal, RESET_B holds Q at 0 from the start, and SET_B holds it at 1 with D at 0. The recovery
-and removal of the scan flop are each measured through both sides of the scan mux (SCE low, and SCE
-high with SCD at D's level), because `signoff` found the SET_B removal with SCE high 8.2 ps longer
-than the table of SCE low (62.08 against 53.89 ps at CLK 80 ps and SET_B 5 ps) in run
-ci-ac7c0197b9-20261223 (CI on a clean clone of commit ac7c019). A setup or
-hold of a free input is measured in each of its cases, a level for every other free input, and the
+removal, RESET_B holds Q at 0 from the start, and SET_B holds it at 1 with D at 0. Every point is
+bisected in two histories, and the table takes the larger answer. In the first the priming clock
+pulse comes while the pin is asserted. In the second the clock stays low from power-up until the
+edge under test, as behind a stopped clock. The priming pulse leaves clocked stack nodes of the
+master partly discharged, and with the clock low they float and only slowly leak back up. With
+them high the pin must stay asserted
+longer after the clock edge, so the removal is longer with the clock held low, while the recovery
+is longer after a pulse. In run full-529c932f34-20261224 the SET_B removal of `sg13g2_sdfbbp_1`
+with SCE low came to 42.73 ps with the clock held low against 35.89 ps after a pulse (both pins at
+160 ps), its RESET_B removal to -52.60 against -56.03 ps, and the RESET_B removal of
+`sg13g2_dfrbp_1` grew by 0.47 to 1.47 ps at the grid points. The 62.08 ps SET_B removal that `signoff` found against
+a table of 53.89 ps (CLK 80 ps, SET_B 5 ps, SCE high) in run ci-ac7c0197b9-20261223 was this
+history. The recovery and removal of the scan flop are also measured through both sides of the
+scan mux (SCE low, and SCE high with SCD at D's level), which move the table by about 0.5 ps.
+A setup or hold of a free input is measured in each of its cases, a level for every other free input, and the
 table takes the larger answer at each point. D of `sg13g2_sdfbbp_1` takes the tie levels (SCE and
 SCD low), SCD takes SCE high and D low, and SCE takes D and SCD apart in both orders, so that it
 stores either level. The bit stored before and after the edge under test comes from the `ff`
@@ -103,7 +112,8 @@ trial-7782b97b8e+changes-20261223 of the uncommitted tree). In run full-50fa8c8a
 check at 0.37 added one slew on each axis to that table and to the `recovery_rising` of RESET_B,
 and every one of the 20 constraint tables of `sg13g2_sdfbbp_1` meets the bound at its 0.71 points.
 The scan flop took 9437 transients for its constraints in run full-50fa8c8a33-20261223, with
-recovery and removal in two cases each. Before those cases, in run full-0542892af2-20261223, it took
+recovery and removal in two cases each, and 12497 in run full-529c932f34-20261224, with each of
+those cases in both histories. Before those cases, in run full-0542892af2-20261223, it took
 about 308 for a table of 16 points (134 on the grid, 81 for the refinement checks, 80 unseen and 13
 for the fine step), 114 to 136 for a pulse case, and 291 for the SET_B pulse with CLK high at the
 fine step.

@@ -60,15 +60,15 @@ that only the first fault filled would serve none of them.
 ## Committed files and their run
 
 The two libraries, `reports/wire_stages.md`, `reports/paths.md` and the `stage:` and `path:` rows
-of `signoff/pending` come from run full-15bee68392-20261224, the main job (`bash scripts/main.sh`)
-on a clean clone of commit 15bee68. It took all its 23163 transients from the cache of run
-full-892b790321-20261223, the main job on a clean clone of commit 892b790 from an empty cache,
-which started them and took 27646.2 s of CPU in 3682.4 s of wall time on 8 workers (93.8% busy),
-15427.3 s of the CPU for the characterisation and 12209.4 s for the paths with their setup
-searches. That is past the 5 CPU hours that the architecture allows the main job, and
-`budget:main-job` stands in `signoff/pending` with these figures. The whole library of either run
-differs from that of run full-50fa8c8a33-20261223 only in its header. The main job judges 306
-paths, and 157 miss a stage figure and are listed.
+of `signoff/pending` come from run full-529c932f34-20261224, the main job (`bash scripts/main.sh`)
+on a clean clone of commit 529c932 from an empty cache. It started 27439 transients and took
+58215.4 s of CPU in 7472.6 s of wall time on 8 workers (97.4% busy), 34112.0 s of the CPU for the
+characterisation and 24101.3 s for the paths with their setup searches. Run
+full-892b790321-20261223, from an empty cache too, took 27646.2 s for 23163 transients. The paths
+of both runs are the same decks, yet took 12209.4 and 24101.3 s, so the same work cost about twice
+the CPU on the day of the later run. Either run is past the 5 CPU hours that the architecture
+allows the main job, and `budget:main-job` stands in `signoff/pending` with these figures. The
+main job judges 306 paths, and 157 miss a stage figure and are listed.
 
 ## Renewing the committed files
 
