@@ -51,17 +51,17 @@ bisected in two histories, and the table takes the larger answer. In the first t
 pulse comes while the pin is asserted. In the second the clock stays low from power-up until the
 edge under test, as behind a stopped clock. The priming pulse leaves clocked stack nodes of the
 master partly discharged, and with the clock low they float and only slowly leak back up. With
-them high the pin must stay asserted
-longer after the clock edge, so the removal is longer with the clock held low, while the recovery
-is longer after a pulse. In run full-529c932f34-20261224 the SET_B removal of `sg13g2_sdfbbp_1`
-with SCE low came to 42.73 ps with the clock held low against 35.89 ps after a pulse (both pins at
-160 ps), its RESET_B removal to -52.60 against -56.03 ps, and the RESET_B removal of
-`sg13g2_dfrbp_1` grew by 0.47 to 1.47 ps at the grid points. The 62.08 ps SET_B removal that `signoff` found against
-a table of 53.89 ps (CLK 80 ps, SET_B 5 ps, SCE high) in run ci-ac7c0197b9-20261223 was this
-history. The recovery and removal of the scan flop are also measured through both sides of the
-scan mux (SCE low, and SCE high with SCD at D's level), which move the table by about 0.5 ps.
-A setup or hold of a free input is measured in each of its cases, a level for every other free input, and the
-table takes the larger answer at each point. D of `sg13g2_sdfbbp_1` takes the tie levels (SCE and
+them high the pin must stay asserted longer after the clock edge, so the removal is longer with
+the clock held low, while the recovery is longer after a pulse. In run full-529c932f34-20261224
+the SET_B removal of `sg13g2_sdfbbp_1` with SCE low came to 42.73 ps with the clock held low
+against 35.89 ps after a pulse (both pins at 160 ps), its RESET_B removal to -52.60 against
+-56.03 ps, and the RESET_B removal of `sg13g2_dfrbp_1` grew by 0.47 to 1.47 ps at the grid
+points. `signoff` found the SET_B removal at 62.08 ps against a table of 53.89 ps (CLK 80 ps,
+SET_B 5 ps, SCE high) in run ci-ac7c0197b9-20261223, and the table of run full-529c932f34-20261224,
+which holds this history, gives 60.72 ps there. The recovery and removal of the scan flop are also
+measured through both sides of the scan mux (SCE low, and SCE high with SCD at D's level), which
+move the table by about 0.5 ps. A setup or hold of a free input is measured in each of its cases,
+a level for every other free input, and the table takes the larger answer at each point. D of `sg13g2_sdfbbp_1` takes the tie levels (SCE and
 SCD low), SCD takes SCE high and D low, and SCE takes D and SCD apart in both orders, so that it
 stores either level. The bit stored before and after the edge under test comes from the `ff`
 group's `next_state`, so the criterion below reads "the new value" of that case. Inputs are
