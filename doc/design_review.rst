@@ -482,10 +482,11 @@ of the changed plan raised R40 to R45. A finding whose part is not built names t
      - A full grid in every side state is too dear. The clear and preset arcs of
        ``sg13g2_sdfbbp_1`` have 16 states each, and the 40 states of the three flops come to
        about 6560 transients by the review's count, past the main job's 5 CPU hours.
-     - Not built. Every state will run at the table's corners and middle, and the full grid only
-       in the states that are slowest at one of them. Today the state is chosen at the middle
-       point and the two slowest slews with the smallest load.
-     - ``unbuilt:side-state-at-every-point``
+     - Built for the clear and preset arcs, whose states run at the first, middle and last slew
+       by the first, middle and last load, and the whole grid in each state slowest at one of
+       them. A clock arc still takes one state, chosen at the middle point and the two slowest
+       slews with the smallest load.
+     - ``unbuilt:side-state-at-every-point`` for the clock arcs
    * - R42
      - The push-out margin log((d - dref) / (0.1 dref)) of the margin search takes a negative
        argument on a trial far on the passing side, where d equals dref within noise, and ngspice
@@ -524,3 +525,8 @@ of the changed plan raised R40 to R45. A finding whose part is not built names t
        ``sg13g2_sdfbbp_1`` behind a clock held low ran 7 ps past its table.
      - Fixed. Both histories are bisected, the larger kept.
      - ``ScanFlopOutsideSample.RemovalWithTheClockHeldLow``
+   * - R47
+     - The RESET_B arcs of ``sg13g2_dfrbp_1`` took the clock-high state for the whole table, so
+       with the clock low the slew to Q_N ran 13.6 ps past it at 7.1 ps and 5.7 fF.
+     - Fixed. Each point takes its slowest kept state.
+     - ``FlopClearStates.ClearArcsInTheSlowerClockState``

@@ -179,6 +179,35 @@ PointResult point_from_measures(const TaggedPoint& point, const LibertyHeader& h
     return result;
 }
 
+size_t slowest_state(const std::vector<PointResult>& runs, const std::string& where)
+{
+    if (runs.empty())
+        fail(where + ": no side state ran");
+    size_t slowest = 0;
+    for (size_t n = 1; n < runs.size(); ++n)
+        if (std::max(runs[n].delay_rise, runs[n].delay_fall) > std::max(runs[slowest].delay_rise, runs[slowest].delay_fall))
+            slowest = n;
+    return slowest;
+}
+
+std::vector<size_t> kept_states(const std::vector<std::vector<double>>& delays, size_t states, const std::string& where)
+{
+    if (delays.empty() || states == 0)
+        fail(where + ": no probe point or no side state");
+    std::vector<bool> kept(states, false);
+    for (size_t p = 0; p < delays.size(); ++p) {
+        const std::vector<double>& row = delays[p];
+        if (row.size() != states || std::any_of(row.begin(), row.end(), [](double delay) { return !(delay >= 0); }))
+            fail(where + ": probe point " + std::to_string(p + 1) + " lacks the delay of a side state");
+        kept[static_cast<size_t>(std::max_element(row.begin(), row.end()) - row.begin())] = true;
+    }
+    std::vector<size_t> indices;
+    for (size_t n = 0; n < states; ++n)
+        if (kept[n])
+            indices.push_back(n);
+    return indices;
+}
+
 std::vector<std::string> leakage_keys(const CellDescription& cell)
 {
     std::vector<std::string> keys{"idd"};
@@ -240,7 +269,7 @@ namespace {
 struct ArcWork {
     size_t cell = 0;
     CellArc arc;
-    SideState side;                    // clock and free input levels of a clear or preset arc
+    std::vector<SideState> sides;      // clock and free input levels of a clear or preset arc, each run at every point
     ClockSide clock_side;              // launching pin and free input levels of a clock arc
     std::vector<TableField> tables;
     std::vector<double> slews, loads;
@@ -291,9 +320,34 @@ std::string arc_deck(const CharacterizeSetup& setup, const CellDescription& cell
 {
     if (work.arc.type == "rising_edge")
         return clock_arc_deck(setup, cell, work.arc, points, step_limit, work.clock_side);
-    if (work.arc.type == "clear" || work.arc.type == "preset")
-        return clear_arc_deck(setup, cell, work.arc, points, std::vector<SideState>(points.size(), work.side), step_limit);
+    if (work.arc.type == "clear" || work.arc.type == "preset") {
+        // each point in every kept side state, the states of one point next to each other
+        std::vector<Point> runs;
+        std::vector<SideState> states;
+        for (const Point& point : points)
+            for (const SideState& side : work.sides) {
+                runs.push_back(point);
+                states.push_back(side);
+            }
+        return clear_arc_deck(setup, cell, work.arc, runs, states, step_limit);
+    }
     return comb_sweep_deck(setup, cell, work.arc, points, step_limit, wave_samples);
+}
+
+// Transients that arc_deck runs for each point.
+size_t runs_per_point(const ArcWork& work)
+{
+    if (work.arc.type == "clear" || work.arc.type == "preset") {
+        if (work.sides.empty())
+            fail(work.arc.related + " to " + work.arc.output + ": a clear or preset arc has no side state");
+        return work.sides.size();
+    }
+    return 1;
+}
+
+double slower_delay(const PointResult& point)
+{
+    return std::max(point.delay_rise, point.delay_fall);
 }
 
 std::vector<std::string> arc_keys(const CellArc& arc)
@@ -435,7 +489,7 @@ std::vector<CellModel> characterize_cells(const CharacterizeSetup& setup, const 
                 }
                 job.deck = arc_deck(setup, cell, *request.work, chunk,
                                     request.fine ? setup.grid.fine_step : setup.grid.step_limit, wave_samples);
-                job.points = static_cast<int>(chunk.size());
+                job.points = static_cast<int>(chunk.size() * runs_per_point(*request.work));
                 job.transients = job.points;
                 job.keys = arc_keys(request.work->arc);
                 waves.push_back(wave_samples);
@@ -455,48 +509,67 @@ std::vector<CellModel> characterize_cells(const CharacterizeSetup& setup, const 
             auto& store = request.fine ? request.work->fine : request.work->measured;
             std::vector<std::array<DenseWave, 2>> dense;
             if (waves[n] > 0)
-                dense = read_dense_waves(results[n].lines, jobs[n].points, waves[n], jobs[n].name);
+                dense = read_dense_waves(results[n].lines, static_cast<int>(owners[n].second.size()), waves[n], jobs[n].name);
+            // a point with several side states keeps every figure of the state with the longest delay
+            size_t runs = runs_per_point(*request.work);
+            std::map<size_t, std::vector<PointResult>> states;
             for (const TaggedPoint& tagged : results[n].points) {
-                const Point& point = owners[n].second[tagged.index];
+                size_t index = static_cast<size_t>(tagged.index) / runs;
+                const Point& point = owners[n].second.at(index);
                 try {
                     PointResult result = arc_point(setup, request.work->arc, tagged,
                                                    jobs[n].name + " " + where_of(model.description.name, point.first, point.second));
                     if (!dense.empty()) {
                         // deck edge 1 moves the output up for a positive arc
                         bool positive = request.work->arc.sense == "positive_unate";
-                        result.wave_rise = dense[tagged.index][positive ? 0 : 1];
-                        result.wave_fall = dense[tagged.index][positive ? 1 : 0];
+                        result.wave_rise = dense[index][positive ? 0 : 1];
+                        result.wave_fall = dense[index][positive ? 1 : 0];
                     }
-                    store[point] = result;
+                    states[index].push_back(result);
                 } catch (const std::exception& error) {
                     model.error = error.what();
                     log << "FAILED " << error.what() << "\n";
                 }
             }
+            for (size_t index = 0; index < owners[n].second.size() && model.error.empty(); ++index) {
+                const Point& point = owners[n].second[index];
+                auto found = states.find(index);
+                if (found == states.end() || found->second.size() != runs) {
+                    model.error = jobs[n].name + " " + where_of(model.description.name, point.first, point.second) +
+                                  ": the point lacks a side state";
+                    log << "FAILED " << model.error << "\n";
+                    break;
+                }
+                store[point] = found->second[slowest_state(found->second, jobs[n].name)];
+            }
         }
     };
 
-    // side state of every sequential arc, where it has more than one: the slowest over the middle grid
-    // point and the two slowest slews at the smallest load, by the sum of its delays there, because
-    // states that tie at the middle can part by several picoseconds at a slow input and a small load
+    // side states of every sequential arc, where it has more than one. A clock arc takes the slowest
+    // state over the middle grid point and the two slowest slews at the smallest load, by the sum of
+    // its delays there, because states that tie at the middle can part by several picoseconds at a
+    // slow input and a small load. A clear or preset arc runs each state at the first, middle and last
+    // slew by the first, middle and last load, keeps every state that is the slowest at one of those
+    // points, and then runs each point in every kept state, its table taking the slowest there,
+    // because its states change order as the load grows.
     {
         std::vector<SpiceJob> jobs;
         std::vector<std::pair<ArcWork*, size_t>> owners;
         std::map<ArcWork*, std::vector<SideState>> clear_sides;
         std::map<ArcWork*, std::vector<ClockSide>> clock_sides;
-        std::map<ArcWork*, std::vector<double>> sums;
-        constexpr size_t probe_count = 3;   // points run in each side state, below
+        std::map<ArcWork*, std::vector<double>> sums;                    // clock arcs, by state
+        std::map<ArcWork*, std::vector<std::vector<double>>> delays;     // clear arcs, by probe and state
+        std::map<ArcWork*, size_t> probe_counts;
         for (ArcWork& work : works) {
             if (!work.arc.sequential())
                 continue;
             const CellDescription& cell = cells[work.cell];
-            std::vector<Point> probes{{work.slews[work.slews.size() / 2], work.loads[work.loads.size() / 2]},
-                                      {work.slews[work.slews.size() - 2], work.loads.front()},
-                                      {work.slews.back(), work.loads.front()}};
-            static_assert(probe_count == 3, "three probes for each side state");
             std::string name = cell.name + "/" + work.arc.related + "-" + work.arc.output + "/sides";
             try {
                 if (work.arc.type == "rising_edge") {
+                    std::vector<Point> probes{{work.slews[work.slews.size() / 2], work.loads[work.loads.size() / 2]},
+                                              {work.slews[work.slews.size() - 2], work.loads.front()},
+                                              {work.slews.back(), work.loads.front()}};
                     auto sides = clock_arc_sides(cell, work.arc);
                     work.clock_side = sides.front();
                     if (sides.size() == 1)
@@ -516,11 +589,16 @@ std::vector<CellModel> characterize_cells(const CharacterizeSetup& setup, const 
                     continue;
                 }
                 auto sides = clear_arc_sides(cell, work.arc);
-                work.side = sides.front();
+                work.sides = {sides.front()};
                 if (sides.size() == 1)
                     continue;
+                std::vector<Point> probes;
+                for (double slew : {work.slews.front(), work.slews[work.slews.size() / 2], work.slews.back()})
+                    for (double load : {work.loads.front(), work.loads[work.loads.size() / 2], work.loads.back()})
+                        probes.emplace_back(slew, load);
                 clear_sides[&work] = sides;
-                sums[&work].assign(sides.size(), 0.0);
+                probe_counts[&work] = probes.size();
+                delays[&work].assign(probes.size(), std::vector<double>(sides.size(), -1.0));
                 std::vector<Point> points;
                 std::vector<SideState> states;
                 for (const SideState& side : sides)
@@ -555,8 +633,13 @@ std::vector<CellModel> characterize_cells(const CharacterizeSetup& setup, const 
                 try {
                     PointResult point = clock ? clock_arc_point(tagged, setup.header, setup.vdd, jobs[n].name)
                                               : clear_arc_point(tagged, setup.header, setup.vdd, work.arc, jobs[n].name);
-                    size_t state = clock ? owners[n].second : static_cast<size_t>(tagged.index) / probe_count;
-                    sums[&work].at(state) += std::max(point.delay_rise, point.delay_fall);
+                    if (clock) {
+                        sums[&work].at(owners[n].second) += slower_delay(point);
+                        continue;
+                    }
+                    size_t index = static_cast<size_t>(tagged.index);
+                    size_t count = probe_counts.at(&work);
+                    delays[&work].at(index % count).at(index / count) = slower_delay(point);
                 } catch (const std::exception& error) {
                     model.error = error.what();
                     log << "FAILED " << error.what() << "\n";
@@ -566,24 +649,47 @@ std::vector<CellModel> characterize_cells(const CharacterizeSetup& setup, const 
         for (auto& [work, totals] : sums) {
             if (!models[work->cell].error.empty())
                 continue;
-            bool clock = work->arc.type == "rising_edge";
             std::string report;
             size_t slowest = 0;
             for (size_t n = 0; n < totals.size(); ++n) {
-                report += (n ? ", " : " ") +
-                          (clock ? side_text(clock_sides[work][n].pin, clock_sides[work][n].levels)
-                                 : side_text("", clear_sides[work][n])) +
-                          " " + picoseconds(totals[n]);
+                report += (n ? ", " : " ") + side_text(clock_sides[work][n].pin, clock_sides[work][n].levels) + " " +
+                          picoseconds(totals[n]);
                 if (totals[n] > totals[slowest])
                     slowest = n;
             }
-            if (clock)
-                work->clock_side = clock_sides[work][slowest];
-            else
-                work->side = clear_sides[work][slowest];
+            work->clock_side = clock_sides[work][slowest];
             log << "sides " << cells[work->cell].name << " " << work->arc.related << "-" << work->arc.output
                 << ", delays summed over three points:" << report << "; slowest "
-                << (clock ? side_text(work->clock_side.pin, work->clock_side.levels) : side_text("", work->side)) << "\n";
+                << side_text(work->clock_side.pin, work->clock_side.levels) << "\n";
+        }
+        for (auto& [work, table] : delays) {
+            CellModel& model = models[work->cell];
+            if (!model.error.empty())
+                continue;
+            const std::vector<SideState>& sides = clear_sides[work];
+            std::string arc_name = cells[work->cell].name + " " + work->arc.related + "-" + work->arc.output;
+            std::vector<size_t> kept;
+            try {
+                kept = kept_states(table, sides.size(), arc_name);
+            } catch (const std::exception& error) {
+                model.error = error.what();
+                log << "FAILED " << error.what() << "\n";
+                continue;
+            }
+            std::vector<int> wins(sides.size(), 0);
+            for (const std::vector<double>& row : table)
+                wins[static_cast<size_t>(std::max_element(row.begin(), row.end()) - row.begin())] += 1;
+            std::string report, names;
+            work->sides.clear();
+            for (size_t n = 0; n < sides.size(); ++n)
+                report += (n ? ", " : " ") + side_text("", sides[n]) + " " + std::to_string(wins[n]);
+            for (size_t n : kept) {
+                work->sides.push_back(sides[n]);
+                names += (names.empty() ? " " : ", ") + side_text("", sides[n]);
+            }
+            log << "sides " << cells[work->cell].name << " " << work->arc.related << "-" << work->arc.output
+                << ", slowest at how many of " << table.size() << " points:" << report << "; every point runs in" << names
+                << "\n";
         }
     }
 

@@ -11,6 +11,7 @@
 #include "spice/deck.hpp"
 #include "spice/runner.hpp"
 
+#include "committed_library.hpp"
 #include "temporary_folder.hpp"
 #include "typical_setup.hpp"
 #include "waveform.hpp"
@@ -27,152 +28,17 @@
 #include <vector>
 
 using namespace headtail;
+using namespace headtail::committed;
 
 namespace {
 
-const char* const library_path = "liberty/headtail_typ_1p20V_25C.lib";
 const char* const scan_flop = "cells/sg13g2_sdfbbp_1.toml";
-
-// Liberty groups, enough to read the delay tables and the input edge that nothing in src/ reads
-struct LibertyGroup {
-    std::string kind;
-    std::vector<std::string> arguments;
-    std::vector<std::pair<std::string, std::vector<std::string>>> attributes;
-    std::vector<LibertyGroup> groups;
-};
-
-bool is_mark(const LibertyToken& token, const char* text)
-{
-    return token.kind == LibertyToken::mark && token.value == text;
-}
-
-void read_statements(const std::vector<LibertyToken>& tokens, size_t& at, LibertyGroup& group)
-{
-    auto next = [&]() -> const LibertyToken& {
-        if (at >= tokens.size())
-            fail(std::string(library_path) + " ends inside a statement");
-        return tokens[at++];
-    };
-    while (at < tokens.size()) {
-        const LibertyToken& name = next();
-        if (is_mark(name, "}"))
-            return;
-        const LibertyToken& after = next();
-        if (is_mark(after, ":")) {
-            group.attributes.push_back({name.value, {next().value}});
-            next();
-            continue;
-        }
-        std::vector<std::string> arguments;
-        for (const LibertyToken* token = &next(); !is_mark(*token, ")"); token = &next())
-            if (token->kind != LibertyToken::mark)
-                arguments.push_back(token->value);
-        if (is_mark(next(), "{")) {
-            LibertyGroup child{name.value, arguments, {}, {}};
-            read_statements(tokens, at, child);
-            group.groups.push_back(std::move(child));
-        } else {
-            group.attributes.push_back({name.value, arguments});
-        }
-    }
-}
-
-std::vector<std::string> attribute(const LibertyGroup& group, const std::string& name)
-{
-    for (const auto& [key, values] : group.attributes)
-        if (key == name)
-            return values;
-    fail(group.kind + " group has no " + name);
-}
-
-const LibertyGroup& group_of(const LibertyGroup& parent, const std::string& kind, const std::string& name)
-{
-    for (const LibertyGroup& group : parent.groups)
-        if (group.kind == kind && (name.empty() || (group.arguments.size() == 1 && group.arguments[0] == name)))
-            return group;
-    fail(parent.kind + " group has no " + kind + " " + name);
-}
-
-const LibertyGroup& committed_library()
-{
-    static const LibertyGroup library = [] {
-        LibertyGroup top;
-        size_t at = 0;
-        read_statements(liberty_tokens(read_text(library_path), library_path), at, top);
-        const LibertyGroup& only = group_of(top, "library", "");
-        if (attribute(only, "time_unit") != std::vector<std::string>{"1ns"} ||
-            attribute(only, "capacitive_load_unit") != std::vector<std::string>{"1", "pf"})
-            fail(std::string(library_path) + " is not in ns and pF");
-        return only;
-    }();
-    return library;
-}
-
-std::vector<double> numbers(const std::string& text, double scale)
-{
-    std::vector<double> out;
-    std::istringstream in(text);
-    std::string item;
-    while (std::getline(in, item, ','))
-        out.push_back(std::stod(item) * scale);
-    return out;
-}
-
-size_t index_at(const std::vector<double>& index, double value)
-{
-    for (size_t i = 0; i < index.size(); ++i)
-        if (std::fabs(index[i] - value) <= 1e-6 * value)
-            return i;
-    fail(spice_number(value) + " is no point of the committed index");
-}
-
-// A delay or transition table entry of a cell's output pin at one slew and load
-double delay_entry(const std::string& cell, const std::string& pin, const std::string& related,
-                   const std::string& timing_type, const std::string& table, double slew, double load)
-{
-    const LibertyGroup& output = group_of(group_of(committed_library(), "cell", cell), "pin", pin);
-    for (const LibertyGroup& timing : output.groups) {
-        if (timing.kind != "timing" || attribute(timing, "related_pin") != std::vector<std::string>{related} ||
-            attribute(timing, "timing_type") != std::vector<std::string>{timing_type})
-            continue;
-        const LibertyGroup& values = group_of(timing, table, "");
-        size_t row = index_at(numbers(attribute(values, "index_1").at(0), 1e-9), slew);
-        size_t column = index_at(numbers(attribute(values, "index_2").at(0), 1e-12), load);
-        return numbers(attribute(values, "values").at(row), 1e-9).at(column);
-    }
-    fail(cell + " pin " + pin + " has no " + timing_type + " timing from " + related);
-}
 
 double constraint_entry(const std::string& pin, const std::string& timing_type, bool rise, double slew, double clock_slew)
 {
     return read_constraint_table(library_path, "sg13g2_sdfbbp_1", pin, "CLK", timing_type,
                                  rise ? "rise_constraint" : "fall_constraint")
         .interpolate(slew, clock_slew);
-}
-
-// The committed normalized_driver_waveform that a pin names, at one slew of its index
-struct CommittedEdge {
-    EdgeShape shape;
-    std::vector<double> times;   // at the slew, from the edge's start
-};
-
-CommittedEdge committed_edge(const std::string& cell, const std::string& pin, double slew)
-{
-    const LibertyGroup& input = group_of(group_of(committed_library(), "cell", cell), "pin", pin);
-    std::string name = attribute(input, "driver_waveform_fall").at(0);
-    for (const LibertyGroup& group : committed_library().groups) {
-        if (group.kind != "normalized_driver_waveform" || attribute(group, "driver_waveform_name").at(0) != name)
-            continue;
-        size_t row = index_at(numbers(attribute(group, "index_1").at(0), 1e-9), slew);
-        CommittedEdge edge;
-        edge.shape.voltages = numbers(attribute(group, "index_2").at(0), 1);
-        edge.times = numbers(attribute(group, "values").at(row), 1e-9);
-        for (double time : edge.times)
-            edge.shape.times.push_back(time / slew);
-        edge.shape.source = "the committed " + name;
-        return edge;
-    }
-    fail(std::string(library_path) + " has no normalized_driver_waveform " + name);
 }
 
 const CellArc& arc_of(const CellDescription& cell, const std::string& related, const std::string& output)

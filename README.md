@@ -87,7 +87,7 @@ These parts are not built yet, and each stands in `signoff/pending`.
 | wire energy | `unbuilt:wire-energy` |
 | CCS tables of the sequential arcs | `unbuilt:ccs-sequential` |
 | an input edge for each driver | `unbuilt:driver-edge-per-driver` |
-| the slowest side state at every point of a table | `unbuilt:side-state-at-every-point` |
+| the slowest side state at every point of a clock arc's table | `unbuilt:side-state-at-every-point` |
 | the constraint search on a smooth margin | `unbuilt:margin-search` |
 | the coupled bus | `unbuilt:coupled-bus` |
 | repeaters on the longest wires | `unbuilt:repeaters` |

@@ -40,7 +40,7 @@ with the smallest load of the index, and judge Q.
 | deck | what it measures |
 |---|---|
 | `decks/seq_clock_arcs.sp` | `rising_edge` arcs CLK to Q and CLK to Q_N. D changes 1 ns after the priming edge and the first launch follows 2 ns later, then D returns and a second launch moves the output back, so one transient gives both edges. |
-| `decks/seq_clear_arcs.sp` | the `clear` and `preset` arcs from an asynchronous pin, from the stored bit that the pin moves away from (a 1 for RESET_B, a 0 for SET_B), in the slowest side state, the pin driven by the [input edge](input_edge.md) |
+| `decks/seq_clear_arcs.sp` | the `clear` and `preset` arcs from an asynchronous pin, from the stored bit that the pin moves away from (a 1 for RESET_B, a 0 for SET_B), in each side state that the arc keeps, the pin driven by the [input edge](input_edge.md) |
 | `decks/seq_states.sp` | leakage of the states that the description lists (12 for `sg13g2_dfrbp_1`, 19 for `sg13g2_sdfbbp_1`, one of them with SET_B and RESET_B both low), each settled for 400 us because a flop's static current still falls for hundreds of microseconds after an edge, and pin capacitance at every slew of the first grid with the energy of edges that move no output, one state for each input |
 | `decks/constraint.sp` | setup, hold, recovery, removal and minimum pulse width, described in [constraints](constraints.md) |
 
