@@ -179,26 +179,31 @@ PointResult point_from_measures(const TaggedPoint& point, const LibertyHeader& h
     return result;
 }
 
-size_t slowest_state(const std::vector<PointResult>& runs, const std::string& where)
+PointResult worst_of_states(const std::vector<PointResult>& runs, const std::string& where)
 {
     if (runs.empty())
         fail(where + ": no side state ran");
-    size_t slowest = 0;
-    for (size_t n = 1; n < runs.size(); ++n)
-        if (std::max(runs[n].delay_rise, runs[n].delay_fall) > std::max(runs[slowest].delay_rise, runs[slowest].delay_fall))
-            slowest = n;
-    return slowest;
+    PointResult worst = runs.front();
+    for (const PointResult& run : runs) {
+        if (run.slew != worst.slew || run.load != worst.load)
+            fail(where + ": side-state runs of different points");
+        for (double PointResult::*field :
+             {&PointResult::delay_rise, &PointResult::delay_fall, &PointResult::transition_rise,
+              &PointResult::transition_fall, &PointResult::energy_rise, &PointResult::energy_fall})
+            worst.*field = std::max(worst.*field, run.*field);
+    }
+    return worst;
 }
 
-std::vector<size_t> kept_states(const std::vector<std::vector<double>>& delays, size_t states, const std::string& where)
+std::vector<size_t> kept_states(const std::vector<std::vector<double>>& figures, size_t states, const std::string& where)
 {
-    if (delays.empty() || states == 0)
-        fail(where + ": no probe point or no side state");
+    if (figures.empty() || states == 0)
+        fail(where + ": no probe figure or no side state");
     std::vector<bool> kept(states, false);
-    for (size_t p = 0; p < delays.size(); ++p) {
-        const std::vector<double>& row = delays[p];
-        if (row.size() != states || std::any_of(row.begin(), row.end(), [](double delay) { return !(delay >= 0); }))
-            fail(where + ": probe point " + std::to_string(p + 1) + " lacks the delay of a side state");
+    for (size_t p = 0; p < figures.size(); ++p) {
+        const std::vector<double>& row = figures[p];
+        if (row.size() != states || std::any_of(row.begin(), row.end(), [](double value) { return !(value >= 0); }))
+            fail(where + ": probe figure " + std::to_string(p + 1) + " lacks the value of a side state");
         kept[static_cast<size_t>(std::max_element(row.begin(), row.end()) - row.begin())] = true;
     }
     std::vector<size_t> indices;
@@ -510,7 +515,7 @@ std::vector<CellModel> characterize_cells(const CharacterizeSetup& setup, const 
             std::vector<std::array<DenseWave, 2>> dense;
             if (waves[n] > 0)
                 dense = read_dense_waves(results[n].lines, static_cast<int>(owners[n].second.size()), waves[n], jobs[n].name);
-            // a point with several side states keeps every figure of the state with the longest delay
+            // a point with several side states takes the largest of each figure over them
             size_t runs = runs_per_point(*request.work);
             std::map<size_t, std::vector<PointResult>> states;
             for (const TaggedPoint& tagged : results[n].points) {
@@ -540,7 +545,7 @@ std::vector<CellModel> characterize_cells(const CharacterizeSetup& setup, const 
                     log << "FAILED " << model.error << "\n";
                     break;
                 }
-                store[point] = found->second[slowest_state(found->second, jobs[n].name)];
+                store[point] = worst_of_states(found->second, jobs[n].name);
             }
         }
     };
@@ -549,16 +554,17 @@ std::vector<CellModel> characterize_cells(const CharacterizeSetup& setup, const 
     // state over the middle grid point and the two slowest slews at the smallest load, by the sum of
     // its delays there, because states that tie at the middle can part by several picoseconds at a
     // slow input and a small load. A clear or preset arc runs each state at the first, middle and last
-    // slew by the first, middle and last load, keeps every state that is the slowest at one of those
-    // points, and then runs each point in every kept state, its table taking the slowest there,
-    // because its states change order as the load grows.
+    // slew by the first, middle and last load, keeps every state with the longest delay or slew at one
+    // of those points, and then runs each point in every kept state, each table taking the largest
+    // figure there, because the states change order as the load grows and the state with the longest
+    // delay need not have the longest slew.
     {
         std::vector<SpiceJob> jobs;
         std::vector<std::pair<ArcWork*, size_t>> owners;
         std::map<ArcWork*, std::vector<SideState>> clear_sides;
         std::map<ArcWork*, std::vector<ClockSide>> clock_sides;
         std::map<ArcWork*, std::vector<double>> sums;                    // clock arcs, by state
-        std::map<ArcWork*, std::vector<std::vector<double>>> delays;     // clear arcs, by probe and state
+        std::map<ArcWork*, std::vector<std::vector<double>>> delays;     // clear arcs, delays then slews by probe, by state
         std::map<ArcWork*, size_t> probe_counts;
         for (ArcWork& work : works) {
             if (!work.arc.sequential())
@@ -598,7 +604,7 @@ std::vector<CellModel> characterize_cells(const CharacterizeSetup& setup, const 
                         probes.emplace_back(slew, load);
                 clear_sides[&work] = sides;
                 probe_counts[&work] = probes.size();
-                delays[&work].assign(probes.size(), std::vector<double>(sides.size(), -1.0));
+                delays[&work].assign(2 * probes.size(), std::vector<double>(sides.size(), -1.0));
                 std::vector<Point> points;
                 std::vector<SideState> states;
                 for (const SideState& side : sides)
@@ -640,6 +646,8 @@ std::vector<CellModel> characterize_cells(const CharacterizeSetup& setup, const 
                     size_t index = static_cast<size_t>(tagged.index);
                     size_t count = probe_counts.at(&work);
                     delays[&work].at(index % count).at(index / count) = slower_delay(point);
+                    delays[&work].at(count + index % count).at(index / count) =
+                        std::max(point.transition_rise, point.transition_fall);
                 } catch (const std::exception& error) {
                     model.error = error.what();
                     log << "FAILED " << error.what() << "\n";
@@ -688,7 +696,8 @@ std::vector<CellModel> characterize_cells(const CharacterizeSetup& setup, const 
                 names += (names.empty() ? " " : ", ") + side_text("", sides[n]);
             }
             log << "sides " << cells[work->cell].name << " " << work->arc.related << "-" << work->arc.output
-                << ", slowest at how many of " << table.size() << " points:" << report << "; every point runs in" << names
+                << ", largest at how many of " << table.size() << " delays and slews:" << report << "; every point runs in"
+                << names
                 << "\n";
         }
     }

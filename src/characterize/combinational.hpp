@@ -58,14 +58,15 @@ struct PointResult {
 PointResult point_from_measures(const TaggedPoint& point, const LibertyHeader& header, double vdd,
                                 const std::string& sense, const std::string& where);
 
-// Index of the side state whose run has the longest delay among one point's runs, the first on a tie.
-// No run fails.
-size_t slowest_state(const std::vector<PointResult>& runs, const std::string& where);
+// Figures of one point over its side-state runs, each delay, transition and energy the largest of
+// any run, because a state with the longest delay need not have the longest transition. No run, or
+// runs of different points, fail.
+PointResult worst_of_states(const std::vector<PointResult>& runs, const std::string& where);
 
-// Side states that a clear or preset arc keeps, from its delays by probe point and then by state:
-// every state that is the slowest at one probe or more, in state order. A probe without a delay for
-// every state (a negative entry or a short row) fails.
-std::vector<size_t> kept_states(const std::vector<std::vector<double>>& delays, size_t states, const std::string& where);
+// Side states that a clear or preset arc keeps, from its figures by row (a delay or a transition at
+// one probe point) and then by state: every state that is the largest in one row or more, in state
+// order. A row without a figure for every state (a negative entry or a short row) fails.
+std::vector<size_t> kept_states(const std::vector<std::vector<double>>& figures, size_t states, const std::string& where);
 
 std::vector<CellModel> characterize_cells(const CharacterizeSetup& setup, const std::vector<CellDescription>& cells,
                                          SpiceRunner& runner, std::ostream& log);

@@ -14,6 +14,7 @@
 #include <gtest/gtest.h>
 
 #include <cmath>
+#include <algorithm>
 #include <cstdio>
 #include <map>
 #include <sstream>
@@ -67,25 +68,36 @@ TEST(FlopClearStates, GarbledRowsFail)
     EXPECT_THROW(clear_rows(folder.path.string() + "/missing.txt"), Error);
 }
 
-TEST(FlopClearStates, SlowestStateInEitherOrder)
+TEST(FlopClearStates, WorstOfStatesInEitherOrder)
 {
-    PointResult fast, slow;
-    fast.delay_fall = 211.7e-12, fast.transition_fall = 44.0e-12;
-    slow.delay_fall = 219.2e-12, slow.transition_fall = 57.5e-12;
-    EXPECT_EQ(slowest_state({fast, slow}, "test"), 1u);
-    EXPECT_EQ(slowest_state({slow, fast}, "test"), 0u);
+    // the clock-low state has the longer delay and slew here, and the other state the larger energy
+    PointResult high, low;
+    high.slew = low.slew = 7.1e-12;
+    high.load = low.load = 5.7e-15;
+    high.delay_rise = 211.7e-12, high.transition_rise = 44.0e-12, high.energy_rise = 3e-15;
+    low.delay_rise = 219.2e-12, low.transition_rise = 57.5e-12, low.energy_rise = 2e-15;
+    for (const std::vector<PointResult>& runs : {std::vector<PointResult>{high, low}, std::vector<PointResult>{low, high}}) {
+        PointResult worst = worst_of_states(runs, "test");
+        EXPECT_DOUBLE_EQ(worst.delay_rise, 219.2e-12);
+        EXPECT_DOUBLE_EQ(worst.transition_rise, 57.5e-12);
+        EXPECT_DOUBLE_EQ(worst.energy_rise, 3e-15);
+        EXPECT_DOUBLE_EQ(worst.delay_fall, 0);
+    }
 
-    // a preset run measures the rising delay, the other left at zero
-    PointResult rise;
-    rise.delay_rise = 212e-12;
-    EXPECT_EQ(slowest_state({fast, rise}, "test"), 1u);
-    EXPECT_EQ(slowest_state({fast, fast}, "test"), 0u);
-    EXPECT_THROW(slowest_state({}, "test"), Error);
+    // the longest delay with the shorter slew
+    low.transition_rise = 40e-12;
+    EXPECT_DOUBLE_EQ(worst_of_states({low, high}, "test").transition_rise, 44.0e-12);
+    EXPECT_DOUBLE_EQ(worst_of_states({low, high}, "test").delay_rise, 219.2e-12);
+
+    PointResult other = high;
+    other.load = 45e-15;
+    EXPECT_THROW(worst_of_states({high, other}, "test"), Error);
+    EXPECT_THROW(worst_of_states({}, "test"), Error);
 }
 
-TEST(FlopClearStates, KeptStatesAreEachSlowestSomewhere)
+TEST(FlopClearStates, KeptStatesAreEachLargestSomewhere)
 {
-    // the clock-low state (1) starts faster at the smallest load and is the slower one above it
+    // delays at three points, where the clock-low state (1) starts faster and is the slower one above
     std::vector<std::vector<double>> delays{{224.6e-12, 224.1e-12}, {211.7e-12, 219.2e-12}, {343.5e-12, 361.5e-12}};
     EXPECT_EQ(kept_states(delays, 2, "test"), (std::vector<size_t>{0, 1}));
     std::vector<std::vector<double>> swapped{{224.1e-12, 224.6e-12}, {219.2e-12, 211.7e-12}, {361.5e-12, 343.5e-12}};
@@ -100,8 +112,8 @@ TEST(FlopClearStates, KeptStatesAreEachSlowestSomewhere)
 
 // Each row runs the clear from a stored 1 with the clock low and with it high, in an own deck at a
 // 1 ps step, RESET_B falling along the committed edge of its 5 ps row stretched to the row's slew,
-// the other output at 0.5 fF. The state with the longer delay is the arc's slowest at that point,
-// and the committed table must hold its delay and slew within the unseen-point bound there; a
+// the other output at 0.5 fF. The larger delay and the larger slew of the two levels are the arc's
+// slowest at that point, and the committed tables must hold each within the unseen-point bound; a
 // state faster than the table is not counted.
 TEST(FlopClearStates, ClearArcsInTheSlowerClockState)
 {
@@ -157,8 +169,8 @@ TEST(FlopClearStates, ClearArcsInTheSlowerClockState)
             ASSERT_NEAR(states[s]->at("vbefore"), rises ? 0 : vdd, 0.1 * vdd) << jobs[2 * r + s].name << ": no stored 1";
             ASSERT_NEAR(states[s]->at("vafter"), rises ? vdd : 0, 0.1 * vdd) << jobs[2 * r + s].name << ": no clear";
         }
-        const TaggedPoint& slower = states[0]->at("delay") >= states[1]->at("delay") ? *states[0] : *states[1];
-        const char* level = &slower == states[0] ? "low" : "high";
+        double slowest_delay = std::max(states[0]->at("delay"), states[1]->at("delay"));
+        double slowest_slew = std::max(states[0]->at("slew"), states[1]->at("slew"));
         const char* type = rises ? "preset" : "clear";
         double delay = delay_table(cell, row.output, "RESET_B", type, rises ? "cell_rise" : "cell_fall")
                            .interpolate(row.slew, row.load);
@@ -167,16 +179,14 @@ TEST(FlopClearStates, ClearArcsInTheSlowerClockState)
         char where[80];
         std::snprintf(where, sizeof where, "RESET_B to %s at %.1f ps and %.2f fF", row.output.c_str(), ps(row.slew),
                       row.load * 1e15);
-        std::printf("%s: clock low %.2f ps, %.2f ps; clock high %.2f ps, %.2f ps; "
-                    "table %.2f ps, %.2f ps; slower clock %s, delay %+.2f of %.2f ps, slew %+.2f of %.2f ps\n",
-                    where, ps(states[0]->at("delay")),
-                    ps(states[0]->at("slew")), ps(states[1]->at("delay")), ps(states[1]->at("slew")), ps(delay), ps(slew),
-                    level, ps(delay - slower.at("delay")), ps(setup.bounds.unseen.allowed(slower.at("delay"))),
-                    ps(slew - slower.at("slew")), ps(setup.bounds.unseen.allowed(slower.at("slew"))));
-        EXPECT_TRUE(setup.bounds.unseen.holds(delay, slower.at("delay")))
-            << where << " delay, clock " << level;
-        EXPECT_TRUE(setup.bounds.unseen.holds(slew, slower.at("slew")))
-            << where << " slew, clock " << level;
+        std::printf("%s: clock low %.2f ps, %.2f ps; clock high %.2f ps, %.2f ps; table %.2f ps, %.2f ps; delay "
+                    "%+.2f of %.2f ps, slew %+.2f of %.2f ps\n",
+                    where, ps(states[0]->at("delay")), ps(states[0]->at("slew")), ps(states[1]->at("delay")),
+                    ps(states[1]->at("slew")), ps(delay), ps(slew), ps(delay - slowest_delay),
+                    ps(setup.bounds.unseen.allowed(slowest_delay)), ps(slew - slowest_slew),
+                    ps(setup.bounds.unseen.allowed(slowest_slew)));
+        EXPECT_TRUE(setup.bounds.unseen.holds(delay, slowest_delay)) << where << " delay";
+        EXPECT_TRUE(setup.bounds.unseen.holds(slew, slowest_slew)) << where << " slew";
     }
     std::printf("transients %ld\n", runner.counts().transients_started);
 }
