@@ -483,9 +483,9 @@ of the changed plan raised R40 to R45. A finding whose part is not built names t
        ``sg13g2_sdfbbp_1`` have 16 states each, and the 40 states of the three flops come to
        about 6560 transients by the review's count, past the main job's 5 CPU hours.
      - Built for the clear and preset arcs, whose states run at the first, middle and last slew
-       by the first, middle and last load, and the whole grid in each state slowest at one of
-       them. A clock arc still takes one state, chosen at the middle point and the two slowest
-       slews with the smallest load.
+       by the first, middle and last load, and the whole grid in each state with the largest
+       delay or slew at one of them. A clock arc still takes one state, chosen at the middle
+       point and the two slowest slews with the smallest load.
      - ``unbuilt:side-state-at-every-point`` for the clock arcs
    * - R42
      - The push-out margin log((d - dref) / (0.1 dref)) of the margin search takes a negative
@@ -528,5 +528,5 @@ of the changed plan raised R40 to R45. A finding whose part is not built names t
    * - R47
      - The RESET_B arcs of ``sg13g2_dfrbp_1`` took the clock-high state for the whole table, so
        with the clock low the slew to Q_N ran 13.6 ps past it at 7.1 ps and 5.7 fF.
-     - Fixed. Each point takes its slowest kept state.
+     - Fixed. Each table takes its largest figure over the kept states.
      - ``FlopClearStates.ClearArcsInTheSlowerClockState``

@@ -244,14 +244,15 @@ TEST_F(ScanFlopOutsideSample, SetupThroughTheScanMux)
     expect_committed({"setup_rising SCD rise, D=0 SCE=1", "setup_rising SCE rise, D=1 SCD=0"});
 }
 
-// SET_B to Q and to Q_N with CLK high, the side state that the product picks for both, at 40 ps
-// and 8 fF along the input edge that the committed SET_B names.
+// SET_B to Q and to Q_N in all 16 side states at 40 ps and 8 fF along the input edge that the
+// committed SET_B names, each figure's largest over the states against the committed table, and
+// the CLK high state against an own deck.
 TEST_F(ScanFlopOutsideSample, PresetArcs)
 {
     double slew = 40e-12, load = 8e-15;
     CommittedEdge edge = committed_edge(cell.name, "SET_B", slew);
     setup.input_edge = edge.shape;
-    SideState side{{"CLK", 1}, {"D", 0}, {"SCD", 0}, {"SCE", 0}};
+    SideState own_side{{"CLK", 1}, {"D", 0}, {"SCD", 0}, {"SCE", 0}};
 
     std::string points;
     double start = 4e-9;
@@ -260,12 +261,14 @@ TEST_F(ScanFlopOutsideSample, PresetArcs)
                   spice_number((1 - edge.shape.voltages[k]) * setup.vdd);
     SpiceRunner runner(setup.kit, folder.path.string(), 3);
     std::vector<SpiceJob> jobs;
+    std::vector<std::vector<SideState>> states;
     for (const char* output : {"Q", "Q_N"}) {
         const CellArc& arc = arc_of(cell, "SET_B", output);
-        SideState state = state_of(clear_arc_sides(cell, arc), side);
+        states.push_back(clear_arc_sides(cell, arc));
+        std::vector<std::pair<double, double>> runs(states.back().size(), {slew, load});
         jobs.push_back(counted_job(std::string("SET_B to ") + output,
-                                   clear_arc_deck(setup, cell, arc, {{slew, load}}, {state}, setup.grid.step_limit), 1,
-                                   clear_arc_keys()));
+                                   clear_arc_deck(setup, cell, arc, runs, states.back(), setup.grid.step_limit),
+                                   static_cast<int>(runs.size()), clear_arc_keys()));
     }
     jobs.push_back(counted_job("own SET_B to Q",
                                render("scan_flop_preset_delay.sp", {{"ramp", spice_number(slew / 0.6)},
@@ -276,11 +279,27 @@ TEST_F(ScanFlopOutsideSample, PresetArcs)
     for (size_t j = 0; j < jobs.size(); ++j)
         ASSERT_TRUE(results[j].ok) << jobs[j].name << " did not run: " << results[j].error;
 
-    const CellArc& to_q = arc_of(cell, "SET_B", "Q");
-    const CellArc& to_qn = arc_of(cell, "SET_B", "Q_N");
-    PointResult q = clear_arc_point(results[0].points.at(0), setup.header, setup.vdd, to_q, "sg13g2_sdfbbp_1 SET_B to Q");
-    PointResult qn =
-        clear_arc_point(results[1].points.at(0), setup.header, setup.vdd, to_qn, "sg13g2_sdfbbp_1 SET_B to Q_N");
+    // every state, the largest of each figure and the CLK high state of the own deck
+    std::vector<PointResult> worst;
+    PointResult own_state;
+    for (size_t n = 0; n < 2; ++n) {
+        const CellArc& arc = arc_of(cell, "SET_B", n == 0 ? "Q" : "Q_N");
+        std::vector<PointResult> runs;
+        for (const TaggedPoint& point : results[n].points) {
+            runs.push_back(clear_arc_point(point, setup.header, setup.vdd, arc, "sg13g2_sdfbbp_1 " + jobs[n].name));
+            const SideState& side = states[n].at(static_cast<size_t>(point.index));
+            const PointResult& run = runs.back();
+            std::printf("%s, %s: %.3f ps, %.3f ps\n", jobs[n].name.c_str(), side_text("", side).c_str(),
+                        ps(n == 0 ? run.delay_rise : run.delay_fall),
+                        ps(n == 0 ? run.transition_rise : run.transition_fall));
+            if (n == 0 && side == own_side)
+                own_state = run;
+        }
+        ASSERT_EQ(runs.size(), states[n].size()) << jobs[n].name;
+        worst.push_back(worst_of_states(runs, jobs[n].name));
+    }
+    const PointResult& q = worst[0];
+    const PointResult& qn = worst[1];
     double q_rise = delay_entry(cell.name, "Q", "SET_B", "preset", "cell_rise", slew, load);
     double q_slew = delay_entry(cell.name, "Q", "SET_B", "preset", "rise_transition", slew, load);
     double qn_fall = delay_entry(cell.name, "Q_N", "SET_B", "clear", "cell_fall", slew, load);
@@ -289,23 +308,22 @@ TEST_F(ScanFlopOutsideSample, PresetArcs)
     ASSERT_LT(own.at("qbefore"), 0.1 * setup.vdd) << "the clock edge did not store D = 0";
     ASSERT_GT(own.at("qafter"), 0.9 * setup.vdd) << "SET_B did not set the flop";
 
-    std::printf("SET_B to Q: cell_rise %.3f ps, rise_transition %.3f ps; committed %.3f and %.3f ps; own deck %.3f ps "
-                "(%+.3f ps)\n",
-                ps(q.delay_rise), ps(q.transition_rise), ps(q_rise), ps(q_slew), ps(own.at("delay")),
-                ps(q.delay_rise - own.at("delay")));
-    std::printf("SET_B to Q_N: cell_fall %.3f ps, fall_transition %.3f ps; committed %.3f and %.3f ps\n",
+    std::printf("SET_B to Q: largest cell_rise %.3f ps, rise_transition %.3f ps; committed %.3f and %.3f ps; CLK high "
+                "%.3f ps, own deck %.3f ps (%+.3f ps)\n",
+                ps(q.delay_rise), ps(q.transition_rise), ps(q_rise), ps(q_slew), ps(own_state.delay_rise),
+                ps(own.at("delay")), ps(own_state.delay_rise - own.at("delay")));
+    std::printf("SET_B to Q_N: largest cell_fall %.3f ps, fall_transition %.3f ps; committed %.3f and %.3f ps\n",
                 ps(qn.delay_fall), ps(qn.transition_fall), ps(qn_fall), ps(qn_slew));
 
-    // Measured by this test: 156.37 and 41.97 ps to Q, 120.54 and 42.79 ps to Q_N, each the
-    // committed figure. Run in all 16 side states at this point, Q_N fell up to 0.20 ps later and
-    // Q rose up to 0.06 ps earlier with CLK low, so the clock level is barely told apart, while
-    // the two outputs differ by 36 ps.
+    // Measured by this test: the largest over the states are 156.37 and 41.97 ps to Q (CLK high) and
+    // 120.74 and 43.01 ps to Q_N (CLK low, the delay and the slew from different states), each the
+    // committed figure. The 16 states spread by 0.20 ps on Q_N, while the two outputs differ by
+    // 36 ps. The CLK high state gives 156.37 ps at its 4 ps step and the own deck 156.33 ps at 1 ps.
     EXPECT_NEAR(q.delay_rise, q_rise, 0.1e-12);
     EXPECT_NEAR(q.transition_rise, q_slew, 0.1e-12);
     EXPECT_NEAR(qn.delay_fall, qn_fall, 0.1e-12);
     EXPECT_NEAR(qn.transition_fall, qn_slew, 0.1e-12);
-    // Measured by this test: product 156.37 ps at its 4 ps step, own deck 156.33 ps at 1 ps
-    EXPECT_NEAR(q.delay_rise, own.at("delay"), 0.5e-12);
+    EXPECT_NEAR(own_state.delay_rise, own.at("delay"), 0.5e-12);
     std::printf("transients %ld\n", runner.counts().transients_started);
 }
 

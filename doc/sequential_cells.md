@@ -15,20 +15,26 @@ the run with the cell and arc named.
 
 The inputs that are neither the clock nor a clear or preset pin are the free inputs (D, SCD and SCE
 of the scan flop). A clock arc is run in every side state that its `when` allows: each free input
-that changes the stored bit, with the others at every level where they let it. A clear or preset
-arc takes every level of the clock and the free inputs the same way. Each state is run at the
-middle grid point and at the two slowest slews with the smallest load, and the state with the
-largest sum of delays there is kept. The states of SET_B to Q_N of the scan flop tie at the middle
-point (113.02 against 113.25 ps). `signoff` found that arc's slew at 160 ps and 0.5 fF 2.4 ps above
-the table in run ci-ac7c0197b9-20261223, when the states were chosen at the middle point alone, and
-still 2.5 ps above it in run ci-2dd63b9641-20261223, with the three points and the CLK high state
-that `signoff` named. With SET_B driven by the [input edge](input_edge.md) instead of a ramp, all
-173 arcs items of the whole library of run full-50fa8c8a33-20261223 passed in a `signoff run
-signoff/library.toml --only arcs,liberty,logic,reference`. For `sg13g2_sdfbbp_1` the six clock
-states of CLK to Q lie within 0.51 ps of each other (312.68 to 313.19 ps at the middle point) and
-the 16 states of RESET_B to Q within 2 ps (run full-0542892af2-20261223, whose log gives each
-state at the middle point). Taking the slowest state at every point of a table is not built yet
-(`unbuilt:side-state-at-every-point`, R41 of the design review).
+that changes the stored bit, with the others at every level where they let it. Each state is run at
+the middle grid point and at the two slowest slews with the smallest load, and the state with the
+largest sum of delays there is kept for the whole table. For `sg13g2_sdfbbp_1` the six clock states
+of CLK to Q lie within 0.51 ps of each other at the middle point (312.68 to 313.19 ps, run
+full-0542892af2-20261223). Taking the slowest state at every point of a clock arc's table is not
+built yet (`unbuilt:side-state-at-every-point`, R41 of the design review).
+
+A clear or preset arc takes every level of the clock and the free inputs the same way. Each state is
+run at the first, middle and last slew by the first, middle and last load, and every state whose
+delay or slew is the largest at one of those nine points is kept. Every point of the table (the
+grid, the refinement, the unseen points and the step check) is then run in each kept state, and each
+table takes its largest figure over them, because the state with the longest delay need not have the
+longest slew. With the clock low the slave latch of `sg13g2_dfrbp_1` is closed, so Q_N rises more
+slowly than with the clock high once the load passes a few femtofarads. In run
+full-fdaac4b154-20261224 both RESET_B arcs of `sg13g2_dfrbp_1` run in three of their four states
+(the clock low with D at either level, and the clock high with D low). At 7.1 ps and 5.7 fF, a point
+of no grid, the table of Q_N gives 218.44 ps and 57.29 ps, where our own deck at a 1 ps step gives
+219.22 and 57.53 ps with the clock low and 211.68 and 44.01 ps with it high
+(`FlopClearStates.ClearArcsInTheSlowerClockState`). The run log's `sides` line gives, for each arc,
+at how many of the 18 probe figures each state is the largest and which states every point runs in.
 
 ## Decks
 
