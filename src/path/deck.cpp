@@ -189,6 +189,9 @@ std::string path_deck(const CharacterizeSetup& setup, const std::vector<Path>& p
         {"vpin_lower_2", spice_number(header.slew_lower_fall() * vdd)},
         {"vpin_upper_2", spice_number(header.slew_upper_fall() * vdd)},
     });
+    double ramps = std::min(clock_slew, setup.grid.capacitance_slew) / 0.6;
+    values["max_step"] = spice_number(std::min(ramps / 10, setup.grid.path_step_limit));
+    values["print_step"] = spice_number(std::min(setup.grid.path_step_limit, 1e-12));
     return render_template_file(setup.decks + "/path.sp", values);
 }
 
@@ -294,7 +297,7 @@ std::vector<std::vector<Path>> path_deck_groups(const std::vector<Path>& paths)
 }
 
 PointDecks path_deck_jobs(const CharacterizeSetup& setup, const std::vector<Path>& paths, double clock_slew,
-                            int segments)
+                            int segments, const std::string& suffix)
 {
     PointDecks result;
     for (const std::vector<Path>& group : path_deck_groups(paths)) {
@@ -302,7 +305,7 @@ PointDecks path_deck_jobs(const CharacterizeSetup& setup, const std::vector<Path
         SpiceJob job;
         job.name = first.launch + "/" + first.driver + "/" +
                    (first.twin ? std::string("twin") : first.wire.family + "/" + std::to_string(segments) + "_segments") +
-                   "/" + first.capture;
+                   "/" + first.capture + suffix;
         job.deck = path_deck(setup, group, clock_slew, segments);
         job.points = static_cast<int>(group.size());
         job.transients = job.points;
@@ -310,7 +313,7 @@ PointDecks path_deck_jobs(const CharacterizeSetup& setup, const std::vector<Path
         result.jobs.push_back(job);
         std::vector<std::string> names;
         for (const Path& path : group)
-            names.push_back(path.name());
+            names.push_back(path.name() + suffix);
         result.items.push_back(names);
     }
     return result;

@@ -20,6 +20,7 @@ namespace headtail {
 // Deck of decks/path.sp for paths of one launch flop, driver, family and capture flop, or for twins
 // of one launch flop, driver and capture flop; paths that differ in any of these are refused. The
 // clock's 20% to 80% time is clock_slew, and each wire is split into the given count of segments.
+// Its step is at most the grid's path step limit, where the setup decks take the step limit.
 std::string path_deck(const CharacterizeSetup& setup, const std::vector<Path>& paths, double clock_slew,
                       int segments);
 
@@ -40,8 +41,9 @@ PathTiming path_timing(const TaggedPoint& point, const LibertyHeader& header, do
 // The paths in groups that path_deck accepts, in the order the paths first name each group.
 std::vector<std::vector<Path>> path_deck_groups(const std::vector<Path>& paths);
 
-// One job for each group that path_deck accepts, in the order the paths first name them.
+// One job for each group that path_deck accepts, in the order the paths first name them, with suffix
+// after each job's name and each item's path name.
 PointDecks path_deck_jobs(const CharacterizeSetup& setup, const std::vector<Path>& paths, double clock_slew,
-                            int segments);
+                            int segments, const std::string& suffix = "");
 
 }  // namespace headtail

@@ -7,6 +7,7 @@
 #include "path/path.hpp"
 #include "path/setup.hpp"
 #include "path/slack_bound.hpp"
+#include "path/step.hpp"
 #include "path/sta.hpp"
 #include "path/views.hpp"
 #include "report/listing.hpp"
@@ -19,6 +20,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <cstring>
 #include <filesystem>
 #include <map>
 #include <sstream>
@@ -62,9 +64,12 @@ std::string length_text(double length_um)
     return text;
 }
 
-// The path decks and the setup decks of every path, in one batch
+const char* const half_step = " at half step";
+
+// The path decks, those of the step check and the setup decks of every path, in one batch
 struct PathDecks {
     DeckBatch batch;
+    std::vector<Path> step_paths;
     PathSetupJobs searches;
     std::vector<size_t> places;   // of the setup decks in the batch
 };
@@ -73,6 +78,13 @@ PathDecks path_decks(const CharacterizeSetup& setup, const PathPlan& plan, const
 {
     PathDecks decks;
     decks.batch.add(path_deck_jobs(setup, paths, plan.clock_slew, plan.segments), "path deck");
+    CharacterizeSetup half = setup;
+    half.grid.path_step_limit = setup.grid.path_step_limit / 2;
+    if (plan.capture.empty())
+        fail("paths: the plan names no capture flop");
+    decks.step_paths = step_check_paths(paths, plan.capture.front());
+    decks.batch.add(path_deck_jobs(half, decks.step_paths, plan.clock_slew, plan.segments, half_step),
+                    "path step deck");
     decks.searches = path_setup_jobs(setup, paths, plan.clock_slew, plan.segments);
     for (const SpiceJob& job : decks.searches.jobs)
         decks.places.push_back(decks.batch.add(job));
@@ -85,7 +97,7 @@ PathDecks path_decks(const CharacterizeSetup& setup, const PathPlan& plan, const
 std::map<std::string, PathTiming> simulate_path_decks(const CharacterizeSetup& setup, const PathPlan& plan,
                                                  const std::vector<Path>& paths, PathDecks& decks,
                                                  SpiceRunner& runner, std::vector<std::string>& search_failures,
-                                                 std::ostream& log)
+                                                 std::vector<std::string>& step_failures, std::ostream& log)
 {
     DeckBatch& batch = decks.batch;
     const PathSetupJobs& searches = decks.searches;
@@ -96,6 +108,27 @@ std::map<std::string, PathTiming> simulate_path_decks(const CharacterizeSetup& s
         const ItemPoint& found = batch.point(path.name());
         ngspice[path.name()] = path_timing(found.point, setup.header, setup.vdd, path, found.deck);
     }
+
+    // step check
+    std::map<std::string, PathTiming> fine;
+    std::vector<std::string> names;
+    for (const Path& path : decks.step_paths) {
+        const ItemPoint& found = batch.point(path.name() + half_step);
+        fine[path.name()] = path_timing(found.point, setup.header, setup.vdd, path, found.deck);
+        names.push_back(path.name());
+    }
+    PathStepChange largest = largest_path_step_change(names, ngspice, fine);
+    bool step_holds = path_step_holds(largest, setup.grid.path_step_agreement);
+    char line[400];
+    std::snprintf(line, sizeof line,
+                  "step paths: %zu paths into %s at the %.2f ps step against %.2f ps, largest change %s %s %+.3f ps "
+                  "at %s, allowed %.2f ps -> %s\n",
+                  names.size(), plan.capture.front().c_str(), setup.grid.path_step_limit / 2 * 1e12,
+                  setup.grid.path_step_limit * 1e12, largest.figure.c_str(), largest.edge.c_str(), largest.change * 1e12,
+                  largest.path.c_str(), setup.grid.path_step_agreement * 1e12, step_holds ? "ok" : "MISS");
+    log << line;
+    if (!step_holds)
+        step_failures.push_back(std::string(line, std::strlen(line) - 1));
 
     for (size_t j = 0; j < searches.jobs.size(); ++j) {
         const SpiceResult& result = batch.result(decks.places[j]);
@@ -233,7 +266,7 @@ struct PathCheck {
 PathCheck check_paths(const std::vector<PathVerdict>& verdicts, const std::vector<PendingRow>& pending,
                       const std::string& pending_path, const std::set<std::string>& scope,
                       const PathSelection& selection, const std::vector<std::string>& search_failures,
-                      const std::string& run)
+                      const std::vector<std::string>& step_failures, const std::string& run)
 {
     PathCheck out;
     for (const PathVerdict& verdict : verdicts)
@@ -257,6 +290,10 @@ PathCheck check_paths(const std::vector<PathVerdict>& verdicts, const std::vecto
     }
     for (const std::string& failure : search_failures)
         out.messages.push_back(failure);
+    for (const std::string& failure : step_failures) {
+        out.failing.push_back("path step check");
+        out.messages.push_back(failure);
+    }
     for (const std::string& row : selection.missing_rows) {
         out.failing.push_back(row);
         out.messages.push_back("paths were left out for a cell whose row " + row + " is not in " + pending_path);
@@ -495,7 +532,8 @@ PathSimulation simulate_paths(const CharacterizeSetup& setup, const Plan& plan, 
     PathDecks decks = path_decks(setup, plan.paths, simulation.planned);
     std::ostringstream log;
     simulation.ngspice =
-        simulate_path_decks(setup, plan.paths, simulation.planned, decks, runner, simulation.search_failures, log);
+        simulate_path_decks(setup, plan.paths, simulation.planned, decks, runner, simulation.search_failures,
+                            simulation.step_failures, log);
     simulation.log = log.str();
     return simulation;
 }
@@ -557,7 +595,8 @@ PathRun run_paths(const CharacterizeSetup& setup, const Plan& plan, const PathSi
         log << "paths: none of the plan's paths has all its cells in the written Liberty\n";
     }
 
-    PathCheck check = check_paths(verdicts, pending, plan.pending, scope, selection, search_failures, run);
+    PathCheck check =
+        check_paths(verdicts, pending, plan.pending, scope, selection, search_failures, simulation.step_failures, run);
     std::string summary = check_summary(check, verdicts.size(), bounds, plan.pending);
     log << summary;
 

@@ -27,11 +27,14 @@ struct PathRun {
 };
 
 // ngspice figures of every planned path with its setup searches, which need no Liberty. A setup
-// deck that fails leaves its paths without setup figures and its message in search_failures.
+// deck that fails leaves its paths without setup figures and its message in search_failures. The
+// paths into the plan's first capture flop are timed again at half the path step, and a figure
+// that moves by more than the grid's path step agreement fails the path check.
 struct PathSimulation {
     std::vector<Path> planned;
     std::map<std::string, PathTiming> ngspice;
     std::vector<std::string> search_failures;
+    std::vector<std::string> step_failures;   // the step check's line when a figure moves too far
     std::string log;
 };
 PathSimulation simulate_paths(const CharacterizeSetup& setup, const Plan& plan, const std::vector<WireFamily>& families,

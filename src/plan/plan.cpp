@@ -233,6 +233,8 @@ Plan read_plan_at(const std::string& path, int depth)
     grid.bisection_step_limit = positive(table, "grid.bisection_step_limit_ps", path, 1e-12);
     if (!(grid.bisection_step_limit > grid.fine_step))
         fail_at(path, 0, "grid.bisection_step_limit_ps must be above the fine step of the step check");
+    grid.path_step_limit = positive(table, "grid.path_step_limit_ps", path, 1e-12);
+    grid.path_step_agreement = positive(table, "grid.path_step_agreement_ps", path, 1e-12);
     grid.longest_wire_um = *std::max_element(plan.lengths_um.begin(), plan.lengths_um.end());
     if (table.contains("stages")) {
         StagePlan& stages = plan.stages;

@@ -27,6 +27,8 @@ struct GridSettings {
     double step_limit = 4e-12;
     double bisection_step_limit = 4e-12;   // every transient of a constraint bisection
     double step_agreement = 0.5e-12;
+    double path_step_limit = 1e-12;        // every transient of a path timing deck
+    double path_step_agreement = 0.1e-12;  // largest change of a path figure at half that step
     int ccs_samples = 24;               // samples of each CCS current vector
     int ccs_window_samples = 200;       // dense samples of each transition they are picked from
 };

@@ -163,6 +163,27 @@ TEST(ReadPlan, StepLimit)
                  Error);
 }
 
+TEST(ReadPlan, PathStep)
+{
+    for (const char* path : {"plans/full.toml", "plans/ci.toml"}) {
+        GridSettings grid = read_plan(path).grid;
+        EXPECT_DOUBLE_EQ(grid.path_step_limit, 1e-12) << path;
+        EXPECT_DOUBLE_EQ(grid.path_step_agreement, 0.1e-12) << path;
+    }
+
+    std::string text = read_text("plans/full.toml");
+    TemporaryFolder folder;
+    for (const std::string line : {"path_step_limit_ps = 1.0\n", "path_step_agreement_ps = 0.1\n"}) {
+        size_t found = text.find(line);
+        ASSERT_NE(found, std::string::npos) << line;
+        std::string key = line.substr(0, line.find(' '));
+        EXPECT_THROW(read_plan(folder.write("none.toml", std::string(text).erase(found, line.size()))), Error) << key;
+        EXPECT_THROW(read_plan(folder.write("zero.toml", std::string(text).replace(found, line.size(), key + " = 0.0\n"))),
+                     Error)
+            << key;
+    }
+}
+
 TEST(ReadPlan, CcsSamples)
 {
     TemporaryFolder folder;

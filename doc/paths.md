@@ -47,6 +47,17 @@ second one moves Q back, so each transient gives a rising and a falling launch. 
 reads the flop's own Q pin before each launch, and every crossing is measured at the driver input,
 the driver output and the capture pin in either direction, with its direction recorded.
 
+The timing decks limit their transient step to the plan's `grid.path_step_limit_ps` (1 ps),
+because a capture-pin edge of under 30 ps reads about 0.2 ps slow at the 4 ps of
+`grid.step_limit_ps`, which is enough to move a slew across the stage bound. Every run times the
+paths into the plan's first capture flop, twins included, again at half that step, and the path
+check fails when any stage figure of either launch moves by more than `grid.path_step_agreement_ps`
+(0.1 ps). The run log gives the largest change in its `step paths` line.
+
+The setup decks below keep the 4 ps step. The slack they give rests on the latest failing capture
+edge, which the search places after the capture pin's own crossing in the same transient, so a
+shift of that crossing largely drops out of the slack.
+
 | figure | from | to | bound under `dmp_ceff_elmore` |
 |---|---|---|---|
 | arrival | launch CLK, 50% | capture D, 50% | 10%, an accuracy gate |
