@@ -530,3 +530,8 @@ of the changed plan raised R40 to R45. A finding whose part is not built names t
        with the clock low the slew to Q_N ran 13.6 ps past it at 7.1 ps and 5.7 fF.
      - Fixed. Each table takes its largest figure over the kept states.
      - ``FlopClearStates.ClearArcsInTheSlowerClockState``
+   * - R48
+     - The path timing decks ran at the 4 ps step limit, which read a falling capture-pin slew of
+       ``sg13g2_buf_8`` into 700 um of ``lowcap`` 0.2 ps slow and left four misses unlisted.
+     - Fixed. A 1 ps step, checked at 0.5 ps in every run.
+     - ``PathCaptureSlew.SlewAtOneStepAgainstTheListedRow``

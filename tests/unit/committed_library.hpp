@@ -111,23 +111,6 @@ inline size_t index_at(const std::vector<double>& index, double value)
     fail(spice_number(value) + " is no point of the committed index");
 }
 
-// A delay or transition table entry of a cell's output pin at one slew and load
-inline double delay_entry(const std::string& cell, const std::string& pin, const std::string& related,
-                   const std::string& timing_type, const std::string& table, double slew, double load)
-{
-    const LibertyGroup& output = group_of(group_of(committed_library(), "cell", cell), "pin", pin);
-    for (const LibertyGroup& timing : output.groups) {
-        if (timing.kind != "timing" || attribute(timing, "related_pin") != std::vector<std::string>{related} ||
-            attribute(timing, "timing_type") != std::vector<std::string>{timing_type})
-            continue;
-        const LibertyGroup& values = group_of(timing, table, "");
-        size_t row = index_at(numbers(attribute(values, "index_1").at(0), 1e-9), slew);
-        size_t column = index_at(numbers(attribute(values, "index_2").at(0), 1e-12), load);
-        return numbers(attribute(values, "values").at(row), 1e-9).at(column);
-    }
-    fail(cell + " pin " + pin + " has no " + timing_type + " timing from " + related);
-}
-
 // The committed normalized_driver_waveform that a pin names, at one slew of its index
 struct CommittedEdge {
     EdgeShape shape;
@@ -176,6 +159,15 @@ inline Table2D delay_table(const std::string& cell, const std::string& pin, cons
         return result;
     }
     fail(cell + " pin " + pin + " has no " + timing_type + " timing from " + related);
+}
+
+// One entry of such a table at a slew and a load of its index
+inline double delay_entry(const std::string& cell, const std::string& pin, const std::string& related,
+                          const std::string& timing_type, const std::string& table, double slew, double load)
+{
+    Table2D found = delay_table(cell, pin, related, timing_type, table);
+    return found.values(static_cast<Eigen::Index>(index_at(found.index_1, slew)),
+                        static_cast<Eigen::Index>(index_at(found.index_2, load)));
 }
 
 }  // namespace headtail::committed

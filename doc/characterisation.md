@@ -22,7 +22,7 @@ worst error of that check for every table and leaves out of the library a cell t
 ## Step limit
 
 Every deck limits its transient step to a tenth of the input ramp and to the plan's
-`grid.step_limit_ps` (4 ps). The limit matters where a slow input drives the smallest load,
+`grid.step_limit_ps` (4 ps), except the path timing decks, described in [paths](paths.md). The limit matters where a slow input drives the smallest load,
 because the output edge there lasts under 20 ps and a coarser step moves its measured slew. The
 run checks the step at the end of every arc. It runs the smallest load at every slew whose step
 sits at the limit (40 ps and up) again at a 1 ps step, and the middle grid point as well, because

@@ -47,12 +47,17 @@ second one moves Q back, so each transient gives a rising and a falling launch. 
 reads the flop's own Q pin before each launch, and every crossing is measured at the driver input,
 the driver output and the capture pin in either direction, with its direction recorded.
 
-The timing decks limit their transient step to the plan's `grid.path_step_limit_ps` (1 ps),
-because a capture-pin edge of under 30 ps reads about 0.2 ps slow at the 4 ps of
-`grid.step_limit_ps`, which is enough to move a slew across the stage bound. Every run times the
-paths into the plan's first capture flop, twins included, again at half that step, and the path
-check fails when any stage figure of either launch moves by more than `grid.path_step_agreement_ps`
-(0.1 ps). The run log gives the largest change in its `step paths` line.
+The timing decks limit their transient step to the plan's `grid.path_step_limit_ps` (1 ps). At the 4
+ps of `grid.step_limit_ps` a fast capture-pin edge reads slow, enough to move a slew across the
+stage bound. On the falling launch of `sg13g2_dfrbp_1/sg13g2_buf_8/lowcap/700um/sg13g2_dfrbp_1`
+ngspice gave a slew at D of 27.95 ps at 4 ps (run full-fdaac4b154-20261224) and 27.75 ps at 1 ps
+(run full-6125345ad6-20261224), against 29.82 ps from OpenSTA and 2.00 ps allowed
+(`PathCaptureSlew.SlewAtOneStepAgainstTheListedRow`). Every run times the paths into the plan's
+first capture flop, twins included, again at half that step, and the path check fails when any stage
+figure of either launch moves by more than `grid.path_step_agreement_ps` (0.1 ps). The run log gives
+the largest change, here from run full-21557c7fa9-20261224:
+
+    step paths: 102 paths into sg13g2_dfrbp_1 at the 0.50 ps step against 1.00 ps, largest change q_slew fall -0.030 ps at dfrbp_1_buf_4_lowcap_50um_dfrbp_1, allowed 0.10 ps -> ok
 
 The setup decks below keep the 4 ps step. The slack they give rests on the latest failing capture
 edge, which the search places after the capture pin's own crossing in the same transient, so a

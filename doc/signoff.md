@@ -59,19 +59,22 @@ that only the first fault filled would serve none of them.
 
 ## Committed files and their run
 
-The two libraries, `reports/wire_stages.md`, `reports/paths.md` and the `stage:` and `path:` rows
-of `signoff/pending` come from run full-fdaac4b154-20261224, the main job (`bash scripts/main.sh`)
-on a clean clone of commit fdaac4b. It took every deck that commit 12ce801 shares with it from the
-cache of run full-12ce801978-20261224, made from an empty cache on a clean clone of that commit, and
-ran the clear and preset arcs again in every side state that they keep (3608 transients, 5952.3 s
-of CPU in 883.3 s of wall time on 8 workers). Run full-12ce801978-20261224 started 27439
-transients and took 57577.6 s of CPU in 7838.2 s of wall time (91.8% of 8 workers busy), 36053.1 s
-of it for the characterisation and 21506.8 s for the paths with their setup searches. Run
-full-892b790321-20261223, from an empty cache too, took 27646.2 s for 23163 transients, and its
-paths took 12209.4 s, so the same decks cost about twice the CPU on the later days. Either run is
-past the 5 CPU hours that the architecture allows the main job, and `budget:main-job` stands in
-`signoff/pending` with these figures. No run of commit fdaac4b from an empty cache was made. The
-main job judges 306 paths, and 157 miss a stage figure and are listed.
+The two libraries, `reports/wire_stages.md`, `reports/paths.md` and the `stage:` and `path:` rows of
+`signoff/pending` come from run full-21557c7fa9-20261224, the main job (`bash scripts/main.sh`) on a
+clean clone of commit 21557c7, which took every deck from the cache and started no ngspice. That
+cache holds run full-12ce801978-20261224, made from an empty cache on a clean clone of commit
+12ce801, run full-fdaac4b154-20261224 of commit fdaac4b, which ran the clear and preset arcs again
+in every side state that they keep (3608 transients, 5952.3 s of CPU in 883.3 s of wall time), and
+run full-6125345ad6-20261224 of commit 6125345, which ran the path timing decks at 1 ps and those of
+the step check at 0.5 ps (408 transients, 6234.7 s of CPU in 1555.0 s of wall time, beside a CI run
+on the same 8 cores). Run full-12ce801978-20261224 started 27439 transients and took 57577.6 s of
+CPU in 7838.2 s of wall time (91.8% of 8 workers busy), 36053.1 s of it for the characterisation and
+21506.8 s for the paths with their setup searches. Run full-892b790321-20261223, from an empty cache
+too, took 27646.2 s for 23163 transients, and its paths took 12209.4 s, so the same decks cost about
+twice the CPU on the later days. Either run is past the 5 CPU hours that the architecture allows the
+main job, and `budget:main-job` stands in `signoff/pending` with these figures. No run of the
+committed inputs from an empty cache was made. The main job judges 306 paths, and 146 miss a stage
+figure and are listed.
 
 ## Renewing the committed files
 

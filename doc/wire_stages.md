@@ -64,8 +64,9 @@ cell's row. The other stages are timed as usual.
 ## Trust lengths of the full plan
 
 The full plan gave these trust lengths (run full-ca9c167a36-20261223), and runs
-full-50fa8c8a33-20261223, full-15bee68392-20261224, full-529c932f34-20261224 and
-full-fdaac4b154-20261224, the last of them the committed report, give the same.
+full-50fa8c8a33-20261223, full-15bee68392-20261224, full-529c932f34-20261224,
+full-fdaac4b154-20261224 and full-21557c7fa9-20261224, the last of them the committed report, give
+the same.
 
 | driver | family | trust length | first miss | holding beyond it |
 |---|---|---|---|---|
